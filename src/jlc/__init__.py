@@ -1,0 +1,11 @@
+"""jacketed-logic-cells: a guard-ringed standard-cell library for IHP SG13G2."""
+
+LIBRARY = "jlc_sg13g2"
+
+
+class JlcError(Exception):
+    """A user-facing error: says which cell and what is wrong, no traceback."""
+
+    def __init__(self, cell: str | None, message: str):
+        self.cell = cell
+        super().__init__(f"{cell}: {message}" if cell else message)

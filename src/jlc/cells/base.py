@@ -1,0 +1,181 @@
+"""A cell as data: devices, sizes, placement and Metal1 routing on the row template.
+
+The frame (rails, guard rings, taps, NWell) comes from the template alone; a cell
+adds its transistor stacks and routing.  validate() turns a bad description into
+a JlcError naming the cell, before anything is drawn.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import JlcError
+from .. import template as T
+from ..geometry import Rect
+
+CELL_DIR = Path(__file__).parent
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str      # input | output | inout
+    use: str = "signal"  # signal | power | ground
+
+
+POWER_PINS = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
+
+
+@dataclass
+class Cell:
+    name: str                      # short name, e.g. inv_1 -> jlc_inv_1
+    sites: int
+    kind: str                      # logic | tap | fill
+    pins: list[Pin]
+    rects: list[Rect] = field(default_factory=list)
+    function: dict[str, str] = field(default_factory=dict)   # output -> Verilog expr
+    tapped: bool = True            # rail-side ring contacts (tapless fillers: False)
+    description: str = ""
+
+    @property
+    def full_name(self) -> str:
+        return f"jlc_{self.name}"
+
+    @property
+    def width(self) -> float:
+        return T.snap(self.sites * T.SITE_W)
+
+    @property
+    def schematic(self) -> Path:
+        return CELL_DIR / f"{self.name}.spice"
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "output"]
+
+    def all_rects(self) -> list[Rect]:
+        return frame(self.width, self.tapped) + self.rects
+
+    def net_m1(self, net: str) -> list[Rect]:
+        return [r for r in self.all_rects() if r.layer == "m1" and r.net == net]
+
+    def validate(self) -> "Cell":
+        err = lambda msg: JlcError(self.full_name, msg)
+        if not isinstance(self.sites, int) or self.sites < 1:
+            raise err(f"width must be a whole number of {T.SITE_W} um sites, got {self.sites!r}")
+        if self.kind not in ("logic", "tap", "fill"):
+            raise err(f"unknown kind {self.kind!r}")
+        if not self.schematic.exists():
+            raise err(f"hand-written schematic {self.schematic.name} is missing")
+        w = self.width
+        for r in self.rects:
+            if r.layer in ("ndiff", "pdiff", "ndc", "pdc"):
+                if r.x0 < T.DIFF_X_MIN - 1e-9 or r.x1 > w - T.DIFF_X_MIN + 1e-9:
+                    raise err(f"{r.layer} at x {r.x0}..{r.x1} does not fit between the ring sides "
+                              f"(allowed {T.DIFF_X_MIN}..{T.snap(w - T.DIFF_X_MIN)})")
+            if r.layer in ("ndiff", "ndc") and (r.y0 < T.NMOS_Y0 - 1e-9 or r.y1 > T.NMOS_Y1_MAX + 1e-9):
+                raise err(f"NMOS {r.layer} at y {r.y0}..{r.y1} is outside the NMOS window "
+                          f"{T.NMOS_Y0}..{T.NMOS_Y1_MAX} (W <= {T.snap(T.WN_MAX)} um per finger)")
+            if r.layer in ("pdiff", "pdc") and (r.y0 < T.PMOS_Y0_MIN - 1e-9 or r.y1 > T.PMOS_Y1 + 1e-9):
+                raise err(f"PMOS {r.layer} at y {r.y0}..{r.y1} is outside the PMOS window "
+                          f"{T.PMOS_Y0_MIN}..{T.PMOS_Y1} (W <= {T.snap(T.WP_MAX)} um per finger)")
+            if r.layer == "m1" and r.net not in ("VDD", "VSS"):
+                if r.x0 < T.M1_EDGE - 1e-9 or r.x1 > w - T.M1_EDGE + 1e-9:
+                    raise err(f"Metal1 of net {r.net} at x {r.x0}..{r.x1} comes closer than "
+                              f"{T.M1_EDGE} um to the cell edge")
+        for p in self.pins:
+            if p.use != "signal":
+                continue
+            shapes = self.net_m1(p.name)
+            if not shapes:
+                raise err(f"pin {p.name} has no Metal1 shape")
+            tracks = [T.site_x(k) for k in range(self.sites)]
+            if not any(r.contains_x(x) and r.width >= T.M1_W for r in shapes for x in tracks):
+                raise err(f"pin {p.name} covers no Metal2 track x (0.24 + 0.48 k)")
+        return self
+
+
+def frame(width: float, tapped: bool) -> list[Rect]:
+    """Rails, both guard rings, their taps and the NWell of a cell `width` wide."""
+    h, s = T.RING_W / 2, T.CONT / 2
+    x0, x1 = -h, width + h
+    rects = [
+        Rect("nwell", -T.NWELL_X_EXT, T.NWELL_Y0, width + T.NWELL_X_EXT, T.NWELL_Y1),
+        Rect("m1", 0, T.VSS_Y - T.RAIL_W / 2, width, T.VSS_Y + T.RAIL_W / 2, "VSS"),
+        Rect("m1", 0, T.VDD_Y - T.RAIL_W / 2, width, T.VDD_Y + T.RAIL_W / 2, "VDD"),
+    ]
+    for layer, ya, yb, ma, mb in (
+        ("psubdiff", T.PRING_Y0, T.PRING_Y1, T.PRING_MID_Y0, T.PRING_MID_Y1),
+        ("nsubdiff", T.NRING_MID_Y0, T.NRING_MID_Y1, T.NRING_Y0, T.NRING_Y1),
+    ):
+        lo, hi = min(ya, ma), max(yb, mb)
+        rects += [
+            Rect(layer, x0, ya, x1, yb),                 # one horizontal side
+            Rect(layer, x0, ma, x1, mb),                 # the other
+            Rect(layer, -h, lo, h, hi),                  # left side, shared with the neighbour
+            Rect(layer, width - h, lo, width + h, hi),   # right side
+        ]
+    if tapped:
+        for k in range(round(width / T.SITE_W)):
+            x = T.site_x(k)
+            rects.append(Rect("psc", x - s, T.VSS_Y - s, x + s, T.VSS_Y + s))
+            rects.append(Rect("nsc", x - s, T.VDD_Y - s, x + s, T.VDD_Y + s))
+    return rects
+
+
+@dataclass
+class Stack:
+    """One diffusion strip with its gates and contact columns, left to right."""
+    rects: list[Rect]
+    gate_x: list[float]            # gate centres, in order
+    cont_x: list[tuple[float, float]]  # contact column x0, x1, in order
+    cont_y: tuple[float, float]    # contact column y0, y1 (cut area)
+
+
+def mos_stack(kind: str, x0: float, items: list[tuple[str, str]], w: float) -> Stack:
+    """Draw a stack: items are ('c', net) contact columns and ('g', net) gates.
+
+    Gates get a poly contact between the device and the inner ring side (the ring is
+    closed, so poly never leaves it); its Metal1 pad carries the gate net.
+    """
+    n = kind == "n"
+    if n:
+        dy0, dy1 = T.NMOS_Y0, T.NMOS_Y0 + w
+        cy0, cy1 = dy0 + T.CONT_ENC_ACT, min(dy1 - T.CONT_ENC_ACT, T.NDEV_CONT_Y1)
+        py0, py1 = dy0 - T.GAT_C, T.NPC_Y0 + T.CONT + T.CNT_D
+        pc0 = T.NPC_Y0
+    else:
+        dy0, dy1 = T.PMOS_Y1 - w, T.PMOS_Y1
+        cy0, cy1 = max(dy0 + T.CONT_ENC_ACT, T.PDEV_CONT_Y0), dy1 - T.CONT_ENC_ACT
+        py0, py1 = T.PPC_Y0 - T.CNT_D, dy1 + T.GAT_C
+        pc0 = T.PPC_Y0
+    diff, cont = ("ndiff", "ndc") if n else ("pdiff", "pdc")
+    rects, gate_x, cont_x = [], [], []
+    x, prev = x0, None
+    for what, net in items:
+        if what == "c":
+            a = x + (T.CONT_ENC_ACT if prev is None else T.CNT_F)
+            cont_x.append((a, a + T.CONT))
+            rects.append(Rect(cont, a, cy0, a + T.CONT, cy1))
+            rects.append(Rect("m1", a, cy0 - T.M1_ENDCAP, a + T.CONT, cy1 + T.M1_ENDCAP, net))
+            x = a + T.CONT
+        elif what == "g":
+            a = x + ({None: T.ACT_C_EXT, "c": T.CNT_F, "g": T.GAT_B}[prev])
+            xc = a + T.GAT_L / 2
+            gate_x.append(xc)
+            half_pad = T.CONT / 2 + T.CNT_D
+            rects += [
+                Rect("poly", a, py0, a + T.GAT_L, py1),
+                Rect("poly", xc - half_pad, pc0 - T.CNT_D, xc + half_pad, pc0 + T.CONT + T.CNT_D),
+                Rect("pc", xc - T.CONT / 2, pc0, xc + T.CONT / 2, pc0 + T.CONT),
+                Rect("m1", xc - T.CONT / 2, pc0 - T.M1_ENDCAP, xc + T.CONT / 2, pc0 + T.CONT + T.M1_ENDCAP, net),
+            ]
+            x = a + T.GAT_L
+        else:
+            raise ValueError(f"stack item must be 'c' or 'g', got {what!r}")
+        prev = what
+    x_end = x + (T.CONT_ENC_ACT if prev == "c" else T.ACT_C_EXT)
+    rects.insert(0, Rect(diff, x0, dy0, x_end, dy1))
+    return Stack(rects, gate_x, cont_x, (cy0, cy1))

@@ -1,0 +1,72 @@
+"""The kit's KLayout DRC and LVS, with verdicts read from their reports.
+
+run_lvs.py can exit 0 on a mismatch and run_drc.py's exit code says nothing about
+which rules fired, so both verdicts come from the files they write.
+"""
+import re
+import shutil
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import JlcError, paths
+from .run import run
+
+
+@dataclass
+class DrcResult:
+    errors: int
+    by_rule: Counter = field(default_factory=Counter)
+    seconds: float = 0.0
+    report: Path | None = None
+
+
+def drc_violations(lyrdb: Path) -> Counter:
+    """Violations per rule in a KLayout report database."""
+    root = ET.parse(lyrdb).getroot()
+    items = root.find("items")
+    if items is None:
+        return Counter()
+    return Counter(i.findtext("category", "").strip("'") for i in items.findall("item"))
+
+
+def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+    """Kit run_drc.py --no_density on `top` of `gds`; errors counted from the .lyrdb."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    t0 = time.monotonic()
+    run(top, [paths.KIT_PYTHON, str(paths.KIT_DRC), f"--path={gds}", f"--topcell={top}",
+              f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"],
+        run_dir.parent, run_dir.parent / f"{run_dir.name}.log", timeout=1800, check=False)
+    dt = time.monotonic() - t0
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        raise JlcError(top, f"kit DRC wrote no report (log {run_dir.parent / (run_dir.name + '.log')})")
+    by_rule = drc_violations(reports[0])
+    return DrcResult(sum(by_rule.values()), by_rule, dt, reports[0])
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    outcome: str
+    seconds: float = 0.0
+
+
+def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
+    """Kit run_lvs.py; the verdict is the 'Outcome' line of its log, not the exit code."""
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    t0 = time.monotonic()
+    cmd = [paths.KIT_PYTHON, str(paths.KIT_LVS), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", f"--run_dir={run_dir}"]
+    if deep:
+        cmd.append("--run_mode=deep")
+    out = run(top, cmd, run_dir.parent, run_dir.parent / f"{run_dir.name}.log", timeout=1800, check=False)
+    m = re.search(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|", out)
+    outcome = m.group(1) if m else "no Outcome line in the log"
+    return LvsResult("PASS" in outcome and "netlists match" in outcome, outcome, time.monotonic() - t0)
