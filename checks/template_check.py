@@ -117,8 +117,11 @@ class Deck:
             self.fail("TPL.nwell", where, f"NWell differs from the band y {T.NWELL_Y0}..{T.NWELL_Y1} "
                                           f"at {(got ^ want).bbox()}")
 
-        # Taps: one Cont per site centre on each rail side, under the rail metal.
-        cont = self.r["Cont"]
+        # Taps: one Cont per site centre on each rail side, under the rail metal.  Only
+        # the cell's own Cont counts: the row across a shared rail has its own taps.
+        li = self.layout.find_layer(*L["Cont"])
+        master = self.layout.cell(cell.full_name)
+        cont = db.Region(master.begin_shapes_rec(li)).transformed(t) if li is not None else db.Region()
         s = T.CONT / 2
         for k in range(cell.sites):
             x = T.site_x(k)

@@ -34,6 +34,7 @@ class Cell:
     function: dict[str, str] = field(default_factory=dict)   # output -> Verilog expr
     tapped: bool = True            # rail-side ring contacts (tapless fillers: False)
     description: str = ""
+    kit_cell: str | None = None    # the kit's nearest cell, for comparison only
 
     @property
     def full_name(self) -> str:

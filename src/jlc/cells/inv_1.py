@@ -27,5 +27,6 @@ def build() -> Cell:
         pins=[Pin("A", "input"), Pin("Y", "output"), *POWER_PINS],
         rects=n.rects + p.rects + routing,
         function={"Y": "!A"},
+        kit_cell="sg13g2_inv_1",
         description="Inverter, drive 1.",
     )

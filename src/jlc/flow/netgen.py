@@ -26,3 +26,35 @@ def lvs(layout: Path, schematic: Path, top: str, work: Path) -> NetgenResult:
     finals = [l for l in text.splitlines() if l.startswith("Final result")]
     verdict = finals[-1] if finals else "no 'Final result' line in the netgen report"
     return NetgenResult("Circuits match uniquely." in verdict, verdict, time.monotonic() - t0)
+
+
+def spice_ports_and_devices(netlist: Path, top: str) -> tuple[list[str], int]:
+    """Ports of subcircuit `top` and how many device (X/M) cards it has."""
+    ports, devices, inside = [], 0, False
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and w[1] == top:
+            ports, inside = w[2:], True
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0] in "XxMm":
+            devices += 1
+    return ports, devices
+
+
+def lvs_no_devices(layout: Path, schematic: Path, top: str) -> NetgenResult:
+    """Tap and fill cells: netgen has nothing to compare ("no elements"), so compare
+    what there is: the same ports, distinct rails, and no device in either netlist."""
+    lp, ld = spice_ports_and_devices(layout, top)
+    sp, sd = spice_ports_and_devices(schematic, top)
+    problems = []
+    if sorted(lp) != sorted(sp):
+        problems.append(f"ports differ: layout {lp} schematic {sp}")
+    if ld or sd:
+        problems.append(f"devices found: layout {ld} schematic {sd}")
+    if len(set(lp)) != len(lp):
+        problems.append("a port appears twice (rails shorted?)")
+    verdict = "; ".join(problems) or f"no devices in either netlist, ports match: {' '.join(sorted(lp))}"
+    return NetgenResult(not problems, verdict, 0.0)

@@ -1,0 +1,124 @@
+"""jlc: build and check the jlc_sg13g2 library.
+
+  jlc signoff [CELL ...]   draw every (or the named) cell and run its whole spine
+  jlc views                write views/lef, views/verilog, views/cdl from the cell data
+  jlc array                abutment array: kit DRC, template check, kit LVS (deep)
+  jlc report               reports/signoff.md from the stored results
+  jlc all                  views, signoff of every cell, array, report
+"""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import JlcError, LIBRARY, cells, paths, signoff
+from .views.cdl import library_cdl
+from .views.common import write_atomic
+from .views.lef import library_lef
+from .views.verilog import library_verilog
+
+
+def nproc() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def view_paths() -> dict[str, Path]:
+    return {"lef": paths.VIEWS / "lef" / f"{LIBRARY}.lef",
+            "verilog": paths.VIEWS / "verilog" / f"{LIBRARY}.v",
+            "cdl": paths.VIEWS / "cdl" / f"{LIBRARY}.cdl"}
+
+
+def render_views(cs) -> dict[str, str]:
+    return {"lef": library_lef(cs), "verilog": library_verilog(cs), "cdl": library_cdl(cs)}
+
+
+def cmd_views(args) -> int:
+    cs = cells.all_cells()
+    for kind, text in render_views(cs).items():
+        print(f"wrote {write_atomic(view_paths()[kind], text).relative_to(paths.ROOT)}")
+    return 0
+
+
+def _one(name: str) -> dict:
+    """Worker: one cell's spine.  Errors come back as data, not tracebacks."""
+    try:
+        return signoff.run_cell(cells.get(name), view_paths()["verilog"])
+    except JlcError as e:
+        return {"cell": f"jlc_{name.removeprefix('jlc_')}", "failures": [str(e)], "error": True}
+
+
+def cmd_signoff(args) -> int:
+    names = args.cells or cells.NAMES
+    for n in names:
+        cells.get(n)            # unknown or invalid cells fail here, before any work
+    if not view_paths()["verilog"].exists():
+        cmd_views(args)
+    jobs = min(args.jobs or nproc(), len(names))
+    print(f"signoff: {len(names)} cell(s) on {jobs} process(es)", flush=True)
+    failed, t0 = 0, time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(_one, n): n for n in names}
+        for done, fut in enumerate(as_completed(futures), 1):
+            res = fut.result()
+            status = "ok" if not res["failures"] else "FAIL"
+            extra = ""
+            if "kit_drc" in res:
+                extra = (f" DRC {res['kit_drc']['errors']} ({res['kit_drc']['seconds']} s),"
+                         f" LVS {res['kit_lvs']['seconds']} s")
+            print(f"[{done}/{len(names)}] {res['cell']}: {status}{extra} "
+                  f"({time.monotonic() - t0:.0f} s)", flush=True)
+            for f in res["failures"]:
+                print(f"    {f}", flush=True)
+            failed += bool(res["failures"])
+    return 1 if failed else 0
+
+
+def cmd_array(args) -> int:
+    from . import abutment
+    res = abutment.run(cells.all_cells())
+    for f in res["failures"]:
+        print(f"    {f}")
+    print(f"array {res['top']}: {res['instances']} instances, kit DRC {res['kit_drc']['errors']} "
+          f"({res['kit_drc']['seconds']} s), template {res['template']['result']}, "
+          f"kit LVS {res['kit_lvs']['outcome']}")
+    return 1 if res["failures"] else 0
+
+
+def cmd_report(args) -> int:
+    from .views.report import write_signoff
+    print(f"wrote {write_signoff().relative_to(paths.ROOT)}")
+    return 0
+
+
+def cmd_all(args) -> int:
+    rc = cmd_views(args)
+    rc |= cmd_signoff(args)
+    rc |= cmd_array(args)
+    rc |= cmd_report(args)
+    return rc
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="jlc", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, fn in (("signoff", cmd_signoff), ("views", cmd_views), ("array", cmd_array),
+                     ("report", cmd_report), ("all", cmd_all)):
+        p = sub.add_parser(name)
+        p.set_defaults(fn=fn, cells=[], jobs=0)
+        if name in ("signoff",):
+            p.add_argument("cells", nargs="*", help="cell names (default: all)")
+        if name in ("signoff", "all"):
+            p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    args = ap.parse_args(argv)
+    try:
+        return args.fn(args)
+    except JlcError as e:
+        print(f"jlc: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+"""ngspice 45 with the kit's models: decks run in a folder holding the kit's .spiceinit."""
+import re
+import shutil
+from pathlib import Path
+
+from .. import JlcError, paths
+from .run import run
+
+# The kit's corner names -> ngspice model section, supply and temperature.
+CORNERS = {
+    "typ_1p20V_25C": ("mos_tt", 1.20, 25.0),
+    "slow_1p08V_125C": ("mos_ss", 1.08, 125.0),
+    "fast_1p32V_m40C": ("mos_ff", 1.32, -40.0),
+}
+
+
+def corner(name: str) -> tuple[str, float, float]:
+    if name not in CORNERS:
+        raise JlcError(None, f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def simulate(cell: str, deck: str, work: Path, name: str) -> dict[str, float]:
+    """Run `deck` in batch; return its .meas results by (lower-case) name."""
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(paths.SPICEINIT, work / ".spiceinit")
+    (work / f"{name}.cir").write_text(deck)
+    out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=600)
+    if re.search(r"^\s*Error", out, re.M | re.I) or "simulation(s) aborted" in out:
+        raise JlcError(cell, f"ngspice reported an error (log {work / (name + '.log')})")
+    meas = {m.group(1).lower(): float(m.group(2))
+            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    failed = re.findall(r"^\s*(\w+)\s*=\s*failed", out, re.M) + re.findall(r"meas\w*\s+(\w+)\s+failed", out, re.I)
+    if failed:
+        raise JlcError(cell, f"ngspice measurement(s) failed: {', '.join(failed)} (log {work / (name + '.log')})")
+    return meas

@@ -1,0 +1,98 @@
+"""Abutment arrays: every cell beside every other, R0 and MX rows, left-right flips,
+at true pitch, from the drawn cell GDS (klayout.db)."""
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import JlcError, paths
+from .. import template as T
+from ..cells.base import Cell
+from .render import ports
+
+TOP = "jlc_abut"
+M1_TEXT = (8, 25)   # the kit's Metal1 text layer: labels name top-level nets for LVS
+
+
+def um(v: float) -> int:
+    return int(round(v * 1000))
+
+
+def neighbour_sequence(cells: list[Cell]) -> list[tuple[Cell, bool]]:
+    """A row in which every ordered pair of (cell, flipped) variants stands side by side."""
+    variants = [(c, flip) for c in cells for flip in (False, True)]
+    row = []
+    for a in variants:
+        for b in variants:
+            row += [a, b]
+    return row
+
+
+def build(cells: list[Cell], out: Path, rows: int = 3) -> Path:
+    """Write the array GDS: rows alternate R0 and MX and share their rails."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    masters = {}
+    for c in cells:
+        src = paths.gds(c.full_name)
+        if not src.exists():
+            raise JlcError(c.full_name, f"no GDS at {src}: draw the cell first")
+        layout.read(str(src))
+        masters[c.name] = layout.cell(c.full_name)
+    top = layout.create_cell(TOP)
+    text = layout.layer(*M1_TEXT)
+    seq = neighbour_sequence(cells)
+    k = 0
+    for r in range(rows):
+        mirror_x = r % 2 == 1          # MX row: VDD at the bottom, shared with the row below
+        y = (r + 1) * T.CELL_H if mirror_x else r * T.CELL_H
+        # shift each row's sequence so different pairs meet across rows too
+        row = seq[r:] + seq[:r]
+        x = 0.0
+        for cell, flip in row:
+            w = cell.width
+            # flip left-right = mirror about y (rotate 180 + mirror x), placed back in its slot
+            if flip and mirror_x:
+                t = db.Trans(db.Trans.R180, db.Vector(um(x + w), um(y)))
+            elif flip:
+                t = db.Trans(db.Trans.M90, db.Vector(um(x + w), um(y)))
+            elif mirror_x:
+                t = db.Trans(db.Trans.M0, db.Vector(um(x), um(y)))
+            else:
+                t = db.Trans(db.Trans.R0, db.Vector(um(x), um(y)))
+            top.insert(db.CellInstArray(masters[cell.name].cell_index(), t))
+            # Label each signal pin so LVS sees it used: net <pin>_<instance number>.
+            for port in ports(cell):
+                if port.use == "signal":
+                    at = t * db.Point(um(port.x), um(port.y))
+                    top.shapes(text).insert(db.Text(f"{port.name}_{k}", db.Trans(at.to_v())))
+            k += 1
+            x += w
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp.gds")
+    layout.write(str(tmp))
+    tmp.replace(out)
+    return out
+
+
+def placements(cells: list[Cell], rows: int = 3) -> list[tuple[int, Cell]]:
+    """(row, cell) of every instance, in build() order."""
+    seq = neighbour_sequence(cells)
+    return [(r, c) for r in range(rows) for c, _ in (seq[r:] + seq[:r])]
+
+
+def cdl(cells: list[Cell], cell_cdl_text: str, rows: int = 3) -> str:
+    """The array's netlist: R0/MX row pairs share their VDD rail (and NWell); every VSS
+    rail is one net through the p+ rings and the substrate; every input and output
+    pin of every instance is a net of its own."""
+    pins = [f"{p.name}_{k}" for k, (_, c) in enumerate(placements(cells, rows))
+            for p in c.pins if p.use == "signal"]
+    lines, k = [f".SUBCKT {TOP} {' '.join(pins)}"], 0
+    for r, c in placements(cells, rows):
+        vss = "VSS"
+        vdd = f"VDD{r // 2}"           # rows 0,1 | 2,3 ...
+        nets = [f"{p.name}_{k}" if p.use == "signal" else (vdd if p.name == "VDD" else vss)
+                for p in c.pins]
+        lines.append(f"X{k} {' '.join(nets)} {c.full_name}")
+        k += 1
+    lines.append(".ENDS")
+    return cell_cdl_text + "\n" + "\n".join(lines) + "\n"

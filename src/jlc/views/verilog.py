@@ -1,0 +1,41 @@
+"""Verilog functional models with specify blocks, one path per input-to-output arc."""
+import re
+
+from .. import LIBRARY
+from ..cells.base import Cell
+
+
+def verilog_expr(liberty_function: str) -> str:
+    """Liberty function syntax (! * + ^) to a Verilog expression."""
+    return liberty_function.replace("!", "~").replace("*", "&").replace("+", "|")
+
+
+def support(function: str) -> list[str]:
+    return sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)))
+
+
+def module(cell: Cell) -> str:
+    ports = [p.name for p in cell.pins if p.use == "signal"]
+    power = "`ifdef USE_POWER_PINS\n  " + (", " if ports else "") + "VDD, VSS\n`endif"
+    lines = ["`celldefine", f"module {cell.full_name} ({', '.join(ports)}\n{power}\n);"]
+    lines.append(f"  // {cell.description}")
+    for p in cell.pins:
+        if p.use == "signal":
+            lines.append(f"  {p.direction} {p.name};")
+    lines.append("`ifdef USE_POWER_PINS\n  inout VDD, VSS;\n`endif")
+    for out, fn in cell.function.items():
+        lines.append(f"  assign {out} = {verilog_expr(fn)};")
+    arcs = [(i, o) for o, fn in cell.function.items() for i in support(fn)]
+    if arcs:
+        lines.append("  specify")
+        lines += [f"    ({i} => {o}) = (0.0, 0.0);" for i, o in arcs]
+        lines.append("  endspecify")
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def library_verilog(cells: list[Cell]) -> str:
+    head = (f"// {LIBRARY} -- functional models, generated from src/jlc/cells by jlc; do not edit.\n"
+            "// Path delays in the specify blocks are placeholders: timing comes from the Liberty views.\n"
+            "`timescale 1ns / 1ps\n\n")
+    return head + "\n".join(module(c) for c in cells)
