@@ -1,5 +1,6 @@
 """jlc: build and check the jlc_sg13g2 library.
 
+  jlc draw [CELL ...]      draw and extract every (or the named) cell with Magic
   jlc signoff [CELL ...]   draw every (or the named) cell and run its whole spine
   jlc views                write views/lef, views/verilog, views/cdl from the cell data
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
@@ -49,17 +50,34 @@ def _one(name: str) -> dict:
         return {"cell": f"jlc_{name.removeprefix('jlc_')}", "failures": [str(e)], "error": True}
 
 
+def _draw(name: str) -> dict:
+    try:
+        res = signoff.draw(cells.get(name))
+        return {"cell": f"jlc_{name}", "failures": [], **res}
+    except JlcError as e:
+        return {"cell": f"jlc_{name}", "failures": [str(e)], "error": True}
+
+
+def cmd_draw(args) -> int:
+    return _parallel("draw", _draw, args)
+
+
 def cmd_signoff(args) -> int:
+    if not view_paths()["verilog"].exists():
+        cmd_views(args)
+    return _parallel("signoff", _one, args)
+
+
+def _parallel(what: str, worker, args) -> int:
+    """Run worker over the cells on nproc processes, one progress line per cell."""
     names = args.cells or cells.NAMES
     for n in names:
         cells.get(n)            # unknown or invalid cells fail here, before any work
-    if not view_paths()["verilog"].exists():
-        cmd_views(args)
     jobs = min(args.jobs or nproc(), len(names))
-    print(f"signoff: {len(names)} cell(s) on {jobs} process(es)", flush=True)
+    print(f"{what}: {len(names)} cell(s) on {jobs} process(es)", flush=True)
     failed, t0 = 0, time.monotonic()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_one, n): n for n in names}
+        futures = {pool.submit(worker, n): n for n in names}
         for done, fut in enumerate(as_completed(futures), 1):
             res = fut.result()
             status = "ok" if not res["failures"] else "FAIL"
@@ -104,13 +122,13 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="jlc", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name, fn in (("signoff", cmd_signoff), ("views", cmd_views), ("array", cmd_array),
+    for name, fn in (("draw", cmd_draw), ("signoff", cmd_signoff), ("views", cmd_views), ("array", cmd_array),
                      ("report", cmd_report), ("all", cmd_all)):
         p = sub.add_parser(name)
         p.set_defaults(fn=fn, cells=[], jobs=0)
-        if name in ("signoff",):
+        if name in ("draw", "signoff"):
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
-        if name in ("signoff", "all"):
+        if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
     args = ap.parse_args(argv)
     try:

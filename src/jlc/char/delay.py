@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from .. import paths
 from ..cells.base import Cell
 from ..flow import ngspice
-from .function import header
+from ..cells import get
+from .function import header, pex_netlist
 
 PRE = "jlc_inv_1"
 
@@ -22,9 +23,9 @@ def inverter_delay(cell: Cell, corner_name: str, load: float = 10e-15) -> Delay:
     """tpLH/tpHL of a single-input inverting cell driving `load`."""
     if (cell.inputs, cell.outputs) != (["A"], ["Y"]):
         raise ValueError(f"{cell.full_name}: inverter_delay needs one input A and one output Y")
-    head, vdd = header(paths.cell_dir(cell.full_name) / f"{cell.full_name}.pex.spice", corner_name)
+    head, vdd = header(pex_netlist(cell), corner_name)
     if cell.full_name != PRE:
-        head += f".include {(paths.cell_dir(PRE) / f'{PRE}.pex.spice').resolve()}\n"
+        head += f".include {pex_netlist(get(PRE)).resolve()}\n"
     h = vdd / 2
     deck = f"""{head}VDD VDD 0 {vdd}
 VSS VSS 0 0

@@ -72,8 +72,13 @@ def header(netlist: Path, corner_name: str) -> tuple[str, float]:
     return text, vdd
 
 
-def spice_outputs(cell: Cell, vecs: list[dict[str, int]], corner_name: str, work: Path) -> list[str]:
-    head, vdd = header(paths.cell_dir(cell.full_name) / f"{cell.full_name}.pex.spice", corner_name)
+def pex_netlist(cell: Cell) -> Path:
+    return paths.cell_dir(cell.full_name) / f"{cell.full_name}.pex.spice"
+
+
+def spice_outputs(cell: Cell, vecs: list[dict[str, int]], corner_name: str, work: Path,
+                  netlist: Path) -> list[str]:
+    head, vdd = header(netlist, corner_name)
     ports = [p.name for p in cell.pins]
     lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
     for i in cell.inputs:
@@ -98,22 +103,19 @@ def spice_outputs(cell: Cell, vecs: list[dict[str, int]], corner_name: str, work
     return out
 
 
-def check_logic(cell: Cell, corner_name: str, verilog: Path) -> FunctionResult:
-    work = paths.cell_dir(cell.full_name) / "func"
-    work.mkdir(parents=True, exist_ok=True)
+def check_logic(cell: Cell, corner_name: str, verilog: Path, work: Path, netlist: Path) -> FunctionResult:
     vecs = vectors(cell.inputs)
     want = verilog_outputs(cell, vecs, verilog, work)
-    got = spice_outputs(cell, vecs, corner_name, work)
+    got = spice_outputs(cell, vecs, corner_name, work, netlist)
     table = [("".join(str(v[i]) for i in cell.inputs), g, w) for v, g, w in zip(vecs, got, want)]
     bad = [t for t in table if t[1] != t[2]]
     detail = "; ".join(f"in {i}: spice {g} verilog {w}" for i, g, w in bad)
     return FunctionResult(corner_name, not bad, table, detail)
 
 
-def check_no_logic(cell: Cell, corner_name: str) -> FunctionResult:
+def check_no_logic(cell: Cell, corner_name: str, work: Path, netlist: Path) -> FunctionResult:
     """DC: supply current of a cell without devices must be leakage-free (< LEAK_LIMIT)."""
-    work = paths.cell_dir(cell.full_name) / "func"
-    head, vdd = header(paths.cell_dir(cell.full_name) / f"{cell.full_name}.pex.spice", corner_name)
+    head, vdd = header(netlist, corner_name)
     deck = (f"{head}VDD VDD 0 {vdd}\nVSS VSS 0 0\nXDUT VDD VSS {cell.full_name}\n"
             ".control\nop\nlet i_vdd = i(VDD)\nprint i_vdd\n.endc\n.end\n")
     meas = ngspice.simulate(cell.full_name, deck, work, f"dc_{corner_name}")
@@ -122,5 +124,12 @@ def check_no_logic(cell: Cell, corner_name: str) -> FunctionResult:
     return FunctionResult(corner_name, ok, [], f"|I(VDD)| = {i:.3g} A at {vdd} V (limit {LEAK_LIMIT:g} A)")
 
 
-def check(cell: Cell, corner_name: str, verilog: Path) -> FunctionResult:
-    return check_logic(cell, corner_name, verilog) if cell.kind == "logic" else check_no_logic(cell, corner_name)
+def check(cell: Cell, corner_name: str, verilog: Path, work: Path | None = None,
+          netlist: Path | None = None) -> FunctionResult:
+    """The cell's post-layout function at one corner, in its own folder (corners run in parallel)."""
+    work = work or paths.cell_dir(cell.full_name) / "func" / corner_name
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = netlist or pex_netlist(cell)
+    if cell.kind == "logic":
+        return check_logic(cell, corner_name, verilog, work, netlist)
+    return check_no_logic(cell, corner_name, work, netlist)

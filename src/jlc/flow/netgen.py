@@ -25,7 +25,10 @@ def lvs(layout: Path, schematic: Path, top: str, work: Path) -> NetgenResult:
     text = report.read_text() if report.exists() else ""
     finals = [l for l in text.splitlines() if l.startswith("Final result")]
     verdict = finals[-1] if finals else "no 'Final result' line in the netgen report"
-    return NetgenResult("Circuits match uniquely." in verdict, verdict, time.monotonic() - t0)
+    # "match uniquely" is topology only: netgen reports W/L outside tolerance after it.
+    if "Property errors were found" in text:
+        verdict += " -- but property errors were found"
+    return NetgenResult(verdict == "Final result: Circuits match uniquely.", verdict, time.monotonic() - t0)
 
 
 def spice_ports_and_devices(netlist: Path, top: str) -> tuple[list[str], int]:

@@ -1,0 +1,50 @@
+"""Level 3: our template deck (checks/template_check.py) on every cell and the array."""
+import pytest
+
+from jlc import paths
+from jlc import template as T
+from jlc.layout import array
+from jlc.signoff import template_check
+
+from conftest import CELL_NAMES
+from damage import ACTIV, CONT, NWELL, cut, add
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_template_passes(name, tmp_path):
+    r = template_check(paths.gds(f"jlc_{name}"), f"jlc_{name}", tmp_path / "r.txt")
+    assert r["passed"], r
+
+
+def test_template_passes_on_abutment_array(tmp_path):
+    r = template_check(paths.BUILD / "array" / f"{array.TOP}.gds", array.TOP, tmp_path / "r.txt")
+    assert r["passed"], r
+
+
+@pytest.mark.parametrize("segment", [
+    (-0.2, 0.6, 0.2, 1.0),                                   # p+ ring, left side
+    (0.9, T.PRING_MID_Y0 - 0.05, 1.1, T.PRING_MID_Y1 + 0.05),  # p+ ring, inner side
+    (1.7, 3.0, 2.1, 3.5),                                    # n+ ring, right side
+])
+def test_catches_a_removed_ring_segment(tmp_path, segment):
+    bad = cut(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", ACTIV, *segment)
+    r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
+    assert not r["passed"] and any("TPL.ring" in v or "TPL.closed" in v for v in r["violations"]), r
+
+
+def test_catches_a_missing_tap(tmp_path):
+    bad = cut(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", CONT, 0.1, -0.1, 0.4, 0.1)
+    r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
+    assert not r["passed"] and any("TPL.tap" in v for v in r["violations"]), r
+
+
+def test_catches_a_tap_in_a_tapless_filler(tmp_path):
+    bad = add(paths.gds("jlc_fill_1"), tmp_path / "bad.gds", CONT, 0.16, -0.08, 0.32, 0.08)
+    r = template_check(bad, "jlc_fill_1", tmp_path / "r.txt")
+    assert not r["passed"] and any("tapless" in v for v in r["violations"]), r
+
+
+def test_catches_a_moved_nwell_edge(tmp_path):
+    bad = add(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", NWELL, -0.365, T.NWELL_Y0 - 0.1, 2.285, T.NWELL_Y0)
+    r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
+    assert not r["passed"] and any("TPL.nwell" in v for v in r["violations"]), r
