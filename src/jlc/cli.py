@@ -18,6 +18,7 @@ from . import JlcError, LIBRARY, cells, paths, signoff
 from .views.cdl import library_cdl
 from .views.common import write_atomic
 from .views.lef import library_lef
+from .views import template_doc
 from .views.verilog import library_verilog
 
 
@@ -28,11 +29,13 @@ def nproc() -> int:
 def view_paths() -> dict[str, Path]:
     return {"lef": paths.VIEWS / "lef" / f"{LIBRARY}.lef",
             "verilog": paths.VIEWS / "verilog" / f"{LIBRARY}.v",
-            "cdl": paths.VIEWS / "cdl" / f"{LIBRARY}.cdl"}
+            "cdl": paths.VIEWS / "cdl" / f"{LIBRARY}.cdl",
+            "template": paths.DOCS / "template.md"}
 
 
 def render_views(cs) -> dict[str, str]:
-    return {"lef": library_lef(cs), "verilog": library_verilog(cs), "cdl": library_cdl(cs)}
+    return {"lef": library_lef(cs), "verilog": library_verilog(cs), "cdl": library_cdl(cs),
+            "template": template_doc.render()}
 
 
 def cmd_views(args) -> int:

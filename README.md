@@ -1,0 +1,48 @@
+# jacketed-logic-cells (`jlc_sg13g2`)
+
+A small, hardened standard-cell library for the IHP SG13G2 130 nm open kit, generated in Python.
+Every row cell sits on our own 5.04 um template with a closed p+ guard ring around its NMOS
+devices and a closed n+ ring around its PMOS devices, tied to the rails by a tap in every cell.
+Each cell counts only once it is clean in the kit's DRC and LVS, works after extraction, and
+abuts its neighbours; `reports/signoff.md` holds the measured results.
+
+## Two commands
+```
+make         # venv + package, copy the reference documents, draw/extract/check every cell,
+             # write the views (LEF, Verilog, CDL, docs/template.md), abutment array, report
+make test    # the test suite (draws the cells itself, runs every check and its damaged-copy twin)
+```
+`.ci/run` calls `make test`. Both run their work on all cores `nproc` gives. The Python packages
+(jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in the repo; the EDA tools and the kit
+are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
+one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc report`, `jlc all`.
+
+## Tools and kit (as measured on this machine kind)
+- IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
+  `PDK=ihp-sg13g2`, which the kit's `.spiceinit` needs).
+- Magic 8.3.629 (draw, Magic DRC, extraction), netgen 1.5.321 (LVS against our schematics),
+  KLayout 0.30.8 via `/opt/eda/bin/python` for the kit's `run_drc.py` / `run_lvs.py`,
+  ngspice 45 with the kit's PSP OSDI models, Icarus Verilog 13.
+- Python 3.11 for the package; KLayout's Python module from PyPI (`klayout` 0.30.x) for our
+  template deck and the abutment arrays. Every package the specification names was available;
+  none was replaced.
+
+## Where things are
+| path | what |
+|---|---|
+| `src/jlc/template.py` | every number of the row template (one place); `docs/template.md` is generated from it |
+| `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its hand-written `.spice` schematic |
+| `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
+| `src/jlc/flow/` | thin wrappers: magic, netgen, kit KLayout DRC/LVS (verdicts read from their reports), ngspice |
+| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay bench |
+| `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
+| `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
+| `views/` | committed LEF, Verilog, CDL (rebuilt by `make`, compared in `make test`) |
+| `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
+| `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function |
+| `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
+
+## Library contract
+Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_1p20V_25C`,
+`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells so far: `jlc_inv_1`, `jlc_tap`, `jlc_fill_1`.
