@@ -8,7 +8,64 @@ module jlc_inv_1 (A, Y
   , VDD, VSS
 `endif
 );
-  // Inverter, drive 1.
+  // Inverter, drive 1 (1 finger).
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_inv_2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Inverter, drive 2 (2 fingers).
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_inv_4 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Inverter, drive 4 (4 fingers).
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_inv_8 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Inverter, drive 8 (8 fingers).
   input A;
   output Y;
 `ifdef USE_POWER_PINS

@@ -4,15 +4,22 @@ from importlib import import_module
 from .. import JlcError
 from .base import Cell
 
-NAMES = ["inv_1", "tap", "fill_1"]
+# cell name -> (family module, builder): one module per family, every view side by side.
+REGISTRY = {
+    "inv_1": ("inv", "build_1"), "inv_2": ("inv", "build_2"),
+    "inv_4": ("inv", "build_4"), "inv_8": ("inv", "build_8"),
+    "tap": ("tap", "build"), "fill_1": ("fill_1", "build"),
+}
+NAMES = list(REGISTRY)
 
 
 def get(name: str) -> Cell:
     """The validated cell `name` (with or without the jlc_ prefix)."""
     short = name.removeprefix("jlc_")
-    if short not in NAMES:
+    if short not in REGISTRY:
         raise JlcError(name, f"unknown cell (known: {', '.join(NAMES)})")
-    return import_module(f".{short}", __name__).build().validate()
+    module, builder = REGISTRY[short]
+    return getattr(import_module(f".{module}", __name__), builder)().validate()
 
 
 def all_cells() -> list[Cell]:

@@ -1,0 +1,12 @@
+* jlc_inv_4 -- hand-written schematic (not derived from the layout)
+* Y = !A ; 4 fingers of Wn 0.74 / Wp 1.12 (the kit inv_1's devices)
+.subckt jlc_inv_4 A Y VDD VSS
+XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends

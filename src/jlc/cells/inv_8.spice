@@ -1,0 +1,20 @@
+* jlc_inv_8 -- hand-written schematic (not derived from the layout)
+* Y = !A ; 8 fingers of Wn 0.74 / Wp 1.12 (the kit inv_1's devices)
+.subckt jlc_inv_8 A Y VDD VSS
+XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP4 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP5 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP6 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP7 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN4 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN5 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN6 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN7 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
