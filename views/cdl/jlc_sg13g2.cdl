@@ -41,8 +41,58 @@ MMN6 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MMN7 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 .ENDS
 
+.SUBCKT jlc_nand2_1 A B Y VDD VSS
+MMPA Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMPB Y B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNA Y A n1 VSS sg13_lv_nmos W=0.70u L=0.13u
+MMNB n1 B VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+.ENDS
+
+.SUBCKT jlc_nand4_1 A B C D Y VDD VSS
+MMPA Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMPB Y B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMPC Y C VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMPD Y D VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNA Y A n1 VSS sg13_lv_nmos W=0.66u L=0.13u
+MMNB n1 B n2 VSS sg13_lv_nmos W=0.70u L=0.13u
+MMNC n2 C n3 VSS sg13_lv_nmos W=0.74u L=0.13u
+MMND n3 D VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+.ENDS
+
+.SUBCKT jlc_nor2_1 A B Y VDD VSS
+MMPB n1 B VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMPA Y A n1 VDD sg13_lv_pmos W=1.32u L=0.13u
+MMNA Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMNB Y B VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+.ENDS
+
+.SUBCKT jlc_a21oi_1 A1 A2 B1 Y VDD VSS
+MMNA1 Y A1 n0 VSS sg13_lv_nmos W=0.70u L=0.13u
+MMNA2 n0 A2 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMNB1 Y B1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPA1 n1 A1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMPA2 n1 A2 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMPB1 Y B1 n1 VDD sg13_lv_pmos W=1.32u L=0.13u
+.ENDS
+
+.SUBCKT jlc_tiehi HI VDD VSS
+MMN X X VSS VSS sg13_lv_nmos W=0.36u L=0.13u
+MMP HI X VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS
+
+.SUBCKT jlc_tielo LO VDD VSS
+MMP X X VDD VDD sg13_lv_pmos W=0.50u L=0.13u
+MMN LO X VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+.ENDS
+
 .SUBCKT jlc_tap VDD VSS
 .ENDS
 
 .SUBCKT jlc_fill_1 VDD VSS
+.ENDS
+
+.SUBCKT jlc_fill_2 VDD VSS
+.ENDS
+
+.SUBCKT jlc_fill_4 VDD VSS
 .ENDS

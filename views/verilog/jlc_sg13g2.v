@@ -79,6 +79,126 @@ endmodule
 `endcelldefine
 
 `celldefine
+module jlc_nand2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-input NAND, drive 1; A (nearest Y) is the critical, fastest input.
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_nand4_1 (A, B, C, D, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 4-input NAND, drive 1; A (nearest Y) is the critical, fastest input.
+  input A;
+  input B;
+  input C;
+  input D;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A&B&C&D);
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+    (C => Y) = (0.0, 0.0);
+    (D => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_nor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-input NOR, drive 1; A (nearest Y) is the critical, fastest input.
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_a21oi_1 (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-1 AND-OR-invert, drive 1; A1 (nearest Y in the NMOS stack) is the critical input.
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 => Y) = (0.0, 0.0);
+    (A2 => Y) = (0.0, 0.0);
+    (B1 => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_tiehi (HI
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Tie high: HI = VDD through a PMOS whose gate a diode-connected NMOS holds low.
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_tielo (LO
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Tie low: LO = VSS through an NMOS whose gate a diode-connected PMOS holds high.
+  output LO;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module jlc_tap (
 `ifdef USE_POWER_PINS
   VDD, VSS
@@ -93,6 +213,32 @@ endmodule
 
 `celldefine
 module jlc_fill_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+);
+  // Filler: continues rails and rings, no taps, no devices.
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_fill_2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+);
+  // Filler: continues rails and rings, no taps, no devices.
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_fill_4 (
 `ifdef USE_POWER_PINS
   VDD, VSS
 `endif

@@ -8,7 +8,11 @@ from .base import Cell
 REGISTRY = {
     "inv_1": ("inv", "build_1"), "inv_2": ("inv", "build_2"),
     "inv_4": ("inv", "build_4"), "inv_8": ("inv", "build_8"),
-    "tap": ("tap", "build"), "fill_1": ("fill_1", "build"),
+    "nand2_1": ("nand", "build_2"), "nand4_1": ("nand", "build_4"),
+    "nor2_1": ("nor2", "build"), "a21oi_1": ("a21oi", "build"),
+    "tiehi": ("tie", "build_hi"), "tielo": ("tie", "build_lo"),
+    "tap": ("tap", "build"),
+    "fill_1": ("fill", "build"), "fill_2": ("fill", "build_2"), "fill_4": ("fill", "build_4"),
 }
 NAMES = list(REGISTRY)
 

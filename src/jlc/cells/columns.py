@@ -78,8 +78,8 @@ def runs(cols: list[Col], row: str) -> list[list[int]]:
 
 class ColumnCell:
     def __init__(self, name: str, cols: list[Col], wn: float, wp: float,
-                 rows: dict[str, str] | None = None):
-        self.name, self.cols, self.wn, self.wp = name, cols, wn, wp
+                 rows: dict[str, str] | None = None, pins: list[str] = ()):
+        self.name, self.cols, self.wn, self.wp, self.pins = name, cols, wn, wp, list(pins)
         self.rows = rows or {}
         self.err = lambda msg: JlcError(f"jlc_{name}", msg)
         self._check_spec()
@@ -110,8 +110,7 @@ class ColumnCell:
         return w
 
     def _heights(self, row: str) -> dict[int, float]:
-        """Diffusion height at each column of each run: a gate's own W; a contact the
-        widest of its neighbouring gates."""
+        """Diffusion height at each column of each run: a gate's own W."""
         h = {}
         for run in runs(self.cols, row):
             for k, i in enumerate(run):
@@ -121,7 +120,10 @@ class ColumnCell:
             for k, i in enumerate(run):
                 if self.cols[i].kind == "c":
                     near = [h[j] for j in run[max(0, k - 1):k + 2] if self.cols[j].kind == "g"]
-                    h[i] = max(near) if near else (self.wn if row == "n" else self.wp)
+                    # a contact spans its widest gate; bare diffusion between two gates
+                    # takes the narrower one, so it never comes Gat.d-close to a poly
+                    pick = min if _spec(self.cols[i], row) == "~" else max
+                    h[i] = pick(near) if near else (self.wn if row == "n" else self.wp)
         return h
 
     # -- placement ------------------------------------------------------------
@@ -172,6 +174,11 @@ class ColumnCell:
             for j in range(i):
                 x = max(x, xs[j] + self._min_dist(i, j))
             x += c.space
+            if c.kind == "g" and c.n == c.p and c.n in self.pins and self._mid_count(c.n) == 1:
+                # an input pin's bar must reach a Metal2 track: move right until it does
+                off = (x - T.SITE_W / 2) % T.SITE_W
+                if PIN_REACH - 0.005 < off < T.SITE_W - PIN_REACH:
+                    x += T.SITE_W - PIN_REACH + 0.005 - off
             if c.kind == "v":          # crossing bars stand on a Metal2 track: they are pins
                 x = T.site_x(max(0, int(-(-(x - T.SITE_W / 2 - 1e-9) // T.SITE_W))))
             xs.append(T.snap(round(x / 0.01 + 0.4999) * 0.01))   # Magic is happiest on 0.01
@@ -194,17 +201,29 @@ class ColumnCell:
         out = []
         for row, layer in (("n", "ndiff"), ("p", "pdiff")):
             for run in runs(self.cols, row):
-                items = []
+                items = []          # contacts and gates; bare "~" columns are just the gap
                 for i in run:
                     c, x, h = self.cols[i], self.x[i], self.height[row][i]
+                    if c.kind == "c" and _spec(c, row) == "~":
+                        continue
                     half = HALF_C + T.CONT_ENC_ACT if c.kind == "c" else HALF_G
-                    items.append((x - half, x + half, h))
-                for k, (x0, x1, h) in enumerate(items):
+                    items.append((x - half, x + half, h, c.kind))
+                for k, (x0, x1, h, kind) in enumerate(items):
                     out.append(self._drect(layer, row, x0, x1, h))
-                    if k + 1 < len(items):
-                        nx0, _, nh = items[k + 1]
-                        if nx0 > x1:
-                            out.append(self._drect(layer, row, x1, nx0, min(h, nh)))
+                    if k + 1 == len(items):
+                        continue
+                    nx0, _, nh, nkind = items[k + 1]
+                    if kind == nkind == "g" and abs(h - nh) > 1e-9:
+                        # progressive sizing: the wider gate keeps its full width for
+                        # Act.c beside it, then the diffusion steps down
+                        if h > nh:
+                            out += [self._drect(layer, row, x1, x1 + T.ACT_C_EXT, h),
+                                    self._drect(layer, row, x1 + T.ACT_C_EXT, nx0, nh)]
+                        else:
+                            out += [self._drect(layer, row, x1, nx0 - T.ACT_C_EXT, h),
+                                    self._drect(layer, row, nx0 - T.ACT_C_EXT, nx0, nh)]
+                    elif nx0 > x1:
+                        out.append(self._drect(layer, row, x1, nx0, min(h, nh)))
         return out
 
     def _drect(self, layer, row, x0, x1, h) -> Rect:
@@ -289,9 +308,8 @@ class ColumnCell:
         for i, c in enumerate(self.cols):
             x = self.x[i]
             if c.kind == "v":
-                ys = [y for row, s in (("n", NSTRAP), ("p", PSTRAP)) if self._net_in_row(c.n, row) for y in s]
-                ys += list(self._row(c.n)) if self._mid_count(c.n) > 1 or not ys else []
-                out.append(Rect("m1", x - V_HALF, min(ys), x + V_HALF, max(ys), c.n))
+                # always the whole way between the strap tracks: it is a pin as well
+                out.append(Rect("m1", x - V_HALF, NSTRAP[0], x + V_HALF, PSTRAP[1], c.n))
                 mids.setdefault(c.n, []).append(x)
             if c.kind != "g":
                 continue
@@ -357,8 +375,8 @@ def column_cell(name: str, cols: list[Col], wn: float, wp: float, pins, function
                 min_sites: int = 1):
     """A Cell from a column description (sites from the placement)."""
     from .base import Cell
-    cc = ColumnCell(name, cols, wn, wp, rows)
     signal = [p.name for p in pins if p.use == "signal"]
+    cc = ColumnCell(name, cols, wn, wp, rows, signal)
     return Cell(name=name, sites=max(min_sites, cc.width_sites()), kind="logic", pins=list(pins),
                 rects=cc.rects(signal), function=function, description=description,
                 kit_cell=kit_cell)

@@ -7,6 +7,8 @@ from ..cells.base import Cell
 
 def verilog_expr(liberty_function: str) -> str:
     """Liberty function syntax (! * + ^) to a Verilog expression."""
+    if liberty_function in ("0", "1"):
+        return f"1'b{liberty_function}"
     return liberty_function.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
