@@ -41,6 +41,16 @@ def box(x0, y0, x1, y1) -> db.Region:
     return db.Region(db.Box(um(x0), um(y0), um(x1), um(y1)))
 
 
+def derived(r: dict) -> dict:
+    """Taps and device diffusion from the drawn layers: p+ tap = Activ in pSD outside
+    NWell, n+ tap = Activ in NWell outside pSD (gates excluded); the rest is devices."""
+    gate = r["Activ"] & r["GatPoly"]
+    return dict(r, ptap=(r["Activ"] & r["pSD"]) - r["NWell"] - gate,
+                ntap=(r["Activ"] & r["NWell"]) - r["pSD"] - gate,
+                ndev=r["Activ"] - r["pSD"] - r["NWell"],
+                pdev=r["Activ"] & r["pSD"] & r["NWell"])
+
+
 class Deck:
     def __init__(self, gds: str, top: str):
         self.layout = db.Layout()
@@ -77,10 +87,21 @@ class Deck:
         return out
 
     # -- per instance ---------------------------------------------------------
+    def local(self, box: db.Box) -> dict:
+        """Layers (and the derived tap layers) of the shapes touching `box` only:
+        an array's instances are checked against their neighbourhood, not the whole."""
+        r = {}
+        for n, ld in L.items():
+            li = self.layout.find_layer(*ld)
+            r[n] = db.Region(self.top.begin_shapes_rec_touching(li, box)).merged() if li is not None else db.Region()
+        return derived(r)
+
     def check_instance(self, name: str, t: db.ICplxTrans):
         cell = get_cell(name)
         w, where = cell.width, f"{cell.full_name}@{t}"
         place = lambda region: region.transformed(t)
+        near = place(box(-1, -1, w + 1, T.CELL_H + 1)).bbox()
+        self.layers = self.local(near) if self.instance_count > 1 else self.whole
 
         bound = db.Region(self.layout.cell(cell.full_name).shapes(
             self.layout.find_layer(*L["prBoundary"]))) if self.layout.find_layer(*L["prBoundary"]) is not None else db.Region()
@@ -112,7 +133,7 @@ class Deck:
         # NWell edges: the NWell inside the cell's frame is exactly the template's band.
         frame = place(box(-T.NWELL_X_EXT, T.PRING_Y0, w + T.NWELL_X_EXT, T.NWELL_Y1))
         want = place(box(-T.NWELL_X_EXT, T.NWELL_Y0, w + T.NWELL_X_EXT, T.NWELL_Y1))
-        got = self.r["NWell"] & frame
+        got = self.layers["NWell"] & frame
         if not (got ^ want).is_empty():
             self.fail("TPL.nwell", where, f"NWell differs from the band y {T.NWELL_Y0}..{T.NWELL_Y1} "
                                           f"at {(got ^ want).bbox()}")
@@ -128,7 +149,7 @@ class Deck:
             for y, ring, rail in ((T.VSS_Y, "ptap", "VSS"), (T.VDD_Y, "ntap", "VDD")):
                 spot = place(box(x - s, y - s, x + s, y + s))
                 has = (spot - cont).is_empty()
-                tied = (spot - (cont & self.layers[ring] & self.r["Metal1"])).is_empty()
+                tied = (spot - (cont & self.layers[ring] & self.layers["Metal1"])).is_empty()
                 if cell.tapped and not (has and tied):
                     self.fail("TPL.tap", where, f"no ring-to-{rail} tap Cont at site {k} (x {x})")
                 if not cell.tapped and has:
@@ -136,16 +157,11 @@ class Deck:
 
     # -- whole layout ---------------------------------------------------------
     def run(self) -> list[str]:
-        r = self.r
-        gate = r["Activ"] & r["GatPoly"]
-        ptap = (r["Activ"] & r["pSD"]) - r["NWell"] - gate
-        ntap = (r["Activ"] & r["NWell"]) - r["pSD"] - gate
-        ndev = r["Activ"] - r["pSD"] - r["NWell"]
-        pdev = r["Activ"] & r["pSD"] & r["NWell"]
-        # The ring polygons are the tap Activ that reaches a rail band; anything
-        # else of that implant is a device's diffusion.
-        self.layers = {"Metal1": r["Metal1"], "ptap": ptap, "ntap": ntap}
-        for name, t in self.instances():
+        r = self.whole = derived(self.r)
+        ptap, ntap, ndev, pdev = r["ptap"], r["ntap"], r["ndev"], r["pdev"]
+        insts = self.instances()
+        self.instance_count = len(insts)
+        for name, t in insts:
             self.check_instance(name, t)
 
         for kind, ring, dev in (("p+", ptap, ndev), ("n+", ntap, pdev)):

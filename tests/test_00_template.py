@@ -99,3 +99,19 @@ def test_verilog_compiles(tmp_path, verilog, defines):
 def test_specify_has_one_path_per_arc():
     text = vlog.module(cells.get("inv_1"))
     assert "(A => Y) = (0.0, 0.0);" in text
+
+
+def test_column_engine_reports_a_strap_crossing():
+    from jlc.cells.columns import C, G, V, column_cell
+    # Y's NMOS strap would run over the contact of n1: a short the engine must refuse
+    cols = [C("Y", "VDD"), G("A"), C("n1", "Y"), G("B"), C("Y"), V("Y")]
+    with pytest.raises(JlcError, match="crosses the NMOS contact of n1"):
+        column_cell("bad_1", cols, 0.74, 1.12, [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output"),
+                    *POWER_PINS], {"Y": "0"}, "")
+
+
+def test_column_engine_refuses_a_too_wide_finger():
+    from jlc.cells.columns import C, G, V, column_cell
+    with pytest.raises(JlcError, match="NMOS width 0.9 does not fit"):
+        column_cell("bad_1", [C("VSS", "VDD"), G("A"), C("Y"), V("Y")], 0.9, 1.12,
+                    [Pin("A", "input"), Pin("Y", "output"), *POWER_PINS], {"Y": "!A"}, "")

@@ -92,6 +92,8 @@ def _parallel(what: str, worker, args) -> int:
                   f"({time.monotonic() - t0:.0f} s)", flush=True)
             for f in res["failures"]:
                 print(f"    {f}", flush=True)
+            for f in res.get("target_misses", []):
+                print(f"    target missed: {f}", flush=True)
             failed += bool(res["failures"])
     return 1 if failed else 0
 
@@ -108,8 +110,25 @@ def cmd_array(args) -> int:
 
 
 def cmd_report(args) -> int:
+    from .views import rowcells
     from .views.report import write_signoff
-    print(f"wrote {write_signoff().relative_to(paths.ROOT)}")
+    for path in (write_signoff(), rowcells.write()):
+        print(f"wrote {path.relative_to(paths.ROOT)}")
+    return 0
+
+
+def cmd_tune(args) -> int:
+    """Size a clock buffer for equal rise and fall; store the sizes for the cells."""
+    import json
+    from .char import tune
+    sizes = json.loads(tune.SIZES_FILE.read_text())
+    start = sizes[str(args.drive)]
+    best, res, history = tune.tune(args.drive, start, log=lambda m: print(m, flush=True))
+    sizes[str(args.drive)] = best
+    write_atomic(tune.SIZES_FILE, json.dumps(sizes) + "\n")
+    print(f"clkbuf_{args.drive}: sizes {best}, worst skew "
+          + ", ".join(f"{c} {res[c]['worst']:.2%}" for c in tune.CORNERS))
+    print("update the hand-written schematic to these sizes; LVS checks that it was")
     return 0
 
 
@@ -133,6 +152,9 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall")
+    p.add_argument("drive", type=int, choices=(2, 4, 8))
+    p.set_defaults(fn=cmd_tune)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

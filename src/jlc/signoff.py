@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import JlcError, paths
 from .cells.base import Cell
-from .char import delay, function
+from .char import delay, function, skew
 from .flow import klayout, magic, netgen
 from .views.cdl import cell_cdl
 
@@ -20,8 +20,11 @@ def template_check(gds: Path, top: str, report: Path) -> dict:
     """Our template deck; the verdict is the report's RESULT line."""
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
-                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
+    try:
+        subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1200)
+    except subprocess.TimeoutExpired:
+        raise JlcError(top, "template check did not finish within 1200 s")
     text = report.read_text() if report.exists() else ""
     last = text.strip().splitlines()[-1] if text.strip() else "no RESULT line"
     return {"passed": last == "RESULT: PASS", "result": last,
@@ -65,6 +68,12 @@ def check(cell: Cell, verilog: Path) -> dict:
         res["function"][c] = {"passed": f.passed, "vectors": f.vectors, "detail": f.detail}
     if cell.inputs == ["A"] and cell.outputs == ["Y"]:
         res["delay"] = {c: asdict(delay.inverter_delay(cell, c)) for c in FUNCTION_CORNERS}
+    if cell.name.startswith("clkbuf_"):
+        drive = int(cell.name.split("_")[1])
+        res["skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure(cell, drive, c)]
+                       for c in FUNCTION_CORNERS}
+        res["kit_skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure_kit(cell.kit_cell, drive, c)]
+                           for c in FUNCTION_CORNERS}
     return res
 
 
@@ -85,11 +94,19 @@ def passed(res: dict) -> list[str]:
     return bad
 
 
+def skew_misses(res: dict) -> list[str]:
+    """The clock buffers' 2 % rise/fall target: a design target reported beside sign-off
+    (reports/rowcells.md), not a sign-off rule: a miss is stated, never hidden."""
+    return [f"rise/fall skew {max(p['skew'] for p in pts):.2%} at {c} (target {skew.LIMIT:.0%})"
+            for c, pts in res.get("skew", {}).items() if max(p["skew"] for p in pts) > skew.LIMIT]
+
+
 def run_cell(cell: Cell, verilog: Path) -> dict:
     """Draw and check one cell (the unit of parallel work); store the results."""
     res = draw(cell)
     res.update(check(cell, verilog))
     res["failures"] = passed(res)
+    res["target_misses"] = skew_misses(res)
     out = results_file(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")

@@ -46,6 +46,10 @@ NRING_MID_Y1 = NRING_MID_Y0 + RING_W        # n+ inner side, top edge
 NRING_Y0 = VDD_Y - RING_RAIL_W / 2          # n+ ring rail side, centred on VDD
 NRING_Y1 = VDD_Y + RING_RAIL_W / 2          # n+ ring rail side, top edge
 
+# Tap policy: fillers are tapless, so a row may hold at most this many filler sites
+# between two tapped cells: every point of a ring then lies within LU.c/LU.d 6 um of a tap.
+FILL_RUN_MAX = 12            # sites (5.76 um)
+
 # --- wells ---------------------------------------------------------------------
 NW_F = 0.24                  # NWell space to p+ substrate tie
 NW_E = 0.24                  # NWell enclosure of n+ tie

@@ -79,6 +79,63 @@ endmodule
 `endcelldefine
 
 `celldefine
+module jlc_clkbuf_2 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Clock buffer, drive 2: 1+2 fingers sized for equal rise and fall.
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_clkbuf_4 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Clock buffer, drive 4: 1+4 fingers sized for equal rise and fall.
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_clkbuf_8 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Clock buffer, drive 8: 2+8 fingers sized for equal rise and fall.
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module jlc_nand2_1 (A, B, Y
 `ifdef USE_POWER_PINS
   , VDD, VSS

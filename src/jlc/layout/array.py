@@ -17,14 +17,54 @@ def um(v: float) -> int:
     return int(round(v * 1000))
 
 
+def de_bruijn(k: int) -> list[int]:
+    """A cyclic sequence of 0..k-1 in which every ordered pair (a, b) occurs once
+    side by side (de Bruijn, order 2), opened into a row by repeating its start."""
+    seq, a = [], [0] * 3
+
+    def db(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, k):
+                a[t] = j
+                db(t + 1, t)
+
+    db(1, 1)
+    return seq + seq[:1]
+
+
 def neighbour_sequence(cells: list[Cell]) -> list[tuple[Cell, bool]]:
     """A row in which every ordered pair of (cell, flipped) variants stands side by side."""
     variants = [(c, flip) for c in cells for flip in (False, True)]
-    row = []
-    for a in variants:
-        for b in variants:
-            row += [a, b]
-    return row
+    return [variants[i] for i in de_bruijn(len(variants))]
+
+
+def row_sequences(cells: list[Cell], rows: int) -> list[list[tuple[Cell, bool]]]:
+    """The neighbour sequence cut into `rows` rows (R0, MX, R0, ...); consecutive rows
+    overlap by one cell so that no pair is lost at a cut."""
+    seq = neighbour_sequence(cells)
+    n = -(-len(seq) // rows)
+    return [with_taps(seq[max(0, r * n - 1):(r + 1) * n], cells) for r in range(rows)]
+
+
+def with_taps(row: list[tuple[Cell, bool]], cells: list[Cell]) -> list[tuple[Cell, bool]]:
+    """Insert a tap cell wherever tapless fillers would run past FILL_RUN_MAX sites."""
+    tap = next(c for c in cells if c.kind == "tap")
+    out, run = [], 0
+    for c, flip in row:
+        if not c.tapped:
+            if run + c.sites > T.FILL_RUN_MAX:
+                out.append((tap, False))
+                run = 0
+            run += c.sites
+        else:
+            run = 0
+        out.append((c, flip))
+    return out
 
 
 def build(cells: list[Cell], out: Path, rows: int = 3) -> Path:
@@ -40,13 +80,10 @@ def build(cells: list[Cell], out: Path, rows: int = 3) -> Path:
         masters[c.name] = layout.cell(c.full_name)
     top = layout.create_cell(TOP)
     text = layout.layer(*M1_TEXT)
-    seq = neighbour_sequence(cells)
     k = 0
-    for r in range(rows):
+    for r, row in enumerate(row_sequences(cells, rows)):
         mirror_x = r % 2 == 1          # MX row: VDD at the bottom, shared with the row below
         y = (r + 1) * T.CELL_H if mirror_x else r * T.CELL_H
-        # shift each row's sequence so different pairs meet across rows too
-        row = seq[r:] + seq[:r]
         x = 0.0
         for cell, flip in row:
             w = cell.width
@@ -76,8 +113,7 @@ def build(cells: list[Cell], out: Path, rows: int = 3) -> Path:
 
 def placements(cells: list[Cell], rows: int = 3) -> list[tuple[int, Cell]]:
     """(row, cell) of every instance, in build() order."""
-    seq = neighbour_sequence(cells)
-    return [(r, c) for r in range(rows) for c, _ in (seq[r:] + seq[:r])]
+    return [(r, c) for r, row in enumerate(row_sequences(cells, rows)) for c, _ in row]
 
 
 def cdl(cells: list[Cell], cell_cdl_text: str, rows: int = 3) -> str:

@@ -1,0 +1,24 @@
+"""Level 5: the clock buffers' rise/fall skew bench (extracted netlist, typ and slow)."""
+import pytest
+
+from jlc import cells
+from jlc.char import skew
+from jlc.signoff import FUNCTION_CORNERS
+
+CLKBUFS = [n for n in cells.NAMES if n.startswith("clkbuf_")]
+
+
+def test_bench_sees_the_kit_buffers_skew(tmp_path):
+    # the issue measured the kit's buf_4 12.6 % apart at one point of this range
+    pts = skew.measure_kit("sg13g2_buf_4", 4, "typ_1p20V_25C", work=tmp_path)
+    assert max(p.skew for p in pts) > 0.10
+
+
+@pytest.mark.parametrize("corner", FUNCTION_CORNERS)
+@pytest.mark.parametrize("name", CLKBUFS)
+def test_clkbuf_skew_far_below_the_kits(name, corner, tmp_path):
+    c = cells.get(name)
+    drive = int(name.split("_")[1])
+    ours = max(p.skew for p in skew.measure(c, drive, corner, work=tmp_path))
+    kit = max(p.skew for p in skew.measure_kit(c.kit_cell, drive, corner, work=tmp_path / "kit"))
+    assert ours < kit / 3, f"{name} {corner}: ours {ours:.2%}, kit {kit:.2%}"

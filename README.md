@@ -45,4 +45,5 @@ one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc report
 
 ## Library contract
 Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_1p20V_25C`,
-`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells so far: `jlc_inv_1`, `jlc_tap`, `jlc_fill_1`.
+`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells so far: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, tiehi, tielo, tap, fill_1/2/4 (all `jlc_`).
+Not yet drawn: xor2_1, xor2tg_1, mux2i_1 (issue 3 is open for them).
