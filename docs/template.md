@@ -71,6 +71,7 @@ Units are um. Rules are the kit's (`sg13g2_tech_default.json`, KLayout deck name
 | `NRING_MID_Y1` | 2.68 | `NRING_MID_Y0 + RING_W` | n+ inner side, top edge |
 | `NRING_Y0` | 4.89 | `VDD_Y - RING_RAIL_W / 2` | n+ ring rail side, centred on VDD |
 | `NRING_Y1` | 5.19 | `VDD_Y + RING_RAIL_W / 2` | n+ ring rail side, top edge |
+| `FILL_RUN_MAX` | 12 |  | sites (5.76 um) |
 
 ### Wells
 
