@@ -4,6 +4,7 @@
   jlc signoff [CELL ...]   draw every (or the named) cell and run its whole spine
   jlc views                write views/lef, views/verilog, views/cdl from the cell data
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
+  jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
   jlc report               reports/signoff.md from the stored results
   jlc all                  views, signoff of every cell, array, report
 """
@@ -132,10 +133,55 @@ def cmd_tune(args) -> int:
     return 0
 
 
+def _char(job: tuple[str, str]) -> dict:
+    from .char import liberty
+    name, corner = job
+    try:
+        liberty.store(cells.get(name), corner)
+        return {"cell": f"jlc_{name} {corner}", "failures": []}
+    except (JlcError, RuntimeError, ValueError) as e:
+        return {"cell": f"jlc_{name} {corner}", "failures": [str(e)], "error": True}
+
+
+def _calibrate(corner: str) -> str:
+    from .char import waveform
+    waveform.calibrate(corner)
+    return corner
+
+
+def cmd_char(args) -> int:
+    """Characterize every cell at every corner (parallel), then write the Liberty views."""
+    from .flow.ngspice import CORNERS
+    from .views import liberty as lv
+    corners = args.corners or list(CORNERS)
+    jobs = [(n, c) for c in corners for n in cells.NAMES]
+    t0 = time.monotonic()
+    with ProcessPoolExecutor(max_workers=nproc()) as pool:
+        for c in pool.map(_calibrate, corners):
+            print(f"pre-driver calibrated at {c} ({time.monotonic() - t0:.0f} s)", flush=True)
+        futures = [pool.submit(_char, j) for j in jobs]
+        failed = 0
+        for done, fut in enumerate(as_completed(futures), 1):
+            res = fut.result()
+            print(f"[{done}/{len(jobs)}] {res['cell']}: {'ok' if not res['failures'] else 'FAIL'} "
+                  f"({time.monotonic() - t0:.0f} s)", flush=True)
+            for f in res["failures"]:
+                print(f"    {f}", flush=True)
+            failed += bool(res["failures"])
+    if failed:
+        return 1
+    for c in corners:
+        print(f"wrote {write_atomic(lv.lib_path(c), lv.library(c)).relative_to(paths.ROOT)}")
+    print(f"characterization: {time.monotonic() - t0:.0f} s on {nproc()} cores")
+    return 0
+
+
 def cmd_all(args) -> int:
     rc = cmd_views(args)
     rc |= cmd_signoff(args)
     rc |= cmd_array(args)
+    args.corners = []
+    rc |= cmd_char(args)
     rc |= cmd_report(args)
     return rc
 
@@ -152,6 +198,9 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("char", help="characterize every cell and write the Liberty views")
+    p.add_argument("corners", nargs="*", help="corners (default: all three)")
+    p.set_defaults(fn=cmd_char)
     p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall")
     p.add_argument("drive", type=int, choices=(2, 4, 8))
     p.set_defaults(fn=cmd_tune)

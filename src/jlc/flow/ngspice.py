@@ -20,14 +20,20 @@ def corner(name: str) -> tuple[str, float, float]:
     return CORNERS[name]
 
 
-def simulate(cell: str, deck: str, work: Path, name: str) -> dict[str, float]:
-    """Run `deck` in batch; return its .meas results by (lower-case) name."""
+def simulate_text(cell: str, deck: str, work: Path, name: str) -> str:
+    """Run `deck` in batch in `work` (beside the kit's .spiceinit); return its output."""
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(paths.SPICEINIT, work / ".spiceinit")
     (work / f"{name}.cir").write_text(deck)
-    out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=600)
+    out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=1800)
     if re.search(r"^\s*Error", out, re.M | re.I) or "simulation(s) aborted" in out:
         raise JlcError(cell, f"ngspice reported an error (log {work / (name + '.log')})")
+    return out
+
+
+def simulate(cell: str, deck: str, work: Path, name: str) -> dict[str, float]:
+    """Run `deck` in batch; return its .meas results by (lower-case) name."""
+    out = simulate_text(cell, deck, work, name)
     meas = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
     failed = re.findall(r"^\s*(\w+)\s*=\s*failed", out, re.M) + re.findall(r"meas\w*\s+(\w+)\s+failed", out, re.I)

@@ -1,0 +1,68 @@
+"""Input edges shaped by a real pre-driver, as the kit's tables are (a linear ramp reads
+5-21 % fast here, see ../shared/notes/toolchain.md).
+
+The pre-driver is our extracted jlc_inv_4; its load capacitor sets the edge.  For each
+corner and edge direction a single ngspice run sweeps that capacitor and the 20-80 %
+slew is interpolated (in log-log) to each table index.
+"""
+import json
+import math
+
+from .. import paths
+from ..cells import get
+from ..flow import ngspice
+from .function import header, pex_netlist
+
+PRE = "jlc_inv_4"
+STANDIN = 3e-15           # a typical input pin, present during calibration
+SWEEP = [1e-16 * 10 ** (k / 8) for k in range(0, 40)]   # 0.1 fF .. 7.5 pF
+
+
+def _deck(corner: str, dut_rise: bool) -> tuple[str, float]:
+    head, vdd = header(pex_netlist(get(PRE)), corner)
+    v0, v1 = (vdd, 0) if dut_rise else (0, vdd)      # the pre-driver inverts
+    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VIN in 0 PWL(0 {v0} 1n {v0} 1.02n {v1})",
+             f"XPRE in a VDD VSS {PRE}", f"CSI a 0 {STANDIN}", "CPRE a 0 1f",
+             ".control", "set noaskquit"]
+    edge = "rise" if dut_rise else "fall"
+    for k, c in enumerate(SWEEP):
+        t_end = 1.5e-9 + 4e3 * c          # the pre-driver is about 1 kOhm
+        lines += [f"alter cpre = {c:.4e}", f"tran {max(0.1e-12, t_end / 8000):.3e} {t_end:.3e}",
+                  f"meas tran t20 when v(a)={0.2 * vdd} {edge}=1",
+                  f"meas tran t80 when v(a)={0.8 * vdd} {edge}=1",
+                  f"echo JLC_SLEW {k} $&t20 $&t80"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+def calibrate(corner: str) -> dict:
+    """{'rise': [(C, slew)], 'fall': [...]} for the pre-driver at `corner` (cached)."""
+    cache = paths.BUILD / "char" / f"waveform_{corner}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())
+    out = {}
+    for edge in ("rise", "fall"):
+        deck, _ = _deck(corner, edge == "rise")
+        text = ngspice.simulate_text(PRE, deck, paths.BUILD / "char" / "waveform", f"{corner}_{edge}")
+        pts = []
+        for line in text.splitlines():
+            if line.startswith("JLC_SLEW"):
+                _, k, t20, t80 = line.split()
+                pts.append((SWEEP[int(k)], abs(float(t80) - float(t20))))
+        out[edge] = sorted(pts)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(out))
+    return out
+
+
+def cap_for(curve: list, slew: float) -> float:
+    """The pre-driver load that gives `slew` (log-log interpolation on the sweep)."""
+    pts = [(c, s) for c, s in curve if s > 0]
+    for (c0, s0), (c1, s1) in zip(pts, pts[1:]):
+        if s0 <= slew <= s1:
+            f = (math.log(slew) - math.log(s0)) / (math.log(s1) - math.log(s0))
+            return math.exp(math.log(c0) + f * (math.log(c1) - math.log(c0)))
+    if slew < pts[0][1]:
+        return 0.0       # the pre-driver's own fastest edge: slower than asked; reported
+    raise ValueError(f"slew {slew} beyond the pre-driver sweep")
