@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array report reference test clean
+.PHONY: all venv views signoff array char report reference check test clean
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -27,8 +27,16 @@ signoff: venv
 	$(JLC) signoff
 array: venv
 	$(JLC) array
+char: venv
+	$(JLC) char
 report: venv
 	$(JLC) report
+
+# The views against the cells: LEF/Verilog/CDL/Liberty current, LEF pins on their GDS shapes,
+# one random arc re-simulated within 10 %, every arc present, OpenSTA reads the Liberty clean.
+check: venv
+	$(VENV)/bin/python -m pytest -n $(NPROC) -v tests/test_06_liberty.py tests/test_07_lef.py \
+	  tests/test_00_template.py::test_committed_views_are_current
 
 # The reference documents, copied as they are (never retyped).
 reference:

@@ -60,3 +60,9 @@ def test_resimulation_catches_a_halved_delay():
                 halved = halved.replace(text, ", ".join(lv.fmt(v / 2) for v in row))
     chosen, dev = libcheck.resimulate(lib.replace(block, halved), cells.get("inv_1"), "typ_1p20V_25C", rng)
     assert any(k.startswith("cell_") and v > 0.10 for k, v in dev.items()), (chosen, dev)
+
+
+def test_committed_liberty_equals_a_fresh_characterization():
+    # every cell, arc and corner simulated again on the extracted netlists
+    from jlc import cli
+    assert cli.main(["char", "--compare"]) == 0

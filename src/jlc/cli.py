@@ -170,6 +170,13 @@ def cmd_char(args) -> int:
             failed += bool(res["failures"])
     if failed:
         return 1
+    if args.compare:
+        stale = [c for c in corners if lv.lib_path(c).read_text() != lv.library(c)]
+        for c in stale:
+            print(f"{lv.lib_path(c).relative_to(paths.ROOT)} differs from a fresh characterization")
+        print(f"characterization: {time.monotonic() - t0:.0f} s; committed Liberty "
+              + ("STALE" if stale else "matches"))
+        return 1 if stale else 0
     for c in corners:
         print(f"wrote {write_atomic(lv.lib_path(c), lv.library(c)).relative_to(paths.ROOT)}")
     print(f"characterization: {time.monotonic() - t0:.0f} s on {nproc()} cores")
@@ -180,7 +187,7 @@ def cmd_all(args) -> int:
     rc = cmd_views(args)
     rc |= cmd_signoff(args)
     rc |= cmd_array(args)
-    args.corners = []
+    args.corners, args.compare = [], False
     rc |= cmd_char(args)
     rc |= cmd_report(args)
     return rc
@@ -200,6 +207,8 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
     p = sub.add_parser("char", help="characterize every cell and write the Liberty views")
     p.add_argument("corners", nargs="*", help="corners (default: all three)")
+    p.add_argument("--compare", action="store_true",
+                   help="compare the committed Liberty with a fresh characterization, write nothing")
     p.set_defaults(fn=cmd_char)
     p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall")
     p.add_argument("drive", type=int, choices=(2, 4, 8))

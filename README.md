@@ -15,7 +15,10 @@ make test    # the test suite (draws the cells itself, runs every check and its 
 `.ci/run` calls `make test`. Both run their work on all cores `nproc` gives. The Python packages
 (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in the repo; the EDA tools and the kit
 are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
-one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc report`, `jlc all`.
+one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
+`jlc report`, `jlc all`, and `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation).
+`make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
+OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated within 10 %).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
@@ -34,13 +37,15 @@ one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc report
 | `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its hand-written `.spice` schematic |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
 | `src/jlc/flow/` | thin wrappers: magic, netgen, kit KLayout DRC/LVS (verdicts read from their reports), ngspice |
-| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay bench |
+| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay and skew benches, pre-driver calibration, Liberty characterization, clock-buffer sizing |
 | `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
 | `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
-| `views/` | committed LEF, Verilog, CDL (rebuilt by `make`, compared in `make test`) |
+| `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins |
+| `views/` | committed LEF, Verilog, CDL and Liberty for three corners (rebuilt by `make`, compared in `make test`) |
 | `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function |
+| `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function, 05 clock-buffer skew, 06 Liberty, 07 LEF |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
