@@ -5,7 +5,7 @@
   jlc views                write views/lef, views/verilog, views/cdl from the cell data
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
   jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
-  jlc report               reports/signoff.md from the stored results
+  jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
   jlc all                  views, signoff of every cell, array, report
 """
 import argparse
@@ -111,9 +111,9 @@ def cmd_array(args) -> int:
 
 
 def cmd_report(args) -> int:
-    from .views import rowcells
+    from .views import datasheet, rowcells
     from .views.report import write_signoff
-    for path in (write_signoff(), rowcells.write()):
+    for path in (write_signoff(), rowcells.write(), *datasheet.write_all()):
         print(f"wrote {path.relative_to(paths.ROOT)}")
     return 0
 
