@@ -12,7 +12,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import LIBRARY, paths
+from .. import paths
+from ..cells import get as get_cell
 from ..cells.base import Cell
 from ..flow import ngspice
 from . import waveform
@@ -69,7 +70,7 @@ class Table:
 
 def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
     head, vdd = header(pex_netlist(cell), corner)
-    head += f".include {pex_netlist(__import__('jlc.cells', fromlist=['get']).get(waveform.PRE)).resolve()}\n"
+    head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
     v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
     nets = {arc.pin: "a", arc.out: "y"}
     lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
