@@ -75,8 +75,10 @@ def write_signoff():
              "does not, and in a row the filler stands between tapped cells (array below).", ""]
     if a:
         lines += ["## Abutment array", "",
-                  f"`{a['top']}`: {a['instances']} instances (every ordered pair of inv_1, tap, fill_1, "
-                  "each also flipped left-right, side by side; rows R0, MX, R0).", "",
+                  f"`{a['top']}`: {a['instances']} instances: every ordered pair of the "
+                  f"{len(cells.NAMES)} cells, each also flipped left-right, side by side at true pitch "
+                  "(a de Bruijn sequence cut into rows R0, MX, R0 that share their rails; a tap cell "
+                  f"wherever fillers would run past {T.FILL_RUN_MAX} sites).", "",
                   f"- kit DRC: {a['kit_drc']['errors']} errors ({a['kit_drc']['seconds']} s)",
                   f"- template check: {a['template']['result']}",
                   f"- kit LVS (deep): {a['kit_lvs']['outcome']} ({a['kit_lvs']['seconds']} s)", ""]
