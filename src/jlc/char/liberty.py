@@ -66,6 +66,7 @@ class Table:
     delay: list[list[float]] = field(default_factory=list)      # ns [slew][load]
     transition: list[list[float]] = field(default_factory=list)
     in_slew: list[float] = field(default_factory=list)           # achieved, ns
+    energy: list[list[float]] = field(default_factory=list)      # internal, pJ per transition
 
 
 def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
@@ -73,9 +74,10 @@ def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
     head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
     v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
     nets = {arc.pin: "a", arc.out: "y"}
-    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+    # The pre-driver has a supply of its own, so VDD's charge is the cell's alone.
+    lines = [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
              f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
-             f"XPRE in a VDD VSS {waveform.PRE}", "CPRE a 0 1f", "CL y 0 1f"]
+             f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f", "CL y 0 1f"]
     for n, v in arc.side.items():
         lines.append(f"V{n} {n.lower()}_s 0 {vdd * v}")
         nets[n] = f"{n.lower()}_s"
@@ -94,7 +96,8 @@ def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
                       f"meas tran o80 when v(y)={0.8 * vdd} {oe}=1",
                       f"meas tran i20 when v(a)={0.2 * vdd} {ie}=1",
                       f"meas tran i80 when v(a)={0.8 * vdd} {ie}=1",
-                      f"echo JLC_PT {i} {j} $&d $&o20 $&o80 $&i20 $&i80"]
+                      f"meas tran q integ i(VDD) from={T0 * 0.9:.3e} to={t_end:.3e}",
+                      f"echo JLC_PT {i} {j} $&d $&o20 $&o80 $&i20 $&i80 $&q"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -104,15 +107,21 @@ def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str) -> Table:
     name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
     text = ngspice.simulate_text(cell.full_name, _deck(cell, arc, in_rise, corner, curve),
                                  paths.cell_dir(cell.full_name) / "char", name)
-    t = Table([[0.0] * 7 for _ in SLEWS], [[0.0] * 7 for _ in SLEWS], [0.0] * 7)
+    t = Table([[0.0] * 7 for _ in SLEWS], [[0.0] * 7 for _ in SLEWS], [0.0] * 7,
+              [[0.0] * 7 for _ in SLEWS])
+    vdd = ngspice.corner(corner)[1]
+    out_rise = in_rise == (arc.sense == "positive_unate")
     seen = 0
     for line in text.splitlines():
         if line.startswith("JLC_PT"):
-            _, i, j, d, o20, o80, i20, i80 = line.split()
+            _, i, j, d, o20, o80, i20, i80, q = line.split()
             i, j = int(i), int(j)
             t.delay[i][j] = float(d) * 1e9
             t.transition[i][j] = abs(float(o80) - float(o20)) * 1e9
             t.in_slew[i] = abs(float(i80) - float(i20)) * 1e9
+            # internal energy (pJ): all that VDD gave, less the load's C V^2 on a rising output
+            e = -float(q) * vdd * 1e12
+            t.energy[i][j] = e - (LOADS[j] * vdd * vdd if out_rise else 0.0)
             seen += 1
     if seen != len(SLEWS) * len(LOADS):
         raise RuntimeError(f"{cell.full_name} {name}: {seen} of 49 points measured")
@@ -178,6 +187,7 @@ def characterize(cell: Cell, corner: str) -> dict:
             key = "rise" if out_rise else "fall"
             entry[f"cell_{key}"] = t.delay
             entry[f"{key}_transition"] = t.transition
+            entry[f"{key}_power"] = t.energy
             entry[f"in_slew_{'rise' if in_rise else 'fall'}"] = t.in_slew
         res["arcs"].append(entry)
     return res

@@ -85,7 +85,25 @@ def page(cell, png: str | None) -> str:
         o, kd = ours[c]["leakage"], kits[c]
         kl = kd["leakage"] if kd else None
         lines.append(f"| {c} | {o:.1f}{mark(o, kl)} | {f'{kl:.1f}' if kl is not None else '-'} |")
-    lines += ["", "Energy per transition: not yet in the Liberty (internal_power tables are still open).", ""]
+    lines.append("")
+    if ours[CORNERS[0]]["power"]:
+        lines += ["## Internal energy per output transition, pJ (excluding the load's C V^2)", "",
+                  "Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;",
+                  "the charge coupled back on a falling output can make that edge negative), so compare the",
+                  "sum over a rise and a fall.", "",
+                  "| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |",
+                  "|---|---|---|---|---|---|---|"]
+        for c in CORNERS:
+            for a in ours[c]["power"]:
+                ka = next((b for b in (kits[c] or {}).get("power", []) if b["pin"] == a["pin"]), None)
+                for s, l in POINTS:
+                    r, f = lp.lookup(a["rise_power"], s, l), lp.lookup(a["fall_power"], s, l)
+                    kr = lp.lookup(ka["rise_power"], s, l) if ka and "rise_power" in ka else None
+                    kf = lp.lookup(ka["fall_power"], s, l) if ka and "fall_power" in ka else None
+                    ks = kr + kf if kr is not None and kf is not None else None
+                    lines.append(f"| {a['pin']} -> {a['out']} | {c} | {s} / {l} | {r:.5f} | {f:.5f} | "
+                                 f"{r + f:.5f}{mark(r + f, ks)} | {f'{ks:.5f}' if ks is not None else '-'} |")
+        lines.append("")
     return "\n".join(lines)
 
 

@@ -7,15 +7,16 @@ from ..char import liberty as ch
 from ..flow.ngspice import corner as corner_of
 
 TEMPLATE = "delay_template_7x7"
+POWER_TEMPLATE = "energy_template_7x7"
 
 
 def fmt(v: float) -> str:
     return f"{v:.5f}"
 
 
-def table(name: str, rows: list[list[float]]) -> list[str]:
+def table(name: str, rows: list[list[float]], template: str = TEMPLATE) -> list[str]:
     vals = ", \\\n          ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in rows)
-    return [f"        {name} ({TEMPLATE}) {{", f"          values ({vals});", "        }"]
+    return [f"        {name} ({template}) {{", f"          values ({vals});", "        }"]
 
 
 def header(corner: str) -> list[str]:
@@ -42,6 +43,10 @@ def header(corner: str) -> list[str]:
         f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);",
         f"  lu_table_template ({TEMPLATE}) {{",
         "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(str(s) for s in ch.SLEWS)}");',
+        f'    index_2 ("{", ".join(str(c) for c in ch.LOADS)}");', "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{", ".join(str(s) for s in ch.SLEWS)}");',
         f'    index_2 ("{", ".join(str(c) for c in ch.LOADS)}");', "  }"]
 
@@ -75,6 +80,14 @@ def cell_group(cell, res: dict) -> list[str]:
                 out += [f'        when : "{a["when"]}";', f'        sdf_cond : "{a["when"]}";']
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 out += table(key, a[key])
+            out.append("      }")
+        for a in mine:
+            several = sum(1 for b in mine if b["pin"] == a["pin"]) > 1
+            out += ["      internal_power () {", f'        related_pin : "{a["pin"]}";']
+            if several:
+                out.append(f'        when : "{a["when"]}";')
+            for key in ("rise_power", "fall_power"):
+                out += table(key, a[key], POWER_TEMPLATE)
             out.append("      }")
         out.append("    }")
     out.append("  }")

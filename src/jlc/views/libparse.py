@@ -66,7 +66,7 @@ def cell_data(text: str, name: str) -> dict | None:
     leak = re.search(r"cell_leakage_power\s*:\s*([-\d.eE+]+)", body)
     area = re.search(r"\barea\s*:\s*([-\d.eE+]+)", body)
     out = {"leakage": float(leak.group(1)) if leak else None, "area": float(area.group(1)) if area else None,
-           "caps": {}, "arcs": []}
+           "caps": {}, "arcs": [], "power": []}
     for pin, pbody in groups(body, "pin"):
         c = re.search(r"\bcapacitance\s*:\s*([-\d.eE+]+)", pbody)
         if re.search(r"direction\s*:\s*\"?input", pbody) and c:
@@ -77,6 +77,11 @@ def cell_data(text: str, name: str) -> dict | None:
             tabs = {k: parse_table(tb) for k in ("cell_rise", "cell_fall")
                     for _, tb in groups(tbody, k)}
             out["arcs"].append({"out": pin, "pin": rel, "when": when.group(1) if when else "", **tabs})
+        for _, ibody in groups(pbody, "internal_power"):
+            rel = re.search(r'related_pin\s*:\s*"?(\w+)"?', ibody)
+            tabs = {k: parse_table(tb) for k in ("rise_power", "fall_power") for _, tb in groups(ibody, k)}
+            if rel and tabs:
+                out["power"].append({"out": pin, "pin": rel.group(1), **tabs})
     return out
 
 

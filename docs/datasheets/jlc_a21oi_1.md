@@ -74,4 +74,31 @@ XMPB1 Y B1 n1 VDD sg13_lv_pmos w=1.32u l=0.13u
 | typ_1p20V_25C | 89.7 (better) | 114.5 |
 | slow_1p08V_125C | 501.7 (worse) | 439.0 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01065 | 0.00029 | 0.01094 (worse) | 0.00757 |
+| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01060 | 0.00034 | 0.01094 (worse) | 0.00736 |
+| A2 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01213 | 0.00032 | 0.01245 (worse) | 0.00924 |
+| A2 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01212 | 0.00034 | 0.01246 (worse) | 0.00901 |
+| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00703 | -0.00085 | 0.00618 (better) | 0.00620 |
+| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00709 | -0.00080 | 0.00629 (worse) | 0.00612 |
+| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00703 | -0.00073 | 0.00630 (worse) | 0.00620 |
+| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00708 | -0.00068 | 0.00640 (worse) | 0.00612 |
+| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00866 | -0.00073 | 0.00793 (worse) | 0.00620 |
+| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00874 | -0.00068 | 0.00806 (worse) | 0.00612 |
+| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00834 | 0.00058 | 0.00892 (worse) | 0.00620 |
+| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00832 | 0.00060 | 0.00892 (worse) | 0.00599 |
+| A2 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00945 | 0.00060 | 0.01005 (worse) | 0.00749 |
+| A2 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00947 | 0.00061 | 0.01008 (worse) | 0.00728 |
+| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00567 | -0.00046 | 0.00521 (worse) | 0.00513 |
+| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00565 | -0.00048 | 0.00517 (worse) | 0.00499 |
+| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00567 | -0.00039 | 0.00528 (worse) | 0.00513 |
+| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00564 | -0.00039 | 0.00525 (worse) | 0.00499 |
+| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00691 | -0.00039 | 0.00652 (worse) | 0.00513 |
+| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00692 | -0.00039 | 0.00653 (worse) | 0.00499 |

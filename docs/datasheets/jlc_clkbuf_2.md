@@ -56,4 +56,15 @@ XMN2b X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 | typ_1p20V_25C | 186.3 (worse) | 181.5 |
 | slow_1p08V_125C | 1029.3 (worse) | 882.3 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01021 | 0.01628 | 0.02649 (worse) | 0.01943 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01061 | 0.01685 | 0.02746 (worse) | 0.02037 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00828 | 0.01300 | 0.02128 (worse) | 0.01544 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00836 | 0.01304 | 0.02140 (worse) | 0.01575 |

@@ -60,4 +60,15 @@ XMN2d X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 | typ_1p20V_25C | 321.8 (better) | 337.4 |
 | slow_1p08V_125C | 1732.3 (worse) | 1653.2 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.02063 | 0.02598 | 0.04661 (worse) | 0.03606 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02083 | 0.02651 | 0.04734 (worse) | 0.03800 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01642 | 0.02065 | 0.03707 (worse) | 0.02831 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01655 | 0.02089 | 0.03744 (worse) | 0.02904 |

@@ -70,4 +70,15 @@ XMN2h X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 | typ_1p20V_25C | 643.5 (better) | 692.7 |
 | slow_1p08V_125C | 3464.5 (worse) | 3370.8 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.03978 | 0.04982 | 0.08960 (worse) | 0.07194 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.04254 | 0.05150 | 0.09404 (worse) | 0.07661 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.03133 | 0.03936 | 0.07069 (worse) | 0.05638 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.03117 | 0.03973 | 0.07090 (worse) | 0.05762 |

@@ -51,4 +51,15 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 | typ_1p20V_25C | 47.4 (better) | 63.0 |
 | slow_1p08V_125C | 301.9 (better) | 306.5 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00573 | -0.00091 | 0.00482 (worse) | 0.00346 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00579 | -0.00086 | 0.00493 (worse) | 0.00341 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00461 | -0.00053 | 0.00408 (worse) | 0.00297 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00459 | -0.00054 | 0.00405 (worse) | 0.00287 |

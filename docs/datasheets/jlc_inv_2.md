@@ -53,4 +53,15 @@ XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 | typ_1p20V_25C | 94.8 (better) | 126.0 |
 | slow_1p08V_125C | 603.6 (better) | 612.9 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00996 | -0.00258 | 0.00738 (worse) | 0.00558 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01028 | -0.00232 | 0.00796 (worse) | 0.00633 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00794 | -0.00172 | 0.00622 (worse) | 0.00453 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00795 | -0.00171 | 0.00624 (worse) | 0.00476 |

@@ -57,4 +57,15 @@ XMN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 | typ_1p20V_25C | 189.5 (better) | 251.9 |
 | slow_1p08V_125C | 1207.2 (better) | 1225.7 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01936 | -0.00579 | 0.01357 (worse) | 0.01060 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02059 | -0.00484 | 0.01575 (worse) | 0.01375 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01527 | -0.00406 | 0.01121 (worse) | 0.00827 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01547 | -0.00386 | 0.01161 (worse) | 0.00942 |

@@ -65,4 +65,15 @@ XMN7 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 | typ_1p20V_25C | 379.0 (better) | 503.8 |
 | slow_1p08V_125C | 2414.3 (better) | 2451.4 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.03810 | -0.01213 | 0.02597 (worse) | 0.02079 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.04084 | -0.00908 | 0.03176 (worse) | 0.03016 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.02966 | -0.00899 | 0.02067 (worse) | 0.01587 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.03053 | -0.00810 | 0.02243 (worse) | 0.01908 |

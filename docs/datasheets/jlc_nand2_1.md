@@ -58,4 +58,19 @@ XMNB n1 B VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 | typ_1p20V_25C | 58.6 (better) | 81.2 |
 | slow_1p08V_125C | 309.6 (better) | 316.2 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00644 | 0.00004 | 0.00648 (worse) | 0.00441 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00648 | 0.00007 | 0.00655 (worse) | 0.00429 |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00781 | 0.00012 | 0.00793 (worse) | 0.00612 |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00790 | 0.00011 | 0.00801 (worse) | 0.00597 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00515 | 0.00029 | 0.00544 (worse) | 0.00370 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00513 | 0.00027 | 0.00540 (worse) | 0.00357 |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00618 | 0.00035 | 0.00653 (worse) | 0.00500 |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00621 | 0.00032 | 0.00653 (worse) | 0.00490 |

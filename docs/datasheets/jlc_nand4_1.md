@@ -72,4 +72,27 @@ XMND n3 D VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 | typ_1p20V_25C | 61.7 (better) | 91.6 |
 | slow_1p08V_125C | 174.3 (better) | 184.4 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00846 | 0.00098 | 0.00944 (worse) | 0.00653 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00849 | 0.00097 | 0.00946 (worse) | 0.00638 |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00973 | 0.00110 | 0.01083 (worse) | 0.00831 |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00979 | 0.00106 | 0.01085 (worse) | 0.00807 |
+| C -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01106 | 0.00112 | 0.01218 (worse) | 0.00997 |
+| C -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01116 | 0.00107 | 0.01223 (worse) | 0.00974 |
+| D -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01242 | 0.00109 | 0.01351 (worse) | 0.01159 |
+| D -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01258 | 0.00103 | 0.01361 (worse) | 0.01138 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00673 | 0.00113 | 0.00786 (worse) | 0.00540 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00673 | 0.00109 | 0.00782 (worse) | 0.00542 |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00770 | 0.00120 | 0.00890 (worse) | 0.00679 |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00773 | 0.00117 | 0.00890 (worse) | 0.00666 |
+| C -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00870 | 0.00122 | 0.00992 (worse) | 0.00807 |
+| C -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00876 | 0.00118 | 0.00994 (worse) | 0.00791 |
+| D -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00970 | 0.00119 | 0.01089 (worse) | 0.00931 |
+| D -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00982 | 0.00116 | 0.01098 (worse) | 0.00925 |

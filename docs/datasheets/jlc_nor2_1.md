@@ -58,4 +58,19 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 | typ_1p20V_25C | 63.4 (better) | 82.9 |
 | slow_1p08V_125C | 472.9 (worse) | 408.9 |
 
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
+## Internal energy per output transition, pJ (excluding the load's C V^2)
+
+Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
+the charge coupled back on a falling output can make that edge negative), so compare the
+sum over a rise and a fall.
+
+| arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
+|---|---|---|---|---|---|---|
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00729 | -0.00075 | 0.00654 (worse) | 0.00631 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00735 | -0.00070 | 0.00665 (worse) | 0.00618 |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00990 | -0.00072 | 0.00918 (worse) | 0.00438 |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00990 | -0.00065 | 0.00925 (worse) | 0.00431 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00589 | -0.00039 | 0.00550 (worse) | 0.00513 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00587 | -0.00041 | 0.00546 (worse) | 0.00493 |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00779 | -0.00030 | 0.00749 (worse) | 0.00365 |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00775 | -0.00031 | 0.00744 (worse) | 0.00351 |

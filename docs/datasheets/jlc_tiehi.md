@@ -34,5 +34,3 @@ XMP HI X VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 |---|---|---|
 | typ_1p20V_25C | 16.7 (better) | 58.1 |
 | slow_1p08V_125C | 6.0 (better) | 14.3 |
-
-Energy per transition: not yet in the Liberty (internal_power tables are still open).

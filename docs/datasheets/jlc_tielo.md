@@ -34,5 +34,3 @@ XMN LO X VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 |---|---|---|
 | typ_1p20V_25C | 19.4 (better) | 57.8 |
 | slow_1p08V_125C | 4.1 (better) | 12.6 |
-
-Energy per transition: not yet in the Liberty (internal_power tables are still open).
