@@ -1,6 +1,5 @@
 """ngspice 45 with the kit's models: decks run in a folder holding the kit's .spiceinit."""
 import re
-import shutil
 from pathlib import Path
 
 from .. import JlcError, paths
@@ -23,7 +22,9 @@ def corner(name: str) -> tuple[str, float, float]:
 def simulate_text(cell: str, deck: str, work: Path, name: str) -> str:
     """Run `deck` in batch in `work` (beside the kit's .spiceinit); return its output."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(paths.SPICEINIT, work / ".spiceinit")
+    # the kit's .spiceinit as it ships, plus one thread: the same sums in the same order
+    # every run (bit-identical tables), and no oversubscription when cells run in parallel
+    (work / ".spiceinit").write_text(paths.SPICEINIT.read_text() + "\nset num_threads=1\n")
     (work / f"{name}.cir").write_text(deck)
     out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=1800)
     if re.search(r"^\s*Error", out, re.M | re.I) or "simulation(s) aborted" in out:
