@@ -15,6 +15,7 @@ checked in place, with its orientation).  Rules, numbers from jlc.template:
   TPL.implant pSD covers the p+ ring by PSD_TAP_BLOAT, stays off the n+ ring
   TPL.space   ring Activ to device Activ >= RING_DEV_SPACE
   TPL.nwell   NWell edges where the template puts them
+  TPL.taprun  no more than FILL_RUN_MAX sites of tapless fillers side by side in a row
 Writes one line per violation and a last line 'RESULT: PASS' or 'RESULT: FAIL <n>'.
 Exit code 0 on PASS, 1 on FAIL, 2 when it cannot run.
 """
@@ -155,6 +156,26 @@ class Deck:
                 if not cell.tapped and has:
                     self.fail("TPL.tap", where, f"tapless cell has a tap Cont at site {k}")
 
+    def check_tap_runs(self, insts):
+        """Tap policy: fillers are tapless, so a run of them must end within FILL_RUN_MAX sites."""
+        rows: dict[int, list] = {}
+        for name, t in insts:
+            cell = get_cell(name)
+            box = db.Box(0, 0, um(cell.width), um(T.CELL_H)).transformed(t)
+            rows.setdefault(box.bottom, []).append((box.left, box.right, cell))
+        for y, row in rows.items():
+            run, start = 0, None
+            for left, right, cell in sorted(row, key=lambda r: r[0]):
+                if cell.tapped:
+                    run, start = 0, None
+                    continue
+                run += cell.sites
+                start = left if start is None else start
+                if run > T.FILL_RUN_MAX:
+                    self.fail("TPL.taprun", f"row y={y / 1000}", f"{run} tapless sites from x={start / 1000} "
+                                                                    f"(at most {T.FILL_RUN_MAX})")
+                    run, start = 0, None
+
     # -- whole layout ---------------------------------------------------------
     def run(self) -> list[str]:
         r = self.whole = derived(self.r)
@@ -163,6 +184,7 @@ class Deck:
         self.instance_count = len(insts)
         for name, t in insts:
             self.check_instance(name, t)
+        self.check_tap_runs(insts)
 
         for kind, ring, dev in (("p+", ptap, ndev), ("n+", ntap, pdev)):
             holes = db.Region()

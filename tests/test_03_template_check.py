@@ -48,3 +48,30 @@ def test_catches_a_moved_nwell_edge(tmp_path):
     bad = add(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", NWELL, -0.365, T.NWELL_Y0 - 0.1, 2.285, T.NWELL_Y0)
     r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
     assert not r["passed"] and any("TPL.nwell" in v for v in r["violations"]), r
+
+
+def _row(tmp_path, names):
+    """One R0 row of the named cells at true pitch."""
+    import klayout.db as db
+    from jlc import cells as C
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for n in set(names):
+        ly.read(str(paths.gds(f"jlc_{n}")))
+    top = ly.create_cell("jlc_row")
+    x = 0
+    for n in names:
+        top.insert(db.CellInstArray(ly.cell(f"jlc_{n}").cell_index(), db.Trans(db.Vector(x, 0))))
+        x += int(round(C.get(n).width * 1000))
+    out = tmp_path / "row.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_tap_policy_passes_and_catches_a_long_filler_run(tmp_path):
+    ok = _row(tmp_path, ["tap"] + ["fill_4"] * 3 + ["tap", "inv_1"])
+    r = template_check(ok, "jlc_row", tmp_path / "ok.txt")
+    assert r["passed"], r
+    bad = _row(tmp_path, ["tap"] + ["fill_4"] * 3 + ["fill_1", "inv_1"])
+    r = template_check(bad, "jlc_row", tmp_path / "bad.txt")
+    assert not r["passed"] and any("TPL.taprun" in v for v in r["violations"]), r
