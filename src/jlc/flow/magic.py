@@ -33,6 +33,7 @@ def draw(cell: Cell) -> MagicResult:
         raise JlcError(cell.full_name, f"Magic stopped before the end of its script (log {work/'magic.log'})")
     m = re.search(r"JLC_MAGIC_DRC (\d+)", out)
     why = re.findall(r"JLC_MAGIC_DRC_WHY (.*)", out)
+    canonical(work / f"{cell.full_name}.pex.spice")
     gds = paths.gds(cell.full_name)
     gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = gds.with_suffix(".gds.tmp")
@@ -40,3 +41,31 @@ def draw(cell: Cell) -> MagicResult:
     tmp.replace(gds)
     return MagicResult(int(m.group(1)) if m else -1, why, gds,
                        work / f"{cell.full_name}.lvs.spice", work / f"{cell.full_name}.pex.spice")
+
+
+def canonical(netlist: Path) -> None:
+    """Put ext2spice's element lines in one fixed order: Magic lists the parasitic
+    capacitors in a run-dependent order, which moves ngspice's last digits."""
+    lines = netlist.read_text().splitlines()
+    head, body, tail, state = [], [], [], "head"
+    for line in lines:
+        w = line.split()
+        if state == "head":
+            head.append(line)
+            if w and w[0].lower() == ".subckt":
+                state = "body"
+        elif state == "body" and w and w[0].lower() == ".ends":
+            tail.append(line)
+            state = "tail"
+        elif state == "body":
+            if w and w[0][0] in "Cc":
+                a, b = sorted(w[1:3])
+                w = [w[0], a, b, *w[3:]]
+            body.append(w)
+        else:
+            tail.append(line)
+    devices = sorted((w for w in body if w and w[0][0] not in "Cc"), key=lambda w: w[1:])
+    caps = sorted((w for w in body if w and w[0][0] in "Cc"), key=lambda w: w[1:])
+    out = [" ".join(w) for w in devices]
+    out += [" ".join([f"C{k}", *w[1:]]) for k, w in enumerate(caps)]
+    netlist.write_text("\n".join(head + out + tail) + "\n")
