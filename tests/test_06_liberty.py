@@ -63,6 +63,9 @@ def test_resimulation_catches_a_halved_delay():
 
 
 def test_committed_liberty_equals_a_fresh_characterization():
-    # every cell, arc and corner simulated again on the extracted netlists
-    from jlc import cli
-    assert cli.main(["char", "--compare"]) == 0
+    # every cell, arc and corner simulated again on the extracted netlists, in a process of
+    # its own (a process pool forked from a test worker is not reliable)
+    import sys
+    p = subprocess.run([sys.executable, "-m", "jlc.cli", "char", "--compare"], capture_output=True,
+                       text=True, timeout=3000)
+    assert p.returncode == 0 and "committed Liberty matches" in p.stdout, p.stdout[-3000:] + p.stderr[-2000:]
