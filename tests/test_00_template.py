@@ -5,7 +5,7 @@ import pytest
 
 from jlc import JlcError, cells, cli
 from jlc import template as T
-from jlc.cells.base import Cell, Pin, mos_stack, POWER_PINS
+from jlc.cells.base import Cell, Pin, POWER_PINS
 from jlc.geometry import Rect
 from jlc.views import cdl, verilog as vlog
 
@@ -61,12 +61,12 @@ def test_width_must_be_whole_sites():
 
 
 def test_device_that_does_not_fit_between_rings():
-    s = mos_stack("n", T.DIFF_X_MIN, [("c", "VSS"), ("g", "A"), ("c", "Y")], 1.0)   # Wn > window
+    wide = Rect("ndiff", T.DIFF_X_MIN, T.NMOS_Y0, 1.16, T.NMOS_Y0 + 1.0)        # Wn > window
     with pytest.raises(JlcError, match="jlc_inv_1: NMOS ndiff .* outside the NMOS window"):
-        _cell(rects=s.rects + [Rect("m1", 0.5, 1.4, 0.8, 2.9, "A"), Rect("m1", 1.1, 0.5, 1.3, 4.5, "Y")]).validate()
-    s = mos_stack("p", 0.1, [("c", "VDD"), ("g", "A"), ("c", "Y")], 1.0)          # into the ring side
+        _cell(rects=[wide, Rect("m1", 0.5, 1.4, 0.8, 2.9, "A"), Rect("m1", 1.1, 0.5, 1.3, 4.5, "Y")]).validate()
+    into_ring = Rect("pdiff", 0.1, T.PMOS_Y1 - 1.0, 0.9, T.PMOS_Y1)             # into the ring side
     with pytest.raises(JlcError, match="does not fit between the ring sides"):
-        _cell(rects=s.rects).validate()
+        _cell(rects=[into_ring]).validate()
 
 
 def test_pin_off_track():

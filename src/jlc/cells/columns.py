@@ -241,7 +241,6 @@ class ColumnCell:
                 net = _spec(c, row)
                 if net is None:
                     continue
-                h = self.height[row][i]
                 if row == "n":
                     y0, y1, pc = T.NMOS_Y0 - T.GAT_C, T.NPC_Y0 + T.CONT + T.CNT_D, T.NPC_Y0
                 else:
@@ -249,7 +248,6 @@ class ColumnCell:
                 out += [Rect("poly", x - HALF_G, y0, x + HALF_G, y1),
                         Rect("poly", x - HALF_PAD, pc - T.CNT_D, x + HALF_PAD, pc + T.CONT + T.CNT_D),
                         Rect("pc", x - HALF_C, pc, x + HALF_C, pc + T.CONT)]
-                del h
         return out
 
     def _strap_spans(self, row: str) -> dict[str, tuple[float, float]]:

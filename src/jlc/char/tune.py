@@ -14,7 +14,6 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import paths
 from .. import template as T
 
 SIZES_FILE = Path(__file__).resolve().parents[1] / "cells" / "clkbuf_sizes.json"
