@@ -96,6 +96,14 @@ M1_S = 0.18                  # M1.b
 M1_ENDCAP = 0.05             # M1.c1
 M1_EDGE = M1_S / 2           # signal Metal1 keeps 0.09 from the cell's left/right edge
 
+# --- Metal2 jumpers (only where a cell's nets must cross between the rings) -----------
+M2_W = 0.20                  # M2.a (Mn.a)
+M2_S = 0.21                  # M2.b (Mn.b)
+VIA1 = 0.20                  # painted Via1 area: one 0.19 cut (V1.a) with Magic's 0.005 border
+V1_ENC = 0.01                # V1.c: Metal1 enclosure of Via1
+V1_ENDCAP = 0.05             # V1.c1 / M2.c1: enclosure on two opposite sides
+M2_LANE = 0.41               # Metal2 trunk pitch between the rings (M2_W + M2_S)
+
 # The poly-contact pads (cut + M1.c1 end caps) and the input pins between the
 # rings keep M1.b from the device Cont columns, so those stop short of them.
 NPC_M1_Y0 = NPC_Y0 - M1_ENDCAP                      # NMOS poly-contact Metal1 bottom (M1.c1)

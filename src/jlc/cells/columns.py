@@ -78,9 +78,13 @@ def runs(cols: list[Col], row: str) -> list[list[int]]:
 
 class ColumnCell:
     def __init__(self, name: str, cols: list[Col], wn: float, wp: float,
-                 rows: dict[str, str] | None = None, pins: list[str] = ()):
+                 rows: dict[str, str] | None = None, pins: list[str] = (),
+                 manual: tuple[str, ...] = (), m2_contacts: tuple[str, ...] = ()):
         self.name, self.cols, self.wn, self.wp, self.pins = name, cols, wn, wp, list(pins)
         self.rows = rows or {}
+        # nets the cell routes by hand between the rings (Metal2 trunks, see jumpers.py),
+        # and nets whose row contacts are tied by Metal2 instead of a row strap
+        self.manual, self.m2_contacts = set(manual), set(m2_contacts)
         self.err = lambda msg: JlcError(f"jlc_{name}", msg)
         self._check_spec()
         self.height = {r: self._heights(r) for r in "np"}
@@ -255,7 +259,7 @@ class ColumnCell:
         xs: dict[str, list[float]] = {}
         for i, c in enumerate(self.cols):
             net = _spec(c, row)
-            if c.kind == "c" and net not in (None, "~", SUPPLY[row]):
+            if c.kind == "c" and net not in (None, "~", SUPPLY[row]) and net not in self.m2_contacts:
                 xs.setdefault(net, []).append(self.x[i])
             if c.kind == "v" and self._net_in_row(net, row):
                 xs.setdefault(net, []).append(self.x[i])
@@ -278,7 +282,14 @@ class ColumnCell:
                 else:
                     lo, hi = max(T.PMOS_Y1 - h + T.CONT_ENC_ACT, T.PDEV_CONT_Y0), T.PMOS_Y1 - T.CONT_ENC_ACT
                 crossed = any(a - 1e-9 <= x <= b + 1e-9 for n, (a, b) in spans.items() if n != net)
-                if net == SUPPLY[row]:
+                if net in self.m2_contacts:
+                    # tied by a Metal2 trunk: Metal1 only over the cut, clear of a crossing strap
+                    if crossed and row == "n":
+                        hi = min(hi, NSTRAP[0] - T.M1_S - T.M1_ENDCAP)
+                    if crossed and row == "p":
+                        lo = max(lo, PSTRAP[1] + T.M1_S + T.M1_ENDCAP)
+                    m0, m1 = lo - T.M1_ENDCAP, hi + T.M1_ENDCAP
+                elif net == SUPPLY[row]:
                     if crossed and row == "n":
                         hi = min(hi, NSTRAP[0] - T.M1_S - T.M1_ENDCAP)
                     if crossed and row == "p":
@@ -308,20 +319,22 @@ class ColumnCell:
             if c.kind == "v":
                 # always the whole way between the strap tracks: it is a pin as well
                 out.append(Rect("m1", x - V_HALF, NSTRAP[0], x + V_HALF, PSTRAP[1], c.n))
-                mids.setdefault(c.n, []).append(x)
+                if c.n not in self.manual:
+                    mids.setdefault(c.n, []).append(x)
             if c.kind != "g":
                 continue
             npad = (T.NPC_M1_Y0, T.NPC_Y0 + T.CONT + T.M1_ENDCAP)
             ppad = (T.PPC_Y0 - T.M1_ENDCAP, T.PPC_M1_Y1)
             if c.n is not None and c.n == c.p:
                 out.append(self._bar(c.n, x, npad[0], ppad[1], pins))
-                mids.setdefault(c.n, []).append(x)
+                if c.n not in self.manual:
+                    mids.setdefault(c.n, []).append(x)
                 continue
             for net, (p0, p1), below in ((c.n, npad, True), (c.p, ppad, False)):
                 if net is None:
                     continue
                 out.append(Rect("m1", x - HALF_C, p0, x + HALF_C, p1, net))
-                if self._mid_count(net) > 1:
+                if self._mid_count(net) > 1 and net not in self.manual:
                     r0, r1 = self._row(net)
                     out.append(self._bar(net, x, p0 if below else r0, r1 if below else p1, pins))
                     mids.setdefault(net, []).append(x)
@@ -348,33 +361,38 @@ class ColumnCell:
                 a, b = min(a, t - HALF_C), max(b, t + HALF_C)
         return Rect("m1", a, y0, b, y1, net)
 
-    def rects(self, pins: list[str]) -> list[Rect]:
+    def rects(self, pins: list[str], extra=None) -> list[Rect]:
         out = self.diffusion() + self.gates() + self.contacts() + self.route(pins)
+        if extra is not None:
+            out += extra(self)      # hand routing of the manual nets, from the placed columns
         self._check_metal(out)
         return out
 
     def _check_metal(self, rects: list[Rect]):
-        """Metal1 of different nets must keep M1.b: a short or a squeeze here is a
-        description error, reported by net before any tool runs."""
-        m1 = [r for r in rects if r.layer == "m1"]
-        for k, a in enumerate(m1):
-            for b in m1[k + 1:]:
-                if a.net == b.net:
-                    continue
-                dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
-                dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
-                if (dx * dx + dy * dy) ** 0.5 < T.M1_S - 1e-9:
-                    raise self.err(f"Metal1 of {a.net} and {b.net} closer than {T.M1_S} um "
-                                   f"near x {T.snap(max(a.x0, b.x0))}, y {T.snap(max(a.y0, b.y0))}")
+        """Metal of different nets must keep its space (M1.b, M2.b): a short or a squeeze
+        here is a description error, reported by net before any tool runs."""
+        for layer, space in (("m1", T.M1_S), ("metal2", T.M2_S)):
+            shapes = [r for r in rects if r.layer == layer]
+            for k, a in enumerate(shapes):
+                for b in shapes[k + 1:]:
+                    if a.net == b.net:
+                        continue
+                    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
+                    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+                    if (dx * dx + dy * dy) ** 0.5 < space - 1e-9:
+                        raise self.err(f"{layer} of {a.net} and {b.net} closer than {space} um "
+                                       f"near x {T.snap(max(a.x0, b.x0))}, y {T.snap(max(a.y0, b.y0))}")
 
 
 def column_cell(name: str, cols: list[Col], wn: float, wp: float, pins, function: dict,
                 description: str, kit_cell: str | None = None, rows: dict | None = None,
-                min_sites: int = 1):
-    """A Cell from a column description (sites from the placement)."""
+                min_sites: int = 1, manual: tuple[str, ...] = (), m2_contacts: tuple[str, ...] = (),
+                extra=None):
+    """A Cell from a column description (sites from the placement).  `manual` nets are
+    routed between the rings by `extra(cc)` (Metal2 trunks) instead of Metal1 strap rows."""
     from .base import Cell
     signal = [p.name for p in pins if p.use == "signal"]
-    cc = ColumnCell(name, cols, wn, wp, rows, signal)
+    cc = ColumnCell(name, cols, wn, wp, rows, signal, manual, m2_contacts)
     return Cell(name=name, sites=max(min_sites, cc.width_sites()), kind="logic", pins=list(pins),
-                rects=cc.rects(signal), function=function, description=description,
+                rects=cc.rects(signal, extra), function=function, description=description,
                 kit_cell=kit_cell)

@@ -8,8 +8,8 @@ from .. import template as T
 from ..cells.base import Cell
 
 # Magic paints later layers over earlier ones: contacts last, after their metal.
-PAINT_ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly", "m1",
-               "psc", "nsc", "ndc", "pdc", "pc"]
+PAINT_ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly", "m1", "metal2",
+               "psc", "nsc", "ndc", "pdc", "pc", "via1"]
 
 _env = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
