@@ -103,6 +103,7 @@ VIA1 = 0.20                  # painted Via1 area: one 0.19 cut (V1.a) with Magic
 V1_ENC = 0.01                # V1.c: Metal1 enclosure of Via1
 V1_ENDCAP = 0.05             # V1.c1 / M2.c1: enclosure on two opposite sides
 M2_LANE = 0.41               # Metal2 trunk pitch between the rings (M2_W + M2_S)
+M2_EDGE = 0.105              # Metal2 keeps half of M2.b from the cell's left/right edge
 
 # The poly-contact pads (cut + M1.c1 end caps) and the input pins between the
 # rings keep M1.b from the device Cont columns, so those stop short of them.

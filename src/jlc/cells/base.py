@@ -82,6 +82,9 @@ class Cell:
             if r.layer in ("pdiff", "pdc") and (r.y0 < T.PMOS_Y0_MIN - 1e-9 or r.y1 > T.PMOS_Y1 + 1e-9):
                 raise err(f"PMOS {r.layer} at y {r.y0}..{r.y1} is outside the PMOS window "
                           f"{T.PMOS_Y0_MIN}..{T.PMOS_Y1} (W <= {T.snap(T.WP_MAX)} um per finger)")
+            if r.layer == "metal2" and (r.x0 < T.M2_EDGE - 1e-9 or r.x1 > w - T.M2_EDGE + 1e-9):
+                raise err(f"Metal2 of net {r.net} at x {r.x0}..{r.x1} comes closer than "
+                          f"{T.M2_EDGE} um to the cell edge")
             if r.layer == "m1" and r.net not in ("VDD", "VSS"):
                 if r.x0 < T.M1_EDGE - 1e-9 or r.x1 > w - T.M1_EDGE + 1e-9:
                     raise err(f"Metal1 of net {r.net} at x {r.x0}..{r.x1} comes closer than "

@@ -27,16 +27,27 @@ def via(net: str, x: float, y: float, across: bool = False) -> list[Rect]:
             Rect("via1", x - H, y - H, x + H, y + H, net)]
 
 
-def trunk(net: str, y: float, xs: list[float], pads: tuple = (), across: bool = False) -> list[Rect]:
+def trunk(net: str, y: float, xs: list[float], pads: tuple = (), across: bool = False,
+          width: float | None = None) -> list[Rect]:
     """A horizontal Metal2 trunk at y with a Via1 at each x (on Metal1 of `net`) and on
     each (x, row) gate pad; a pad's Via1 sits at the pad's centre, which must be y.
     `across`: landings lie across their bars (near a strap, where a landing's 0.01 um
-    ledge along a 0.20 um bar would leave a notch)."""
+    ledge along a 0.20 um bar would leave a notch).  `width`: the cell's, so the trunk
+    keeps M2_EDGE from both edges (a neighbour's Metal2 may come as close from its side):
+    an end Via1 there takes its M2.c1 end caps along y instead."""
     ends = list(xs) + [x for x, _ in pads]
-    out = [Rect("metal2", min(ends) - H - T.V1_ENDCAP, y - T.M2_W / 2, max(ends) + H + T.V1_ENDCAP,
-                y + T.M2_W / 2, net)]
+    lo, hi = T.M2_EDGE, (width - T.M2_EDGE) if width else float("inf")
+    x0, x1 = min(ends) - H - T.V1_ENDCAP, max(ends) + H + T.V1_ENDCAP
+    out = []
+    if x0 < lo:
+        x0 = min(ends) - H
+        out.append(Rect("metal2", x0, y - H - T.V1_ENDCAP, x0 + T.VIA1, y + H + T.V1_ENDCAP, net))
+    if x1 > hi:
+        x1 = max(ends) + H
+        out.append(Rect("metal2", x1 - T.VIA1, y - H - T.V1_ENDCAP, x1, y + H + T.V1_ENDCAP, net))
+    out.append(Rect("metal2", x0, y - T.M2_W / 2, x1, y + T.M2_W / 2, net))
     for x in xs:
-        out += via(net, x, y, across)
+        out += [r for r in via(net, x, y, across) if r.layer != "metal2" or lo <= r.x0 and r.x1 <= hi]
     for x, row in pads:
         out += pad_via(net, x, row)
     return out

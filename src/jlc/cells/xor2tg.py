@@ -8,6 +8,7 @@ capacitance and the A-to-X delay depend on the load (see the XOR comparison repo
 B and Bn swap sides between the rows at the transmission gate and A crosses X:
 they run on Metal2 trunks (jumpers.py).
 """
+from .. import template as T
 from .base import POWER_PINS, Pin
 from .columns import C, G, V, column_cell
 from .jumpers import branch, spur, trunk, via
@@ -30,7 +31,7 @@ def jumpers(cc):
     b_bar, bn_bar = x[("g", "B", "B")][0], x[("v", "Bn", "Bn")][0]
     a_bar, a_v = x[("g", "A", "A")][0], x[("v", "A", "A")][0]
     tg, b_src = x[("g", "Bn", "B")][0], x[("c", "Bn", "B")][0]
-    return [*trunk("A", Y_A, [a_bar, a_v]),
+    return [*trunk("A", Y_A, [a_bar, a_v], width=cc.width_sites() * T.SITE_W),
             branch("Bn", tg, "n", Y_BN), *trunk("Bn", Y_BN, [bn_bar, tg]),
             branch("B", tg, "p", Y_B), *trunk("B", Y_B, [b_bar, tg]),
             spur("B", b_src, Y_B, Y_BP), *via("B", b_src, Y_BP)]
