@@ -120,6 +120,41 @@ MMPA2 n1 A2 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
 MMPB1 Y B1 n1 VDD sg13_lv_pmos W=1.32u L=0.13u
 .ENDS
 
+.SUBCKT jlc_mux2i_1 A0 A1 S Y VDD VSS
+MMNS Sn S VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPS Sn S VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMN0 A0 Sn m VSS sg13_lv_nmos W=0.74u L=0.13u
+MMP0 A0 S m VDD sg13_lv_pmos W=1.12u L=0.13u
+MMN1 m S A1 VSS sg13_lv_nmos W=0.74u L=0.13u
+MMP1 m Sn A1 VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNY Y m VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPY Y m VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS
+
+.SUBCKT jlc_xor2tg_1 A B X VDD VSS
+MMNB Bn B VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPB Bn B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MM1 X A B VDD sg13_lv_pmos W=1.12u L=0.13u
+MM2 X A Bn VSS sg13_lv_nmos W=0.74u L=0.13u
+MM3 X Bn A VSS sg13_lv_nmos W=0.74u L=0.13u
+MM4 X B A VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS
+
+.SUBCKT jlc_xor2_1 A B X VDD VSS
+MMNIA An A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPIA An A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNIB Bn B VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPIB Bn B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNA n1 A VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMNB X B n1 VSS sg13_lv_nmos W=0.70u L=0.13u
+MMNAN n2 An VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMNBN X Bn n2 VSS sg13_lv_nmos W=0.70u L=0.13u
+MMPA p1 A VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMPB p1 B VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMPAN X An p1 VDD sg13_lv_pmos W=1.32u L=0.13u
+MMPBN X Bn p1 VDD sg13_lv_pmos W=1.32u L=0.13u
+.ENDS
+
 .SUBCKT jlc_tiehi HI VDD VSS
 MMN X X VSS VSS sg13_lv_nmos W=0.36u L=0.13u
 MMP HI X VDD VDD sg13_lv_pmos W=1.12u L=0.13u

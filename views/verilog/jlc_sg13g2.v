@@ -220,7 +220,81 @@ module jlc_a21oi_1 (A1, A2, B1, Y
   specify
     (A1 => Y) = (0.0, 0.0);
     (A2 => Y) = (0.0, 0.0);
-    (B1 => Y) = (0.0, 0.0);
+    if (~A1 & ~A2) (B1 => Y) = (0.0, 0.0);
+    if (~A1 & A2) (B1 => Y) = (0.0, 0.0);
+    if (A1 & ~A2) (B1 => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_mux2i_1 (A0, A1, S, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Inverting 2:1 mux, drive 1: transmission gates with the select inverter and an output inverter inside.
+  input A0;
+  input A1;
+  input S;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~((A0&~S)|(A1&S));
+  specify
+    if (~A1 & ~S) (A0 => Y) = (0.0, 0.0);
+    if (A1 & ~S) (A0 => Y) = (0.0, 0.0);
+    if (~A0 & S) (A1 => Y) = (0.0, 0.0);
+    if (A0 & S) (A1 => Y) = (0.0, 0.0);
+    if (~A0 & A1) (S => Y) = (0.0, 0.0);
+    if (A0 & ~A1) (S => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_xor2tg_1 (A, B, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-input XOR, drive 1: the six-transistor transmission-gate XOR (B's inverter inside; X is passed from A when B = 0).
+  input A;
+  input B;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = (A^B);
+  specify
+    if (~B) (A => X) = (0.0, 0.0);
+    if (B) (A => X) = (0.0, 0.0);
+    if (~A) (B => X) = (0.0, 0.0);
+    if (A) (B => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_xor2_1 (A, B, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-input XOR, drive 1: complementary static CMOS, input inverters inside.
+  input A;
+  input B;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = (A^B);
+  specify
+    if (~B) (A => X) = (0.0, 0.0);
+    if (B) (A => X) = (0.0, 0.0);
+    if (~A) (B => X) = (0.0, 0.0);
+    if (A) (B => X) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine

@@ -46,8 +46,14 @@ def macro(cell: Cell) -> str:
         out += ["    PORT", "      LAYER Metal1 ;", *(rect(r) for r in cell.net_m1(p.name)), "    END",
                 f"  END {p.name}"]
     obs = [r for r in cell.all_rects() if r.layer == "m1" and r.net not in pin_nets]
-    if obs:
-        out += ["  OBS", "      LAYER Metal1 ;", *(rect(r) for r in obs), "  END"]
+    m2 = [r for r in cell.all_rects() if r.layer == "metal2"]     # jumpers: every net's
+    if obs or m2:
+        out.append("  OBS")
+        if obs:
+            out += ["      LAYER Metal1 ;", *(rect(r) for r in obs)]
+        if m2:
+            out += ["      LAYER Metal2 ;", *(rect(r) for r in m2)]
+        out.append("  END")
     out.append(f"END {cell.full_name}")
     return "\n".join(out) + "\n"
 

@@ -16,6 +16,21 @@ def support(function: str) -> list[str]:
     return sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)))
 
 
+def specify_paths(cell: Cell) -> list[str]:
+    """One path per Liberty arc: state-dependent (`if`) where the Liberty arc has a
+    `when`, i.e. where more than one state of the other inputs sensitizes the pin."""
+    from ..char.liberty import arcs        # the Liberty's own arc list, so the two agree
+    out = []
+    all_arcs = arcs(cell)
+    for a in all_arcs:
+        several = sum(1 for b in all_arcs if (b.pin, b.out) == (a.pin, a.out)) > 1
+        cond = f"if ({verilog_expr(a.when.replace(' & ', ' * '))}) " if several else ""
+        line = f"    {cond}({a.pin} => {a.out}) = (0.0, 0.0);"
+        if line not in out:
+            out.append(line)
+    return out
+
+
 def module(cell: Cell) -> str:
     ports = [p.name for p in cell.pins if p.use == "signal"]
     power = "`ifdef USE_POWER_PINS\n  " + (", " if ports else "") + "VDD, VSS\n`endif"
@@ -27,11 +42,9 @@ def module(cell: Cell) -> str:
     lines.append("`ifdef USE_POWER_PINS\n  inout VDD, VSS;\n`endif")
     for out, fn in cell.function.items():
         lines.append(f"  assign {out} = {verilog_expr(fn)};")
-    arcs = [(i, o) for o, fn in cell.function.items() for i in support(fn)]
-    if arcs:
-        lines.append("  specify")
-        lines += [f"    ({i} => {o}) = (0.0, 0.0);" for i, o in arcs]
-        lines.append("  endspecify")
+    paths = specify_paths(cell)
+    if paths:
+        lines += ["  specify", *paths, "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

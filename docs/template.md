@@ -119,6 +119,18 @@ Units are um. Rules are the kit's (`sg13g2_tech_default.json`, KLayout deck name
 | `M1_S` | 0.18 |  | M1.b |
 | `M1_ENDCAP` | 0.05 |  | M1.c1 |
 | `M1_EDGE` | 0.09 | `M1_S / 2` | signal Metal1 keeps 0.09 from the cell's left/right edge |
+
+### Metal2 jumpers (only where a cell's nets must cross between the rings)
+
+| name | value | from | rule or reason |
+|---|---|---|---|
+| `M2_W` | 0.2 |  | M2.a (Mn.a) |
+| `M2_S` | 0.21 |  | M2.b (Mn.b) |
+| `VIA1` | 0.2 |  | painted Via1 area: one 0.19 cut (V1.a) with Magic's 0.005 border |
+| `V1_ENC` | 0.01 |  | V1.c: Metal1 enclosure of Via1 |
+| `V1_ENDCAP` | 0.05 |  | V1.c1 / M2.c1: enclosure on two opposite sides |
+| `M2_LANE` | 0.41 |  | Metal2 trunk pitch between the rings (M2_W + M2_S) |
+| `M2_EDGE` | 0.105 |  | Metal2 keeps half of M2.b from the cell's left/right edge |
 | `NPC_M1_Y0` | 1.35 | `NPC_Y0 - M1_ENDCAP` | NMOS poly-contact Metal1 bottom (M1.c1) |
 | `PPC_M1_Y1` | 3.03 | `PPC_Y0 + CONT + M1_ENDCAP` | PMOS poly-contact Metal1 top (M1.c1) |
 | `NDEV_CONT_Y1` | 1.12 | `NPC_M1_Y0 - M1_S - M1_ENDCAP` | NMOS S/D Cont top: M1.b to the pad |
