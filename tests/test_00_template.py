@@ -115,3 +115,30 @@ def test_column_engine_refuses_a_too_wide_finger():
     with pytest.raises(JlcError, match="NMOS width 0.9 does not fit"):
         column_cell("bad_1", [C("VSS", "VDD"), G("A"), C("Y"), V("Y")], 0.9, 1.12,
                     [Pin("A", "input"), Pin("Y", "output"), *POWER_PINS], {"Y": "!A"}, "")
+
+
+def test_specify_is_state_dependent_where_the_liberty_has_when():
+    text = vlog.module(cells.get("xor2_1"))
+    assert "if (~B) (A => X) = (0.0, 0.0);" in text and "if (B) (A => X) = (0.0, 0.0);" in text
+    assert "if" not in vlog.module(cells.get("nand2_1")).split("specify")[1]
+
+
+def test_metal2_jumper_off_the_cell_edge_is_refused():
+    # a neighbour's Metal2 may come M2_EDGE close from its side: a trunk nearer the edge is refused
+    good = cells.get("xor2tg_1")
+    near = Rect("metal2", 0.05, 2.4, 1.0, 2.6, "B")
+    with pytest.raises(JlcError, match="Metal2 of net B .* closer than 0.105 um to the cell edge"):
+        _cell(name="xor2tg_1", sites=good.sites, pins=good.pins, rects=good.rects + [near]).validate()
+
+
+def test_column_engine_reports_a_metal2_squeeze():
+    from jlc.cells import xor2tg
+    from jlc.cells.jumpers import trunk
+
+    def squeezed(cc):          # Bn's trunk 0.10 um below B's: M2.b 0.21 is not kept
+        return xor2tg.jumpers(cc) + trunk("Bn", xor2tg.Y_B - 0.30, [cc.x[3]])
+    with pytest.raises(JlcError, match="metal2 of .* closer than 0.21 um"):
+        from jlc.cells.columns import column_cell
+        column_cell("bad_1", xor2tg.columns(), 0.74, 1.12, [Pin("A", "input"), Pin("B", "input"),
+                    Pin("X", "output"), *POWER_PINS], {"X": "(A^B)"}, "",
+                    manual=("A", "B", "Bn"), extra=squeezed)

@@ -36,6 +36,17 @@ def render_png(cell, out: Path) -> Path:
     return out
 
 
+def _state(when: str) -> frozenset:
+    return frozenset(w.strip() for w in when.replace("&", " ").split() if w.strip())
+
+
+def kit_arc(kit_arcs: list[dict], a: dict) -> dict | None:
+    """The kit's arc of the same pin, in the same state of the other inputs where the
+    kit states one (its `when`), else its first arc of that pin."""
+    same = [b for b in kit_arcs if b["pin"] == a["pin"]]
+    return next((b for b in same if _state(b["when"]) == _state(a["when"])), same[0] if same else None)
+
+
 def page(cell, png: str | None) -> str:
     kit = cell.kit_cell
     ours = {c: lp.cell_data(lib_path(c).read_text(), cell.full_name) for c in CORNERS}
@@ -67,7 +78,7 @@ def page(cell, png: str | None) -> str:
                   "|---|---|---|---|---|---|---|---|---|"]
         for c in CORNERS:
             for a in ours[c]["arcs"]:
-                ka = next((b for b in (kits[c] or {}).get("arcs", []) if b["pin"] == a["pin"]), None)
+                ka = kit_arc((kits[c] or {}).get("arcs", []), a)
                 for s, l in POINTS:
                     r, f = lp.lookup(a["cell_rise"], s, l), lp.lookup(a["cell_fall"], s, l)
                     kr = lp.lookup(ka["cell_rise"], s, l) if ka and "cell_rise" in ka else None

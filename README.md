@@ -50,5 +50,12 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 
 ## Library contract
 Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_1p20V_25C`,
-`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells so far: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, tiehi, tielo, tap, fill_1/2/4 (all `jlc_`).
-Not yet drawn: xor2_1, xor2tg_1, mux2i_1 (issue 3 is open for them).
+`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, xor2_1 (static, 12 T),
+xor2tg_1 (transmission gate, 6 T), mux2i_1 (transmission-gate inverting mux), tiehi, tielo, tap,
+fill_1/2/4 (all `jlc_`).
+
+Metal2 inside cells: poly never crosses a guard ring, so where nets must swap sides between the
+NMOS and PMOS rows (the select and its inverse in mux2i_1, B/Bn and A in xor2tg_1, the inputs and
+their inverses in xor2_1) they run as short horizontal Metal2 trunks between the rings
+(`src/jlc/cells/jumpers.py`), kept 0.105 um off the cell edge and listed as Metal2 OBS in the LEF.
+Every other cell is Metal1 only; pins are always Metal1.
