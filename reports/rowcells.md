@@ -17,6 +17,9 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_nand4_1 | 7 | 16.93 | 8 | 1.32x | sg13g2_nand4_1 | 10.89 | 1.56x |  |
 | jlc_nor2_1 | 5 | 12.10 | 4 | 1.42x | sg13g2_nor2_1 | 7.26 | 1.67x |  |
 | jlc_a21oi_1 | 7 | 16.93 | 6 | 1.32x | sg13g2_a21oi_1 | 9.07 | 1.87x |  |
+| jlc_mux2i_1 | 11 | 26.61 | 8 | 1.25x | sg13g2_mux2_1 | 18.14 | 1.47x |  |
+| jlc_xor2tg_1 | 8 | 19.35 | 6 | 1.29x | sg13g2_xor2_1 | 14.52 | 1.33x |  |
+| jlc_xor2_1 | 11 | 26.61 | 12 | 1.20x | sg13g2_xor2_1 | 14.52 | 1.83x |  |
 | jlc_tiehi | 4 | 9.68 | 2 | 1.33x | sg13g2_tiehi | 7.26 | 1.33x |  |
 | jlc_tielo | 4 | 9.68 | 2 | 1.33x | sg13g2_tielo | 7.26 | 1.33x |  |
 | jlc_tap | 1 | 2.42 | 0 | n/a | none | - | - |  |
@@ -36,3 +39,12 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_clkbuf_4 | slow_1p08V_125C | 1.48% | met | 11.7% (sg13g2_buf_4) | 282.9 / 282.0 | 236.7 / 213.5 |
 | jlc_clkbuf_8 | typ_1p20V_25C | 2.19% | **missed** | 5.9% (sg13g2_buf_8) | 205.4 / 204.7 | 151.6 / 156.1 |
 | jlc_clkbuf_8 | slow_1p08V_125C | 1.52% | met | 6.2% (sg13g2_buf_8) | 277.1 / 276.3 | 205.9 / 212.3 |
+
+## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
+
+From the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF (our pre-driver shapes the input). In xor2tg_1 the gate passes A to X when B = 0, so that arc's delay includes A's own driver and A's input capacitance includes what X drives: its C(A) holds for the Liberty bench's load only.
+
+| cell | transistors | area um2 | C(A) / C(B) pF | tp min..max over arcs and states, ps | worst arc | energy per transition (rise + fall)/2, fJ | leakage pW |
+|---|---|---|---|---|---|---|---|
+| jlc_xor2_1 | 12 | 26.61 | 0.00932 / 0.00865 | 181.3..226.0 | A->X rise when !B | 10.10 | 231.2 |
+| jlc_xor2tg_1 | 6 | 19.35 | 0.00879 / 0.01266 | 88.0..199.2 | B->X fall when A | -14.05 | 58.5 |
