@@ -70,27 +70,31 @@ XOR_CORNER = "typ_1p20V_25C"
 
 
 def xor_table() -> list[str]:
-    """The two XORs side by side, every figure from the cell data and our typ Liberty."""
+    """The two XORs side by side: delays, pin capacitance and leakage from our typ Liberty;
+    energy and the effective input capacitance from the system bench (char/xorcmp.py)."""
+    from ..char import xorcmp
     from . import libparse as lp
     from .liberty import lib_path
     text = lib_path(XOR_CORNER).read_text()
     s, l = XOR_POINT
-    rows = ["| cell | transistors | area um2 | C(A) / C(B) pF | tp min..max over arcs and states, ps "
-            "| worst arc | energy per transition (rise + fall)/2, fJ | leakage pW |",
-            "|---|---|---|---|---|---|---|---|"]
+    rows = ["| cell | transistors | area um2 | pin C(A) / C(B), fF (Liberty) | effective C on a rising input, fF "
+            "| tp min..max over arcs and states, ps | worst arc | energy per output transition, all supplies, fJ "
+            "| leakage pW |", "|---|---|---|---|---|---|---|---|---|"]
     for name in XOR_CELLS:
         c = cells.get(name)
         d = lp.cell_data(text, c.full_name)
         if d is None:
-            rows.append(f"| {c.full_name} | {transistors(c)} | {c.width * T.CELL_H:.2f} | not characterized | | | | |")
+            rows.append(f"| {c.full_name} | {transistors(c)} | {c.width * T.CELL_H:.2f} | not characterized | | | | | |")
             continue
         tps = [(lp.lookup(a[k], s, l), f"{a['pin']}->{a['out']} {k[5:]} when {a['when'] or '-'}")
                for a in d["arcs"] for k in ("cell_rise", "cell_fall") if k in a]
-        en = [(lp.lookup(a["rise_power"], s, l) + lp.lookup(a["fall_power"], s, l)) / 2 for a in d["power"]]
+        sysm = xorcmp.measure(c)
+        cin = ", ".join(f"{k} {v:.1f}" for k, v in sorted(sysm["cin_ff"].items()))
         worst = max(tps)
         rows.append(f"| {c.full_name} | {transistors(c)} | {c.width * T.CELL_H:.2f} | "
-                    f"{d['caps']['A']:.5f} / {d['caps']['B']:.5f} | {min(tps)[0] * 1e3:.1f}..{worst[0] * 1e3:.1f} "
-                    f"| {worst[1]} | {sum(en) / len(en) * 1e3:.2f} | {d['leakage']:.1f} |")
+                    f"{d['caps']['A'] * 1e3:.2f} / {d['caps']['B'] * 1e3:.2f} | {cin} | "
+                    f"{min(tps)[0] * 1e3:.1f}..{worst[0] * 1e3:.1f} | {worst[1]} | {sysm['energy_fj']:.1f} | "
+                    f"{d['leakage']:.1f} |")
     return rows
 
 
@@ -107,9 +111,14 @@ def write():
              "(the kit ships no extracted one), same bench. Target: 2 %.", "",
              *skew_table(), "",
              "## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)", "",
-             f"From the committed Liberty at {XOR_CORNER}, input slew {XOR_POINT[0]} ns, load "
-             f"{XOR_POINT[1]} pF (our pre-driver shapes the input). In xor2tg_1 the gate passes A "
-             "to X when B = 0, so that arc's delay includes A's own driver and A's input capacitance "
-             "includes what X drives: its C(A) holds for the Liberty bench's load only.", "",
+             f"Delays from the committed Liberty at {XOR_CORNER}, input slew {XOR_POINT[0]} ns, load "
+             f"{XOR_POINT[1]} pF (our pre-driver shapes the input). xor2tg_1 drives X from its inputs: "
+             "through the gate from A when B = 0, and through the pair on A from B (and Bn) when B "
+             "switches, so the load is charged by the input's driver, not by the cell's supply. "
+             "Hence the system bench (`src/jlc/char/xorcmp.py`, typ, each input from its own extracted "
+             "jlc_inv_4, X loaded with the same 0.0234 pF, all eight single-input steps): energy from "
+             "every supply less the drivers' own, per output transition (load C V^2 included), and the "
+             "extra charge the input's driver gives on its rising edge / VDD (state of the other input "
+             "in brackets). Liberty's pin C is measured with 1 fF on X.", "",
              *xor_table(), ""]
     return write_atomic(paths.REPORTS / "rowcells.md", "\n".join(lines))

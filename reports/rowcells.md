@@ -42,9 +42,9 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
-From the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF (our pre-driver shapes the input). In xor2tg_1 the gate passes A to X when B = 0, so that arc's delay includes A's own driver and A's input capacitance includes what X drives: its C(A) holds for the Liberty bench's load only.
+Delays from the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF (our pre-driver shapes the input). xor2tg_1 drives X from its inputs: through the gate from A when B = 0, and through the pair on A from B (and Bn) when B switches, so the load is charged by the input's driver, not by the cell's supply. Hence the system bench (`src/jlc/char/xorcmp.py`, typ, each input from its own extracted jlc_inv_4, X loaded with the same 0.0234 pF, all eight single-input steps): energy from every supply less the drivers' own, per output transition (load C V^2 included), and the extra charge the input's driver gives on its rising edge / VDD (state of the other input in brackets). Liberty's pin C is measured with 1 fF on X.
 
-| cell | transistors | area um2 | C(A) / C(B) pF | tp min..max over arcs and states, ps | worst arc | energy per transition (rise + fall)/2, fJ | leakage pW |
-|---|---|---|---|---|---|---|---|
-| jlc_xor2_1 | 12 | 26.61 | 0.00932 / 0.00865 | 181.3..226.0 | A->X rise when !B | 10.10 | 231.2 |
-| jlc_xor2tg_1 | 6 | 19.35 | 0.00879 / 0.01266 | 88.0..199.2 | B->X fall when A | -14.05 | 58.5 |
+| cell | transistors | area um2 | pin C(A) / C(B), fF (Liberty) | effective C on a rising input, fF | tp min..max over arcs and states, ps | worst arc | energy per output transition, all supplies, fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|
+| jlc_xor2_1 | 12 | 26.61 | 9.32 / 8.65 | A (B=0) 9.9, A (B=1) 10.7, B (A=0) 9.3, B (A=1) 11.0 | 181.3..226.0 | A->X rise when !B | 35.2 | 231.2 |
+| jlc_xor2tg_1 | 6 | 19.35 | 8.79 / 12.66 | A (B=0) 30.8, A (B=1) 7.7, B (A=0) 37.2, B (A=1) 10.2 | 88.0..199.2 | B->X fall when A | 29.0 | 58.5 |
