@@ -30,3 +30,26 @@ def test_dc_check_catches_a_supply_path(tmp_path):
     bad.write_text(function.pex_netlist(c).read_text().replace(".ends", "R1 VDD VSS 1meg\n.ends"))
     r = function.check(c, "typ_1p20V_25C", None, work=tmp_path, netlist=bad)
     assert not r.passed, r.detail
+
+
+LOGIC = [n for n in CELL_NAMES if cells.get(n).kind == "logic" and cells.get(n).inputs]
+
+
+@pytest.mark.parametrize("corner", FUNCTION_CORNERS)
+@pytest.mark.parametrize("name", LOGIC)
+def test_outputs_are_low_impedance_in_every_state(name, corner, tmp_path):
+    r = function.check_drive(cells.get(name), corner, work=tmp_path)
+    assert r.passed, r.detail
+    assert len(r.vectors) == 2 ** len(cells.get(name).inputs) * len(cells.get(name).outputs)
+
+
+def test_drive_check_catches_a_floating_output(tmp_path):
+    # mux2i_1 without its output inverter's PMOS: Y is held high by nothing
+    c = cells.get("mux2i_1")
+    lines = function.pex_netlist(c).read_text().splitlines()
+    pull_up = [l for l in lines if l.split()[1:2] == ["Y"] and "sg13_lv_pmos" in l]
+    assert len(pull_up) == 1, pull_up
+    bad = tmp_path / "mux.spice"
+    bad.write_text("\n".join(l for l in lines if l not in pull_up) + "\n")
+    r = function.check_drive(c, "typ_1p20V_25C", work=tmp_path, netlist=bad)
+    assert not r.passed and "want 1.20 V" in r.detail, r.detail

@@ -42,21 +42,21 @@ MMN7 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_2 A X VDD VSS
-MMP1 n1 A VDD VDD sg13_lv_pmos W=1.22u L=0.13u
-MMN1 n1 A VSS VSS sg13_lv_nmos W=0.68u L=0.13u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.35u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.35u L=0.13u
+MMP1 n1 A VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMN1 n1 A VSS VSS sg13_lv_nmos W=0.68u L=0.16u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.4u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.4u L=0.13u
 MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_4 A X VDD VSS
-MMP1 n1 A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
-MMN1 n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.13u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2c X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2d X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
+MMP1 n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
+MMN1 n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
+MMP2c X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
+MMP2d X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
 MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2c X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
@@ -64,18 +64,18 @@ MMN2d X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_8 A X VDD VSS
-MMP1a n1 A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
-MMP1b n1 A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
-MMN1a n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.13u
-MMN1b n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.13u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2c X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2d X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2e X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2f X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2g X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
-MMP2h X n1 VDD VDD sg13_lv_pmos W=1.335u L=0.13u
+MMP1a n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
+MMP1b n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
+MMN1a n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
+MMN1b n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2c X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2d X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2e X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2f X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2g X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP2h X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
 MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2c X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u

@@ -141,7 +141,7 @@ module jlc_nand2_1 (A, B, Y
   , VDD, VSS
 `endif
 );
-  // 2-input NAND, drive 1; A (nearest Y) is the critical, fastest input.
+  // 2-input NAND, drive 1; A (nearest Y) takes the critical input (which arc is fastest: datasheet).
   input A;
   input B;
   output Y;
@@ -162,7 +162,7 @@ module jlc_nand4_1 (A, B, C, D, Y
   , VDD, VSS
 `endif
 );
-  // 4-input NAND, drive 1; A (nearest Y) is the critical, fastest input.
+  // 4-input NAND, drive 1; A (nearest Y) takes the critical input (which arc is fastest: datasheet).
   input A;
   input B;
   input C;
@@ -187,7 +187,7 @@ module jlc_nor2_1 (A, B, Y
   , VDD, VSS
 `endif
 );
-  // 2-input NOR, drive 1; A (nearest Y) is the critical, fastest input.
+  // 2-input NOR, drive 1; A (nearest Y) takes the critical input (which arc is fastest: datasheet).
   input A;
   input B;
   output Y;
@@ -208,7 +208,7 @@ module jlc_a21oi_1 (A1, A2, B1, Y
   , VDD, VSS
 `endif
 );
-  // 2-1 AND-OR-invert, drive 1; A1 (nearest Y in the NMOS stack) is the critical input.
+  // 2-1 AND-OR-invert, drive 1; A1 (nearest Y in the NMOS stack) takes the critical input (which arc is fastest: datasheet).
   input A1;
   input A2;
   input B1;

@@ -9,5 +9,5 @@ def build():
             C("Y", "n1"), G("B1", wn=0.74, wp=1.32), C("VSS", "Y"), V("Y")]
     pins = [Pin("A1", "input"), Pin("A2", "input"), Pin("B1", "input"), Pin("Y", "output"), *POWER_PINS]
     return column_cell("a21oi_1", cols, 0.74, 1.44, pins, {"Y": "!((A1*A2)+B1)"},
-                       "2-1 AND-OR-invert, drive 1; A1 (nearest Y in the NMOS stack) is the critical input.",
+                       "2-1 AND-OR-invert, drive 1; A1 (nearest Y in the NMOS stack) takes the critical input (which arc is fastest: datasheet).",
                        kit_cell="sg13g2_a21oi_1")

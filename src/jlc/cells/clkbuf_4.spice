@@ -1,13 +1,14 @@
 * jlc_clkbuf_4 -- hand-written schematic (not derived from the layout)
 * X = A: stage 1 (1 finger) A -> n1, stage 2 (4 fingers) n1 -> X.
-* Widths chosen by simulation for equal tpLH/tpHL (jlc tune-clkbuf 4).
+* Widths and the stage-1 NMOS length (0.15 um) chosen by simulation for equal tpLH/tpHL
+* (jlc tune-clkbuf 4).
 .subckt jlc_clkbuf_4 A X VDD VSS
-XMP1 n1 A VDD VDD sg13_lv_pmos w=1.24u l=0.13u
-XMN1 n1 A VSS VSS sg13_lv_nmos w=0.66u l=0.13u
-XMP2a X n1 VDD VDD sg13_lv_pmos w=1.335u l=0.13u
-XMP2b X n1 VDD VDD sg13_lv_pmos w=1.335u l=0.13u
-XMP2c X n1 VDD VDD sg13_lv_pmos w=1.335u l=0.13u
-XMP2d X n1 VDD VDD sg13_lv_pmos w=1.335u l=0.13u
+XMP1 n1 A VDD VDD sg13_lv_pmos w=1.28u l=0.13u
+XMN1 n1 A VSS VSS sg13_lv_nmos w=0.66u l=0.15u
+XMP2a X n1 VDD VDD sg13_lv_pmos w=1.36u l=0.13u
+XMP2b X n1 VDD VDD sg13_lv_pmos w=1.36u l=0.13u
+XMP2c X n1 VDD VDD sg13_lv_pmos w=1.36u l=0.13u
+XMP2d X n1 VDD VDD sg13_lv_pmos w=1.36u l=0.13u
 XMN2a X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 XMN2b X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 XMN2c X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u

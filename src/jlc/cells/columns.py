@@ -30,7 +30,6 @@ NSTRAP = (T.NDEV_CONT_Y1 + T.M1_ENDCAP - T.M1_W, T.NDEV_CONT_Y1 + T.M1_ENDCAP)
 PSTRAP = (T.PDEV_CONT_Y0 - T.M1_ENDCAP, T.PDEV_CONT_Y0 - T.M1_ENDCAP + T.M1_W)
 HALF_PAD = T.CONT / 2 + T.CNT_D        # poly pad half width (0.15)
 HALF_C = T.CONT / 2
-HALF_G = T.GAT_L / 2
 V_HALF = 0.10                          # crossing bar half width
 PIN_REACH = 0.12                       # an input bar widens this far to cover a track
 
@@ -43,10 +42,19 @@ class Col:
     wn: float | None = None   # gate widths (per finger) for this gate, if not the cell's
     wp: float | None = None
     space: float = 0.0     # extra space before this column
+    ln: float | None = None   # gate lengths, if not the kit's minimum (a sizing knob:
+    lp: float | None = None   # L moves a stage's switching threshold unlike W does)
 
 
-def G(n, p="=", wn=None, wp=None, space=0.0) -> Col:
-    return Col("g", n, n if p == "=" else p, wn, wp, space)
+def half_l(col: Col, row: str | None = None) -> float:
+    """Half the gate length of a gate column in `row` (both rows: the longer)."""
+    if row is None:
+        return max(half_l(col, "n"), half_l(col, "p"))
+    return ((col.ln if row == "n" else col.lp) or T.GAT_L) / 2
+
+
+def G(n, p="=", wn=None, wp=None, space=0.0, ln=None, lp=None) -> Col:
+    return Col("g", n, n if p == "=" else p, wn, wp, space, ln, lp)
 
 
 def C(n, p="=", space=0.0) -> Col:
@@ -150,9 +158,10 @@ class ColumnCell:
                 elif same_run:
                     wider = self.height[row][ci] > self.height[row][gi] + 1e-9
                     # a contact's diffusion wider than the gate keeps Gat.d from its poly
-                    d = max(d, HALF_C + (T.CONT_ENC_ACT + T.GAT_D if wider else T.CNT_F) + HALF_G)
+                    d = max(d, HALF_C + (T.CONT_ENC_ACT + T.GAT_D if wider else T.CNT_F)
+                            + half_l(self.cols[gi], row))
                 else:
-                    d = max(d, HALF_C + T.CONT_ENC_ACT + T.GAT_D + HALF_G)
+                    d = max(d, HALF_C + T.CONT_ENC_ACT + T.GAT_D + half_l(self.cols[gi], row))
             if kinds == {"g"} and sa is not None and sb is not None:
                 d = max(d, 2 * HALF_PAD + T.GAT_B)
             if "v" in kinds:
@@ -174,7 +183,7 @@ class ColumnCell:
             elif c.kind == "c":
                 x = T.DIFF_X_MIN + T.CONT_ENC_ACT + HALF_C
             else:
-                x = T.GATE_X_MIN + HALF_G
+                x = T.GATE_X_MIN + half_l(c)
             for j in range(i):
                 x = max(x, xs[j] + self._min_dist(i, j))
             x += c.space
@@ -197,7 +206,7 @@ class ColumnCell:
             elif c.kind == "c":
                 right = max(right, x + HALF_C + T.CONT_ENC_ACT + T.DIFF_X_MIN)
             else:
-                right = max(right, x + HALF_G + T.GATE_X_MIN, x + HALF_PAD + T.GAT_B / 2)
+                right = max(right, x + half_l(c) + T.GATE_X_MIN, x + HALF_PAD + T.GAT_B / 2)
         return int(-(-(right - 1e-9) // T.SITE_W))
 
     # -- drawing --------------------------------------------------------------
@@ -210,7 +219,7 @@ class ColumnCell:
                     c, x, h = self.cols[i], self.x[i], self.height[row][i]
                     if c.kind == "c" and _spec(c, row) == "~":
                         continue
-                    half = HALF_C + T.CONT_ENC_ACT if c.kind == "c" else HALF_G
+                    half = HALF_C + T.CONT_ENC_ACT if c.kind == "c" else half_l(c, row)
                     items.append((x - half, x + half, h, c.kind))
                 for k, (x0, x1, h, kind) in enumerate(items):
                     out.append(self._drect(layer, row, x0, x1, h))
@@ -249,7 +258,8 @@ class ColumnCell:
                     y0, y1, pc = T.NMOS_Y0 - T.GAT_C, T.NPC_Y0 + T.CONT + T.CNT_D, T.NPC_Y0
                 else:
                     y0, y1, pc = T.PPC_Y0 - T.CNT_D, T.PMOS_Y1 + T.GAT_C, T.PPC_Y0
-                out += [Rect("poly", x - HALF_G, y0, x + HALF_G, y1),
+                hl = half_l(c, row)
+                out += [Rect("poly", x - hl, y0, x + hl, y1),
                         Rect("poly", x - HALF_PAD, pc - T.CNT_D, x + HALF_PAD, pc + T.CONT + T.CNT_D),
                         Rect("pc", x - HALF_C, pc, x + HALF_C, pc + T.CONT)]
         return out

@@ -10,7 +10,7 @@ def build_2():
     cols = [C("VSS", "Y"), G("B", wn=0.78), C("~", "VDD"), G("A", wn=0.70), C("Y"), V("Y")]
     return column_cell("nand2_1", cols, 0.74, WP, [Pin("A", "input"), Pin("B", "input"), Pin("Y", "output"),
                        *POWER_PINS], {"Y": "!(A*B)"},
-                       "2-input NAND, drive 1; A (nearest Y) is the critical, fastest input.",
+                       "2-input NAND, drive 1; A (nearest Y) takes the critical input (which arc is fastest: datasheet).",
                        kit_cell="sg13g2_nand2_1")
 
 
@@ -19,5 +19,5 @@ def build_4():
             G("B", wn=0.70), C("~", "VDD"), G("A", wn=0.66), C("Y"), V("Y")]
     pins = [Pin(p, "input") for p in "ABCD"] + [Pin("Y", "output"), *POWER_PINS]
     return column_cell("nand4_1", cols, 0.74, WP, pins, {"Y": "!(A*B*C*D)"},
-                       "4-input NAND, drive 1; A (nearest Y) is the critical, fastest input.",
+                       "4-input NAND, drive 1; A (nearest Y) takes the critical input (which arc is fastest: datasheet).",
                        kit_cell="sg13g2_nand4_1")

@@ -19,6 +19,7 @@ EDGE = 50e-12        # input edge (10-90 % is 80 % of it)
 LOAD = 5e-15         # F on every output
 LEAK_LIMIT = 1e-9    # A from VDD with no logic: a current path shows as far more
 LEVEL = 0.1          # a logic level is within 10 % of a rail
+DRIVE_I = 10e-6      # A pushed into and pulled out of each output in the drive check
 
 
 @dataclass
@@ -133,3 +134,45 @@ def check(cell: Cell, corner_name: str, verilog: Path, work: Path | None = None,
     if cell.kind == "logic":
         return check_logic(cell, corner_name, verilog, work, netlist)
     return check_no_logic(cell, corner_name, work, netlist)
+
+
+def check_drive(cell: Cell, corner_name: str, work: Path | None = None,
+                netlist: Path | None = None) -> FunctionResult:
+    """Low-impedance outputs: in every input state each output holds its level within
+    LEVEL of the rail while DRIVE_I is pushed into it and then pulled out of it (a
+    floating or weakly held node, as a transmission-gate cell could leave, moves far)."""
+    from .liberty import evaluate
+    work = work or paths.cell_dir(cell.full_name) / "drive" / corner_name
+    work.mkdir(parents=True, exist_ok=True)
+    head, vdd = header(netlist or pex_netlist(cell), corner_name)
+    states = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    for i in cell.inputs:
+        lines.append(f"V{i} {i} 0 PWL({pwl([v[i] for v in states], vdd)})")
+    for o in cell.outputs:
+        pts = []
+        for k in range(len(states)):     # +I in the first half of each state, -I in the second
+            t = k * PERIOD
+            pts += [f"{t + EDGE:.4g} 0", f"{t + 2 * EDGE:.4g} {DRIVE_I}", f"{t + PERIOD / 2:.4g} {DRIVE_I}",
+                    f"{t + PERIOD / 2 + EDGE:.4g} {-DRIVE_I}", f"{t + PERIOD - EDGE:.4g} {-DRIVE_I}",
+                    f"{t + PERIOD:.4g} 0"]
+        lines += [f"I{o} 0 {o} PWL(0 0 {' '.join(pts)})", f"CL{o} {o} 0 {LOAD}"]
+    lines.append(f"XDUT {' '.join(p.name for p in cell.pins)} {cell.full_name}")
+    lines.append(f".tran {EDGE / 5:.3g} {len(states) * PERIOD:.4g}")
+    for k in range(len(states)):
+        for o in cell.outputs:
+            lines.append(f".meas tran vp_{o}_{k} FIND v({o}) AT={(k + 0.45) * PERIOD:.4g}")
+            lines.append(f".meas tran vm_{o}_{k} FIND v({o}) AT={(k + 0.95) * PERIOD:.4g}")
+    lines.append(".end")
+    meas = ngspice.simulate(cell.full_name, "\n".join(lines) + "\n", work, f"drive_{corner_name}")
+    table, bad = [], []
+    for k, st in enumerate(states):
+        for o in cell.outputs:
+            want = evaluate(cell.function[o], st) * vdd
+            got = (meas[f"vp_{o}_{k}".lower()], meas[f"vm_{o}_{k}".lower()])
+            ins = "".join(str(st[i]) for i in cell.inputs)
+            table.append((ins, f"{got[0]:.3f}/{got[1]:.3f}", f"{want:.2f}"))
+            if max(abs(g - want) for g in got) > LEVEL * vdd:
+                bad.append(f"in {ins}: {o} at {got[0]:.3f} V (+{DRIVE_I:g} A) / {got[1]:.3f} V "
+                           f"(-{DRIVE_I:g} A), want {want:.2f} V")
+    return FunctionResult(corner_name, not bad, table, "; ".join(bad))

@@ -1,7 +1,7 @@
 """Size the clock buffers for equal tpLH and tpHL by simulation on the extracted netlist.
 
 `jlc tune-clkbuf DRIVE` searches the four per-finger widths (stage-1 and stage-2 Wn, Wp)
-by coordinate descent: each candidate is drawn and extracted by Magic and run through
+and the stage-1 NMOS length by coordinate descent: each candidate is drawn and extracted by Magic and run through
 the skew bench at typ and slow; the objective is the worst skew over both corners.
 Candidates run in parallel, each in a build folder of its own.  The result goes to
 src/jlc/cells/clkbuf_sizes.json, which the cells read, and to reports/clkbuf_tuning.md.
@@ -49,9 +49,15 @@ def score(res: dict) -> float:
     return max(res[c]["worst"] for c in CORNERS) if "error" not in res else 9.9
 
 
+# sizes index -> (least, most, step scale): widths within the template; the stage-1 NMOS
+# length from the kit's minimum up to 0.25 um, in quarter steps (L acts about 4x as hard)
+KNOBS = {1: (0.30, T.WN_MAX, 1.0), 2: (0.30, T.WP_MAX, 1.0), 4: (0.30, T.WN_MAX, 1.0),
+         5: (0.30, T.WP_MAX, 1.0), 6: (T.GAT_L, 0.25, 0.25)}
+
+
 def tune(drive: int, start: list, steps=(0.08, 0.04, 0.02), jobs: int = 0, log=print) -> tuple[list, dict, list]:
-    """Coordinate descent over sizes[1,2,4,5] (wn1, wp1, wn2, wp2) within the template."""
-    limits = {1: T.WN_MAX, 2: T.WP_MAX, 4: T.WN_MAX, 5: T.WP_MAX}
+    """Coordinate descent over sizes[1,2,4,5,6] (wn1, wp1, wn2, wp2, ln1) within the template."""
+    start = list(start) + [T.GAT_L] * (7 - len(start))      # older entries: minimum length
     jobs = jobs or len(os.sched_getaffinity(0))
     tmp = Path(tempfile.mkdtemp(prefix="jlc_tune_"))
     best, n = list(start), 0
@@ -63,10 +69,10 @@ def tune(drive: int, start: list, steps=(0.08, 0.04, 0.02), jobs: int = 0, log=p
         while improved:
             improved = False
             cands = []
-            for i, hi in limits.items():
+            for i, (lo, hi, scale) in KNOBS.items():
                 for sgn in (-1, 1):
                     c = list(best)
-                    c[i] = T.snap(min(hi, max(0.30, c[i] + sgn * step)))
+                    c[i] = T.snap(min(hi, max(lo, c[i] + sgn * step * scale)))
                     if c != best and c not in cands:
                         cands.append(c)
             with ThreadPoolExecutor(jobs) as pool:

@@ -47,6 +47,24 @@ def kit_arc(kit_arcs: list[dict], a: dict) -> dict | None:
     return next((b for b in same if _state(b["when"]) == _state(a["when"])), same[0] if same else None)
 
 
+def fastest(arcs: list[dict]) -> list[str]:
+    """Which input is fastest for each output edge at each table point (typ): the
+    critical input is meant to be, and this says whether it is."""
+    pins = sorted({a["pin"] for a in arcs})
+    if len(pins) < 2:
+        return []
+    out = [f"Fastest input at {CORNERS[0]} (each input's slowest state):", "",
+           "| slew ns / load pF | output rising | output falling |", "|---|---|---|"]
+    for s, l in POINTS:
+        best = []
+        for key in ("cell_rise", "cell_fall"):
+            per_pin = {p: max(lp.lookup(a[key], s, l) for a in arcs if a["pin"] == p and key in a) for p in pins}
+            p = min(per_pin, key=per_pin.get)
+            best.append(f"{p} ({per_pin[p] * 1e3:.1f} ps; next {sorted(per_pin.values())[1] * 1e3:.1f})")
+        out.append(f"| {s} / {l} | {best[0]} | {best[1]} |")
+    return out + [""]
+
+
 def page(cell, png: str | None) -> str:
     kit = cell.kit_cell
     ours = {c: lp.cell_data(lib_path(c).read_text(), cell.full_name) for c in CORNERS}
@@ -91,6 +109,7 @@ def page(cell, png: str | None) -> str:
                         f"{f'{kr:.4f}' if kr else '-'} | {f:.4f}{mark(f, kf)} | {f'{kf:.4f}' if kf else '-'} | "
                         f"{sk:.1%}{mark(sk, ksk)} | {f'{ksk:.1%}' if ksk is not None else '-'} |")
         lines.append("")
+        lines += fastest(ours[CORNERS[0]]["arcs"])
     lines += ["## Leakage, pW (mean over input states)", "", "| corner | ours | kit |", "|---|---|---|"]
     for c in CORNERS:
         o, kd = ours[c]["leakage"], kits[c]

@@ -73,6 +73,13 @@ XMPY Y m VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 | S -> Y when A0 & !A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2366 (better) | 0.2726 | 0.2292 (better) | 0.3064 | 3.2% (better) | 11.7% |
 | S -> Y when A0 & !A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4960 (better) | 0.5392 | 0.4642 (better) | 0.5469 | 6.6% (worse) | 1.4% |
 
+Fastest input at typ_1p20V_25C (each input's slowest state):
+
+| slew ns / load pF | output rising | output falling |
+|---|---|---|
+| 0.0966 / 0.0234 | A1 (157.6 ps; next 160.6) | A0 (157.7 ps; next 158.9) |
+| 0.3294 / 0.0648 | S (376.1 ps; next 393.8) | S (342.1 ps; next 379.0) |
+
 ## Leakage, pW (mean over input states)
 
 | corner | ours | kit |

@@ -69,6 +69,13 @@ XMPBN X Bn p1 VDD sg13_lv_pmos w=1.32u l=0.13u
 | B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2767 (better) | 0.3195 | 0.2702 (worse) | 0.2580 | 2.4% (better) | 21.3% |
 | B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6770 (better) | 0.7943 | 0.6861 (worse) | 0.6687 | 1.3% (better) | 17.2% |
 
+Fastest input at typ_1p20V_25C (each input's slowest state):
+
+| slew ns / load pF | output rising | output falling |
+|---|---|---|
+| 0.0966 / 0.0234 | B (216.5 ps; next 226.0) | B (207.7 ps; next 219.9) |
+| 0.3294 / 0.0648 | B (464.9 ps; next 478.0) | A (452.6 ps; next 478.7) |
+
 ## Leakage, pW (mean over input states)
 
 | corner | ours | kit |

@@ -63,6 +63,13 @@ XM4 X B A VDD sg13_lv_pmos w=1.12u l=0.13u
 | B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1616 (better) | 0.3195 | 0.3019 (worse) | 0.2580 | 60.5% (worse) | 21.3% |
 | B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4124 (better) | 0.7943 | 0.7039 (worse) | 0.6687 | 52.2% (worse) | 17.2% |
 
+Fastest input at typ_1p20V_25C (each input's slowest state):
+
+| slew ns / load pF | output rising | output falling |
+|---|---|---|
+| 0.0966 / 0.0234 | A (138.5 ps; next 171.3) | A (177.7 ps; next 199.2) |
+| 0.3294 / 0.0648 | A (374.2 ps; next 457.3) | A (468.6 ps; next 477.1) |
+
 ## Leakage, pW (mean over input states)
 
 | corner | ours | kit |
