@@ -28,3 +28,55 @@ def test_lef_check_catches_a_moved_pin(tmp_path):
     bad.write_text(lef[:k] + " ".join(w) + " " + lef[e:])
     text = run_check(bad, tmp_path)
     assert "RESULT: FAIL" in text and "jlc_inv_1: pin A" in text, text
+
+
+def extracted_diff_area(netlist, pin: str) -> float:
+    """Source/drain area Magic extracted on `pin` (ad where it is a drain, as where a source)."""
+    import re
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "Xx" or len(w) < 6 or not w[5].startswith("sg13_lv_"):
+            continue
+        p = {k: float(v) for k, v in re.findall(r"\b(ad|as)=([\d.]+)p", line)}
+        total += (p.get("ad", 0.0) if w[1] == pin else 0.0) + (p.get("as", 0.0) if w[3] == pin else 0.0)
+    return total
+
+
+def lef_diff_areas(lef_text: str, cell: str) -> dict[str, float]:
+    import re
+    body = lef_text[lef_text.index(f"MACRO {cell}\n"):lef_text.index(f"END {cell}\n")]
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"PIN (\w+)\n(?:(?!  END).*\n)*?\s+ANTENNADIFFAREA ([\d.]+)", body)}
+
+
+def diff_area_mismatches(lef_text: str, cell, netlist) -> list[str]:
+    lef = lef_diff_areas(lef_text, cell.full_name)
+    out = []
+    for p in cell.pins:
+        if p.use != "signal":
+            continue
+        got, want = lef.get(p.name, 0.0), extracted_diff_area(netlist, p.name)
+        if abs(got - want) > 0.01 * max(want, 1e-3) + 1e-4:
+            out.append(f"{cell.full_name} {p.name}: LEF {got} um2, extracted {want:.4f} um2")
+    return out
+
+
+def test_antenna_diff_area_equals_the_extraction():
+    from jlc import cells
+    from jlc.char.function import pex_netlist
+    lef = cli.view_paths()["lef"].read_text()
+    bad = [m for c in cells.all_cells() if c.kind == "logic"
+           for m in diff_area_mismatches(lef, c, pex_netlist(c))]
+    assert not bad, bad
+    assert lef_diff_areas(lef, "jlc_inv_1")["Y"] > 0
+
+
+def test_diff_area_check_catches_a_wrong_value(tmp_path):
+    from jlc import cells
+    from jlc.char.function import pex_netlist
+    c = cells.get("xor2tg_1")
+    text = pex_netlist(c).read_text()
+    bad = tmp_path / "x.spice"
+    bad.write_text(text.replace("ad=", "ad=1", 1))       # one drain area ten-odd times larger
+    assert diff_area_mismatches(cli.view_paths()["lef"].read_text(), c, bad)

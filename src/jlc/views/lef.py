@@ -27,6 +27,27 @@ def gate_area(cell: Cell, pin: str) -> float:
     return area
 
 
+def diff_areas(cell: Cell) -> dict[str, float]:
+    """Source/drain diffusion area (um2) on each net, from the cell's own rectangles:
+    diffusion less its gates, each piece given to the net of the Metal1 over its contacts."""
+    import klayout.db as db
+    dbu = 1000
+    box = lambda r: db.Box(round(r.x0 * dbu), round(r.y0 * dbu), round(r.x1 * dbu), round(r.y1 * dbu))
+    rects = cell.all_rects()
+    diff = db.Region([box(r) for r in rects if r.layer in ("ndiff", "pdiff")]).merged()
+    gates = db.Region([box(r) for r in rects if r.layer == "poly"]) & diff
+    m1 = [(box(r), r.net) for r in rects if r.layer == "m1" and r.net]
+    areas: dict[str, float] = {}
+    for piece in (diff - gates).each():
+        pr = db.Region(piece)
+        nets = {net for r in rects if r.layer in ("ndc", "pdc") and not (pr & db.Region(box(r))).is_empty()
+                for b, net in m1 if b.contains(box(r).center())}
+        if len(nets) == 1:          # an uncontacted piece between two gates belongs to no pin
+            net = nets.pop()
+            areas[net] = areas.get(net, 0.0) + piece.area() / dbu ** 2
+    return areas
+
+
 def site() -> str:
     return (f"SITE {T.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {f(T.SITE_W)} BY {f(T.CELL_H)} ;\nEND {T.SITE_NAME}\n")
@@ -37,12 +58,15 @@ def macro(cell: Cell) -> str:
            f"  FOREIGN {cell.full_name} 0.000 0.000 ;", f"  SIZE {f(cell.width)} BY {f(T.CELL_H)} ;",
            "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]
     pin_nets = {p.name for p in cell.pins}
+    diff = diff_areas(cell)
     for p in cell.pins:
         out += [f"  PIN {p.name}", f"    DIRECTION {p.direction.upper()} ;", f"    USE {p.use.upper()} ;"]
         if p.use != "signal":
             out.append("    SHAPE ABUTMENT ;")
-        elif p.direction == "input":
+        elif p.direction == "input" and gate_area(cell, p.name):
             out.append(f"    ANTENNAGATEAREA {gate_area(cell, p.name):.4f} ;")
+        if p.use == "signal" and diff.get(p.name):      # outputs, and inputs that drive a pass gate
+            out.append(f"    ANTENNADIFFAREA {diff[p.name]:.4f} LAYER Metal1 ;")
         out += ["    PORT", "      LAYER Metal1 ;", *(rect(r) for r in cell.net_m1(p.name)), "    END",
                 f"  END {p.name}"]
     obs = [r for r in cell.all_rects() if r.layer == "m1" and r.net not in pin_nets]
