@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report reference check test clean
+.PHONY: all venv views signoff array char report block reference check test clean
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -31,6 +31,11 @@ char: venv
 	$(JLC) char
 report: venv
 	$(JLC) report
+
+# A routed block of every row cell: OpenSTA, OpenROAD on our rows, merged GDS with kit DRC
+# and deep LVS, the same block on the kit's cells; writes reports/block.md.
+block: venv
+	$(JLC) block
 
 # The views against the cells: LEF/Verilog/CDL/Liberty current, LEF pins on their GDS shapes,
 # one random arc re-simulated within 10 %, every arc present, OpenSTA reads the Liberty clean.

@@ -7,6 +7,9 @@
   jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
   jlc all                  views, signoff of every cell, array, report
+  jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
+  jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
+                           the same block on the kit's cells; reports/block.md
 """
 import argparse
 import os
@@ -110,6 +113,20 @@ def cmd_array(args) -> int:
     return 1 if res["failures"] else 0
 
 
+def cmd_block(args) -> int:
+    from . import block
+    if _parallel("draw", _draw, args) != 0:      # the merged GDS takes the cells as drawn now
+        return 1
+    res = block.run(report=True, log=lambda m: print(m, flush=True))
+    for f in res["failures"]:
+        print(f"    {f}")
+    o = res["ours"]
+    print(f"block {res['top']}: router {o['route_violations']} violations, kit DRC "
+          f"{res['kit_drc']['errors']}, kit LVS {res['kit_lvs']['outcome']}, "
+          + ", ".join(f"{c} skew {t['skew_rise_ps']} ps" for c, t in o["timing"].items()))
+    return 1 if res["failures"] else 0
+
+
 def cmd_report(args) -> int:
     from .views import datasheet, rowcells
     from .views.report import write_signoff
@@ -133,14 +150,33 @@ def cmd_tune(args) -> int:
     return 0
 
 
+def cmd_cml_size(args) -> int:
+    """CML sizing: the smallest tail current meeting swing, tail and toggle targets, or the
+    best trade-off if none does; writes reports/cml_sizing.md either way."""
+    import json
+    from .cml import size
+    best, res, done = size.search(args.jobs or nproc(), log=lambda m: print(m, flush=True))
+    print(f"chosen: {size.line(best, res)}")
+    rooms = size.headrooms(best, paths.BUILD / "cml" / "size" / "headroom")
+    write_atomic(size.REPORT, size.report(best, res, done, rooms))
+    print(f"wrote {size.REPORT.relative_to(paths.ROOT)}")
+    if args.write and (res["meets"] or args.best):
+        write_atomic(size.SIZES_FILE, json.dumps(best | {"meets": res["meets"]}, indent=1) + "\n")
+        for p in size.write_schematics(best):
+            print(f"wrote {p.relative_to(paths.ROOT)}")
+    elif args.write:
+        print("targets not met: sizes.json and the schematics left as they are (--best writes the trade-off)")
+    return 0 if res["meets"] else 1
+
+
 def _char(job: tuple[str, str]) -> dict:
     from .char import liberty
     name, corner = job
     try:
         liberty.store(cells.get(name), corner)
         return {"cell": f"jlc_{name} {corner}", "failures": []}
-    except (JlcError, RuntimeError, ValueError) as e:
-        return {"cell": f"jlc_{name} {corner}", "failures": [str(e)], "error": True}
+    except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
+        return {"cell": f"jlc_{name} {corner}", "failures": [f"{type(e).__name__}: {e}"], "error": True}
 
 
 def _calibrate(corner: str) -> str:
@@ -198,7 +234,7 @@ def main(argv: list[str] | None = None) -> int:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, fn in (("draw", cmd_draw), ("signoff", cmd_signoff), ("views", cmd_views), ("array", cmd_array),
-                     ("report", cmd_report), ("all", cmd_all)):
+                     ("report", cmd_report), ("all", cmd_all), ("block", cmd_block)):
         p = sub.add_parser(name)
         p.set_defaults(fn=fn, cells=[], jobs=0)
         if name in ("draw", "signoff"):
@@ -213,6 +249,12 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall")
     p.add_argument("drive", type=int, choices=(2, 4, 8))
     p.set_defaults(fn=cmd_tune)
+    p = sub.add_parser("cml-size", help="size the CML cells by simulation of their schematics")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.add_argument("--write", action="store_true", help="write sizes.json and the schematics' numbers")
+    p.add_argument("--best", action="store_true",
+                   help="with --write: write the best trade-off even if it misses the targets")
+    p.set_defaults(fn=cmd_cml_size)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

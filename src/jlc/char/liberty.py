@@ -190,7 +190,55 @@ def characterize(cell: Cell, corner: str) -> dict:
             entry[f"{key}_power"] = t.energy
             entry[f"in_slew_{'rise' if in_rise else 'fall'}"] = t.in_slew
         res["arcs"].append(entry)
+    res["input_power"] = [{"pin": p, "when": " & ".join(n if v else f"!{n}" for n, v in sorted(side.items())),
+                           "rise_power": input_energy(cell, p, side, True, corner),
+                           "fall_power": input_energy(cell, p, side, False, corner)}
+                          for p, side in quiet_states(cell)]
     return res
+
+
+def quiet_states(cell: Cell) -> list[tuple[str, dict[str, int]]]:
+    """(pin, other inputs) where the pin toggles and no output moves: its energy goes in
+    the pin's own internal_power (an internal inverter, say, still switches)."""
+    out = []
+    for i in cell.inputs:
+        others = [p for p in cell.inputs if p != i]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            if all(evaluate(fn, side | {i: 0}) == evaluate(fn, side | {i: 1}) for fn in cell.function.values()):
+                out.append((i, side))
+    return out
+
+
+def input_energy(cell: Cell, pin: str, side: dict[str, int], in_rise: bool, corner: str) -> list[float]:
+    """Energy (pJ) the cell's supply gives while `pin` toggles with no output moving,
+    per input slew of the table (the pre-driver shapes the edge, as for the arcs)."""
+    curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
+    head, vdd = header(pex_netlist(cell), corner)
+    head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
+    v0, v1 = (vdd, 0) if in_rise else (0, vdd)
+    nets = {pin: "a"} | {n: f"{n.lower()}_s" for n in side}
+    lines = [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
+             f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
+             f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f"]
+    lines += [f"V{n} {n.lower()}_s 0 {vdd * v}" for n, v in side.items()]
+    lines += [f"CL{o} {o} 0 {LOADS[0] * 1e-12}" for o in cell.outputs]
+    lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")
+    lines += [".control", "set noaskquit"]
+    for k, sl in enumerate(SLEWS):
+        t_end = T0 + 4 * sl * 1e-9 + 0.5e-9
+        lines += [f"alter cpre = {max(waveform.cap_for(curve, sl * 1e-9), 1e-18):.4e}",
+                  f"tran {max(0.5e-12, sl * 1e-10):.3e} {t_end:.3e}",
+                  f"meas tran q integ i(VDD) from={T0 * 0.9:.3e} to={t_end:.3e}",
+                  f"echo JLC_QIN {k} $&q"]
+    lines += [".endc", ".end"]
+    name = f"in_{pin}_{''.join(map(str, side.values()))}_{'r' if in_rise else 'f'}_{corner}"
+    text = ngspice.simulate_text(cell.full_name, "\n".join(lines) + "\n",
+                                 paths.cell_dir(cell.full_name) / "char", name)
+    got = dict(re.findall(r"^JLC_QIN (\d+) (\S+)", text, re.M))
+    if len(got) != len(SLEWS):
+        raise RuntimeError(f"{cell.full_name} {name}: {len(got)} of {len(SLEWS)} points measured")
+    return [-float(got[str(k)]) * vdd * 1e12 for k in range(len(SLEWS))]
 
 
 def results_path(cell: Cell, corner: str) -> Path:

@@ -1,5 +1,7 @@
 """ngspice 45 with the kit's models: decks run in a folder holding the kit's .spiceinit."""
+import os
 import re
+import threading
 from pathlib import Path
 
 from .. import JlcError, paths
@@ -24,7 +26,13 @@ def simulate_text(cell: str, deck: str, work: Path, name: str) -> str:
     work.mkdir(parents=True, exist_ok=True)
     # the kit's .spiceinit as it ships, plus one thread: the same sums in the same order
     # every run (bit-identical tables), and no oversubscription when cells run in parallel
-    (work / ".spiceinit").write_text(paths.SPICEINIT.read_text() + "\nset num_threads=1\n")
+    # Several decks of one cell (its corners) share `work` and start at once: replace the
+    # file atomically, so no ngspice ever reads a half-written one
+    init, text = work / ".spiceinit", paths.SPICEINIT.read_text() + "\nset num_threads=1\n"
+    if not init.exists() or init.read_text() != text:
+        tmp = work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(text)
+        tmp.replace(init)
     (work / f"{name}.cir").write_text(deck)
     out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=1800)
     if re.search(r"^\s*Error", out, re.M | re.I) or "simulation(s) aborted" in out:

@@ -134,7 +134,21 @@ def page(cell, png: str | None) -> str:
                     lines.append(f"| {a['pin']} -> {a['out']} | {c} | {s} / {l} | {r:.5f} | {f:.5f} | "
                                  f"{r + f:.5f}{mark(r + f, ks)} | {f'{ks:.5f}' if ks is not None else '-'} |")
         lines.append("")
+    lines += input_energy(ours[CORNERS[0]].get("input_power", []))
     return "\n".join(lines)
+
+
+def input_energy(entries: list[dict]) -> list[str]:
+    """An input toggling while no output moves (an internal inverter still switches)."""
+    if not entries:
+        return []
+    s = POINTS[0][0]
+    out = [f"## Energy when an input toggles and no output moves, fJ ({CORNERS[0]}, input slew {s} ns)", "",
+           "| pin | other inputs | rise | fall | rise + fall |", "|---|---|---|---|---|"]
+    for e in entries:
+        r, f = (lp.lookup1(e[k], s) * 1e3 for k in ("rise_power", "fall_power"))
+        out.append(f"| {e['pin']} | {e['when']} | {r:.2f} | {f:.2f} | {r + f:.2f} |")
+    return out + [""]
 
 
 def write_all(pictures: bool = True) -> list[Path]:

@@ -8,6 +8,7 @@ from ..flow.ngspice import corner as corner_of
 
 TEMPLATE = "delay_template_7x7"
 POWER_TEMPLATE = "energy_template_7x7"
+INPUT_POWER_TEMPLATE = "energy_template_7"    # an input toggling with no output moving
 
 
 def fmt(v: float) -> str:
@@ -48,7 +49,20 @@ def header(corner: str) -> list[str]:
         f"  power_lut_template ({POWER_TEMPLATE}) {{",
         "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{", ".join(str(s) for s in ch.SLEWS)}");',
-        f'    index_2 ("{", ".join(str(c) for c in ch.LOADS)}");', "  }"]
+        f'    index_2 ("{", ".join(str(c) for c in ch.LOADS)}");', "  }",
+        f"  power_lut_template ({INPUT_POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+        f'    index_1 ("{", ".join(str(s) for s in ch.SLEWS)}");', "  }"]
+
+
+def input_power(res: dict, pin: str) -> list[str]:
+    out = []
+    for e in (x for x in res.get("input_power", []) if x["pin"] == pin):
+        out += ["      internal_power () {", f'        when : "{e["when"]}";']
+        for key in ("rise_power", "fall_power"):
+            out += [f"        {key} ({INPUT_POWER_TEMPLATE}) {{",
+                    f'          values ("{", ".join(fmt(v) for v in e[key])}");', "        }"]
+        out.append("      }")
+    return out
 
 
 def cell_group(cell, res: dict) -> list[str]:
@@ -66,7 +80,8 @@ def cell_group(cell, res: dict) -> list[str]:
         r, f = res["pin_caps"][p]
         out += [f"    pin ({p}) {{", "      direction : input;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;", f"      capacitance : {(r + f) / 2:.5f};",
-                f"      rise_capacitance : {r:.5f};", f"      fall_capacitance : {f:.5f};", "    }"]
+                f"      rise_capacitance : {r:.5f};", f"      fall_capacitance : {f:.5f};",
+                *input_power(res, p), "    }"]
     for o in cell.outputs:
         out += [f"    pin ({o}) {{", "      direction : output;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;", f'      function : "{cell.function[o]}";',

@@ -59,6 +59,14 @@ def lookup(tab, slew: float, load: float) -> float:
             + (1 - fa) * fb * v[a][b + 1] + fa * fb * v[a + 1][b + 1])
 
 
+def lookup1(tab, slew: float) -> float:
+    """Linear interpolation in a one-variable (index_1) table, values in one row."""
+    i1, _, v = tab
+    k = min(max(bisect.bisect_left(i1, slew) - 1, 0), len(i1) - 2)
+    f = (slew - i1[k]) / (i1[k + 1] - i1[k])
+    return (1 - f) * v[0][k] + f * v[0][k + 1]
+
+
 def cell_data(text: str, name: str) -> dict | None:
     body, _ = block(text, f"cell ({name})")
     if not body:
@@ -66,7 +74,7 @@ def cell_data(text: str, name: str) -> dict | None:
     leak = re.search(r"cell_leakage_power\s*:\s*([-\d.eE+]+)", body)
     area = re.search(r"\barea\s*:\s*([-\d.eE+]+)", body)
     out = {"leakage": float(leak.group(1)) if leak else None, "area": float(area.group(1)) if area else None,
-           "caps": {}, "arcs": [], "power": []}
+           "caps": {}, "arcs": [], "power": [], "input_power": []}
     for pin, pbody in groups(body, "pin"):
         c = re.search(r"\bcapacitance\s*:\s*([-\d.eE+]+)", pbody)
         if re.search(r"direction\s*:\s*\"?input", pbody) and c:
@@ -82,6 +90,9 @@ def cell_data(text: str, name: str) -> dict | None:
             tabs = {k: parse_table(tb) for k in ("rise_power", "fall_power") for _, tb in groups(ibody, k)}
             if rel and tabs:
                 out["power"].append({"out": pin, "pin": rel.group(1), **tabs})
+            elif tabs:          # an input's own: it toggles and no output moves
+                when = re.search(r'\bwhen\s*:\s*"([^"]*)"', ibody)
+                out["input_power"].append({"pin": pin, "when": when.group(1) if when else "", **tabs})
     return out
 
 

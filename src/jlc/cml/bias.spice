@@ -1,0 +1,9 @@
+* jlc_cml_bias -- hand-written schematic: the one reference of every CML tail current.
+* The reference current IREF flows into a diode-connected NMOS; its gate voltage reaches
+* the tails (VBN) through an rppd resistor with an NMOS gate capacitor to VSS, so the
+* tails' switching does not kick back into the reference.
+.subckt jlc_cml_bias IREF VBN VSS
+XMR IREF IREF VSS VSS sg13_lv_nmos w=2u l=0.25u
+XRF IREF VBN VSS rppd w=0.5u l=6u
+XMC VSS VBN VSS VSS sg13_lv_nmos w=4u l=2u
+.ends

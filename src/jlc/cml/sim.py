@@ -1,0 +1,60 @@
+"""ngspice benches for the CML cells: a deck around a netlist, waveforms read back.
+
+Corners as in the row library (typ_1p20V_25C, slow_1p08V_125C) with the rppd at its
+typical sheet resistance (res_typ): the MOS corner names say nothing about resistors.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..flow.ngspice import corner, simulate_text
+
+RES_CORNER = "res_typ"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def header(corner_name: str, title: str) -> tuple[str, float]:
+    mos, vdd, temp = corner(corner_name)
+    return (f"* {title} at {corner_name}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {RES_CORNER}\n"
+            f".temp {temp}\n.option method=gear\n", vdd)
+
+
+@dataclass
+class Waves:
+    t: list[float]
+    v: dict            # node -> samples (lists, same length as t)
+
+    def diff(self, p: str, n: str) -> list[float]:
+        return [a - b for a, b in zip(self.v[p], self.v[n])]
+
+
+def transient(cell: str, deck_body: str, corner_name: str, nodes: list[str], stop: float,
+              step: float, work: Path, name: str, title: str) -> Waves:
+    """Run a transient; sample `nodes` on a uniform grid of `step` (interpolated)."""
+    head, _ = header(corner_name, title)
+    out_file = f"{name}.dat"
+    deck = (head + deck_body + f"\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+            f"linearize\nwrdata {out_file} " + " ".join(f"v({n})" for n in nodes) + "\nquit\n.endc\n.end\n")
+    simulate_text(cell, deck, work, name)
+    rows = [[float(x) for x in line.split()] for line in (work / out_file).read_text().splitlines()[1:] if line.strip()]
+    (work / out_file).unlink()          # raw waveforms stay out of the build tree
+    return Waves([r[0] for r in rows], {n: [r[k + 1] for r in rows] for k, n in enumerate(nodes)})
+
+
+def operating_point(cell: str, deck_body: str, corner_name: str, prints: list[str], work: Path,
+                    name: str, title: str) -> dict[str, float]:
+    """DC operating point; `prints` are ngspice expressions, returned by position name."""
+    head, _ = header(corner_name, title)
+    lines = "\n".join(f"let p{k} = {e}\necho JLCOP p{k} $&p{k}" for k, e in enumerate(prints))
+    deck = head + deck_body + f"\n.control\nop\n{lines}\nquit\n.endc\n.end\n"
+    out = simulate_text(cell, deck, work, name)
+    vals = {}
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[0] == "JLCOP":
+            vals[prints[int(w[1][1:])]] = float(w[2])
+    missing = [p for p in prints if p not in vals]
+    if missing:
+        from .. import JlcError
+        raise JlcError(cell, f"operating point lacks {missing} (log {work / (name + '.log')})")
+    return vals

@@ -1,0 +1,219 @@
+"""`jlc cml-size`: size the CML cells by simulation of the hand-written schematics.
+
+The schematics are hand-written; their device roles are named by prefix (XRL loads,
+XMP buffer pair, XMU upper (track) pairs, XMH the latch's hold pair, XML the lower pair,
+XMT tails, XMR the bias diode).  The sizer rewrites w/l per role in memory, simulates
+the flip-flop as a divider over a band of clock rates and the buffer's and latch's swing
+and tail at typ and slow, and keeps the smallest tail current that meets the targets,
+or else the best trade-off.  `--write` puts the chosen numbers into sizes.json and the
+schematics (`--best` also when the targets are missed); a test checks that the
+schematics carry the numbers of sizes.json.
+"""
+import itertools
+import json
+import re
+from pathlib import Path
+
+from .. import JlcError, paths
+from ..views.common import write_atomic
+from . import HERE, NAMES, get, subckts
+from . import benches
+from .sim import CORNERS
+
+SIZES_FILE = HERE / "sizes.json"
+TAIL_MAX_UA = 300.0        # per stage, at every corner
+SWING_MIN = 0.300          # single-ended, at typ and slow
+TOGGLE_MIN = {"typ_1p20V_25C": 10e9, "slow_1p08V_125C": 7e9}
+RL_W = 0.5                 # rppd load width (um): sheet-limited, l sets the value
+TOGGLE_BAND = (2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9, 10e9, 12e9)   # clock rates the divider must pass in order
+REPORT = paths.ROOT / "reports" / "cml_sizing.md"
+HEADROOM_CELLS = ("cml_buf", "cml_and2", "cml_xor2", "cml_mux2", "cml_latch", "cml_dff")
+# role -> (device-name prefix, parameters the role sets)
+ROLES = {"load": ("XRL", ("l",)), "pair": ("XMP", ("w",)), "upper": ("XMU", ("w",)), "hold": ("XMH", ("w",)),
+         "lower": ("XML", ("w",)), "tail": ("XMT", ("w", "l")), "ref": ("XMR", ("w", "l"))}
+
+
+def role_of(device: str) -> str | None:
+    for role, (prefix, _) in ROLES.items():
+        if device.upper().startswith(prefix):
+            return role
+    return None
+
+
+def apply(text: str, sizes: dict) -> str:
+    """The schematic text with each role's w/l set from `sizes` (um)."""
+    out = []
+    for line in text.splitlines():
+        w = line.split()
+        role = role_of(w[0]) if w else None
+        if role:
+            for par in ROLES[role][1]:
+                val = sizes[role][par]
+                line = re.sub(rf"\b{par}=[0-9.eu+-]+", f"{par}={val:g}u", line)
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
+def read(text: str) -> dict:
+    """The role sizes a schematic carries (first device of each role)."""
+    found = {}
+    for line in text.splitlines():
+        w = line.split()
+        role = role_of(w[0]) if w else None
+        if role and role not in found:
+            found[role] = {p: float(re.search(rf"\b{p}=([0-9.]+)u", line).group(1)) for p in ROLES[role][1]}
+    return found
+
+
+def mismatches(text: str, sizes: dict) -> list[str]:
+    """Roles whose numbers in a schematic differ from `sizes` (every device, not just the first)."""
+    bad = []
+    for line in text.splitlines():
+        w = line.split()
+        role = role_of(w[0]) if w else None
+        for par in ROLES[role][1] if role else ():
+            got = float(re.search(rf"\b{par}=([0-9.]+)u", line).group(1))
+            if got != sizes[role][par]:
+                bad.append(f"{w[0]} {par}={got:g}u, sizes.json {sizes[role][par]:g}u")
+    return bad
+
+
+def sized_library(sizes: dict) -> str:
+    return benches.library({n: apply(get(n).schematic.read_text(), sizes) for n in NAMES})
+
+
+def evaluate(sizes: dict, work: Path, band: tuple = TOGGLE_BAND) -> dict:
+    """Swing and tail of the buffer and latch, and the divider's toggle band, at typ and slow."""
+    lib = sized_library(sizes)
+    res = {}
+    for c in CORNERS:
+        sb = benches.static(get("cml_buf"), c, lib, work)
+        sl = benches.static(get("cml_latch"), c, lib, work)
+        tog = benches.toggle_band("cml_dff", lib, c, list(band), SWING_MIN, 1, work)
+        res[c] = {"swing": min(sb.swing, sl.swing), "tail_ua": max(sb.tail_per_stage_ua, sl.tail_per_stage_ua),
+                  "f_max": tog["f_max"], "toggle_swing": tog["at_max"]["swing"] if tog["at_max"] else 0.0}
+    res["meets"] = meets(res)
+    return res
+
+
+def meets(res: dict) -> bool:
+    return all(res[c]["swing"] >= SWING_MIN and res[c]["tail_ua"] <= TAIL_MAX_UA
+               and res[c]["f_max"] >= TOGGLE_MIN[c] for c in CORNERS)
+
+
+def line(sizes: dict, res: dict) -> str:
+    return f"{json.dumps(sizes['_knobs'])}: " + ", ".join(
+        f"{c.split('_')[0]} swing {res[c]['swing'] * 1e3:.0f} mV tail {res[c]['tail_ua']:.0f} uA "
+        f"toggle {res[c]['f_max'] / 1e9:.0f} GHz" for c in CORNERS) + (" MEETS" if res["meets"] else "")
+
+
+def candidate(tail_ua: float, swing: float, upper_w: float, hold_w: float, lower_w: float,
+              tail_l: float = 0.25) -> dict:
+    """Role sizes from the design knobs: the tail mirrors IREF (same L as the diode), the
+    load sets the swing at the typical rppd sheet (R = 260 l/(w+0.006) + 70e-6/w); the
+    buffer pair (it drives the clock pairs) is as wide as the clock pair."""
+    ratio = tail_ua * 1e-6 / benches.IREF
+    ref_w = 2.0
+    r = swing / (tail_ua * 1e-6)
+    load_l = round((r - 70e-6 / (RL_W * 1e-6) * 1e-6) * (RL_W + 0.006) / 260, 2)
+    return {"load": {"l": load_l}, "pair": {"w": lower_w}, "upper": {"w": upper_w}, "hold": {"w": hold_w},
+            "lower": {"w": lower_w}, "tail": {"w": round(ref_w * ratio, 2), "l": tail_l},
+            "ref": {"w": ref_w, "l": tail_l},
+            "_knobs": {"tail_ua": tail_ua, "swing": swing, "upper_w": upper_w, "hold_w": hold_w,
+                       "lower_w": lower_w, "tail_l": tail_l}}
+
+
+# the hold pair wider than the track pair (loop gain at slow), minimum-length pairs;
+# nominal tails below 300 uA: the mirror comes out about 20 % high at typ
+GRID = {"tail_ua": (180.0, 210.0, 240.0), "swing": (0.36, 0.42), "upper_w": (2.0, 3.0),
+        "hold_w": (5.0, 7.0), "lower_w": (4.0, 6.0)}
+
+
+def _evaluate(knobs: tuple) -> tuple[dict, dict]:
+    s = candidate(*knobs)
+    work = paths.BUILD / "cml" / "size" / "_".join(f"{k:g}" for k in knobs)
+    return s, evaluate(s, work)
+
+
+def trade_off(res: dict) -> float:
+    """How close to the toggle targets, at the worse of typ and slow (1 = met)."""
+    return min(res[c]["f_max"] / TOGGLE_MIN[c] for c in CORNERS)
+
+
+def search(jobs: int, log=print) -> tuple[dict, dict, list]:
+    """Every grid point in parallel.  Among those meeting the targets the smallest tail,
+    then the fastest slow corner; if none does, the best trade-off among those keeping
+    the swing and tail limits (the report says the targets are not met)."""
+    from concurrent.futures import ProcessPoolExecutor
+    knobs = list(itertools.product(*GRID.values()))
+    log(f"{len(knobs)} candidates on {jobs} processes")
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(_evaluate, knobs))
+    for s, r in done:
+        log("  " + line(s, r))
+    ok = [d for d in done if d[1]["meets"]]
+    if ok:
+        best = min(ok, key=lambda d: (d[0]["_knobs"]["tail_ua"], -d[1]["slow_1p08V_125C"]["f_max"]))
+    else:
+        legal = [d for d in done if all(d[1][c]["swing"] >= SWING_MIN and d[1][c]["tail_ua"] <= TAIL_MAX_UA
+                                        for c in CORNERS)]
+        if not legal:
+            raise JlcError("cml", "no grid point keeps the swing and tail limits (see the lines above)")
+        best = max(legal, key=lambda d: (trade_off(d[1]), -d[0]["_knobs"]["tail_ua"]))
+    return best[0], best[1], done
+
+
+def headrooms(sizes: dict, work: Path) -> dict:
+    """Cell -> corner -> the tightest device's saturation margin (Vds - Vdsat)."""
+    lib = sized_library(sizes)
+    return {n: {c: benches.headroom(get(n), c, lib, work) for c in CORNERS} for n in HEADROOM_CELLS}
+
+
+def report(best: dict, res: dict, done: list, rooms: dict) -> str:
+    """reports/cml_sizing.md: the targets, the chosen point, its headroom, the whole grid."""
+    k = best["_knobs"]
+    out = ["# CML sizing (generated by `jlc cml-size`)", "",
+           f"Targets: divider (jlc_cml_dff, QN fed back to D, clock from a jlc_cml_buf) toggling at "
+           f"{TOGGLE_MIN[CORNERS[0]] / 1e9:g} GHz at typ and {TOGGLE_MIN[CORNERS[1]] / 1e9:g} GHz at slow, "
+           f"tail at most {TAIL_MAX_UA:g} uA per stage, single-ended swing at least {SWING_MIN * 1e3:g} mV. "
+           f"Toggle rate: the highest of {', '.join(f'{f / 1e9:g}' for f in TOGGLE_BAND)} GHz up to which "
+           f"the divider divides at every rate with Q swinging at least {SWING_MIN * 1e3:g} mV.", "",
+           f"**Targets {'met' if res['meets'] else 'NOT met'}** by any point of the grid "
+           f"{json.dumps({g: list(v) for g, v in GRID.items()})}." if not res["meets"] else "**Targets met.**", "",
+           "## Chosen point" + ("" if res["meets"] else " (best trade-off, not meeting the targets)"), "",
+           f"Knobs: {json.dumps(k)} (widths and lengths in um, tail in uA, swing in V).", "",
+           "| corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) |",
+           "|---|---|---|---|---|"]
+    for c in CORNERS:
+        r = res[c]
+        out.append(f"| {c} | {r['swing'] * 1e3:.0f} | {r['tail_ua']:.0f} | {r['f_max'] / 1e9:g} | "
+                   f"{r['toggle_swing'] * 1e3:.0f} |")
+    out += ["", "## Stack headroom at the chosen point", "",
+            "Tightest device (Vds - Vdsat from the model, conducting devices, inputs at either level; "
+            "negative = out of saturation).", "",
+            "| cell | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for n, by in rooms.items():
+        out.append(f"| jlc_{n} | " + " | ".join(
+            f"{h['margin'] * 1e3:+.0f} mV ({h['device']}: Vds {h['vds']:.3f}, Vdsat {h['vdsat']:.3f})"
+            for h in (by[c] for c in CORNERS)) + " |")
+    out += ["", "## Every grid point", "",
+            "| tail (uA) | swing (V) | track w | hold w | clock w | " +
+            " | ".join(f"{c.split('_')[0]} swing/tail/toggle" for c in CORNERS) + " |",
+            "|---|---|---|---|---|" + "---|" * len(CORNERS)]
+    for s, r in sorted(done, key=lambda d: -trade_off(d[1])):
+        q = s["_knobs"]
+        out.append(f"| {q['tail_ua']:g} | {q['swing']:g} | {q['upper_w']:g} | {q['hold_w']:g} | {q['lower_w']:g} | "
+                   + " | ".join(f"{r[c]['swing'] * 1e3:.0f} mV / {r[c]['tail_ua']:.0f} uA / "
+                                f"{r[c]['f_max'] / 1e9:g} GHz" for c in CORNERS) + " |")
+    return "\n".join(out) + "\n"
+
+
+def write_schematics(sizes: dict) -> list[Path]:
+    out = []
+    for n in NAMES:
+        p = get(n).schematic
+        text = p.read_text()
+        new = apply(text, sizes)
+        if new != text:
+            out.append(write_atomic(p, new))
+    return out

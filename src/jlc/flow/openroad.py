@@ -1,0 +1,17 @@
+"""OpenROAD and OpenSTA in batch: one Tcl script each, the log kept beside the run."""
+from pathlib import Path
+
+from .run import run
+
+OPENROAD = "openroad"
+STA = "sta"
+
+
+def openroad(script: Path, cwd: Path, log: Path, timeout: float = 600) -> str:
+    """Plain openroad Tcl on one thread (multi-threaded placement stalls on loaded machines)."""
+    return run("openroad", [OPENROAD, "-threads", "1", "-no_init", "-no_splash", "-exit", str(script)],
+               cwd, log, timeout=timeout)
+
+
+def sta(script: Path, cwd: Path, log: Path, timeout: float = 300) -> str:
+    return run("sta", [STA, "-no_init", "-no_splash", "-exit", str(script)], cwd, log, timeout=timeout)

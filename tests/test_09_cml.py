@@ -1,0 +1,130 @@
+"""CML cells (issue 6), stage 1: hand-written schematics, the sizing helpers and the
+schematic-level benches, each checker with a damaged twin that must fail."""
+import pytest
+
+from jlc import JlcError, paths
+from jlc.cml import NAMES, benches, get, schematic_text, size, subckts, uses
+
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+
+
+def work(name):
+    return paths.BUILD / "cml" / "test" / name
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_schematic_ports_match_the_cell(name):
+    cell = get(name)
+    subs = subckts(schematic_text(cell))
+    head = subs[cell.full_name].splitlines()[0].split()
+    assert head[2:] == cell.ports
+    for line in subs[cell.full_name].splitlines()[1:-1]:
+        w = line.split()
+        if w and not w[0].startswith("*"):
+            model = [x for x in w if "=" not in x][-1]      # kit device or library subcircuit
+            assert model in ("sg13_lv_nmos", "rppd", "jlc_cml_latch"), line
+
+
+def test_dff_is_two_latches():
+    text = get("cml_dff").schematic.read_text()
+    assert uses(text) == ["jlc_cml_latch"]
+    assert sum(1 for l in text.splitlines() if l.split() and l.split()[-1] == "jlc_cml_latch") == 2
+
+
+def test_unknown_cell_is_a_clear_error():
+    with pytest.raises(JlcError, match="no such CML cell"):
+        get("cml_nand3")
+
+
+def test_sizes_apply_and_read_back():
+    s = size.candidate(250.0, 0.45, 4.0, 6.0, 3.0)
+    text = size.apply(get("cml_latch").schematic.read_text(), s)
+    got = size.read(text)
+    assert got["upper"]["w"] == 4.0 and got["hold"]["w"] == 6.0 and got["lower"]["w"] == 3.0
+    assert got["load"]["l"] == s["load"]["l"] and got["tail"] == s["tail"]
+
+
+def committed_sizes():
+    import json
+    return json.loads(size.SIZES_FILE.read_text())
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_schematics_carry_the_sizes_json_numbers(name):
+    assert size.mismatches(get(name).schematic.read_text(), committed_sizes()) == []
+
+
+def test_size_mismatch_is_found():
+    # damaged: one hold device off by a little
+    sizes = committed_sizes()
+    text = get("cml_latch").schematic.read_text()
+    w = sizes["hold"]["w"]
+    bad = text.replace(f"XMH4 Q QN X2 VSS sg13_lv_nmos w={w:g}u", f"XMH4 Q QN X2 VSS sg13_lv_nmos w={w + 0.01:g}u")
+    assert bad != text
+    assert [m.split()[0] for m in size.mismatches(bad, sizes)] == ["XMH4"]
+
+
+def test_sizes_json_states_whether_targets_are_met():
+    # the measured verdict below must agree with what sizes.json claims
+    assert committed_sizes()["meets"] is False
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_committed_sizing_reaches_its_reported_point(corner):
+    # the best trade-off the report states: divides at its f_max with the swing floor
+    sizes = committed_sizes()
+    lib = benches.library()
+    f = {TYP: 8e9, SLOW: 6e9}[corner]
+    r = benches.toggle("cml_dff", lib, corner, f, 1, work(f"point_div_{corner}"))
+    assert r["divides"] and r["swing"] >= size.SWING_MIN, (sizes["_knobs"], r)
+    assert f"| {corner} |" in size.REPORT.read_text()
+
+
+def test_ammeter_in_every_stage_and_missing_tail_fails():
+    lib = benches.library()
+    for sub in ("jlc_cml_buf", "jlc_cml_latch", "jlc_cml_and2"):
+        assert "VAMT T T_AM 0" in subckts(lib)[sub]
+    # damaged: a tail node not named T gets no ammeter, and the bench must say so
+    bad = benches.library({"cml_buf": get("cml_buf").schematic.read_text().replace(" T ", " TT ")})
+    assert "VAMT" not in subckts(bad)["jlc_cml_buf"]
+    with pytest.raises(JlcError):
+        benches.static(get("cml_buf"), TYP, bad, work("buf_damaged"))
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_buffer_swing_and_tail(corner):
+    s = benches.static(get("cml_buf"), corner, benches.library(), work(f"buf_{corner}"))
+    assert s.swing >= size.SWING_MIN, s
+    assert 0 < s.tail_per_stage_ua <= size.TAIL_MAX_UA, s
+
+
+def test_divider_divides_and_damaged_divider_does_not():
+    lib = benches.library()
+    ok = benches.toggle("cml_dff", lib, TYP, 2e9, 1, work("div"))
+    assert ok["divides"] and ok["swing"] > 0.3, ok
+    # damaged: the flip-flop's feedback not inverted (D = Q) holds its state
+    damaged = lib.replace("XSLAVE M MN CK CKN Q QN", "XSLAVE M MN CK CKN QN Q")
+    assert damaged != lib
+    bad = benches.toggle("cml_dff", damaged, TYP, 2e9, 1, work("div_damaged"))
+    assert not bad["divides"], bad
+
+
+def test_divides_by_two_needs_one_crossing_per_period():
+    good = [k * 1.0 for k in range(10)]
+    assert benches.divides_by_two(good, 1.0, 10)
+    # damaged: right count but irregular (noise wobble), and twice per period
+    assert not benches.divides_by_two([0, 0.3, 2, 2.2, 4, 4.5, 6, 6.1, 8, 9], 1.0, 10)
+    assert not benches.divides_by_two([k * 0.5 for k in range(20)], 1.0, 10)
+
+
+def test_crossings():
+    t = [0, 1, 2, 3, 4]
+    assert benches.crossings(t, [-1, 1, 1, -1, -1]) == [0.5, 2.5]
+    assert benches.crossings(t, [1, 1, 1, 1, 1]) == []
+
+
+@pytest.mark.parametrize("name", ["cml_buf", "cml_latch"])
+def test_headroom_names_the_tightest_device(name):
+    h = benches.headroom(get(name), TYP, benches.library(), work(f"headroom_{name}"))
+    assert h["device"].startswith("XM") and abs(h["margin"]) < 1.0
+    assert h["margin"] == pytest.approx(h["vds"] - h["vdsat"])

@@ -11,6 +11,7 @@ abuts its neighbours; `reports/signoff.md` holds the measured results.
 make         # venv + package, copy the reference documents, draw/extract/check every cell,
              # write the views (LEF, Verilog, CDL, docs/template.md), abutment array, report
 make test    # the test suite (draws the cells itself, runs every check and its damaged-copy twin)
+make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS, kit comparison): reports/block.md
 ```
 `.ci/run` calls `make test`. Both run their work on all cores `nproc` gives. The Python packages
 (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in the repo; the EDA tools and the kit
@@ -43,6 +44,7 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 | `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins |
 | `views/` | committed LEF, Verilog, CDL and Liberty for three corners (rebuilt by `make`, compared in `make test`) |
 | `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
+| `src/jlc/block/` | `jlc block`: `flow.tcl` (OpenROAD on our rows, policy taps, fillers, routing, timing), DEF+GDS merge, checkers, `reports/block.md`; the block netlist and constraints in `tests/cases/`, its tests in `tests/test_08_block.py` |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
 | `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function, 05 clock-buffer skew, 06 Liberty, 07 LEF |

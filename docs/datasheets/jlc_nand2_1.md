@@ -81,3 +81,10 @@ sum over a rise and a fall.
 | A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00513 | 0.00027 | 0.00540 (worse) | 0.00357 |
 | B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00618 | 0.00035 | 0.00653 (worse) | 0.00500 |
 | B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00621 | 0.00032 | 0.00653 (worse) | 0.00490 |
+
+## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
+
+| pin | other inputs | rise | fall | rise + fall |
+|---|---|---|---|---|
+| A | !B | -2.82 | 3.28 | 0.46 |
+| B | !A | -2.57 | 2.59 | 0.02 |

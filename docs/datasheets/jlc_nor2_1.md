@@ -81,3 +81,10 @@ sum over a rise and a fall.
 | A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00587 | -0.00041 | 0.00546 (worse) | 0.00493 |
 | B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00779 | -0.00030 | 0.00749 (worse) | 0.00365 |
 | B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00775 | -0.00031 | 0.00744 (worse) | 0.00351 |
+
+## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
+
+| pin | other inputs | rise | fall | rise + fall |
+|---|---|---|---|---|
+| A | B | -0.60 | 0.82 | 0.22 |
+| B | A | -2.80 | 3.21 | 0.41 |
