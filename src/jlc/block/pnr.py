@@ -80,7 +80,17 @@ def run(lib: Library, netlist: Path, sdc: Path, top: str, sinks: list[str],
     return {"library": lib.name, **floorplan(work / f"{top}.def", lib), "def": str(work / f"{top}.def"), "cdl": str(work / f"{top}.cdl"),
             "route_violations": route_violations(work / "route_drc.rpt", log),
             "design_area": design_area(log), "global_route_um": wire_length(log),
-            "timing": {c: timing(work / f"sta_{c}.txt") for c in lib.liberty}}
+            "timing": {c: timing(work / f"sta_{c}.txt", clock_fall_edge(sdc)) for c in lib.liberty}}
+
+
+def clock_fall_edge(sdc: Path) -> float:
+    """When the clock falls (ns): its -waveform's second value, else half its -period."""
+    text = sdc.read_text()
+    wave = re.search(r"create_clock[^\n]*-waveform\s*\{\s*[-\d.]+\s+([-\d.]+)\s*\}", text)
+    period = re.search(r"create_clock[^\n]*-period\s+([\d.]+)", text)
+    if not (wave or period):
+        raise JlcError("timing", f"no create_clock -period in {sdc}")
+    return float(wave.group(1)) if wave else float(period.group(1)) / 2
 
 
 def route_violations(rpt: Path, log: str) -> int:
@@ -136,7 +146,7 @@ def sink_arrivals(text: str, rpt: Path) -> dict[str, tuple[float, float]]:
     return sinks
 
 
-def timing(rpt: Path) -> dict:
+def timing(rpt: Path, fall_edge: float = 0.0) -> dict:
     """Worst path, worst data path (inputs to outputs) and the clock skew over the sinks."""
     text = rpt.read_text()
     paths_ = [p for p in text.split("Startpoint:")[1:]]
@@ -150,6 +160,10 @@ def timing(rpt: Path) -> dict:
             "data_delay_ns": data["from_launch"], "data_slack_ns": data["slack"],
             "sink_rise_ns": {k: v[0] for k, v in sinks.items()},
             "insertion_rise_ns": max(v[0] for v in sinks.values()),
+            "insertion_fall_ns": round(max(v[1] for v in sinks.values()) - fall_edge, 4),
+            # what rise/fall-matched buffers are for: a clock edge's delay should not
+            # depend on its direction (duty-cycle distortion at the sinks)
+            "rise_fall_diff_ps": round(1000 * max(abs(v[0] - (v[1] - fall_edge)) for v in sinks.values()), 1),
             "skew_rise_ps": round(1000 * spread(0), 1), "skew_fall_ps": round(1000 * spread(1), 1)}
 
 def floorplan(def_path: Path, lib: Library) -> dict:

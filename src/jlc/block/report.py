@@ -29,6 +29,8 @@ def layout_rows(o: dict, k: dict) -> list[str]:
 def timing_rows(o: dict, k: dict, corner: str) -> list[str]:
     to, tk = o["timing"][corner], k["timing"][corner]
     rows = [("clock insertion delay, clk to the sinks, rising clk (ns)", "insertion_rise_ns", 3),
+            ("clock insertion delay, clk to the sinks, falling clk (ns)", "insertion_fall_ns", 3),
+            ("rising vs falling clock edge at a sink, worst |difference| (ps)", "rise_fall_diff_ps", 1),
             ("clock skew across the sinks, rising clk (ps)", "skew_rise_ps", 1),
             ("clock skew across the sinks, falling clk (ps)", "skew_fall_ps", 1),
             ("worst path: endpoint", "worst_endpoint", None),

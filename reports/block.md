@@ -49,6 +49,8 @@ Static timing after routing, parasitics estimated by OpenROAD from the global ro
 | corner | quantity | jlc_sg13g2 | sg13g2_stdcell |
 |---|---|---|---|
 | typ 1.20 V 25 C | clock insertion delay, clk to the sinks, rising clk (ns) | 0.301 | 0.220 |
+| typ 1.20 V 25 C | clock insertion delay, clk to the sinks, falling clk (ns) | 0.298 | 0.219 |
+| typ 1.20 V 25 C | rising vs falling clock edge at a sink, worst |difference| (ps) | 2.8 | 0.8 |
 | typ 1.20 V 25 C | clock skew across the sinks, rising clk (ps) | 2.7 | 2.3 |
 | typ 1.20 V 25 C | clock skew across the sinks, falling clk (ps) | 2.6 | 2.0 |
 | typ 1.20 V 25 C | worst path: endpoint | gclk[3] | gclk[3] |
@@ -57,6 +59,8 @@ Static timing after routing, parasitics estimated by OpenROAD from the global ro
 | typ 1.20 V 25 C | worst data path: input to output, after the input delay (ns) | 0.645 | 0.613 |
 | typ 1.20 V 25 C | worst data path: slack (ns) | 0.955 | 0.987 |
 | slow 1.08 V 125 C | clock insertion delay, clk to the sinks, rising clk (ns) | 0.472 | 0.338 |
+| slow 1.08 V 125 C | clock insertion delay, clk to the sinks, falling clk (ns) | 0.452 | 0.328 |
+| slow 1.08 V 125 C | rising vs falling clock edge at a sink, worst |difference| (ps) | 20.3 | 9.6 |
 | slow 1.08 V 125 C | clock skew across the sinks, rising clk (ps) | 4.0 | 3.7 |
 | slow 1.08 V 125 C | clock skew across the sinks, falling clk (ps) | 3.9 | 3.3 |
 | slow 1.08 V 125 C | worst path: endpoint | gclk[3] | gclk[3] |
