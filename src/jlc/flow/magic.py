@@ -19,14 +19,15 @@ class MagicResult:
     pex_netlist: Path
 
 
-def draw(cell: Cell) -> MagicResult:
-    """Draw `cell` in a fresh folder, then move its GDS into build/gds atomically."""
+def draw(cell: Cell, tcl_text: str | None = None) -> MagicResult:
+    """Draw `cell` in a fresh folder, then move its GDS into build/gds atomically.
+    `tcl_text`: a script rendered elsewhere (CML blocks), else the row-cell template."""
     work = paths.cell_dir(cell.full_name)
     if work.exists():
         shutil.rmtree(work)   # a stale .mag would be painted over, not replaced
     work.mkdir(parents=True)
     tcl = work / f"{cell.full_name}.tcl"
-    tcl.write_text(magic_tcl(cell))
+    tcl.write_text(tcl_text if tcl_text is not None else magic_tcl(cell))
     out = run(cell.full_name, ["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), tcl.name],
               work, work / "magic.log", timeout=300)
     if "JLC_MAGIC_DONE" not in out:

@@ -7,8 +7,9 @@ import jinja2
 from .. import template as T
 from ..cells.base import Cell
 
-# Magic paints later layers over earlier ones: contacts last, after their metal.
-PAINT_ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly", "m1", "metal2",
+# Magic paints later layers over earlier ones: contacts last, after their metal;
+# pres (the rppd body, a poly type) after the poly heads it joins.
+PAINT_ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly", "pres", "m1", "metal2",
                "psc", "nsc", "ndc", "pdc", "pc", "via1"]
 
 _env = jinja2.Environment(

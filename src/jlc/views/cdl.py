@@ -1,7 +1,9 @@
 """M-form CDL for the kit's KLayout LVS, made mechanically from the hand-written schematics.
 
 The schematics instantiate the kit devices as subcircuits (X...); the KLayout deck
-wants MOSFET cards (M...) with upper-case W/L.  Nothing else changes.
+wants MOSFET cards (M...) with upper-case W/L, and poly resistors as 3-terminal R cards
+with the model after the substrate node (the deck's reader form
+"R n1 n2 sub rppd w= l="; the CML blocks' loads).  Nothing else changes.
 """
 import re
 
@@ -9,6 +11,7 @@ from .. import JlcError, LIBRARY
 from ..cells.base import Cell
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+POLY_RES = ("rppd",)
 
 
 def to_cdl(spice: str, cell: str) -> str:
@@ -26,6 +29,8 @@ def to_cdl(spice: str, cell: str) -> str:
         elif head.startswith("x") and len(words) >= 6 and words[5] in MOS:
             params = [re.sub(r"^(w|l)=", lambda m: m.group(1).upper() + "=", p) for p in words[6:]]
             out.append(" ".join(["M" + words[0][1:], *words[1:6], *params]))
+        elif head.startswith("x") and len(words) >= 5 and words[4] in POLY_RES:
+            out.append(" ".join(["R" + words[0][1:], *words[1:]]))
         else:
             raise JlcError(cell, f"schematic line the CDL writer does not know: {s!r}")
     return "\n".join(out) + "\n"

@@ -1,0 +1,14 @@
+"""Layout of the CML blocks (issue 6, stage 2): jlc_cml_bias and jlc_cml_buf as Magic
+rectangles on the block template in rules.py, drawn, checked and extracted by the
+same Magic/netgen/KLayout flow as the row cells (flow.py)."""
+from .cells import BUILDERS
+
+NAMES = list(BUILDERS)
+
+
+def build(name: str):
+    from ... import JlcError
+    key = name.removeprefix("jlc_")
+    if key not in BUILDERS:
+        raise JlcError(name, f"no CML layout for this cell (drawn: {', '.join(NAMES)})")
+    return BUILDERS[key]()

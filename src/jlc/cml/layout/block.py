@@ -1,0 +1,86 @@
+"""A CML block as data: rectangles, ports (on Metal1 or Metal2), net labels, its box,
+and the device sizes read from its hand-written schematic."""
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ... import JlcError
+from ... import template as T
+from ...geometry import Rect
+from .. import get
+from . import rules as R
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str        # input | output | inout
+    use: str              # signal | power | ground
+    layer: str            # m1 | metal2
+    x: float
+    y: float
+
+
+@dataclass
+class Block:
+    name: str             # short name: cml_buf
+    width: float
+    height: float
+    rects: list[Rect]
+    ports: list[Port]
+    labels: list[tuple[str, str, float, float]] = field(default_factory=list)  # net, layer, x, y
+
+    @property
+    def full_name(self) -> str:
+        return f"jlc_{self.name}"
+
+    @property
+    def schematic(self) -> Path:
+        return get(self.name).schematic
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple[str, ...]
+    model: str
+    w: float
+    l: float
+
+
+def _um(v: str) -> float:
+    m = re.fullmatch(r"([0-9.eE+-]+)(u?)", v)
+    if not m:
+        raise JlcError(None, f"cannot read the size {v!r}")
+    return float(m.group(1)) * (1 if m.group(2) else 1e6)
+
+
+def devices(cell_name: str) -> dict[str, Device]:
+    """Devices of a CML schematic by name without the X: MP1 -> Device(...)."""
+    out = {}
+    for line in get(cell_name).schematic.read_text().splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "Xx":
+            continue
+        n = 5 if w[4].startswith("sg13_") else 4
+        params = dict(p.split("=", 1) for p in w[n + 1:] if "=" in p)
+        out[w[0][1:]] = Device(w[0][1:], tuple(w[1:n]), w[n], _um(params["w"]), _um(params["l"]))
+    return out
+
+
+def fingers(w: float, even: bool = False) -> tuple[int, float]:
+    """Finger count and finger width for a device of total width w (FINGER_W_MAX each);
+    `even` for the halves of an interdigitated pair."""
+    nf = max(1, math.ceil(w / R.FINGER_W_MAX - 1e-9))
+    if even and nf % 2:
+        nf += 1
+    wf = T.snap(w / nf)
+    if abs(wf * nf - w) > 1e-6:
+        raise JlcError(None, f"width {w} does not split into {nf} fingers on the {T.GRID} grid")
+    return nf, wf
+
+
+def on_grid(v: float, step: float = 0.01) -> float:
+    """Magic is happiest on 0.01 um: place row origins there."""
+    return round(round(v / step) * step, 4)
