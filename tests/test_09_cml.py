@@ -128,3 +128,37 @@ def test_headroom_names_the_tightest_device(name):
     h = benches.headroom(get(name), TYP, benches.library(), work(f"headroom_{name}"))
     assert h["device"].startswith("XM") and abs(h["margin"]) < 1.0
     assert h["margin"] == pytest.approx(h["vds"] - h["vdsat"])
+
+
+@pytest.mark.parametrize("point", size.ALT_POINTS[::3], ids=lambda p: p[0])
+def test_alternative_latches_keep_ports_and_kit_devices(point):
+    text = size.alt_latch(*point, committed_sizes()["ref"])
+    sub = subckts(text)["jlc_cml_latch"]
+    assert sub.splitlines()[0].split()[2:] == get("cml_latch").ports
+    for line in sub.splitlines()[1:-1]:
+        assert [x for x in line.split() if "=" not in x][-1] in ("sg13_lv_nmos", "rppd"), line
+
+
+def test_every_tail_of_a_stage_is_counted_and_an_unmetered_tail_fails():
+    steal = size.alt_latch(*size.ALT_POINTS[0], committed_sizes()["ref"])
+    lib = benches.library({"cml_latch": steal})
+    latch = get("cml_latch")
+    assert benches.tail_stages(latch, lib) == [["i(v.xdut.vamt1)", "i(v.xdut.vamt2)"]]
+    s = benches.static(latch, TYP, lib, work("steal_static"))
+    k = size.ALT_POINTS[0][1]
+    # both tails (track + hold) flow all the time: the stage draws about their sum
+    assert s.tail_per_stage_ua > 0.9 * (k["track_ua"] + k["hold_ua"]), s
+    # damaged: the hold tail on a node not named T..T9 escapes the ammeters -> an error
+    bad = benches.library({"cml_latch": steal.replace(" T2 ", " TH ")})
+    assert "VAMT2" not in subckts(bad)["jlc_cml_latch"]
+    with pytest.raises(JlcError, match="no ammeter"):
+        benches.tail_stages(latch, bad)
+
+
+def test_stacked_clock_pair_has_no_headroom_and_report_lists_alternatives():
+    # the stacked latch's clock pair: Vds = Vgs(clock) - Vgs(pair), below Vdsat
+    h = benches.headroom(get("cml_latch"), TYP, benches.library(), work("headroom_stacked"))
+    assert h["device"].startswith("XML") and h["margin"] < 0
+    text = size.REPORT.read_text()
+    for topo in ("stacked", "steal", "sf", "cmr"):
+        assert f"| {topo} | " in text

@@ -8,6 +8,7 @@
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
   jlc all                  views, signoff of every cell, array, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
+  jlc cml-draw [CELL ...]  draw the CML blocks (bias, buf), kit DRC, netgen and kit LVS, extracted swing
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
 """
@@ -158,7 +159,9 @@ def cmd_cml_size(args) -> int:
     best, res, done = size.search(args.jobs or nproc(), log=lambda m: print(m, flush=True))
     print(f"chosen: {size.line(best, res)}")
     rooms = size.headrooms(best, paths.BUILD / "cml" / "size" / "headroom")
-    write_atomic(size.REPORT, size.report(best, res, done, rooms))
+    print("alternative latch topologies (other cells at the chosen sizes):", flush=True)
+    alts = size.alternatives(best, args.jobs or nproc(), log=lambda m: print(m, flush=True))
+    write_atomic(size.REPORT, size.report(best, res, done, rooms, alts))
     print(f"wrote {size.REPORT.relative_to(paths.ROOT)}")
     if args.write and (res["meets"] or args.best):
         write_atomic(size.SIZES_FILE, json.dumps(best | {"meets": res["meets"]}, indent=1) + "\n")
@@ -167,6 +170,22 @@ def cmd_cml_size(args) -> int:
     elif args.write:
         print("targets not met: sizes.json and the schematics left as they are (--best writes the trade-off)")
     return 0 if res["meets"] else 1
+
+
+def cmd_cml_draw(args) -> int:
+    """CML block layout: draw, Magic and kit DRC, netgen and kit LVS; the buffer's extracted
+    single-ended swing at typ and slow (bias and buffer both extracted)."""
+    from .cml.layout import NAMES, flow
+    names = [n.removeprefix("jlc_") for n in args.cells] or NAMES
+    with ProcessPoolExecutor(min(len(names), nproc())) as ex:
+        results = list(ex.map(flow.run, names))
+    bad = 0
+    for r in results:
+        print(f"{r.cell}: Magic DRC {r.magic_drc}, kit DRC {r.kit_drc}; netgen: {r.netgen}; kit LVS: {r.kit_lvs}")
+        bad += bool(r.failures())
+    for corner, swing in flow.swings().items():
+        print(f"jlc_cml_buf extracted swing {corner}: {swing * 1e3:.0f} mV")
+    return 1 if bad else 0
 
 
 def _char(job: tuple[str, str]) -> dict:
@@ -255,6 +274,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--best", action="store_true",
                    help="with --write: write the best trade-off even if it misses the targets")
     p.set_defaults(fn=cmd_cml_size)
+    p = sub.add_parser("cml-draw", help="draw and check the CML blocks' layout")
+    p.add_argument("cells", nargs="*", help="cml_bias, cml_buf (default: both)")
+    p.set_defaults(fn=cmd_cml_draw)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

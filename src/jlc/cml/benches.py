@@ -19,19 +19,24 @@ DRIVE_SWING = 0.4        # ideal sources into the driver buffers (they regenerat
 IREF = 50e-6             # the one reference current into jlc_cml_bias (from outside the library)
 
 
+TAIL_NODE = re.compile(r"^T\d?$")     # tail nodes: T, or T1..T9 in cells with several tails
+
+
 def with_ammeters(text: str) -> str:
-    """Put a 0 V source between each stage's tail node T and its tail devices (drain T)."""
+    """Put a 0 V source between each tail node (T, T1..T9) and its tail device (drain on
+    that node, gate VBN): VAMT for T, VAMT1 for T1, ..."""
     out = []
     for name, body in subckts(text).items():
-        lines, hit = [], False
+        lines, meters = [], []
         for line in body.splitlines():
             w = line.split()
-            if w and w[0][0] in "Xx" and len(w) > 5 and w[5].startswith("sg13_lv_nmos") and w[1] == "T" \
-                    and w[2] == "VBN":
-                w[1], hit = "T_AM", True
+            if w and w[0][0] in "Xx" and len(w) > 5 and w[5].startswith("sg13_lv_nmos") \
+                    and TAIL_NODE.match(w[1]) and w[2] == "VBN":
+                meters.append(f"VAM{w[1]} {w[1]} {w[1]}_AM 0")
+                w[1] = w[1] + "_AM"
                 line = " ".join(w)
-            if hit and w and w[0].lower() == ".ends":
-                lines.append("VAMT T T_AM 0")
+            if meters and w and w[0].lower() == ".ends":
+                lines += list(dict.fromkeys(meters))
             lines.append(line)
         out.append("\n".join(lines))
     return "\n".join(out) + "\n"
@@ -48,12 +53,31 @@ def library(source: dict[str, str] | None = None) -> str:
     return with_ammeters("\n".join(texts.values()))
 
 
-def tail_vectors(cell: CmlCell, inst: str = "xdut") -> list[str]:
+def tail_stages(cell: CmlCell, lib: str, inst: str = "xdut") -> list[list[str]]:
+    """The ammeter vectors of each stage of the cell (a stage: one subcircuit with its own
+    loads; every tail of a stage counts).  An error if a stage has no metered tail."""
     if cell.name == "cml_bias":
         return []
-    if cell.sequential == "dff":
-        return [f"i(v.{inst}.xmaster.vamt)", f"i(v.{inst}.xslave.vamt)"]
-    return [f"i(v.{inst}.vamt)"]
+    subs = subckts(lib)
+    stages = [(f"{inst}.xmaster", "jlc_cml_latch"), (f"{inst}.xslave", "jlc_cml_latch")] \
+        if cell.sequential == "dff" else [(inst, cell.full_name)]
+    out = []
+    for prefix, sub in stages:
+        vs = [f"i(v.{prefix}.{l.split()[0].lower()})" for l in subs.get(sub, "").splitlines()
+              if l.split() and l.split()[0].upper().startswith("VAMT")]
+        if not vs:
+            raise JlcError(cell.full_name, f"{sub} has no tail node named T (no ammeter: its current is unknown)")
+        loose = [w[0] for w in (l.split() for l in subs[sub].splitlines())
+                 if len(w) > 5 and w[0][0] in "Xx" and w[5].startswith("sg13_lv_nmos") and w[2] == "VBN"
+                 and w[3] == "VSS" and w[1] != "VSS" and not w[1].endswith("_AM")]
+        if loose:   # a mirrored tail on a node not named T..T9: its current would go uncounted
+            raise JlcError(cell.full_name, f"{sub}: tail devices {loose} have no ammeter (name their drain T1..T9)")
+        out.append(vs)
+    return out
+
+
+def tail_vectors(cell: CmlCell, lib: str, inst: str = "xdut") -> list[str]:
+    return [v for st in tail_stages(cell, lib, inst) for v in st]
 
 
 def ideal_pair(name: str, vdd: float, wave: str) -> str:
@@ -111,13 +135,13 @@ def static(cell: CmlCell, corner_name: str, lib: str, work: Path) -> Static:
         if cell.sequential:   # transparent / captured: settle with the clock high
             body = body.replace(ideal_pair("CK", vdd, str(level)), ideal_pair("CK", vdd, "1"))
         o = cell.outputs[0]
-        prints = [f"v({o})", f"v({o}n)", "-i(vdut)", "v(vbn)"] + tail_vectors(cell)
+        prints = [f"v({o})", f"v({o}n)", "-i(vdut)", "v(vbn)"] + tail_vectors(cell, lib)
         levels.append(operating_point(cell.full_name, body, corner_name, prints, work,
                                       f"static_{corner_name}_{level}", cell.name))
     o = cell.outputs[0]
     hi = max(levels[0][f"v({o})"], levels[1][f"v({o})"])
     lo = min(levels[0][f"v({o})"], levels[1][f"v({o})"])
-    tails = [levels[0][t] for t in tail_vectors(cell)]
+    tails = [sum(levels[0][t] for t in st) for st in tail_stages(cell, lib)]
     return Static(hi - lo, sum(tails) * 1e6, max(tails) * 1e6, levels[0]["-i(vdut)"] * vdd * 1e6,
                   levels[0]["v(vbn)"])
 
@@ -131,7 +155,7 @@ def headroom(cell: CmlCell, corner_name: str, lib: str, work: Path) -> dict:
     devices = []
     for sub, prefix in ((cell.full_name, "xdut"),) if cell.sequential != "dff" else \
             (("jlc_cml_latch", "xdut.xmaster"), ("jlc_cml_latch", "xdut.xslave")):
-        text = subckts(get(sub.removeprefix("jlc_")).schematic.read_text())[sub]
+        text = subckts(lib)[sub]          # the netlist under test (schematic or variant)
         devices += [f"{prefix}.{w[0].lower()}" for w in (l.split() for l in text.splitlines())
                     if w and w[0][0] in "Xx" and "sg13_lv_nmos" in w]
     worst = None
@@ -144,10 +168,10 @@ def headroom(cell: CmlCell, corner_name: str, lib: str, work: Path) -> dict:
             body += ideal_pair(i, vdd, str(lvl)) + driver(i)
         body += dut_card(cell) + fanout(list(cell.outputs), 1)
         prints = [f"@n.{d}.nsg13_lv_nmos[{v}]" for d in devices for v in ("ids", "vds", "vdss")]
-        prints += tail_vectors(cell)
+        prints += tail_vectors(cell, lib)
         op = operating_point(cell.full_name, body, corner_name, prints, work, f"headroom_{corner_name}_{level}",
                              cell.name)
-        tail = max(op[t] for t in tail_vectors(cell))
+        tail = max(sum(op[t] for t in st) for st in tail_stages(cell, lib))
         for d in devices:
             ids, vds, vdss = (op[f"@n.{d}.nsg13_lv_nmos[{v}]"] for v in ("ids", "vds", "vdss"))
             if ids > 0.1 * tail:

@@ -26,6 +26,25 @@ Tightest device (Vds - Vdsat from the model, conducting devices, inputs at eithe
 | jlc_cml_latch | -321 mV (XML1: Vds 0.068, Vdsat 0.389) | -295 mV (XML1: Vds 0.067, Vdsat 0.362) |
 | jlc_cml_dff | -319 mV (XSLAVE.XML1: Vds 0.069, Vdsat 0.387) | -318 mV (XSLAVE.XML1: Vds 0.054, Vdsat 0.372) |
 
+## Latch topologies
+
+The stacked latch (chosen point above) against latches without a stacked clock pair or with a lowered clock common mode, each with the other cells at the chosen sizes. Tail: every tail of one stage (the latch's own, clock followers or clock buffer included), the larger of the buffer's and the latch's; swing: the smaller of the two. Margin: the tightest Vds - Vdsat in jlc_cml_latch and jlc_cml_dff (conducting devices, inputs at either level).
+
+| topology | knobs | typ toggle / tail / swing / margin | slow toggle / tail / swing / margin | meets |
+|---|---|---|---|---|
+| stacked | {"tail_ua": 240.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "tail_l": 0.25} | 8 GHz / 297 uA / 488 mV / -321 mV (XML1) | 6 GHz / 259 uA / 365 mV / -318 mV (XSLAVE.XML1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 315 uA / 516 mV / +8 mV (XMU1) | 4 GHz / 288 uA / 470 mV / +12 mV (XSLAVE.XMT1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 90.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 297 uA / 506 mV / +17 mV (XMU1) | 2 GHz / 259 uA / 459 mV / +32 mV (XMT1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.36, "upper_w": 2.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 310 uA / 445 mV / +100 mV (XMU1) | 3 GHz / 282 uA / 378 mV / -14 mV (XSLAVE.XMT1) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 10.0, "sf_ua": 30.0} | 3 GHz / 297 uA / 413 mV / -65 mV (XSLAVE.XMT) | 0 GHz / 259 uA / 282 mV / -175 mV (XSLAVE.XMT) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.38, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 20.0, "sf_ua": 30.0} | 2 GHz / 297 uA / 399 mV / -27 mV (XMT) | 0 GHz / 259 uA / 297 mV / -148 mV (XMT) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "sf_w": 10.0, "sf_ua": 30.0} | 2 GHz / 297 uA / 353 mV / -111 mV (XSLAVE.XMT) | 0 GHz / 259 uA / 202 mV / -208 mV (XMT) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 7 GHz / 297 uA / 471 mV / -222 mV (XML1) | 4 GHz / 259 uA / 362 mV / -245 mV (XSLAVE.XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 6 GHz / 304 uA / 489 mV / -253 mV (XML1) | 5 GHz / 259 uA / 394 mV / -254 mV (XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.2, "ck_w": 3.0} | 6 GHz / 300 uA / 481 mV / -256 mV (XSLAVE.XML1) | 4 GHz / 259 uA / 379 mV / -236 mV (XSLAVE.XML1) | no |
+
+No alternative latch meets the targets: the stacked point above stays the committed sizing.
+
 ## Every grid point
 
 | tail (uA) | swing (V) | track w | hold w | clock w | typ swing/tail/toggle | slow swing/tail/toggle |
