@@ -3,8 +3,6 @@
 The flow runs once per test session (under a lock, whichever worker comes first); the
 damaged-copy tests reuse its outputs from build/block/.
 """
-import fcntl
-import json
 import re
 
 import klayout.db as db
@@ -14,23 +12,14 @@ from jlc import block, cells, paths
 from jlc.block import checks, gds, netlist, pnr
 from jlc.flow import klayout
 from jlc.flow.openroad import sta
-from jlc.views.common import write_atomic
+
+from conftest import once_per_session
 
 
 @pytest.fixture(scope="session")
 def flow(testrun_uid):
-    """block.run() once per session, shared by the xdist workers through a stamp file."""
-    stamp = paths.BUILD / "results" / "block_pytest.json"
-    stamp.parent.mkdir(parents=True, exist_ok=True)
-    with open(paths.BUILD / "results" / ".block.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stamp.exists():
-            saved = json.loads(stamp.read_text())
-            if saved["uid"] == testrun_uid:
-                return saved["res"]
-        res = block.run(report=False, log=lambda m: None)
-        write_atomic(stamp, json.dumps({"uid": testrun_uid, "res": res}))
-        return res
+    """block.run() once per session, shared by the xdist workers."""
+    return once_per_session("block", testrun_uid, lambda: block.run(report=False, log=lambda m: None))
 
 
 def def_text(flow) -> str:

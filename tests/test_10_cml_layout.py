@@ -1,8 +1,6 @@
 """CML blocks' layout (issue 6, stage 2): jlc_cml_bias and jlc_cml_buf are kit-DRC clean,
 LVS clean in netgen and the kit's KLayout deck against their hand-written schematics, and
 the extracted buffer reaches its swing at typ and slow; damaged copies fail."""
-import fcntl
-import json
 import re
 from dataclasses import asdict
 
@@ -11,26 +9,18 @@ import pytest
 from jlc import paths
 from jlc.cml.layout import NAMES, extblock, flow
 from jlc.flow import klayout, netgen
-from jlc.views.common import write_atomic
+
+from conftest import once_per_session
 
 SWING_MIN = 0.300          # single-ended, the issue's target
 
 
 @pytest.fixture(scope="session")
 def signed(testrun_uid):
-    """flow.run() once per test session, shared by the xdist workers through a stamp file
-    (each worker drawing the same blocks at once would wipe the others' Magic folders)."""
-    stamp = paths.BUILD / "results" / "cml_layout_pytest.json"
-    stamp.parent.mkdir(parents=True, exist_ok=True)
-    with open(paths.BUILD / "results" / ".cml_layout.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stamp.exists():
-            saved = json.loads(stamp.read_text())
-            if saved["uid"] == testrun_uid:
-                return {n: flow.Signoff(**v) for n, v in saved["res"].items()}
-        res = {n: flow.run(n) for n in NAMES}
-        write_atomic(stamp, json.dumps({"uid": testrun_uid, "res": {n: asdict(v) for n, v in res.items()}}))
-        return res
+    """flow.run() once per test session, shared by the xdist workers."""
+    return once_per_session("cml_layout", testrun_uid, lambda: {n: flow.run(n) for n in NAMES},
+                            encode=lambda r: {n: asdict(v) for n, v in r.items()},
+                            decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
 
 
 @pytest.mark.parametrize("name", NAMES)

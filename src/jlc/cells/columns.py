@@ -98,6 +98,14 @@ class ColumnCell:
         self.height = {r: self._heights(r) for r in "np"}
         self.x = self._place()
 
+    def at(self, kind: str, n: str, p: str | None = "=") -> float:
+        """x of the first column of this kind with these NMOS/PMOS nets (for hand routing)."""
+        p = n if p == "=" else p
+        for c, x in zip(self.cols, self.x):
+            if (c.kind, c.n, c.p) == (kind, n, p):
+                return x
+        raise self.err(f"no {kind} column with nets {n}/{p}")
+
     # -- description checks ---------------------------------------------------
     def _check_spec(self):
         for row in "np":

@@ -22,12 +22,9 @@ def columns():
 
 
 def jumpers(cc):
-    x = {}
-    for i, c in enumerate(cc.cols):
-        x.setdefault((c.kind, c.n, c.p), []).append(cc.x[i])
-    s_bar, sn_bar = x[("g", "S", "S")][0], x[("v", "Sn", "Sn")][0]
-    tg0, tg1 = x[("g", "Sn", "S")][0], x[("g", "S", "Sn")][0]
-    m_bar, m_gate = x[("v", "m", "m")][0], x[("g", "m", "m")][0]
+    s_bar, sn_bar = cc.at("g", "S"), cc.at("v", "Sn")
+    tg0, tg1 = cc.at("g", "Sn", "S"), cc.at("g", "S", "Sn")
+    m_bar, m_gate = cc.at("v", "m"), cc.at("g", "m")
     return [*trunk("Sn", Y_SN_PAD, [sn_bar], pads=((tg0, "n"),), across=True),
             branch("S", tg0, "p", Y_S), branch("S", tg1, "n", Y_S),
             *trunk("S", Y_S, [s_bar, tg0, tg1]),

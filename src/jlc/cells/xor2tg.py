@@ -25,12 +25,9 @@ def columns():
 
 
 def jumpers(cc):
-    x = {}
-    for i, c in enumerate(cc.cols):
-        x.setdefault((c.kind, c.n, c.p), []).append(cc.x[i])
-    b_bar, bn_bar = x[("g", "B", "B")][0], x[("v", "Bn", "Bn")][0]
-    a_bar, a_v = x[("g", "A", "A")][0], x[("v", "A", "A")][0]
-    tg, b_src = x[("g", "Bn", "B")][0], x[("c", "Bn", "B")][0]
+    b_bar, bn_bar = cc.at("g", "B"), cc.at("v", "Bn")
+    a_bar, a_v = cc.at("g", "A"), cc.at("v", "A")
+    tg, b_src = cc.at("g", "Bn", "B"), cc.at("c", "Bn", "B")
     return [*trunk("A", Y_A, [a_bar, a_v], width=cc.width_sites() * T.SITE_W),
             branch("Bn", tg, "n", Y_BN), *trunk("Bn", Y_BN, [bn_bar, tg]),
             branch("B", tg, "p", Y_B), *trunk("B", Y_B, [b_bar, tg]),
