@@ -9,6 +9,7 @@
   jlc all                  views, signoff of every cell, array, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
   jlc cml-draw [CELL ...]  draw the CML blocks (bias, buf), kit DRC, netgen and kit LVS, extracted swing
+  jlc cml-views            write views/lef/jlc_sg13g2_cml.lef, views/verilog/jlc_sg13g2_cml.v (drawn blocks)
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
 """
@@ -188,6 +189,14 @@ def cmd_cml_draw(args) -> int:
     return 1 if bad else 0
 
 
+def cmd_cml_views(args) -> int:
+    """Block LEF and Verilog models of the drawn CML blocks, from the block data."""
+    from .cml import views as cv
+    for kind, text in cv.render().items():
+        print(f"wrote {write_atomic(cv.view_paths()[kind], text).relative_to(paths.ROOT)}")
+    return 0
+
+
 def _char(job: tuple[str, str]) -> dict:
     from .char import liberty
     name, corner = job
@@ -277,6 +286,8 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("cml-draw", help="draw and check the CML blocks' layout")
     p.add_argument("cells", nargs="*", help="cml_bias, cml_buf (default: both)")
     p.set_defaults(fn=cmd_cml_draw)
+    p = sub.add_parser("cml-views", help="write the CML blocks' LEF and Verilog views")
+    p.set_defaults(fn=cmd_cml_views)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

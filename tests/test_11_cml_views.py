@@ -1,0 +1,130 @@
+"""CML block views (issue 6): the committed block LEF and Verilog equal a fresh render from
+the block data; the LEF pins lie on the drawn shapes of the block GDS (checks/lef_check.py,
+Metal1 and Metal2) and a moved pin fails; the Verilog compiles and simulates in Icarus."""
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict
+
+import pytest
+
+from jlc import paths
+from jlc.cml import get, views as cv
+from jlc.cml.layout import NAMES, flow
+
+from conftest import once_per_session
+
+
+@pytest.fixture(scope="session")
+def signed(testrun_uid):
+    """flow.run() once per test session, shared with tests/test_10_cml_layout.py (same name,
+    same encode/decode): the block GDS the LEF is checked against."""
+    return once_per_session("cml_layout", testrun_uid, lambda: {n: flow.run(n) for n in NAMES},
+                            encode=lambda r: {n: asdict(v) for n, v in r.items()},
+                            decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
+
+
+def run_check(lef, tmp_path):
+    report = tmp_path / "lef.txt"
+    subprocess.run([sys.executable, str(paths.CHECKS / "lef_check.py"), str(lef), str(paths.BUILD / "gds"),
+                    str(report)], capture_output=True, text=True, timeout=300)
+    return report.read_text()
+
+
+@pytest.mark.parametrize("kind", ["lef", "verilog"])
+def test_committed_views_equal_a_fresh_render(kind):
+    assert cv.view_paths()[kind].read_text() == cv.render()[kind], \
+        f"{cv.view_paths()[kind].relative_to(paths.ROOT)} is stale: run jlc cml-views"
+
+
+def test_lef_is_block_lef():
+    lef = cv.view_paths()["lef"].read_text()
+    assert not re.search(r"^\s*SITE\b", lef, re.M)
+    for name in NAMES:
+        body = lef[lef.index(f"MACRO jlc_{name}\n"):lef.index(f"END jlc_{name}\n")]
+        assert "  CLASS BLOCK ;" in body
+        pins = re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M)
+        assert [p for p, _ in pins] == get(name).ports
+        for pin, text in pins:
+            assert set(re.findall(r"LAYER (\S+) ;", text)) <= {"Metal1", "Metal2"}, pin
+            use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+            assert f"USE {use} ;" in text, pin
+
+
+def test_lef_pins_on_drawn_shapes(signed, tmp_path):
+    text = run_check(cv.view_paths()["lef"], tmp_path)
+    assert text.strip().endswith("RESULT: PASS"), text
+
+
+def _moved(lef: str, macro: str, pin: str, dx: float, dy: float) -> str:
+    i = lef.index(f"MACRO {macro}\n")
+    k = lef.index(" RECT ", lef.index(f"  PIN {pin}\n", i)) + 1
+    e = lef.index(";", k)
+    w = lef[k:e].split()
+    w[1], w[3] = f"{float(w[1]) + dx:.3f}", f"{float(w[3]) + dx:.3f}"
+    w[2], w[4] = f"{float(w[2]) + dy:.3f}", f"{float(w[4]) + dy:.3f}"
+    return lef[:k] + " ".join(w) + " " + lef[e:]
+
+
+@pytest.mark.parametrize("pin", ["A", "Z"])          # a Metal2 pin and a Metal1 pin
+def test_lef_check_catches_a_moved_pin(signed, pin, tmp_path):
+    lef = cv.view_paths()["lef"].read_text()
+    bad = tmp_path / "bad.lef"
+    bad.write_text(_moved(lef, "jlc_cml_buf", pin, 0.0, 1.0))
+    text = run_check(bad, tmp_path)
+    assert "RESULT: FAIL" in text and f"jlc_cml_buf: pin {pin} has LEF shapes off" in text, text
+
+
+def test_lef_check_catches_a_wrong_layer(signed, tmp_path):
+    """A Metal2 pin declared on Metal1 is off the drawn Metal1."""
+    lef = cv.view_paths()["lef"].read_text()
+    i = lef.index("  PIN A\n", lef.index("MACRO jlc_cml_buf\n"))
+    k = lef.index("LAYER Metal2 ;", i)
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef[:k] + "LAYER Metal1 ;" + lef[k + len("LAYER Metal2 ;"):])
+    text = run_check(bad, tmp_path)
+    assert "RESULT: FAIL" in text and "jlc_cml_buf: pin A has LEF shapes off the drawn Metal1" in text, text
+
+
+TB = """`timescale 1ns / 1ps
+module tb;
+  reg a, an;
+  wire z, zn, vbn;
+  jlc_cml_buf dut (.A(a), .AN(an), .Z(z), .ZN(zn), .VBN(vbn)`PWR_BUF);
+  jlc_cml_bias bias (.IREF(1'b0), .VBN(vbn)`PWR_BIAS);
+  initial begin
+    a = 0; an = 1; #1 $display("R %b%b %b%b", a, an, z, zn);
+    a = 1; an = 0; #1 $display("R %b%b %b%b", a, an, z, zn);
+    a = 1; an = 1; #1 $display("R %b%b %b%b", a, an, z, zn);
+    a = 0; an = 0; #1 $display("R %b%b %b%b", a, an, z, zn);
+    a = 1'bx; an = 0; #1 $display("R %b%b %b%b", a, an, z, zn);
+    $finish;
+  end
+endmodule
+"""
+WANT = ["01 01", "10 10", "11 xx", "00 xx", "x0 xx"]
+
+
+@pytest.mark.parametrize("power", [False, True])
+def test_verilog_compiles_and_simulates(power, tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "Icarus Verilog (iverilog) is needed"
+    tb = tmp_path / "tb.v"
+    pwr = ("`define PWR_BUF , .VDD(), .VSS()\n`define PWR_BIAS , .VSS()\n" if power
+           else "`define PWR_BUF\n`define PWR_BIAS\n")
+    tb.write_text(pwr + TB)
+    out = tmp_path / "tb.vvp"
+    args = [iverilog, "-g2012", "-o", str(out)] + (["-DUSE_POWER_PINS"] if power else [])
+    r = subprocess.run(args + [str(cv.view_paths()["verilog"]), str(tb)], capture_output=True, text=True)
+    assert r.returncode == 0 and not r.stderr.strip(), r.stderr
+    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    got = [l[2:] for l in r.stdout.splitlines() if l.startswith("R ")]
+    assert got == WANT, r.stdout
+
+
+def test_specify_has_one_path_per_arc():
+    v = cv.view_paths()["verilog"].read_text()
+    body = v[v.index("module jlc_cml_buf"):v.index("endmodule", v.index("module jlc_cml_buf"))]
+    paths_ = re.findall(r"\((\w+) => (\w+)\)", body)
+    assert sorted(paths_) == sorted((i, o) for i in ("A", "AN") for o in ("Z", "ZN")), paths_

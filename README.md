@@ -19,7 +19,8 @@ are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does 
 one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
 `jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
-`jlc cml-draw` (draws and checks the CML blocks laid out so far: bias, buf).
+`jlc cml-draw` (draws and checks the CML blocks laid out so far: bias, buf), `jlc cml-views`
+(their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef, and Verilog in views/verilog/jlc_sg13g2_cml.v).
 `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
 OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated within 10 %).
 
@@ -50,7 +51,7 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 | `src/jlc/cml/` | CML cells (issue 6, in progress): hand-written schematics, benches (swing, tail, headroom, divide-by-two), `jlc cml-size`; `layout/` draws the blocks (bias and buf so far), `jlc cml-draw` |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
