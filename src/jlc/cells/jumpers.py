@@ -8,7 +8,7 @@ column engine leaves these nets' mid-strip routing to the cell (`manual`).
 """
 from .. import template as T
 from ..geometry import Rect
-from .columns import HALF_C, NSTRAP, PSTRAP
+from .columns import HALF_C
 
 H = T.VIA1 / 2
 PAD_GROW = 0.05          # a 0.30 x 0.26 pad landing is 0.078 um2 < M1.d: grow it to 0.30 x 0.31
@@ -78,4 +78,4 @@ def pad_via(net: str, x: float, row: str) -> list[Rect]:
             Rect("via1", x - H, y - H, x + H, y + H, net)]
 
 
-__all__ = ["NPAD", "PPAD", "NSTRAP", "PSTRAP", "via", "trunk", "spur", "branch", "pad_via"]
+__all__ = ["NPAD", "PPAD", "via", "trunk", "spur", "branch", "pad_via"]

@@ -69,15 +69,21 @@ class Table:
     energy: list[list[float]] = field(default_factory=list)      # internal, pJ per transition
 
 
-def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
+def _predriven(cell: Cell, in_rise: bool, corner: str) -> tuple[list[str], float]:
+    """Deck lines up to the cell's input node `a`, driven by the extracted pre-driver."""
     head, vdd = header(pex_netlist(cell), corner)
     head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
     v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
-    nets = {arc.pin: "a", arc.out: "y"}
     # The pre-driver has a supply of its own, so VDD's charge is the cell's alone.
-    lines = [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
-             f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
-             f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f", "CL y 0 1f"]
+    return [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
+            f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
+            f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f"], vdd
+
+
+def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
+    lines, vdd = _predriven(cell, in_rise, corner)
+    nets = {arc.pin: "a", arc.out: "y"}
+    lines.append("CL y 0 1f")
     for n, v in arc.side.items():
         lines.append(f"V{n} {n.lower()}_s 0 {vdd * v}")
         nets[n] = f"{n.lower()}_s"
@@ -214,13 +220,8 @@ def input_energy(cell: Cell, pin: str, side: dict[str, int], in_rise: bool, corn
     """Energy (pJ) the cell's supply gives while `pin` toggles with no output moving,
     per input slew of the table (the pre-driver shapes the edge, as for the arcs)."""
     curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
-    head, vdd = header(pex_netlist(cell), corner)
-    head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
-    v0, v1 = (vdd, 0) if in_rise else (0, vdd)
+    lines, vdd = _predriven(cell, in_rise, corner)
     nets = {pin: "a"} | {n: f"{n.lower()}_s" for n in side}
-    lines = [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
-             f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
-             f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f"]
     lines += [f"V{n} {n.lower()}_s 0 {vdd * v}" for n, v in side.items()]
     lines += [f"CL{o} {o} 0 {LOADS[0] * 1e-12}" for o in cell.outputs]
     lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")

@@ -38,7 +38,7 @@ def _pwl(bits: list[int], vdd: float) -> str:
     return " ".join(pts)
 
 
-def _deck(cell: Cell | None, vdd_only: bool = False) -> str:
+def _deck(cell: Cell | None) -> str:
     head, vdd = header(pex_netlist(get(PRE)), CORNER)
     if cell is not None:
         head += f".include {pex_netlist(cell).resolve()}\n"

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import LIBRARY, paths
 from ..views.lef import f, rect
+from ..views.verilog import header as verilog_header
 from .layout import NAMES, build
 from .layout.block import Block, Port
 
@@ -85,20 +86,9 @@ DIFF_NOTE = """\
 
 
 def _header(block: Block) -> list[str]:
-    sig = [p for p in block.ports if p.use == "signal"]
-    pwr = [p for p in block.ports if p.use != "signal"]
-    names = ", ".join(p.name for p in sig)
-    lines = ["`celldefine"]
-    if pwr:
-        lines.append(f"module {block.full_name} ({names}\n`ifdef USE_POWER_PINS\n  , "
-                     f"{', '.join(p.name for p in pwr)}\n`endif\n);")
-    else:
-        lines.append(f"module {block.full_name} ({names});")
-    lines.append(f"  // {' '.join(_description(block).split())}")
-    lines += [f"  {p.direction} {p.name};" for p in sig]
-    if pwr:
-        lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(p.name for p in pwr)};", "`endif"]
-    return lines
+    return verilog_header(block.full_name, " ".join(_description(block).split()),
+                          [(p.direction, p.name) for p in block.ports if p.use == "signal"],
+                          [p.name for p in block.ports if p.use != "signal"])
 
 
 def _description(block: Block) -> str:

@@ -31,15 +31,26 @@ def specify_paths(cell: Cell) -> list[str]:
     return out
 
 
+def header(name: str, description: str, signals: list[tuple[str, str]], power: list[str]) -> list[str]:
+    """`celldefine, the port list with the supplies behind USE_POWER_PINS, the comment and
+    the declarations; `signals` are (direction, name)."""
+    names = ", ".join(n for _, n in signals)
+    lines = ["`celldefine"]
+    if power:
+        lines.append(f"module {name} ({names}\n`ifdef USE_POWER_PINS\n  " + (", " if signals else "")
+                     + f"{', '.join(power)}\n`endif\n);")
+    else:
+        lines.append(f"module {name} ({names});")
+    lines.append(f"  // {description}")
+    lines += [f"  {d} {n};" for d, n in signals]
+    if power:
+        lines.append(f"`ifdef USE_POWER_PINS\n  inout {', '.join(power)};\n`endif")
+    return lines
+
+
 def module(cell: Cell) -> str:
-    ports = [p.name for p in cell.pins if p.use == "signal"]
-    power = "`ifdef USE_POWER_PINS\n  " + (", " if ports else "") + "VDD, VSS\n`endif"
-    lines = ["`celldefine", f"module {cell.full_name} ({', '.join(ports)}\n{power}\n);"]
-    lines.append(f"  // {cell.description}")
-    for p in cell.pins:
-        if p.use == "signal":
-            lines.append(f"  {p.direction} {p.name};")
-    lines.append("`ifdef USE_POWER_PINS\n  inout VDD, VSS;\n`endif")
+    lines = header(cell.full_name, cell.description,
+                   [(p.direction, p.name) for p in cell.pins if p.use == "signal"], ["VDD", "VSS"])
     for out, fn in cell.function.items():
         lines.append(f"  assign {out} = {verilog_expr(fn)};")
     paths = specify_paths(cell)
