@@ -1,26 +1,40 @@
-"""CML blocks' layout (issue 6, stage 2): jlc_cml_bias and jlc_cml_buf are kit-DRC clean,
-LVS clean in netgen and the kit's KLayout deck against their hand-written schematics, and
-the extracted buffer reaches its swing at typ and slow; damaged copies fail."""
+"""CML blocks' layout (issue 6, stage 2): every drawn block (bias, buf, and2, xor2, mux2,
+latch, dff) is Magic- and kit-DRC clean, LVS clean in netgen and the kit's KLayout deck
+against its hand-written schematic; the extracted blocks (with extracted drivers, fan-out
+and bias) reach the swing and show their logic function at typ and slow; damaged copies
+fail."""
 import re
 from dataclasses import asdict
 
 import pytest
 
 from jlc import paths
+from jlc.cml import get
 from jlc.cml.layout import NAMES, extblock, flow
+from jlc.cml.sim import CORNERS
 from jlc.flow import klayout, netgen
 
 from conftest import once_per_session
 
-SWING_MIN = 0.300          # single-ended, the issue's target
+SWING_MIN = flow.SWING_MIN          # single-ended, the issue's target
+LOGIC = [n for n in NAMES if n != "cml_bias"]
 
 
 @pytest.fixture(scope="session")
 def signed(testrun_uid):
-    """flow.run() once per test session, shared by the xdist workers."""
-    return once_per_session("cml_layout", testrun_uid, lambda: {n: flow.run(n) for n in NAMES},
+    """flow.run() once per test session (three blocks at a time), shared by the xdist
+    workers."""
+    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES, jobs=3),
                             encode=lambda r: {n: asdict(v) for n, v in r.items()},
                             decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
+
+
+@pytest.fixture(scope="session")
+def functions(signed, testrun_uid):
+    """The extracted truth tables (sequences) of every logic block at typ and slow."""
+    return once_per_session("cml_function", testrun_uid, lambda: flow.functions(LOGIC, jobs=3),
+                            encode=lambda r: [asdict(f) for f in r],
+                            decode=lambda r: [flow.Function(**f) for f in r])
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -43,12 +57,39 @@ def test_extracted_swing(signed):
         assert v >= SWING_MIN, f"{corner}: {v * 1e3:.0f} mV"
 
 
-def test_kit_sees_the_loads(signed):
-    """The kit deck extracts both rppd loads with the schematic's size (it does not pass
+@pytest.mark.parametrize("name,corner", [(n, c) for n in LOGIC for c in CORNERS])
+def test_extracted_function_and_swing(functions, name, corner):
+    """Every input vector's differential output has the sign of the Verilog model's
+    value (combinational: all combinations; latch: transparency and hold of both levels;
+    dff: captures on rising edges only), and Z/Q swings at least 300 mV single-ended."""
+    f = next(f for f in functions if f.cell == f"jlc_{name}" and f.corner == corner)
+    assert f.ok, f"wrong output at vectors {f.wrong}: {f.levels} (expected {f.expected})"
+    assert f.swing >= SWING_MIN, f"{corner}: {f.swing * 1e3:.0f} mV"
+
+
+def test_sequences_exercise_the_function():
+    """The vectors check what they claim: every combination; the latch holds both levels
+    with D moving; the dff sees D change while CK is high and low without Q following."""
+    for name in ("cml_and2", "cml_xor2", "cml_mux2"):
+        seq = flow.sequence(name)
+        assert len({tuple(sorted(v.items())) for v, _ in seq}) == 2 ** len(get(name).inputs)
+    lat = flow.sequence("cml_latch")
+    holds = [q for (v, q), (pv, _) in zip(lat[1:], lat) if v["CK"] == 0 and pv["CK"] == 0 and v["D"] != pv["D"]]
+    assert sorted(holds) == [0, 1]
+    ff = flow.sequence("cml_dff")
+    assert any(v["CK"] == 1 and pv["CK"] == 1 and v["D"] != pv["D"] for (v, _), (pv, _) in zip(ff[1:], ff))
+    assert any(v["CK"] == 0 and v["D"] != q for v, q in ff if q is not None)
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_kit_sees_the_loads(signed, name):
+    """The kit deck extracts every rppd load with the schematic's size (it does not pass
     by leaving them out)."""
-    cir = (paths.cell_dir("jlc_cml_buf") / "kit_lvs" / "jlc_cml_buf_extracted.cir").read_text()
+    cir = (paths.cell_dir(f"jlc_{name}") / "kit_lvs" / f"jlc_{name}_extracted.cir").read_text()
     loads = re.findall(r"^R\S* .* rppd w=(\S+) l=(\S+)", cir, re.M)
-    assert len(loads) == 2 and all(l == "3.41u" for _, l in loads), loads
+    want = re.findall(r"rppd w=(\S+) l=(\S+)", flow.cdl(flow.build(name)).read_text())
+    n = 4 if name == "cml_dff" else 2
+    assert len(loads) == n and {l for _, l in loads} == {l for _, l in want}, loads
 
 
 def _damaged_cdl(name: str, tmp_path):
@@ -68,27 +109,100 @@ def test_damaged_rppd_length_fails_kit_lvs(signed, name, tmp_path):
     assert not r.match, r.outcome
 
 
-def test_damaged_rppd_length_fails_netgen(signed, tmp_path):
-    block = flow.build("cml_buf")
-    text = block.schematic.read_text()
-    bad = tmp_path / "buf.spice"
-    bad.write_text(re.sub(r"(XRL1 .* l=)(\S+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.1:g}u", text))
+@pytest.mark.parametrize("name", NAMES)
+def test_damaged_rppd_length_fails_netgen(signed, name, tmp_path):
+    block = flow.build(name)
+    text = flow.schematic(block).read_text()
+    bad = tmp_path / f"{name}.spice"
+    bad.write_text(re.sub(r"(XR\S* .* l=)(\S+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.1:g}u", text,
+                          count=1))
+    assert bad.read_text() != text
     r = netgen.lvs(paths.cell_dir(block.full_name) / f"{block.full_name}.lvs.spice", bad, block.full_name,
                    tmp_path)
     assert not r.match, r.verdict
 
 
-def test_gds_without_extblock_is_not_an_rppd(signed, tmp_path):
+@pytest.mark.parametrize("name", NAMES)
+def test_gds_without_extblock_is_not_an_rppd(signed, name, tmp_path):
     """Without the EXTBlock we add, the kit deck sees no resistor: the kit LVS must fail."""
     import klayout.db as db
-    name = "jlc_cml_buf"
+    full = f"jlc_{name}"
     ly = db.Layout()
-    ly.read(str(paths.gds(name)))
+    ly.read(str(paths.gds(full)))
     ly.top_cell().shapes(ly.layer(*extblock.EXTBLOCK)).clear()
-    gds = tmp_path / f"{name}.gds"
+    gds = tmp_path / f"{full}.gds"
     ly.write(str(gds))
-    r = klayout.lvs(gds, flow.cdl(flow.build("cml_buf")), name, tmp_path / "kit_lvs")
+    r = klayout.lvs(gds, flow.cdl(flow.build(name)), full, tmp_path / "kit_lvs")
     assert not r.match, r.outcome
+
+
+def test_tail_nodes_named_for_the_benches(signed):
+    """Every extracted block has its tail node(s) named as the benches' TAIL_NODE wants:
+    T (one tail) or T1, T2 (the flat flip-flop), each the drain of VBN-gated cards."""
+    from jlc.cml.benches import TAIL_NODE
+    for name in LOGIC:
+        text = (paths.cell_dir(f"jlc_{name}") / f"jlc_{name}.pex.spice").read_text()
+        drains = {w[1] for w in (l.split() for l in text.splitlines())
+                  if len(w) > 5 and w[0][0] in "Xx" and w[5].startswith("sg13_lv_nmos") and w[2] == "VBN"}
+        assert drains == ({"T1", "T2"} if name == "cml_dff" else {"T"}), (name, drains)
+        assert all(TAIL_NODE.match(d) for d in drains)
+
+
+def _channel_area(block) -> float:
+    """Sum of poly over device Activ: the drawn channels' W x L."""
+    diff = [r for r in block.rects if r.layer == "ndiff"]
+    area = 0.0
+    for p in (r for r in block.rects if r.layer == "poly"):
+        for d in diff:
+            w, h = min(p.x1, d.x1) - max(p.x0, d.x0), min(p.y1, d.y1) - max(p.y0, d.y0)
+            if w > 0 and h > 0:
+                area += w * h
+    return area
+
+
+def _schematic_area(name: str) -> float:
+    """Sum of W x L over the schematic's MOS cards (the dff: over its two latches)."""
+    if name == "cml_dff":
+        return 2 * _schematic_area("cml_latch")
+    total = 0.0
+    for line in get(name).schematic.read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] == "X" and len(w) > 5 and w[5].startswith("sg13_"):
+            p = dict(x.split("=") for x in w[6:])
+            total += float(p["w"].rstrip("u")) * float(p["l"].rstrip("u"))
+    return total
+
+
+def test_sizes_follow_the_schematic(tmp_path, monkeypatch):
+    """The builders read every width, length and rppd length from the schematics: the drawn
+    channels add up to the schematic's W x L and the loads to its rppd length, with the
+    committed sizes and with other ones (geometry only, no tools)."""
+    import jlc.cml as C
+    from jlc.cml.layout import build
+    from jlc.cml.layout.block import devices
+    scale = {"MU": 1.5, "MH": 1.2, "ML": 1.25, "MT": 1.25, "MP": 1.5, "RL": 1.5}
+    for f in C.HERE.glob("*.spice"):
+        out = []
+        for line in f.read_text().splitlines():
+            w = line.split()
+            if w and w[0][0] == "X" and w[0][1:3] in scale:
+                key = "l" if w[0][1:3] == "RL" else "w"
+                line = re.sub(rf"\b{key}=([0-9.]+)u",
+                              lambda m: f"{key}={float(m.group(1)) * scale[w[0][1:3]]:g}u", line)
+            out.append(line)
+        (tmp_path / f.name).write_text("\n".join(out) + "\n")
+    pres = lambda blk: sorted({r.height for r in blk.rects if r.layer == "pres"})
+    base = {}
+    for name in LOGIC:
+        b = base[name] = build(name)
+        assert _channel_area(b) == pytest.approx(_schematic_area(name), abs=1e-6), name
+        assert pres(b) == [devices("cml_latch" if name == "cml_dff" else name)["RL1"].l], name
+    monkeypatch.setattr(C, "HERE", tmp_path)
+    for name in LOGIC:
+        b = build(name)
+        assert _channel_area(b) == pytest.approx(_schematic_area(name), abs=1e-6), name
+        assert _channel_area(b) > 1.15 * _channel_area(base[name]), name
+        assert pres(b) == [round(pres(base[name])[0] * 1.5, 3)], (name, pres(b), pres(base[name]))
 
 
 def test_row_cell_cdl_unchanged():

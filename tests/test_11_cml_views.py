@@ -1,6 +1,8 @@
-"""CML block views (issue 6): the committed block LEF and Verilog equal a fresh render from
-the block data; the LEF pins lie on the drawn shapes of the block GDS (checks/lef_check.py,
-Metal1 and Metal2) and a moved pin fails; the Verilog compiles and simulates in Icarus."""
+"""CML block views (issue 6): the committed block LEF and Verilog (all seven blocks) equal a
+fresh render from the block data; the LEF pins lie on the drawn shapes of the block GDS
+(checks/lef_check.py, Metal1 and Metal2) and a moved pin fails; the Verilog compiles and
+simulates in Icarus with every model's logic function (latch transparency and hold, dff
+edge capture)."""
 import re
 import shutil
 import subprocess
@@ -20,7 +22,7 @@ from conftest import once_per_session
 def signed(testrun_uid):
     """flow.run() once per test session, shared with tests/test_10_cml_layout.py (same name,
     same encode/decode): the block GDS the LEF is checked against."""
-    return once_per_session("cml_layout", testrun_uid, lambda: {n: flow.run(n) for n in NAMES},
+    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES, jobs=3),
                             encode=lambda r: {n: asdict(v) for n, v in r.items()},
                             decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
 
@@ -128,3 +130,78 @@ def test_specify_has_one_path_per_arc():
     body = v[v.index("module jlc_cml_buf"):v.index("endmodule", v.index("module jlc_cml_buf"))]
     paths_ = re.findall(r"\((\w+) => (\w+)\)", body)
     assert sorted(paths_) == sorted((i, o) for i in ("A", "AN") for o in ("Z", "ZN")), paths_
+
+
+# --- every model's function in Icarus ----------------------------------------------------
+
+def _bits(v: dict, names) -> str:
+    return "".join(str(v[n]) for n in names)
+
+
+def _logic_tb(power: bool) -> tuple[str, dict]:
+    """A testbench driving every logic model with flow.sequence()'s vectors (the same the
+    extracted check uses), one $display per vector; plus, per combinational model, one
+    vector with an invalid input pair (-> X).  Returns the text and the expected lines."""
+    from jlc.cml.layout.flow import sequence
+    pwr = ", .VDD(), .VSS()" if power else ""
+    decl, body, want = [], [], {}
+    for name in [n for n in NAMES if n not in ("cml_bias",)]:
+        cell = get(name)
+        ins, (o,) = cell.inputs, cell.outputs
+        t = name.removeprefix("cml_")
+        regs = [f"{t}_{i}" for i in ins]
+        decl += [f"  reg {', '.join(r + s for r in regs for s in ('', 'n'))};", f"  wire {t}_z, {t}_zn;"]
+        conn = ", ".join(f".{i}({r}), .{i}N({r}n)" for i, r in zip(ins, regs))
+        decl.append(f"  {cell.full_name} {t}_dut ({conn}, .{o}({t}_z), .{o}N({t}_zn), .VBN(1'b0){pwr});")
+        seq = sequence(name)
+        for k, (v, q) in enumerate(seq):
+            body.append("    " + " ".join(f"{r} = {v[i]}; {r}n = {1 - v[i]};" for i, r in zip(ins, regs))
+                        + f' #1 $display("{t} {k} %b%b", {t}_z, {t}_zn);')
+            if q is not None:
+                want[f"{t} {k}"] = f"{q}{1 - q}"
+        if not cell.sequential:
+            k = len(seq)
+            body.append("    " + " ".join(f"{r} = 1; {r}n = {0 if j else 1};" for j, r in enumerate(regs))
+                        + f' #1 $display("{t} {k} %b%b", {t}_z, {t}_zn);')
+            want[f"{t} {k}"] = "xx"
+    tb = ("`timescale 1ns / 1ps\nmodule tb_logic;\n" + "\n".join(decl) + "\n  initial begin\n"
+          + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
+    return tb, want
+
+
+@pytest.mark.parametrize("power", [False, True])
+def test_verilog_logic_functions(power, tmp_path):
+    """and2, xor2, mux2: every combination and an invalid pair; latch: transparent with CK
+    high, holding 0 and 1 while D moves with CK low; dff: Q changes at CK's rising edges
+    only (D moving while CK is high or low leaves it)."""
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "Icarus Verilog (iverilog) is needed"
+    text, want = _logic_tb(power)
+    tb = tmp_path / "tb_logic.v"
+    tb.write_text(text)
+    out = tmp_path / "tb_logic.vvp"
+    args = [iverilog, "-g2012", "-o", str(out)] + (["-DUSE_POWER_PINS"] if power else [])
+    r = subprocess.run(args + [str(cv.view_paths()["verilog"]), str(tb)], capture_output=True, text=True)
+    assert r.returncode == 0 and not r.stderr.strip(), r.stderr
+    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    got = {" ".join(l.split()[:2]): l.split()[2] for l in r.stdout.splitlines() if len(l.split()) == 3}
+    wrong = {k: (got.get(k), v) for k, v in want.items() if got.get(k) != v}
+    assert not wrong, wrong
+
+
+def test_verilog_has_every_block():
+    v = cv.view_paths()["verilog"].read_text()
+    assert re.findall(r"^module (\S+)", v, re.M) == [f"jlc_{n}" for n in NAMES]
+
+
+@pytest.mark.parametrize("name", ["cml_latch", "cml_dff"])
+def test_sequential_specify(name):
+    """The latch has data-to-output paths and clock-edge paths; the dff only edge paths
+    (and setup/hold checks)."""
+    v = cv.view_paths()["verilog"].read_text()
+    i = v.index(f"module jlc_{name}")
+    body = v[i:v.index("endmodule", i)]
+    spec = body[body.index("specify"):body.index("endspecify")]
+    assert "(posedge CK => (Q +: D))" in spec and "(posedge CK => (QN +: D))" in spec
+    assert ("(D => Q)" in spec) == (name == "cml_latch")
+    assert ("$setup(D, posedge CK" in spec) == (name == "cml_dff")

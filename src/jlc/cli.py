@@ -10,6 +10,7 @@
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
   jlc cml-draw [CELL ...]  draw the CML blocks (bias, buf), kit DRC, netgen and kit LVS, extracted swing
   jlc cml-views            write views/lef/jlc_sg13g2_cml.lef, views/verilog/jlc_sg13g2_cml.v (drawn blocks)
+  jlc cml-report [--schematic]   reports/cml.md, docs/datasheets/jlc_cml_*.md (extracted CML blocks)
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
 """
@@ -175,10 +176,11 @@ def cmd_cml_size(args) -> int:
 
 def cmd_cml_draw(args) -> int:
     """CML block layout: draw, Magic and kit DRC, netgen and kit LVS; the buffer's extracted
-    single-ended swing at typ and slow (bias and buffer both extracted)."""
+    single-ended swing, and each drawn logic block's function and swing extracted (driver,
+    fan-out and bias extracted too), at typ and slow."""
     from .cml.layout import NAMES, flow
     names = [n.removeprefix("jlc_") for n in args.cells] or NAMES
-    with ProcessPoolExecutor(min(len(names), nproc())) as ex:
+    with ProcessPoolExecutor(min(len(names), nproc(), 3)) as ex:
         results = list(ex.map(flow.run, names))
     bad = 0
     for r in results:
@@ -186,6 +188,10 @@ def cmd_cml_draw(args) -> int:
         bad += bool(r.failures())
     for corner, swing in flow.swings().items():
         print(f"jlc_cml_buf extracted swing {corner}: {swing * 1e3:.0f} mV")
+    for f in flow.functions([n for n in names if n != "cml_bias"], jobs=min(nproc(), 3)):
+        print(f"{f.cell} extracted {f.corner}: swing {f.swing * 1e3:.0f} mV, "
+              f"function {'ok' if f.ok else 'WRONG at vectors ' + str(f.wrong)}")
+        bad += not f.ok or f.swing < flow.SWING_MIN
     return 1 if bad else 0
 
 
@@ -194,6 +200,18 @@ def cmd_cml_views(args) -> int:
     from .cml import views as cv
     for kind, text in cv.render().items():
         print(f"wrote {write_atomic(cv.view_paths()[kind], text).relative_to(paths.ROOT)}")
+    return 0
+
+
+def cmd_cml_report(args) -> int:
+    """reports/cml.md and docs/datasheets/jlc_cml_*.md, measured on the extracted netlists
+    of every CML block (--schematic: a schematic-level draft, marked so in its title)."""
+    from .cml import report
+    t0 = time.monotonic()
+    res = report.run(args.schematic, min(args.jobs or nproc(), report.MAX_JOBS), log=lambda m: print(m, flush=True))
+    for p in report.write(res, args.schematic):
+        print(f"wrote {p.relative_to(paths.ROOT)}")
+    print(f"cml-report: {time.monotonic() - t0:.0f} s")
     return 0
 
 
@@ -284,10 +302,16 @@ def main(argv: list[str] | None = None) -> int:
                    help="with --write: write the best trade-off even if it misses the targets")
     p.set_defaults(fn=cmd_cml_size)
     p = sub.add_parser("cml-draw", help="draw and check the CML blocks' layout")
-    p.add_argument("cells", nargs="*", help="cml_bias, cml_buf (default: both)")
+    p.add_argument("cells", nargs="*", help="cml_bias, cml_buf, cml_and2, cml_xor2, cml_mux2, cml_latch, "
+                                            "cml_dff (default: all)")
     p.set_defaults(fn=cmd_cml_draw)
     p = sub.add_parser("cml-views", help="write the CML blocks' LEF and Verilog views")
     p.set_defaults(fn=cmd_cml_views)
+    p = sub.add_parser("cml-report", help="measure the CML blocks (extracted): reports/cml.md, datasheets")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc, at most 3)")
+    p.add_argument("--schematic", action="store_true",
+                   help="development only: measure the schematics; the report says so in its title")
+    p.set_defaults(fn=cmd_cml_report)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

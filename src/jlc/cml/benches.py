@@ -12,7 +12,7 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from .. import JlcError, paths
-from . import CmlCell, get, schematic_text, subckts
+from . import CmlCell, get, schematic_text, subckts, uses
 from .sim import header, operating_point, transient
 
 DRIVE_SWING = 0.4        # ideal sources into the driver buffers (they regenerate the level)
@@ -59,8 +59,7 @@ def tail_stages(cell: CmlCell, lib: str, inst: str = "xdut") -> list[list[str]]:
     if cell.name == "cml_bias":
         return []
     subs = subckts(lib)
-    stages = [(f"{inst}.xmaster", "jlc_cml_latch"), (f"{inst}.xslave", "jlc_cml_latch")] \
-        if cell.sequential == "dff" else [(inst, cell.full_name)]
+    stages = stage_subckts(cell, lib, inst)
     out = []
     for prefix, sub in stages:
         vs = [f"i(v.{prefix}.{l.split()[0].lower()})" for l in subs.get(sub, "").splitlines()
@@ -73,7 +72,21 @@ def tail_stages(cell: CmlCell, lib: str, inst: str = "xdut") -> list[list[str]]:
         if loose:   # a mirrored tail on a node not named T..T9: its current would go uncounted
             raise JlcError(cell.full_name, f"{sub}: tail devices {loose} have no ammeter (name their drain T1..T9)")
         out.append(vs)
+    if cell.sequential == "dff" and len(stages) == 1:     # a flat extraction: a tail per latch
+        if len(out[0]) != 2:
+            raise JlcError(cell.full_name, f"a flat flip-flop needs one tail node per latch (T1, T2), "
+                                           f"found {out[0]}")
+        out = [[v] for v in out[0]]
     return out
+
+
+def stage_subckts(cell: CmlCell, lib: str, inst: str = "xdut") -> list[tuple[str, str]]:
+    """(instance path, subcircuit) of each stage: the flip-flop's two latches where its
+    netlist instantiates them (the schematic), else the cell itself (also a flip-flop
+    extracted flat from its layout)."""
+    if cell.sequential == "dff" and "jlc_cml_latch" in uses(subckts(lib).get(cell.full_name, "")):
+        return [(f"{inst}.xmaster", "jlc_cml_latch"), (f"{inst}.xslave", "jlc_cml_latch")]
+    return [(inst, cell.full_name)]
 
 
 def tail_vectors(cell: CmlCell, lib: str, inst: str = "xdut") -> list[str]:
@@ -153,8 +166,7 @@ def headroom(cell: CmlCell, corner_name: str, lib: str, work: Path) -> dict:
         return {}
     head, vdd = header(corner_name, cell.name)
     devices = []
-    for sub, prefix in ((cell.full_name, "xdut"),) if cell.sequential != "dff" else \
-            (("jlc_cml_latch", "xdut.xmaster"), ("jlc_cml_latch", "xdut.xslave")):
+    for prefix, sub in stage_subckts(cell, lib):
         text = subckts(lib)[sub]          # the netlist under test (schematic or variant)
         devices += [f"{prefix}.{w[0].lower()}" for w in (l.split() for l in text.splitlines())
                     if w and w[0][0] in "Xx" and "sg13_lv_nmos" in w]
@@ -264,3 +276,200 @@ def toggle_band(cell_name: str, lib: str, corner_name: str, freqs: list[float], 
             break
         f_max, at = r["f_clk"], r
     return {"f_max": f_max, "at_max": at, "runs": runs}
+
+
+# ---- delay and bit rate (reports/cml.md) ------------------------------------------
+
+DRIVE_EDGE = 10e-12      # ideal sources' edge (0-100 %) into the driver buffers
+SETTLE = 400e-12         # time between input events in the delay benches
+
+
+def pwl_pair(name: str, vdd: float, start: int, edges: list[float], edge: float = DRIVE_EDGE) -> str:
+    """An ideal differential source at level `start` (+1/-1) that flips at each time in
+    `edges` (each flip a linear ramp of `edge`), around VDD - DRIVE_SWING/2."""
+    pts, lvl = [(0.0, start)], start
+    for t in edges:
+        pts += [(t - edge / 2, lvl), (t + edge / 2, -lvl)]
+        lvl = -lvl
+    mid, a = vdd - DRIVE_SWING / 2, DRIVE_SWING / 2
+    fmt = lambda s: " ".join(f"{t:.6g} {mid + s * a * v:.6g}" for t, v in pts)
+    return f"V{name} {name}_i 0 PWL({fmt(1)})\nV{name}N {name}N_i 0 PWL({fmt(-1)})\n"
+
+
+def pattern_pair(name: str, vdd: float, bit: float) -> str:
+    """An ideal 1010... differential source of bit time `bit` (edges min(DRIVE_EDGE, bit/4))."""
+    edge = min(DRIVE_EDGE, bit / 4)
+    lo, hi = vdd - DRIVE_SWING, vdd
+    pulse = lambda a, b: f"PULSE({a:.6g} {b:.6g} {bit / 2:.6g} {edge:.6g} {edge:.6g} {bit - edge:.6g} {2 * bit:.6g})"
+    return f"V{name} {name}_i 0 {pulse(lo, hi)}\nV{name}N {name}N_i 0 {pulse(hi, lo)}\n"
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One measured path: `pin` moves (its waveform from `stimulus`), the other inputs sit
+    at `state` (+1/-1); `when` in the Liberty style for the datasheet."""
+    pin: str
+    out: str
+    state: tuple = ()          # ((input, level), ...)
+    kind: str = "comb"         # comb | clock (CK -> Q of the latch or flip-flop)
+
+    @property
+    def when(self) -> str:
+        return "&".join(("" if v > 0 else "!") + i for i, v in self.state if i != self.pin)
+
+    @property
+    def label(self) -> str:
+        w = f" when {self.when}" if self.when else ""
+        return f"{self.pin} -> {self.out}{w}"
+
+
+def _truth(fn: str, values: dict) -> int:
+    """A Verilog expression of the cells (&, |, ^, ~, c ? a : b) at 0/1 inputs."""
+    py = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", fn).replace("~", "1^")
+    return int(eval(py, {}, dict(values))) & 1
+
+
+def arcs(cell: CmlCell) -> list[Arc]:
+    """Every input of a combinational cell in every state of the others that lets it move
+    the output; the latch: D -> Q transparent (CK high) and CK -> Q; the flip-flop: CK -> Q."""
+    out = cell.outputs[0]
+    if cell.sequential == "latch":
+        return [Arc("D", out, (("CK", 1),)), Arc("CK", out, (), "clock")]
+    if cell.sequential == "dff":
+        return [Arc("CK", out, (), "clock")]
+    found = []
+    for pin in cell.inputs:
+        others = [i for i in cell.inputs if i != pin]
+        for bits in range(2 ** len(others)):
+            st = {i: (bits >> k) & 1 for k, i in enumerate(others)}
+            if _truth(cell.function[out], st | {pin: 0}) != _truth(cell.function[out], st | {pin: 1}):
+                found.append(Arc(pin, out, tuple((i, 1 if v else -1) for i, v in st.items())))
+    return found
+
+
+def stimulus(cell: CmlCell, arc: Arc, vdd: float) -> tuple[str, list[float], float]:
+    """Sources and drivers for `arc`: the deck text, the times of the trigger edges to
+    measure (each moves the output) and the stop time."""
+    T = SETTLE
+    if arc.kind == "comb":
+        body = "".join(ideal_pair(i, vdd, str(v)) + driver(i) for i, v in arc.state)
+        return body + pwl_pair(arc.pin, vdd, -1, [T, 2 * T]) + driver(arc.pin), [T, 2 * T], 3 * T
+    if cell.sequential == "latch":   # D set while CK is low (holding), then CK opens the latch
+        ck, d, meas, stop = pwl_pair("CK", vdd, 1, [T, 2 * T, 3 * T, 4 * T]), [1.5 * T, 3.5 * T], [2 * T, 4 * T], 5 * T
+    else:                            # master open while CK is low: D set then, Q moves at CK rising
+        ck, d, meas, stop = pwl_pair("CK", vdd, -1, [T, 2 * T, 3 * T, 4 * T, 5 * T]), [2.5 * T, 4.5 * T], \
+            [3 * T, 5 * T], 6 * T
+    return ck + driver("CK") + pwl_pair("D", vdd, -1, d) + driver("D"), meas, stop
+
+
+def _level(w, sig: list[float], t: float) -> float:
+    k = min(range(len(w.t)), key=lambda j: abs(w.t[j] - t))
+    return sig[k]
+
+
+def edge_times(w, sig: list[float], t_from: float, t_to: float) -> tuple[float, float, float]:
+    """The zero crossing of a differential signal between t_from and t_to, its 20-80 %
+    transition time between the levels at t_from and t_to, and its single-ended swing."""
+    v0, v1 = _level(w, sig, t_from), _level(w, sig, t_to)
+    x = [t for t in crossings(w.t, sig, t_from) if t <= t_to]
+    if not x:
+        return None, None, abs(v1 - v0) / 2
+    at = lambda f: crossings(w.t, [v - (v0 + f * (v1 - v0)) for v in sig], t_from)[0]
+    return x[0], abs(at(0.8) - at(0.2)), abs(v1 - v0) / 2
+
+
+def delay(cell: CmlCell, arc: Arc, corner_name: str, lib: str, fo: int, work: Path) -> dict:
+    """Delay of `arc` with `fo` jlc_cml_buf loads on each output pair: input differential
+    zero crossing (at the cell's pins, after its driver) to output differential zero
+    crossing, for the output rising and falling; the input's 20-80 % transition time and
+    single-ended swing at the cell's pins."""
+    head, vdd = header(corner_name, cell.name)
+    body, meas, stop = stimulus(cell, arc, vdd)
+    body = lib + supplies(vdd) + body + dut_card(cell) + fanout(list(cell.outputs), fo)
+    i, o = arc.pin.lower(), arc.out.lower()
+    w = transient(cell.full_name, body, corner_name, [i, i + "n", o, o + "n"], stop, 0.5e-12,
+                  work, f"delay_{corner_name}_{arc.pin}_{arc.when.replace('!', 'n').replace('&', '_')}_fo{fo}",
+                  cell.name)
+    vin, vout = w.diff(i, i + "n"), w.diff(o, o + "n")
+    res = {"rise": None, "fall": None, "in_slew": [], "in_swing": [], "out_swing": []}
+    for t in meas:
+        t_in, slew, swing = edge_times(w, vin, t - SETTLE / 2, t + SETTLE / 2)
+        if t_in is None:
+            raise JlcError(cell.full_name, f"{arc.label}: the input did not cross near {t * 1e12:.0f} ps")
+        t_out, _, oswing = edge_times(w, vout, t_in, t + SETTLE * 0.95)
+        if t_out is None:
+            raise JlcError(cell.full_name, f"{arc.label} at {corner_name}: the output did not move "
+                                           f"after the input edge at {t * 1e12:.0f} ps")
+        rising = _level(w, vout, t + SETTLE * 0.95) > 0
+        res["rise" if rising else "fall"] = t_out - t_in
+        res["in_slew"].append(slew)
+        res["in_swing"].append(swing)
+        res["out_swing"].append(oswing)
+    if res["rise"] is None or res["fall"] is None:
+        raise JlcError(cell.full_name, f"{arc.label}: the output did not both rise and fall")
+    res["mean"] = (res["rise"] + res["fall"]) / 2
+    res["in_slew"] = max(res["in_slew"])
+    res["in_swing"] = min(res["in_swing"])
+    res["out_swing"] = min(res["out_swing"])
+    return res
+
+
+def bit_rate(cell: CmlCell, arc: Arc, corner_name: str, lib: str, rate: float, fo: int, work: Path) -> dict:
+    """`arc`'s pin driven with 1010... at `rate` bit/s through its driver: does the output
+    cross once per bit, and with what single-ended swing (last `keep` bits)?"""
+    if arc.kind != "comb":
+        raise JlcError(cell.full_name, f"{arc.label}: a bit pattern needs a data arc")
+    head, vdd = header(corner_name, cell.name)
+    bit = 1 / rate
+    bits, keep = 24, 12
+    body = lib + supplies(vdd) + "".join(ideal_pair(i, vdd, str(v)) + driver(i) for i, v in arc.state)
+    body += pattern_pair(arc.pin, vdd, bit) + driver(arc.pin) + dut_card(cell) + fanout(list(cell.outputs), fo)
+    o = arc.out.lower()
+    w = transient(cell.full_name, body, corner_name, [o, o + "n"], bits * bit, bit / 80, work,
+                  f"bits_{corner_name}_{arc.pin}_{rate / 1e9:.3f}G", cell.name)
+    t0 = (bits - keep) * bit
+    x = crossings(w.t, w.diff(o, o + "n"), t0)
+    win = [v for t, v in zip(w.t, w.v[o]) if t >= t0]
+    return {"rate": rate, "crossings": len(x), "expected": keep,
+            "follows": divides_by_two(x, bit, keep), "swing": max(win) - min(win)}
+
+
+def highest(run, ok, lo: float, hi: float, steps: int = 7) -> dict:
+    """The highest rate between lo and hi (log bisection) at which ok(run(rate)): 0 if
+    lo fails, hi (unbounded) if hi passes."""
+    rlo = run(lo)
+    if not ok(rlo):
+        return {"rate": 0.0, "bounded": True, "at": rlo, "fails_at": lo}
+    rhi = run(hi)
+    if ok(rhi):
+        return {"rate": hi, "bounded": False, "at": rhi}
+    best = rlo
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        r = run(mid)
+        if ok(r):
+            lo, best = mid, r
+        else:
+            hi = mid
+    return {"rate": lo, "bounded": True, "at": best, "fails_at": hi}
+
+
+def max_bit_rate(cell: CmlCell, arc: Arc, corner_name: str, lib: str, min_swing: float, fo: int, work: Path,
+                 lo: float = 1e9, hi: float = 80e9, steps: int = 7) -> dict:
+    """Highest 1010 bit rate at which the output follows every bit with at least `min_swing`."""
+    return highest(lambda r: bit_rate(cell, arc, corner_name, lib, r, fo, work),
+                   lambda r: r["follows"] and r["swing"] >= min_swing, lo, hi, steps)
+
+
+def settled_swing(cell: CmlCell, corner_name: str, lib: str, work: Path) -> float:
+    """Single-ended output swing of a sequential cell from a transient: Q written high
+    then low through the clock, each level read after settling (the operating point of
+    a cell in hold has no defined state)."""
+    head, vdd = header(corner_name, cell.name)
+    arc = next(a for a in arcs(cell) if a.kind == "clock")
+    body, meas, stop = stimulus(cell, arc, vdd)
+    body = lib + supplies(vdd) + body + dut_card(cell) + fanout(list(cell.outputs), 1)
+    o = cell.outputs[0].lower()
+    w = transient(cell.full_name, body, corner_name, [o], stop, 1e-12, work, f"settled_{corner_name}", cell.name)
+    levels = [_level(w, w.v[o], t + SETTLE * 0.95) for t in meas]
+    return max(levels) - min(levels)

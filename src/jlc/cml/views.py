@@ -96,23 +96,60 @@ def _description(block: Block) -> str:
     return get(block.name).description
 
 
+def _valid(names) -> str:
+    return " && ".join(f"(({n} ^ {n}N) === 1'b1)" for n in names)
+
+
+def _sequential(cell) -> tuple[list[str], list[str]]:
+    """Body and specify lines of the latch (transparent while CK is high) and the
+    flip-flop (Q takes D at CK's rising edge).  The clock pair is a level only when
+    CK ^ CKN is 1.  Latch: an invalid clock keeps the state only where the state equals
+    the data (a clock pair swapped in one time step passes through X), else X.
+    Flip-flop: a rising edge into an invalid clock level makes the state X (the next
+    edge to 1 captures D again); invalid data pairs are captured as X."""
+    (out, fn), = cell.function.items()
+    data = [i for i in cell.inputs if i != "CK"]
+    ck = "ck_level"
+    body = [f"  wire {ck} = {_valid(['CK'])} ? CK : 1'bx;", "  reg q;"]
+    if cell.sequential == "latch":
+        body += [f"  always @({ck} or d_level)",
+                 f"    if ({ck} === 1'bx) q <= (q === d_level) ? q : 1'bx;",
+                 f"    else if ({ck}) q <= d_level;"]
+        body.insert(1, f"  wire d_level = {_valid(data)} ? ({fn}) : 1'bx;")
+        spec = [f"    ({i} => {o}) = (0.0, 0.0);" for i in data for i in (i, i + "N") for o in (out, out + "N")]
+        spec += [f"    (posedge {c} => ({o} +: {fn})) = (0.0, 0.0);" for c in ("CK",) for o in (out, out + "N")]
+        spec += [f"    (negedge CKN => ({o} +: {fn})) = (0.0, 0.0);" for o in (out, out + "N")]
+    else:
+        body += [f"  always @(posedge {ck})",
+                 f"    q <= ({ck} === 1'b1 && {_valid(data)}) ? ({fn}) : 1'bx;"]
+        spec = [f"    (posedge CK => ({o} +: {fn})) = (0.0, 0.0);" for o in (out, out + "N")]
+        spec += [f"    (negedge CKN => ({o} +: {fn})) = (0.0, 0.0);" for o in (out, out + "N")]
+        spec += [f"    $setup({d}, posedge CK, 0.0);" for i in data for d in (i, i + "N")]
+        spec += [f"    $hold(posedge CK, {d}, 0.0);" for i in data for d in (i, i + "N")]
+    body += [f"  assign {out} = q;", f"  assign {out}N = ~q;"]
+    return body, spec
+
+
 def module(block: Block) -> str:
     from . import get
     cell = get(block.name)
     lines = _header(block)
     if not cell.function:
         lines.append("  // analogue block: no logic function")
-    arcs = []
-    for out, fn in cell.function.items():
-        if cell.sequential:
-            raise NotImplementedError(f"{block.full_name}: no model for sequential CML cells yet")
-        valid = " & ".join(f"({i} ^ {i}N)" for i in cell.inputs)
-        lines.append(f"  assign {out} = {valid} ? ({fn}) : 1'bx;")
-        lines.append(f"  assign {out}N = {valid} ? ~({fn}) : 1'bx;")
-        arcs += [(i, o) for i in cell.inputs for o in (out, out + "N")]
-        arcs += [(i + "N", o) for i in cell.inputs for o in (out, out + "N")]
-    if arcs:
-        lines += ["  specify", *(f"    ({i} => {o}) = (0.0, 0.0);" for i, o in arcs), "  endspecify"]
+    spec = []
+    if cell.sequential:
+        body, spec = _sequential(cell)
+        lines += body
+    else:
+        for out, fn in cell.function.items():
+            valid = " & ".join(f"({i} ^ {i}N)" for i in cell.inputs)
+            lines.append(f"  assign {out} = {valid} ? ({fn}) : 1'bx;")
+            lines.append(f"  assign {out}N = {valid} ? ~({fn}) : 1'bx;")
+            arcs = [(i, o) for i in cell.inputs for o in (out, out + "N")]
+            arcs += [(i + "N", o) for i in cell.inputs for o in (out, out + "N")]
+            spec += [f"    ({i} => {o}) = (0.0, 0.0);" for i, o in arcs]
+    if spec:
+        lines += ["  specify", *spec, "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

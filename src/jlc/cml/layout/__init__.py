@@ -1,6 +1,6 @@
-"""Layout of the CML blocks (issue 6, stage 2): jlc_cml_bias and jlc_cml_buf as Magic
-rectangles on the block template in rules.py, drawn, checked and extracted by the
-same Magic/netgen/KLayout flow as the row cells (flow.py)."""
+"""Layout of the CML blocks (issue 6, stage 2): every block (bias, buf, and2, xor2, mux2,
+latch, dff) as Magic rectangles on the block template in rules.py, drawn, checked and
+extracted by the same Magic/netgen/KLayout flow as the row cells (flow.py)."""
 from .cells import BUILDERS
 
 NAMES = list(BUILDERS)

@@ -1,5 +1,7 @@
 """Draw a CML block with Magic, then its checks: Magic DRC, kit DRC, netgen LVS and the
-kit's KLayout LVS against the hand-written schematic, and the post-extraction swing."""
+kit's KLayout LVS against the hand-written schematic (the dff's with its latch), the
+post-extraction swing of the buffer, and every logic block's extracted function."""
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,8 +11,8 @@ from ... import JlcError, paths
 from ...flow import klayout, magic, netgen
 from ...layout.render import PAINT_ORDER
 from ...views.cdl import to_cdl
-from .. import benches, get
-from ..sim import CORNERS
+from .. import benches, get, schematic_text, subckts, uses
+from ..sim import CORNERS, header, transient
 from . import build, extblock
 from .block import Block
 
@@ -33,33 +35,60 @@ def draw(name: str) -> tuple[Block, magic.MagicResult]:
 
 
 def tail_first(netlist: Path) -> None:
-    """Name the tail node T and write every MOS card gated by VBN with its drain on T.
-    The node carries no label in the layout (KLayout would take a label for a port);
-    the benches put their tail ammeter on the cards whose drain is T, and a MOS is
-    symmetric, so swapping its drain and source changes nothing."""
+    """Name the tail node T (several tails, as in the flat flip-flop: T1, T2, ... in the
+    order of their nodes' names; the benches' TAIL_NODE takes T or T1..T9) and write
+    every MOS card gated by VBN with its drain on its tail node.  The node carries no
+    label in the layout (KLayout would take a label for a port); the benches put their
+    tail ammeter on the cards whose drain is T, and a MOS is symmetric, so swapping its
+    drain and source changes nothing."""
     lines = netlist.read_text().splitlines()
     cards = [l.split() for l in lines if l.split() and l.split()[0][0] in "Xx"]
-    tails = {n for w in cards if len(w) > 5 and w[5].startswith("sg13_lv_nmos") and w[2] == "VBN"
-             for n in (w[1], w[3]) if n != "VSS"}
-    if len(tails) > 1:
-        raise JlcError(netlist.stem, f"the VBN-gated devices reach more than one node: {sorted(tails)}")
-    old = tails.pop() if tails else None
+    tails = sorted({n for w in cards if len(w) > 5 and w[5].startswith("sg13_lv_nmos") and w[2] == "VBN"
+                    for n in (w[1], w[3]) if n != "VSS"})
+    if len(tails) > 9:
+        raise JlcError(netlist.stem, f"the VBN-gated devices reach more than nine nodes: {tails}")
+    new = {old: "T" if len(tails) == 1 else f"T{k + 1}" for k, old in enumerate(tails)}
     out = []
     for line in lines:
         w = line.split()
-        if old and w and w[0][0] in "XxCc":
-            w = [("T" if n == old else n) for n in w]
+        if new and w and w[0][0] in "XxCc":
+            w = [new.get(n, n) for n in w]
         if w and w[0][0] in "Xx" and len(w) > 5 and w[5].startswith("sg13_lv_nmos") \
-                and w[2] == "VBN" and w[3] == "T":
+                and w[2] == "VBN" and w[3] in new.values():
             w[1], w[3] = w[3], w[1]
         out.append(" ".join(w) if w and w[0][0] in "XxCc" else line)
     netlist.write_text("\n".join(out) + "\n")
 
 
+def schematic(block: Block) -> Path:
+    """The hand-written schematic with the library subcircuits it instantiates ahead of it
+    (the dff's latches): the file netgen compares against (it flattens the latch copies
+    a flat layout does not have)."""
+    cell = get(block.name)
+    if not uses(cell.schematic.read_text()):
+        return block.schematic
+    path = paths.cell_dir(block.full_name) / f"{block.full_name}.sch.spice"
+    path.write_text(schematic_text(cell))
+    return path
+
+
 def cdl(block: Block) -> Path:
     path = paths.cell_dir(block.full_name) / f"{block.full_name}.cdl"
-    path.write_text(to_cdl(block.schematic.read_text(), block.full_name))
+    path.write_text(cdl_text(schematic_text(get(block.name)), block.full_name))
     return path
+
+
+def cdl_text(spice: str, cell: str) -> str:
+    """views.cdl.to_cdl, which knows device cards only, with the library's own subcircuit
+    instances (the dff's X... jlc_cml_latch) passed through as CDL X cards."""
+    out = []
+    for name, text in subckts(spice).items():
+        lines = text.splitlines()
+        inst = [l.strip() for l in lines if l.split() and l.split()[0][0] in "Xx"
+                and l.split()[-1].startswith("jlc_cml_")]
+        body = to_cdl("\n".join(l for l in lines if l.strip() not in inst), cell).splitlines()
+        out += body[:-1] + inst + body[-1:]
+    return "\n".join(out) + "\n"
 
 
 @dataclass
@@ -100,16 +129,137 @@ def run(name: str) -> Signoff:
     block, m = draw(name)
     work = paths.cell_dir(block.full_name)
     d = klayout.drc(m.gds, block.full_name, work / "kit_drc")
-    n = netgen.lvs(m.lvs_netlist, block.schematic, block.full_name, work)
+    n = netgen.lvs(m.lvs_netlist, schematic(block), block.full_name, work)
     k = klayout.lvs(m.gds, cdl(block), block.full_name, work / "kit_lvs")
     return Signoff(block.full_name, m.drc_count, d.errors, dict(d.by_rule), n.verdict, n.match,
                    k.outcome, k.match)
 
 
-def swings(corners=CORNERS) -> dict[str, float]:
-    """Extracted swing of the buffer; blocks not drawn yet in this build are drawn first."""
+def pex_paths(names) -> dict[str, Path]:
+    """Extracted netlists of `names` (short names); blocks not drawn yet in this build
+    are drawn first."""
     pex = {}
-    for name in ("cml_bias", "cml_buf"):
+    for name in names:
         path = paths.cell_dir(f"jlc_{name}") / f"jlc_{name}.pex.spice"
         pex[name] = path if path.exists() else draw(name)[1].pex_netlist
+    return pex
+
+
+def run_all(names, jobs: int = 3) -> dict[str, Signoff]:
+    """run() for every block in `names`, `jobs` processes at a time (each block has its
+    own build folder)."""
+    from concurrent.futures import ProcessPoolExecutor
+    names = list(names)
+    with ProcessPoolExecutor(max(1, min(jobs, len(names)))) as ex:
+        return dict(zip(names, ex.map(run, names)))
+
+
+def swings(corners=CORNERS) -> dict[str, float]:
+    """Extracted swing of the buffer; blocks not drawn yet in this build are drawn first."""
+    pex = pex_paths(("cml_bias", "cml_buf"))
     return {c: extracted_swing(pex, c) for c in corners}
+
+
+# --- extracted function: a truth table (or clocked sequence) per block ----------------
+
+PHASE = 1.5e-9          # each input vector held this long; the output sampled at its end
+EDGE = 20e-12           # input ramps
+
+
+def _py(expr: str) -> str:
+    """A model's Verilog expression as Python: 'S ? A1 : A0' -> '(A1 if S else A0)'."""
+    m = re.fullmatch(r"\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*", expr)
+    return f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
+
+
+def sequence(name: str) -> list[tuple[dict, int | None]]:
+    """Input vectors in order and the output Q/Z expected at the end of each (None: not
+    checked).  Combinational: every input combination, from the Verilog model's
+    expression.  Latch: transparent while CK is high, holding both levels while D moves
+    with CK low.  Flip-flop: Q changes on CK's rising edges only."""
+    cell = get(name)
+    if cell.sequential == "latch":
+        steps = [(1, 1, 1), (1, 0, 0), (0, 0, 0), (0, 1, 0), (1, 1, 1), (0, 1, 1), (0, 0, 1), (1, 0, 0)]
+        return [({"CK": ck, "D": dv}, q) for ck, dv, q in steps]
+    if cell.sequential == "dff":
+        steps = [(0, 0, None), (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (1, 0, 0),
+                 (0, 1, 0), (1, 1, 1)]
+        return [({"CK": ck, "D": dv}, q) for ck, dv, q in steps]
+    (out, fn), = cell.function.items()
+    out_ = []
+    for k in range(2 ** len(cell.inputs)):
+        v = {i: (k >> b) & 1 for b, i in enumerate(cell.inputs)}
+        out_.append((v, int(eval(_py(fn).replace("&", " and ").replace("^", " ^ "), {}, dict(v))) & 1))
+    return out_
+
+
+def _pwl(bits: list[int], hi: float, lo: float) -> str:
+    pts, t = [], 0.0
+    for k, b in enumerate(bits):
+        v = hi if b else lo
+        if k == 0:
+            pts.append(f"0 {v}")
+        else:
+            pts += [f"{t:.4g} {hi if bits[k - 1] else lo}", f"{t + EDGE:.4g} {v}"]
+        t += PHASE
+    return "PWL(" + " ".join(pts) + ")"
+
+
+@dataclass
+class Function:
+    cell: str
+    corner: str
+    levels: list            # sampled (Q or Z, QN or ZN) at the end of each vector
+    expected: list          # the expected output bit per vector (None: not checked)
+    swing: float            # single-ended: highest minus lowest sampled Z (Q)
+    wrong: list             # vector indexes where the differential output has the wrong sign
+
+    @property
+    def ok(self) -> bool:
+        return not self.wrong
+
+
+def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = None) -> Function:
+    """Transient of the block with the extracted views of bias, driver/fan-out buffers and
+    the block itself: inputs from ideal sources through extracted jlc_cml_buf drivers, one
+    extracted buffer as load; the output sampled at the end of each input vector."""
+    cell = get(name)
+    pex = pex or pex_paths(dict.fromkeys(("cml_bias", "cml_buf", name)))
+    lib = benches.library({k: v.read_text() for k, v in pex.items()})
+    _, vdd = header(corner, name)
+    seq = sequence(name)
+    hi, lo = vdd, vdd - benches.DRIVE_SWING
+    body = lib + benches.supplies(vdd)
+    for i in cell.inputs:
+        bits = [v[i] for v, _ in seq]
+        body += f"V{i} {i}_i 0 {_pwl(bits, hi, lo)}\nV{i}N {i}N_i 0 {_pwl([1 - b for b in bits], hi, lo)}\n"
+        body += benches.driver(i)
+    o = cell.outputs[0]
+    body += benches.dut_card(cell) + benches.fanout([o], 1)
+    work = paths.BUILD / "cml" / "layout" / "sim" / name
+    w = transient(cell.full_name, body, corner, [o.lower(), o.lower() + "n"], len(seq) * PHASE, 5e-12,
+                  work, f"function_{corner}", f"{name} extracted")
+    levels = []
+    for k in range(len(seq)):
+        t = (k + 1) * PHASE - 50e-12
+        j = min(range(len(w.t)), key=lambda n: abs(w.t[n] - t))
+        levels.append((w.v[o.lower()][j], w.v[o.lower() + "n"][j]))
+    exp = [e for _, e in seq]
+    wrong = [k for k, ((z, zn), e) in enumerate(zip(levels, exp)) if e is not None and (z > zn) != bool(e)]
+    zs = [z for (z, _), e in zip(levels, exp) if e is not None]
+    return Function(cell.full_name, corner, levels, exp, max(zs) - min(zs), wrong)
+
+
+SWING_MIN = 0.300           # single-ended, the issue's target
+
+
+def functions(names, corners=CORNERS, jobs: int = 3) -> list[Function]:
+    """extracted_function for every block in `names` at every corner, in parallel; the
+    extracted netlists are made (drawn) first, once."""
+    from concurrent.futures import ProcessPoolExecutor
+    pex = pex_paths(dict.fromkeys(("cml_bias", "cml_buf", *names)))
+    jobs_ = [(n, c, {k: pex[k] for k in dict.fromkeys(("cml_bias", "cml_buf", n))}) for n in names for c in corners]
+    if not jobs_:
+        return []
+    with ProcessPoolExecutor(max(1, min(jobs, len(jobs_)))) as ex:
+        return list(ex.map(extracted_function, *zip(*jobs_)))

@@ -39,7 +39,9 @@ class MosRow:
     l: float
     x0: float                    # Activ left edge
     y0: float                    # Activ bottom
-    combs: dict = field(default_factory=dict)   # gate net -> ("up"|"down", "left"|"right")
+    combs: dict = field(default_factory=dict)   # gate net -> ("up"|"down", "left"|"right"|None[, reach])
+                                                # None: no pad (the comb is bridged to another row's);
+                                                # reach: the pad that much further out than PAD_X
 
     @property
     def pitch(self) -> float:
@@ -72,10 +74,33 @@ class MosRow:
 
     def pad(self, net: str) -> tuple[float, float]:
         """Centre of the poly Cont of gate net `net`'s comb."""
-        side, end = self.combs[net]
+        side, end, *reach = self.combs[net]
         y0, y1 = self.comb_y(side)
-        x = self.x0 - R.PAD_X if end == "left" else self.x1 + R.PAD_X
+        out = R.PAD_X + (reach[0] if reach else 0.0)
+        x = self.x0 - out if end == "left" else self.x1 + out
         return x, (y0 + y1) / 2
+
+    def has_pad(self, net: str) -> bool:
+        return self.combs[net][1] is not None
+
+    def comb_span(self, net: str) -> tuple[float, float]:
+        """x extent of the poly of gate net `net`'s comb (gates and pad)."""
+        hl = self.l / 2
+        xs = [x for k, x in enumerate(self.gate_x) if self.nets[2 * k + 1] == net]
+        lo, hi = xs[0] - hl, xs[-1] + hl
+        if self.has_pad(net):
+            px, _ = self.pad(net)
+            lo, hi = min(lo, px - R.COMB_H / 2), max(hi, px + R.COMB_H / 2)
+        return lo, hi
+
+    def reach_x(self) -> tuple[float, float]:
+        """Leftmost and rightmost x of the row's drawing (Activ, comb poly, pad Metal1)."""
+        lo, hi = self.x0, self.x1
+        for net in self.combs:
+            if self.has_pad(net):
+                px, _ = self.pad(net)
+                lo, hi = min(lo, px - R.PAD_M1[0] / 2), max(hi, px + R.PAD_M1[0] / 2)
+        return lo, hi
 
     def rects(self) -> list[Rect]:
         out = [Rect("ndiff", self.x0, self.y0, self.x1, self.y1)]
@@ -84,17 +109,17 @@ class MosRow:
         hl = self.l / 2
         for k, x in enumerate(self.gate_x):
             net = self.nets[2 * k + 1]
-            side, _ = self.combs[net]
+            side = self.combs[net][0]
             c0, c1 = self.comb_y(side)
             lo, hi = (self.y0 - T.GAT_C, c1) if side == "up" else (c0, self.y1 + T.GAT_C)
             out.append(Rect("poly", x - hl, lo, x + hl, hi))
-        for net, (side, end) in self.combs.items():
-            xs = [x for k, x in enumerate(self.gate_x) if self.nets[2 * k + 1] == net]
-            px, py = self.pad(net)
+        for net, (side, *_) in self.combs.items():
             c0, c1 = self.comb_y(side)
-            out.append(Rect("poly", min(xs[0] - hl, px - R.COMB_H / 2), c0,
-                            max(xs[-1] + hl, px + R.COMB_H / 2), c1))
-            out.append(Rect("pc", px - HC, py - HC, px + HC, py + HC))
+            lo, hi = self.comb_span(net)
+            out.append(Rect("poly", lo, c0, hi, c1))
+            if self.has_pad(net):
+                px, py = self.pad(net)
+                out.append(Rect("pc", px - HC, py - HC, px + HC, py + HC))
         return out
 
     def strip(self, x: float, net: str, y0: float, y1: float) -> Rect:

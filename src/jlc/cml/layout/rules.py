@@ -35,3 +35,16 @@ RES_GAP = 0.60                # between the two loads: > 0.40 unrelated poly (Sa
 RES_RING = 0.80               # resistor poly to ring Activ: EXTBlock 0.18 + EXTB.c 0.31 + pSD 0.03
 RES_LAND = (0.40, T.CONT + 2 * T.M1_ENDCAP)  # Metal1 on a head Cont: M1.d 0.09 um2
 EDGE = 0.30                   # resistor poly to the block edge (its pSD/EXTBlock bloat 0.18)
+
+# --- stacked blocks (and2, xor2, mux2, latch, dff) ------------------------------------
+UPPER_GAP = ROW_GAP           # Activ to Activ between the two upper pairs (Act.b; combs Gat.b)
+RISER_X = 0.45                # pad centre to a Metal1 riser passing it: pad landing half 0.15
+                              # + M1.b 0.18 + strip half 0.08 = 0.41, rounded up
+MID_LANE = 0.48               # the two lanes between the lower and upper rows: a strip ending on
+                              # each from opposite sides, Via1 landings (0.29 tall) M1.b apart
+RES_TAP_CLEAR = (T.VIA1 / 2 + T.V1_ENC) + T.M1_S + STRIP_W / 2   # a load's Metal1 (from its
+                              # trunk's Via1 up) to a strip of the other output net: M1.b
+# dff: a channel between the two latch copies' rings carries the clock and VBN
+CH_CLEAR = 0.45               # ring outer edge to a channel Metal1 riser centre (M1.b 0.18 +
+                              # the Via1 landing half 0.11, rounded up)
+CH_PITCH = 0.55               # channel risers' pitch: two Via1 landings (0.22) + M1.b 0.18 + margin
