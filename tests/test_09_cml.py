@@ -62,22 +62,67 @@ def test_size_mismatch_is_found():
     bad = text.replace(f"XMH4 Q QN X2 VSS sg13_lv_nmos w={w:g}u", f"XMH4 Q QN X2 VSS sg13_lv_nmos w={w + 0.01:g}u")
     assert bad != text
     assert [m.split()[0] for m in size.mismatches(bad, sizes)] == ["XMH4"]
+    # damaged: the tail's finger count
+    ng = sizes["tail"]["ng"]
+    bad = text.replace(f" ng={ng:g}", f" ng={ng + 1:g}")
+    assert bad != text
+    assert [m.split()[0] for m in size.mismatches(bad, sizes)] == ["XMT"]
 
 
 def test_sizes_json_states_whether_targets_are_met():
-    # the measured verdict below must agree with what sizes.json claims
-    assert committed_sizes()["meets"] is False
+    # sizes.json and the report's verdict must agree
+    met = "**Targets met**" in size.REPORT.read_text()
+    assert committed_sizes()["meets"] is met
+
+
+def reported_f_max(corner):
+    """The chosen point's max toggle (GHz column) in the report's corner row."""
+    row = next(l for l in size.REPORT.read_text().splitlines() if l.startswith(f"| {corner} |"))
+    return float(row.split("|")[4]) * 1e9
 
 
 @pytest.mark.parametrize("corner", [TYP, SLOW])
 def test_committed_sizing_reaches_its_reported_point(corner):
-    # the best trade-off the report states: divides at its f_max with the swing floor
+    # the chosen point the report states: divides at its f_max with the swing floor
     sizes = committed_sizes()
-    lib = benches.library()
-    f = {TYP: 8e9, SLOW: 6e9}[corner]
-    r = benches.toggle("cml_dff", lib, corner, f, 1, work(f"point_div_{corner}"))
+    f = reported_f_max(corner)
+    assert f >= (size.TOGGLE_MIN[corner] if sizes["meets"] else 2e9)
+    r = benches.toggle("cml_dff", benches.library(), corner, f, 1, work(f"point_div_{corner}"))
     assert r["divides"] and r["swing"] >= size.SWING_MIN, (sizes["_knobs"], r)
-    assert f"| {corner} |" in size.REPORT.read_text()
+
+
+def rppd_ohms(l, w, name):
+    from jlc.cml.sim import operating_point
+    deck = f"VR A 0 1\nXR A 0 0 rppd w={w:g}u l={l:g}u\n"
+    return 1 / operating_point("rppd", deck, TYP, ["-i(vr)"], work("rppd"), name, "rppd")["-i(vr)"]
+
+
+def test_load_length_gives_the_intended_resistance():
+    r = 0.66 / 260e-6
+    assert rppd_ohms(size.rppd_l(r), size.RL_W, "load") == pytest.approx(r, rel=0.01)
+    # damaged: without the two end resistances the load comes out about 140 ohm high
+    bare = round(r * (size.RL_W + size.RPPD_DW) / size.RPPD_SHEET, 2)
+    assert rppd_ohms(bare, size.RL_W, "bare") > 1.04 * r
+
+
+def mirrored_ua(sizes, tail_card, name):
+    """Current of `tail_card` (drain D held at VBN: the diode's own Vds) biased by jlc_cml_bias."""
+    from jlc.cml.sim import operating_point
+    bias = subckts(size.sized_library(sizes))["jlc_cml_bias"]
+    deck = (f"{bias}\nVDD VDD 0 1.2\nVSS VSS 0 0\nIREF VDD IREF {benches.IREF}\n"
+            f"XBIAS IREF VBN VSS jlc_cml_bias\nED DS 0 VBN 0 1\nVM DS D 0\n{tail_card}\n")
+    return operating_point("mirror", deck, TYP, ["i(vm)"], work("mirror"), name, "mirror")["i(vm)"] * 1e6
+
+
+def test_mirror_delivers_the_designed_tail():
+    # the tail in the layout's fingers, at the diode's Vds: the designed ratio within 3 %
+    s = committed_sizes()
+    t = s["tail"]
+    designed = t["w"] / s["ref"]["w"] * benches.IREF * 1e6
+    card = f"XMT D VBN VSS VSS sg13_lv_nmos w={t['w']:g}u l={t['l']:g}u"
+    assert mirrored_ua(s, f"{card} ng={t['ng']:g}", "fingers") == pytest.approx(designed, rel=0.03)
+    # damaged: the same tail as one wide finger carries well over the design
+    assert mirrored_ua(s, card, "one_finger") > 1.1 * designed
 
 
 def test_ammeter_in_every_stage_and_missing_tail_fails():

@@ -180,7 +180,7 @@ def test_sizes_follow_the_schematic(tmp_path, monkeypatch):
     import jlc.cml as C
     from jlc.cml.layout import build
     from jlc.cml.layout.block import devices
-    scale = {"MU": 1.5, "MH": 1.2, "ML": 1.25, "MT": 1.25, "MP": 1.5, "RL": 1.5}
+    scale = {"MU": 1.5, "MH": 1.2, "ML": 1.25, "MT": 4 / 3, "MP": 1.5, "RL": 1.5}
     for f in C.HERE.glob("*.spice"):
         out = []
         for line in f.read_text().splitlines():
@@ -189,6 +189,8 @@ def test_sizes_follow_the_schematic(tmp_path, monkeypatch):
                 key = "l" if w[0][1:3] == "RL" else "w"
                 line = re.sub(rf"\b{key}=([0-9.]+)u",
                               lambda m: f"{key}={float(m.group(1)) * scale[w[0][1:3]]:g}u", line)
+                # a stated finger count grows with the width: fingers stay within the template
+                line = re.sub(r"\bng=(\d+)", lambda m: f"ng={round(int(m.group(1)) * scale[w[0][1:3]])}", line)
             out.append(line)
         (tmp_path / f.name).write_text("\n".join(out) + "\n")
     pres = lambda blk: sorted({r.height for r in blk.rects if r.layer == "pres"})

@@ -163,7 +163,9 @@ def test_settled_swing_of_a_flip_flop_with_halved_loads_is_lower(fresh, lib):
 
 def test_headroom_shrinks_with_longer_loads(fresh, lib):
     good = fresh[("cml_buf", TYP)]["headroom"]
-    longer = lambda t: re.sub(r"(rppd .*?l=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 2:g}u", t)
+    # 30 % longer: the pair's drains drop further below its gates (much longer loads push
+    # the pair so deep into triode that its Vdsat falls as well, and the margin stops shrinking)
+    longer = lambda t: re.sub(r"(rppd .*?l=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.3:g}u", t)
     bad = benches.headroom(get("cml_buf"), TYP, edit(lib, "jlc_cml_buf", longer), work("buf_long_load"))
     assert bad["margin"] < good["margin"] - 0.05, (bad, good)
 

@@ -115,6 +115,9 @@ def measure(job: tuple) -> dict:
                      for a in benches.arcs(cell) for fo in FANOUTS]
     if cell.sequential == "dff":
         res["rate"] = divider_rate(c, lib, SHARE * swing, work)
+        # the issue's target reads "toggling at 10 GHz ... with a swing of at least 300 mV":
+        # the same divider with the target's swing as its floor (the sizing's criterion)
+        res["rate_target"] = divider_rate(c, lib, size.SWING_MIN, work)
     else:
         data = [a for a in benches.arcs(cell) if a.kind == "comb"]
         fo1 = {d["arc"]: d["mean"] for d in res["delays"] if d["fo"] == RATE_FO}
@@ -272,14 +275,20 @@ def targets(results: dict) -> list[str]:
     lines = []
     for c in CORNERS:
         r = results[("cml_dff", c)]
-        checks = [("toggle", r["rate"]["rate"] >= size.TOGGLE_MIN[c],
-                   f"{r['rate']['rate'] / 1e9:.2f} GHz (target {size.TOGGLE_MIN[c] / 1e9:g})"),
+        rt = r["rate_target"]
+        checks = [(f"toggle with Q at least {size.SWING_MIN * 1e3:g} mV", rt["rate"] >= size.TOGGLE_MIN[c],
+                   f"{rate_text(rt, get('cml_dff'))} (Q {rt['swing'] * 1e3:.0f} mV there; "
+                   f"target {size.TOGGLE_MIN[c] / 1e9:g})"),
                   ("tail per stage", r["tail_per_stage_ua"] <= size.TAIL_MAX_UA,
                    f"{r['tail_per_stage_ua']:.0f} uA (at most {size.TAIL_MAX_UA:g})"),
                   ("swing", r["swing"] >= size.SWING_MIN,
                    f"{r['swing'] * 1e3:.0f} mV (at least {size.SWING_MIN * 1e3:g})")]
         lines.append(f"- {c}: " + ", ".join(f"{k} {v} **{'met' if ok else 'NOT met'}**" for k, ok, v in checks))
-    return ["Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py):", "", *lines, ""]
+    return ["Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted "
+            "netlists. The toggle target is read as the sizing reads it: the divider divides at every "
+            f"rate up to it with Q at least {size.SWING_MIN * 1e3:g} mV single-ended (the table's maximum "
+            f"rate asks {SHARE:.0%} of the stated swing instead). The schematic-level figures of the "
+            "same sizes are in reports/cml_sizing.md; the difference is the layout.", "", *lines, ""]
 
 
 # ---- datasheets ------------------------------------------------------------------

@@ -2,15 +2,17 @@
 
 The schematics are hand-written; their device roles are named by prefix (XRL loads,
 XMP buffer pair, XMU upper (track) pairs, XMH the latch's hold pair, XML the lower pair,
-XMT tails, XMR the bias diode).  The sizer rewrites w/l per role in memory, simulates
-the flip-flop as a divider over a band of clock rates and the buffer's and latch's swing
-and tail at typ and slow, and keeps the smallest tail current that meets the targets,
-or else the best trade-off.  `--write` puts the chosen numbers into sizes.json and the
+XMT tails, XMR the bias diode).  The sizer rewrites w/l (and the mirrors' ng) per role in
+memory, simulates the flip-flop as a divider over a band of clock rates and the buffer's
+and latch's swing and tail at typ and slow, and keeps the point meeting the targets with
+the most Q swing to spare at the target rates (then the smallest tail), or else the best
+trade-off.  `--write` puts the chosen numbers into sizes.json and the
 schematics (`--best` also when the targets are missed); a test checks that the
 schematics carry the numbers of sizes.json.
 """
 import itertools
 import json
+import math
 import re
 from pathlib import Path
 
@@ -18,6 +20,7 @@ from .. import JlcError, paths
 from ..views.common import write_atomic
 from . import HERE, NAMES, get, subckts
 from . import benches
+from .layout.block import finger_count
 from .sim import CORNERS
 
 SIZES_FILE = HERE / "sizes.json"
@@ -25,12 +28,22 @@ TAIL_MAX_UA = 300.0        # per stage, at every corner
 SWING_MIN = 0.300          # single-ended, at typ and slow
 TOGGLE_MIN = {"typ_1p20V_25C": 10e9, "slow_1p08V_125C": 7e9}
 RL_W = 0.5                 # rppd load width (um): sheet-limited, l sets the value
+# the kit's rppd (resistors_mod.lib): R = sheet * l / (w + dw) + 2 ends * end / w, with
+# dw the subcircuit's 0.006 um plus the r3_cmc model's xw 0.006 um and end = rzspec 35 ohm um
+RPPD_SHEET, RPPD_DW, RPPD_END = 260.0, 0.012, 35.0
 TOGGLE_BAND = (2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9, 10e9, 12e9)   # clock rates the divider must pass in order
 REPORT = paths.ROOT / "reports" / "cml_sizing.md"
 HEADROOM_CELLS = ("cml_buf", "cml_and2", "cml_xor2", "cml_mux2", "cml_latch", "cml_dff")
 # role -> (device-name prefix, parameters the role sets)
+# (the mirror's ng: its fingers, as the layout draws them; the model's current per um grows
+# with finger width, so a one-finger w=9.6u tail carries about 25 % more than 4 x 2.4u)
 ROLES = {"load": ("XRL", ("l",)), "pair": ("XMP", ("w",)), "upper": ("XMU", ("w",)), "hold": ("XMH", ("w",)),
-         "lower": ("XML", ("w",)), "tail": ("XMT", ("w", "l")), "ref": ("XMR", ("w", "l"))}
+         "lower": ("XML", ("w",)), "tail": ("XMT", ("w", "l", "ng")), "ref": ("XMR", ("w", "l", "ng"))}
+UNIT = {"w": "u", "l": "u", "ng": ""}
+
+
+def _par(line: str, par: str) -> float:
+    return float(re.search(rf"\b{par}=([0-9.]+){UNIT[par]}", line).group(1))
 
 
 def role_of(device: str) -> str | None:
@@ -49,7 +62,7 @@ def apply(text: str, sizes: dict) -> str:
         if role:
             for par in ROLES[role][1]:
                 val = sizes[role][par]
-                line = re.sub(rf"\b{par}=[0-9.eu+-]+", f"{par}={val:g}u", line)
+                line = re.sub(rf"\b{par}=[0-9.eu+-]+", f"{par}={val:g}{UNIT[par]}", line)
         out.append(line)
     return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
@@ -61,7 +74,7 @@ def read(text: str) -> dict:
         w = line.split()
         role = role_of(w[0]) if w else None
         if role and role not in found:
-            found[role] = {p: float(re.search(rf"\b{p}=([0-9.]+)u", line).group(1)) for p in ROLES[role][1]}
+            found[role] = {p: _par(line, p) for p in ROLES[role][1]}
     return found
 
 
@@ -72,9 +85,9 @@ def mismatches(text: str, sizes: dict) -> list[str]:
         w = line.split()
         role = role_of(w[0]) if w else None
         for par in ROLES[role][1] if role else ():
-            got = float(re.search(rf"\b{par}=([0-9.]+)u", line).group(1))
+            got = _par(line, par)
             if got != sizes[role][par]:
-                bad.append(f"{w[0]} {par}={got:g}u, sizes.json {sizes[role][par]:g}u")
+                bad.append(f"{w[0]} {par}={got:g}{UNIT[par]}, sizes.json {sizes[role][par]:g}{UNIT[par]}")
     return bad
 
 
@@ -91,9 +104,16 @@ def evaluate(sizes: dict, work: Path, band: tuple = TOGGLE_BAND) -> dict:
         sl = benches.static(get("cml_latch"), c, lib, work)
         tog = benches.toggle_band("cml_dff", lib, c, list(band), SWING_MIN, 1, work)
         res[c] = {"swing": min(sb.swing, sl.swing), "tail_ua": max(sb.tail_per_stage_ua, sl.tail_per_stage_ua),
-                  "f_max": tog["f_max"], "toggle_swing": tog["at_max"]["swing"] if tog["at_max"] else 0.0}
+                  "f_max": tog["f_max"], "toggle_swing": tog["at_max"]["swing"] if tog["at_max"] else 0.0,
+                  "target_swing": at_target(tog["runs"], c)}
     res["meets"] = meets(res)
     return res
+
+
+def at_target(runs: list, corner: str) -> float:
+    """Q swing of the divider at the corner's target rate (0 if it does not divide there)."""
+    r = next(r for r in runs if r["f_clk"] == TOGGLE_MIN[corner])
+    return r["swing"] if r["divides"] else 0.0
 
 
 def meets(res: dict) -> bool:
@@ -104,29 +124,36 @@ def meets(res: dict) -> bool:
 def line(sizes: dict, res: dict) -> str:
     return f"{json.dumps(sizes['_knobs'])}: " + ", ".join(
         f"{c.split('_')[0]} swing {res[c]['swing'] * 1e3:.0f} mV tail {res[c]['tail_ua']:.0f} uA "
-        f"toggle {res[c]['f_max'] / 1e9:.0f} GHz" for c in CORNERS) + (" MEETS" if res["meets"] else "")
+        f"toggle {res[c]['f_max'] / 1e9:.0f} GHz" for c in CORNERS) + (
+        f" MEETS (margin {margin(res) * 1e3:.0f} mV)" if res["meets"] else "")
 
 
 def candidate(tail_ua: float, swing: float, upper_w: float, hold_w: float, lower_w: float,
-              tail_l: float = 0.25) -> dict:
-    """Role sizes from the design knobs: the tail mirrors IREF (same L as the diode), the
-    load sets the swing at the typical rppd sheet (R = 260 l/(w+0.006) + 70e-6/w); the
-    buffer pair (it drives the clock pairs) is as wide as the clock pair."""
-    ratio = tail_ua * 1e-6 / benches.IREF
-    ref_w = 2.0
-    r = swing / (tail_ua * 1e-6)
-    load_l = round((r - 70e-6 / (RL_W * 1e-6) * 1e-6) * (RL_W + 0.006) / 260, 2)
-    return {"load": {"l": load_l}, "pair": {"w": lower_w}, "upper": {"w": upper_w}, "hold": {"w": hold_w},
-            "lower": {"w": lower_w}, "tail": {"w": round(ref_w * ratio, 2), "l": tail_l},
-            "ref": {"w": ref_w, "l": tail_l},
+              tail_l: float = 0.25, ref_w: float = 2.0) -> dict:
+    """Role sizes from the design knobs: the tail mirrors IREF (same L as the diode, in
+    the layout's fingers), the load sets the swing at the typical rppd sheet; the buffer
+    pair (it drives the clock pairs) is as wide as the clock pair."""
+    tail_w = _tw(tail_ua, {"w": ref_w})
+    return {"load": {"l": _rl(swing, tail_ua)}, "pair": {"w": lower_w}, "upper": {"w": upper_w}, "hold": {"w": hold_w},
+            "lower": {"w": lower_w}, "tail": {"w": tail_w, "l": tail_l, "ng": float(finger_count(tail_w, even=True))},
+            "ref": {"w": ref_w, "l": tail_l, "ng": float(finger_count(ref_w))},
             "_knobs": {"tail_ua": tail_ua, "swing": swing, "upper_w": upper_w, "hold_w": hold_w,
-                       "lower_w": lower_w, "tail_l": tail_l}}
+                       "lower_w": lower_w, "tail_l": tail_l, "ref_w": ref_w}}
 
 
-# the hold pair wider than the track pair (loop gain at slow), minimum-length pairs;
-# nominal tails below 300 uA: the mirror comes out about 20 % high at typ
-GRID = {"tail_ua": (180.0, 210.0, 240.0), "swing": (0.36, 0.42), "upper_w": (2.0, 3.0),
-        "hold_w": (5.0, 7.0), "lower_w": (4.0, 6.0)}
+# Why these ranges (measured): the clock pair sits in triode (its gate common mode is the
+# data's), so it steers the tail only partly and the stage swings well below the designed
+# I*R; a large designed swing (0.72-0.78 V) gives the clock the amplitude to steer and still
+# leaves >= 300 mV after the stage.  The hold pair only a little wider than the track pair
+# (a wide one is slow at typ, too narrow a one loses the state at slow); the clock pair
+# narrow (less load on the clock buffer).  The tail comes out below its design in the
+# squeezed stack (its Vds under the diode's; more so at slow), hence designs up to 300 uA
+# (the report's tail column is the measured one, which the limit applies to).  A wider
+# diode (lower tail Vdsat) helps at slow, but the buffer's layout template draws its tail
+# in at most 6 fingers (wider, the ring's top side lacks ties, LU.d1): ref_w 2.5 keeps a
+# 300 uA tail at 6 x 2.5 um.
+GRID = {"tail_ua": (280.0, 290.0, 300.0), "swing": (0.72, 0.78), "upper_w": (2.0,),
+        "hold_w": (3.0, 3.5), "lower_w": (3.0, 4.0, 5.0), "tail_l": (0.18, 0.25), "ref_w": (2.5,)}
 
 
 def _evaluate(knobs: tuple) -> tuple[dict, dict]:
@@ -135,14 +162,21 @@ def _evaluate(knobs: tuple) -> tuple[dict, dict]:
     return s, evaluate(s, work)
 
 
+def margin(res: dict) -> float:
+    """Q swing above the floor at the target rates, at the worse corner (V): the meeting
+    points are all at one band step, and a point that scrapes the floor there is lost to
+    the first parasitic the layout adds."""
+    return min(res[c]["target_swing"] for c in CORNERS) - SWING_MIN
+
+
 def trade_off(res: dict) -> float:
     """How close to the toggle targets, at the worse of typ and slow (1 = met)."""
     return min(res[c]["f_max"] / TOGGLE_MIN[c] for c in CORNERS)
 
 
 def search(jobs: int, log=print) -> tuple[dict, dict, list]:
-    """Every grid point in parallel.  Among those meeting the targets the smallest tail,
-    then the fastest slow corner; if none does, the best trade-off among those keeping
+    """Every grid point in parallel.  Among those meeting the targets the one with the most
+    margin (below), then the smallest tail; if none does, the best trade-off among those keeping
     the swing and tail limits (the report says the targets are not met)."""
     from concurrent.futures import ProcessPoolExecutor
     knobs = list(itertools.product(*GRID.values()))
@@ -153,7 +187,7 @@ def search(jobs: int, log=print) -> tuple[dict, dict, list]:
         log("  " + line(s, r))
     ok = [d for d in done if d[1]["meets"]]
     if ok:
-        best = min(ok, key=lambda d: (d[0]["_knobs"]["tail_ua"], -d[1]["slow_1p08V_125C"]["f_max"]))
+        best = max(ok, key=lambda d: (margin(d[1]), -d[0]["_knobs"]["tail_ua"]))
     else:
         legal = [d for d in done if all(d[1][c]["swing"] >= SWING_MIN and d[1][c]["tail_ua"] <= TAIL_MAX_UA
                                         for c in CORNERS)]
@@ -178,16 +212,19 @@ def report(best: dict, res: dict, done: list, rooms: dict, alts: list | None = N
            f"tail at most {TAIL_MAX_UA:g} uA per stage, single-ended swing at least {SWING_MIN * 1e3:g} mV. "
            f"Toggle rate: the highest of {', '.join(f'{f / 1e9:g}' for f in TOGGLE_BAND)} GHz up to which "
            f"the divider divides at every rate with Q swinging at least {SWING_MIN * 1e3:g} mV.", "",
-           f"**Targets {'met' if res['meets'] else 'NOT met'}** by any point of the grid "
-           f"{json.dumps({g: list(v) for g, v in GRID.items()})}." if not res["meets"] else "**Targets met.**", "",
+           f"**Targets {'met' if res['meets'] else 'NOT met'}**: "
+           f"{sum(r['meets'] for _, r in done)} of {len(done)} points of the grid "
+           f"{json.dumps({g: list(v) for g, v in GRID.items()})} meet them.", "",
            "## Chosen point" + ("" if res["meets"] else " (best trade-off, not meeting the targets)"), "",
-           f"Knobs: {json.dumps(k)} (widths and lengths in um, tail in uA, swing in V).", "",
-           "| corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) |",
-           "|---|---|---|---|---|"]
+           f"Knobs: {json.dumps(k)} (widths and lengths in um, tail in uA, swing in V: the designed "
+           f"tail times load; the measured swing is smaller, the clock pair does not steer all of the tail).", "",
+           "| corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) | "
+           "target (GHz) | Q swing at the target (mV) |",
+           "|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         r = res[c]
         out.append(f"| {c} | {r['swing'] * 1e3:.0f} | {r['tail_ua']:.0f} | {r['f_max'] / 1e9:g} | "
-                   f"{r['toggle_swing'] * 1e3:.0f} |")
+                   f"{r['toggle_swing'] * 1e3:.0f} | {TOGGLE_MIN[c] / 1e9:g} | {r['target_swing'] * 1e3:.0f} |")
     out += ["", "## Stack headroom at the chosen point", "",
             "Tightest device (Vds - Vdsat from the model, conducting devices, inputs at either level; "
             "negative = out of saturation).", "",
@@ -202,12 +239,13 @@ def report(best: dict, res: dict, done: list, rooms: dict, alts: list | None = N
         out += ["", f"**An alternative latch meets the targets: {json.dumps(won)}.**" if won else
                 "No alternative latch meets the targets: the stacked point above stays the committed sizing."]
     out += ["", "## Every grid point", "",
-            "| tail (uA) | swing (V) | track w | hold w | clock w | " +
+            "| tail (uA) | swing (V) | track w | hold w | clock w | tail l | diode w | " +
             " | ".join(f"{c.split('_')[0]} swing/tail/toggle" for c in CORNERS) + " |",
-            "|---|---|---|---|---|" + "---|" * len(CORNERS)]
-    for s, r in sorted(done, key=lambda d: -trade_off(d[1])):
+            "|---|---|---|---|---|---|---|" + "---|" * len(CORNERS)]
+    for s, r in sorted(done, key=lambda d: (-trade_off(d[1]), d[0]["_knobs"]["tail_ua"])):
         q = s["_knobs"]
         out.append(f"| {q['tail_ua']:g} | {q['swing']:g} | {q['upper_w']:g} | {q['hold_w']:g} | {q['lower_w']:g} | "
+                   f"{q['tail_l']:g} | {q['ref_w']:g} | "
                    + " | ".join(f"{r[c]['swing'] * 1e3:.0f} mV / {r[c]['tail_ua']:.0f} uA / "
                                 f"{r[c]['f_max'] / 1e9:g} GHz" for c in CORNERS) + " |")
     return "\n".join(out) + "\n"
@@ -254,18 +292,27 @@ ALT_POINTS = (
 )
 
 
+def rppd_l(r: float, w: float = RL_W) -> float:
+    """rppd length (um) for `r` ohms at width `w` (um), typical sheet."""
+    return round((r - 2 * RPPD_END / w) * (w + RPPD_DW) / RPPD_SHEET, 2)
+
+
 def _rl(swing: float, ua: float, w: float = RL_W) -> float:
     """rppd length for `swing` at `ua` (typical sheet)."""
-    return round((swing / (ua * 1e-6) - 70e-6 / (w * 1e-6) * 1e-6) * (w + 0.006) / 260, 2)
+    return rppd_l(swing / (ua * 1e-6), w)
 
 
 def _tw(ua: float, ref: dict) -> float:
-    return round(ref["w"] * ua * 1e-6 / benches.IREF, 2)
+    """Mirror width for `ua` from the diode `ref`: whole layout fingers on the 0.01 um grid."""
+    w = ref["w"] * ua * 1e-6 / benches.IREF
+    nf = finger_count(w, even=True)        # as the layout draws a tail
+    return round(round(w / nf, 2) * nf, 2)
 
 
 def alt_latch(topo: str, k: dict, ref: dict) -> str:
     """The jlc_cml_latch subcircuit of topology `topo` sized by knobs `k` (same ports)."""
-    nm = lambda n, d, g, s, w, l=0.13: f"{n} {d} {g} {s} VSS sg13_lv_nmos w={w:g}u l={l:g}u\n"
+    nm = lambda n, d, g, s, w, l=0.13: f"{n} {d} {g} {s} VSS sg13_lv_nmos w={w:g}u l={l:g}u" + (
+        f" ng={finger_count(w, even=True)}\n" if g == "VBN" else "\n")     # mirrors in layout fingers, as candidate()
     tl = ref["l"]
     main_ua = k["track_ua"] if topo == "steal" else k["tail_ua"]
     rl = _rl(k["swing"], main_ua)
@@ -290,7 +337,7 @@ def alt_latch(topo: str, k: dict, ref: dict) -> str:
     else:
         rc = _rl(k["ck_swing"], k["ck_ua"])
         # the common-mode resistor carries the whole buffer current: I * R = shift
-        rcm = round(k["shift"] / (k["ck_ua"] * 1e-6) * (1.0 + 0.006) / 260, 2)
+        rcm = rppd_l(k["shift"] / (k["ck_ua"] * 1e-6), 1.0)
         t += (nm("XMC1", "CKIN", "CK", "T3", k["ck_w"]) + nm("XMC2", "CKI", "CKN", "T3", k["ck_w"])
               + f"XRC1 VC CKI VSS rppd w={RL_W:g}u l={rc:g}u\nXRC2 VC CKIN VSS rppd w={RL_W:g}u l={rc:g}u\n"
               + f"XRCM VDD VC VSS rppd w=1u l={rcm:g}u\n"

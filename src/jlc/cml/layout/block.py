@@ -47,6 +47,7 @@ class Device:
     model: str
     w: float
     l: float
+    ng: int | None = None     # fingers, where the schematic states them (the tail and the diode)
 
 
 def _um(v: str) -> float:
@@ -65,19 +66,32 @@ def devices(cell_name: str) -> dict[str, Device]:
             continue
         n = 5 if w[4].startswith("sg13_") else 4
         params = dict(p.split("=", 1) for p in w[n + 1:] if "=" in p)
-        out[w[0][1:]] = Device(w[0][1:], tuple(w[1:n]), w[n], _um(params["w"]), _um(params["l"]))
+        out[w[0][1:]] = Device(w[0][1:], tuple(w[1:n]), w[n], _um(params["w"]), _um(params["l"]),
+                               int(float(params["ng"])) if "ng" in params else None)
     return out
 
 
-def fingers(w: float, even: bool = False) -> tuple[int, float]:
-    """Finger count and finger width for a device of total width w (FINGER_W_MAX each);
-    `even` for the halves of an interdigitated pair."""
+def finger_count(w: float, even: bool = False) -> int:
+    """The fewest fingers of at most FINGER_W_MAX for a width w (even if asked)."""
     nf = max(1, math.ceil(w / R.FINGER_W_MAX - 1e-9))
-    if even and nf % 2:
-        nf += 1
-    wf = T.snap(w / nf)
-    if abs(wf * nf - w) > 1e-6:
-        raise JlcError(None, f"width {w} does not split into {nf} fingers on the {T.GRID} grid")
+    return nf + 1 if even and nf % 2 else nf
+
+
+def fingers(dev: Device, even: bool = False) -> tuple[int, float]:
+    """Finger count and finger width of a device: the schematic's ng where it states one
+    (the mirror's ratio is simulated with it, so the layout must draw exactly that), else
+    the fewest fingers of at most FINGER_W_MAX; `even` for the halves of an interdigitated
+    pair and for tails with VSS at both ends."""
+    if dev.ng:
+        nf = dev.ng
+        if (even and nf % 2) or dev.w / nf > R.FINGER_W_MAX + 1e-9:
+            raise JlcError(None, f"{dev.name}: ng={nf} for w={dev.w} does not fit the block template "
+                                 f"(even: {even}, finger at most {R.FINGER_W_MAX} um)")
+    else:
+        nf = finger_count(dev.w, even)
+    wf = T.snap(dev.w / nf)
+    if abs(wf * nf - dev.w) > 1e-6:
+        raise JlcError(None, f"{dev.name}: width {dev.w} does not split into {nf} fingers on the {T.GRID} grid")
     return nf, wf
 
 

@@ -44,8 +44,8 @@ def build_buf() -> Block:
         raise JlcError("jlc_cml_buf", "the two halves of the schematic differ in size")
     if rl1.w != R.RES_W:
         raise JlcError("jlc_cml_buf", f"rppd width {rl1.w} is not the block template's {R.RES_W}")
-    nfp, wp = fingers(mp1.w, even=True)
-    nft, wt = fingers(mt.w, even=True)     # VSS at both ends: the T trunk stays inside
+    nfp, wp = fingers(mp1, even=True)
+    nft, wt = fingers(mt, even=True)     # VSS at both ends: the T trunk stays inside
     pair = G.MosRow(pair_nets(nfp // 2), wp, mp1.l, 0, 0, {"A": ("up", "left"), "AN": ("down", "right")})
     tail = G.MosRow(alternate(nft, "VBN", "VSS", "T"), wt, mt.l, 0, 0, {"VBN": ("down", "left")})
     # the AN pad sits on the T trunk's level: beyond the tail's T columns
@@ -122,8 +122,8 @@ def build_bias() -> Block:
     mr, mc, rf = d["MR"], d["MC"], d["RF"]
     if rf.w != R.RES_W:
         raise JlcError("jlc_cml_bias", f"rppd width {rf.w} is not the block template's {R.RES_W}")
-    nfc, wc = fingers(mc.w)
-    nfr, wr = fingers(mr.w)
+    nfc, wc = fingers(mc)
+    nfr, wr = fingers(mr)
     y0 = on_grid(R.RING_C + R.RING_CLEAR + T.GAT_C)
     mcap = G.MosRow(alternate(nfc, "VBN", "VSS", "VSS"), wc, mc.l, on_grid(SIDE), y0, {"VBN": ("up", "left")})
     mref = G.MosRow(alternate(nfr, "IREF", "VSS", "IREF"), wr, mr.l, 0, y0, {"IREF": ("up", "right")})
@@ -229,9 +229,9 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     edge = (lambda n: True) if opts.edge_pins is None else (lambda n: n in opts.edge_pins)
 
     # --- rows ---------------------------------------------------------------------------
-    nft, wt = fingers(mt.w, even=True)     # VSS at both ends: the T trunk stays inside
+    nft, wt = fingers(mt, even=True)     # VSS at both ends: the T trunk stays inside
     tail = G.MosRow(alternate(nft, "VBN", "VSS", tnet), wt, mt.l, 0, 0, {"VBN": ("down", opts.vbn_end)})
-    nfl, wl = fingers(la.w, even=True)
+    nfl, wl = fingers(la, even=True)
     ends = ("left", "right") if opts.lower_end is None else (opts.lower_end,) * 2
     sides = ("down", "up") if opts.lower_swap else ("up", "down")
     lower = G.MosRow(pair_nets(nfl // 2, la.nets[1], lb.nets[1], la.nets[0], lb.nets[0], tnet), wl, la.l, 0, 0,
@@ -240,7 +240,7 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     shared = len(groups) == 2 and set(gates0) == {v.nets[1] for v in groups[1]}
     rows, feedback = [], []
     for i, (a, b) in enumerate(groups):
-        nf, wf = fingers(a.w, even=True)
+        nf, wf = fingers(a, even=True)
         ga, gb = a.nets[1], b.nets[1]
         side = "left" if i == 0 else "right"
         if len(groups) == 1:

@@ -6,8 +6,8 @@ Measured on the **extracted netlists** of every block (Magic: devices from the d
 
 | corner | VDD (V) | temperature (C) | MOS models | rppd | IREF into jlc_cml_bias | driver output at the cell's pins: single-ended swing (mV) | 20-80 % differential transition (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 408 - 428 | 23.5 - 67.5 |
-| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 376 - 391 | 23.4 - 66.1 |
+| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 614 - 667 | 31.5 - 83.3 |
+| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 556 - 605 | 31.5 - 82.4 |
 
 - Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an ideal differential source of 400 mV single-ended swing (below VDD) with 10 ps edges (1010 patterns: edges of min(10 ps, bit/4)); the drivers set the swing and transition time the cell sees (table above; each arc's own transition time is in the delay table).
 - Fan-out n: n jlc_cml_buf inputs on each output pair (their outputs unloaded). Maximum rate at fan-out 1; in the divider the flip-flop's own D input (QN fed back) is that one load, with no buffer added.
@@ -23,62 +23,62 @@ Swing: single-ended, the stated swing of each cell at that corner. Delay: the sl
 
 | cell | corner | swing (mV) | tail per stage / total (uA) | power (uW) | delay FO1 (ps) | delay FO2 (ps) | max rate (output swing there, mV) | stack headroom |
 |---|---|---|---|---|---|---|---|---|
-| jlc_cml_buf | typ_1p20V_25C | 430 | 231 / 231 (1 stage) | 277 | 25.7 (25.6 / 25.7) A -> Z | 37.0 (37.0 / 37.1) A -> Z | 13.49 Gb/s (345; A -> Z) | +92 mV X8 (d ZN, g A, s T) |
-| jlc_cml_buf | slow_1p08V_125C | 389 | 211 / 211 (1 stage) | 228 | 27.0 (27.0 / 27.0) A -> Z | 38.6 (38.6 / 38.7) A -> Z | 12.60 Gb/s (313; A -> Z) | +38 mV X3 (d T, g VBN, s VSS) |
-| jlc_cml_and2 | typ_1p20V_25C | 389 | 211 / 211 (1 stage) | 253 | 38.9 (52.2 / 25.6) B -> Z when A | 51.8 (67.6 / 35.9) B -> Z when A | 6.57 Gb/s (386; B -> Z when A) | -290 mV X4 (d T, g B, s a_460_1856#) |
-| jlc_cml_and2 | slow_1p08V_125C | 335 | 178 / 178 (1 stage) | 192 | 40.6 (58.2 / 22.9) B -> Z when A | 53.8 (76.0 / 31.5) B -> Z when A | 4.51 Gb/s (349; B -> Z when A) | -277 mV X4 (d T, g B, s a_460_1856#) |
-| jlc_cml_xor2 | typ_1p20V_25C | 334 | 210 / 210 (1 stage) | 252 | 44.9 (44.9 / 45.0) B -> Z when !A | 59.4 (59.4 / 59.3) B -> Z when !A | 8.35 Gb/s (269; B -> Z when !A) | -294 mV X0 (d T, g B, s a_780_956#) |
-| jlc_cml_xor2 | slow_1p08V_125C | 239 | 174 / 174 (1 stage) | 188 | 47.6 (47.6 / 47.6) B -> Z when !A | 61.9 (62.0 / 61.7) B -> Z when !A | 8.07 Gb/s (195; B -> Z when !A) | -280 mV X0 (d T, g B, s a_780_956#) |
-| jlc_cml_mux2 | typ_1p20V_25C | 382 | 209 / 209 (1 stage) | 251 | 46.8 (46.8 / 46.7) S -> Z when !A0&A1 | 61.1 (61.1 / 61.1) S -> Z when !A0&A1 | 6.35 Gb/s (309; S -> Z when !A0&A1) | -295 mV X1 (d a_384_1856#, g S, s T) |
-| jlc_cml_mux2 | slow_1p08V_125C | 311 | 174 / 174 (1 stage) | 188 | 49.5 (49.5 / 49.5) S -> Z when !A0&A1 | 63.7 (63.6 / 63.7) S -> Z when !A0&A1 | none: fails at 1 Gb/s, the lowest tried (240; S -> Z when !A0&A1) | -281 mV X1 (d a_384_1856#, g S, s T) |
-| jlc_cml_latch | typ_1p20V_25C | 383 | 210 / 210 (1 stage) | 251 | 76.5 (76.5 / 76.5) CK -> Q | 90.7 (90.7 / 90.7) CK -> Q | 7.04 Gb/s (308; D -> Q when CK) | -294 mV X2 (d a_474_1856#, g CK, s T) |
-| jlc_cml_latch | slow_1p08V_125C | 312 | 174 / 174 (1 stage) | 188 | 81.5 (81.4 / 81.5) CK -> Q | 96.7 (96.7 / 96.8) CK -> Q | 6.57 Gb/s (252; D -> Q when CK) | -281 mV X2 (d a_474_1856#, g CK, s T) |
-| jlc_cml_dff | typ_1p20V_25C | 381 | 222 / 431 (2 stages) | 518 | 79.6 (79.6 / 79.5) CK -> Q | 94.7 (94.7 / 94.6) CK -> Q | 5.22 GHz toggle (305; CK (divide-by-two)) | -293 mV X25 (d a_2690_1856#, g CK, s T1) |
-| jlc_cml_dff | slow_1p08V_125C | 303 | 196 / 371 (2 stages) | 401 | 85.8 (85.9 / 85.7) CK -> Q | 102.4 (102.5 / 102.3) CK -> Q | 4.02 GHz toggle (243; CK (divide-by-two)) | -279 mV X25 (d a_2690_1856#, g CK, s T1) |
+| jlc_cml_buf | typ_1p20V_25C | 701 | 270 / 270 (1 stage) | 324 | 30.7 (30.6 / 30.9) A -> Z | 45.0 (44.9 / 45.2) A -> Z | 10.98 Gb/s (561; A -> Z) | -139 mV X6 (d ZN, g A, s T) |
+| jlc_cml_buf | slow_1p08V_125C | 638 | 242 / 242 (1 stage) | 262 | 33.5 (33.2 / 33.8) A -> Z | 48.4 (48.0 / 48.7) A -> Z | 9.91 Gb/s (516; A -> Z) | -87 mV X6 (d ZN, g A, s T) |
+| jlc_cml_and2 | typ_1p20V_25C | 700 | 237 / 237 (1 stage) | 285 | 46.8 (57.6 / 36.0) B -> Z when A | 63.0 (75.5 / 50.5) B -> Z when A | 8.07 Gb/s (570; B -> Z when A) | -328 mV X7 (d T, g B, s a_558_1876#) |
+| jlc_cml_and2 | slow_1p08V_125C | 633 | 178 / 178 (1 stage) | 192 | 51.1 (65.2 / 37.0) B -> Z when A | 68.2 (85.9 / 50.4) B -> Z when A | 6.35 Gb/s (570; B -> Z when A) | -301 mV X7 (d T, g B, s a_558_1876#) |
+| jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 54.1 (54.4 / 53.7) B -> Z when !A | 72.5 (71.8 / 73.2) B -> Z when A | 7.04 Gb/s (499; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_xor2 | slow_1p08V_125C | 462 | 178 / 178 (1 stage) | 192 | 61.1 (61.1 / 61.1) B -> Z when A | 80.6 (80.3 / 81.0) B -> Z when A | 6.57 Gb/s (375; B -> Z when A) | -301 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 56.6 (57.3 / 55.9) S -> Z when !A0&A1 | 74.7 (75.5 / 74.0) S -> Z when !A0&A1 | 7.04 Gb/s (498; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_mux2 | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 63.5 (63.9 / 63.1) S -> Z when !A0&A1 | 82.9 (83.4 / 82.5) S -> Z when !A0&A1 | 6.35 Gb/s (377; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 74.8 (74.8 / 74.8) CK -> Q | 92.9 (92.9 / 93.0) CK -> Q | 6.80 Gb/s (503; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_latch | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 84.1 (84.1 / 84.2) CK -> Q | 104.0 (103.9 / 104.1) CK -> Q | 6.35 Gb/s (379; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_dff | typ_1p20V_25C | 610 | 251 / 491 (2 stages) | 590 | 75.8 (75.8 / 75.8) CK -> Q | 94.2 (94.2 / 94.2) CK -> Q | 5.86 GHz toggle (488; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_dff | slow_1p08V_125C | 471 | 206 / 389 (2 stages) | 420 | 86.6 (86.6 / 86.6) CK -> Q | 107.3 (107.2 / 107.3) CK -> Q | 4.43 GHz toggle (377; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
 
-jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 552 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 581 mV, power 54 uW (VDD x IREF)
+jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 524 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 547 mV, power 54 uW (VDD x IREF)
 
-Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py):
+Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout.
 
-- typ_1p20V_25C: toggle 5.22 GHz (target 10) **NOT met**, tail per stage 222 uA (at most 300) **met**, swing 381 mV (at least 300) **met**
-- slow_1p08V_125C: toggle 4.02 GHz (target 7) **NOT met**, tail per stage 196 uA (at most 300) **met**, swing 303 mV (at least 300) **met**
+- typ_1p20V_25C: toggle with Q at least 300 mV 7.41 GHz toggle (Q 302 mV there; target 10) **NOT met**, tail per stage 251 uA (at most 300) **met**, swing 610 mV (at least 300) **met**
+- slow_1p08V_125C: toggle with Q at least 300 mV 5.39 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 471 mV (at least 300) **met**
 
 ## Delay of every arc (ps: rise / fall / mean)
 
 | cell | arc | corner | input transition (ps) | FO1 | FO2 |
 |---|---|---|---|---|---|
-| jlc_cml_buf | A -> Z | typ_1p20V_25C | 40.0 | 25.6 / 25.7 / 25.7 | 37.0 / 37.1 / 37.0 |
-| jlc_cml_buf | A -> Z | slow_1p08V_125C | 38.3 | 27.0 / 27.0 / 27.0 | 38.6 / 38.7 / 38.6 |
-| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 25.8 | 32.4 / 23.1 / 27.8 | 46.5 / 33.9 / 40.2 |
-| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 41.7 | 52.2 / 25.6 / 38.9 | 67.6 / 35.9 / 51.8 |
-| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 25.1 | 38.0 / 21.1 / 29.6 | 54.1 / 30.7 / 42.4 |
-| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 40.0 | 58.2 / 22.9 / 40.6 | 76.0 / 31.5 / 53.8 |
-| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 32.3 | 26.3 / 26.5 / 26.4 | 39.2 / 39.4 / 39.3 |
-| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 32.2 | 26.3 / 26.2 / 26.2 | 39.1 / 39.1 / 39.1 |
-| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 40.7 | 44.9 / 45.0 / 44.9 | 59.4 / 59.3 / 59.4 |
-| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 40.6 | 44.9 / 45.0 / 44.9 | 59.2 / 59.5 / 59.4 |
-| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 32.0 | 27.9 / 28.0 / 27.9 | 41.3 / 41.5 / 41.4 |
-| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 31.9 | 27.7 / 27.5 / 27.6 | 41.1 / 41.0 / 41.1 |
-| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 39.5 | 47.6 / 47.6 / 47.6 | 62.0 / 61.7 / 61.9 |
-| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 39.4 | 47.6 / 47.6 / 47.6 | 61.7 / 62.0 / 61.9 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 25.4 | 30.7 / 25.6 / 28.1 | 44.1 / 36.7 / 40.4 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 25.2 | 25.4 / 30.9 / 28.1 | 36.6 / 44.4 / 40.5 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 25.5 | 30.7 / 25.6 / 28.2 | 44.1 / 36.7 / 40.4 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 25.2 | 25.4 / 30.9 / 28.2 | 36.6 / 44.4 / 40.5 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 41.0 | 46.6 / 46.8 / 46.7 | 61.0 / 61.2 / 61.1 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 41.0 | 46.8 / 46.7 / 46.8 | 61.1 / 61.1 / 61.1 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 24.8 | 34.9 / 24.8 / 29.8 | 49.7 / 35.1 / 42.4 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 24.6 | 24.5 / 35.3 / 29.9 | 34.9 / 50.1 / 42.5 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 24.8 | 34.9 / 24.8 / 29.9 | 49.7 / 35.1 / 42.4 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 24.6 | 24.5 / 35.3 / 29.9 | 34.9 / 50.1 / 42.5 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 39.7 | 49.4 / 49.4 / 49.4 | 63.6 / 63.7 / 63.6 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 39.7 | 49.5 / 49.5 / 49.5 | 63.6 / 63.7 / 63.7 |
-| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 24.1 | 53.1 / 53.3 / 53.2 | 65.9 / 65.9 / 65.9 |
-| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 40.2 | 76.5 / 76.5 / 76.5 | 90.7 / 90.7 / 90.7 |
-| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 23.8 | 58.1 / 58.5 / 58.3 | 71.8 / 71.9 / 71.8 |
-| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 39.3 | 81.4 / 81.5 / 81.5 | 96.7 / 96.8 / 96.7 |
-| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 67.5 | 79.6 / 79.5 / 79.6 | 94.7 / 94.6 / 94.7 |
-| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 66.1 | 85.9 / 85.7 / 85.8 | 102.5 / 102.3 / 102.4 |
+| jlc_cml_buf | A -> Z | typ_1p20V_25C | 53.4 | 30.6 / 30.9 / 30.7 | 44.9 / 45.2 / 45.0 |
+| jlc_cml_buf | A -> Z | slow_1p08V_125C | 51.0 | 33.2 / 33.8 / 33.5 | 48.0 / 48.7 / 48.4 |
+| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.9 | 34.3 / 33.6 / 34.0 | 49.7 / 49.6 / 49.7 |
+| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 55.5 | 57.6 / 36.0 / 46.8 | 75.5 / 50.5 / 63.0 |
+| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.6 | 39.1 / 37.6 / 38.3 | 56.8 / 55.4 / 56.1 |
+| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 53.7 | 65.2 / 37.0 / 51.1 | 85.9 / 50.4 / 68.2 |
+| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.5 | 32.5 / 32.9 / 32.7 | 48.1 / 48.6 / 48.3 |
+| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 42.4 | 32.7 / 32.4 / 32.6 | 48.4 / 48.1 / 48.2 |
+| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 52.6 | 54.4 / 53.7 / 54.1 | 73.0 / 72.0 / 72.5 |
+| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.6 | 53.6 / 54.5 / 54.0 | 71.8 / 73.2 / 72.5 |
+| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 41.9 | 36.3 / 36.9 / 36.6 | 54.0 / 54.6 / 54.3 |
+| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 41.8 | 36.8 / 36.2 / 36.5 | 54.5 / 53.9 / 54.2 |
+| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 51.7 | 61.1 / 61.1 / 61.1 | 80.9 / 80.4 / 80.6 |
+| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 51.7 | 61.1 / 61.1 / 61.1 | 80.3 / 81.0 / 80.6 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 34.3 | 35.5 / 34.5 / 35.0 | 51.3 / 50.0 / 50.7 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 34.1 | 34.0 / 35.7 / 34.8 | 49.6 / 50.9 / 50.3 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 34.3 | 35.5 / 34.6 / 35.0 | 51.3 / 50.0 / 50.7 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 34.1 | 34.0 / 35.8 / 34.9 | 49.6 / 51.1 / 50.3 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 53.9 | 55.8 / 57.3 / 56.5 | 73.8 / 75.6 / 74.7 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 53.9 | 57.3 / 55.9 / 56.6 | 75.5 / 74.0 / 74.7 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 33.1 | 38.9 / 38.9 / 38.9 | 56.7 / 56.3 / 56.5 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 33.0 | 38.0 / 39.7 / 38.9 | 55.5 / 57.4 / 56.5 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 33.1 | 38.9 / 39.0 / 38.9 | 56.7 / 56.3 / 56.5 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 33.1 | 38.0 / 39.8 / 38.9 | 55.5 / 57.4 / 56.4 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 52.6 | 63.1 / 63.8 / 63.5 | 82.4 / 83.4 / 82.9 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 52.6 | 63.9 / 63.1 / 63.5 | 83.4 / 82.5 / 82.9 |
+| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 32.7 | 52.7 / 52.9 / 52.8 | 68.7 / 67.7 / 68.2 |
+| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 51.2 | 74.8 / 74.8 / 74.8 | 92.9 / 93.0 / 92.9 |
+| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 32.2 | 57.1 / 58.0 / 57.5 | 74.6 / 74.4 / 74.5 |
+| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 51.2 | 84.1 / 84.2 / 84.1 | 103.9 / 104.1 / 104.0 |
+| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 83.3 | 75.8 / 75.8 / 75.8 | 94.2 / 94.2 / 94.2 |
+| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.4 | 86.6 / 86.6 / 86.6 | 107.2 / 107.3 / 107.3 |
 
 ## Liberty
 

@@ -2,16 +2,16 @@
 
 Targets: divider (jlc_cml_dff, QN fed back to D, clock from a jlc_cml_buf) toggling at 10 GHz at typ and 7 GHz at slow, tail at most 300 uA per stage, single-ended swing at least 300 mV. Toggle rate: the highest of 2, 3, 4, 5, 6, 7, 8, 10, 12 GHz up to which the divider divides at every rate with Q swinging at least 300 mV.
 
-**Targets NOT met** by any point of the grid {"tail_ua": [180.0, 210.0, 240.0], "swing": [0.36, 0.42], "upper_w": [2.0, 3.0], "hold_w": [5.0, 7.0], "lower_w": [4.0, 6.0]}.
+**Targets met**: 13 of 72 points of the grid {"tail_ua": [280.0, 290.0, 300.0], "swing": [0.72, 0.78], "upper_w": [2.0], "hold_w": [3.0, 3.5], "lower_w": [3.0, 4.0, 5.0], "tail_l": [0.18, 0.25], "ref_w": [2.5]} meet them.
 
-## Chosen point (best trade-off, not meeting the targets)
+## Chosen point
 
-Knobs: {"tail_ua": 240.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "tail_l": 0.25} (widths and lengths in um, tail in uA, swing in V).
+Knobs: {"tail_ua": 300.0, "swing": 0.78, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} (widths and lengths in um, tail in uA, swing in V: the designed tail times load; the measured swing is smaller, the clock pair does not steer all of the tail).
 
-| corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) |
-|---|---|---|---|---|
-| typ_1p20V_25C | 488 | 297 | 8 | 355 |
-| slow_1p08V_125C | 365 | 259 | 6 | 306 |
+| corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) | target (GHz) | Q swing at the target (mV) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 627 | 272 | 10 | 339 | 10 | 339 |
+| slow_1p08V_125C | 487 | 245 | 7 | 351 | 7 | 351 |
 
 ## Stack headroom at the chosen point
 
@@ -19,12 +19,12 @@ Tightest device (Vds - Vdsat from the model, conducting devices, inputs at eithe
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| jlc_cml_buf | -23 mV (XMP1: Vds 0.267, Vdsat 0.290) | -8 mV (XMT: Vds 0.265, Vdsat 0.273) |
-| jlc_cml_and2 | -320 mV (XML1: Vds 0.068, Vdsat 0.387) | -293 mV (XML1: Vds 0.067, Vdsat 0.360) |
-| jlc_cml_xor2 | -321 mV (XML1: Vds 0.068, Vdsat 0.389) | -295 mV (XML1: Vds 0.067, Vdsat 0.362) |
-| jlc_cml_mux2 | -321 mV (XML1: Vds 0.068, Vdsat 0.389) | -295 mV (XML1: Vds 0.067, Vdsat 0.363) |
-| jlc_cml_latch | -321 mV (XML1: Vds 0.068, Vdsat 0.389) | -295 mV (XML1: Vds 0.067, Vdsat 0.362) |
-| jlc_cml_dff | -319 mV (XSLAVE.XML1: Vds 0.069, Vdsat 0.387) | -318 mV (XSLAVE.XML1: Vds 0.054, Vdsat 0.372) |
+| jlc_cml_buf | -153 mV (XMP1: Vds 0.152, Vdsat 0.305) | -105 mV (XMP1: Vds 0.199, Vdsat 0.304) |
+| jlc_cml_and2 | -326 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_xor2 | -326 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_mux2 | -327 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_latch | -327 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_dff | -384 mV (XSLAVE.XML1: Vds 0.045, Vdsat 0.429) | -294 mV (XSLAVE.XML1: Vds 0.069, Vdsat 0.363) |
 
 ## Latch topologies
 
@@ -32,68 +32,92 @@ The stacked latch (chosen point above) against latches without a stacked clock p
 
 | topology | knobs | typ toggle / tail / swing / margin | slow toggle / tail / swing / margin | meets |
 |---|---|---|---|---|
-| stacked | {"tail_ua": 240.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "tail_l": 0.25} | 8 GHz / 297 uA / 488 mV / -321 mV (XML1) | 6 GHz / 259 uA / 365 mV / -318 mV (XSLAVE.XML1) | no |
-| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 315 uA / 516 mV / +8 mV (XMU1) | 4 GHz / 288 uA / 470 mV / +12 mV (XSLAVE.XMT1) | no |
-| steal | {"track_ua": 150.0, "hold_ua": 90.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 297 uA / 506 mV / +17 mV (XMU1) | 2 GHz / 259 uA / 459 mV / +32 mV (XMT1) | no |
-| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.36, "upper_w": 2.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 310 uA / 445 mV / +100 mV (XMU1) | 3 GHz / 282 uA / 378 mV / -14 mV (XSLAVE.XMT1) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 10.0, "sf_ua": 30.0} | 3 GHz / 297 uA / 413 mV / -65 mV (XSLAVE.XMT) | 0 GHz / 259 uA / 282 mV / -175 mV (XSLAVE.XMT) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.38, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 20.0, "sf_ua": 30.0} | 2 GHz / 297 uA / 399 mV / -27 mV (XMT) | 0 GHz / 259 uA / 297 mV / -148 mV (XMT) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "sf_w": 10.0, "sf_ua": 30.0} | 2 GHz / 297 uA / 353 mV / -111 mV (XSLAVE.XMT) | 0 GHz / 259 uA / 202 mV / -208 mV (XMT) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 7 GHz / 297 uA / 471 mV / -222 mV (XML1) | 4 GHz / 259 uA / 362 mV / -245 mV (XSLAVE.XML1) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 6 GHz / 304 uA / 489 mV / -253 mV (XML1) | 5 GHz / 259 uA / 394 mV / -254 mV (XML1) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.2, "ck_w": 3.0} | 6 GHz / 300 uA / 481 mV / -256 mV (XSLAVE.XML1) | 4 GHz / 259 uA / 379 mV / -236 mV (XSLAVE.XML1) | no |
+| stacked | {"tail_ua": 300.0, "swing": 0.78, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} | 10 GHz / 272 uA / 627 mV / -384 mV (XSLAVE.XML1) | 7 GHz / 245 uA / 487 mV / -301 mV (XML1) | yes |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 437 mV / +86 mV (XMU1) | 4 GHz / 248 uA / 412 mV / +73 mV (XMT1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 90.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 427 mV / +96 mV (XMU1) | 0 GHz / 245 uA / 402 mV / +73 mV (XMT1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.36, "upper_w": 2.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 370 mV / +175 mV (XMU1) | 0 GHz / 245 uA / 343 mV / +19 mV (XMT1) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 317 mV / -75 mV (XMTF2) | 0 GHz / 245 uA / 234 mV / -151 mV (XMTF2) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.38, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 20.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 300 mV / -40 mV (XMTF2) | 0 GHz / 245 uA / 243 mV / -117 mV (XMTF2) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 280 mV / -75 mV (XMTF2) | 0 GHz / 245 uA / 171 mV / -175 mV (XMT) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 272 uA / 361 mV / -244 mV (XSLAVE.XML1) | 0 GHz / 245 uA / 310 mV / -232 mV (XSLAVE.XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 272 uA / 371 mV / -270 mV (XSLAVE.XML1) | 2 GHz / 245 uA / 330 mV / -264 mV (XSLAVE.XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.2, "ck_w": 3.0} | 5 GHz / 272 uA / 367 mV / -223 mV (XSLAVE.XML1) | 0 GHz / 245 uA / 321 mV / -223 mV (XSLAVE.XML1) | no |
 
 No alternative latch meets the targets: the stacked point above stays the committed sizing.
 
 ## Every grid point
 
-| tail (uA) | swing (V) | track w | hold w | clock w | typ swing/tail/toggle | slow swing/tail/toggle |
-|---|---|---|---|---|---|---|
-| 240 | 0.42 | 2 | 5 | 4 | 488 mV / 297 uA / 8 GHz | 365 mV / 259 uA / 6 GHz |
-| 240 | 0.42 | 3 | 5 | 4 | 513 mV / 297 uA / 8 GHz | 409 mV / 259 uA / 6 GHz |
-| 240 | 0.42 | 3 | 5 | 6 | 525 mV / 305 uA / 8 GHz | 433 mV / 273 uA / 6 GHz |
-| 210 | 0.36 | 2 | 5 | 6 | 428 mV / 263 uA / 7 GHz | 347 mV / 238 uA / 5 GHz |
-| 210 | 0.42 | 2 | 5 | 4 | 484 mV / 255 uA / 7 GHz | 379 mV / 226 uA / 5 GHz |
-| 210 | 0.42 | 3 | 5 | 4 | 504 mV / 255 uA / 7 GHz | 417 mV / 226 uA / 5 GHz |
-| 210 | 0.42 | 3 | 5 | 6 | 514 mV / 262 uA / 7 GHz | 436 mV / 236 uA / 5 GHz |
-| 240 | 0.36 | 2 | 5 | 6 | 434 mV / 307 uA / 7 GHz | 339 mV / 275 uA / 5 GHz |
-| 240 | 0.36 | 3 | 7 | 4 | 447 mV / 298 uA / 7 GHz | 357 mV / 262 uA / 5 GHz |
-| 240 | 0.42 | 2 | 5 | 6 | 500 mV / 305 uA / 7 GHz | 386 mV / 273 uA / 6 GHz |
-| 240 | 0.42 | 3 | 7 | 4 | 513 mV / 297 uA / 7 GHz | 410 mV / 259 uA / 5 GHz |
-| 180 | 0.42 | 2 | 5 | 4 | 477 mV / 214 uA / 6 GHz | 391 mV / 192 uA / 5 GHz |
-| 180 | 0.42 | 2 | 5 | 6 | 484 mV / 219 uA / 6 GHz | 405 mV / 199 uA / 5 GHz |
-| 180 | 0.42 | 3 | 5 | 4 | 493 mV / 214 uA / 6 GHz | 423 mV / 192 uA / 5 GHz |
-| 180 | 0.42 | 3 | 5 | 6 | 501 mV / 219 uA / 6 GHz | 438 mV / 199 uA / 5 GHz |
-| 210 | 0.42 | 2 | 5 | 6 | 493 mV / 262 uA / 6 GHz | 397 mV / 236 uA / 5 GHz |
-| 210 | 0.42 | 3 | 7 | 4 | 504 mV / 255 uA / 6 GHz | 418 mV / 226 uA / 5 GHz |
-| 210 | 0.42 | 3 | 7 | 6 | 514 mV / 262 uA / 6 GHz | 437 mV / 236 uA / 5 GHz |
-| 240 | 0.36 | 2 | 7 | 4 | 424 mV / 298 uA / 6 GHz | 320 mV / 262 uA / 5 GHz |
-| 240 | 0.36 | 2 | 7 | 6 | 435 mV / 307 uA / 6 GHz | 339 mV / 275 uA / 5 GHz |
-| 240 | 0.36 | 3 | 7 | 6 | 457 mV / 307 uA / 6 GHz | 377 mV / 275 uA / 5 GHz |
-| 240 | 0.42 | 2 | 7 | 4 | 488 mV / 297 uA / 6 GHz | 366 mV / 259 uA / 5 GHz |
-| 240 | 0.42 | 2 | 7 | 6 | 500 mV / 305 uA / 6 GHz | 386 mV / 273 uA / 5 GHz |
-| 240 | 0.42 | 3 | 7 | 6 | 525 mV / 305 uA / 6 GHz | 433 mV / 273 uA / 5 GHz |
-| 180 | 0.36 | 2 | 5 | 4 | 412 mV / 215 uA / 6 GHz | 338 mV / 193 uA / 4 GHz |
-| 180 | 0.36 | 2 | 5 | 6 | 419 mV / 220 uA / 6 GHz | 351 mV / 200 uA / 4 GHz |
-| 180 | 0.36 | 3 | 5 | 6 | 434 mV / 220 uA / 6 GHz | 378 mV / 200 uA / 4 GHz |
-| 210 | 0.36 | 2 | 5 | 4 | 420 mV / 256 uA / 7 GHz | 330 mV / 228 uA / 4 GHz |
-| 210 | 0.36 | 2 | 7 | 4 | 420 mV / 256 uA / 6 GHz | 331 mV / 228 uA / 4 GHz |
-| 210 | 0.36 | 3 | 5 | 6 | 447 mV / 263 uA / 7 GHz | 379 mV / 238 uA / 4 GHz |
-| 210 | 0.36 | 3 | 7 | 4 | 439 mV / 256 uA / 6 GHz | 363 mV / 228 uA / 4 GHz |
-| 210 | 0.36 | 3 | 7 | 6 | 447 mV / 263 uA / 6 GHz | 380 mV / 238 uA / 4 GHz |
-| 240 | 0.36 | 3 | 5 | 6 | 457 mV / 307 uA / 8 GHz | 377 mV / 275 uA / 4 GHz |
-| 180 | 0.36 | 2 | 7 | 4 | 412 mV / 215 uA / 5 GHz | 338 mV / 193 uA / 4 GHz |
-| 180 | 0.36 | 2 | 7 | 6 | 419 mV / 220 uA / 5 GHz | 351 mV / 200 uA / 4 GHz |
-| 180 | 0.36 | 3 | 7 | 4 | 427 mV / 215 uA / 5 GHz | 366 mV / 193 uA / 4 GHz |
-| 180 | 0.36 | 3 | 7 | 6 | 434 mV / 220 uA / 5 GHz | 379 mV / 200 uA / 4 GHz |
-| 180 | 0.42 | 2 | 7 | 4 | 477 mV / 214 uA / 5 GHz | 391 mV / 192 uA / 4 GHz |
-| 180 | 0.42 | 3 | 7 | 4 | 493 mV / 214 uA / 5 GHz | 423 mV / 192 uA / 4 GHz |
-| 180 | 0.42 | 3 | 7 | 6 | 501 mV / 219 uA / 5 GHz | 438 mV / 199 uA / 4 GHz |
-| 210 | 0.36 | 2 | 7 | 6 | 428 mV / 263 uA / 5 GHz | 347 mV / 238 uA / 4 GHz |
-| 210 | 0.42 | 2 | 7 | 4 | 484 mV / 255 uA / 5 GHz | 379 mV / 226 uA / 4 GHz |
-| 210 | 0.42 | 2 | 7 | 6 | 493 mV / 262 uA / 5 GHz | 397 mV / 236 uA / 4 GHz |
-| 180 | 0.36 | 3 | 5 | 4 | 427 mV / 215 uA / 6 GHz | 366 mV / 193 uA / 3 GHz |
-| 210 | 0.36 | 3 | 5 | 4 | 439 mV / 256 uA / 7 GHz | 363 mV / 228 uA / 3 GHz |
-| 180 | 0.42 | 2 | 7 | 6 | 484 mV / 219 uA / 4 GHz | 405 mV / 199 uA / 4 GHz |
-| 240 | 0.36 | 2 | 5 | 4 | 424 mV / 298 uA / 8 GHz | 320 mV / 262 uA / 2 GHz |
-| 240 | 0.36 | 3 | 5 | 4 | 447 mV / 298 uA / 8 GHz | 357 mV / 262 uA / 2 GHz |
+| tail (uA) | swing (V) | track w | hold w | clock w | tail l | diode w | typ swing/tail/toggle | slow swing/tail/toggle |
+|---|---|---|---|---|---|---|---|---|
+| 290 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 10 GHz | 439 mV / 224 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 10 GHz | 438 mV / 229 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 10 GHz | 464 mV / 241 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 10 GHz | 467 mV / 226 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 10 GHz | 432 mV / 231 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 10 GHz | 431 mV / 236 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 10 GHz | 457 mV / 243 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 10 GHz | 458 mV / 249 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 10 GHz | 473 mV / 256 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 10 GHz | 461 mV / 228 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 10 GHz | 459 mV / 233 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 10 GHz | 488 mV / 240 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 10 GHz | 487 mV / 245 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 445 mV / 216 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 445 mV / 221 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 468 mV / 226 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 471 mV / 232 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 480 mV / 232 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 485 mV / 238 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 445 mV / 216 uA / 6 GHz |
+| 280 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 445 mV / 221 uA / 6 GHz |
+| 280 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 468 mV / 226 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 471 mV / 232 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 480 mV / 232 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 485 mV / 238 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 475 mV / 213 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 475 mV / 218 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 500 mV / 223 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 502 mV / 229 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 514 mV / 229 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 517 mV / 235 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 475 mV / 213 uA / 6 GHz |
+| 280 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 475 mV / 218 uA / 6 GHz |
+| 280 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 500 mV / 223 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 502 mV / 229 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 514 mV / 229 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 517 mV / 235 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 462 mV / 235 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 476 mV / 241 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 479 mV / 247 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 8 GHz | 439 mV / 224 uA / 6 GHz |
+| 290 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 8 GHz | 438 mV / 229 uA / 6 GHz |
+| 290 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 462 mV / 235 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 8 GHz | 464 mV / 241 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 476 mV / 241 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 479 mV / 247 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 468 mV / 221 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 494 mV / 232 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 495 mV / 237 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 509 mV / 238 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 511 mV / 244 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 468 mV / 221 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 8 GHz | 467 mV / 226 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 494 mV / 232 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 495 mV / 237 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 509 mV / 238 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 511 mV / 244 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 471 mV / 250 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 8 GHz | 432 mV / 231 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 8 GHz | 431 mV / 236 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 8 GHz | 457 mV / 243 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 8 GHz | 458 mV / 249 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 471 mV / 250 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 8 GHz | 473 mV / 256 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 503 mV / 246 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 504 mV / 252 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 8 GHz | 461 mV / 228 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 8 GHz | 459 mV / 233 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 8 GHz | 488 mV / 240 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 8 GHz | 487 mV / 245 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 503 mV / 246 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 504 mV / 252 uA / 7 GHz |
