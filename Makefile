@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report block reference check test clean
+.PHONY: all venv views signoff array char report block cml reference check test clean
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -36,6 +36,10 @@ report: venv
 # and deep LVS, the same block on the kit's cells; writes reports/block.md.
 block: venv
 	$(JLC) block
+
+# The CML blocks: sign-off and extracted function, LEF/Verilog, reports/cml.md and datasheets.
+cml: venv
+	$(JLC) cml-draw && $(JLC) cml-views && $(JLC) cml-report
 
 # The views against the cells: LEF/Verilog/CDL/Liberty current, LEF pins on their GDS shapes,
 # one random arc re-simulated within 10 %, every arc present, OpenSTA reads the Liberty clean.

@@ -22,9 +22,9 @@ LOGIC = [n for n in NAMES if n != "cml_bias"]
 
 @pytest.fixture(scope="session")
 def signed(testrun_uid):
-    """flow.run() once per test session (three blocks at a time), shared by the xdist
+    """flow.run() once per test session (blocks in parallel), shared by the xdist
     workers."""
-    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES, jobs=3),
+    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES),
                             encode=lambda r: {n: asdict(v) for n, v in r.items()},
                             decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
 
@@ -32,7 +32,7 @@ def signed(testrun_uid):
 @pytest.fixture(scope="session")
 def functions(signed, testrun_uid):
     """The extracted truth tables (sequences) of every logic block at typ and slow."""
-    return once_per_session("cml_function", testrun_uid, lambda: flow.functions(LOGIC, jobs=3),
+    return once_per_session("cml_function", testrun_uid, lambda: flow.functions(LOGIC),
                             encode=lambda r: [asdict(f) for f in r],
                             decode=lambda r: [flow.Function(**f) for f in r])
 

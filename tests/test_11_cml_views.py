@@ -22,7 +22,7 @@ from conftest import once_per_session
 def signed(testrun_uid):
     """flow.run() once per test session, shared with tests/test_10_cml_layout.py (same name,
     same encode/decode): the block GDS the LEF is checked against."""
-    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES, jobs=3),
+    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES),
                             encode=lambda r: {n: asdict(v) for n, v in r.items()},
                             decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
 

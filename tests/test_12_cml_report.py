@@ -1,7 +1,6 @@
 """CML report (issue 6): reports/cml.md and the jlc_cml_* datasheets equal a fresh render
 from the extracted netlists of every block; a missing layout fails, naming the block;
 each measurement has a damaged twin that must come out worse."""
-import os
 import re
 from dataclasses import asdict
 
@@ -34,8 +33,7 @@ def lib(signed):
 @pytest.fixture(scope="session")
 def fresh(testrun_uid, lib):
     """Every measurement of the report, once per session (the xdist workers share it)."""
-    jobs = min(len(os.sched_getaffinity(0)), report.MAX_JOBS)
-    return once_per_session("cml_report", testrun_uid, lambda: report.measure_all(lib, False, jobs, log=print),
+    return once_per_session("cml_report", testrun_uid, lambda: report.measure_all(lib, False, log=print),
                             encode=lambda r: list(r.values()),
                             decode=lambda r: {(v["cell"], v["corner"]): v for v in r})
 

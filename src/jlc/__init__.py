@@ -1,6 +1,13 @@
 """jacketed-logic-cells: a guard-ringed standard-cell library for IHP SG13G2."""
 
+import os
+
 LIBRARY = "jlc_sg13g2"
+
+
+def nproc() -> int:
+    """The cores this process may use (CI parallelises with what `nproc` gives)."""
+    return len(os.sched_getaffinity(0))
 
 
 class JlcError(Exception):

@@ -6,31 +6,26 @@
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
   jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
-  jlc all                  views, signoff of every cell, array, report
+  jlc all                  views, signoff of every cell, array, char, report; CML draw, views, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
-  jlc cml-draw [CELL ...]  draw the CML blocks (bias, buf), kit DRC, netgen and kit LVS, extracted swing
+  jlc cml-draw [CELL ...]  draw the seven CML blocks, kit DRC, netgen and kit LVS, extracted swing
   jlc cml-views            write views/lef/jlc_sg13g2_cml.lef, views/verilog/jlc_sg13g2_cml.v (drawn blocks)
   jlc cml-report [--schematic]   reports/cml.md, docs/datasheets/jlc_cml_*.md (extracted CML blocks)
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
 """
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import JlcError, LIBRARY, cells, paths, signoff
+from . import JlcError, LIBRARY, cells, nproc, paths, signoff
 from .views.cdl import library_cdl
 from .views.common import write_atomic
 from .views.lef import library_lef
 from .views import template_doc
 from .views.verilog import library_verilog
-
-
-def nproc() -> int:
-    return len(os.sched_getaffinity(0))
 
 
 def view_paths() -> dict[str, Path]:
@@ -180,7 +175,7 @@ def cmd_cml_draw(args) -> int:
     fan-out and bias extracted too), at typ and slow."""
     from .cml.layout import NAMES, flow
     names = [n.removeprefix("jlc_") for n in args.cells] or NAMES
-    with ProcessPoolExecutor(min(len(names), nproc(), 3)) as ex:
+    with ProcessPoolExecutor(min(len(names), nproc())) as ex:
         results = list(ex.map(flow.run, names))
     bad = 0
     for r in results:
@@ -188,7 +183,7 @@ def cmd_cml_draw(args) -> int:
         bad += bool(r.failures())
     for corner, swing in flow.swings().items():
         print(f"jlc_cml_buf extracted swing {corner}: {swing * 1e3:.0f} mV")
-    for f in flow.functions([n for n in names if n != "cml_bias"], jobs=min(nproc(), 3)):
+    for f in flow.functions([n for n in names if n != "cml_bias"], jobs=nproc()):
         print(f"{f.cell} extracted {f.corner}: swing {f.swing * 1e3:.0f} mV, "
               f"function {'ok' if f.ok else 'WRONG at vectors ' + str(f.wrong)}")
         bad += not f.ok or f.swing < flow.SWING_MIN
@@ -208,7 +203,7 @@ def cmd_cml_report(args) -> int:
     of every CML block (--schematic: a schematic-level draft, marked so in its title)."""
     from .cml import report
     t0 = time.monotonic()
-    res = report.run(args.schematic, min(args.jobs or nproc(), report.MAX_JOBS), log=lambda m: print(m, flush=True))
+    res = report.run(args.schematic, args.jobs or nproc(), log=lambda m: print(m, flush=True))
     for p in report.write(res, args.schematic):
         print(f"wrote {p.relative_to(paths.ROOT)}")
     print(f"cml-report: {time.monotonic() - t0:.0f} s")
@@ -272,6 +267,11 @@ def cmd_all(args) -> int:
     args.corners, args.compare = [], False
     rc |= cmd_char(args)
     rc |= cmd_report(args)
+    # the CML blocks: sign-off and extracted function, their views, the measured table
+    args.cells, args.schematic = [], False
+    rc |= cmd_cml_draw(args)
+    rc |= cmd_cml_views(args)
+    rc |= cmd_cml_report(args)
     return rc
 
 

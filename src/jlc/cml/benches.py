@@ -8,11 +8,11 @@ node of each stage is named T in both, and an ammeter is put in series with it.
 """
 import math
 import re
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import JlcError, paths
-from . import CmlCell, get, schematic_text, subckts, uses
+from .. import JlcError
+from . import CmlCell, get, subckts, uses
 from .sim import header, operating_point, transient
 
 DRIVE_SWING = 0.4        # ideal sources into the driver buffers (they regenerate the level)

@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import JlcError, paths
+from .. import JlcError, nproc, paths
 from ..flow.ngspice import corner as corner_of
 from ..views import datasheet as ds
 from ..views import libparse as lp
@@ -29,7 +29,6 @@ FANOUTS = (1, 2)
 RATE_FO = 1                    # fan-out of the maximum-rate benches
 SHARE = 0.8                    # the output must reach this share of the stated swing
 KIT_LOAD_CELL, KIT_LOAD_PIN = "sg13g2_buf_1", "A"   # the kit's counterpart of one jlc_cml_buf load
-MAX_JOBS = 3                   # the machine is shared: at most three simulations at once
 MOS_CORNER = {"typ_1p20V_25C": "mos_tt", "slow_1p08V_125C": "mos_ss"}
 
 
@@ -126,13 +125,13 @@ def measure(job: tuple) -> dict:
     return res | {"seconds": time.monotonic() - t0}
 
 
-def measure_all(lib: str, schematic: bool, jobs: int = MAX_JOBS, log=print) -> dict:
+def measure_all(lib: str, schematic: bool, jobs: int | None = None, log=print) -> dict:
     """(cell, corner) -> results, on a pool of at most `jobs` processes (slowest first)."""
     root = paths.BUILD / "cml" / "report" / ("schematic" if schematic else "extracted")
     order = ["cml_dff", *[n for n in NAMES if n != "cml_dff"]]
     todo = [(n, c, lib, root / n / c) for n in order for c in CORNERS]
     out, t0 = {}, time.monotonic()
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS, len(todo)))) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs or nproc(), len(todo)))) as pool:
         futures = [pool.submit(measure, j) for j in todo]
         for k, f in enumerate(as_completed(futures), 1):
             r = f.result()
@@ -502,7 +501,7 @@ def results_path(schematic: bool) -> Path:
     return paths.BUILD / "cml" / "report" / f"results_{'schematic' if schematic else 'extracted'}.json"
 
 
-def run(schematic: bool = False, jobs: int = MAX_JOBS, draw: bool = True, log=print) -> dict:
+def run(schematic: bool = False, jobs: int | None = None, draw: bool = True, log=print) -> dict:
     lib = library(schematic, draw)
     res = measure_all(lib, schematic, jobs, log)
     p = results_path(schematic)

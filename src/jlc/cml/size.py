@@ -12,13 +12,12 @@ schematics carry the numbers of sizes.json.
 """
 import itertools
 import json
-import math
 import re
 from pathlib import Path
 
 from .. import JlcError, paths
 from ..views.common import write_atomic
-from . import HERE, NAMES, get, subckts
+from . import HERE, NAMES, get
 from . import benches
 from .layout.block import finger_count
 from .sim import CORNERS

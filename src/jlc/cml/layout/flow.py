@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from ... import JlcError, paths
+from ... import JlcError, nproc, paths
 from ...flow import klayout, magic, netgen
 from ...layout.render import PAINT_ORDER
 from ...views.cdl import to_cdl
@@ -145,12 +145,12 @@ def pex_paths(names) -> dict[str, Path]:
     return pex
 
 
-def run_all(names, jobs: int = 3) -> dict[str, Signoff]:
+def run_all(names, jobs: int | None = None) -> dict[str, Signoff]:
     """run() for every block in `names`, `jobs` processes at a time (each block has its
     own build folder)."""
     from concurrent.futures import ProcessPoolExecutor
     names = list(names)
-    with ProcessPoolExecutor(max(1, min(jobs, len(names)))) as ex:
+    with ProcessPoolExecutor(max(1, min(jobs or nproc(), len(names)))) as ex:
         return dict(zip(names, ex.map(run, names)))
 
 
@@ -253,7 +253,7 @@ def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = Non
 SWING_MIN = 0.300           # single-ended, the issue's target
 
 
-def functions(names, corners=CORNERS, jobs: int = 3) -> list[Function]:
+def functions(names, corners=CORNERS, jobs: int | None = None) -> list[Function]:
     """extracted_function for every block in `names` at every corner, in parallel; the
     extracted netlists are made (drawn) first, once."""
     from concurrent.futures import ProcessPoolExecutor
@@ -261,5 +261,5 @@ def functions(names, corners=CORNERS, jobs: int = 3) -> list[Function]:
     jobs_ = [(n, c, {k: pex[k] for k in dict.fromkeys(("cml_bias", "cml_buf", n))}) for n in names for c in corners]
     if not jobs_:
         return []
-    with ProcessPoolExecutor(max(1, min(jobs, len(jobs_)))) as ex:
+    with ProcessPoolExecutor(max(1, min(jobs or nproc(), len(jobs_)))) as ex:
         return list(ex.map(extracted_function, *zip(*jobs_)))

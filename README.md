@@ -9,7 +9,8 @@ abuts its neighbours; `reports/signoff.md` holds the measured results.
 ## Two commands
 ```
 make         # venv + package, copy the reference documents, draw/extract/check every cell,
-             # write the views (LEF, Verilog, CDL, docs/template.md), abutment array, report
+             # write the views (LEF, Verilog, CDL, docs/template.md), abutment array, Liberty, report;
+             # the CML blocks: draw/extract/check, extracted function, views, reports/cml.md
 make test    # the test suite (draws the cells itself, runs every check and its damaged-copy twin)
 make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS, kit comparison): reports/block.md
 ```
@@ -19,8 +20,10 @@ are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does 
 one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
 `jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
-`jlc cml-draw` (draws and checks the CML blocks laid out so far: bias, buf), `jlc cml-views`
-(their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef, and Verilog in views/verilog/jlc_sg13g2_cml.v).
+`jlc cml-draw` (draws the seven CML blocks: Magic and kit DRC, netgen and kit LVS, extracted function
+and swing at typ and slow), `jlc cml-views` (their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef,
+and Verilog in views/verilog/jlc_sg13g2_cml.v) and `jlc cml-report` (measures the extracted blocks:
+`reports/cml.md` and `docs/datasheets/jlc_cml_*.md` beside the nearest kit cells); `make cml` runs the last three.
 `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
 OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated within 10 %).
 
@@ -48,10 +51,11 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 | `views/` | committed LEF, Verilog, CDL and Liberty for three corners (rebuilt by `make`, compared in `make test`) |
 | `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
 | `src/jlc/block/` | `jlc block`: `flow.tcl` (OpenROAD on our rows, policy taps, fillers, routing, timing), DEF+GDS merge, checkers, `reports/block.md`; the block netlist and constraints in `tests/cases/`, its tests in `tests/test_08_block.py` |
-| `src/jlc/cml/` | CML cells (issue 6, in progress): hand-written schematics, benches (swing, tail, headroom, divide-by-two), `jlc cml-size`; `layout/` draws the blocks (bias and buf so far), `jlc cml-draw` |
+| `src/jlc/cml/` | CML blocks: hand-written schematics, benches (swing, tail, headroom, delay, bit rate, divide-by-two), `jlc cml-size`; `layout/` draws all seven (`jlc cml-draw`), `views.py` (`jlc cml-views`), `report.py` (`jlc cml-report`) |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views |
+| `reports/cml.md`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks; the sizing search at schematic level |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
@@ -59,6 +63,9 @@ Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_
 `slow_1p08V_125C`, `fast_1p32V_m40C`. Cells: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, xor2_1 (static, 12 T),
 xor2tg_1 (transmission gate, 6 T), mux2i_1 (transmission-gate inverting mux), tiehi, tielo, tap,
 fill_1/2/4 (all `jlc_`).
+CML blocks (library `jlc_sg13g2_cml`, LEF CLASS BLOCK, VDD = 1.2 V, differential pins X/XN,
+every tail mirrored from `jlc_cml_bias`'s VBN, whose reference current IREF comes from outside):
+cml_bias, cml_buf, cml_and2, cml_xor2, cml_mux2, cml_latch, cml_dff. No Liberty for them (why: reports/cml.md).
 
 Metal2 inside cells: poly never crosses a guard ring, so where nets must swap sides between the
 NMOS and PMOS rows (the select and its inverse in mux2i_1, B/Bn and A in xor2tg_1, the inputs and
