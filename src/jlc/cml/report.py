@@ -473,8 +473,13 @@ def rate_section(name: str, results: dict) -> list[str]:
             "1010 pattern on the slowest data arc" + (" (CK high)" if cell.sequential else ""))
     kit_note = (" The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own "
                 "delay and setup time within the period." if cell.sequential else "")
+    target = ""
+    if cell.sequential == "dff":     # the toggle target asks Q >= 300 mV, not 80 % of the swing
+        target = " With Q at least {:g} mV instead (the issue's target criterion): {}.".format(
+            size.SWING_MIN * 1e3, ", ".join(f"{rate_text(results[(name, c)]['rate_target'], cell)} at {c}"
+                                            for c in CORNERS))
     return out + ["", f"Ours: {what}, fan-out {RATE_FO}, output swing at least {SHARE:.0%} of the stated "
-                      f"swing (reports/cml.md).{kit_note}", ""]
+                      f"swing (reports/cml.md).{target}{kit_note}", ""]
 
 
 def power_section(name: str, results: dict) -> list[str]:

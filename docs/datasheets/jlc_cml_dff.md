@@ -56,7 +56,7 @@ Ours at fan-out n = n jlc_cml_buf inputs, input from a jlc_cml_buf driver. Kit: 
 | typ_1p20V_25C | 5.86 GHz toggle (CK (divide-by-two)) | 488 | CLK min pulse width 208.0 ps high + 224.7 ps low at slew 0.0833 ns: at most 2.31 GHz clock |
 | slow_1p08V_125C | 4.43 GHz toggle (CK (divide-by-two)) | 377 | CLK min pulse width 262.5 ps high + 296.1 ps low at slew 0.0824 ns: at most 1.79 GHz clock |
 
-Ours: divide-by-two, QN fed back to D, every rate up to it divides, fan-out 1, output swing at least 80% of the stated swing (reports/cml.md). The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own delay and setup time within the period.
+Ours: divide-by-two, QN fed back to D, every rate up to it divides, fan-out 1, output swing at least 80% of the stated swing (reports/cml.md). With Q at least 300 mV instead (the issue's target criterion): 7.41 GHz toggle at typ_1p20V_25C, 5.39 GHz toggle at slow_1p08V_125C. The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own delay and setup time within the period.
 
 ## Power, uW
 
