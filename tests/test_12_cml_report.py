@@ -232,3 +232,15 @@ def test_kit_power_grows_with_the_rate_and_needs_an_arc():
     assert p1 > leak and p2 - leak == pytest.approx(2 * (p1 - leak))
     # damaged: no internal power for that pin in the kit data -> no figure, not a made-up one
     assert report.kit_power(kit | {"power": []}, get("cml_and2"), TYP, rate, 0.03) is None
+
+
+def test_pair_caps_see_an_unmatched_half(lib):
+    """The symmetry table reads the extracted netlist: 5 fF more on Z shows as a difference of
+    about 5 fF between Z and ZN (damaged copy), and the two halves of A stay as they were."""
+    buf = get("cml_buf")
+    good = {p["pair"]: p for p in report.pair_caps(buf, lib)}
+    bad_lib = edit(lib, "jlc_cml_buf", lambda t: t.replace("\n.ends", "\nCEXTRA Z VSS 5f\n.ends", 1))
+    bad = {p["pair"]: p for p in report.pair_caps(buf, bad_lib)}
+    assert bad["Z/ZN"]["c"] - good["Z/ZN"]["c"] == pytest.approx(5e-15)
+    assert bad["Z/ZN"]["cn"] == good["Z/ZN"]["cn"] and bad["A/AN"] == good["A/AN"]
+    assert report.net_caps("C1 A B 1.5f\nC2 A VSS 0.5p\n") == pytest.approx({"A": 501.5e-15, "B": 1.5e-15, "VSS": 500e-15})

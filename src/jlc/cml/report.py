@@ -92,6 +92,30 @@ def divider_rate(c: str, lib: str, floor: float, work: Path) -> dict:
             "fails_at": r.get("fails_at")}
 
 
+SI = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+
+
+def net_caps(text: str) -> dict[str, float]:
+    """Net -> the extracted capacitance on it (F): every C card, ground and coupling, counted
+    on each of its two nets."""
+    caps = {}
+    for w in (line.split() for line in text.splitlines()):
+        if len(w) >= 4 and w[0][0] in "Cc":
+            v = w[3].lower()
+            value = float(v[:-1]) * SI[v[-1]] if v[-1] in SI else float(v)
+            for n in w[1:3]:
+                caps[n] = caps.get(n, 0.0) + value
+    return caps
+
+
+def pair_caps(cell, lib: str) -> list[dict]:
+    """The extracted capacitance of the two halves of every differential pin pair: how
+    symmetric the routing of each pair is, measured (schematics carry no wiring)."""
+    caps = net_caps(subckts(lib)[cell.full_name])
+    return [{"pair": f"{p}/{p}N", "c": caps.get(p, 0.0), "cn": caps.get(p + "N", 0.0)}
+            for p in (*cell.inputs, *cell.outputs)]
+
+
 def measure(job: tuple) -> dict:
     """Every figure of one cell at one corner (a process-pool worker)."""
     name, c, lib, work = job
@@ -108,7 +132,8 @@ def measure(job: tuple) -> dict:
     res |= {"swing": swing, "swing_from": "transient" if cell.sequential == "dff" else "operating point",
             "tail_ua": st.tail_ua, "tail_per_stage_ua": st.tail_per_stage_ua,
             "stages": len(benches.tail_stages(cell, lib)),
-            "headroom": room | {"card": device_card(lib, name, room["device"])}}
+            "headroom": room | {"card": device_card(lib, name, room["device"])},
+            "pair_caps": pair_caps(cell, lib)}
     res["delays"] = [{"arc": a.label, "pin": a.pin, "when": a.when, "kind": a.kind, "fo": fo,
                       **benches.delay(cell, a, c, lib, fo, work)}
                      for a in benches.arcs(cell) for fo in FANOUTS]
@@ -255,6 +280,7 @@ def render(results: dict, schematic: bool) -> str:
     out += ["", "jlc_cml_bias: IREF " + f"{benches.IREF * 1e6:g} uA; " + "; ".join(
         f"{c}: VBN {r['vbn'] * 1e3:.0f} mV, power {r['power_uw']:.0f} uW (VDD x IREF)" for c, r in zip(CORNERS, b)), ""]
     out += targets(results)
+    out += symmetry(results)
     out += ["## Delay of every arc (ps: rise / fall / mean)", "",
             "| cell | arc | corner | input transition (ps) | FO1 | FO2 |", "|---|---|---|---|---|---|"]
     for n in NAMES[1:]:
@@ -267,6 +293,20 @@ def render(results: dict, schematic: bool) -> str:
                            f"{ps(d2['rise'])} / {ps(d2['fall'])} / {ps(d2['mean'])} |")
     out += [""] + liberty_statement()
     return "\n".join(out).rstrip() + "\n"
+
+
+def symmetry(results: dict) -> list[str]:
+    """Extracted capacitance of both halves of every differential pin pair (corner-free)."""
+    out = ["## Symmetry of the differential halves", "",
+           "Extracted capacitance (fF, ground and coupling, Magic) of each half of every differential pin "
+           "pair in the block's own netlist; the difference is what the routing leaves unmatched.", "",
+           "| cell | pair | true half (fF) | complement (fF) | difference |", "|---|---|---|---|---|"]
+    for n in NAMES[1:]:
+        for p in results[(n, CORNERS[0])].get("pair_caps", []):
+            c, cn = p["c"] * 1e15, p["cn"] * 1e15
+            diff = f"{abs(c - cn) / max(c, cn):.0%}" if max(c, cn) > 0 else "-"
+            out.append(f"| jlc_{n} | {p['pair']} | {c:.2f} | {cn:.2f} | {diff} |")
+    return out + [""]
 
 
 def targets(results: dict) -> list[str]:
