@@ -212,3 +212,20 @@ def test_row_cell_cdl_unchanged():
     from jlc import cells
     from jlc.views.cdl import library_cdl
     assert library_cdl(cells.all_cells()) == (paths.VIEWS / "cdl" / "jlc_sg13g2.cdl").read_text()
+
+
+def test_pairs_are_common_centroid():
+    """Every pair is drawn ABBA: both devices have as many fingers, at the same mean
+    position (common centroid); a damaged order (AABB) fails the same measure."""
+    from jlc.cml.layout.cells import pair_nets
+
+    def centroid_offset(nets):
+        gates = nets[1::2]
+        pos = {g: [k for k, x in enumerate(gates) if x == g] for g in set(gates) - {None}}
+        a, b = pos["A"], pos["B"]
+        return len(a) - len(b), sum(a) / len(a) - sum(b) / len(b)
+
+    for k in (1, 2, 3):
+        assert centroid_offset(pair_nets(k, "A", "B", "DA", "DB", "S")) == (0, 0.0)
+    damaged = ["S", "A", "DA", "A", "S", "B", "DB", "B", "S"]
+    assert centroid_offset(damaged) != (0, 0.0)

@@ -21,7 +21,10 @@ SIDE = R.RING_C + R.RING_CLEAR + R.PAD_X + PAD_HALF    # ring edge to a row's Ac
 def pair_nets(k: int, ga: str = "A", gb: str = "AN", da: str = "ZN", db: str = "Z",
               s: str = "T") -> list[str]:
     """ABBA x k: gates A B B A ..., contacts between them: the source s between unlike
-    gates, the drain of the like pair between like gates (da for ga, db for gb)."""
+    gates, the drain of the like pair between like gates (da for ga, db for gb).  Common
+    centroid: both devices see the same gradient, the issue's matching.  (Drain-sharing
+    units, S A D A S B D B, put less diffusion on the drains and measured faster in the
+    extracted divider, but with two fingers a device they are not matched.)"""
     gates = [ga, gb, gb, ga] * k
     drain = {ga: da, gb: db}
     nets = [drain[gates[0]]]
@@ -64,7 +67,7 @@ def build_buf() -> Block:
     cx = pair.cols("Z")[len(pair.cols("Z")) // 2]        # the pair's centre column
     y_t = on_grid(tail.y1 + R.TRUNK_LIFT)
     y_zn = on_grid(pair.comb_y("up")[1] + R.TRUNK_LIFT)
-    y_z = on_grid(y_zn + R.LANE)
+    y_z = on_grid(y_zn + R.OUT_LANE)
     ring_y1 = on_grid(y_z + G.HV + T.V1_ENDCAP + R.RING_CLEAR + R.RING_BARE)
     res_y0 = on_grid(ring_y1 + R.RES_RING)
     dx = (R.RES_W + R.RES_GAP) / 2
@@ -73,12 +76,11 @@ def build_buf() -> Block:
     # tail: sources to the ring, drains up to the T trunk
     for x in tail.cols("VSS"):
         rects.append(tail.strip(x, "VSS", R.RING_C / 2, tail.y1))
-    t_xs = tail.cols("T") + pair.cols("T")
     for x in tail.cols("T"):
-        rects += [tail.strip(x, "T", tail.y0, y_t), *G.via("T", x, y_t)]
+        rects.append(tail.strip(x, "T", tail.y0, y_t))
     for x in pair.cols("T"):
-        rects += [pair.strip(x, "T", y_t, pair.y1), *G.via("T", x, y_t)]
-    rects.append(G.m2_h("T", min(t_xs), max(t_xs), y_t))
+        rects.append(pair.strip(x, "T", y_t, pair.y1))
+    _trunk(rects, "T", tail.cols("T") + pair.cols("T"), y_t)
     # outputs: ZN columns to a trunk, Z column straight up, then each to its load
     zn_xs = pair.cols("ZN")
     for x in zn_xs:
@@ -181,18 +183,30 @@ def _check_pair(cell: str, a, b) -> None:
 
 
 def _trunk(rects: list, net: str, xs: list[float], y: float) -> None:
+    """A Metal2 trunk at y joining Metal1 strips at xs: a Via1 on each strip, except a strip
+    closer than VIA_STEP to the last Via1, which joins it by a Metal1 bar (two rows of
+    different pitch can put a column of each almost on top of the other); strips all that
+    close need no trunk."""
     xs = sorted(set(xs))
+    hy = G.HV + T.V1_ENDCAP
+    if xs[-1] - xs[0] < R.VIA_STEP:     # all within one Via1's reach: Metal1 alone joins them
+        rects.append(Rect("m1", xs[0] - R.STRIP_W / 2, y - hy, xs[-1] + R.STRIP_W / 2, y + hy, net))
+        return
+    vias = []
     for x in xs:
+        if vias and x - vias[-1] < R.VIA_STEP:
+            rects.append(Rect("m1", vias[-1], y - hy, x + R.STRIP_W / 2, y + hy, net))
+            continue
+        vias.append(x)
         rects += G.via(net, x, y)
-    if len(xs) > 1:
-        rects.append(G.m2_h(net, xs[0], xs[-1], y))
+    rects.append(G.m2_h(net, xs[0], xs[-1], y))
 
 
 def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict]:
     """A two-level CML block from its schematic: the tail row at the bottom, the lower
     (directly driven) pair above it, the upper pair(s) above that side by side, both loads
-    above the ring.  Every pair is ABBA interdigitated; devices ML1/ML2 (lower), MU*/MH*
-    (upper, grouped by their common source), MT (tail), RL1/RL2 (loads on the outputs).
+    above the ring.  Every pair is ABBA interdigitated (pair_nets); devices ML1/ML2 (lower),
+    MU*/MH* (upper, grouped by their common source), MT (tail), RL1/RL2 (loads on the outputs).
 
     Metal1 runs vertically (contact strips, risers), Metal2 horizontally (trunks, pin
     lines): trunk lanes between the rows, gate pads at the row ends.  An upper pair gated
@@ -265,7 +279,7 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     for r in rows:
         r.y0 = on_grid(lane_b + R.TRUNK_LIFT + R.COMB_H + R.COMB_GAP)
     y_on = on_grid(max(r.comb_y("up")[1] for r in rows) + R.TRUNK_LIFT)
-    y_o = on_grid(y_on + R.LANE)
+    y_o = on_grid(y_on + R.OUT_LANE)
     lane_top = {outn: y_on, out: y_o}
 
     # --- horizontal placement: centred on x = 0, shifted onto the block at the end --------

@@ -25,6 +25,10 @@ ROW_GAP = 0.60                # Activ to Activ between two devices in one row (>
 # --- Metal ----------------------------------------------------------------------------
 STRIP_W = T.CONT              # Metal1 over a Cont column (M1.a)
 LANE = T.M2_LANE              # Metal2 trunk pitch (M2.a + M2.b)
+VIA_STEP = T.VIA1 + 0.22      # closest Via1 pair on one trunk: V1.b 0.22 (their Metal1
+                              # landings, 0.22 wide, then keep M1.b 0.18 too)
+OUT_LANE = 2 * LANE           # the two output trunks (true and complement): a lane apart, their
+                              # coupling (Miller: twice over) slowed the extracted divider
 TRUNK_LIFT = 0.35             # first trunk centre above the comb it clears
 
 # --- rppd loads (Magic type pres; Rppd.a, Rppd.c, Sal.c/Sal.d, EXTB.c) ---------------

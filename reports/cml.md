@@ -6,8 +6,8 @@ Measured on the **extracted netlists** of every block (Magic: devices from the d
 
 | corner | VDD (V) | temperature (C) | MOS models | rppd | IREF into jlc_cml_bias | driver output at the cell's pins: single-ended swing (mV) | 20-80 % differential transition (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 614 - 667 | 31.5 - 83.3 |
-| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 556 - 605 | 31.5 - 82.4 |
+| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 615 - 668 | 31.0 - 82.9 |
+| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 557 - 605 | 31.0 - 82.0 |
 
 - Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an ideal differential source of 400 mV single-ended swing (below VDD) with 10 ps edges (1010 patterns: edges of min(10 ps, bit/4)); the drivers set the swing and transition time the cell sees (table above; each arc's own transition time is in the delay table).
 - Fan-out n: n jlc_cml_buf inputs on each output pair (their outputs unloaded). Maximum rate at fan-out 1; in the divider the flip-flop's own D input (QN fed back) is that one load, with no buffer added.
@@ -23,62 +23,87 @@ Swing: single-ended, the stated swing of each cell at that corner. Delay: the sl
 
 | cell | corner | swing (mV) | tail per stage / total (uA) | power (uW) | delay FO1 (ps) | delay FO2 (ps) | max rate (output swing there, mV) | stack headroom |
 |---|---|---|---|---|---|---|---|---|
-| jlc_cml_buf | typ_1p20V_25C | 701 | 270 / 270 (1 stage) | 324 | 30.7 (30.6 / 30.9) A -> Z | 45.0 (44.9 / 45.2) A -> Z | 10.98 Gb/s (561; A -> Z) | -139 mV X6 (d ZN, g A, s T) |
-| jlc_cml_buf | slow_1p08V_125C | 638 | 242 / 242 (1 stage) | 262 | 33.5 (33.2 / 33.8) A -> Z | 48.4 (48.0 / 48.7) A -> Z | 9.91 Gb/s (516; A -> Z) | -87 mV X6 (d ZN, g A, s T) |
-| jlc_cml_and2 | typ_1p20V_25C | 700 | 237 / 237 (1 stage) | 285 | 46.8 (57.6 / 36.0) B -> Z when A | 63.0 (75.5 / 50.5) B -> Z when A | 8.07 Gb/s (570; B -> Z when A) | -328 mV X7 (d T, g B, s a_558_1876#) |
-| jlc_cml_and2 | slow_1p08V_125C | 633 | 178 / 178 (1 stage) | 192 | 51.1 (65.2 / 37.0) B -> Z when A | 68.2 (85.9 / 50.4) B -> Z when A | 6.35 Gb/s (570; B -> Z when A) | -301 mV X7 (d T, g B, s a_558_1876#) |
-| jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 54.1 (54.4 / 53.7) B -> Z when !A | 72.5 (71.8 / 73.2) B -> Z when A | 7.04 Gb/s (499; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
-| jlc_cml_xor2 | slow_1p08V_125C | 462 | 178 / 178 (1 stage) | 192 | 61.1 (61.1 / 61.1) B -> Z when A | 80.6 (80.3 / 81.0) B -> Z when A | 6.57 Gb/s (375; B -> Z when A) | -301 mV X11 (d T, g B, s a_780_976#) |
-| jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 56.6 (57.3 / 55.9) S -> Z when !A0&A1 | 74.7 (75.5 / 74.0) S -> Z when !A0&A1 | 7.04 Gb/s (498; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
-| jlc_cml_mux2 | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 63.5 (63.9 / 63.1) S -> Z when !A0&A1 | 82.9 (83.4 / 82.5) S -> Z when !A0&A1 | 6.35 Gb/s (377; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
-| jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 74.8 (74.8 / 74.8) CK -> Q | 92.9 (92.9 / 93.0) CK -> Q | 6.80 Gb/s (503; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
-| jlc_cml_latch | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 84.1 (84.1 / 84.2) CK -> Q | 104.0 (103.9 / 104.1) CK -> Q | 6.35 Gb/s (379; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
-| jlc_cml_dff | typ_1p20V_25C | 610 | 251 / 491 (2 stages) | 590 | 75.8 (75.8 / 75.8) CK -> Q | 94.2 (94.2 / 94.2) CK -> Q | 5.86 GHz toggle (488; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
-| jlc_cml_dff | slow_1p08V_125C | 471 | 206 / 389 (2 stages) | 420 | 86.6 (86.6 / 86.6) CK -> Q | 107.3 (107.2 / 107.3) CK -> Q | 4.43 GHz toggle (377; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_buf | typ_1p20V_25C | 701 | 270 / 270 (1 stage) | 324 | 30.5 (30.3 / 30.6) A -> Z | 44.8 (44.6 / 45.0) A -> Z | 10.98 Gb/s (565; A -> Z) | -139 mV X7 (d ZN, g A, s T) |
+| jlc_cml_buf | slow_1p08V_125C | 638 | 242 / 242 (1 stage) | 262 | 33.2 (32.9 / 33.5) A -> Z | 48.1 (47.8 / 48.4) A -> Z | 9.91 Gb/s (521; A -> Z) | -87 mV X7 (d ZN, g A, s T) |
+| jlc_cml_and2 | typ_1p20V_25C | 700 | 237 / 237 (1 stage) | 285 | 46.3 (57.1 / 35.5) B -> Z when A | 62.5 (75.0 / 50.0) B -> Z when A | 8.35 Gb/s (564; B -> Z when A) | -328 mV X7 (d T, g B, s a_558_1876#) |
+| jlc_cml_and2 | slow_1p08V_125C | 633 | 178 / 178 (1 stage) | 192 | 50.5 (64.5 / 36.5) B -> Z when A | 67.6 (85.2 / 50.0) B -> Z when A | 6.35 Gb/s (574; B -> Z when A) | -301 mV X7 (d T, g B, s a_558_1876#) |
+| jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 52.3 (52.6 / 52.0) B -> Z when !A | 70.9 (70.2 / 71.6) B -> Z when A | 7.28 Gb/s (498; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_xor2 | slow_1p08V_125C | 462 | 178 / 178 (1 stage) | 192 | 59.3 (59.3 / 59.3) B -> Z when A | 79.0 (78.7 / 79.3) B -> Z when A | 6.80 Gb/s (375; B -> Z when A) | -301 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 54.8 (55.5 / 54.1) S -> Z when !A0&A1 | 73.1 (73.8 / 72.4) S -> Z when !A0&A1 | 7.28 Gb/s (498; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_mux2 | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 61.6 (62.0 / 61.3) S -> Z when !A0&A1 | 81.2 (81.6 / 80.8) S -> Z when !A0&A1 | 6.57 Gb/s (376; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 72.0 (72.0 / 72.0) CK -> Q | 90.2 (90.1 / 90.3) CK -> Q | 7.28 Gb/s (494; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_latch | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 81.1 (81.0 / 81.1) CK -> Q | 101.0 (100.9 / 101.1) CK -> Q | 6.57 Gb/s (381; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_dff | typ_1p20V_25C | 613 | 251 / 491 (2 stages) | 590 | 73.0 (73.0 / 72.9) CK -> Q | 91.4 (91.4 / 91.4) CK -> Q | 6.10 GHz toggle (491; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_dff | slow_1p08V_125C | 475 | 206 / 389 (2 stages) | 420 | 83.5 (83.5 / 83.4) CK -> Q | 104.1 (104.1 / 104.2) CK -> Q | 4.50 GHz toggle (380; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
 
 jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 524 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 547 mV, power 54 uW (VDD x IREF)
 
 Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout.
 
-- typ_1p20V_25C: toggle with Q at least 300 mV 7.41 GHz toggle (Q 302 mV there; target 10) **NOT met**, tail per stage 251 uA (at most 300) **met**, swing 610 mV (at least 300) **met**
-- slow_1p08V_125C: toggle with Q at least 300 mV 5.39 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 471 mV (at least 300) **met**
+- typ_1p20V_25C: toggle with Q at least 300 mV 7.84 GHz toggle (Q 300 mV there; target 10) **NOT met**, tail per stage 251 uA (at most 300) **met**, swing 613 mV (at least 300) **met**
+- slow_1p08V_125C: toggle with Q at least 300 mV 5.69 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 475 mV (at least 300) **met**
+
+## Symmetry of the differential halves
+
+Extracted capacitance (fF, ground and coupling, Magic) of each half of every differential pin pair in the block's own netlist; the difference is what the routing leaves unmatched.
+
+| cell | pair | true half (fF) | complement (fF) | difference |
+|---|---|---|---|---|
+| jlc_cml_buf | A/AN | 0.88 | 0.85 | 4% |
+| jlc_cml_buf | Z/ZN | 1.15 | 1.52 | 25% |
+| jlc_cml_and2 | A/AN | 0.83 | 0.85 | 3% |
+| jlc_cml_and2 | B/BN | 0.84 | 0.88 | 4% |
+| jlc_cml_and2 | Z/ZN | 3.10 | 1.27 | 59% |
+| jlc_cml_xor2 | A/AN | 1.39 | 1.23 | 11% |
+| jlc_cml_xor2 | B/BN | 0.89 | 0.98 | 10% |
+| jlc_cml_xor2 | Z/ZN | 1.97 | 1.87 | 5% |
+| jlc_cml_mux2 | A0/A0N | 0.78 | 0.65 | 16% |
+| jlc_cml_mux2 | A1/A1N | 0.78 | 0.66 | 14% |
+| jlc_cml_mux2 | S/SN | 1.00 | 0.89 | 11% |
+| jlc_cml_mux2 | Z/ZN | 1.62 | 1.98 | 18% |
+| jlc_cml_latch | D/DN | 0.79 | 0.69 | 13% |
+| jlc_cml_latch | CK/CKN | 1.04 | 0.92 | 11% |
+| jlc_cml_latch | Q/QN | 2.95 | 3.06 | 4% |
+| jlc_cml_dff | D/DN | 0.79 | 0.67 | 15% |
+| jlc_cml_dff | CK/CKN | 3.24 | 3.11 | 4% |
+| jlc_cml_dff | Q/QN | 2.95 | 3.06 | 4% |
 
 ## Delay of every arc (ps: rise / fall / mean)
 
 | cell | arc | corner | input transition (ps) | FO1 | FO2 |
 |---|---|---|---|---|---|
-| jlc_cml_buf | A -> Z | typ_1p20V_25C | 53.4 | 30.6 / 30.9 / 30.7 | 44.9 / 45.2 / 45.0 |
-| jlc_cml_buf | A -> Z | slow_1p08V_125C | 51.0 | 33.2 / 33.8 / 33.5 | 48.0 / 48.7 / 48.4 |
-| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.9 | 34.3 / 33.6 / 34.0 | 49.7 / 49.6 / 49.7 |
-| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 55.5 | 57.6 / 36.0 / 46.8 | 75.5 / 50.5 / 63.0 |
-| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.6 | 39.1 / 37.6 / 38.3 | 56.8 / 55.4 / 56.1 |
-| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 53.7 | 65.2 / 37.0 / 51.1 | 85.9 / 50.4 / 68.2 |
-| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.5 | 32.5 / 32.9 / 32.7 | 48.1 / 48.6 / 48.3 |
-| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 42.4 | 32.7 / 32.4 / 32.6 | 48.4 / 48.1 / 48.2 |
-| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 52.6 | 54.4 / 53.7 / 54.1 | 73.0 / 72.0 / 72.5 |
-| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.6 | 53.6 / 54.5 / 54.0 | 71.8 / 73.2 / 72.5 |
-| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 41.9 | 36.3 / 36.9 / 36.6 | 54.0 / 54.6 / 54.3 |
-| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 41.8 | 36.8 / 36.2 / 36.5 | 54.5 / 53.9 / 54.2 |
-| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 51.7 | 61.1 / 61.1 / 61.1 | 80.9 / 80.4 / 80.6 |
-| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 51.7 | 61.1 / 61.1 / 61.1 | 80.3 / 81.0 / 80.6 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 34.3 | 35.5 / 34.5 / 35.0 | 51.3 / 50.0 / 50.7 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 34.1 | 34.0 / 35.7 / 34.8 | 49.6 / 50.9 / 50.3 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 34.3 | 35.5 / 34.6 / 35.0 | 51.3 / 50.0 / 50.7 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 34.1 | 34.0 / 35.8 / 34.9 | 49.6 / 51.1 / 50.3 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 53.9 | 55.8 / 57.3 / 56.5 | 73.8 / 75.6 / 74.7 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 53.9 | 57.3 / 55.9 / 56.6 | 75.5 / 74.0 / 74.7 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 33.1 | 38.9 / 38.9 / 38.9 | 56.7 / 56.3 / 56.5 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 33.0 | 38.0 / 39.7 / 38.9 | 55.5 / 57.4 / 56.5 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 33.1 | 38.9 / 39.0 / 38.9 | 56.7 / 56.3 / 56.5 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 33.1 | 38.0 / 39.8 / 38.9 | 55.5 / 57.4 / 56.4 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 52.6 | 63.1 / 63.8 / 63.5 | 82.4 / 83.4 / 82.9 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 52.6 | 63.9 / 63.1 / 63.5 | 83.4 / 82.5 / 82.9 |
-| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 32.7 | 52.7 / 52.9 / 52.8 | 68.7 / 67.7 / 68.2 |
-| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 51.2 | 74.8 / 74.8 / 74.8 | 92.9 / 93.0 / 92.9 |
-| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 32.2 | 57.1 / 58.0 / 57.5 | 74.6 / 74.4 / 74.5 |
-| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 51.2 | 84.1 / 84.2 / 84.1 | 103.9 / 104.1 / 104.0 |
-| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 83.3 | 75.8 / 75.8 / 75.8 | 94.2 / 94.2 / 94.2 |
-| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.4 | 86.6 / 86.6 / 86.6 | 107.2 / 107.3 / 107.3 |
+| jlc_cml_buf | A -> Z | typ_1p20V_25C | 52.9 | 30.3 / 30.6 / 30.5 | 44.6 / 45.0 / 44.8 |
+| jlc_cml_buf | A -> Z | slow_1p08V_125C | 50.5 | 32.9 / 33.5 / 33.2 | 47.8 / 48.4 / 48.1 |
+| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.3 | 33.8 / 33.1 / 33.4 | 49.2 / 49.2 / 49.2 |
+| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 55.0 | 57.1 / 35.5 / 46.3 | 75.0 / 50.0 / 62.5 |
+| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.0 | 38.5 / 37.0 / 37.7 | 56.2 / 54.8 / 55.5 |
+| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 53.2 | 64.5 / 36.5 / 50.5 | 85.2 / 50.0 / 67.6 |
+| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.0 | 30.9 / 31.3 / 31.1 | 46.6 / 47.1 / 46.8 |
+| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 41.8 | 31.2 / 30.8 / 31.0 | 47.0 / 46.6 / 46.8 |
+| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 52.1 | 52.6 / 52.0 / 52.3 | 71.3 / 70.4 / 70.9 |
+| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.1 | 51.9 / 52.7 / 52.3 | 70.2 / 71.6 / 70.9 |
+| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 41.3 | 34.6 / 35.2 / 34.9 | 52.4 / 53.0 / 52.7 |
+| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 41.2 | 35.1 / 34.5 / 34.8 | 52.9 / 52.3 / 52.6 |
+| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 51.2 | 59.3 / 59.3 / 59.3 | 79.1 / 78.7 / 78.9 |
+| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 51.1 | 59.3 / 59.3 / 59.3 | 78.7 / 79.3 / 79.0 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 33.8 | 33.9 / 33.0 / 33.4 | 49.8 / 48.5 / 49.2 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 33.6 | 32.4 / 34.1 / 33.3 | 48.0 / 49.5 / 48.8 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 33.8 | 33.8 / 33.0 / 33.4 | 49.7 / 48.5 / 49.1 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 33.6 | 32.4 / 34.2 / 33.3 | 48.0 / 49.6 / 48.8 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 53.4 | 54.1 / 55.5 / 54.8 | 72.2 / 73.9 / 73.1 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 53.4 | 55.5 / 54.1 / 54.8 | 73.8 / 72.4 / 73.1 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 32.6 | 37.1 / 37.2 / 37.2 | 55.0 / 54.7 / 54.8 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 32.5 | 36.3 / 38.0 / 37.1 | 53.9 / 55.7 / 54.8 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 32.6 | 37.1 / 37.2 / 37.2 | 55.0 / 54.7 / 54.8 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 32.5 | 36.3 / 38.0 / 37.1 | 53.8 / 55.7 / 54.8 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 52.1 | 61.3 / 62.0 / 61.6 | 80.7 / 81.7 / 81.2 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 52.1 | 62.0 / 61.3 / 61.6 | 81.6 / 80.8 / 81.2 |
+| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 32.2 | 50.2 / 50.5 / 50.4 | 66.2 / 65.5 / 65.9 |
+| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 50.6 | 72.0 / 72.0 / 72.0 | 90.1 / 90.3 / 90.2 |
+| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 31.6 | 54.5 / 55.4 / 54.9 | 71.9 / 72.1 / 72.0 |
+| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 50.6 | 81.0 / 81.1 / 81.1 | 100.9 / 101.1 / 101.0 |
+| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 82.9 | 73.0 / 72.9 / 73.0 | 91.4 / 91.4 / 91.4 |
+| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.0 | 83.5 / 83.4 / 83.5 | 104.1 / 104.2 / 104.1 |
 
 ## Liberty
 
