@@ -71,7 +71,7 @@ def test_size_mismatch_is_found():
 
 def test_sizes_json_states_whether_targets_are_met():
     # sizes.json and the report's verdict must agree
-    met = "**Targets met**" in size.REPORT.read_text()
+    met = "**Targets met at schematic level**" in size.REPORT.read_text()
     assert committed_sizes()["meets"] is met
 
 
