@@ -29,7 +29,6 @@ FANOUTS = (1, 2)
 RATE_FO = 1                    # fan-out of the maximum-rate benches
 SHARE = 0.8                    # the output must reach this share of the stated swing
 KIT_LOAD_CELL, KIT_LOAD_PIN = "sg13g2_buf_1", "A"   # the kit's counterpart of one jlc_cml_buf load
-MOS_CORNER = {"typ_1p20V_25C": "mos_tt", "slow_1p08V_125C": "mos_ss"}
 
 
 # ---- netlists ---------------------------------------------------------------------
@@ -190,11 +189,11 @@ def conditions(results: dict) -> list[str]:
            "driver output at the cell's pins: single-ended swing (mV) | 20-80 % differential transition (ps) |",
            "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
-        _, vdd, temp = corner_of(c)
+        mos, vdd, temp = corner_of(c)
         ds_ = [d for (n, cc), r in results.items() if cc == c for d in r.get("delays", [])]
         sw = [d["in_swing"] for d in ds_]
         sl = [d["in_slew"] for d in ds_]
-        out.append(f"| {c} | {vdd:g} | {temp:g} | {MOS_CORNER[c]} | {RES_CORNER} | {benches.IREF * 1e6:g} uA | "
+        out.append(f"| {c} | {vdd:g} | {temp:g} | {mos} | {RES_CORNER} | {benches.IREF * 1e6:g} uA | "
                    f"{min(sw) * 1e3:.0f} - {max(sw) * 1e3:.0f} | {ps(min(sl))} - {ps(max(sl))} |")
     out += ["",
             f"- Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an "

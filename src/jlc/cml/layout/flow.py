@@ -11,7 +11,7 @@ from ... import JlcError, nproc, paths
 from ...flow import klayout, magic, netgen
 from ...layout.render import PAINT_ORDER
 from ...views.cdl import to_cdl
-from .. import benches, get, schematic_text, subckts, uses
+from .. import benches, get, schematic_text, size, subckts, uses
 from ..sim import CORNERS, header, transient
 from . import build, extblock
 from .block import Block
@@ -250,7 +250,7 @@ def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = Non
     return Function(cell.full_name, corner, levels, exp, max(zs) - min(zs), wrong)
 
 
-SWING_MIN = 0.300           # single-ended, the target
+SWING_MIN = size.SWING_MIN  # single-ended, the target (one place: the sizing)
 
 
 def functions(names, corners=CORNERS, jobs: int | None = None) -> list[Function]:
