@@ -235,35 +235,6 @@ def toggle(cell_name: str, lib: str, corner_name: str, f_clk: float, fo: int, wo
             "divides": divides_by_two(xq, period, keep), "swing": max(win) - min(win)}
 
 
-def max_toggle(cell_name: str, lib: str, corner_name: str, stated_swing: float, fo: int, work: Path,
-               lo: float = 1e9, hi: float = 40e9, log=None, steps: int = 7,
-               min_swing: float | None = None) -> dict:
-    """Highest clock frequency where Q still divides and reaches 80 % of the stated swing
-    (bisection on a frequency the divider passes and one it fails)."""
-    floor = 0.8 * stated_swing if min_swing is None else min_swing
-    ok = lambda r: r["divides"] and r["swing"] >= floor
-    # a divider can fail at a low rate and pass above it (clock pair too slow to steer):
-    # the bisection starts from `lo` and states that case as f_max 0
-    rlo = toggle(cell_name, lib, corner_name, lo, fo, work)
-    if not ok(rlo):     # a result, not an error: the report and the sizer state it
-        return {"f_max": 0.0, "bounded": True, "at_max": rlo, "fails_at": lo}
-    rhi = toggle(cell_name, lib, corner_name, hi, fo, work)
-    if ok(rhi):
-        return {"f_max": hi, "bounded": False, "at_max": rhi}
-    best = rlo
-    for _ in range(steps):
-        mid = math.sqrt(lo * hi)
-        r = toggle(cell_name, lib, corner_name, mid, fo, work)
-        if log:
-            log(f"  {cell_name} {corner_name} {mid / 1e9:.2f} GHz: {'ok' if ok(r) else 'fails'} "
-                f"(swing {r['swing'] * 1e3:.0f} mV, {r['crossings']}/{r['expected']} crossings)")
-        if ok(r):
-            lo, best = mid, r
-        else:
-            hi = mid
-    return {"f_max": lo, "bounded": True, "at_max": best}
-
-
 def toggle_band(cell_name: str, lib: str, corner_name: str, freqs: list[float], min_swing: float,
                 fo: int, work: Path) -> dict:
     """The highest clock rate of `freqs` (ascending) up to which the divider divides at every
@@ -323,7 +294,7 @@ class Arc:
         return f"{self.pin} -> {self.out}{w}"
 
 
-def _truth(fn: str, values: dict) -> int:
+def truth(fn: str, values: dict) -> int:
     """A Verilog expression of the cells (&, |, ^, ~, c ? a : b) at 0/1 inputs."""
     py = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", fn).replace("~", "1^")
     return int(eval(py, {}, dict(values))) & 1
@@ -342,7 +313,7 @@ def arcs(cell: CmlCell) -> list[Arc]:
         others = [i for i in cell.inputs if i != pin]
         for bits in range(2 ** len(others)):
             st = {i: (bits >> k) & 1 for k, i in enumerate(others)}
-            if _truth(cell.function[out], st | {pin: 0}) != _truth(cell.function[out], st | {pin: 1}):
+            if truth(cell.function[out], st | {pin: 0}) != truth(cell.function[out], st | {pin: 1}):
                 found.append(Arc(pin, out, tuple((i, 1 if v else -1) for i, v in st.items())))
     return found
 

@@ -1,7 +1,6 @@
 """Draw a CML block with Magic, then its checks: Magic DRC, kit DRC, netgen LVS and the
 kit's KLayout LVS against the hand-written schematic (the dff's with its latch), the
 post-extraction swing of the buffer, and every logic block's extracted function."""
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -166,12 +165,6 @@ PHASE = 1.5e-9          # each input vector held this long; the output sampled a
 EDGE = 20e-12           # input ramps
 
 
-def _py(expr: str) -> str:
-    """A model's Verilog expression as Python: 'S ? A1 : A0' -> '(A1 if S else A0)'."""
-    m = re.fullmatch(r"\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*", expr)
-    return f"({m.group(2)} if {m.group(1)} else {m.group(3)})" if m else expr
-
-
 def sequence(name: str) -> list[tuple[dict, int | None]]:
     """Input vectors in order and the output Q/Z expected at the end of each (None: not
     checked).  Combinational: every input combination, from the Verilog model's
@@ -189,20 +182,8 @@ def sequence(name: str) -> list[tuple[dict, int | None]]:
     out_ = []
     for k in range(2 ** len(cell.inputs)):
         v = {i: (k >> b) & 1 for b, i in enumerate(cell.inputs)}
-        out_.append((v, int(eval(_py(fn).replace("&", " and ").replace("^", " ^ "), {}, dict(v))) & 1))
+        out_.append((v, benches.truth(fn, v)))
     return out_
-
-
-def _pwl(bits: list[int], hi: float, lo: float) -> str:
-    pts, t = [], 0.0
-    for k, b in enumerate(bits):
-        v = hi if b else lo
-        if k == 0:
-            pts.append(f"0 {v}")
-        else:
-            pts += [f"{t:.4g} {hi if bits[k - 1] else lo}", f"{t + EDGE:.4g} {v}"]
-        t += PHASE
-    return "PWL(" + " ".join(pts) + ")"
 
 
 @dataclass
@@ -228,12 +209,11 @@ def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = Non
     lib = benches.library({k: v.read_text() for k, v in pex.items()})
     _, vdd = header(corner, name)
     seq = sequence(name)
-    hi, lo = vdd, vdd - benches.DRIVE_SWING
     body = lib + benches.supplies(vdd)
     for i in cell.inputs:
         bits = [v[i] for v, _ in seq]
-        body += f"V{i} {i}_i 0 {_pwl(bits, hi, lo)}\nV{i}N {i}N_i 0 {_pwl([1 - b for b in bits], hi, lo)}\n"
-        body += benches.driver(i)
+        flips = [k * PHASE for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+        body += benches.pwl_pair(i, vdd, 1 if bits[0] else -1, flips, EDGE) + benches.driver(i)
     o = cell.outputs[0]
     body += benches.dut_card(cell) + benches.fanout([o], 1)
     work = paths.BUILD / "cml" / "layout" / "sim" / name
