@@ -203,7 +203,9 @@ def cmd_cml_report(args) -> int:
     of every CML block (--schematic: a schematic-level draft, marked so in its title)."""
     from .cml import report
     t0 = time.monotonic()
-    res = report.run(args.schematic, args.jobs or nproc(), log=lambda m: print(m, flush=True))
+    # `jlc all` has just drawn every block (cml-draw): measure those, do not draw them again
+    res = report.run(args.schematic, args.jobs or nproc(), draw=not getattr(args, "drawn", False),
+                     log=lambda m: print(m, flush=True))
     for p in report.write(res, args.schematic):
         print(f"wrote {p.relative_to(paths.ROOT)}")
     print(f"cml-report: {time.monotonic() - t0:.0f} s")
@@ -270,6 +272,7 @@ def cmd_all(args) -> int:
     # the CML blocks: sign-off and extracted function, their views, the measured table
     args.cells, args.schematic = [], False
     rc |= cmd_cml_draw(args)
+    args.drawn = True
     rc |= cmd_cml_views(args)
     rc |= cmd_cml_report(args)
     return rc
