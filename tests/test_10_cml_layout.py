@@ -229,3 +229,60 @@ def test_pairs_are_common_centroid():
         assert centroid_offset(pair_nets(k, "A", "B", "DA", "DB", "S")) == (0, 0.0)
     damaged = ["S", "A", "DA", "A", "S", "B", "DB", "B", "S"]
     assert centroid_offset(damaged) != (0, 0.0)
+
+
+def test_quad_pairs_are_common_centroid_with_matched_drains():
+    """quad_nets (the buffer's pair): common centroid like pair_nets, and both drains on as
+    many contact columns, none at the row's ends (an end column is a whole contact of
+    diffusion, an inner one is shared by two fingers).  pair_nets' two-finger ABBA, the
+    damaged twin, puts A's drain on both ends and fails."""
+    from jlc.cml.layout.cells import pair_nets, quad_nets
+
+    def drains(nets):
+        cols = nets[0::2]
+        inner = lambda d: sum(1 for c in cols[1:-1] if c == d)
+        ends = lambda d: sum(1 for c in (cols[0], cols[-1]) if c == d)
+        return (inner("DA"), ends("DA")), (inner("DB"), ends("DB"))
+
+    for k in (1, 2):
+        nets = quad_nets(k, "A", "B", "DA", "DB", "S")
+        gates = nets[1::2]
+        pos = {g: [i for i, x in enumerate(gates) if x == g] for g in "AB"}
+        assert len(pos["A"]) == len(pos["B"]) == 4 * k
+        assert sum(pos["A"]) / len(pos["A"]) == sum(pos["B"]) / len(pos["B"])
+        da, db = drains(nets)
+        assert da == db and da[1] == 0
+    da, db = drains(pair_nets(1, "A", "B", "DA", "DB", "S"))
+    assert da != db
+
+
+def test_errors_cross_the_process_pool():
+    """A JlcError raised in a pool worker reaches the parent with its text (it broke the
+    pool instead when it could not be unpickled)."""
+    import pickle
+    from jlc import JlcError
+    e = pickle.loads(pickle.dumps(JlcError("jlc_cml_dff", "a riser misses its pad")))
+    assert isinstance(e, JlcError) and str(e) == "jlc_cml_dff: a riser misses its pad" and e.cell == "jlc_cml_dff"
+
+
+def test_and2_outputs_carry_the_same_devices(tmp_path, monkeypatch):
+    """and2.spice hangs two upper drains on each output (its second pair tied to 0), and the
+    builder refuses the usual and2 (damaged copy: the lower device straight into Z), which
+    would leave Z with more devices and diffusion than ZN."""
+    from jlc import JlcError
+    from jlc.cml import CmlCell
+    from jlc.cml.layout import block, cells
+    d = block.devices("cml_and2")
+    on = lambda net: sorted(v.w for v in d.values() if v.nets[0] == net and v.model.startswith("sg13_"))
+    assert on("Z") == on("ZN") and len(on("Z")) == 2
+    cells.build_stacked("cml_and2")
+    old = ("XRL1 VDD Z VSS rppd w=0.5u l=4.84u\nXRL2 VDD ZN VSS rppd w=0.5u l=4.84u\n"
+           "XMU1 ZN A X VSS sg13_lv_nmos w=2u l=0.13u\nXMU2 Z AN X VSS sg13_lv_nmos w=2u l=0.13u\n"
+           "XML1 X B T VSS sg13_lv_nmos w=4u l=0.13u\nXML2 Z BN T VSS sg13_lv_nmos w=4u l=0.13u\n"
+           "XMT T VBN VSS VSS sg13_lv_nmos w=15u l=0.25u ng=6\n")
+    damaged = tmp_path / "and2.spice"
+    damaged.write_text(f".subckt jlc_cml_and2 A AN B BN Z ZN VBN VDD VSS\n{old}.ends\n")
+    real = CmlCell.schematic
+    monkeypatch.setattr(CmlCell, "schematic", property(lambda c: damaged if c.name == "cml_and2" else real.fget(c)))
+    with pytest.raises(JlcError, match="drains straight into an output"):
+        cells.build_stacked("cml_and2")

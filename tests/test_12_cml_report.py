@@ -155,7 +155,7 @@ def test_divider_without_its_hold_pair_does_not_divide(fresh, lib):
 
 def test_settled_swing_of_a_flip_flop_with_halved_loads_is_lower(fresh, lib):
     stated = fresh[("cml_dff", TYP)]["swing"]
-    sw = benches.settled_swing(get("cml_dff"), TYP, edit(lib, "jlc_cml_dff", halve_loads), work("dff_half"))
+    sw = benches.settled(get("cml_dff"), TYP, edit(lib, "jlc_cml_dff", halve_loads), work("dff_half")).swing
     assert sw < 0.8 * stated, (sw, stated)
 
 
@@ -244,3 +244,37 @@ def test_pair_caps_see_an_unmatched_half(lib):
     assert bad["Z/ZN"]["c"] - good["Z/ZN"]["c"] == pytest.approx(5e-15)
     assert bad["Z/ZN"]["cn"] == good["Z/ZN"]["cn"] and bad["A/AN"] == good["A/AN"]
     assert report.net_caps("C1 A B 1.5f\nC2 A VSS 0.5p\n") == pytest.approx({"A": 501.5e-15, "B": 1.5e-15, "VSS": 500e-15})
+
+
+def test_pair_diffusion_sees_a_moved_finger(lib):
+    """The diffusion columns read ad/as: a buffer whose Z-side finger drains into ZN instead
+    (damaged copy) shows its area moved from Z to ZN."""
+    buf = get("cml_buf")
+    good = {p["pair"]: p for p in report.pair_caps(buf, lib)}["Z/ZN"]
+    assert good["a"] > 0 and good["an"] > 0
+
+    def move(text):
+        lines = text.splitlines()
+        k = next(i for i, l in enumerate(lines) if l.split()[:1] and l.split()[0][0] in "Xx"
+                 and l.split()[1] == "Z" and "sg13_lv_nmos" in l)
+        lines[k] = lines[k].replace(" Z ", " ZN ", 1)
+        return "\n".join(lines) + "\n"
+    bad = {p["pair"]: p for p in report.pair_caps(buf, edit(lib, "jlc_cml_buf", move))}["Z/ZN"]
+    assert bad["a"] < good["a"] and bad["an"] - good["an"] == pytest.approx(good["a"] - bad["a"])
+    assert report.net_diffusion("X1 D G S B sg13_lv_nmos ad=0.5p as=95f w=1u l=0.13u\n") == \
+        pytest.approx({"D": 0.5e-12, "S": 95e-15})
+
+
+def test_settled_tail_of_a_flip_flop_sees_an_extra_tail_finger(fresh, lib):
+    """The flip-flop's tail per stage and power come from the settled transient: the T1
+    tail drawn twice over (damaged copy: every finger doubled) raises that stage's current
+    and the power."""
+    good = fresh[("cml_dff", TYP)]
+
+    def double(text):
+        cards = [l for l in text.splitlines() if " VBN VSS VSS sg13_lv_nmos" in l and l.split()[1].startswith("T1")]
+        for k, card in enumerate(cards):
+            text = text.replace(card, card + f"\nXEXTRA{k} " + " ".join(card.split()[1:]), 1)
+        return text
+    s = benches.settled(get("cml_dff"), TYP, edit(lib, "jlc_cml_dff", double), work("dff_extra_tail"))
+    assert s.tail_per_stage_ua > 1.15 * good["tail_per_stage_ua"] and s.power_uw > 1.1 * good["power_uw"], (s, good)

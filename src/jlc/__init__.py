@@ -14,5 +14,9 @@ class JlcError(Exception):
     """A user-facing error: says which cell and what is wrong, no traceback."""
 
     def __init__(self, cell: str | None, message: str):
-        self.cell = cell
+        self.cell, self.message = cell, message
         super().__init__(f"{cell}: {message}" if cell else message)
+
+    def __reduce__(self):
+        # raised in a process-pool worker: must survive pickling back to the parent
+        return JlcError, (self.cell, self.message)

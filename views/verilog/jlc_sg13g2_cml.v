@@ -54,7 +54,7 @@ module jlc_cml_and2 (A, AN, B, BN, Z, ZN, VBN
   , VDD, VSS
 `endif
 );
-  // AND2 by two-level series gating (B on the lower level).
+  // AND2 by two-level series gating (B on the lower level): a MUX2 with its second input tied to 0, so both outputs carry the same devices.
   input A;
   input AN;
   input B;

@@ -43,7 +43,8 @@ CELLS = {c.name: c for c in (
     CmlCell("cml_buf", ("A",), ("Z",), {"Z": "A"}, kit_cell="sg13g2_buf_1",
             description="Differential buffer: one pair, rppd loads, NMOS tail."),
     CmlCell("cml_and2", ("A", "B"), ("Z",), {"Z": "A & B"}, stacked=True, kit_cell="sg13g2_and2_1",
-            description="AND2 by two-level series gating (B on the lower level)."),
+            description="AND2 by two-level series gating (B on the lower level): a MUX2 with its "
+                        "second input tied to 0, so both outputs carry the same devices."),
     CmlCell("cml_xor2", ("A", "B"), ("Z",), {"Z": "A ^ B"}, stacked=True, kit_cell="sg13g2_xor2_1",
             description="XOR2 Gilbert cell (B on the lower level)."),
     CmlCell("cml_mux2", ("A0", "A1", "S"), ("Z",), {"Z": "S ? A1 : A0"}, stacked=True, kit_cell="sg13g2_mux2_1",

@@ -432,15 +432,23 @@ def max_bit_rate(cell: CmlCell, arc: Arc, corner_name: str, lib: str, min_swing:
                    lambda r: r["follows"] and r["swing"] >= min_swing, lo, hi, steps)
 
 
-def settled_swing(cell: CmlCell, corner_name: str, lib: str, work: Path) -> float:
-    """Single-ended output swing of a sequential cell from a transient: Q written high
-    then low through the clock, each level read after settling (the operating point of
-    a cell in hold has no defined state)."""
+def settled(cell: CmlCell, corner_name: str, lib: str, work: Path) -> Static:
+    """A sequential cell's static figures from a transient: Q written high then low through
+    the clock, each level read after settling (the operating point of a cell in hold has no
+    defined state).  Swing: between the two levels; tail per stage, supply current: their
+    mean over the two levels."""
     head, vdd = header(corner_name, cell.name)
     arc = next(a for a in arcs(cell) if a.kind == "clock")
     body, meas, stop = stimulus(cell, arc, vdd)
     body = lib + supplies(vdd) + body + dut_card(cell) + fanout(list(cell.outputs), 1)
     o = cell.outputs[0].lower()
-    w = transient(cell.full_name, body, corner_name, [o], stop, 1e-12, work, f"settled_{corner_name}", cell.name)
-    levels = [_level(w, w.v[o], t + SETTLE * 0.95) for t in meas]
-    return max(levels) - min(levels)
+    stages = tail_stages(cell, lib)
+    probes = ["i(vdut)", "v(vbn)"] + [t for st in stages for t in st]
+    w = transient(cell.full_name, body, corner_name, [o], stop, 1e-12, work, f"settled_{corner_name}", cell.name,
+                  probes=probes)
+    at = lambda sig: [_level(w, w.v[sig], t + SETTLE * 0.95) for t in meas]
+    mean = lambda sig: sum(at(sig)) / len(meas)
+    levels = at(o)
+    tails = [sum(mean(t) for t in st) for st in stages]
+    return Static(max(levels) - min(levels), sum(tails) * 1e6, max(tails) * 1e6, -mean("i(vdut)") * vdd * 1e6,
+                  mean("v(vbn)"))

@@ -107,11 +107,28 @@ def net_caps(text: str) -> dict[str, float]:
     return caps
 
 
+def net_diffusion(text: str) -> dict[str, float]:
+    """Net -> the MOS diffusion area on it (m2): ad of every device whose drain it is, as
+    of every device whose source it is (the junction capacitance the model adds)."""
+    area = {}
+    for w in (line.split() for line in text.splitlines()):
+        if len(w) > 5 and w[0][0] in "Xx" and w[5].startswith("sg13_"):
+            p = dict(x.split("=", 1) for x in w[6:] if "=" in x)
+            for net, key in ((w[1], "ad"), (w[3], "as")):
+                if key in p:
+                    v = p[key].lower()
+                    area[net] = area.get(net, 0.0) + (float(v[:-1]) * SI[v[-1]] if v[-1] in SI else float(v))
+    return area
+
+
 def pair_caps(cell, lib: str) -> list[dict]:
-    """The extracted capacitance of the two halves of every differential pin pair: how
-    symmetric the routing of each pair is, measured (schematics carry no wiring)."""
-    caps = net_caps(subckts(lib)[cell.full_name])
-    return [{"pair": f"{p}/{p}N", "c": caps.get(p, 0.0), "cn": caps.get(p + "N", 0.0)}
+    """The extracted wiring capacitance and diffusion area of the two halves of every
+    differential pin pair: how symmetric routing and device placement leave each pair,
+    measured (schematics carry neither)."""
+    text = subckts(lib)[cell.full_name]
+    caps, diff = net_caps(text), net_diffusion(text)
+    return [{"pair": f"{p}/{p}N", "c": caps.get(p, 0.0), "cn": caps.get(p + "N", 0.0),
+             "a": diff.get(p, 0.0), "an": diff.get(p + "N", 0.0)}
             for p in (*cell.inputs, *cell.outputs)]
 
 
@@ -120,15 +137,16 @@ def measure(job: tuple) -> dict:
     name, c, lib, work = job
     cell = get(name)
     t0 = time.monotonic()
-    st = benches.static(cell, c, lib, work)
+    # a flip-flop in hold has no defined operating point: its levels, tails and supply
+    # current are read from a transient after Q was written high and low
+    settle = cell.sequential == "dff"
+    st = (benches.settled if settle else benches.static)(cell, c, lib, work)
     res = {"cell": name, "corner": c, "power_uw": st.power_uw, "vbn": st.vbn}
     if name == "cml_bias":
         return res | {"seconds": time.monotonic() - t0}
-    # the stated swing: the static one; a flip-flop in hold has no defined operating point,
-    # so its levels are read from a transient after Q was written high and low
-    swing = benches.settled_swing(cell, c, lib, work) if cell.sequential == "dff" else st.swing
+    swing = st.swing
     room = benches.headroom(cell, c, lib, work)
-    res |= {"swing": swing, "swing_from": "transient" if cell.sequential == "dff" else "operating point",
+    res |= {"swing": swing, "swing_from": "transient" if settle else "operating point",
             "tail_ua": st.tail_ua, "tail_per_stage_ua": st.tail_per_stage_ua,
             "stages": len(benches.tail_stages(cell, lib)),
             "headroom": room | {"card": device_card(lib, name, room["device"])},
@@ -220,7 +238,8 @@ def conditions(results: dict) -> list[str]:
             "- Stated swing: the measured static single-ended swing (output high minus low level) at that "
             "corner, from the operating point with every input at either level (xor2: B high; latch: CK high); "
             "the flip-flop's from a transient (Q written high and low, read after settling), because a "
-            "latch in hold has no defined operating point.",
+            "latch in hold has no defined operating point; its tail current per stage and its power too "
+            "(their mean over the two settled levels).",
             "- Headroom: benches.headroom, the smallest Vds - Vdsat of a conducting NMOS (Ids above 10 % of "
             "its stage's tail) with the inputs at either level; negative: out of saturation.", ""]
     return out
@@ -295,16 +314,21 @@ def render(results: dict, schematic: bool) -> str:
 
 
 def symmetry(results: dict) -> list[str]:
-    """Extracted capacitance of both halves of every differential pin pair (corner-free)."""
+    """Extracted capacitance and diffusion area of both halves of every differential pin
+    pair (corner-free)."""
     out = ["## Symmetry of the differential halves", "",
-           "Extracted capacitance (fF, ground and coupling, Magic) of each half of every differential pin "
-           "pair in the block's own netlist; the difference is what the routing leaves unmatched.", "",
-           "| cell | pair | true half (fF) | complement (fF) | difference |", "|---|---|---|---|---|"]
+           "Per half of every differential pin pair in the block's own extracted netlist: the wiring "
+           "capacitance (fF, ground and coupling, Magic's C cards) and the MOS diffusion area on it "
+           "(um2, the devices' ad/as: the junction capacitance the model adds). The differences are what "
+           "routing and device placement leave unmatched.", "",
+           "| cell | pair | wiring true (fF) | wiring complement (fF) | difference "
+           "| diffusion true (um2) | diffusion complement (um2) | difference |", "|---|---|---|---|---|---|---|---|"]
+    rel = lambda a, b: f"{abs(a - b) / max(a, b):.0%}" if max(a, b) > 0 else "-"
     for n in NAMES[1:]:
         for p in results[(n, CORNERS[0])].get("pair_caps", []):
-            c, cn = p["c"] * 1e15, p["cn"] * 1e15
-            diff = f"{abs(c - cn) / max(c, cn):.0%}" if max(c, cn) > 0 else "-"
-            out.append(f"| jlc_{n} | {p['pair']} | {c:.2f} | {cn:.2f} | {diff} |")
+            c, cn, a, an = p["c"] * 1e15, p["cn"] * 1e15, p["a"] * 1e12, p["an"] * 1e12
+            out.append(f"| jlc_{n} | {p['pair']} | {c:.2f} | {cn:.2f} | {rel(c, cn)} "
+                       f"| {a:.2f} | {an:.2f} | {rel(a, an)} |")
     return out + [""]
 
 
@@ -533,7 +557,8 @@ def power_section(name: str, results: dict) -> list[str]:
         kp = kit_power(kit, cell, c, r["rate"], kit_slew(d["in_slew"]))
         out.append(f"| {c} | {r['power_uw']:.0f}{ds.mark(r['power_uw'], kp[0] if kp else None)} | "
                    f"{f'{kp[0]:.1f}' if kp else '-'} | {kp[1] if kp else 'no rate: ours has no maximum rate here'} |")
-    return out + ["", "Ours: the cell's own supply current at the operating point (CML steers a constant "
+    return out + ["", "Ours: the cell's own supply current at the operating point (the flip-flop: settled, as "
+                      "its swing) (CML steers a constant "
                       "tail current: the same at any rate). Kit: its Liberty leakage plus dynamic energy at "
                       "the same rate, internal energies at our input transition and the fan-out-1 load "
                       "above (the complement output Q_N of a kit flip-flop is not counted).", ""]

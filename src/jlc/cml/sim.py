@@ -28,17 +28,20 @@ class Waves:
 
 
 def transient(cell: str, deck_body: str, corner_name: str, nodes: list[str], stop: float,
-              step: float, work: Path, name: str, title: str) -> Waves:
-    """Run a transient; sample `nodes` on a uniform grid of `step` (interpolated)."""
+              step: float, work: Path, name: str, title: str, probes: list[str] = ()) -> Waves:
+    """Run a transient; sample the voltages of `nodes` and the vectors `probes` (currents:
+    "i(v.xdut.vamt)"; plain vectors, wrdata takes no expression) on a uniform grid of
+    `step` (interpolated)."""
     head, _ = header(corner_name, title)
     out_file = f"{name}.dat"
     deck = (head + deck_body + f"\n.control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
-            f"linearize\nwrdata {out_file} " + " ".join(f"v({n})" for n in nodes) + "\nquit\n.endc\n.end\n")
+            f"linearize\nwrdata {out_file} " + " ".join([f"v({n})" for n in nodes] + list(probes))
+            + "\nquit\n.endc\n.end\n")
     simulate_text(cell, deck, work, name)
     rows = [[float(x) for x in line.split()] for line in (work / out_file).read_text().splitlines()[1:] if line.strip()]
     (work / out_file).unlink()          # raw waveforms stay out of the build tree
-    return Waves([r[0] for r in rows], {n: [r[k + 1] for r in rows] for k, n in enumerate(nodes)})
+    return Waves([r[0] for r in rows], {n: [r[k + 1] for r in rows] for k, n in enumerate([*nodes, *probes])})
 
 
 def operating_point(cell: str, deck_body: str, corner_name: str, prints: list[str], work: Path,

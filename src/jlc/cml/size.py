@@ -134,7 +134,7 @@ def candidate(tail_ua: float, swing: float, upper_w: float, hold_w: float, lower
     pair (it drives the clock pairs) is as wide as the clock pair."""
     tail_w = _tw(tail_ua, {"w": ref_w})
     return {"load": {"l": _rl(swing, tail_ua)}, "pair": {"w": lower_w}, "upper": {"w": upper_w}, "hold": {"w": hold_w},
-            "lower": {"w": lower_w}, "tail": {"w": tail_w, "l": tail_l, "ng": float(finger_count(tail_w, even=True))},
+            "lower": {"w": lower_w}, "tail": {"w": tail_w, "l": tail_l, "ng": float(finger_count(tail_w, step=2))},
             "ref": {"w": ref_w, "l": tail_l, "ng": float(finger_count(ref_w))},
             "_knobs": {"tail_ua": tail_ua, "swing": swing, "upper_w": upper_w, "hold_w": hold_w,
                        "lower_w": lower_w, "tail_l": tail_l, "ref_w": ref_w}}
@@ -307,14 +307,14 @@ def _rl(swing: float, ua: float, w: float = RL_W) -> float:
 def _tw(ua: float, ref: dict) -> float:
     """Mirror width for `ua` from the diode `ref`: whole layout fingers on the 0.01 um grid."""
     w = ref["w"] * ua * 1e-6 / benches.IREF
-    nf = finger_count(w, even=True)        # as the layout draws a tail
+    nf = finger_count(w, step=2)        # as the layout draws a tail
     return round(round(w / nf, 2) * nf, 2)
 
 
 def alt_latch(topo: str, k: dict, ref: dict) -> str:
     """The jlc_cml_latch subcircuit of topology `topo` sized by knobs `k` (same ports)."""
     nm = lambda n, d, g, s, w, l=0.13: f"{n} {d} {g} {s} VSS sg13_lv_nmos w={w:g}u l={l:g}u" + (
-        f" ng={finger_count(w, even=True)}\n" if g == "VBN" else "\n")     # mirrors in layout fingers, as candidate()
+        f" ng={finger_count(w, step=2)}\n" if g == "VBN" else "\n")     # mirrors in layout fingers, as candidate()
     tl = ref["l"]
     main_ua = k["track_ua"] if topo == "steal" else k["tail_ua"]
     rl = _rl(k["swing"], main_ua)

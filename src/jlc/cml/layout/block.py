@@ -64,31 +64,31 @@ def devices(cell_name: str) -> dict[str, Device]:
         w = line.split()
         if not w or w[0][0] not in "Xx":
             continue
-        n = 5 if w[4].startswith("sg13_") else 4
+        n = 5 if len(w) > 5 and w[5].startswith("sg13_") else 4     # MOS: d g s b model; rppd: a b sub model
         params = dict(p.split("=", 1) for p in w[n + 1:] if "=" in p)
         out[w[0][1:]] = Device(w[0][1:], tuple(w[1:n]), w[n], _um(params["w"]), _um(params["l"]),
                                int(float(params["ng"])) if "ng" in params else None)
     return out
 
 
-def finger_count(w: float, even: bool = False) -> int:
-    """The fewest fingers of at most FINGER_W_MAX for a width w (even if asked)."""
+def finger_count(w: float, step: int = 1) -> int:
+    """The fewest fingers of at most FINGER_W_MAX for a width w, a multiple of `step`."""
     nf = max(1, math.ceil(w / R.FINGER_W_MAX - 1e-9))
-    return nf + 1 if even and nf % 2 else nf
+    return -(-nf // step) * step
 
 
-def fingers(dev: Device, even: bool = False) -> tuple[int, float]:
+def fingers(dev: Device, step: int = 1) -> tuple[int, float]:
     """Finger count and finger width of a device: the schematic's ng where it states one
     (the mirror's ratio is simulated with it, so the layout must draw exactly that), else
-    the fewest fingers of at most FINGER_W_MAX; `even` for the halves of an interdigitated
-    pair and for tails with VSS at both ends."""
+    the fewest fingers of at most FINGER_W_MAX; a multiple of `step`: 2 for tails (VSS at
+    both ends), 4 for the halves of a pair (pair_nets' unit)."""
     if dev.ng:
         nf = dev.ng
-        if (even and nf % 2) or dev.w / nf > R.FINGER_W_MAX + 1e-9:
+        if nf % step or dev.w / nf > R.FINGER_W_MAX + 1e-9:
             raise JlcError(None, f"{dev.name}: ng={nf} for w={dev.w} does not fit the block template "
-                                 f"(even: {even}, finger at most {R.FINGER_W_MAX} um)")
+                                 f"(a multiple of {step}, finger at most {R.FINGER_W_MAX} um)")
     else:
-        nf = finger_count(dev.w, even)
+        nf = finger_count(dev.w, step)
     wf = T.snap(dev.w / nf)
     if abs(wf * nf - dev.w) > 1e-6:
         raise JlcError(None, f"{dev.name}: width {dev.w} does not split into {nf} fingers on the {T.GRID} grid")

@@ -22,15 +22,25 @@ def pair_nets(k: int, ga: str = "A", gb: str = "AN", da: str = "ZN", db: str = "
               s: str = "T") -> list[str]:
     """ABBA x k: gates A B B A ..., contacts between them: the source s between unlike
     gates, the drain of the like pair between like gates (da for ga, db for gb).  Common
-    centroid: both devices see the same gradient, the issue's matching.  (Drain-sharing
-    units, S A D A S B D B, put less diffusion on the drains and measured faster in the
-    extracted divider, but with two fingers a device they are not matched.)"""
+    centroid: both devices see the same gradient, the issue's matching.  The end columns
+    are A's drains: A's drain carries more diffusion than B's (quad_nets evens that)."""
     gates = [ga, gb, gb, ga] * k
     drain = {ga: da, gb: db}
     nets = [drain[gates[0]]]
     for g, nxt in zip(gates, gates[1:] + [None]):
         nets += [g, s if nxt is not None and nxt != g else drain[g]]
     return nets
+
+
+def quad_nets(k: int, ga: str = "A", gb: str = "AN", da: str = "ZN", db: str = "Z",
+              s: str = "T") -> list[str]:
+    """(A A B B B B A A) x k, four fingers a device per unit, each finger pair sharing its
+    drain: S A DA A S B DB B S B DB B S A DA A S.  Common centroid, sources at the ends and
+    both drains on as many inner columns: the two outputs carry the same junction, so the
+    halves' delays match (pair_nets puts 1.8 x the drain area on A's drain in a
+    two-finger pair)."""
+    unit = [s, ga, da, ga, s, gb, db, gb, s, gb, db, gb, s, ga, da, ga]
+    return unit * k + [s]
 
 
 def alternate(nf: int, gate: str, source: str, drain: str) -> list[str]:
@@ -47,9 +57,9 @@ def build_buf() -> Block:
         raise JlcError("jlc_cml_buf", "the two halves of the schematic differ in size")
     if rl1.w != R.RES_W:
         raise JlcError("jlc_cml_buf", f"rppd width {rl1.w} is not the block template's {R.RES_W}")
-    nfp, wp = fingers(mp1, even=True)
-    nft, wt = fingers(mt, even=True)     # VSS at both ends: the T trunk stays inside
-    pair = G.MosRow(pair_nets(nfp // 2), wp, mp1.l, 0, 0, {"A": ("up", "left"), "AN": ("down", "right")})
+    nfp, wp = fingers(mp1, step=4)
+    nft, wt = fingers(mt, step=2)     # VSS at both ends: the T trunk stays inside
+    pair = G.MosRow(quad_nets(nfp // 4), wp, mp1.l, 0, 0, {"A": ("up", "left"), "AN": ("down", "right")})
     tail = G.MosRow(alternate(nft, "VBN", "VSS", "T"), wt, mt.l, 0, 0, {"VBN": ("down", "left")})
     # the AN pad sits on the T trunk's level: beyond the tail's T columns
     t_far = (tail.cols("T")[-1] - tail.x1 / 2) + 2 * (G.HV + T.V1_ENDCAP) + T.M2_S
@@ -85,10 +95,10 @@ def build_buf() -> Block:
     zn_xs = pair.cols("ZN")
     for x in zn_xs:
         rects += [pair.strip(x, "ZN", pair.y0, y_zn), *G.via("ZN", x, y_zn)]
-    rects += [*G.via("ZN", x_zn, y_zn), G.m2_h("ZN", min(zn_xs + [x_zn]), max(zn_xs + [x_zn]), y_zn)]
     z_xs = pair.cols("Z")
     for x in z_xs:
         rects += [pair.strip(x, "Z", pair.y0, y_z), *G.via("Z", x, y_z)]
+    rects += [*G.via("ZN", x_zn, y_zn), G.m2_h("ZN", min(zn_xs + [x_zn]), max(zn_xs + [x_zn]), y_zn)]
     rects += [*G.via("Z", x_z, y_z), G.m2_h("Z", min(z_xs + [x_z]), max(z_xs + [x_z]), y_z)]
     # loads side by side, mirror images about the pair's centre column
     top = []
@@ -202,6 +212,25 @@ def _trunk(rects: list, net: str, xs: list[float], y: float) -> None:
     rects.append(G.m2_h(net, xs[0], xs[-1], y))
 
 
+TIES = ("VDD", "VSS")      # rails a gate may be tied to (a constant input)
+
+
+def _tie(net: str, px: float, py: float, width: float, y_vdd: float, x_land: float, end: str) -> list[Rect]:
+    """A gate pad tied to a rail, the pad on the block's right: Metal2 to above the ring's
+    right side (x_v); VSS drops a Via1 onto that side's Metal1, VDD climbs on Metal2 to
+    the loads' VDD land (y_vdd) and joins it on a Metal1 bar from the right load's head
+    (x_land)."""
+    if end != "right":
+        raise JlcError(None, f"a gate tied to {net} must have its pad on the block's right")
+    x_v = on_grid(width - R.RING_C / 2)
+    hw = T.M2_W / 2           # the Metal2 L closed square at its corners (M2.a)
+    out = [G.m2_h(net, px, x_v + hw, py)]
+    if net == "VSS":
+        return out + G.via(net, x_v, py)
+    return out + [G.m2_v(net, x_v, py - hw, y_vdd + hw), *G.via(net, x_v, y_vdd),
+                  Rect("m1", x_land, y_vdd - R.RES_LAND[1] / 2, x_v, y_vdd + R.RES_LAND[1] / 2, net)]
+
+
 def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict]:
     """A two-level CML block from its schematic: the tail row at the bottom, the lower
     (directly driven) pair above it, the upper pair(s) above that side by side, both loads
@@ -211,8 +240,9 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     Metal1 runs vertically (contact strips, risers), Metal2 horizontally (trunks, pin
     lines): trunk lanes between the rows, gate pads at the row ends.  An upper pair gated
     by the outputs (the latch's hold pair) takes its gates up on Metal1 risers beyond its
-    pads; a lower device draining straight into an output (and2) sits at the lower row's
-    ends and reaches its output lane on a riser beyond the upper row's right pad."""
+    pads.  A gate tied to VDD or VSS (and2's second upper pair: the constant 0) has its pad
+    taken to the rail beside the ring (_tie).  Every lower device drains into an upper
+    pair: a lower device straight into an output would leave the two outputs unequal."""
     full = f"jlc_{name}"
     d = devices(name)
     rl1, rl2, mt, ml1, ml2 = (d[k] for k in ("RL1", "RL2", "MT", "ML1", "ML2"))
@@ -237,15 +267,17 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
         raise JlcError(full, "the upper level is not one or two pairs with a common source each")
     for a, b in groups:
         _check_pair(full, a, b)
-    # a lower device draining into an output sits at the lower row's ends
-    la, lb = (ml2, ml1) if ml2.nets[0] in (out, outn) else (ml1, ml2)
+    if {ml1.nets[0], ml2.nets[0]} & {out, outn}:
+        raise JlcError(full, "a lower device drains straight into an output: give it an upper pair "
+                             "(a tied one, as and2.spice) so both outputs carry the same devices")
+    la, lb = ml1, ml2
     groups.sort(key=lambda g: g[0].nets[2] != la.nets[0])     # la's upper pair on the left
     edge = (lambda n: True) if opts.edge_pins is None else (lambda n: n in opts.edge_pins)
 
     # --- rows ---------------------------------------------------------------------------
-    nft, wt = fingers(mt, even=True)     # VSS at both ends: the T trunk stays inside
+    nft, wt = fingers(mt, step=2)     # VSS at both ends: the T trunk stays inside
     tail = G.MosRow(alternate(nft, "VBN", "VSS", tnet), wt, mt.l, 0, 0, {"VBN": ("down", opts.vbn_end)})
-    nfl, wl = fingers(la, even=True)
+    nfl, wl = fingers(la, step=2)
     ends = ("left", "right") if opts.lower_end is None else (opts.lower_end,) * 2
     sides = ("down", "up") if opts.lower_swap else ("up", "down")
     lower = G.MosRow(pair_nets(nfl // 2, la.nets[1], lb.nets[1], la.nets[0], lb.nets[0], tnet), wl, la.l, 0, 0,
@@ -254,8 +286,16 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     shared = len(groups) == 2 and set(gates0) == {v.nets[1] for v in groups[1]}
     rows, feedback = [], []
     for i, (a, b) in enumerate(groups):
-        nf, wf = fingers(a, even=True)
-        ga, gb = a.nets[1], b.nets[1]
+        nf, wf = fingers(a, step=2)
+        ga, gb = a.nets[1], b.nets[1]          # ga's comb above, gb's below
+        da, db = a.nets[0], b.nets[0]
+        order = (ga, gb, da, db)
+        # the end columns (pair_nets: the first gate's drain) on the other output than row 0's
+        # (mux2: evens the outputs' diffusion).  Not for the latch's hold pair: there the
+        # swap costs 0.3 fF on Q/QN and the divider 2 % (7.80 -> 7.62 GHz typ), for no
+        # measured rise/fall difference (CK -> Q 72.0 / 72.0 ps either way)
+        if rows and rows[0].nets[0] == da and not {ga, gb} <= {out, outn}:
+            order = (gb, ga, db, da)
         side = "left" if i == 0 else "right"
         if len(groups) == 1:
             combs = {ga: ("up", "left"), gb: ("down", "right")}
@@ -266,7 +306,7 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
             feedback.append(i)
         else:
             combs = {ga: ("up", side), gb: ("down", side)}
-        rows.append(G.MosRow(pair_nets(nf // 2, ga, gb, a.nets[0], b.nets[0], a.nets[2]), wf, a.l, 0, 0, combs))
+        rows.append(G.MosRow(pair_nets(nf // 2, *order, a.nets[2]), wf, a.l, 0, 0, combs))
     if shared and rows[0].w != rows[1].w:
         raise JlcError(full, "the two upper pairs share their gates but differ in width")
 
@@ -297,11 +337,8 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     need = on_grid(max(0.0, t_far - (lower.x1 + R.PAD_X)) + 0.005)
     if need > 0.005:
         lower.combs[down] = lower.combs[down][:2] + (need,)
-    direct = la.nets[0] in (out, outn)          # and2: the lower row's ends drain into an output
     lo = min(r.reach_x()[0] for r in (tail, lower, *rows))
     hi = max(r.reach_x()[1] for r in (tail, lower, *rows))
-    if direct:
-        hi = max(hi, rows[0].pad(groups[0][1].nets[1])[0] + R.RISER_X + R.STRIP_W / 2)
     half = max(-lo, hi) + R.RING_CLEAR + R.RING_C
     cx = on_grid(half)
     width = 2 * cx
@@ -326,8 +363,6 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
     lane = {groups[0][0].nets[2]: lane_a}
     if len(groups) == 2:
         lane[groups[1][0].nets[2]] = lane_b
-    if direct:
-        lane[la.nets[0]] = lane_b
     mid_xs: dict[str, list[float]] = {n: [] for n in lane}
     for net in (la.nets[0], lb.nets[0]):
         for x in lower.cols(net):
@@ -346,13 +381,6 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
                 rects.append(r.strip(x, net, r.y0, lane_top[net]))
                 top_xs[net].append(x)
     risers = {}
-    if direct:
-        xr = on_grid(rows[0].pad(groups[0][1].nets[1])[0] + R.RISER_X)
-        net = la.nets[0]
-        rects.append(G.m1_v(net, xr, lane_b, lane_top[net]))
-        mid_xs[net].append(xr)
-        top_xs[net].append(xr)
-        risers[net] = (xr, lane_b, lane_top[net])
     pads, pins = {}, {}
     for i, r in enumerate(rows):
         for net in r.combs:
@@ -403,7 +431,9 @@ def build_stacked(name: str, opts: StackOpts = StackOpts()) -> tuple[Block, dict
         px, py = row.pad(net)
         pads[net] = (px, py)
         rects += row.pad_stack(net)
-        if edge(net):
+        if net in TIES:
+            rects += _tie(net, px, py, width, yt, x_o, row.combs[net][1])
+        elif edge(net):
             e = 0 if row.combs[net][1] == "left" else width
             rects.append(G.m2_h(net, e, px, py))
             pins[net] = (T.snap((e + px) / 2), py)

@@ -6,15 +6,15 @@ Measured on the **extracted netlists** of every block (Magic: devices from the d
 
 | corner | VDD (V) | temperature (C) | MOS models | rppd | IREF into jlc_cml_bias | driver output at the cell's pins: single-ended swing (mV) | 20-80 % differential transition (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 615 - 668 | 31.0 - 82.9 |
-| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 557 - 605 | 31.0 - 82.0 |
+| typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 607 - 662 | 31.8 - 83.5 |
+| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 547 - 597 | 31.8 - 82.5 |
 
 - Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an ideal differential source of 400 mV single-ended swing (below VDD) with 10 ps edges (1010 patterns: edges of min(10 ps, bit/4)); the drivers set the swing and transition time the cell sees (table above; each arc's own transition time is in the delay table).
 - Fan-out n: n jlc_cml_buf inputs on each output pair (their outputs unloaded). Maximum rate at fan-out 1; in the divider the flip-flop's own D input (QN fed back) is that one load, with no buffer added.
 - Every tail and the whole bench share one jlc_cml_bias; the cell under test has its own VDD source: its power is VDD x that source's current (tails and loads).
 - Delay: the input pair's differential zero crossing at the cell's pins to the output pair's differential zero crossing, output rising and falling, and their mean. Latch: D -> Q with CK high (transparent) and CK -> Q (D set while CK is low, Q moves when CK rises); flip-flop: CK -> Q (rising CK). Input events 400 ps apart.
 - Maximum rate, combinational cells and the latch (D -> Q, CK high): the highest bit rate of a 1010 pattern on the slowest arc at fan-out 1 at which the output pair crosses once per bit (last 12 of 24 bits, every interval within 15 % of the bit) with a single-ended swing of at least 80% of the stated swing; log bisection between 1 and 80 Gb/s (7 steps). Flip-flop: divide-by-two (QN to D, sine clock through a jlc_cml_buf), the highest clock rate up to which Q divides at every rate of 2, 3, 4, 5, 6, 7, 8, 10, 12 GHz with at least 80% of the stated swing, then bisected (7 steps) towards the first failing rate.
-- Stated swing: the measured static single-ended swing (output high minus low level) at that corner, from the operating point with every input at either level (xor2: B high; latch: CK high); the flip-flop's from a transient (Q written high and low, read after settling), because a latch in hold has no defined operating point.
+- Stated swing: the measured static single-ended swing (output high minus low level) at that corner, from the operating point with every input at either level (xor2: B high; latch: CK high); the flip-flop's from a transient (Q written high and low, read after settling), because a latch in hold has no defined operating point; its tail current per stage and its power too (their mean over the two settled levels).
 - Headroom: benches.headroom, the smallest Vds - Vdsat of a conducting NMOS (Ids above 10 % of its stage's tail) with the inputs at either level; negative: out of saturation.
 
 ## Cells
@@ -23,87 +23,87 @@ Swing: single-ended, the stated swing of each cell at that corner. Delay: the sl
 
 | cell | corner | swing (mV) | tail per stage / total (uA) | power (uW) | delay FO1 (ps) | delay FO2 (ps) | max rate (output swing there, mV) | stack headroom |
 |---|---|---|---|---|---|---|---|---|
-| jlc_cml_buf | typ_1p20V_25C | 701 | 270 / 270 (1 stage) | 324 | 30.5 (30.3 / 30.6) A -> Z | 44.8 (44.6 / 45.0) A -> Z | 10.98 Gb/s (565; A -> Z) | -139 mV X7 (d ZN, g A, s T) |
-| jlc_cml_buf | slow_1p08V_125C | 638 | 242 / 242 (1 stage) | 262 | 33.2 (32.9 / 33.5) A -> Z | 48.1 (47.8 / 48.4) A -> Z | 9.91 Gb/s (521; A -> Z) | -87 mV X7 (d ZN, g A, s T) |
-| jlc_cml_and2 | typ_1p20V_25C | 700 | 237 / 237 (1 stage) | 285 | 46.3 (57.1 / 35.5) B -> Z when A | 62.5 (75.0 / 50.0) B -> Z when A | 8.35 Gb/s (564; B -> Z when A) | -328 mV X7 (d T, g B, s a_558_1876#) |
-| jlc_cml_and2 | slow_1p08V_125C | 633 | 178 / 178 (1 stage) | 192 | 50.5 (64.5 / 36.5) B -> Z when A | 67.6 (85.2 / 50.0) B -> Z when A | 6.35 Gb/s (574; B -> Z when A) | -301 mV X7 (d T, g B, s a_558_1876#) |
-| jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 52.3 (52.6 / 52.0) B -> Z when !A | 70.9 (70.2 / 71.6) B -> Z when A | 7.28 Gb/s (498; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
-| jlc_cml_xor2 | slow_1p08V_125C | 462 | 178 / 178 (1 stage) | 192 | 59.3 (59.3 / 59.3) B -> Z when A | 79.0 (78.7 / 79.3) B -> Z when A | 6.80 Gb/s (375; B -> Z when A) | -301 mV X11 (d T, g B, s a_780_976#) |
-| jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 54.8 (55.5 / 54.1) S -> Z when !A0&A1 | 73.1 (73.8 / 72.4) S -> Z when !A0&A1 | 7.28 Gb/s (498; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
-| jlc_cml_mux2 | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 61.6 (62.0 / 61.3) S -> Z when !A0&A1 | 81.2 (81.6 / 80.8) S -> Z when !A0&A1 | 6.57 Gb/s (376; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
-| jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 72.0 (72.0 / 72.0) CK -> Q | 90.2 (90.1 / 90.3) CK -> Q | 7.28 Gb/s (494; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
-| jlc_cml_latch | slow_1p08V_125C | 467 | 177 / 177 (1 stage) | 192 | 81.1 (81.0 / 81.1) CK -> Q | 101.0 (100.9 / 101.1) CK -> Q | 6.57 Gb/s (381; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
-| jlc_cml_dff | typ_1p20V_25C | 613 | 251 / 491 (2 stages) | 590 | 73.0 (73.0 / 72.9) CK -> Q | 91.4 (91.4 / 91.4) CK -> Q | 6.10 GHz toggle (491; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
-| jlc_cml_dff | slow_1p08V_125C | 475 | 206 / 389 (2 stages) | 420 | 83.5 (83.5 / 83.4) CK -> Q | 104.1 (104.1 / 104.2) CK -> Q | 4.50 GHz toggle (380; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_buf | typ_1p20V_25C | 696 | 268 / 268 (1 stage) | 322 | 31.9 (31.8 / 31.9) A -> Z | 46.8 (46.8 / 46.9) A -> Z | 10.26 Gb/s (565; A -> Z) | -126 mV X12 (d ZN, g A, s T) |
+| jlc_cml_buf | slow_1p08V_125C | 628 | 239 / 239 (1 stage) | 258 | 34.8 (34.8 / 34.8) A -> Z | 50.4 (50.4 / 50.4) A -> Z | 9.58 Gb/s (503; A -> Z) | -69 mV X12 (d ZN, g A, s T) |
+| jlc_cml_and2 | typ_1p20V_25C | 622 | 237 / 237 (1 stage) | 285 | 54.1 (56.3 / 51.9) B -> Z when A | 73.0 (75.3 / 70.7) B -> Z when A | 7.04 Gb/s (508; B -> Z when A) | -328 mV X13 (d a_384_1876#, g B, s T) |
+| jlc_cml_and2 | slow_1p08V_125C | 478 | 178 / 178 (1 stage) | 192 | 60.7 (63.1 / 58.3) B -> Z when A | 80.7 (83.6 / 77.8) B -> Z when A | 6.57 Gb/s (389; B -> Z when A) | -301 mV X13 (d a_384_1876#, g B, s T) |
+| jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 52.9 (53.2 / 52.6) B -> Z when !A | 72.0 (71.3 / 72.6) B -> Z when A | 7.04 Gb/s (504; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_xor2 | slow_1p08V_125C | 461 | 178 / 178 (1 stage) | 192 | 59.7 (59.7 / 59.6) B -> Z when !A | 79.8 (79.4 / 80.3) B -> Z when A | 6.57 Gb/s (375; B -> Z when !A) | -301 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 55.8 (56.4 / 55.2) S -> Z when !A0&A1 | 74.6 (75.2 / 74.0) S -> Z when !A0&A1 | 7.04 Gb/s (497; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_mux2 | slow_1p08V_125C | 467 | 178 / 178 (1 stage) | 192 | 62.5 (62.9 / 62.1) S -> Z when !A0&A1 | 82.5 (83.0 / 82.0) S -> Z when !A0&A1 | 6.35 Gb/s (376; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 72.5 (72.5 / 72.6) CK -> Q | 91.3 (91.2 / 91.4) CK -> Q | 7.04 Gb/s (499; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_latch | slow_1p08V_125C | 467 | 178 / 178 (1 stage) | 192 | 81.7 (81.6 / 81.8) CK -> Q | 102.2 (102.1 / 102.3) CK -> Q | 6.57 Gb/s (377; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_dff | typ_1p20V_25C | 612 | 252 / 492 (2 stages) | 590 | 73.6 (73.6 / 73.5) CK -> Q | 92.6 (92.6 / 92.6) CK -> Q | 6.07 GHz toggle (490; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_dff | slow_1p08V_125C | 474 | 206 / 389 (2 stages) | 422 | 84.0 (83.9 / 84.0) CK -> Q | 105.3 (105.2 / 105.3) CK -> Q | 4.46 GHz toggle (379; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
 
 jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 524 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 547 mV, power 54 uW (VDD x IREF)
 
 Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout.
 
-- typ_1p20V_25C: toggle with Q at least 300 mV 7.84 GHz toggle (Q 300 mV there; target 10) **NOT met**, tail per stage 251 uA (at most 300) **met**, swing 613 mV (at least 300) **met**
-- slow_1p08V_125C: toggle with Q at least 300 mV 5.69 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 475 mV (at least 300) **met**
+- typ_1p20V_25C: toggle with Q at least 300 mV 7.80 GHz toggle (Q 300 mV there; target 10) **NOT met**, tail per stage 252 uA (at most 300) **met**, swing 612 mV (at least 300) **met**
+- slow_1p08V_125C: toggle with Q at least 300 mV 5.69 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 474 mV (at least 300) **met**
 
 ## Symmetry of the differential halves
 
-Extracted capacitance (fF, ground and coupling, Magic) of each half of every differential pin pair in the block's own netlist; the difference is what the routing leaves unmatched.
+Per half of every differential pin pair in the block's own extracted netlist: the wiring capacitance (fF, ground and coupling, Magic's C cards) and the MOS diffusion area on it (um2, the devices' ad/as: the junction capacitance the model adds). The differences are what routing and device placement leave unmatched.
 
-| cell | pair | true half (fF) | complement (fF) | difference |
-|---|---|---|---|---|
-| jlc_cml_buf | A/AN | 0.88 | 0.85 | 4% |
-| jlc_cml_buf | Z/ZN | 1.15 | 1.52 | 25% |
-| jlc_cml_and2 | A/AN | 0.83 | 0.85 | 3% |
-| jlc_cml_and2 | B/BN | 0.84 | 0.88 | 4% |
-| jlc_cml_and2 | Z/ZN | 3.10 | 1.27 | 59% |
-| jlc_cml_xor2 | A/AN | 1.39 | 1.23 | 11% |
-| jlc_cml_xor2 | B/BN | 0.89 | 0.98 | 10% |
-| jlc_cml_xor2 | Z/ZN | 1.97 | 1.87 | 5% |
-| jlc_cml_mux2 | A0/A0N | 0.78 | 0.65 | 16% |
-| jlc_cml_mux2 | A1/A1N | 0.78 | 0.66 | 14% |
-| jlc_cml_mux2 | S/SN | 1.00 | 0.89 | 11% |
-| jlc_cml_mux2 | Z/ZN | 1.62 | 1.98 | 18% |
-| jlc_cml_latch | D/DN | 0.79 | 0.69 | 13% |
-| jlc_cml_latch | CK/CKN | 1.04 | 0.92 | 11% |
-| jlc_cml_latch | Q/QN | 2.95 | 3.06 | 4% |
-| jlc_cml_dff | D/DN | 0.79 | 0.67 | 15% |
-| jlc_cml_dff | CK/CKN | 3.24 | 3.11 | 4% |
-| jlc_cml_dff | Q/QN | 2.95 | 3.06 | 4% |
+| cell | pair | wiring true (fF) | wiring complement (fF) | difference | diffusion true (um2) | diffusion complement (um2) | difference |
+|---|---|---|---|---|---|---|---|
+| jlc_cml_buf | A/AN | 1.20 | 1.09 | 9% | 0.00 | 0.00 | - |
+| jlc_cml_buf | Z/ZN | 1.54 | 1.65 | 6% | 0.76 | 0.76 | 0% |
+| jlc_cml_and2 | A/AN | 0.78 | 0.66 | 15% | 0.00 | 0.00 | - |
+| jlc_cml_and2 | B/BN | 1.00 | 0.89 | 11% | 0.00 | 0.00 | - |
+| jlc_cml_and2 | Z/ZN | 1.98 | 1.86 | 6% | 1.06 | 1.06 | 0% |
+| jlc_cml_xor2 | A/AN | 1.39 | 1.23 | 11% | 0.00 | 0.00 | - |
+| jlc_cml_xor2 | B/BN | 0.89 | 0.98 | 10% | 0.00 | 0.00 | - |
+| jlc_cml_xor2 | Z/ZN | 1.97 | 1.87 | 5% | 1.06 | 1.06 | 0% |
+| jlc_cml_mux2 | A0/A0N | 0.68 | 0.75 | 10% | 0.00 | 0.00 | - |
+| jlc_cml_mux2 | A1/A1N | 0.78 | 0.66 | 15% | 0.00 | 0.00 | - |
+| jlc_cml_mux2 | S/SN | 1.00 | 0.89 | 11% | 0.00 | 0.00 | - |
+| jlc_cml_mux2 | Z/ZN | 1.97 | 1.85 | 6% | 1.06 | 1.06 | 0% |
+| jlc_cml_latch | D/DN | 0.79 | 0.69 | 13% | 0.00 | 0.00 | - |
+| jlc_cml_latch | CK/CKN | 1.04 | 0.92 | 11% | 0.00 | 0.00 | - |
+| jlc_cml_latch | Q/QN | 2.95 | 3.06 | 4% | 0.95 | 1.70 | 44% |
+| jlc_cml_dff | D/DN | 0.79 | 0.67 | 15% | 0.00 | 0.00 | - |
+| jlc_cml_dff | CK/CKN | 3.24 | 3.11 | 4% | 0.00 | 0.00 | - |
+| jlc_cml_dff | Q/QN | 2.95 | 3.06 | 4% | 0.95 | 1.70 | 44% |
 
 ## Delay of every arc (ps: rise / fall / mean)
 
 | cell | arc | corner | input transition (ps) | FO1 | FO2 |
 |---|---|---|---|---|---|
-| jlc_cml_buf | A -> Z | typ_1p20V_25C | 52.9 | 30.3 / 30.6 / 30.5 | 44.6 / 45.0 / 44.8 |
-| jlc_cml_buf | A -> Z | slow_1p08V_125C | 50.5 | 32.9 / 33.5 / 33.2 | 47.8 / 48.4 / 48.1 |
-| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.3 | 33.8 / 33.1 / 33.4 | 49.2 / 49.2 / 49.2 |
-| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 55.0 | 57.1 / 35.5 / 46.3 | 75.0 / 50.0 / 62.5 |
-| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.0 | 38.5 / 37.0 / 37.7 | 56.2 / 54.8 / 55.5 |
-| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 53.2 | 64.5 / 36.5 / 50.5 | 85.2 / 50.0 / 67.6 |
-| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.0 | 30.9 / 31.3 / 31.1 | 46.6 / 47.1 / 46.8 |
-| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 41.8 | 31.2 / 30.8 / 31.0 | 47.0 / 46.6 / 46.8 |
-| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 52.1 | 52.6 / 52.0 / 52.3 | 71.3 / 70.4 / 70.9 |
-| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.1 | 51.9 / 52.7 / 52.3 | 70.2 / 71.6 / 70.9 |
-| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 41.3 | 34.6 / 35.2 / 34.9 | 52.4 / 53.0 / 52.7 |
-| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 41.2 | 35.1 / 34.5 / 34.8 | 52.9 / 52.3 / 52.6 |
-| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 51.2 | 59.3 / 59.3 / 59.3 | 79.1 / 78.7 / 78.9 |
-| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 51.1 | 59.3 / 59.3 / 59.3 | 78.7 / 79.3 / 79.0 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 33.8 | 33.9 / 33.0 / 33.4 | 49.8 / 48.5 / 49.2 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 33.6 | 32.4 / 34.1 / 33.3 | 48.0 / 49.5 / 48.8 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 33.8 | 33.8 / 33.0 / 33.4 | 49.7 / 48.5 / 49.1 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 33.6 | 32.4 / 34.2 / 33.3 | 48.0 / 49.6 / 48.8 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 53.4 | 54.1 / 55.5 / 54.8 | 72.2 / 73.9 / 73.1 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 53.4 | 55.5 / 54.1 / 54.8 | 73.8 / 72.4 / 73.1 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 32.6 | 37.1 / 37.2 / 37.2 | 55.0 / 54.7 / 54.8 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 32.5 | 36.3 / 38.0 / 37.1 | 53.9 / 55.7 / 54.8 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 32.6 | 37.1 / 37.2 / 37.2 | 55.0 / 54.7 / 54.8 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 32.5 | 36.3 / 38.0 / 37.1 | 53.8 / 55.7 / 54.8 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 52.1 | 61.3 / 62.0 / 61.6 | 80.7 / 81.7 / 81.2 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 52.1 | 62.0 / 61.3 / 61.6 | 81.6 / 80.8 / 81.2 |
-| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 32.2 | 50.2 / 50.5 / 50.4 | 66.2 / 65.5 / 65.9 |
-| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 50.6 | 72.0 / 72.0 / 72.0 | 90.1 / 90.3 / 90.2 |
-| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 31.6 | 54.5 / 55.4 / 54.9 | 71.9 / 72.1 / 72.0 |
-| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 50.6 | 81.0 / 81.1 / 81.1 | 100.9 / 101.1 / 101.0 |
-| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 82.9 | 73.0 / 72.9 / 73.0 | 91.4 / 91.4 / 91.4 |
-| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.0 | 83.5 / 83.4 / 83.5 | 104.1 / 104.2 / 104.1 |
+| jlc_cml_buf | A -> Z | typ_1p20V_25C | 54.3 | 31.8 / 31.9 / 31.9 | 46.8 / 46.9 / 46.8 |
+| jlc_cml_buf | A -> Z | slow_1p08V_125C | 51.9 | 34.8 / 34.8 / 34.8 | 50.4 / 50.4 / 50.4 |
+| jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.7 | 35.1 / 33.6 / 34.4 | 51.5 / 49.6 / 50.5 |
+| jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 54.1 | 56.3 / 51.9 / 54.1 | 75.3 / 70.7 / 73.0 |
+| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.4 | 38.7 / 37.6 / 38.1 | 57.0 / 55.3 / 56.2 |
+| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 52.7 | 63.1 / 58.3 / 60.7 | 83.6 / 77.8 / 80.7 |
+| jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.9 | 31.8 / 31.7 / 31.7 | 48.0 / 47.9 / 47.9 |
+| jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 42.7 | 31.5 / 31.6 / 31.6 | 47.7 / 48.0 / 47.8 |
+| jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 53.0 | 53.2 / 52.6 / 52.9 | 72.4 / 71.5 / 72.0 |
+| jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.9 | 52.5 / 53.3 / 52.9 | 71.3 / 72.6 / 72.0 |
+| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 42.1 | 35.6 / 35.4 / 35.5 | 53.9 / 53.6 / 53.8 |
+| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 42.0 | 35.3 / 35.4 / 35.3 | 53.5 / 53.8 / 53.6 |
+| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 52.1 | 59.7 / 59.6 / 59.7 | 80.1 / 79.5 / 79.8 |
+| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 52.1 | 59.5 / 59.8 / 59.7 | 79.4 / 80.3 / 79.8 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 34.7 | 35.0 / 33.6 / 34.3 | 51.3 / 49.6 / 50.5 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 34.5 | 33.5 / 34.8 / 34.1 | 49.6 / 50.6 / 50.1 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 34.7 | 35.1 / 33.6 / 34.3 | 51.4 / 49.6 / 50.5 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 34.5 | 33.7 / 34.9 / 34.3 | 49.7 / 50.7 / 50.2 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 54.5 | 55.0 / 56.5 / 55.8 | 73.7 / 75.4 / 74.5 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 54.4 | 56.4 / 55.2 / 55.8 | 75.2 / 74.0 / 74.6 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 33.4 | 38.5 / 37.6 / 38.1 | 56.9 / 55.5 / 56.2 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 33.3 | 37.5 / 38.5 / 38.0 | 55.5 / 56.8 / 56.1 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 33.4 | 38.7 / 37.6 / 38.2 | 57.1 / 55.4 / 56.2 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 33.4 | 37.7 / 38.5 / 38.1 | 55.7 / 56.7 / 56.2 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 53.0 | 62.0 / 62.9 / 62.4 | 81.8 / 83.1 / 82.5 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 53.0 | 62.9 / 62.1 / 62.5 | 83.0 / 82.0 / 82.5 |
+| jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 33.1 | 51.1 / 50.7 / 50.9 | 67.6 / 66.2 / 66.9 |
+| jlc_cml_latch | CK -> Q | typ_1p20V_25C | 51.7 | 72.5 / 72.6 / 72.5 | 91.2 / 91.4 / 91.3 |
+| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 32.5 | 55.6 / 55.5 / 55.5 | 73.6 / 72.6 / 73.1 |
+| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 51.6 | 81.6 / 81.8 / 81.7 | 102.1 / 102.3 / 102.2 |
+| jlc_cml_dff | CK -> Q | typ_1p20V_25C | 83.5 | 73.6 / 73.5 / 73.6 | 92.6 / 92.6 / 92.6 |
+| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.5 | 83.9 / 84.0 / 84.0 | 105.2 / 105.3 / 105.3 |
 
 ## Liberty
 
