@@ -278,3 +278,17 @@ def test_settled_tail_of_a_flip_flop_sees_an_extra_tail_finger(fresh, lib):
         return text
     s = benches.settled(get("cml_dff"), TYP, edit(lib, "jlc_cml_dff", double), work("dff_extra_tail"))
     assert s.tail_per_stage_ua > 1.15 * good["tail_per_stage_ua"] and s.power_uw > 1.1 * good["power_uw"], (s, good)
+
+
+def test_ideal_clock_divider_needs_a_clock(fresh, lib):
+    """The ideal-clock line drives CK/CKN straight from sources at the buffer's levels: at the
+    lowest band rate the divider divides; with no clock swing (damaged source) it does not."""
+    from jlc.cml import size
+    good = fresh[("cml_dff", TYP)]
+    ck = good["ideal_clock"]
+    assert good["rate_ideal_clock"]["rate"] >= size.TOGGLE_BAND[0], good["rate_ideal_clock"]
+    f = size.TOGGLE_BAND[0]
+    ok = benches.toggle("cml_dff", lib, TYP, f, 1, work("div_ideal"), ideal_clock=(ck["cm"], ck["swing"]))
+    assert ok["divides"] and ok["swing"] >= size.SWING_MIN, ok
+    bad = benches.toggle("cml_dff", lib, TYP, f, 1, work("div_ideal_flat"), ideal_clock=(ck["cm"], 0.0))
+    assert not (bad["divides"] and bad["swing"] >= size.SWING_MIN), bad

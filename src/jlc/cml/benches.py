@@ -211,23 +211,31 @@ def divides_by_two(xq: list[float], period: float, keep: int) -> bool:
 
 
 def toggle(cell_name: str, lib: str, corner_name: str, f_clk: float, fo: int, work: Path,
-           noise_ua: float = 0.0) -> dict:
+           noise_ua: float = 0.0, ideal_clock: tuple[float, float] | None = None) -> dict:
     """jlc_cml_dff with QN fed back to D: does Q divide the clock by two at f_clk, and
     with what single-ended swing?  `noise_ua` adds white current noise into Q (rms), so
-    a symmetric metastable state cannot pass for a stopped divider (or hide one)."""
+    a symmetric metastable state cannot pass for a stopped divider (or hide one).  The
+    clock: a sine through a jlc_cml_buf; with `ideal_clock` (common mode, single-ended
+    swing in V) an ideal sine straight on CK/CKN instead (the latches alone, no driver)."""
     cell = get(cell_name)
     head, vdd = header(corner_name, "divider")
     period = 1 / f_clk
     cycles, keep = 24, 10
-    body = lib + supplies(vdd) + ideal_pair("CK", vdd, f"sin(2*pi*{f_clk:.6g}*time)") + driver("CK")
+    body = lib + supplies(vdd)
+    if ideal_clock:
+        cm, sw = ideal_clock
+        body += f"VCK CK 0 SIN({cm:.4g} {sw / 2:.4g} {f_clk:.6g})\nVCKN CKN 0 SIN({cm:.4g} {-sw / 2:.4g} {f_clk:.6g})\n"
+    else:
+        body += ideal_pair("CK", vdd, f"sin(2*pi*{f_clk:.6g}*time)") + driver("CK")
     body += f"XDUT QN Q CK CKN Q QN VBN VDDUT VSS {cell.full_name}\n" + fanout(["Q"], fo - 1 if fo > 1 else 0)
     # a noiseless divider can rest at its symmetric point: pull Q down for the first two periods
     body += f"IKICK Q 0 PULSE(0 50u 0 10p 10p {2 * period:.4g} 1)\n"
     if noise_ua:
         body += f".option seed=1\nINOISE Q 0 TRNOISE({noise_ua:g}u {period / 40:.4g} 0 0)\n"
     step = period / 80
+    tag = "_ideal" if ideal_clock else ""
     w = transient(cell.full_name, body, corner_name, ["q", "qn", "ck", "ckn"], cycles * period, step,
-                  work, f"toggle_{corner_name}_{f_clk / 1e9:.2f}G", "divider")
+                  work, f"toggle{tag}_{corner_name}_{f_clk / 1e9:.2f}G", "divider")
     t0 = (cycles - keep) * period
     xq = crossings(w.t, w.diff("q", "qn"), t0)
     win = [v for t, v in zip(w.t, w.v["q"]) if t >= t0]
@@ -236,11 +244,11 @@ def toggle(cell_name: str, lib: str, corner_name: str, f_clk: float, fo: int, wo
 
 
 def toggle_band(cell_name: str, lib: str, corner_name: str, freqs: list[float], min_swing: float,
-                fo: int, work: Path) -> dict:
+                fo: int, work: Path, ideal_clock: tuple[float, float] | None = None) -> dict:
     """The highest clock rate of `freqs` (ascending) up to which the divider divides at every
     listed rate with Q swinging at least `min_swing`; 0 if it fails at the first.  Not a
     bisection: a divider can fail at a low rate and pass above it."""
-    runs = [toggle(cell_name, lib, corner_name, f, fo, work) for f in freqs]
+    runs = [toggle(cell_name, lib, corner_name, f, fo, work, ideal_clock=ideal_clock) for f in freqs]
     f_max, at = 0.0, None
     for r in runs:
         if not (r["divides"] and r["swing"] >= min_swing):

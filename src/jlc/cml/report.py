@@ -76,16 +76,16 @@ def data_rate(cell, arc, c: str, lib: str, floor: float, work: Path) -> dict:
             "fails_at": r.get("fails_at")}
 
 
-def divider_rate(c: str, lib: str, floor: float, work: Path) -> dict:
+def divider_rate(c: str, lib: str, floor: float, work: Path, ideal_clock: tuple | None = None) -> dict:
     """The divider: every rate of the sizing's band must pass in order (a divider can fail
     low and pass higher up), then bisection between the last pass and the first failure."""
-    band = benches.toggle_band("cml_dff", lib, c, list(size.TOGGLE_BAND), floor, RATE_FO, work)
+    band = benches.toggle_band("cml_dff", lib, c, list(size.TOGGLE_BAND), floor, RATE_FO, work, ideal_clock)
     if band["f_max"] == 0:
         return {"rate": 0.0, "bounded": True, "swing": band["runs"][0]["swing"], "pin": "CK (divide-by-two)",
                 "fails_at": size.TOGGLE_BAND[0]}
     fails = [r["f_clk"] for r in band["runs"] if r["f_clk"] > band["f_max"]]
     ok = lambda r: r["divides"] and r["swing"] >= floor
-    r = benches.highest(lambda f: benches.toggle("cml_dff", lib, c, f, RATE_FO, work), ok,
+    r = benches.highest(lambda f: benches.toggle("cml_dff", lib, c, f, RATE_FO, work, ideal_clock=ideal_clock), ok,
                         band["f_max"], fails[0] if fails else 40e9)
     return {"rate": r["rate"], "bounded": r["bounded"], "swing": r["at"]["swing"], "pin": "CK (divide-by-two)",
             "fails_at": r.get("fails_at")}
@@ -159,6 +159,12 @@ def measure(job: tuple) -> dict:
         # the issue's target reads "toggling at 10 GHz ... with a swing of at least 300 mV":
         # the same divider with the target's swing as its floor (the sizing's criterion)
         res["rate_target"] = divider_rate(c, lib, size.SWING_MIN, work)
+        # the same with an ideal sine clock at the buffer's levels: what the latches alone
+        # reach, whatever drives their clock
+        _, vdd, _ = corner_of(c)
+        sw = benches.static(get("cml_buf"), c, lib, work).swing
+        res["ideal_clock"] = {"cm": vdd - sw / 2, "swing": sw}
+        res["rate_ideal_clock"] = divider_rate(c, lib, size.SWING_MIN, work, (vdd - sw / 2, sw))
     else:
         data = [a for a in benches.arcs(cell) if a.kind == "comb"]
         fo1 = {d["arc"]: d["mean"] for d in res["delays"] if d["fo"] == RATE_FO}
@@ -346,11 +352,16 @@ def targets(results: dict) -> list[str]:
                   ("swing", r["swing"] >= size.SWING_MIN,
                    f"{r['swing'] * 1e3:.0f} mV (at least {size.SWING_MIN * 1e3:g})")]
         lines.append(f"- {c}: " + ", ".join(f"{k} {v} **{'met' if ok else 'NOT met'}**" for k, ok, v in checks))
+        ri, ck = r["rate_ideal_clock"], r["ideal_clock"]
+        lines.append(f"  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode "
+                     f"{ck['cm'] * 1e3:.0f} mV, {ck['swing'] * 1e3:.0f} mV single-ended) instead of the "
+                     f"jlc_cml_buf: {rate_text(ri, get('cml_dff'))} (Q {ri['swing'] * 1e3:.0f} mV there)")
     return ["Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted "
             "netlists. The toggle target is read as the sizing reads it: the divider divides at every "
             f"rate up to it with Q at least {size.SWING_MIN * 1e3:g} mV single-ended (the table's maximum "
             f"rate asks {SHARE:.0%} of the stated swing instead). The schematic-level figures of the "
-            "same sizes are in reports/cml_sizing.md; the difference is the layout.", "", *lines, ""]
+            "same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock line "
+            "takes the clock buffer out: what is left is the latches' own limit.", "", *lines, ""]
 
 
 # ---- datasheets ------------------------------------------------------------------

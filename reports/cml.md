@@ -38,10 +38,12 @@ Swing: single-ended, the stated swing of each cell at that corner. Delay: the sl
 
 jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 524 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 547 mV, power 54 uW (VDD x IREF)
 
-Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout.
+Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock line takes the clock buffer out: what is left is the latches' own limit.
 
 - typ_1p20V_25C: toggle with Q at least 300 mV 7.80 GHz toggle (Q 300 mV there; target 10) **NOT met**, tail per stage 252 uA (at most 300) **met**, swing 612 mV (at least 300) **met**
+  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode 852 mV, 696 mV single-ended) instead of the jlc_cml_buf: 9.10 GHz toggle (Q 344 mV there)
 - slow_1p08V_125C: toggle with Q at least 300 mV 5.69 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 474 mV (at least 300) **met**
+  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode 766 mV, 628 mV single-ended) instead of the jlc_cml_buf: 6.76 GHz toggle (Q 301 mV there)
 
 ## Symmetry of the differential halves
 
