@@ -94,14 +94,19 @@ def divider_rate(c: str, lib: str, floor: float, work: Path, ideal_clock: tuple 
 SI = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
 
+def si_value(v: str) -> float:
+    """A SPICE number with an optional scale letter of SI: '1.5f' -> 1.5e-15."""
+    v = v.lower()
+    return float(v[:-1]) * SI[v[-1]] if v[-1] in SI else float(v)
+
+
 def net_caps(text: str) -> dict[str, float]:
     """Net -> the extracted capacitance on it (F): every C card, ground and coupling, counted
     on each of its two nets."""
     caps = {}
     for w in (line.split() for line in text.splitlines()):
         if len(w) >= 4 and w[0][0] in "Cc":
-            v = w[3].lower()
-            value = float(v[:-1]) * SI[v[-1]] if v[-1] in SI else float(v)
+            value = si_value(w[3])
             for n in w[1:3]:
                 caps[n] = caps.get(n, 0.0) + value
     return caps
@@ -116,8 +121,7 @@ def net_diffusion(text: str) -> dict[str, float]:
             p = dict(x.split("=", 1) for x in w[6:] if "=" in x)
             for net, key in ((w[1], "ad"), (w[3], "as")):
                 if key in p:
-                    v = p[key].lower()
-                    area[net] = area.get(net, 0.0) + (float(v[:-1]) * SI[v[-1]] if v[-1] in SI else float(v))
+                    area[net] = area.get(net, 0.0) + si_value(p[key])
     return area
 
 

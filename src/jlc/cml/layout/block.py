@@ -81,7 +81,7 @@ def fingers(dev: Device, step: int = 1) -> tuple[int, float]:
     """Finger count and finger width of a device: the schematic's ng where it states one
     (the mirror's ratio is simulated with it, so the layout must draw exactly that), else
     the fewest fingers of at most FINGER_W_MAX; a multiple of `step`: 2 for tails (VSS at
-    both ends), 4 for the halves of a pair (pair_nets' unit)."""
+    both ends) and the halves of an ABBA pair (pair_nets), 4 for quad_nets' unit."""
     if dev.ng:
         nf = dev.ng
         if nf % step or dev.w / nf > R.FINGER_W_MAX + 1e-9:

@@ -95,10 +95,10 @@ def build_buf() -> Block:
     zn_xs = pair.cols("ZN")
     for x in zn_xs:
         rects += [pair.strip(x, "ZN", pair.y0, y_zn), *G.via("ZN", x, y_zn)]
+    rects += [*G.via("ZN", x_zn, y_zn), G.m2_h("ZN", min(zn_xs + [x_zn]), max(zn_xs + [x_zn]), y_zn)]
     z_xs = pair.cols("Z")
     for x in z_xs:
         rects += [pair.strip(x, "Z", pair.y0, y_z), *G.via("Z", x, y_z)]
-    rects += [*G.via("ZN", x_zn, y_zn), G.m2_h("ZN", min(zn_xs + [x_zn]), max(zn_xs + [x_zn]), y_zn)]
     rects += [*G.via("Z", x_z, y_z), G.m2_h("Z", min(z_xs + [x_z]), max(z_xs + [x_z]), y_z)]
     # loads side by side, mirror images about the pair's centre column
     top = []
