@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report block cml reference check test clean
+.PHONY: all venv views signoff array char report block cml reference check test unmet release clean
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -55,6 +55,15 @@ reference:
 # The suite draws the cells itself (tests/conftest.py) and runs every check in parallel.
 test: venv
 	$(VENV)/bin/python -m pytest -n $(NPROC) -v --durations=10
+
+# The figures that miss their stated target (from the committed reports and views).
+unmet: venv
+	$(JLC) unmet
+
+# Tag a release: refused while the unmet list holds a row (it says which).
+release: venv
+	@if [ -z "$(VERSION)" ]; then echo "usage: make release VERSION=x.y.z"; exit 2; fi
+	$(JLC) release $(VERSION)
 
 clean:
 	rm -rf build

@@ -13,6 +13,9 @@
   jlc cml-report [--schematic]   reports/cml.md, docs/datasheets/jlc_cml_*.md (extracted CML blocks)
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
+  jlc unmet [--write]      the figures that miss their stated target, read from the committed
+                           reports and views (--write: reports/unmet.md)
+  jlc release VERSION      tag vVERSION and set the package version; refused while a target is unmet
 """
 import argparse
 import sys
@@ -262,6 +265,24 @@ def cmd_char(args) -> int:
     return 0
 
 
+def cmd_unmet(args) -> int:
+    """Print the list of unmet figures (exit 0: the list is information, not a failure)."""
+    from . import targets
+    rows = targets.unmet()
+    print(f"unmet figures: {len(rows) or 'none'} (targets in src/jlc/targets.py)")
+    for f in rows:
+        print(f.row())
+    if args.write:
+        print(f"wrote {write_atomic(targets.UNMET, targets.render(rows)).relative_to(paths.ROOT)}")
+    return 0
+
+
+def cmd_release(args) -> int:
+    from . import release
+    release.release(args.version, log=lambda m: print(m, flush=True))
+    return 0
+
+
 def cmd_all(args) -> int:
     rc = cmd_views(args)
     rc |= cmd_signoff(args)
@@ -275,6 +296,8 @@ def cmd_all(args) -> int:
     args.drawn = True
     rc |= cmd_cml_views(args)
     rc |= cmd_cml_report(args)
+    args.write = True
+    rc |= cmd_unmet(args)
     return rc
 
 
@@ -315,6 +338,12 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--schematic", action="store_true",
                    help="development only: measure the schematics; the report says so in its title")
     p.set_defaults(fn=cmd_cml_report)
+    p = sub.add_parser("unmet", help="list the figures that miss their target (committed reports and views)")
+    p.add_argument("--write", action="store_true", help="also write reports/unmet.md")
+    p.set_defaults(fn=cmd_unmet)
+    p = sub.add_parser("release", help="tag a release; refused while the unmet list holds a row")
+    p.add_argument("version", help="e.g. 0.2.0")
+    p.set_defaults(fn=cmd_release)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

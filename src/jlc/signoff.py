@@ -7,13 +7,13 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import JlcError, paths
+from . import JlcError, paths, spec
 from .cells.base import Cell
 from .char import delay, function, skew
 from .flow import klayout, magic, netgen
 from .views.cdl import cell_cdl
 
-FUNCTION_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+FUNCTION_CORNERS = spec.used("function")
 
 
 def template_check(gds: Path, top: str, report: Path) -> dict:

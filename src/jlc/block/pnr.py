@@ -7,14 +7,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import JlcError, LIBRARY, paths
+from .. import JlcError, LIBRARY, paths, spec
 from ..flow.openroad import openroad
 from ..views.common import write_atomic
 
 FLOW_TCL = Path(__file__).with_name("flow.tcl")
 TECH_LEF = paths.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KIT_REF = paths.KIT / "libs.ref/sg13g2_stdcell"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = spec.used("block")
 CORE_UTIL = 40        # % : room for the policy taps and for every filler size
 MARGIN = 4.0          # um core-to-die: the rings' half sides and NWell reach past the row ends
 

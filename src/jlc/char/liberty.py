@@ -12,15 +12,15 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import paths, spec
 from ..cells import get as get_cell
 from ..cells.base import Cell
 from ..flow import ngspice
 from . import waveform
 from .function import header, pex_netlist
 
-SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]     # ns, the kit's index_1
-LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]           # pF, the kit's index_2
+SLEWS = spec.slews()      # ns, 20-80 %: index_1 (the spec's table axes, the kit's own)
+LOADS = spec.loads()      # pF: index_2
 T0 = 1e-9
 
 
@@ -90,6 +90,7 @@ def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
     lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")
     out_rise = in_rise == (arc.sense == "positive_unate")
     ie, oe = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
+    mid, lo, hi = (vdd * spec.threshold(k) / 100 for k in ("delay", "slew_lower", "slew_upper"))
     lines += [".control", "set noaskquit"]
     for i, s in enumerate(SLEWS):
         lines.append(f"alter cpre = {max(waveform.cap_for(curve, s * 1e-9), 1e-18):.4e}")
@@ -97,22 +98,27 @@ def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
             t_end = T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9
             step = max(0.5e-12, min(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) / 10)
             lines += [f"alter cl = {c * 1e-12:.4e}", f"tran {step:.3e} {t_end:.3e}",
-                      f"meas tran d trig v(a) val={vdd / 2} {ie}=1 targ v(y) val={vdd / 2} {oe}=1",
-                      f"meas tran o20 when v(y)={0.2 * vdd} {oe}=1",
-                      f"meas tran o80 when v(y)={0.8 * vdd} {oe}=1",
-                      f"meas tran i20 when v(a)={0.2 * vdd} {ie}=1",
-                      f"meas tran i80 when v(a)={0.8 * vdd} {ie}=1",
+                      f"meas tran d trig v(a) val={mid} {ie}=1 targ v(y) val={mid} {oe}=1",
+                      f"meas tran o20 when v(y)={lo} {oe}=1",
+                      f"meas tran o80 when v(y)={hi} {oe}=1",
+                      f"meas tran i20 when v(a)={lo} {ie}=1",
+                      f"meas tran i80 when v(a)={hi} {ie}=1",
                       f"meas tran q integ i(VDD) from={T0 * 0.9:.3e} to={t_end:.3e}",
                       f"echo JLC_PT {i} {j} $&d $&o20 $&o80 $&i20 $&i80 $&q"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str) -> Table:
-    curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
+def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Path | None = None,
+                     curve: list | None = None) -> Table:
+    """One arc and input edge over the 7x7 grid.  `work`: the run folder (default the cell's
+    build/cells/<cell>/char); `curve`: the pre-driver calibration of this edge (default the
+    cached one of waveform.calibrate)."""
+    if curve is None:
+        curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
     name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
     text = ngspice.simulate_text(cell.full_name, _deck(cell, arc, in_rise, corner, curve),
-                                 paths.cell_dir(cell.full_name) / "char", name)
+                                 work or paths.cell_dir(cell.full_name) / "char", name)
     t = Table([[0.0] * 7 for _ in SLEWS], [[0.0] * 7 for _ in SLEWS], [0.0] * 7,
               [[0.0] * 7 for _ in SLEWS])
     vdd = ngspice.corner(corner)[1]

@@ -5,7 +5,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import paths
+from .. import paths, targets
 from ..cells.base import Cell
 from ..flow import ngspice
 from .function import header, pex_netlist
@@ -13,7 +13,7 @@ from .function import header, pex_netlist
 SLEWS = (0.0966e-9, 0.2130e-9, 0.3294e-9)
 LOADS = (0.0234e-12, 0.0441e-12, 0.0648e-12)
 T_RISE, T_FALL, T_END = 1e-9, 4e-9, 7e-9
-LIMIT = 0.02          # the clock buffers' target: |tpLH - tpHL| / mean within 2 %
+LIMIT = targets.limit("clkbuf_skew_bench")   # |tpLH - tpHL| / mean (src/jlc/targets.py)
 KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 

@@ -8,7 +8,7 @@ slew is interpolated (in log-log) to each table index.
 import json
 import math
 
-from .. import paths
+from .. import paths, spec
 from ..cells import get
 from ..flow import ngspice
 from .function import header, pex_netlist
@@ -29,8 +29,8 @@ def _deck(corner: str, dut_rise: bool) -> tuple[str, float]:
     for k, c in enumerate(SWEEP):
         t_end = 1.5e-9 + 4e3 * c          # the pre-driver is about 1 kOhm
         lines += [f"alter cpre = {c:.4e}", f"tran {max(0.1e-12, t_end / 8000):.3e} {t_end:.3e}",
-                  f"meas tran t20 when v(a)={0.2 * vdd} {edge}=1",
-                  f"meas tran t80 when v(a)={0.8 * vdd} {edge}=1",
+                  f"meas tran t20 when v(a)={vdd * spec.threshold('slew_lower') / 100} {edge}=1",
+                  f"meas tran t80 when v(a)={vdd * spec.threshold('slew_upper') / 100} {edge}=1",
                   f"echo JLC_SLEW {k} $&t20 $&t80"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", vdd

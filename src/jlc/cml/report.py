@@ -13,7 +13,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import JlcError, nproc, paths
+from .. import JlcError, nproc, paths, spec
+from .. import targets as tg
 from ..flow.ngspice import corner as corner_of
 from ..views import datasheet as ds
 from ..views import libparse as lp
@@ -21,13 +22,14 @@ from ..views.common import write_atomic
 from ..views.report import kit_sizes
 from . import NAMES, get, subckts
 from . import benches, size
-from .sim import CORNERS, RES_CORNER
+from .sim import CORNERS, rc, with_res
 
 REPORT = paths.REPORTS / "cml.md"
 DS_DIR = paths.DOCS / "datasheets"
 FANOUTS = (1, 2)
 RATE_FO = 1                    # fan-out of the maximum-rate benches
 SHARE = 0.8                    # the output must reach this share of the stated swing
+FLOOR_RES = spec.cml_swing_floor_res()   # rppd section of the swing floor
 KIT_LOAD_CELL, KIT_LOAD_PIN = "sg13g2_buf_1", "A"   # the kit's counterpart of one jlc_cml_buf load
 
 
@@ -150,7 +152,8 @@ def measure(job: tuple) -> dict:
         return res | {"seconds": time.monotonic() - t0}
     swing = st.swing
     room = benches.headroom(cell, c, lib, work)
-    res |= {"swing": swing, "swing_from": "transient" if settle else "operating point",
+    floor = (benches.settled if settle else benches.static)(cell, with_res(c, FLOOR_RES), lib, work / "floor")
+    res |= {"swing": swing, "swing_from": "transient" if settle else "operating point", "swing_floor": floor.swing,
             "tail_ua": st.tail_ua, "tail_per_stage_ua": st.tail_per_stage_ua,
             "stages": len(benches.tail_stages(cell, lib)),
             "headroom": room | {"card": device_card(lib, name, room["device"])},
@@ -221,7 +224,7 @@ def conditions(results: dict) -> list[str]:
         ds_ = [d for (n, cc), r in results.items() if cc == c for d in r.get("delays", [])]
         sw = [d["in_swing"] for d in ds_]
         sl = [d["in_slew"] for d in ds_]
-        out.append(f"| {c} | {vdd:g} | {temp:g} | {mos} | {RES_CORNER} | {benches.IREF * 1e6:g} uA | "
+        out.append(f"| {c} | {vdd:g} | {temp:g} | {mos} | {rc(c)[1]} | {benches.IREF * 1e6:g} uA | "
                    f"{min(sw) * 1e3:.0f} - {max(sw) * 1e3:.0f} | {ps(min(sl))} - {ps(max(sl))} |")
     out += ["",
             f"- Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an "
@@ -307,7 +310,7 @@ def render(results: dict, schematic: bool) -> str:
     b = [results[("cml_bias", c)] for c in CORNERS]
     out += ["", "jlc_cml_bias: IREF " + f"{benches.IREF * 1e6:g} uA; " + "; ".join(
         f"{c}: VBN {r['vbn'] * 1e3:.0f} mV, power {r['power_uw']:.0f} uW (VDD x IREF)" for c, r in zip(CORNERS, b)), ""]
-    out += targets(results)
+    out += target_lines(results)
     out += symmetry(results)
     out += ["## Delay of every arc (ps: rise / fall / mean)", "",
             "| cell | arc | corner | input transition (ps) | FO1 | FO2 |", "|---|---|---|---|---|---|"]
@@ -342,30 +345,36 @@ def symmetry(results: dict) -> list[str]:
     return out + [""]
 
 
-def targets(results: dict) -> list[str]:
-    """The issue's flip-flop targets (the sizing's constants) against this measurement."""
-    lines = []
+def target_lines(results: dict) -> list[str]:
+    """The flip-flop's toggle target and every block's swing floor (src/jlc/targets.py)
+    against this measurement."""
+    dff, tog, sw = get("cml_dff"), tg.target("cml_toggle"), tg.target("cml_swing")
+    rows = ["| cell | corner | toggle with Q >= 300 mV (GHz) | target (GHz) | verdict | how | "
+            "with an ideal sine clock at the buffer's levels (GHz) |", "|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         r = results[("cml_dff", c)]
-        rt = r["rate_target"]
-        checks = [(f"toggle with Q at least {size.SWING_MIN * 1e3:g} mV", rt["rate"] >= size.TOGGLE_MIN[c],
-                   f"{rate_text(rt, get('cml_dff'))} (Q {rt['swing'] * 1e3:.0f} mV there; "
-                   f"target {size.TOGGLE_MIN[c] / 1e9:g})"),
-                  ("tail per stage", r["tail_per_stage_ua"] <= size.TAIL_MAX_UA,
-                   f"{r['tail_per_stage_ua']:.0f} uA (at most {size.TAIL_MAX_UA:g})"),
-                  ("swing", r["swing"] >= size.SWING_MIN,
-                   f"{r['swing'] * 1e3:.0f} mV (at least {size.SWING_MIN * 1e3:g})")]
-        lines.append(f"- {c}: " + ", ".join(f"{k} {v} **{'met' if ok else 'NOT met'}**" for k, ok, v in checks))
-        ri, ck = r["rate_ideal_clock"], r["ideal_clock"]
-        lines.append(f"  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode "
-                     f"{ck['cm'] * 1e3:.0f} mV, {ck['swing'] * 1e3:.0f} mV single-ended) instead of the "
-                     f"jlc_cml_buf: {rate_text(ri, get('cml_dff'))} (Q {ri['swing'] * 1e3:.0f} mV there)")
-    return ["Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted "
+        rt, ri, ck = r["rate_target"], r["rate_ideal_clock"], r["ideal_clock"]
+        rows.append(f"| jlc_cml_dff | {c} | {rt['rate'] / 1e9:.2f} | {tog.limit(c) / 1e9:g} | "
+                    f"{'met' if tog.meets(rt['rate'], c) else '**NOT met**'} | {rate_text(rt, dff)}, Q "
+                    f"{rt['swing'] * 1e3:.0f} mV there | {ri['rate'] / 1e9:.2f} (Q {ri['swing'] * 1e3:.0f} mV; "
+                    f"common mode {ck['cm'] * 1e3:.0f} mV, {ck['swing'] * 1e3:.0f} mV single-ended) |")
+    floor = ["| cell | corner | rppd | swing at the floor (mV) | target (mV) | verdict |", "|---|---|---|---|---|---|"]
+    for n in NAMES[1:]:
+        for c in CORNERS:
+            v = results[(n, c)]["swing_floor"]
+            floor.append(f"| jlc_{n} | {c} | {FLOOR_RES} | {v * 1e3:.0f} | {sw.limit(c) * 1e3:g} | "
+                         f"{'met' if sw.meets(v, c) else '**NOT met**'} |")
+    return ["## Targets", "",
+            "The divider (jlc_cml_dff, QN fed back to D, clock through a jlc_cml_buf) on the extracted "
             "netlists. The toggle target is read as the sizing reads it: the divider divides at every "
-            f"rate up to it with Q at least {size.SWING_MIN * 1e3:g} mV single-ended (the table's maximum "
-            f"rate asks {SHARE:.0%} of the stated swing instead). The schematic-level figures of the "
-            "same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock line "
-            "takes the clock buffer out: what is left is the latches' own limit.", "", *lines, ""]
+            f"rate up to it with Q at least {size.SWING_MIN * 1e3:g} mV single-ended (the Cells table's "
+            f"maximum rate asks {SHARE:.0%} of the stated swing instead). The schematic-level figures of "
+            "the same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock "
+            "column takes the clock buffer out: what is left is the latches' own limit. Tail per stage "
+            "and swing of every block are in the Cells table.", "", *rows, "",
+            f"Swing floor: a stage swings its tail current times its load, so the stated swing is also "
+            f"measured with rppd at {FLOOR_RES} (the lowest sheet resistance) at each corner's MOS models, "
+            "supply and temperature, as the stated swing is measured.", "", *floor, ""]
 
 
 # ---- datasheets ------------------------------------------------------------------

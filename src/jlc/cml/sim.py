@@ -1,21 +1,35 @@
 """ngspice benches for the CML cells: a deck around a netlist, waveforms read back.
 
-Corners as in the row library (typ_1p20V_25C, slow_1p08V_125C) with the rppd at its
-typical sheet resistance (res_typ): the MOS corner names say nothing about resistors.
+Corners as in the row library, each with the resistor and capacitor sections the spec
+pairs with it (slow: res_wcs, the highest rppd, for delay).  A bench corner may name
+another resistor section after an '@' ("slow_1p08V_125C@res_bcs"): the swing floor is
+measured where the load resistance is lowest.
 """
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..flow.ngspice import corner, simulate_text
+from .. import spec
+from ..flow.ngspice import simulate_text
 
-RES_CORNER = "res_typ"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = spec.used("cml")
+
+
+def with_res(corner_name: str, res: str) -> str:
+    """A bench corner: `corner_name`'s MOS, supply and temperature with rppd at `res`."""
+    return f"{corner_name}@{res}"
+
+
+def rc(corner_name: str) -> tuple[spec.Corner, str, str]:
+    """(the spec corner, its cornerRES section, its cornerCAP section) of a bench corner."""
+    base, _, res = corner_name.partition("@")
+    c = spec.corner(base)
+    return c, res or c.res, c.cap
 
 
 def header(corner_name: str, title: str) -> tuple[str, float]:
-    mos, vdd, temp = corner(corner_name)
-    return (f"* {title} at {corner_name}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {RES_CORNER}\n"
-            f".temp {temp}\n.option method=gear\n", vdd)
+    c, res, cap = rc(corner_name)
+    return (f"* {title} at {corner_name}\n.lib cornerMOSlv.lib {c.mos}\n.lib cornerRES.lib {res}\n"
+            f".lib cornerCAP.lib {cap}\n.temp {c.temperature}\n.option method=gear\n", c.vdd)
 
 
 @dataclass

@@ -15,7 +15,7 @@ import json
 import re
 from pathlib import Path
 
-from .. import JlcError, paths
+from .. import JlcError, paths, targets
 from ..views.common import write_atomic
 from . import HERE, NAMES, get
 from . import benches
@@ -23,9 +23,9 @@ from .layout.block import finger_count
 from .sim import CORNERS
 
 SIZES_FILE = HERE / "sizes.json"
-TAIL_MAX_UA = 300.0        # per stage, at every corner
-SWING_MIN = 0.300          # single-ended, at typ and slow
-TOGGLE_MIN = {"typ_1p20V_25C": 10e9, "slow_1p08V_125C": 7e9}
+TAIL_MAX_UA = targets.limit("cml_tail")        # per stage, at every corner
+SWING_MIN = targets.limit("cml_swing")         # single-ended, at typ and slow
+TOGGLE_MIN = targets.target("cml_toggle").limits
 RL_W = 0.5                 # rppd load width (um): sheet-limited, l sets the value
 # the kit's rppd (resistors_mod.lib): R = sheet * l / (w + dw) + 2 ends * end / w, with
 # dw the subcircuit's 0.006 um plus the r3_cmc model's xw 0.006 um and end = rzspec 35 ohm um

@@ -4,21 +4,16 @@ import re
 import threading
 from pathlib import Path
 
-from .. import JlcError, paths
+from .. import JlcError, paths, spec
 from .run import run
 
-# The kit's corner names -> ngspice model section, supply and temperature.
-CORNERS = {
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25.0),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125.0),
-    "fast_1p32V_m40C": ("mos_ff", 1.32, -40.0),
-}
+# The kit's corner names -> ngspice model section, supply and temperature (from the spec).
+CORNERS = {n: (c.mos, c.vdd, c.temperature) for n, c in spec.corners().items()}
 
 
 def corner(name: str) -> tuple[str, float, float]:
-    if name not in CORNERS:
-        raise JlcError(None, f"unknown corner {name!r} (known: {', '.join(CORNERS)})")
-    return CORNERS[name]
+    c = spec.corner(name)
+    return c.mos, c.vdd, c.temperature
 
 
 def simulate_text(cell: str, deck: str, work: Path, name: str) -> str:

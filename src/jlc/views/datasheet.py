@@ -3,13 +3,13 @@ cell's (read from the kit's Liberty at the same table point).  All numbers from 
 committed Liberty (measured on the extracted netlist), the cell data and the kit's files."""
 from pathlib import Path
 
-from .. import LIBRARY, cells, paths
+from .. import LIBRARY, cells, paths, spec
 from .. import template as T
 from .common import write_atomic
 from . import libparse as lp
 from .liberty import lib_path
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = spec.used("function")
 POINTS = ((0.0966, 0.0234), (0.3294, 0.0648))     # (input slew ns, load pF), mid-table
 DS = paths.DOCS / "datasheets"
 

@@ -1,7 +1,7 @@
 """Liberty views (views/lib/jlc_sg13g2_<corner>.lib) from the stored characterization."""
 import json
 
-from .. import LIBRARY, cells, paths
+from .. import LIBRARY, cells, paths, spec
 from .. import template as T
 from ..char import liberty as ch
 from ..flow.ngspice import corner as corner_of
@@ -20,6 +20,14 @@ def table(name: str, rows: list[list[float]], template: str = TEMPLATE) -> list[
     return [f"        {name} ({template}) {{", f"          values ({vals});", "        }"]
 
 
+def threshold_lines() -> list[str]:
+    d, lo, hi = (f"{spec.threshold(k):g}" for k in ("delay", "slew_lower", "slew_upper"))
+    return [f"  {k}_threshold_pct_{e} : {v};" for k, v in (("input", d), ("output", d))
+            for e in ("rise", "fall")] + \
+           [f"  slew_{k}_threshold_pct_{e} : {v};" for k, v in (("lower", lo), ("upper", hi))
+            for e in ("rise", "fall")]
+
+
 def header(corner: str) -> list[str]:
     model, vdd, temp = corner_of(corner)
     name = f"{LIBRARY}_{corner}"
@@ -32,13 +40,11 @@ def header(corner: str) -> list[str]:
         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
         '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1, pf);",
         '  pulling_resistance_unit : "1kohm";',
-        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
-        "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+        *threshold_lines(),
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd};",
-        "  default_max_transition : 2.5074;", "  default_max_capacitance : 0.3;",
+        f"  default_max_transition : {spec.max_transition():g};",
+        f"  default_max_capacitance : {max(spec.loads()):g};",
         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {temp};",
         f"    voltage : {vdd};", "  }", f"  default_operating_conditions : {name};",
         f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);",
@@ -85,7 +91,7 @@ def cell_group(cell, res: dict) -> list[str]:
     for o in cell.outputs:
         out += [f"    pin ({o}) {{", "      direction : output;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;", f'      function : "{cell.function[o]}";',
-                "      max_capacitance : 0.3;"]
+                f"      max_capacitance : {spec.max_capacitance(cell.name):g};"]
         mine = [a for a in res.get("arcs", []) if a["out"] == o]
         for a in mine:
             several = sum(1 for b in mine if b["pin"] == a["pin"]) > 1

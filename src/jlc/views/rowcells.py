@@ -1,13 +1,13 @@
 """reports/rowcells.md: size, device count, ring overhead and the kit's nearest cell,
 plus the clock buffers' measured rise/fall skew.  Every number from a command here:
 cell data, the stored sign-off results, the kit's LEF."""
-from .. import cells, paths
+from .. import cells, paths, targets
 from .. import template as T
 from .common import write_atomic
 from ..char import skew
 from .report import kit_sizes, load
 
-LIMIT_X = 2.0   # area target: at most 2x the kit's nearest cell
+LIMIT_X = targets.limit("area")   # at most this times the kit's nearest cell
 
 
 def transistors(cell) -> int:
@@ -38,16 +38,19 @@ def cell_table() -> list[str]:
             karea, r = f"{kw * kh:.2f}", area / (kw * kh)
             ratio = f"{r:.2f}x"
             if r > LIMIT_X:
-                note = ("above target: one site of rails and rings is a larger share of a one-site cell"
-                        if c.sites == 1 else "above target")
+                note = ("**missed**, above target: one site of rails and rings is a larger share of a one-site cell"
+                        if c.sites == 1 else "**missed**, above target")
         rows.append(f"| {c.full_name} | {c.sites} | {area:.2f} | {transistors(c)} | {over} | {kit} "
                     f"| {karea} | {ratio} | {note} |")
     return rows
 
 
 def skew_table() -> list[str]:
-    rows = ["| cell | corner | worst skew (ours) | 2 % target | worst skew (kit) | tpLH / tpHL at mid point, ps (ours) "
-            "| tpLH / tpHL at mid point, ps (kit) |", "|---|---|---|---|---|---|---|"]
+    from .liberty import lib_path
+    rows = ["| cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) "
+            "| tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |",
+            "|---|---|---|---|---|---|---|---|"]
+    libs = {}
     for c in cells.all_cells():
         r = load(c.full_name)
         if not r or "skew" not in r:
@@ -55,9 +58,12 @@ def skew_table() -> list[str]:
         for corner, pts in r["skew"].items():
             kit = r["kit_skew"][corner]
             mid = len(pts) // 2
+            bench = max(p["skew"] for p in pts)
+            text = libs.setdefault(corner, lib_path(corner).read_text())
+            lib = targets.liberty_skew(text, c.full_name, int(c.name.split("_")[1]))
+            ok = bench <= skew.LIMIT and lib <= targets.limit("clkbuf_skew_liberty")
             rows.append(
-                f"| {c.full_name} | {corner} | {max(p['skew'] for p in pts):.2%} | "
-                f"{'met' if max(p['skew'] for p in pts) <= skew.LIMIT else '**missed**'} | "
+                f"| {c.full_name} | {corner} | {bench:.2%} | {lib:.2%} | {'met' if ok else '**missed**'} | "
                 f"{max(p['skew'] for p in kit):.1%} ({c.kit_cell}) | "
                 f"{pts[mid]['tplh'] * 1e12:.1f} / {pts[mid]['tphl'] * 1e12:.1f} | "
                 f"{kit[mid]['tplh'] * 1e12:.1f} / {kit[mid]['tphl'] * 1e12:.1f} |")
@@ -108,7 +114,9 @@ def write():
              "|tpLH - tpHL| / mean over the middle of the Liberty table: input slews 0.0966, 0.2130, "
              "0.3294 ns (20-80 %, linear ramp), loads 0.0234, 0.0441, 0.0648 pF x drive/4; ours on the "
              "extracted netlist with parasitic capacitances, the kit's buffer on its schematic netlist "
-             "(the kit ships no extracted one), same bench. Target: 2 %.", "",
+             "(the kit ships no extracted one), same bench. The committed Liberty column: the same "
+             "points read from our Liberty tables (bilinear), whose inputs a real pre-driver shapes: "
+             "what STA sees. Target: 2 % on both.", "",
              *skew_table(), "",
              "## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)", "",
              f"Delays from the committed Liberty at {XOR_CORNER}, input slew {XOR_POINT[0]} ns, load "

@@ -1,0 +1,354 @@
+"""Level 13: the spec in one file (src/jlc/spec.toml) and every consumer held to it; the
+stated targets (src/jlc/targets.py), the list of unmet figures and the release gate."""
+import ast
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jlc import JlcError, cells, cli, paths, release, spec, targets
+from jlc.block import pnr
+from jlc.char.function import header as row_header
+from jlc.cml import sim
+from jlc.flow import ngspice
+from jlc.views import libparse as lp
+from jlc.views.liberty import lib_path
+
+SDC = paths.ROOT / "tests" / "cases" / "jlc_block.sdc"
+FLOW_TCL = paths.ROOT / "src" / "jlc" / "block" / "flow.tcl"
+
+
+# ---- the consumers, each read back and compared with the spec ----------------------
+
+def liberty_mismatches(text: str, corner: str) -> list[str]:
+    c = spec.corner(corner)
+    bad = []
+
+    def attr(name: str) -> float | None:
+        m = re.search(rf"^\s*{name}\s*:\s*([-\d.eE+]+)\s*;", text, re.M)
+        return float(m.group(1)) if m else None
+    for name, want in (("nom_voltage", c.vdd), ("nom_temperature", c.temperature),
+                       ("voltage", c.vdd), ("temperature", c.temperature),
+                       ("default_max_transition", spec.max_transition()),
+                       ("default_max_capacitance", max(spec.loads()))):
+        if attr(name) != want:
+            bad.append(f"{name} {attr(name)}, spec {want}")
+    m = re.search(r"voltage_map \(VDD, ([\d.]+)\)", text)
+    if not m or float(m.group(1)) != c.vdd:
+        bad.append(f"voltage_map VDD {m and m.group(1)}, spec {c.vdd}")
+    for k in ("input_threshold_pct", "output_threshold_pct"):
+        for e in ("rise", "fall"):
+            if attr(f"{k}_{e}") != spec.threshold("delay"):
+                bad.append(f"{k}_{e} {attr(f'{k}_{e}')}")
+    for k, key in (("slew_lower", "slew_lower"), ("slew_upper", "slew_upper")):
+        for e in ("rise", "fall"):
+            if attr(f"{k}_threshold_pct_{e}") != spec.threshold(key):
+                bad.append(f"{k}_threshold_pct_{e} {attr(f'{k}_threshold_pct_{e}')}")
+    for name, body in lp.groups(text, "lu_table_template") + lp.groups(text, "power_lut_template"):
+        i1 = re.search(r'index_1\s*\("([^"]*)"\)', body)
+        i2 = re.search(r'index_2\s*\("([^"]*)"\)', body)
+        if not i1 or lp.nums(i1.group(1)) != spec.slews():
+            bad.append(f"template {name}: index_1 differs from the spec's slews")
+        if i2 and lp.nums(i2.group(1)) != spec.loads():
+            bad.append(f"template {name}: index_2 differs from the spec's loads")
+    for name, body in lp.groups(lp.block(text, "library")[0], "cell"):
+        for pin, pbody in lp.groups(body, "pin"):
+            m = re.search(r"max_capacitance\s*:\s*([\d.]+)", pbody)
+            if "direction : output" in pbody and (not m or float(m.group(1)) != spec.max_capacitance(name)):
+                bad.append(f"{name} {pin}: max_capacitance {m and m.group(1)}, spec {spec.max_capacitance(name)}")
+    return bad
+
+
+def deck_mismatches(deck: str, corner: str, res: str | None = None) -> list[str]:
+    """A bench header against the spec: MOS section, temperature and, where the deck loads
+    them, the resistor and capacitor sections paired with the corner."""
+    c = spec.corner(corner)
+    bad = []
+    libs = dict(re.findall(r"^\.lib (\S+) (\S+)$", deck, re.M))
+    if libs.get("cornerMOSlv.lib") != c.mos:
+        bad.append(f"MOS {libs.get('cornerMOSlv.lib')}, spec {c.mos}")
+    if "cornerRES.lib" in libs and libs["cornerRES.lib"] != (res or c.res):
+        bad.append(f"rppd at {libs['cornerRES.lib']}, spec {res or c.res}")
+    if "cornerCAP.lib" in libs and libs["cornerCAP.lib"] != c.cap:
+        bad.append(f"capacitors at {libs['cornerCAP.lib']}, spec {c.cap}")
+    m = re.search(r"^\.temp (\S+)$", deck, re.M)
+    if not m or float(m.group(1)) != c.temperature:
+        bad.append(f".temp {m and m.group(1)}, spec {c.temperature}")
+    return bad
+
+
+def sdc_mismatches(text: str) -> list[str]:
+    b, bad = spec.block(), []
+
+    def one(pattern: str, what: str, want: float):
+        got = [float(v) for v in re.findall(pattern, text, re.M)]
+        if got != [want]:
+            bad.append(f"{what} {got}, spec {want}")
+    port = re.escape(b["clock_port"])
+    one(rf"^create_clock .*-period\s+([\d.]+)\s+\[get_ports {port}\]", "clock period", b["clock_period"])
+    one(r"^set_input_delay\s+([\d.]+)", "input delay", b["input_delay"])
+    one(r"^set_output_delay\s+([\d.]+)", "output delay", b["output_delay"])
+    one(r"^set_input_transition\s+([\d.]+)", "input transition", b["input_transition"])
+    one(r"^set_load\s+([\d.]+)", "output load", b["output_load"])
+    derates = re.findall(r"^set_timing_derate\s+-(early|late)\s+([\d.]+)\s*$", text, re.M)
+    lines = re.findall(r"^set_timing_derate.*$", text, re.M)
+    if len(lines) != len(derates) or {k: float(v) for k, v in derates} != b["derate"] or len(derates) != 2:
+        bad.append(f"set_timing_derate {lines}, spec {b['derate']}")
+    return bad
+
+
+def flow_mismatches(text: str) -> list[str]:
+    b, bad = spec.block(), []
+    for kind, key in (("signal", "wire_rc_signal"), ("clock", "wire_rc_clock")):
+        got = re.findall(rf"^set_wire_rc -{kind} -layer (\S+)$", text, re.M)
+        if got != [b[key]]:
+            bad.append(f"set_wire_rc -{kind} {got}, spec {b[key]}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", spec.used("liberty"))
+def test_liberty_follows_the_spec(corner):
+    assert not liberty_mismatches(lib_path(corner).read_text(), corner)
+
+
+def test_liberty_check_catches_a_changed_limit_and_axis():
+    text = lib_path("typ_1p20V_25C").read_text()
+    assert any("max_capacitance" in m for m in liberty_mismatches(
+        text.replace("max_capacitance : 0.3;", "max_capacitance : 0.31;", 1), "typ_1p20V_25C"))
+    assert any("index_2" in m for m in liberty_mismatches(text.replace("0.0648", "0.0650", 1), "typ_1p20V_25C"))
+    assert any("nom_voltage" in m for m in liberty_mismatches(text, "slow_1p08V_125C"))
+
+
+def test_ngspice_corner_table_is_the_spec():
+    assert ngspice.CORNERS == {n: (c.mos, c.vdd, c.temperature) for n, c in spec.corners().items()}
+    for name in spec.corners():
+        deck, vdd = row_header(Path("x.spice"), name)
+        assert not deck_mismatches(deck, name) and vdd == spec.corner(name).vdd
+
+
+@pytest.mark.parametrize("corner", spec.used("cml"))
+def test_cml_benches_run_the_spec_rc_pair(corner):
+    deck, vdd = sim.header(corner, "t")
+    assert ".lib cornerRES.lib" in deck and ".lib cornerCAP.lib" in deck
+    assert not deck_mismatches(deck, corner) and vdd == spec.corner(corner).vdd
+    floor = spec.cml_swing_floor_res()
+    deck, _ = sim.header(sim.with_res(corner, floor), "t")
+    assert not deck_mismatches(deck, corner, res=floor)
+    assert floor == "res_bcs"      # the lowest load resistance: where a CML swing is smallest
+
+
+def test_rc_check_catches_slow_at_res_typ():
+    deck, _ = sim.header("slow_1p08V_125C", "t")
+    bad = deck.replace(".lib cornerRES.lib res_wcs", ".lib cornerRES.lib res_typ")
+    assert bad != deck and any("rppd at res_typ" in m for m in deck_mismatches(bad, "slow_1p08V_125C"))
+
+
+def test_committed_cml_report_states_the_spec_rc():
+    rows = targets.table_with(targets.CML.read_text(), "corner", "rppd", "MOS models")
+    assert {r["corner"]: (r["MOS models"], r["rppd"]) for r in rows} == \
+        {c: (spec.corner(c).mos, spec.corner(c).res) for c in spec.used("cml")}
+
+
+def test_block_sdc_follows_the_spec():
+    assert not sdc_mismatches(SDC.read_text())
+
+
+@pytest.mark.parametrize("change", [("-period 2.0", "-period 2.1"), ("-early 0.95", "-early 0.90"),
+                                    ("set_load 0.01", "set_load 0.02")])
+def test_sdc_check_catches_a_changed_value(change):
+    text = SDC.read_text()
+    assert change[0] in text
+    assert sdc_mismatches(text.replace(*change))
+
+
+def test_sdc_check_catches_an_extra_derate():
+    assert sdc_mismatches(SDC.read_text() + "set_timing_derate -late 1.10 -cell_delay\n")
+
+
+def test_sta_scripts_follow_the_spec():
+    assert not flow_mismatches(FLOW_TCL.read_text())
+    assert list(pnr.ours().liberty) == list(spec.used("block"))
+    assert all(c in str(p) for c, p in pnr.ours().liberty.items())
+    assert flow_mismatches(FLOW_TCL.read_text().replace("-signal -layer Metal2", "-signal -layer Metal3"))
+
+
+def test_corner_names_are_the_kits():
+    kit_libs = {p.stem.removeprefix("sg13g2_stdcell_") for p in lp.KIT_LIB.glob("*.lib")}
+    assert set(spec.corners()) <= kit_libs
+    assert spec.load()["kit"] == paths.KIT.name
+
+
+def test_unknown_corner_and_bad_spec_are_clear_errors(tmp_path):
+    with pytest.raises(JlcError, match="unknown corner 'nokit_corner'"):
+        spec.corner("nokit_corner")
+    bad = tmp_path / "spec.toml"
+    bad.write_text("kit = \n")
+    with pytest.raises(JlcError, match="cannot read the spec"):
+        spec.load(bad)
+
+
+# ---- targets: just past each limit fails, at it passes ------------------------------
+
+@pytest.mark.parametrize("key,corner,inside,outside", [
+    ("area", None, 2.00, 2.01),
+    ("clkbuf_skew_bench", "slow_1p08V_125C", 0.019, 0.021),
+    ("clkbuf_skew_liberty", "typ_1p20V_25C", 0.020, 0.021),
+    ("cml_swing", "typ_1p20V_25C", 0.300, 0.299),
+    ("cml_tail", "slow_1p08V_125C", 300.0, 301.0),
+    ("cml_toggle", "typ_1p20V_25C", 10.0e9, 9.99e9),
+    ("cml_toggle", "slow_1p08V_125C", 7.0e9, 6.99e9),
+])
+def test_target_just_past_its_limit_fails(key, corner, inside, outside):
+    t = targets.target(key)
+    assert t.meets(inside, corner) and not t.meets(outside, corner)
+
+
+def test_skew_figure_sees_either_edge_slower():
+    from jlc.char.skew import SkewPoint
+    for tplh, tphl in ((102.1, 100.0), (100.0, 102.1)):
+        assert not targets.target("clkbuf_skew_bench").meets(SkewPoint(0, 0, tplh, tphl).skew)
+    for tplh, tphl in ((101.9, 100.0), (100.0, 101.9)):
+        assert targets.target("clkbuf_skew_bench").meets(SkewPoint(0, 0, tplh, tphl).skew)
+
+
+def test_liberty_skew_reader_sees_a_slower_rise():
+    text = lib_path("slow_1p08V_125C").read_text()
+    base = targets.liberty_skew(text, "jlc_clkbuf_4", 4)
+    block = lp.block(text, "cell (jlc_clkbuf_4)")[0]
+    rise = lp.groups(block, "cell_rise")[0][1]
+    rows = re.search(r"values \((.*?)\);", rise, re.S).group(1)
+    slower = rows
+    for v in set(re.findall(r"\d+\.\d{5}", rows)):
+        slower = slower.replace(v, f"{float(v) * 1.1:.5f}")
+    damaged = text.replace(block, block.replace(rows, slower))
+    assert targets.liberty_skew(damaged, "jlc_clkbuf_4", 4) > base + 0.05
+
+
+# ---- the list of unmet figures ----------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rows():
+    return targets.unmet()
+
+
+def test_the_known_misses_are_listed(rows):
+    got = {(f.key, f.item, f.corner) for f in rows}
+    assert ("cml_toggle", "jlc_cml_dff", "typ_1p20V_25C") in got
+    assert ("cml_toggle", "jlc_cml_dff", "slow_1p08V_125C") in got
+    assert any(k == "clkbuf_skew_liberty" and c == "slow_1p08V_125C" for k, _, c in got)
+    assert ("area", "jlc_clkbuf_2", None) in got
+
+
+def test_every_listed_figure_is_really_missed_and_every_miss_listed(rows):
+    figs = targets.figures()
+    assert {f for f in figs if not f.met} == set(rows)
+    # the figures cover every target, every clock buffer and CML block at each corner
+    assert {f.key for f in figs} == set(targets.TARGETS)
+
+
+def test_committed_unmet_list_is_current(rows):
+    assert targets.UNMET.read_text() == targets.render(rows), "reports/unmet.md is stale: run `jlc unmet --write`"
+
+
+def test_a_stale_or_missing_row_is_caught(rows):
+    text = targets.render(rows)
+    assert targets.render(rows[1:]) != text                          # a row missing
+    met = targets.Figure("cml_swing", "jlc_cml_buf", "typ_1p20V_25C", 0.696)
+    assert met.met and targets.render(rows + [met]) != text          # a met figure listed
+
+
+def report_texts() -> dict[str, str]:
+    files = sorted(paths.REPORTS.glob("*.md")) + sorted((paths.DOCS / "datasheets").glob("*.md"))
+    return {str(p.relative_to(paths.ROOT)): p.read_text() for p in files if p != targets.UNMET}
+
+
+def test_every_miss_a_report_states_has_a_row(rows):
+    bad = {name: targets.uncovered(text, rows) for name, text in report_texts().items()}
+    assert not any(bad.values()), bad
+    assert any(targets.marked_misses(t) for t in report_texts().values())
+
+
+def test_a_miss_stated_without_a_row_is_caught(rows):
+    line = "| jlc_inv_4 | slow_1p08V_125C | 3.00% | **missed** |"
+    assert targets.uncovered(line, rows) == [line]
+    listed = next(f for f in rows if f.key == "area")
+    assert targets.uncovered(f"| {listed.item} | 2.13x | above target |", rows) == []
+
+
+def test_cli_prints_the_list(capsys, rows):
+    assert cli.main(["unmet"]) == 0
+    out = capsys.readouterr().out
+    assert f"unmet figures: {len(rows)}" in out and all(f.row() in out for f in rows)
+
+
+# ---- release ----------------------------------------------------------------------
+
+def test_release_refuses_and_names_the_rows(rows):
+    with pytest.raises(JlcError, match="unmet figure") as e:
+        release.release("9.9.9", rows=rows)
+    assert all(f.row() in str(e.value) for f in rows)
+    assert rows, "with no row this test would not test the refusal"
+
+
+def _repo(tmp_path) -> Path:
+    root = tmp_path / "repo"
+    root.mkdir()
+    (root / "pyproject.toml").write_text('[project]\nname = "x"\nversion = "0.1.0"\n')
+    for cmd in (["init", "-q"], ["add", "pyproject.toml"],
+                ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "x"]):
+        subprocess.run(["git", "-C", str(root), *cmd], check=True, capture_output=True)
+    return root
+
+
+def test_release_tags_when_nothing_is_unmet(tmp_path, monkeypatch):
+    root = _repo(tmp_path)
+    for k, v in (("GIT_AUTHOR_NAME", "t"), ("GIT_AUTHOR_EMAIL", "t@t"), ("GIT_COMMITTER_NAME", "t"),
+                 ("GIT_COMMITTER_EMAIL", "t@t")):
+        monkeypatch.setenv(k, v)
+    assert release.release("0.2.0", root=root, rows=[], log=lambda m: None) == "v0.2.0"
+    assert 'version = "0.2.0"' in (root / "pyproject.toml").read_text()
+    assert release.git(root, "tag", "--list").split() == ["v0.2.0"]
+    with pytest.raises(JlcError, match="exists already"):
+        release.release("0.2.0", root=root, rows=[])
+    (root / "pyproject.toml").write_text("changed\n")
+    with pytest.raises(JlcError, match="uncommitted changes"):
+        release.release("0.3.0", root=root, rows=[])
+    with pytest.raises(JlcError, match="not MAJOR.MINOR.PATCH"):
+        release.release("nokit", root=root, rows=[])
+
+
+# ---- nothing is skipped ------------------------------------------------------------
+
+SKIPPERS = {"skip", "skipif", "xfail", "importorskip", "skipTest", "SkipTest"}
+
+
+def skips_in(source: str) -> list[str]:
+    """Every use of a skipping name in Python source (code, not strings): pytest.skip,
+    mark.skipif, xfail, importorskip, unittest's skipTest, and their imports."""
+    out = []
+    for node in ast.walk(ast.parse(source)):
+        name = (node.attr if isinstance(node, ast.Attribute) else node.id if isinstance(node, ast.Name)
+                else node.name.rsplit(".", 1)[-1] if isinstance(node, ast.alias) else None)
+        if name in SKIPPERS:
+            out.append(f"line {getattr(node, 'lineno', '?')}: {name}")
+    return out
+
+
+def test_no_test_is_skipped():
+    found = {str(p.relative_to(paths.ROOT)): skips_in(p.read_text()) for p in (paths.ROOT / "tests").rglob("*.py")}
+    assert not any(found.values()), found
+    # nor deselected where pytest is called
+    for f in ("Makefile", ".ci/run", "pyproject.toml"):
+        text = (paths.ROOT / f).read_text()
+        assert not re.search(r"pytest.*(\s-k\s|--deselect|--ignore)|addopts.*(-k|--deselect|--ignore)", text), f
+
+
+@pytest.mark.parametrize("line", ["@pytest.mark.skip\ndef test_x(): pass",
+                                  "@pytest.mark.skipif(True, reason='x')\ndef test_x(): pass",
+                                  "@pytest.mark.xfail\ndef test_x(): pass", "def test_x():\n    pytest.skip('later')",
+                                  "np = pytest.importorskip('numpy')", "from pytest import xfail",
+                                  "def test_x(self):\n    self.skipTest('x')"])
+def test_skip_scanner_finds_each_kind(line):
+    assert len(skips_in(line)) == 1
+    assert skips_in(f"x = {line.splitlines()[0]!r}") == []      # a string naming one is not a skip
