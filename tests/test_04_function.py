@@ -53,3 +53,9 @@ def test_drive_check_catches_a_floating_output(tmp_path):
     bad.write_text("\n".join(l for l in lines if l not in pull_up) + "\n")
     r = function.check_drive(c, "typ_1p20V_25C", work=tmp_path, netlist=bad)
     assert not r.passed and "want 1.20 V" in r.detail, r.detail
+
+
+@pytest.mark.parametrize("v,want", [(0.099, "0"), (0.101, "x"), (0.899, "x"), (0.901, "1")])
+def test_logic_level_just_past_its_limit(v, want):
+    # LEVEL is 10 % of VDD: 9.9 % is a 0, 10.1 % is no level at all
+    assert function.LEVEL == 0.10 and function.bit(v * 1.2, 1.2) == want

@@ -98,10 +98,14 @@ def spice_outputs(cell: Cell, vecs: list[dict[str, int]], corner_name: str, work
     for k in range(len(vecs)):
         bits = ""
         for o in cell.outputs:
-            v = meas[f"v_{o}_{k}".lower()]
-            bits += "0" if v < LEVEL * vdd else "1" if v > (1 - LEVEL) * vdd else "x"
+            bits += bit(meas[f"v_{o}_{k}".lower()], vdd)
         out.append(bits)
     return out
+
+
+def bit(v: float, vdd: float) -> str:
+    """A logic level: within LEVEL of a rail, else "x"."""
+    return "0" if v < LEVEL * vdd else "1" if v > (1 - LEVEL) * vdd else "x"
 
 
 def check_logic(cell: Cell, corner_name: str, verilog: Path, work: Path, netlist: Path) -> FunctionResult:

@@ -13,6 +13,8 @@ make         # venv + package, copy the reference documents, draw/extract/check 
              # the CML blocks: draw/extract/check, extracted function, views, reports/cml.md
 make test    # the test suite (draws the cells itself, runs every check and its damaged-copy twin)
 make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS, kit comparison): reports/block.md
+make unmet   # the figures that miss their stated target (also printed at the end of every CI run)
+make release VERSION=x.y.z   # version + tag vX.Y.Z; refused while the unmet list holds a row
 ```
 `.ci/run` calls `make test`. Both run their work on all cores `nproc` gives. The Python packages
 (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in the repo; the EDA tools and the kit
@@ -24,7 +26,9 @@ one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [
 and swing at typ and slow), `jlc cml-views` (their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef,
 and Verilog in views/verilog/jlc_sg13g2_cml.v) and `jlc cml-report` (measures the extracted blocks:
 `reports/cml.md` and `docs/datasheets/jlc_cml_*.md` beside the nearest kit cells); `make cml` runs the last three.
-`make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
+`jlc unmet [--write]` reads every stated figure from the committed reports and views and lists those
+that miss their target (figure, target, measured, the command that measures it); `--write` keeps the
+list in `reports/unmet.md`. `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
 OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated within 10 %).
 
 ## Tools and kit (as measured on this machine kind)
@@ -40,6 +44,8 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 ## Where things are
 | path | what |
 |---|---|
+| `src/jlc/spec.toml` | the spec, one place: corners with their resistor/capacitor pairs, table axes, thresholds, Liberty limits, the block's SDC values and derates (`src/jlc/spec.py` reads it; `tests/test_13_spec.py` holds every consumer to it) |
+| `src/jlc/targets.py` | every stated target (limit, <= or >=, the command that measures it) and the readers of the committed figures: `jlc unmet`, `reports/unmet.md`, `make release` |
 | `src/jlc/template.py` | every number of the row template (one place); `docs/template.md` is generated from it |
 | `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its hand-written `.spice` schematic |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
@@ -55,7 +61,7 @@ OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated 
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
 | `reports/cml.md`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks; the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract

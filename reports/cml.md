@@ -7,7 +7,7 @@ Measured on the **extracted netlists** of every block (Magic: devices from the d
 | corner | VDD (V) | temperature (C) | MOS models | rppd | IREF into jlc_cml_bias | driver output at the cell's pins: single-ended swing (mV) | 20-80 % differential transition (ps) |
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 1.2 | 25 | mos_tt | res_typ | 50 uA | 607 - 662 | 31.8 - 83.5 |
-| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_typ | 50 uA | 547 - 597 | 31.8 - 82.5 |
+| slow_1p08V_125C | 1.08 | 125 | mos_ss | res_wcs | 50 uA | 575 - 634 | 33.8 - 86.0 |
 
 - Every input pair of the cell under test comes from a jlc_cml_buf driver, itself driven by an ideal differential source of 400 mV single-ended swing (below VDD) with 10 ps edges (1010 patterns: edges of min(10 ps, bit/4)); the drivers set the swing and transition time the cell sees (table above; each arc's own transition time is in the delay table).
 - Fan-out n: n jlc_cml_buf inputs on each output pair (their outputs unloaded). Maximum rate at fan-out 1; in the divider the flip-flop's own D input (QN fed back) is that one load, with no buffer added.
@@ -24,26 +24,45 @@ Swing: single-ended, the stated swing of each cell at that corner. Delay: the sl
 | cell | corner | swing (mV) | tail per stage / total (uA) | power (uW) | delay FO1 (ps) | delay FO2 (ps) | max rate (output swing there, mV) | stack headroom |
 |---|---|---|---|---|---|---|---|---|
 | jlc_cml_buf | typ_1p20V_25C | 696 | 268 / 268 (1 stage) | 322 | 31.9 (31.8 / 31.9) A -> Z | 46.8 (46.8 / 46.9) A -> Z | 10.26 Gb/s (565; A -> Z) | -126 mV X12 (d ZN, g A, s T) |
-| jlc_cml_buf | slow_1p08V_125C | 628 | 239 / 239 (1 stage) | 258 | 34.8 (34.8 / 34.8) A -> Z | 50.4 (50.4 / 50.4) A -> Z | 9.58 Gb/s (503; A -> Z) | -69 mV X12 (d ZN, g A, s T) |
+| jlc_cml_buf | slow_1p08V_125C | 675 | 234 / 234 (1 stage) | 253 | 37.4 (37.4 / 37.4) A -> Z | 54.3 (54.3 / 54.3) A -> Z | 8.64 Gb/s (553; A -> Z) | -106 mV X12 (d ZN, g A, s T) |
 | jlc_cml_and2 | typ_1p20V_25C | 622 | 237 / 237 (1 stage) | 285 | 54.1 (56.3 / 51.9) B -> Z when A | 73.0 (75.3 / 70.7) B -> Z when A | 7.04 Gb/s (508; B -> Z when A) | -328 mV X13 (d a_384_1876#, g B, s T) |
-| jlc_cml_and2 | slow_1p08V_125C | 478 | 178 / 178 (1 stage) | 192 | 60.7 (63.1 / 58.3) B -> Z when A | 80.7 (83.6 / 77.8) B -> Z when A | 6.57 Gb/s (389; B -> Z when A) | -301 mV X13 (d a_384_1876#, g B, s T) |
+| jlc_cml_and2 | slow_1p08V_125C | 519 | 174 / 174 (1 stage) | 187 | 65.3 (68.5 / 62.1) B -> Z when A | 86.8 (90.9 / 82.8) B -> Z when A | 6.35 Gb/s (419; B -> Z when A) | -301 mV X13 (d a_384_1876#, g B, s T) |
 | jlc_cml_xor2 | typ_1p20V_25C | 615 | 237 / 237 (1 stage) | 285 | 52.9 (53.2 / 52.6) B -> Z when !A | 72.0 (71.3 / 72.6) B -> Z when A | 7.04 Gb/s (504; B -> Z when !A) | -328 mV X11 (d T, g B, s a_780_976#) |
-| jlc_cml_xor2 | slow_1p08V_125C | 461 | 178 / 178 (1 stage) | 192 | 59.7 (59.7 / 59.6) B -> Z when !A | 79.8 (79.4 / 80.3) B -> Z when A | 6.57 Gb/s (375; B -> Z when !A) | -301 mV X11 (d T, g B, s a_780_976#) |
+| jlc_cml_xor2 | slow_1p08V_125C | 497 | 174 / 174 (1 stage) | 187 | 64.1 (64.5 / 63.7) B -> Z when !A | 86.0 (85.2 / 86.8) B -> Z when A | 6.35 Gb/s (399; B -> Z when !A) | -301 mV X11 (d T, g B, s a_780_976#) |
 | jlc_cml_mux2 | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 55.8 (56.4 / 55.2) S -> Z when !A0&A1 | 74.6 (75.2 / 74.0) S -> Z when !A0&A1 | 7.04 Gb/s (497; S -> Z when !A0&A1) | -328 mV X13 (d a_384_1876#, g S, s T) |
-| jlc_cml_mux2 | slow_1p08V_125C | 467 | 178 / 178 (1 stage) | 192 | 62.5 (62.9 / 62.1) S -> Z when !A0&A1 | 82.5 (83.0 / 82.0) S -> Z when !A0&A1 | 6.35 Gb/s (376; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
+| jlc_cml_mux2 | slow_1p08V_125C | 500 | 173 / 173 (1 stage) | 187 | 67.3 (68.0 / 66.6) S -> Z when !A0&A1 | 89.0 (89.9 / 88.0) S -> Z when !A0&A1 | 5.93 Gb/s (408; S -> Z when !A0&A1) | -301 mV X13 (d a_384_1876#, g S, s T) |
 | jlc_cml_latch | typ_1p20V_25C | 616 | 237 / 237 (1 stage) | 285 | 72.5 (72.5 / 72.6) CK -> Q | 91.3 (91.2 / 91.4) CK -> Q | 7.04 Gb/s (499; D -> Q when CK) | -328 mV X12 (d a_474_1876#, g CK, s T) |
-| jlc_cml_latch | slow_1p08V_125C | 467 | 178 / 178 (1 stage) | 192 | 81.7 (81.6 / 81.8) CK -> Q | 102.2 (102.1 / 102.3) CK -> Q | 6.57 Gb/s (377; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
+| jlc_cml_latch | slow_1p08V_125C | 500 | 173 / 173 (1 stage) | 187 | 87.8 (87.7 / 87.9) CK -> Q | 110.2 (110.1 / 110.3) CK -> Q | 6.14 Gb/s (403; D -> Q when CK) | -301 mV X12 (d a_474_1876#, g CK, s T) |
 | jlc_cml_dff | typ_1p20V_25C | 612 | 252 / 492 (2 stages) | 590 | 73.6 (73.6 / 73.5) CK -> Q | 92.6 (92.6 / 92.6) CK -> Q | 6.07 GHz toggle (490; CK (divide-by-two)) | -321 mV X9 (d a_2690_1876#, g CK, s T1) |
-| jlc_cml_dff | slow_1p08V_125C | 474 | 206 / 389 (2 stages) | 422 | 84.0 (83.9 / 84.0) CK -> Q | 105.3 (105.2 / 105.3) CK -> Q | 4.46 GHz toggle (379; CK (divide-by-two)) | -294 mV X9 (d a_2690_1876#, g CK, s T1) |
+| jlc_cml_dff | slow_1p08V_125C | 505 | 203 / 383 (2 stages) | 415 | 89.9 (89.9 / 89.9) CK -> Q | 112.9 (112.8 / 112.9) CK -> Q | 4.57 GHz toggle (404; CK (divide-by-two)) | -292 mV X9 (d a_2690_1876#, g CK, s T1) |
 
 jlc_cml_bias: IREF 50 uA; typ_1p20V_25C: VBN 524 mV, power 60 uW (VDD x IREF); slow_1p08V_125C: VBN 547 mV, power 54 uW (VDD x IREF)
 
-Issue targets for jlc_cml_dff (from the sizing, src/jlc/cml/size.py), on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock line takes the clock buffer out: what is left is the latches' own limit.
+## Targets
 
-- typ_1p20V_25C: toggle with Q at least 300 mV 7.80 GHz toggle (Q 300 mV there; target 10) **NOT met**, tail per stage 252 uA (at most 300) **met**, swing 612 mV (at least 300) **met**
-  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode 852 mV, 696 mV single-ended) instead of the jlc_cml_buf: 9.10 GHz toggle (Q 344 mV there)
-- slow_1p08V_125C: toggle with Q at least 300 mV 5.69 GHz toggle (Q 300 mV there; target 7) **NOT met**, tail per stage 206 uA (at most 300) **met**, swing 474 mV (at least 300) **met**
-  - with an ideal sine clock on CK/CKN at the buffer's levels (common mode 766 mV, 628 mV single-ended) instead of the jlc_cml_buf: 6.76 GHz toggle (Q 301 mV there)
+The divider (jlc_cml_dff, QN fed back to D, clock through a jlc_cml_buf) on the extracted netlists. The toggle target is read as the sizing reads it: the divider divides at every rate up to it with Q at least 300 mV single-ended (the Cells table's maximum rate asks 80% of the stated swing instead). The schematic-level figures of the same sizes are in reports/cml_sizing.md; the difference is the layout. The ideal-clock column takes the clock buffer out: what is left is the latches' own limit. Tail per stage and swing of every block are in the Cells table.
+
+| cell | corner | toggle with Q >= 300 mV (GHz) | target (GHz) | verdict | how | with an ideal sine clock at the buffer's levels (GHz) |
+|---|---|---|---|---|---|---|
+| jlc_cml_dff | typ_1p20V_25C | 7.80 | 10 | **NOT met** | 7.80 GHz toggle, Q 300 mV there | 9.10 (Q 344 mV; common mode 852 mV, 696 mV single-ended) |
+| jlc_cml_dff | slow_1p08V_125C | 5.75 | 7 | **NOT met** | 5.75 GHz toggle, Q 301 mV there | 6.75 (Q 301 mV; common mode 743 mV, 675 mV single-ended) |
+
+Swing floor: a stage swings its tail current times its load, so the stated swing is also measured with rppd at res_bcs (the lowest sheet resistance) at each corner's MOS models, supply and temperature, as the stated swing is measured.
+
+| cell | corner | rppd | swing at the floor (mV) | target (mV) | verdict |
+|---|---|---|---|---|---|
+| jlc_cml_buf | typ_1p20V_25C | res_bcs | 638 | 300 | met |
+| jlc_cml_buf | slow_1p08V_125C | res_bcs | 576 | 300 | met |
+| jlc_cml_and2 | typ_1p20V_25C | res_bcs | 566 | 300 | met |
+| jlc_cml_and2 | slow_1p08V_125C | res_bcs | 434 | 300 | met |
+| jlc_cml_xor2 | typ_1p20V_25C | res_bcs | 560 | 300 | met |
+| jlc_cml_xor2 | slow_1p08V_125C | res_bcs | 417 | 300 | met |
+| jlc_cml_mux2 | typ_1p20V_25C | res_bcs | 564 | 300 | met |
+| jlc_cml_mux2 | slow_1p08V_125C | res_bcs | 431 | 300 | met |
+| jlc_cml_latch | typ_1p20V_25C | res_bcs | 564 | 300 | met |
+| jlc_cml_latch | slow_1p08V_125C | res_bcs | 431 | 300 | met |
+| jlc_cml_dff | typ_1p20V_25C | res_bcs | 567 | 300 | met |
+| jlc_cml_dff | slow_1p08V_125C | res_bcs | 435 | 300 | met |
 
 ## Symmetry of the differential halves
 
@@ -75,37 +94,37 @@ Per half of every differential pin pair in the block's own extracted netlist: th
 | cell | arc | corner | input transition (ps) | FO1 | FO2 |
 |---|---|---|---|---|---|
 | jlc_cml_buf | A -> Z | typ_1p20V_25C | 54.3 | 31.8 / 31.9 / 31.9 | 46.8 / 46.9 / 46.8 |
-| jlc_cml_buf | A -> Z | slow_1p08V_125C | 51.9 | 34.8 / 34.8 / 34.8 | 50.4 / 50.4 / 50.4 |
+| jlc_cml_buf | A -> Z | slow_1p08V_125C | 54.6 | 37.4 / 37.4 / 37.4 | 54.3 / 54.3 / 54.3 |
 | jlc_cml_and2 | A -> Z when B | typ_1p20V_25C | 34.7 | 35.1 / 33.6 / 34.4 | 51.5 / 49.6 / 50.5 |
 | jlc_cml_and2 | B -> Z when A | typ_1p20V_25C | 54.1 | 56.3 / 51.9 / 54.1 | 75.3 / 70.7 / 73.0 |
-| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 33.4 | 38.7 / 37.6 / 38.1 | 57.0 / 55.3 / 56.2 |
-| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 52.7 | 63.1 / 58.3 / 60.7 | 83.6 / 77.8 / 80.7 |
+| jlc_cml_and2 | A -> Z when B | slow_1p08V_125C | 35.5 | 42.0 / 41.0 / 41.5 | 62.1 / 60.4 / 61.2 |
+| jlc_cml_and2 | B -> Z when A | slow_1p08V_125C | 55.9 | 68.5 / 62.1 / 65.3 | 90.9 / 82.8 / 86.8 |
 | jlc_cml_xor2 | A -> Z when !B | typ_1p20V_25C | 42.9 | 31.8 / 31.7 / 31.7 | 48.0 / 47.9 / 47.9 |
 | jlc_cml_xor2 | A -> Z when B | typ_1p20V_25C | 42.7 | 31.5 / 31.6 / 31.6 | 47.7 / 48.0 / 47.8 |
 | jlc_cml_xor2 | B -> Z when !A | typ_1p20V_25C | 53.0 | 53.2 / 52.6 / 52.9 | 72.4 / 71.5 / 72.0 |
 | jlc_cml_xor2 | B -> Z when A | typ_1p20V_25C | 52.9 | 52.5 / 53.3 / 52.9 | 71.3 / 72.6 / 72.0 |
-| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 42.1 | 35.6 / 35.4 / 35.5 | 53.9 / 53.6 / 53.8 |
-| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 42.0 | 35.3 / 35.4 / 35.3 | 53.5 / 53.8 / 53.6 |
-| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 52.1 | 59.7 / 59.6 / 59.7 | 80.1 / 79.5 / 79.8 |
-| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 52.1 | 59.5 / 59.8 / 59.7 | 79.4 / 80.3 / 79.8 |
+| jlc_cml_xor2 | A -> Z when !B | slow_1p08V_125C | 44.7 | 38.7 / 38.5 / 38.6 | 58.9 / 58.4 / 58.6 |
+| jlc_cml_xor2 | A -> Z when B | slow_1p08V_125C | 44.6 | 38.4 / 38.5 / 38.4 | 58.3 / 58.7 / 58.5 |
+| jlc_cml_xor2 | B -> Z when !A | slow_1p08V_125C | 54.9 | 64.5 / 63.7 / 64.1 | 86.7 / 85.2 / 86.0 |
+| jlc_cml_xor2 | B -> Z when A | slow_1p08V_125C | 54.8 | 63.7 / 64.6 / 64.1 | 85.2 / 86.8 / 86.0 |
 | jlc_cml_mux2 | A0 -> Z when !A1&!S | typ_1p20V_25C | 34.7 | 35.0 / 33.6 / 34.3 | 51.3 / 49.6 / 50.5 |
 | jlc_cml_mux2 | A0 -> Z when A1&!S | typ_1p20V_25C | 34.5 | 33.5 / 34.8 / 34.1 | 49.6 / 50.6 / 50.1 |
 | jlc_cml_mux2 | A1 -> Z when !A0&S | typ_1p20V_25C | 34.7 | 35.1 / 33.6 / 34.3 | 51.4 / 49.6 / 50.5 |
 | jlc_cml_mux2 | A1 -> Z when A0&S | typ_1p20V_25C | 34.5 | 33.7 / 34.9 / 34.3 | 49.7 / 50.7 / 50.2 |
 | jlc_cml_mux2 | S -> Z when A0&!A1 | typ_1p20V_25C | 54.5 | 55.0 / 56.5 / 55.8 | 73.7 / 75.4 / 74.5 |
 | jlc_cml_mux2 | S -> Z when !A0&A1 | typ_1p20V_25C | 54.4 | 56.4 / 55.2 / 55.8 | 75.2 / 74.0 / 74.6 |
-| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 33.4 | 38.5 / 37.6 / 38.1 | 56.9 / 55.5 / 56.2 |
-| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 33.3 | 37.5 / 38.5 / 38.0 | 55.5 / 56.8 / 56.1 |
-| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 33.4 | 38.7 / 37.6 / 38.2 | 57.1 / 55.4 / 56.2 |
-| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 33.4 | 37.7 / 38.5 / 38.1 | 55.7 / 56.7 / 56.2 |
-| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 53.0 | 62.0 / 62.9 / 62.4 | 81.8 / 83.1 / 82.5 |
-| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 53.0 | 62.9 / 62.1 / 62.5 | 83.0 / 82.0 / 82.5 |
+| jlc_cml_mux2 | A0 -> Z when !A1&!S | slow_1p08V_125C | 35.4 | 41.7 / 41.0 / 41.4 | 61.7 / 60.6 / 61.2 |
+| jlc_cml_mux2 | A0 -> Z when A1&!S | slow_1p08V_125C | 35.4 | 41.0 / 41.6 / 41.3 | 60.8 / 61.3 / 61.0 |
+| jlc_cml_mux2 | A1 -> Z when !A0&S | slow_1p08V_125C | 35.5 | 41.9 / 41.0 / 41.5 | 62.0 / 60.5 / 61.2 |
+| jlc_cml_mux2 | A1 -> Z when A0&S | slow_1p08V_125C | 35.4 | 41.2 / 41.5 / 41.4 | 61.1 / 61.1 / 61.1 |
+| jlc_cml_mux2 | S -> Z when A0&!A1 | slow_1p08V_125C | 56.2 | 66.4 / 68.1 / 67.2 | 87.8 / 90.0 / 88.9 |
+| jlc_cml_mux2 | S -> Z when !A0&A1 | slow_1p08V_125C | 56.1 | 68.0 / 66.6 / 67.3 | 89.9 / 88.0 / 89.0 |
 | jlc_cml_latch | D -> Q when CK | typ_1p20V_25C | 33.1 | 51.1 / 50.7 / 50.9 | 67.6 / 66.2 / 66.9 |
 | jlc_cml_latch | CK -> Q | typ_1p20V_25C | 51.7 | 72.5 / 72.6 / 72.5 | 91.2 / 91.4 / 91.3 |
-| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 32.5 | 55.6 / 55.5 / 55.5 | 73.6 / 72.6 / 73.1 |
-| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 51.6 | 81.6 / 81.8 / 81.7 | 102.1 / 102.3 / 102.2 |
+| jlc_cml_latch | D -> Q when CK | slow_1p08V_125C | 34.5 | 60.4 / 60.1 / 60.2 | 80.1 / 78.2 / 79.2 |
+| jlc_cml_latch | CK -> Q | slow_1p08V_125C | 54.4 | 87.7 / 87.9 / 87.8 | 110.1 / 110.3 / 110.2 |
 | jlc_cml_dff | CK -> Q | typ_1p20V_25C | 83.5 | 73.6 / 73.5 / 73.6 | 92.6 / 92.6 / 92.6 |
-| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 82.5 | 83.9 / 84.0 / 84.0 | 105.2 / 105.3 / 105.3 |
+| jlc_cml_dff | CK -> Q | slow_1p08V_125C | 86.0 | 89.9 / 89.9 / 89.9 | 112.8 / 112.9 / 112.9 |
 
 ## Liberty
 

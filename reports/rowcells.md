@@ -10,7 +10,7 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_inv_2 | 5 | 12.10 | 4 | 1.42x | sg13g2_inv_2 | 7.26 | 1.67x |  |
 | jlc_inv_4 | 7 | 16.93 | 8 | 1.32x | sg13g2_inv_4 | 10.89 | 1.56x |  |
 | jlc_inv_8 | 11 | 26.61 | 16 | 1.25x | sg13g2_inv_8 | 18.14 | 1.47x |  |
-| jlc_clkbuf_2 | 8 | 19.35 | 6 | 1.30x | sg13g2_buf_2 | 9.07 | 2.13x | above target |
+| jlc_clkbuf_2 | 8 | 19.35 | 6 | 1.30x | sg13g2_buf_2 | 9.07 | 2.13x | **missed**, above target |
 | jlc_clkbuf_4 | 10 | 24.19 | 10 | 1.26x | sg13g2_buf_4 | 14.52 | 1.67x |  |
 | jlc_clkbuf_8 | 16 | 38.71 | 20 | 1.21x | sg13g2_buf_8 | 23.59 | 1.64x |  |
 | jlc_nand2_1 | 5 | 12.10 | 4 | 1.42x | sg13g2_nand2_1 | 7.26 | 1.67x |  |
@@ -29,16 +29,16 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 
 ## Clock buffers: rise/fall skew
 
-|tpLH - tpHL| / mean over the middle of the Liberty table: input slews 0.0966, 0.2130, 0.3294 ns (20-80 %, linear ramp), loads 0.0234, 0.0441, 0.0648 pF x drive/4; ours on the extracted netlist with parasitic capacitances, the kit's buffer on its schematic netlist (the kit ships no extracted one), same bench. Target: 2 %.
+|tpLH - tpHL| / mean over the middle of the Liberty table: input slews 0.0966, 0.2130, 0.3294 ns (20-80 %, linear ramp), loads 0.0234, 0.0441, 0.0648 pF x drive/4; ours on the extracted netlist with parasitic capacitances, the kit's buffer on its schematic netlist (the kit ships no extracted one), same bench. The committed Liberty column: the same points read from our Liberty tables (bilinear), whose inputs a real pre-driver shapes: what STA sees. Target: 2 % on both.
 
-| cell | corner | worst skew (ours) | 2 % target | worst skew (kit) | tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |
-|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | typ_1p20V_25C | 0.81% | met | 3.8% (sg13g2_buf_2) | 163.5 / 163.6 | 154.2 / 155.4 |
-| jlc_clkbuf_2 | slow_1p08V_125C | 0.88% | met | 3.9% (sg13g2_buf_2) | 225.1 / 224.1 | 210.5 / 212.9 |
-| jlc_clkbuf_4 | typ_1p20V_25C | 1.46% | met | 14.4% (sg13g2_buf_4) | 205.1 / 205.8 | 176.8 / 156.8 |
-| jlc_clkbuf_4 | slow_1p08V_125C | 1.09% | met | 11.7% (sg13g2_buf_4) | 280.1 / 278.1 | 236.7 / 213.5 |
-| jlc_clkbuf_8 | typ_1p20V_25C | 1.14% | met | 5.9% (sg13g2_buf_8) | 202.7 / 202.7 | 151.6 / 156.1 |
-| jlc_clkbuf_8 | slow_1p08V_125C | 1.35% | met | 6.2% (sg13g2_buf_8) | 276.2 / 273.4 | 205.9 / 212.3 |
+| cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) | tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |
+|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | typ_1p20V_25C | 0.81% | 1.55% | met | 3.8% (sg13g2_buf_2) | 163.5 / 163.6 | 154.2 / 155.4 |
+| jlc_clkbuf_2 | slow_1p08V_125C | 0.88% | 3.41% | **missed** | 3.9% (sg13g2_buf_2) | 225.1 / 224.1 | 210.5 / 212.9 |
+| jlc_clkbuf_4 | typ_1p20V_25C | 1.46% | 1.90% | met | 14.4% (sg13g2_buf_4) | 205.1 / 205.8 | 176.8 / 156.8 |
+| jlc_clkbuf_4 | slow_1p08V_125C | 1.09% | 3.64% | **missed** | 11.7% (sg13g2_buf_4) | 280.1 / 278.1 | 236.7 / 213.5 |
+| jlc_clkbuf_8 | typ_1p20V_25C | 1.14% | 2.51% | **missed** | 5.9% (sg13g2_buf_8) | 202.7 / 202.7 | 151.6 / 156.1 |
+| jlc_clkbuf_8 | slow_1p08V_125C | 1.35% | 4.29% | **missed** | 6.2% (sg13g2_buf_8) | 276.2 / 273.4 | 205.9 / 212.3 |
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
