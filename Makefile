@@ -15,10 +15,13 @@ all: venv reference
 	$(JLC) all
 
 venv: $(VENV)/.stamp
+# --clear: a venv left half-made by a failed run is made again, not reused.  The venv's
+# pip is the one its Python ships (ensurepip), not upgraded from the network: the same
+# pip on every host with that Python.  PYTHON may be a pyenv shim: .ci/run passes the
+# interpreter's real path (the venv is the same either way).
 $(VENV)/.stamp: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e '.[test]'
+	$(PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
 	touch $@
 
 views: venv

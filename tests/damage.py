@@ -22,6 +22,13 @@ def box(x0, y0, x1, y1) -> db.Region:
     return db.Region(db.Box(*(int(round(v * 1000)) for v in (x0, y0, x1, y1))))
 
 
+def region(src: Path, layer) -> db.Region:
+    """The merged shapes of `layer` in the top cell: to check the geometry a damage relies on."""
+    ly = db.Layout()
+    ly.read(str(src))
+    return db.Region(ly.top_cell().begin_shapes_rec(ly.layer(*layer))).merged()
+
+
 def cut(src, dst, layer, x0, y0, x1, y1) -> Path:
     """Remove a window of `layer` from the top cell."""
     return _edit(src, dst, layer, lambda r: r - box(x0, y0, x1, y1))

@@ -6,7 +6,7 @@ from jlc.flow import klayout
 from jlc.layout import array
 
 from conftest import CELL_NAMES
-from damage import METAL1, add
+from damage import METAL1, add, box, region
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)
@@ -22,11 +22,24 @@ def test_kit_drc_clean_on_abutment_array(tmp_path):
     assert r.errors == 0, dict(r.by_rule)
 
 
-def test_kit_drc_catches_a_damaged_cell(tmp_path):
-    # a Metal1 stub 0.10 um from the Y pin: M1.b
-    bad = add(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", METAL1, 1.40, 2.0, 1.56, 2.6)
+# jlc_inv_1's Y pin has a vertical Metal1 edge at x = 1.30 from y 1.01 to 3.37, and no
+# Metal1 right of it up to the cell edge at 1.92.  A legal 0.16 x 0.60 Metal1 box (M1.a 0.16,
+# M1.d 0.096 um2 >= 0.09) beside it, far from the rails, tests M1.b (0.18) alone.
+Y_EDGE_X = 1.30
+
+
+@pytest.mark.parametrize("gap,want", [(0.175, {"M1.b": 1}), (0.18, {})])
+def test_kit_drc_m1_space_one_grid_step(tmp_path, gap, want):
+    """One grid step under M1.b gives exactly one M1.b violation; at M1.b the cell is clean."""
+    good = paths.gds("jlc_inv_1")
+    m1 = region(good, METAL1)
+    # the geometry the box relies on: Metal1 up to the edge, none beyond it to the cell edge
+    assert (box(Y_EDGE_X - 0.005, 1.50, Y_EDGE_X, 2.10) - m1).is_empty() \
+        and (box(Y_EDGE_X, 1.0, 1.92, 2.6) & m1).is_empty(), "jlc_inv_1's Metal1 moved: place the box anew"
+    x0 = Y_EDGE_X + gap
+    bad = add(good, tmp_path / "m1.gds", METAL1, x0, 1.50, x0 + 0.16, 2.10)
     r = klayout.drc(bad, "jlc_inv_1", tmp_path / "drc")
-    assert r.errors > 0 and any(k.startswith("M1.b") for k in r.by_rule), dict(r.by_rule)
+    assert dict(r.by_rule) == want, f"gap {gap}: {dict(r.by_rule)}"
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)

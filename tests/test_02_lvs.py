@@ -43,24 +43,119 @@ def test_kit_lvs_of_the_abutment_array(tmp_path):
     assert r.match, r.outcome
 
 
-def damaged_inv(tmp_path):
-    text = cells.get("inv_1").schematic.read_text().replace("w=0.74u", "w=0.84u")
-    p = tmp_path / "inv_1.spice"
-    p.write_text(text)
-    return p, text
+# --- honest twins: one grid step (0.005 um) or one swapped pin past the limit ---------------
+# jlc_inv_1's schematic: XMP Y A VDD VDD ... w=1.12u, XMN Y A VSS VSS ... w=0.74u, l=0.13u.
+# Each damage changes one thing; the unchanged schematic must still match.
+ONE_STEP = {   # case: (text, damaged text, device, its W L in the layout, W L in the schematic)
+    "unchanged": ("", "", None, None, None),
+    "nmos_w_wide": ("w=0.74u", "w=0.745u", "MN", (0.74, 0.13), (0.745, 0.13)),   # 0.68 %
+    "nmos_w_narrow": ("w=0.74u", "w=0.735u", "MN", (0.74, 0.13), (0.735, 0.13)),
+    "pmos_w_wide": ("w=1.12u", "w=1.125u", "MP", (1.12, 0.13), (1.125, 0.13)),    # 0.45 %
+    "pmos_l_long": ("w=1.12u l=0.13u", "w=1.12u l=0.135u", "MP", (1.12, 0.13), (1.12, 0.135)),
+}
+SWAPPED = {
+    "gate_drain": ("XMN Y A", "XMN A Y"),                                    # one device's gate and drain
+    "pins_a_y": ("XMP Y A", "XMP A Y", "XMN Y A", "XMN A Y"),                # the A and Y pins swapped
+}
 
 
-def test_netgen_catches_a_wrong_schematic(tmp_path):
-    p, _ = damaged_inv(tmp_path)
-    r = netgen.lvs(extracted("inv_1"), p, "jlc_inv_1", tmp_path)
-    assert not r.match and "property errors" in r.verdict, r.verdict
+def inv_schematic(tmp_path, *pairs) -> str:
+    text = cells.get("inv_1").schematic.read_text()
+    for old, new in zip(pairs[::2], pairs[1::2]):
+        assert not old or text.count(old) == 1, old      # the damage hits exactly one place
+        text = text.replace(old, new)
+    (tmp_path / "inv_1.spice").write_text(text)
+    return text
 
 
-def test_kit_lvs_catches_a_wrong_schematic(tmp_path):
-    _, text = damaged_inv(tmp_path)
-    (tmp_path / "bad.cdl").write_text(to_cdl(text.replace("XMN Y A", "XMN A Y"), "jlc_inv_1"))
-    r = klayout.lvs(paths.gds("jlc_inv_1"), tmp_path / "bad.cdl", "jlc_inv_1", tmp_path / "lvs")
-    assert not r.match, r.outcome
+def netgen_inv(tmp_path, *pairs):
+    inv_schematic(tmp_path, *pairs)
+    r = netgen.lvs(extracted("inv_1"), tmp_path / "inv_1.spice", "jlc_inv_1", tmp_path)
+    return r, (tmp_path / "jlc_inv_1.netgen.out").read_text()
+
+
+def kit_lvs_why(run_dir, top) -> list[str]:
+    """What the kit LVS paired wrongly, from its .lvsdb cross-reference: device pairs that
+    did not match (W and L of both sides) and nets paired under different names."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(run_dir / f"{top}.lvsdb"))
+    x = lvs.xref()
+    wl = lambda d: d and f"W {d.parameter('W'):g} L {d.parameter('L'):g}"
+    out = []
+    for cp in x.each_circuit_pair():
+        for d in x.each_device_pair(cp):
+            if d.status() != db.NetlistCrossReference.Match:
+                name = d.second().name if d.second() else "?"
+                out.append(f"device {name} {d.status()}: layout {wl(d.first())}, schematic {wl(d.second())}")
+        for n in x.each_net_pair(cp):
+            if n.first() and n.second() and n.first().name != n.second().name:
+                out.append(f"layout net {n.first().name} paired with schematic net {n.second().name}")
+    return out
+
+
+def kit_lvs_inv(tmp_path, *pairs):
+    text = inv_schematic(tmp_path, *pairs)
+    (tmp_path / "inv_1.cdl").write_text(to_cdl(text, "jlc_inv_1"))
+    r = klayout.lvs(paths.gds("jlc_inv_1"), tmp_path / "inv_1.cdl", "jlc_inv_1", tmp_path / "lvs")
+    return r, kit_lvs_why(tmp_path / "lvs", "jlc_inv_1")
+
+
+@pytest.mark.parametrize("case", ONE_STEP)
+def test_netgen_catches_one_grid_step(tmp_path, case):
+    """Our netgen setup (flow/netgen_setup.tcl) makes W and L exact: the kit's 1 % alone
+    passes the W cases (0.45-0.68 %)."""
+    old, new, _, lay, sch = ONE_STEP[case]
+    r, report = netgen_inv(tmp_path, old, new)
+    if case == "unchanged":
+        assert r.match, r.verdict
+        return
+    i = 0 if lay[0] != sch[0] else 1
+    line = f"{'wl'[i]} circuit1: {lay[i] * 1e-6:g}   circuit2: {sch[i] * 1e-6:g}"
+    assert not r.match and "property errors" in r.verdict and line in report, (r.verdict, line, report)
+
+
+@pytest.mark.parametrize("case", ONE_STEP)
+def test_kit_lvs_catches_one_grid_step(tmp_path, case):
+    """The kit deck compares MOS W and L exactly: the one device flagged, with both values."""
+    old, new, dev, lay, sch = ONE_STEP[case]
+    r, why = kit_lvs_inv(tmp_path, old, new)
+    if case == "unchanged":
+        assert r.match and not why, (r.outcome, why)
+        return
+    want = [f"device {dev} MatchWithWarning: layout W {lay[0]:g} L {lay[1]:g}, schematic W {sch[0]:g} L {sch[1]:g}"]
+    assert not r.match and why == want, (r.outcome, why)
+
+
+@pytest.mark.parametrize("case", SWAPPED)
+def test_netgen_catches_a_swapped_pin(tmp_path, case):
+    r, _ = netgen_inv(tmp_path, *SWAPPED[case])
+    want = {"gate_drain": "Netlists do not match", "pins_a_y": "Top level cell failed pin matching"}[case]
+    assert not r.match and want in r.verdict, r.verdict
+
+
+@pytest.mark.parametrize("case", SWAPPED)
+def test_kit_lvs_catches_a_swapped_pin(tmp_path, case):
+    r, why = kit_lvs_inv(tmp_path, *SWAPPED[case])
+    assert not r.match and "layout net A paired with schematic net Y" in why, (r.outcome, why)
+    if case == "gate_drain":      # the devices no longer pair up
+        assert any(w.startswith("device ") and " Mismatch:" in w for w in why), why
+
+
+RPPD = ".subckt jlc_r A B VSS\nXR A B VSS rppd w={w} l={l}\n.ends\n"
+
+
+@pytest.mark.parametrize("w,l,match", [("0.5u", "4.84u", True), ("0.5u", "4.845u", False),
+                                       ("0.5u", "4.835u", False), ("0.505u", "4.84u", False)])
+def test_netgen_rppd_is_exact(tmp_path, w, l, match):
+    """The CML loads (rppd w=0.5u l=4.84u): one grid step in l is 0.1 %, far inside the kit's
+    1 %; our setup must see it (a netlist pair: netgen is what is tested here)."""
+    (tmp_path / "lay.spice").write_text(RPPD.format(w="0.5u", l="4.84u"))
+    (tmp_path / "sch.spice").write_text(RPPD.format(w=w, l=l))
+    r = netgen.lvs(tmp_path / "lay.spice", tmp_path / "sch.spice", "jlc_r", tmp_path)
+    assert r.match == match, r.verdict
+    if not match:
+        assert "property errors" in r.verdict, r.verdict
 
 
 def test_kit_lvs_of_array_catches_wrong_rails(tmp_path):

@@ -1,7 +1,7 @@
 """Level 3: our template deck (checks/template_check.py) on every cell and the array."""
 import pytest
 
-from jlc import paths
+from jlc import cells, paths
 from jlc import template as T
 from jlc.layout import array
 from jlc.signoff import template_check
@@ -30,6 +30,33 @@ def test_catches_a_removed_ring_segment(tmp_path, segment):
     bad = cut(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", ACTIV, *segment)
     r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
     assert not r["passed"] and any("TPL.ring" in v or "TPL.closed" in v for v in r["violations"]), r
+
+
+# One grid step (0.005 um) along the whole inner edge of one ring side of jlc_inv_1,
+# between the corners: the ring stays closed, that side is one step narrow.  The twin cuts
+# the strip one step further in, off the ring (nothing drawn there): the cell must pass.
+W1, H, S = cells.get("inv_1").width, T.RING_W / 2, T.GRID
+NARROW = {   # side: (strip on the ring, strip just beside it, inside the hole)
+    "p+ ring left side": ((H - S, T.PRING_Y1, H, T.PRING_MID_Y0), (H, T.PRING_Y1, H + S, T.PRING_MID_Y0)),
+    "p+ ring inner side": ((H, T.PRING_MID_Y0, W1 - H, T.PRING_MID_Y0 + S),
+                           (H, T.PRING_MID_Y0 - S, W1 - H, T.PRING_MID_Y0)),
+    "n+ ring right side": ((W1 - H, T.NRING_MID_Y1, W1 - H + S, T.NRING_Y0),
+                           (W1 - H - S, T.NRING_MID_Y1, W1 - H, T.NRING_Y0)),
+    "n+ ring rail side": ((H, T.NRING_Y0, W1 - H, T.NRING_Y0 + S), (H, T.NRING_Y0 - S, W1 - H, T.NRING_Y0)),
+}
+
+
+@pytest.mark.parametrize("side", NARROW)
+@pytest.mark.parametrize("on_ring", [True, False])
+def test_catches_a_ring_side_one_grid_step_narrow(tmp_path, side, on_ring):
+    strip = NARROW[side][0 if on_ring else 1]
+    bad = cut(paths.gds("jlc_inv_1"), tmp_path / "bad.gds", ACTIV, *strip)
+    r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
+    if not on_ring:
+        assert r["passed"], r
+        return
+    assert not r["passed"] and len(r["violations"]) == 1 \
+        and r["violations"][0].startswith("TPL.ring") and f"{side} not fully drawn" in r["violations"][0], r
 
 
 def test_catches_a_missing_tap(tmp_path):

@@ -1,7 +1,7 @@
 """Level 5: the clock buffers' rise/fall skew bench (extracted netlist, typ and slow)."""
 import pytest
 
-from jlc import cells
+from jlc import cells, targets
 from jlc.char import skew
 from jlc.signoff import FUNCTION_CORNERS
 
@@ -22,3 +22,15 @@ def test_clkbuf_skew_below_the_kits(name, corner, tmp_path):
     ours = max(p.skew for p in skew.measure(c, drive, corner, work=tmp_path))
     kit = max(p.skew for p in skew.measure_kit(c.kit_cell, drive, corner, work=tmp_path / "kit"))
     assert ours < kit, f"{name} {corner}: ours {ours:.2%}, kit {kit:.2%}"
+
+
+@pytest.mark.parametrize("corner", FUNCTION_CORNERS)
+@pytest.mark.parametrize("name", CLKBUFS)
+def test_committed_skew_figure_is_a_fresh_measurement(name, corner, tmp_path):
+    # the unmet list reads this figure from reports/rowcells.md: it must be what the bench gives now
+    c = cells.get(name)
+    fresh = max(p.skew for p in skew.measure(c, int(name.split("_")[1]), corner, work=tmp_path))
+    committed = next(f for f in targets.bench_skew_figures(targets.ROWCELLS.read_text())
+                     if f.item == c.full_name and f.corner == corner)
+    assert abs(committed.value - fresh) < 0.00005 + 1e-9, (committed.value, fresh)
+    assert committed.met == targets.target("clkbuf_skew_bench").meets(fresh, corner)

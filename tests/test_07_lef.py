@@ -2,13 +2,15 @@
 import subprocess
 import sys
 
+import pytest
+
 from jlc import cli, paths
 
 
 def run_check(lef, tmp_path):
     report = tmp_path / "lef.txt"
     subprocess.run([sys.executable, str(paths.CHECKS / "lef_check.py"), str(lef), str(paths.BUILD / "gds"),
-                    str(report)], capture_output=True, text=True, timeout=300)
+                    str(report)], capture_output=True, text=True)
     return report.read_text()
 
 
@@ -17,17 +19,29 @@ def test_lef_pins_on_drawn_metal(tmp_path):
     assert text.strip().endswith("RESULT: PASS"), text
 
 
-def test_lef_check_catches_a_moved_pin(tmp_path):
-    lef = cli.view_paths()["lef"].read_text()
-    i = lef.index("MACRO jlc_inv_1")
-    k = lef.index(" RECT ", lef.index("PIN A", i)) + 1
+def moved(lef: str, macro: str, pin: str, dx: float, dy: float) -> str:
+    """`lef` with the first RECT of `pin` in `macro` moved by dx, dy."""
+    i = lef.index(f"MACRO {macro}\n")
+    k = lef.index(" RECT ", lef.index(f"  PIN {pin}\n", i)) + 1
     e = lef.index(";", k)
     w = lef[k:e].split()
-    w[1], w[3] = f"{float(w[1]) + 0.5:.3f}", f"{float(w[3]) + 0.5:.3f}"
-    bad = tmp_path / "bad.lef"
-    bad.write_text(lef[:k] + " ".join(w) + " " + lef[e:])
+    w[1], w[3] = f"{float(w[1]) + dx:.3f}", f"{float(w[3]) + dx:.3f}"
+    w[2], w[4] = f"{float(w[2]) + dy:.3f}", f"{float(w[4]) + dy:.3f}"
+    return lef[:k] + " ".join(w) + " " + lef[e:]
+
+
+# jlc_inv_1's pin A is one RECT equal to its drawn Metal1 (0.64 1.35 0.83 3.03): one grid
+# step in any direction leaves the metal; unmoved (the same rewrite, by 0) it passes.
+@pytest.mark.parametrize("dx,dy", [(0.005, 0), (-0.005, 0), (0, 0.005), (0, -0.005), (0, 0)])
+def test_lef_check_catches_a_pin_one_grid_step_off(tmp_path, dx, dy):
+    bad = tmp_path / "moved.lef"
+    bad.write_text(moved(cli.view_paths()["lef"].read_text(), "jlc_inv_1", "A", dx, dy))
     text = run_check(bad, tmp_path)
-    assert "RESULT: FAIL" in text and "jlc_inv_1: pin A" in text, text
+    if (dx, dy) == (0, 0):
+        assert text.strip().endswith("RESULT: PASS"), text
+        return
+    lines = text.strip().splitlines()
+    assert lines[-1] == "RESULT: FAIL 1" and lines[0].startswith("jlc_inv_1: pin A has LEF shapes off the drawn Metal1"), text
 
 
 def extracted_diff_area(netlist, pin: str) -> float:

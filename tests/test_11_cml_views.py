@@ -30,7 +30,7 @@ def signed(testrun_uid):
 def run_check(lef, tmp_path):
     report = tmp_path / "lef.txt"
     subprocess.run([sys.executable, str(paths.CHECKS / "lef_check.py"), str(lef), str(paths.BUILD / "gds"),
-                    str(report)], capture_output=True, text=True, timeout=300)
+                    str(report)], capture_output=True, text=True)
     return report.read_text()
 
 
@@ -69,13 +69,28 @@ def _moved(lef: str, macro: str, pin: str, dx: float, dy: float) -> str:
     return lef[:k] + " ".join(w) + " " + lef[e:]
 
 
-@pytest.mark.parametrize("pin", ["A", "Z"])          # a Metal2 pin and a Metal1 pin
-def test_lef_check_catches_a_moved_pin(signed, pin, tmp_path):
+# jlc_cml_buf's A (Metal2) first RECT 0.00 6.29 0.85 6.49 lies on a trunk drawn 0.00..1.00:
+# one grid step left, up or down leaves the Metal2, one step right stays on it (a LEF shape
+# on its drawn metal is what the check asks: it passes).  Z (Metal1) 4.50 9.33 4.90 9.59 is
+# a drawn pad: every direction leaves it.  Unmoved, both pass.
+MOVES = [("A", -0.005, 0, "off"), ("A", 0, 0.005, "off"), ("A", 0, -0.005, "off"), ("A", 0.005, 0, "on"),
+         ("Z", 0.005, 0, "off"), ("Z", -0.005, 0, "off"), ("Z", 0, 0.005, "off"), ("Z", 0, -0.005, "off"),
+         ("A", 0, 0, "on"), ("Z", 0, 0, "on")]
+
+
+@pytest.mark.parametrize("pin,dx,dy,where", MOVES)
+def test_lef_check_catches_a_pin_one_grid_step_off(signed, pin, dx, dy, where, tmp_path):
     lef = cv.view_paths()["lef"].read_text()
-    bad = tmp_path / "bad.lef"
-    bad.write_text(_moved(lef, "jlc_cml_buf", pin, 0.0, 1.0))
+    bad = tmp_path / "moved.lef"
+    bad.write_text(_moved(lef, "jlc_cml_buf", pin, dx, dy))
     text = run_check(bad, tmp_path)
-    assert "RESULT: FAIL" in text and f"jlc_cml_buf: pin {pin} has LEF shapes off" in text, text
+    if where == "on":
+        assert text.strip().endswith("RESULT: PASS"), text
+        return
+    layer = {"A": "Metal2", "Z": "Metal1"}[pin]
+    lines = text.strip().splitlines()
+    assert lines[-1] == "RESULT: FAIL 1" \
+        and lines[0].startswith(f"jlc_cml_buf: pin {pin} has LEF shapes off the drawn {layer}"), text
 
 
 def test_lef_check_catches_a_wrong_layer(signed, tmp_path):
@@ -120,7 +135,7 @@ def test_verilog_compiles_and_simulates(power, tmp_path):
     args = [iverilog, "-g2012", "-o", str(out)] + (["-DUSE_POWER_PINS"] if power else [])
     r = subprocess.run(args + [str(cv.view_paths()["verilog"]), str(tb)], capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stderr
-    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
     got = [l[2:] for l in r.stdout.splitlines() if l.startswith("R ")]
     assert got == WANT, r.stdout
 
@@ -183,7 +198,7 @@ def test_verilog_logic_functions(power, tmp_path):
     args = [iverilog, "-g2012", "-o", str(out)] + (["-DUSE_POWER_PINS"] if power else [])
     r = subprocess.run(args + [str(cv.view_paths()["verilog"]), str(tb)], capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stderr
-    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
     got = {" ".join(l.split()[:2]): l.split()[2] for l in r.stdout.splitlines() if len(l.split()) == 3}
     wrong = {k: (got.get(k), v) for k, v in want.items() if got.get(k) != v}
     assert not wrong, wrong

@@ -352,3 +352,12 @@ def test_no_test_is_skipped():
 def test_skip_scanner_finds_each_kind(line):
     assert len(skips_in(line)) == 1
     assert skips_in(f"x = {line.splitlines()[0]!r}") == []      # a string naming one is not a skip
+
+
+def test_committed_area_figures_are_the_cells_now():
+    from jlc import template as T
+    from jlc.views.report import kit_sizes
+    got = {f.item: f.value for f in targets.area_figures(targets.ROWCELLS.read_text())}
+    want = {c.full_name: c.width * T.CELL_H / (kit_sizes()[c.kit_cell][0] * kit_sizes()[c.kit_cell][1])
+            for c in cells.all_cells() if c.kit_cell in kit_sizes()}
+    assert got.keys() == want.keys() and all(abs(got[k] - want[k]) <= 0.005 for k in want), (got, want)

@@ -12,7 +12,6 @@ CHECKS = ROOT / "checks"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
-NETGEN_SETUP = KIT / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
 KIT_DRC = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
 KIT_LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
 SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"

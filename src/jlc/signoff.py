@@ -7,7 +7,7 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import JlcError, paths, spec
+from . import paths, spec
 from .cells.base import Cell
 from .char import delay, function, skew
 from .flow import klayout, magic, netgen
@@ -20,11 +20,9 @@ def template_check(gds: Path, top: str, report: Path) -> dict:
     """Our template deck; the verdict is the report's RESULT line."""
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    try:
-        subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1200)
-    except subprocess.TimeoutExpired:
-        raise JlcError(top, "template check did not finish within 1200 s")
+    # to its end, no limit in seconds (flow/run.py says why): the deck's loops are over shapes
+    subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
+                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     text = report.read_text() if report.exists() else ""
     last = text.strip().splitlines()[-1] if text.strip() else "no RESULT line"
     return {"passed": last == "RESULT: PASS", "result": last,

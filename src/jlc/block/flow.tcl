@@ -119,8 +119,12 @@ report_design_area
 progress "fillers placed"
 
 # --- routing -----------------------------------------------------------------------------
+# The routers' loops end by iteration counts written here, never by seconds: a count gives
+# the same routes on any host.  50 congestion rounds of the global router (its default,
+# written out), at most 64 passes of the detailed router (the most it accepts).  Global
+# placement stops at its overflow target or its built-in iteration cap (no option for it).
 set_routing_layers -signal Metal2-Metal5
-global_route -allow_congestion -verbose
+global_route -allow_congestion -congestion_iterations 50 -verbose
 detailed_route -output_drc $out_dir/route_drc.rpt -droute_end_iter 64 -verbose 0
 progress "detailed route: [detailed_route_num_drvs] violations (report route_drc.rpt)"
 

@@ -38,8 +38,9 @@ def evaluate_here(drive: int, sizes: list) -> dict:
 def evaluate(drive: int, sizes: list, scratch: Path) -> dict:
     scratch.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, JLC_BUILD=str(scratch))
+    # to its end, no limit in seconds (flow/run.py says why)
     p = subprocess.run([sys.executable, "-m", "jlc.char.tune", "--eval", str(drive), json.dumps(sizes)],
-                       env=env, capture_output=True, text=True, timeout=900)
+                       env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode:
         return {"error": p.stderr.strip().splitlines()[-1:] or ["failed"]}
     return json.loads(p.stdout)

@@ -11,6 +11,7 @@ import math
 from .. import paths, spec
 from ..cells import get
 from ..flow import ngspice
+from ..views.common import write_atomic
 from .function import header, pex_netlist
 
 PRE = "jlc_inv_4"
@@ -51,8 +52,7 @@ def calibrate(corner: str) -> dict:
                 _, k, t20, t80 = line.split()
                 pts.append((SWEEP[int(k)], abs(float(t80) - float(t20))))
         out[edge] = sorted(pts)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(out))
+    write_atomic(cache, json.dumps(out))     # xdist workers may calibrate a corner at once
     return out
 
 

@@ -5,6 +5,8 @@ pairs with it (slow: res_wcs, the highest rppd, for delay).  A bench corner may 
 another resistor section after an '@' ("slow_1p08V_125C@res_bcs"): the swing floor is
 measured where the load resistance is lowest.
 """
+import os
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,7 +49,7 @@ def transient(cell: str, deck_body: str, corner_name: str, nodes: list[str], sto
     "i(v.xdut.vamt)"; plain vectors, wrdata takes no expression) on a uniform grid of
     `step` (interpolated)."""
     head, _ = header(corner_name, title)
-    out_file = f"{name}.dat"
+    out_file = f"{name}.{os.getpid()}.{threading.get_ident()}.dat"    # the same bench twice at once: two files
     deck = (head + deck_body + f"\n.control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
             f"linearize\nwrdata {out_file} " + " ".join([f"v({n})" for n in nodes] + list(probes))

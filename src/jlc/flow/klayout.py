@@ -40,7 +40,7 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     t0 = time.monotonic()
     run(top, [paths.KIT_PYTHON, str(paths.KIT_DRC), f"--path={gds}", f"--topcell={top}",
               f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"],
-        run_dir.parent, run_dir.parent / f"{run_dir.name}.log", timeout=1800, check=False)
+        run_dir.parent, run_dir.parent / f"{run_dir.name}.log", check=False)
     dt = time.monotonic() - t0
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
@@ -66,7 +66,7 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> Lv
            f"--topcell={top}", f"--run_dir={run_dir}"]
     if deep:
         cmd.append("--run_mode=deep")
-    out = run(top, cmd, run_dir.parent, run_dir.parent / f"{run_dir.name}.log", timeout=1800, check=False)
+    out = run(top, cmd, run_dir.parent, run_dir.parent / f"{run_dir.name}.log", check=False)
     m = re.search(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|", out)
     outcome = m.group(1) if m else "no Outcome line in the log"
     return LvsResult("PASS" in outcome and "netlists match" in outcome, outcome, time.monotonic() - t0)

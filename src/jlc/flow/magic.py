@@ -29,7 +29,7 @@ def draw(cell: Cell, tcl_text: str | None = None) -> MagicResult:
     tcl = work / f"{cell.full_name}.tcl"
     tcl.write_text(tcl_text if tcl_text is not None else magic_tcl(cell))
     out = run(cell.full_name, ["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), tcl.name],
-              work, work / "magic.log", timeout=300)
+              work, work / "magic.log")
     if "JLC_MAGIC_DONE" not in out:
         raise JlcError(cell.full_name, f"Magic stopped before the end of its script (log {work/'magic.log'})")
     m = re.search(r"JLC_MAGIC_DRC (\d+)", out)

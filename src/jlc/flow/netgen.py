@@ -3,8 +3,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import paths
 from .run import run
+
+# The kit's setup with W and L made exact for our devices (netgen_setup.tcl says why).
+SETUP = Path(__file__).with_name("netgen_setup.tcl")
 
 
 @dataclass
@@ -21,7 +23,7 @@ def lvs(layout: Path, schematic: Path, top: str, work: Path) -> NetgenResult:
     report.unlink(missing_ok=True)
     t0 = time.monotonic()
     run(top, ["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
-              str(paths.NETGEN_SETUP), str(report)], work, work / "netgen.log", timeout=300, check=False)
+              str(SETUP), str(report)], work, work / "netgen.log", check=False)
     text = report.read_text() if report.exists() else ""
     finals = [l for l in text.splitlines() if l.startswith("Final result")]
     verdict = finals[-1] if finals else "no 'Final result' line in the netgen report"

@@ -1,10 +1,9 @@
 """ngspice 45 with the kit's models: decks run in a folder holding the kit's .spiceinit."""
-import os
 import re
-import threading
 from pathlib import Path
 
 from .. import JlcError, paths, spec
+from ..views.common import write_atomic
 from .run import run
 
 # The kit's corner names -> ngspice model section, supply and temperature (from the spec).
@@ -25,11 +24,20 @@ def simulate_text(cell: str, deck: str, work: Path, name: str) -> str:
     # file atomically, so no ngspice ever reads a half-written one
     init, text = work / ".spiceinit", paths.SPICEINIT.read_text() + "\nset num_threads=1\n"
     if not init.exists() or init.read_text() != text:
-        tmp = work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-        tmp.write_text(text)
-        tmp.replace(init)
-    (work / f"{name}.cir").write_text(deck)
-    out = run(cell, ["ngspice", "-b", f"{name}.cir"], work, work / f"{name}.log", timeout=1800)
+        write_atomic(init, text)
+    # No limit in seconds (flow/run.py says why): what could loop is bounded by counts,
+    # ngspice's own iteration limits, written out at its default values so that the
+    # results stay bit-identical: DC operating point (itl1), DC sweep point (itl2),
+    # Newton iterations per transient timepoint (itl4; past it the step shrinks, and a
+    # step below ngspice's minimum aborts the run).  A count reproduces on any host,
+    # seconds do not.  ngspice 45 has no total transient limit: it warns that itl5 is
+    # unsupported.  The line goes after the title (a deck's first line is its title).
+    limits = ".option itl1=100 itl2=50 itl4=10"
+    title, _, body = deck.partition("\n")
+    deck = f"{title}\n{limits}\n{body}"
+    # replaced whole: a second run of the same deck never reads a half-written one
+    cir = write_atomic(work / f"{name}.cir", deck)
+    out = run(cell, ["ngspice", "-b", cir.name], work, work / f"{name}.log")
     if re.search(r"^\s*Error", out, re.M | re.I) or "simulation(s) aborted" in out:
         raise JlcError(cell, f"ngspice reported an error (log {work / (name + '.log')})")
     return out

@@ -1,9 +1,16 @@
-"""Run one EDA tool with the kit's environment, keep its log, fail with the log's tail."""
+"""Run one EDA tool with the kit's environment, keep its log, fail with the log's tail.
+
+No wall-clock limit: a check that passes or fails by seconds gives another verdict on a
+slower or busier host.  Where a tool could loop, its input bounds it by a count instead
+(ngspice's iteration limits in flow/ngspice.py, the routers' iteration counts in
+block/flow.tcl): a count reproduces on any host, seconds do not.
+"""
 import os
 import subprocess
 from pathlib import Path
 
 from .. import JlcError
+from ..views.common import write_atomic
 from ..paths import KIT, PDK_ROOT
 
 
@@ -14,19 +21,15 @@ def kit_env() -> dict:
     return env
 
 
-def run(cell: str | None, cmd: list[str], cwd: Path, log: Path, timeout: float = 900,
-        check: bool = True) -> str:
-    """Run cmd in cwd, write stdout+stderr to log, return the text."""
+def run(cell: str | None, cmd: list[str], cwd: Path, log: Path, check: bool = True) -> str:
+    """Run cmd in cwd to its end, write stdout+stderr to log, return the text."""
     cwd.mkdir(parents=True, exist_ok=True)
     try:
         p = subprocess.run(cmd, cwd=cwd, env=kit_env(), stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
+                           stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
-        raise JlcError(cell, f"tool not found: {cmd[0]}")
-    except subprocess.TimeoutExpired:
-        raise JlcError(cell, f"{Path(cmd[0]).name} did not finish within {timeout:.0f} s")
-    log.write_text(p.stdout)
+        raise JlcError(cell, f"tool not found: {cmd[0]} (`python -m jlc.flow.tools` checks every tool)")
+    write_atomic(log, p.stdout)
     if check and p.returncode != 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])
         raise JlcError(cell, f"{Path(cmd[0]).name} exited {p.returncode} (log {log}):\n{tail}")
