@@ -47,7 +47,7 @@ cml: venv
 # The views against the cells: LEF/Verilog/CDL/Liberty current, LEF pins on their GDS shapes,
 # one random arc re-simulated within 10 %, every arc present, OpenSTA reads the Liberty clean.
 check: venv
-	$(VENV)/bin/python -m pytest -n $(NPROC) -v tests/test_06_liberty.py tests/test_07_lef.py \
+	$(VENV)/bin/python -m pytest -n $(NPROC) -v -rP tests/test_06_liberty.py tests/test_07_lef.py \
 	  tests/test_00_template.py::test_committed_views_are_current
 
 # The reference documents, copied as they are (never retyped).

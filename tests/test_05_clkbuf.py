@@ -16,21 +16,14 @@ def test_bench_sees_the_kit_buffers_skew(tmp_path):
 
 @pytest.mark.parametrize("corner", FUNCTION_CORNERS)
 @pytest.mark.parametrize("name", CLKBUFS)
-def test_clkbuf_skew_below_the_kits(name, corner, tmp_path):
+def test_clkbuf_skew_below_the_kits_and_as_reported(name, corner, tmp_path):
     c = cells.get(name)
     drive = int(name.split("_")[1])
     ours = max(p.skew for p in skew.measure(c, drive, corner, work=tmp_path))
     kit = max(p.skew for p in skew.measure_kit(c.kit_cell, drive, corner, work=tmp_path / "kit"))
     assert ours < kit, f"{name} {corner}: ours {ours:.2%}, kit {kit:.2%}"
-
-
-@pytest.mark.parametrize("corner", FUNCTION_CORNERS)
-@pytest.mark.parametrize("name", CLKBUFS)
-def test_committed_skew_figure_is_a_fresh_measurement(name, corner, tmp_path):
     # the unmet list reads this figure from reports/rowcells.md: it must be what the bench gives now
-    c = cells.get(name)
-    fresh = max(p.skew for p in skew.measure(c, int(name.split("_")[1]), corner, work=tmp_path))
     committed = next(f for f in targets.bench_skew_figures(targets.ROWCELLS.read_text())
                      if f.item == c.full_name and f.corner == corner)
-    assert abs(committed.value - fresh) < 0.00005 + 1e-9, (committed.value, fresh)
-    assert committed.met == targets.target("clkbuf_skew_bench").meets(fresh, corner)
+    assert abs(committed.value - ours) < 0.00005 + 1e-9, (committed.value, ours)
+    assert committed.met == targets.target("clkbuf_skew_bench").meets(ours, corner)

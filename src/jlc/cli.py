@@ -253,9 +253,13 @@ def cmd_char(args) -> int:
     if failed:
         return 1
     if args.compare:
-        stale = [c for c in corners if lv.lib_path(c).read_text() != lv.library(c)]
-        for c in stale:
-            print(f"{lv.lib_path(c).relative_to(paths.ROOT)} differs from a fresh characterization")
+        from .char import libcheck
+        stale = {c: d for c in corners
+                 if (d := libcheck.differences(lv.lib_path(c).read_text(), lv.library(c), limit=10))}
+        for c, diff in stale.items():
+            print(f"{lv.lib_path(c).relative_to(paths.ROOT)} differs from a fresh characterization:")
+            for d in diff:
+                print(f"    {d}")
         print(f"characterization: {time.monotonic() - t0:.0f} s; committed Liberty "
               + ("STALE" if stale else "matches"))
         return 1 if stale else 0

@@ -7,6 +7,7 @@ slew is interpolated (in log-log) to each table index.
 """
 import json
 import math
+from pathlib import Path
 
 from .. import paths, spec
 from ..cells import get
@@ -42,18 +43,24 @@ def calibrate(corner: str) -> dict:
     cache = paths.BUILD / "char" / f"waveform_{corner}.json"
     if cache.exists():
         return json.loads(cache.read_text())
-    out = {}
-    for edge in ("rise", "fall"):
-        deck, _ = _deck(corner, edge == "rise")
-        text = ngspice.simulate_text(PRE, deck, paths.BUILD / "char" / "waveform", f"{corner}_{edge}")
-        pts = []
-        for line in text.splitlines():
-            if line.startswith("JLC_SLEW"):
-                _, k, t20, t80 = line.split()
-                pts.append((SWEEP[int(k)], abs(float(t80) - float(t20))))
-        out[edge] = sorted(pts)
+    out = {edge: sweep(corner, edge == "rise", paths.BUILD / "char" / "waveform") for edge in ("rise", "fall")}
     write_atomic(cache, json.dumps(out))     # xdist workers may calibrate a corner at once
     return out
+
+
+def sweep(corner: str, dut_rise: bool, work: Path) -> list:
+    """[(C, 20-80 % slew)] of one edge, simulated in `work`; every point or an error."""
+    edge = "rise" if dut_rise else "fall"
+    deck, _ = _deck(corner, dut_rise)
+    text = ngspice.simulate_text(PRE, deck, work, f"{corner}_{edge}")
+    pts = []
+    for line in text.splitlines():
+        if line.startswith("JLC_SLEW"):
+            _, k, t20, t80 = line.split()
+            pts.append((SWEEP[int(k)], abs(float(t80) - float(t20))))
+    if len(pts) != len(SWEEP):
+        raise RuntimeError(f"pre-driver calibration at {corner} {edge}: {len(pts)} of {len(SWEEP)} points")
+    return sorted(pts)
 
 
 def cap_for(curve: list, slew: float) -> float:
