@@ -202,6 +202,24 @@ def headrooms(sizes: dict, work: Path) -> dict:
     return {n: {c: benches.headroom(get(n), c, lib, work) for c in CORNERS} for n in HEADROOM_CELLS}
 
 
+def committed(best: dict, res: dict, done: list) -> list[str]:
+    """Where the committed sizing (sizes.json: what the schematics and the drawn blocks
+    carry) stands in this run, when the search now prefers another point."""
+    knobs = json.loads(SIZES_FILE.read_text())["_knobs"]
+    if knobs == best["_knobs"]:
+        return ["The chosen point is the committed sizing (src/jlc/cml/sizes.json)."]
+    hit = next((r for s, r in done if s["_knobs"] == knobs), None)
+    state = ("is not a point of this grid" if hit is None else
+             f"{'meets' if hit['meets'] else 'does NOT meet'} the targets in this run, with "
+             f"{margin(hit) * 1e3:.0f} mV of Q swing above the floor at the target rates (the chosen point: "
+             f"{margin(res) * 1e3:.0f} mV): " + ", ".join(
+                 f"{c} {hit[c]['swing'] * 1e3:.0f} mV / {hit[c]['tail_ua']:.0f} uA / {hit[c]['f_max'] / 1e9:g} GHz"
+                 for c in CORNERS))
+    return [f"**The committed sizing differs from the chosen point.** src/jlc/cml/sizes.json, which the "
+            f"schematics, the drawn blocks and reports/cml.md carry, is {json.dumps(knobs)}: it {state}. "
+            "`jlc cml-size --write` would move the schematics to the chosen point."]
+
+
 def report(best: dict, res: dict, done: list, rooms: dict, alts: list | None = None) -> str:
     """reports/cml_sizing.md: the targets, the chosen point, its headroom, the whole grid."""
     k = best["_knobs"]
@@ -227,6 +245,7 @@ def report(best: dict, res: dict, done: list, rooms: dict, alts: list | None = N
         r = res[c]
         out.append(f"| {c} | {r['swing'] * 1e3:.0f} | {r['tail_ua']:.0f} | {r['f_max'] / 1e9:g} | "
                    f"{r['toggle_swing'] * 1e3:.0f} | {TOGGLE_MIN[c] / 1e9:g} | {r['target_swing'] * 1e3:.0f} |")
+    out += ["", *committed(best, res, done)]
     out += ["", "## Stack headroom at the chosen point", "",
             "Tightest device (Vds - Vdsat from the model, conducting devices, inputs at either level; "
             "negative = out of saturation).", "",
@@ -239,7 +258,7 @@ def report(best: dict, res: dict, done: list, rooms: dict, alts: list | None = N
         out += [""] + alt_table(best, res, rooms, alts)[:-1]
         won = [p for p, r in alts if r["meets"]]
         out += ["", f"**An alternative latch meets the targets: {json.dumps(won)}.**" if won else
-                "No alternative latch meets the targets: the stacked point above stays the committed sizing."]
+                "No alternative latch meets the targets: the stacked latch stays."]
     out += ["", "## Every grid point", "",
             "| tail (uA) | swing (V) | track w | hold w | clock w | tail l | diode w | " +
             " | ".join(f"{c.split('_')[0]} swing/tail/toggle" for c in CORNERS) + " |",

@@ -8,12 +8,14 @@ Targets: divider (jlc_cml_dff, QN fed back to D, clock from a jlc_cml_buf) toggl
 
 ## Chosen point
 
-Knobs: {"tail_ua": 300.0, "swing": 0.78, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} (widths and lengths in um, tail in uA, swing in V: the designed tail times load; the measured swing is smaller, the clock pair does not steer all of the tail).
+Knobs: {"tail_ua": 300.0, "swing": 0.72, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} (widths and lengths in um, tail in uA, swing in V: the designed tail times load; the measured swing is smaller, the clock pair does not steer all of the tail).
 
 | corner | swing (mV) | tail per stage (uA) | max toggle (GHz) | Q swing there (mV) | target (GHz) | Q swing at the target (mV) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 627 | 272 | 10 | 339 | 10 | 339 |
-| slow_1p08V_125C | 487 | 245 | 7 | 351 | 7 | 351 |
+| typ_1p20V_25C | 585 | 275 | 10 | 350 | 10 | 350 |
+| slow_1p08V_125C | 491 | 245 | 7 | 354 | 7 | 354 |
+
+**The committed sizing differs from the chosen point.** src/jlc/cml/sizes.json, which the schematics, the drawn blocks and reports/cml.md carry, is {"tail_ua": 300.0, "swing": 0.78, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5}: it meets the targets in this run, with 39 mV of Q swing above the floor at the target rates (the chosen point: 50 mV): typ_1p20V_25C 627 mV / 272 uA / 10 GHz, slow_1p08V_125C 520 mV / 240 uA / 7 GHz. `jlc cml-size --write` would move the schematics to the chosen point.
 
 ## Stack headroom at the chosen point
 
@@ -21,12 +23,12 @@ Tightest device (Vds - Vdsat from the model, conducting devices, inputs at eithe
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| jlc_cml_buf | -153 mV (XMP1: Vds 0.152, Vdsat 0.305) | -105 mV (XMP1: Vds 0.199, Vdsat 0.304) |
-| jlc_cml_and2 | -326 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
-| jlc_cml_xor2 | -326 mV (XML2: Vds 0.063, Vdsat 0.389) | -301 mV (XML2: Vds 0.065, Vdsat 0.366) |
-| jlc_cml_mux2 | -327 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
-| jlc_cml_latch | -327 mV (XML1: Vds 0.063, Vdsat 0.389) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
-| jlc_cml_dff | -384 mV (XSLAVE.XML1: Vds 0.045, Vdsat 0.429) | -294 mV (XSLAVE.XML1: Vds 0.069, Vdsat 0.363) |
+| jlc_cml_buf | -118 mV (XMP1: Vds 0.179, Vdsat 0.297) | -109 mV (XMP1: Vds 0.195, Vdsat 0.305) |
+| jlc_cml_and2 | -324 mV (XML1: Vds 0.064, Vdsat 0.388) | -301 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_xor2 | -324 mV (XML2: Vds 0.064, Vdsat 0.388) | -301 mV (XML2: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_mux2 | -324 mV (XML1: Vds 0.064, Vdsat 0.388) | -302 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_latch | -324 mV (XML1: Vds 0.064, Vdsat 0.388) | -302 mV (XML1: Vds 0.065, Vdsat 0.366) |
+| jlc_cml_dff | -319 mV (XSLAVE.XML1: Vds 0.066, Vdsat 0.385) | -294 mV (XSLAVE.XML1: Vds 0.069, Vdsat 0.363) |
 
 ## Latch topologies
 
@@ -34,92 +36,92 @@ The stacked latch (chosen point above) against latches without a stacked clock p
 
 | topology | knobs | typ toggle / tail / swing / margin | slow toggle / tail / swing / margin | meets |
 |---|---|---|---|---|
-| stacked | {"tail_ua": 300.0, "swing": 0.78, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} | 10 GHz / 272 uA / 627 mV / -384 mV (XSLAVE.XML1) | 7 GHz / 245 uA / 487 mV / -301 mV (XML1) | yes |
-| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 422 mV / +100 mV (XMU1) | 4 GHz / 245 uA / 398 mV / +80 mV (XMT1) | no |
-| steal | {"track_ua": 150.0, "hold_ua": 90.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 413 mV / +108 mV (XMU1) | 0 GHz / 245 uA / 389 mV / +81 mV (XMT1) | no |
-| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.36, "upper_w": 2.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 272 uA / 357 mV / +182 mV (XSLAVE.XMT1) | 0 GHz / 245 uA / 332 mV / +27 mV (XMT1) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 318 mV / -23 mV (XSLAVE.XMT) | 0 GHz / 245 uA / 238 mV / -137 mV (XMT) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.38, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 20.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 301 mV / -37 mV (XMTF2) | 0 GHz / 245 uA / 245 mV / -111 mV (XMTF2) | no |
-| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 272 uA / 282 mV / -72 mV (XMTF2) | 0 GHz / 245 uA / 175 mV / -173 mV (XMT) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 272 uA / 361 mV / -244 mV (XSLAVE.XML1) | 0 GHz / 245 uA / 310 mV / -232 mV (XSLAVE.XML1) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 272 uA / 371 mV / -270 mV (XSLAVE.XML1) | 2 GHz / 245 uA / 330 mV / -264 mV (XSLAVE.XML1) | no |
-| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.2, "ck_w": 3.0} | 5 GHz / 272 uA / 367 mV / -223 mV (XSLAVE.XML1) | 0 GHz / 245 uA / 321 mV / -223 mV (XSLAVE.XML1) | no |
+| stacked | {"tail_ua": 300.0, "swing": 0.72, "upper_w": 2.0, "hold_w": 3.0, "lower_w": 4.0, "tail_l": 0.25, "ref_w": 2.5} | 10 GHz / 275 uA / 585 mV / -324 mV (XML1) | 7 GHz / 245 uA / 491 mV / -302 mV (XML1) | yes |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 275 uA / 419 mV / +91 mV (XSLAVE.XMU1) | 4 GHz / 245 uA / 432 mV / +65 mV (XSLAVE.XMU1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 90.0, "swing": 0.42, "upper_w": 3.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 275 uA / 411 mV / +104 mV (XMU1) | 4 GHz / 245 uA / 423 mV / +78 mV (XMT1) | no |
+| steal | {"track_ua": 150.0, "hold_ua": 120.0, "swing": 0.36, "upper_w": 2.0, "hold_w": 5.0, "steal_w": 16.0} | 5 GHz / 275 uA / 354 mV / +183 mV (XMU1) | 4 GHz / 245 uA / 361 mV / +25 mV (XMT1) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 275 uA / 320 mV / -38 mV (XMTF2) | 0 GHz / 245 uA / 259 mV / -138 mV (XSLAVE.XMT) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.38, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 16.0, "sf_w": 20.0, "sf_ua": 30.0} | 0 GHz / 275 uA / 303 mV / -17 mV (XSLAVE.XML1) | 0 GHz / 245 uA / 268 mV / -115 mV (XMTF2) | no |
+| sf | {"tail_ua": 180.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "sf_w": 10.0, "sf_ua": 30.0} | 0 GHz / 275 uA / 286 mV / -69 mV (XSLAVE.XMT) | 0 GHz / 245 uA / 190 mV / -173 mV (XMT) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 4.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 275 uA / 362 mV / -244 mV (XSLAVE.XML1) | 3 GHz / 245 uA / 334 mV / -233 mV (XSLAVE.XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.12, "ck_w": 3.0} | 5 GHz / 275 uA / 372 mV / -270 mV (XSLAVE.XML1) | 3 GHz / 245 uA / 356 mV / -267 mV (XSLAVE.XML1) | no |
+| cmr | {"tail_ua": 200.0, "swing": 0.42, "upper_w": 2.0, "hold_w": 5.0, "lower_w": 8.0, "ck_ua": 80.0, "ck_swing": 0.4, "shift": 0.2, "ck_w": 3.0} | 5 GHz / 275 uA / 368 mV / -223 mV (XSLAVE.XML1) | 2 GHz / 245 uA / 346 mV / -221 mV (XSLAVE.XML1) | no |
 
-No alternative latch meets the targets: the stacked point above stays the committed sizing.
+No alternative latch meets the targets: the stacked latch stays.
 
 ## Every grid point
 
 | tail (uA) | swing (V) | track w | hold w | clock w | tail l | diode w | typ swing/tail/toggle | slow swing/tail/toggle |
 |---|---|---|---|---|---|---|---|---|
-| 290 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 10 GHz | 439 mV / 224 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 10 GHz | 438 mV / 229 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 10 GHz | 464 mV / 241 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 10 GHz | 467 mV / 226 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 10 GHz | 432 mV / 231 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 10 GHz | 431 mV / 236 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 10 GHz | 457 mV / 243 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 10 GHz | 458 mV / 249 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 10 GHz | 473 mV / 256 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 10 GHz | 461 mV / 228 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 10 GHz | 459 mV / 233 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 10 GHz | 488 mV / 240 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 10 GHz | 487 mV / 245 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 445 mV / 216 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 445 mV / 221 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 468 mV / 226 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 471 mV / 232 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 480 mV / 232 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 485 mV / 238 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 445 mV / 216 uA / 6 GHz |
-| 280 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 445 mV / 221 uA / 6 GHz |
-| 280 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 468 mV / 226 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 471 mV / 232 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 480 mV / 232 uA / 7 GHz |
-| 280 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 485 mV / 238 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 475 mV / 213 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 475 mV / 218 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 500 mV / 223 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 502 mV / 229 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 514 mV / 229 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 517 mV / 235 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 475 mV / 213 uA / 6 GHz |
-| 280 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 475 mV / 218 uA / 6 GHz |
-| 280 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 500 mV / 223 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 502 mV / 229 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 514 mV / 229 uA / 7 GHz |
-| 280 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 517 mV / 235 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 462 mV / 235 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 476 mV / 241 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 479 mV / 247 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 8 GHz | 439 mV / 224 uA / 6 GHz |
-| 290 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 8 GHz | 438 mV / 229 uA / 6 GHz |
-| 290 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 462 mV / 235 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 8 GHz | 464 mV / 241 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 476 mV / 241 uA / 7 GHz |
-| 290 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 479 mV / 247 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 468 mV / 221 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 494 mV / 232 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 495 mV / 237 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 509 mV / 238 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 511 mV / 244 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 468 mV / 221 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 8 GHz | 467 mV / 226 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 494 mV / 232 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 495 mV / 237 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 509 mV / 238 uA / 7 GHz |
-| 290 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 511 mV / 244 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 471 mV / 250 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 8 GHz | 432 mV / 231 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 8 GHz | 431 mV / 236 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 8 GHz | 457 mV / 243 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 8 GHz | 458 mV / 249 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 471 mV / 250 uA / 7 GHz |
-| 300 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 8 GHz | 473 mV / 256 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 503 mV / 246 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 504 mV / 252 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 8 GHz | 461 mV / 228 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 8 GHz | 459 mV / 233 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 8 GHz | 488 mV / 240 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 8 GHz | 487 mV / 245 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 503 mV / 246 uA / 7 GHz |
-| 300 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 504 mV / 252 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 10 GHz | 472 mV / 221 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 10 GHz | 470 mV / 226 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 10 GHz | 499 mV / 237 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 10 GHz | 499 mV / 221 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 10 GHz | 465 mV / 228 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 10 GHz | 462 mV / 232 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 10 GHz | 492 mV / 239 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 10 GHz | 491 mV / 245 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 10 GHz | 508 mV / 251 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 10 GHz | 494 mV / 224 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 10 GHz | 490 mV / 228 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 10 GHz | 522 mV / 235 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 10 GHz | 520 mV / 240 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 479 mV / 213 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 479 mV / 218 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 504 mV / 223 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 506 mV / 228 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 518 mV / 228 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 522 mV / 234 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 243 uA / 8 GHz | 479 mV / 213 uA / 6 GHz |
+| 280 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 574 mV / 249 uA / 8 GHz | 479 mV / 218 uA / 6 GHz |
+| 280 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 249 uA / 8 GHz | 504 mV / 223 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 255 uA / 8 GHz | 506 mV / 228 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 254 uA / 8 GHz | 518 mV / 228 uA / 7 GHz |
+| 280 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 259 uA / 8 GHz | 522 mV / 234 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 510 mV / 210 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 508 mV / 214 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 537 mV / 219 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 537 mV / 224 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 551 mV / 224 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 552 mV / 229 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 599 mV / 240 uA / 8 GHz | 510 mV / 210 uA / 6 GHz |
+| 280 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 616 mV / 246 uA / 8 GHz | 508 mV / 214 uA / 6 GHz |
+| 280 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 246 uA / 8 GHz | 537 mV / 219 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 252 uA / 8 GHz | 537 mV / 224 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 619 mV / 250 uA / 8 GHz | 551 mV / 224 uA / 7 GHz |
+| 280 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 637 mV / 255 uA / 8 GHz | 552 mV / 229 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 498 mV / 232 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 513 mV / 238 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 515 mV / 243 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 557 mV / 252 uA / 8 GHz | 472 mV / 221 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 573 mV / 259 uA / 8 GHz | 470 mV / 226 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 570 mV / 260 uA / 8 GHz | 498 mV / 232 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 587 mV / 265 uA / 8 GHz | 499 mV / 237 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 577 mV / 264 uA / 8 GHz | 513 mV / 238 uA / 7 GHz |
+| 290 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 594 mV / 270 uA / 8 GHz | 515 mV / 243 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 502 mV / 217 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 530 mV / 227 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 529 mV / 232 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 546 mV / 233 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 545 mV / 238 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 598 mV / 250 uA / 8 GHz | 502 mV / 217 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 615 mV / 256 uA / 8 GHz | 499 mV / 221 uA / 6 GHz |
+| 290 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 612 mV / 257 uA / 8 GHz | 530 mV / 227 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 630 mV / 262 uA / 8 GHz | 529 mV / 232 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 620 mV / 261 uA / 8 GHz | 546 mV / 233 uA / 7 GHz |
+| 290 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 638 mV / 266 uA / 8 GHz | 545 mV / 238 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 507 mV / 246 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 3 | 0.18 | 2.5 | 555 mV / 261 uA / 8 GHz | 465 mV / 228 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 3 | 0.25 | 2.5 | 570 mV / 268 uA / 8 GHz | 462 mV / 232 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 4 | 0.18 | 2.5 | 569 mV / 269 uA / 8 GHz | 492 mV / 239 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 4 | 0.25 | 2.5 | 585 mV / 275 uA / 8 GHz | 491 mV / 245 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 5 | 0.18 | 2.5 | 576 mV / 274 uA / 8 GHz | 507 mV / 246 uA / 7 GHz |
+| 300 | 0.72 | 2 | 3.5 | 5 | 0.25 | 2.5 | 593 mV / 279 uA / 8 GHz | 508 mV / 251 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 538 mV / 241 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 537 mV / 246 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 3 | 0.18 | 2.5 | 596 mV / 259 uA / 8 GHz | 494 mV / 224 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 3 | 0.25 | 2.5 | 611 mV / 265 uA / 8 GHz | 490 mV / 228 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 4 | 0.18 | 2.5 | 610 mV / 266 uA / 8 GHz | 522 mV / 235 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 4 | 0.25 | 2.5 | 627 mV / 272 uA / 8 GHz | 520 mV / 240 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 5 | 0.18 | 2.5 | 618 mV / 270 uA / 8 GHz | 538 mV / 241 uA / 7 GHz |
+| 300 | 0.78 | 2 | 3.5 | 5 | 0.25 | 2.5 | 635 mV / 276 uA / 8 GHz | 537 mV / 246 uA / 7 GHz |
