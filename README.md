@@ -16,9 +16,13 @@ make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS,
 make unmet   # the figures that miss their stated target (also printed at the end of every CI run)
 make release VERSION=x.y.z   # version + tag vX.Y.Z; refused while the unmet list holds a row
 ```
-`.ci/run` calls `make test`. Both run their work on all cores `nproc` gives. The Python packages
-(jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in the repo; the EDA tools and the kit
-are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
+`.ci/run` installs what a package manager serves (`apt-get install -y` of make, python3, python3-venv,
+ca-certificates and git where missing; the venv), checks the EDA tools and the kit where they lie
+(`python -m jlc.flow.tools` names whatever is missing and where it looked), calls `make test`, and
+always ends by printing the unmet list (`jlc unmet`) and the time of each stage; it passes with an
+empty HOME. `JLC_CI_STAGES="install venv tools"` runs some stages alone. Both run their work on all
+cores `nproc` gives. The Python packages (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in
+the repo; the EDA tools and the kit are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
 one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
 `jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
@@ -29,12 +33,15 @@ and Verilog in views/verilog/jlc_sg13g2_cml.v) and `jlc cml-report` (measures th
 `jlc unmet [--write]` reads every stated figure from the committed reports and views and lists those
 that miss their target (figure, target, measured, the command that measures it); `--write` keeps the
 list in `reports/unmet.md`. `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
-OpenSTA reads the Liberty clean, every arc present, one random arc re-simulated within 10 %).
+OpenSTA reads the Liberty clean, every arc present, one randomly chosen arc of every logic cell
+re-simulated within 10 % at typ and slow; the seed is taken from the commit, `JLC_SEED=<n> make check`
+replays a run).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
   `PDK=ihp-sg13g2`, which the kit's `.spiceinit` needs).
-- Magic 8.3.629 (draw, Magic DRC, extraction), netgen 1.5.321 (LVS against our schematics),
+- Magic 8.3.629 (draw, Magic DRC, extraction), netgen 1.5.321 (LVS against our schematics, with
+  the kit's setup made exact on W and L: `src/jlc/flow/netgen_setup.tcl`; the kit's allows 1 %),
   KLayout 0.30.8 via `/opt/eda/bin/python` for the kit's `run_drc.py` / `run_lvs.py`,
   ngspice 45 with the kit's PSP OSDI models, Icarus Verilog 13.
 - Python 3.11 for the package; KLayout's Python module from PyPI (`klayout` 0.30.x) for our
