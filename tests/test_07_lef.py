@@ -94,3 +94,18 @@ def test_diff_area_check_catches_a_wrong_value(tmp_path):
     bad = tmp_path / "x.spice"
     bad.write_text(text.replace("ad=", "ad=1", 1))       # one drain area ten-odd times larger
     assert diff_area_mismatches(cli.view_paths()["lef"].read_text(), c, bad)
+
+
+@pytest.mark.parametrize("scale,caught", [(1.012, True), (0.988, True), (1.008, False), (0.992, False)])
+def test_diff_area_check_just_past_its_1_percent(scale, caught):
+    # the LEF's ANTENNADIFFAREA must be the extraction's within 1 % (+1e-4 um2 of rounding)
+    import re
+    from jlc import cells
+    from jlc.char.function import pex_netlist
+    c = cells.get("inv_8")
+    lef = cli.view_paths()["lef"].read_text()
+    body = lef[lef.index("MACRO jlc_inv_8\n"):lef.index("END jlc_inv_8\n")]
+    m = re.search(r"(PIN Y\n(?:(?!  END).*\n)*?\s+ANTENNADIFFAREA )([\d.]+)", body)
+    bad = body[:m.start(2)] + f"{float(m.group(2)) * scale:.6f}" + body[m.end(2):]
+    found = diff_area_mismatches(lef.replace(body, bad), c, pex_netlist(c))
+    assert bool(found) is caught, (float(m.group(2)), found)

@@ -207,3 +207,11 @@ def test_stacked_clock_pair_has_no_headroom_and_report_lists_alternatives():
     text = size.REPORT.read_text()
     for topo in ("stacked", "steal", "sf", "cmr"):
         assert f"| {topo} | " in text
+
+
+@pytest.mark.parametrize("stretch,ok", [(1.14, True), (0.86, True), (1.16, False), (0.84, False)])
+def test_divides_by_two_just_past_its_15_percent(stretch, ok):
+    # one interval of a regular divider 14 % long or short still divides; 16 % does not
+    t = [float(k) for k in range(10)]
+    t = t[:5] + [v + stretch - 1.0 for v in t[5:]]
+    assert benches.divides_by_two(t, 1.0, 10) is ok
