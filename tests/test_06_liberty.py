@@ -8,14 +8,14 @@ import sys
 import pytest
 from conftest import once_per_session
 
-from jlc import cells
+from jlc import cells, spec
 from jlc.char import libcheck
 from jlc.char import liberty as ch
 from jlc.flow.ngspice import CORNERS
 from jlc.views import liberty as lv
 
 LOGIC_WITH_INPUTS = [n for n in cells.NAMES if cells.get(n).inputs]
-RESIM_CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
+RESIM_CORNERS = list(spec.used("function"))    # typ and slow
 TYP = "typ_1p20V_25C"
 
 
