@@ -1,6 +1,6 @@
 """Level 14: the same verdicts on any host.
 
-No check passes or fails by wall-clock seconds: no call under src/ or checks/ carries a
+No check passes or fails by wall-clock seconds: no call under src/, checks/ or tests/ carries a
 `timeout=` (a scanner, with a twin that shows it finds one).  ngspice runs with its
 iteration limits written out, at ngspice's own defaults.  The EDA tools and the kit are
 checked before CI runs the tests (jlc.flow.tools): all found with the real PATH, and each
@@ -18,7 +18,7 @@ import pytest
 from jlc import paths
 from jlc.flow import ngspice, tools
 
-SOURCES = sorted([*(paths.ROOT / "src").rglob("*.py"), *paths.CHECKS.rglob("*.py")])
+SOURCES = sorted([*(paths.ROOT / "src").rglob("*.py"), *paths.CHECKS.rglob("*.py"), *(paths.ROOT / "tests").rglob("*.py")])
 
 
 def timeouts(text: str, name: str = "<text>") -> list[str]:
