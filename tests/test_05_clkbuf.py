@@ -1,7 +1,7 @@
 """Level 5: the clock buffers' rise/fall skew bench (extracted netlist, typ and slow)."""
 import pytest
 
-from jlc import cells, targets
+from jlc import cells, spec, targets
 from jlc.char import skew
 from jlc.signoff import FUNCTION_CORNERS
 
@@ -18,7 +18,7 @@ def test_bench_sees_the_kit_buffers_skew(tmp_path):
 @pytest.mark.parametrize("name", CLKBUFS)
 def test_clkbuf_skew_below_the_kits_and_as_reported(name, corner, tmp_path):
     c = cells.get(name)
-    drive = int(name.split("_")[1])
+    drive = spec.drive(name)
     ours = max(p.skew for p in skew.measure(c, drive, corner, work=tmp_path))
     kit = max(p.skew for p in skew.measure_kit(c.kit_cell, drive, corner, work=tmp_path / "kit"))
     assert ours < kit, f"{name} {corner}: ours {ours:.2%}, kit {kit:.2%}"

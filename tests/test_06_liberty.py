@@ -11,6 +11,7 @@ from conftest import once_per_session
 from jlc import cells, spec
 from jlc.char import libcheck
 from jlc.char import liberty as ch
+from jlc.char import waveform
 from jlc.flow.ngspice import CORNERS
 from jlc.views import liberty as lv
 
@@ -83,7 +84,7 @@ def predriver(testrun_uid, tmp_path_factory):
     in the run folder of the worker that needs it first, shared with the others."""
     def get(corner: str, in_rise: bool) -> list:
         name = f"predriver_{corner}_{'rise' if in_rise else 'fall'}"
-        return once_per_session(name, testrun_uid, lambda: libcheck.predriver_curve(
+        return once_per_session(name, testrun_uid, lambda: waveform.sweep(
             corner, in_rise, tmp_path_factory.mktemp(name)), decode=lambda r: [tuple(p) for p in r])
     return get
 

@@ -67,7 +67,7 @@ def check(cell: Cell, verilog: Path) -> dict:
     if cell.inputs == ["A"] and cell.outputs == ["Y"]:
         res["delay"] = {c: asdict(delay.inverter_delay(cell, c)) for c in FUNCTION_CORNERS}
     if cell.name.startswith("clkbuf_"):
-        drive = int(cell.name.split("_")[1])
+        drive = spec.drive(cell.name)
         res["skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure(cell, drive, c)]
                        for c in FUNCTION_CORNERS}
         res["kit_skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure_kit(cell.kit_cell, drive, c)]

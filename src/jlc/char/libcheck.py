@@ -120,20 +120,14 @@ def describe(cell: Cell, arc: ch.Arc, in_rise: bool, corner: str) -> str:
     return f"{cell.full_name} {arc.pin}->{arc.out}{when} input {'rise' if in_rise else 'fall'} at {corner}"
 
 
-def predriver_curve(corner: str, in_rise: bool, run: Path) -> list:
-    """The pre-driver calibration of one edge, simulated afresh in `run`: independent of
-    build/char's cache and of any `jlc char` writing it."""
-    return waveform.sweep(corner, in_rise, run)
-
-
 def resimulate_arc(cell: Cell, arc: ch.Arc, in_rise: bool, corner: str, run: Path,
                    curve: list | None = None) -> dict:
     """Simulate one given arc and input edge afresh in the run folder `run`; returns
     {delay table name: 7x7, transition table name: 7x7}.  `curve`: the pre-driver calibration
-    of this corner and edge (predriver_curve); None calibrates it afresh in `run` too."""
+    of this corner and edge (waveform.sweep); None calibrates it afresh in `run` too."""
     run.mkdir(parents=True, exist_ok=True)
     if curve is None:
-        curve = predriver_curve(corner, in_rise, run)
+        curve = waveform.sweep(corner, in_rise, run)
     fresh = ch.characterize_arc(cell, arc, in_rise, corner, work=run, curve=curve)
     d, t = edge_tables(arc, in_rise)
     return {d: fresh.delay, t: fresh.transition}

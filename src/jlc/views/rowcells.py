@@ -1,7 +1,7 @@
 """reports/rowcells.md: size, device count, ring overhead and the kit's nearest cell,
 plus the clock buffers' measured rise/fall skew.  Every number from a command here:
 cell data, the stored sign-off results, the kit's LEF."""
-from .. import cells, paths, targets
+from .. import cells, paths, spec, targets
 from .. import template as T
 from .common import write_atomic
 from ..char import skew
@@ -60,7 +60,7 @@ def skew_table() -> list[str]:
             mid = len(pts) // 2
             bench = max(p["skew"] for p in pts)
             text = libs.setdefault(corner, lib_path(corner).read_text())
-            lib = targets.liberty_skew(text, c.full_name, int(c.name.split("_")[1]))
+            lib = targets.liberty_skew(text, c.full_name, spec.drive(c.name))
             ok = bench <= skew.LIMIT and lib <= targets.limit("clkbuf_skew_liberty")
             rows.append(
                 f"| {c.full_name} | {corner} | {bench:.2%} | {lib:.2%} | {'met' if ok else '**missed**'} | "
