@@ -35,7 +35,7 @@ def test_opensta_check_catches_one_warning(tmp_path):
     g = libcheck.find_group(lib, cell, ch.arcs(cell)[0])
     start, end = g["span"]
     group = lib[start:end]
-    row = re.search(r'cell_rise \(delay_template_7x7\) \{\s*values \("([^"]*)"', group)
+    row = re.search(r'cell_rise \(delay_template_7x7\w*\) \{[^}]*?values \("([^"]*)"', group)
     short = ", ".join(row.group(1).split(", ")[:-1])
     damaged = lib[:start] + group[:row.start(1)] + short + group[row.end(1):] + lib[end:]
     path = tmp_path / "damaged.lib"
@@ -141,7 +141,7 @@ def with_value(lib: str, group_span: tuple[int, int], table: str, i: int, j: int
     """lib with point (i, j) of one table of one timing group printed as `text`."""
     start, end = group_span
     group = lib[start:end]
-    m = re.search(table + r" \(delay_template_7x7\) \{\s*values \((.*?)\);", group, re.S)
+    m = re.search(table + r" \(delay_template_7x7\w*\) \{[^}]*?values \((.*?)\);", group, re.S)
     rows = list(re.finditer(r'"([^"]*)"', m.group(1)))
     vals = rows[i].group(1).split(", ")
     vals[j] = text

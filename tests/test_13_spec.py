@@ -50,9 +50,17 @@ def liberty_mismatches(text: str, corner: str) -> list[str]:
         i2 = re.search(r'index_2\s*\("([^"]*)"\)', body)
         if not i1 or lp.nums(i1.group(1)) != spec.slews():
             bad.append(f"template {name}: index_1 differs from the spec's slews")
-        if i2 and lp.nums(i2.group(1)) != spec.loads():
-            bad.append(f"template {name}: index_2 differs from the spec's loads")
-    for name, body in lp.groups(lp.block(text, "library")[0], "cell"):
+        ds = re.search(r"_ds(\d+)$", name)
+        if i2 and (not ds or lp.nums(i2.group(1)) != spec.loads(int(ds.group(1)))):
+            bad.append(f"template {name}: index_2 differs from the spec's loads of its drive")
+    head = re.search(r"^library \([^)]*\)", text, re.M)
+    cells_ = lp.groups(lp.block(text, head.group(0))[0], "cell") if head else []
+    if not cells_:
+        bad.append("no library group with cells")
+    for name, body in cells_:
+        axes = {tuple(lp.nums(a)) for a in re.findall(r'index_2\s*\("([^"]*)"\)', body)}
+        if axes and axes != {tuple(spec.cell_loads(name))}:
+            bad.append(f"{name}: load axes {sorted(axes)}, spec {spec.cell_loads(name)}")
         for pin, pbody in lp.groups(body, "pin"):
             m = re.search(r"max_capacitance\s*:\s*([\d.]+)", pbody)
             if "direction : output" in pbody and (not m or float(m.group(1)) != spec.max_capacitance(name)):
@@ -118,6 +126,20 @@ def test_liberty_check_catches_a_changed_limit_and_axis():
         text.replace("max_capacitance : 0.3;", "max_capacitance : 0.31;", 1), "typ_1p20V_25C"))
     assert any("index_2" in m for m in liberty_mismatches(text.replace("0.0648", "0.0650", 1), "typ_1p20V_25C"))
     assert any("nom_voltage" in m for m in liberty_mismatches(text, "slow_1p08V_125C"))
+
+
+def test_liberty_check_catches_a_flat_load_axis():
+    """inv_8's tables on the drive-1 axis (0.3 pF), or its limit left at 0.3 pF, are caught."""
+    text = lib_path("typ_1p20V_25C").read_text()
+    body, end = lp.block(text, "cell (jlc_inv_8)")
+    start = end - len(body)
+    flat = text[:start] + body.replace(", ".join(f"{v:g}" for v in spec.loads(8)),
+                                       ", ".join(f"{v:g}" for v in spec.loads(1))) + text[end:]
+    assert flat != text and any("jlc_inv_8: load axes" in m for m in liberty_mismatches(flat, "typ_1p20V_25C"))
+    limit = text[:start] + body.replace("max_capacitance : 2.4;", "max_capacitance : 0.3;") + text[end:]
+    assert limit != text and any("jlc_inv_8 Y: max_capacitance" in m
+                                 for m in liberty_mismatches(limit, "typ_1p20V_25C"))
+    assert not liberty_mismatches(text, "typ_1p20V_25C")
 
 
 def test_ngspice_corner_table_is_the_spec():

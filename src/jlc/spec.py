@@ -49,8 +49,10 @@ def slews() -> list[float]:
     return list(load()["table"]["slews"])
 
 
-def loads() -> list[float]:
-    return list(load()["table"]["loads"])
+def loads(drive: int = 1) -> list[float]:
+    """index_2 (pF) of a cell of this drive: the first point as it is, the others x drive."""
+    base = list(load()["table"]["loads"])
+    return base[:1] + [round(c * drive, 6) for c in base[1:]]
 
 
 def threshold(name: str) -> float:
@@ -68,12 +70,14 @@ def drive(cell_name: str) -> int:
     return int(tail) if tail.isdigit() else 1
 
 
+def cell_loads(cell_name: str) -> list[float]:
+    """The load axis of one cell's tables."""
+    return loads(drive(cell_name))
+
+
 def max_capacitance(cell_name: str) -> float:
-    table = load()["liberty"]["max_capacitance"]
-    d = str(drive(cell_name))
-    if d not in table:
-        raise JlcError(cell_name, f"the spec has no max_capacitance for drive {d}")
-    return float(table[d])
+    """The last load of the cell's axis: its tables are never extrapolated."""
+    return cell_loads(cell_name)[-1]
 
 
 def cml_swing_floor_res() -> str:

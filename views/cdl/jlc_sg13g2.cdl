@@ -140,6 +140,17 @@ MM3 X Bn A VSS sg13_lv_nmos W=0.74u L=0.13u
 MM4 X B A VDD sg13_lv_pmos W=1.12u L=0.13u
 .ENDS
 
+.SUBCKT jlc_xor2tgb_1 A B X VDD VSS
+MMNB Bn B VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPB Bn B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MM1 Xn A Bn VDD sg13_lv_pmos W=1.12u L=0.13u
+MM2 Xn A B VSS sg13_lv_nmos W=0.74u L=0.13u
+MM3 Xn B A VSS sg13_lv_nmos W=0.74u L=0.13u
+MM4 Xn Bn A VDD sg13_lv_pmos W=1.12u L=0.13u
+MMNX X Xn VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MMPX X Xn VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS
+
 .SUBCKT jlc_xor2_1 A B X VDD VSS
 MMNIA An A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MMPIA An A VDD VDD sg13_lv_pmos W=1.12u L=0.13u

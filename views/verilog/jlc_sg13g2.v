@@ -277,6 +277,29 @@ endmodule
 `endcelldefine
 
 `celldefine
+module jlc_xor2tgb_1 (A, B, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // 2-input XOR, drive 1, output-buffered: the transmission-gate XNOR core (B's inverter inside) and an output inverter, so X is always driven from the rails, never passed from an input.
+  input A;
+  input B;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = (A^B);
+  specify
+    if (~B) (A => X) = (0.0, 0.0);
+    if (B) (A => X) = (0.0, 0.0);
+    if (~A) (B => X) = (0.0, 0.0);
+    if (A) (B => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module jlc_xor2_1 (A, B, X
 `ifdef USE_POWER_PINS
   , VDD, VSS

@@ -17,6 +17,7 @@ CONN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
 KIT_PINS = {"jlc_tiehi": ("sg13g2_tiehi", {"HI": "L_HI"}),
             "jlc_tielo": ("sg13g2_tielo", {"LO": "L_LO"}),
             "jlc_xor2tg_1": ("sg13g2_xor2_1", {}),
+            "jlc_xor2tgb_1": ("sg13g2_xor2_1", {}),
             "jlc_clkbuf_2": ("sg13g2_buf_2", {}),
             "jlc_clkbuf_4": ("sg13g2_buf_4", {}),
             "jlc_clkbuf_8": ("sg13g2_buf_8", {})}

@@ -13,6 +13,7 @@ REGISTRY = {
     "nand2_1": ("nand", "build_2"), "nand4_1": ("nand", "build_4"),
     "nor2_1": ("nor2", "build"), "a21oi_1": ("a21oi", "build"),
     "mux2i_1": ("mux2i", "build"), "xor2tg_1": ("xor2tg", "build"),
+    "xor2tgb_1": ("xor2tgb", "build"),
     "xor2_1": ("xor2", "build"),
     "tiehi": ("tie", "build_hi"), "tielo": ("tie", "build_lo"),
     "tap": ("tap", "build"),

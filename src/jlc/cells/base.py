@@ -56,6 +56,30 @@ class Cell:
     def outputs(self) -> list[str]:
         return [p.name for p in self.pins if p.direction == "output"]
 
+    @property
+    def pass_pins(self) -> list[str]:
+        """Inputs on a transistor's source or drain in the schematic: they feed a node of the
+        cell through a channel (a transmission gate), not only gates."""
+        sd = set()
+        for line in self.schematic.read_text().splitlines():
+            f = line.split()
+            if f and f[0][0] in "Xx" and len(f) > 5:
+                sd |= {f[1], f[3]}
+        return [p for p in self.inputs if p in sd]
+
+    @property
+    def fed_outputs(self) -> list[str]:
+        """Outputs on a channel whose other side is an input: driven from that input's driver,
+        so no table measured with one driver holds for another (Liberty dont_use)."""
+        fed = set()
+        for line in self.schematic.read_text().splitlines():
+            f = line.split()
+            if f and f[0][0] in "Xx" and len(f) > 5:
+                for a, b in ((f[1], f[3]), (f[3], f[1])):
+                    if a in self.outputs and b in self.inputs:
+                        fed.add(a)
+        return [o for o in self.outputs if o in fed]
+
     def all_rects(self) -> list[Rect]:
         return frame(self.width, self.tapped) + self.rects
 

@@ -7,7 +7,9 @@ Each column sits at one x and says what the NMOS row and the PMOS row have there
   C(n, p)    a source/drain contact column on net n / p; "~" = diffusion continues
              without a contact; None = no diffusion in that row
   V(net)     a Metal1 bar crossing between the rings, on a Metal2 track: how a net
-             gets from the NMOS row to the PMOS row (outputs, internal nets)
+             gets from the NMOS row to the PMOS row (outputs, internal nets);
+             V(net, track=False): an internal net's bar where the rules allow it
+             (not a pin, so it need not stand on a track)
 Diffusion runs are the stretches of consecutive non-None C/G entries of a row.
 
 Routing follows from the nets (see route()): supply contacts strap to their rail, every
@@ -44,6 +46,7 @@ class Col:
     space: float = 0.0     # extra space before this column
     ln: float | None = None   # gate lengths, if not the kit's minimum (a sizing knob:
     lp: float | None = None   # L moves a stage's switching threshold unlike W does)
+    track: bool = True        # a crossing bar on a Metal2 track (a pin's always is)
 
 
 def half_l(col: Col, row: str | None = None) -> float:
@@ -61,8 +64,8 @@ def C(n, p="=", space=0.0) -> Col:
     return Col("c", n, n if p == "=" else p, space=space)
 
 
-def V(net, space=0.0) -> Col:
-    return Col("v", net, net, space=space)
+def V(net, space=0.0, track=True) -> Col:
+    return Col("v", net, net, space=space, track=track)
 
 
 def _spec(col: Col, row: str):
@@ -200,7 +203,7 @@ class ColumnCell:
                 off = (x - T.SITE_W / 2) % T.SITE_W
                 if PIN_REACH - 0.005 < off < T.SITE_W - PIN_REACH:
                     x += T.SITE_W - PIN_REACH + 0.005 - off
-            if c.kind == "v":          # crossing bars stand on a Metal2 track: they are pins
+            if c.kind == "v" and (c.track or c.n in self.pins):   # a pin bar stands on a Metal2 track
                 x = T.site_x(max(0, int(-(-(x - T.SITE_W / 2 - 1e-9) // T.SITE_W))))
             xs.append(T.snap(round(x / 0.01 + 0.4999) * 0.01))   # Magic is happiest on 0.01
         return xs

@@ -61,7 +61,7 @@ def timing_groups(block: str) -> list[dict]:
             rel = re.search(r'related_pin : "(\w+)"', t)
             when = re.search(r'when : "([^"]*)"', t)
             tables = {k: [[float(v) for v in row.split(",")] for row in re.findall(r'"([-\d., ]+)"', vals)]
-                      for k, vals in re.findall(r"(\w+) \(" + TEMPLATE + r"\) \{\s*values \((.*?)\);", t, re.S)}
+                      for k, vals in re.findall(r"(\w+) \(" + TEMPLATE + r"\w*\) \{[^}]*?values \((.*?)\);", t, re.S)}
             out.append({"out": pin, "pin": rel.group(1) if rel else "", "when": when.group(1) if when else "",
                         "tables": tables, "span": (pm.end() + tm.start(), pm.end() + tm.end())})
     return out
@@ -130,7 +130,7 @@ def resimulate_arc(cell: Cell, arc: ch.Arc, in_rise: bool, corner: str, run: Pat
         curve = waveform.sweep(corner, in_rise, run)
     fresh = ch.characterize_arc(cell, arc, in_rise, corner, work=run, curve=curve)
     d, t = edge_tables(arc, in_rise)
-    return {d: fresh.delay, t: fresh.transition}
+    return {d: fresh.table("delay"), t: fresh.table("transition")}
 
 
 def compare_tables(old: dict, new: dict) -> dict[str, float]:

@@ -1,10 +1,19 @@
-"""NLDM characterization on the extracted netlist and the Liberty writer.
+"""NLDM characterization on the extracted netlist: the data the Liberty writer reads.
 
-One ngspice process per (cell, arc, input edge, corner) sweeps the kit's 7x7 table
-(input slew x load) with `alter` of the pre-driver load and the output load, the time
-step scaled per point.  Arcs: every input to every output it can toggle, once per
-sensitizing state of the other inputs (a `when` condition where there is more than one).
-Pin capacitance from the charge a ramp puts into each input; leakage per input state.
+One ngspice process per (cell, pin, state of the other inputs, input edge, corner) sweeps
+the table (input slew x the cell's own load axis, spec.cell_loads) with `alter` of the
+pre-driver load and the output load, the time step scaled per point.  The input edge comes
+from m parallel copies of an extracted pre-driver (waveform.py).  Every point is measured at
+the slew its index names: the slew each point got is read back, its pre-driver load is
+re-tuned (ROUNDS at most) and the characterization refuses a point left further than
+SLEW_TOL from its index, naming it.
+
+The same runs give the pin's capacitance (its charge over the 20-80 % input window over
+0.6 VDD, in every state of the other inputs and at every point) and the charge the cell
+draws from VDD and through its inputs (internal energy, see `cycle_energy`).  Arcs: every
+input to every output it can toggle, once per sensitizing state of the other inputs (a
+`when` condition where there is more than one); inputs that toggle with no output moving
+get their own energy.  Leakage per input state, inputs held high counted as the kit does.
 """
 import itertools
 import json
@@ -12,7 +21,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths, spec
+from .. import JlcError, paths, spec
 from ..cells import get as get_cell
 from ..cells.base import Cell
 from ..flow import ngspice
@@ -20,8 +29,14 @@ from . import waveform
 from .function import header, pex_netlist
 
 SLEWS = spec.slews()      # ns, 20-80 %: index_1 (the spec's table axes, the kit's own)
-LOADS = spec.loads()      # pF: index_2
+LOADS = spec.loads()      # pF: index_2 of a drive-1 cell (spec.cell_loads for the others)
 T0 = 1e-9
+SLEW_TOL = 0.02           # every point within 2 % of its index slew, or no Liberty
+AIM = 0.015               # the re-tuning stops a point within 1.5 %
+ROUNDS = 6                # re-tuning rounds of one table, at most
+COPIES_MAX = 256          # pre-driver copies, at most
+CPRE_MIN = 1e-18          # F: the pre-driver's load capacitor is never removed
+C_PER_UM = 2.5e-15        # F per um of gate width on a pin: the first guess of its load
 
 
 def py_expr(function: str) -> str:
@@ -36,6 +51,10 @@ def evaluate(function: str, state: dict[str, int]) -> int:
     return int(bool(eval(py_expr(function), {}, {k: bool(v) for k, v in state.items()})))
 
 
+def when_of(side: dict[str, int]) -> str:
+    return " & ".join(n if v else f"!{n}" for n, v in sorted(side.items()))
+
+
 @dataclass
 class Arc:
     pin: str
@@ -45,7 +64,10 @@ class Arc:
 
     @property
     def when(self) -> str:
-        return " & ".join(n if v else f"!{n}" for n, v in sorted(self.side.items()))
+        return when_of(self.side)
+
+    def out_rise(self, in_rise: bool) -> bool:
+        return in_rise == (self.sense == "positive_unate")
 
 
 def arcs(cell: Cell) -> list[Arc]:
@@ -61,154 +83,6 @@ def arcs(cell: Cell) -> list[Arc]:
     return out
 
 
-@dataclass
-class Table:
-    delay: list[list[float]] = field(default_factory=list)      # ns [slew][load]
-    transition: list[list[float]] = field(default_factory=list)
-    in_slew: list[float] = field(default_factory=list)           # achieved, ns
-    energy: list[list[float]] = field(default_factory=list)      # internal, pJ per transition
-
-
-def _predriven(cell: Cell, in_rise: bool, corner: str) -> tuple[list[str], float]:
-    """Deck lines up to the cell's input node `a`, driven by the extracted pre-driver."""
-    head, vdd = header(pex_netlist(cell), corner)
-    head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
-    v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
-    # The pre-driver has a supply of its own, so VDD's charge is the cell's alone.
-    return [head, f"VDD VDD 0 {vdd}", f"VDDP VDDP 0 {vdd}", "VSS VSS 0 0",
-            f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
-            f"XPRE in a VDDP VSS {waveform.PRE}", "CPRE a 0 1f"], vdd
-
-
-def _deck(cell: Cell, arc: Arc, in_rise: bool, corner: str, curve) -> str:
-    lines, vdd = _predriven(cell, in_rise, corner)
-    nets = {arc.pin: "a", arc.out: "y"}
-    lines.append("CL y 0 1f")
-    for n, v in arc.side.items():
-        lines.append(f"V{n} {n.lower()}_s 0 {vdd * v}")
-        nets[n] = f"{n.lower()}_s"
-    lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")
-    out_rise = in_rise == (arc.sense == "positive_unate")
-    ie, oe = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
-    mid, lo, hi = (vdd * spec.threshold(k) / 100 for k in ("delay", "slew_lower", "slew_upper"))
-    lines += [".control", "set noaskquit"]
-    for i, s in enumerate(SLEWS):
-        lines.append(f"alter cpre = {max(waveform.cap_for(curve, s * 1e-9), 1e-18):.4e}")
-        for j, c in enumerate(LOADS):
-            t_end = T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9
-            step = max(0.5e-12, min(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) / 10)
-            lines += [f"alter cl = {c * 1e-12:.4e}", f"tran {step:.3e} {t_end:.3e}",
-                      f"meas tran d trig v(a) val={mid} {ie}=1 targ v(y) val={mid} {oe}=1",
-                      f"meas tran o20 when v(y)={lo} {oe}=1",
-                      f"meas tran o80 when v(y)={hi} {oe}=1",
-                      f"meas tran i20 when v(a)={lo} {ie}=1",
-                      f"meas tran i80 when v(a)={hi} {ie}=1",
-                      f"meas tran q integ i(VDD) from={T0 * 0.9:.3e} to={t_end:.3e}",
-                      f"echo JLC_PT {i} {j} $&d $&o20 $&o80 $&i20 $&i80 $&q"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Path | None = None,
-                     curve: list | None = None) -> Table:
-    """One arc and input edge over the 7x7 grid.  `work`: the run folder (default the cell's
-    build/cells/<cell>/char); `curve`: the pre-driver calibration of this edge (default the
-    cached one of waveform.calibrate)."""
-    if curve is None:
-        curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
-    name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
-    text = ngspice.simulate_text(cell.full_name, _deck(cell, arc, in_rise, corner, curve),
-                                 work or paths.cell_dir(cell.full_name) / "char", name)
-    t = Table([[0.0] * 7 for _ in SLEWS], [[0.0] * 7 for _ in SLEWS], [0.0] * 7,
-              [[0.0] * 7 for _ in SLEWS])
-    vdd = ngspice.corner(corner)[1]
-    out_rise = in_rise == (arc.sense == "positive_unate")
-    seen = 0
-    for line in text.splitlines():
-        if line.startswith("JLC_PT"):
-            _, i, j, d, o20, o80, i20, i80, q = line.split()
-            i, j = int(i), int(j)
-            t.delay[i][j] = float(d) * 1e9
-            t.transition[i][j] = abs(float(o80) - float(o20)) * 1e9
-            t.in_slew[i] = abs(float(i80) - float(i20)) * 1e9
-            # internal energy (pJ): all that VDD gave, less the load's C V^2 on a rising output
-            e = -float(q) * vdd * 1e12
-            t.energy[i][j] = e - (LOADS[j] * vdd * vdd if out_rise else 0.0)
-            seen += 1
-    if seen != len(SLEWS) * len(LOADS):
-        raise RuntimeError(f"{cell.full_name} {name}: {seen} of 49 points measured")
-    return t
-
-
-def pin_caps(cell: Cell, corner: str) -> dict[str, tuple[float, float]]:
-    """(rise, fall) input capacitance in pF: charge from a 50 ps ramp over the swing."""
-    head, vdd = header(pex_netlist(cell), corner)
-    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
-    for k, p in enumerate(cell.inputs):
-        t = 1e-9 + k * 4e-9
-        lines.append(f"V{p} {p} 0 PWL(0 0 {t} 0 {t + 50e-12} {vdd} {t + 2e-9} {vdd} {t + 2.05e-9} 0)")
-    lines.append(f"XDUT {' '.join(p.name for p in cell.pins)} {cell.full_name}")
-    for o in cell.outputs:
-        lines.append(f"C{o} {o} 0 1f")
-    lines.append(f".tran 1p {1e-9 + len(cell.inputs) * 4e-9}")
-    for k, p in enumerate(cell.inputs):
-        t = 1e-9 + k * 4e-9
-        lines.append(f".meas tran qr_{p} integ i(V{p}) from={t - 10e-12} to={t + 1.5e-9}")
-        lines.append(f".meas tran qf_{p} integ i(V{p}) from={t + 1.99e-9} to={t + 3.5e-9}")
-    lines.append(".end")
-    m = ngspice.simulate(cell.full_name, "\n".join(lines) + "\n", paths.cell_dir(cell.full_name) / "char",
-                         f"pincap_{corner}")
-    return {p: (abs(m[f"qr_{p.lower()}"]) / vdd * 1e12, abs(m[f"qf_{p.lower()}"]) / vdd * 1e12)
-            for p in cell.inputs}
-
-
-def leakage(cell: Cell, corner: str) -> dict[str, float]:
-    """Leakage power (pW) per input state ("" for a cell without inputs)."""
-    head, vdd = header(pex_netlist(cell), corner)
-    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
-    lines += [f"V{p} {p} 0 0" for p in cell.inputs]
-    lines.append(f"XDUT {' '.join(p.name for p in cell.pins)} {cell.full_name}")
-    lines += [".control", "set noaskquit"]
-    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-    for k, bits in enumerate(states):
-        lines += [f"alter V{p} dc = {vdd * b}" for p, b in zip(cell.inputs, bits)]
-        lines += ["op", f"echo JLC_LEAK {k} $&i(VDD)"]
-    lines += [".endc", ".end"]
-    text = ngspice.simulate_text(cell.full_name, "\n".join(lines) + "\n",
-                                 paths.cell_dir(cell.full_name) / "char", f"leak_{corner}")
-    got = dict(re.findall(r"^JLC_LEAK (\d+) (\S+)", text, re.M))
-    out = {}
-    for k, bits in enumerate(states):
-        when = " & ".join(p if b else f"!{p}" for p, b in zip(cell.inputs, bits))
-        out[when] = abs(float(got[str(k)])) * vdd * 1e12
-    return out
-
-
-def characterize(cell: Cell, corner: str) -> dict:
-    """Everything the Liberty needs of one cell at one corner, as JSON-able data."""
-    res = {"cell": cell.full_name, "corner": corner, "leakage": leakage(cell, corner)}
-    if cell.kind != "logic":
-        return res
-    res["pin_caps"] = pin_caps(cell, corner) if cell.inputs else {}
-    res["arcs"] = []
-    for a in arcs(cell):
-        entry = {"pin": a.pin, "out": a.out, "side": a.side, "sense": a.sense, "when": a.when}
-        for in_rise in (True, False):
-            t = characterize_arc(cell, a, in_rise, corner)
-            out_rise = in_rise == (a.sense == "positive_unate")
-            key = "rise" if out_rise else "fall"
-            entry[f"cell_{key}"] = t.delay
-            entry[f"{key}_transition"] = t.transition
-            entry[f"{key}_power"] = t.energy
-            entry[f"in_slew_{'rise' if in_rise else 'fall'}"] = t.in_slew
-        res["arcs"].append(entry)
-    res["input_power"] = [{"pin": p, "when": " & ".join(n if v else f"!{n}" for n, v in sorted(side.items())),
-                           "rise_power": input_energy(cell, p, side, True, corner),
-                           "fall_power": input_energy(cell, p, side, False, corner)}
-                          for p, side in quiet_states(cell)]
-    return res
-
-
 def quiet_states(cell: Cell) -> list[tuple[str, dict[str, int]]]:
     """(pin, other inputs) where the pin toggles and no output moves: its energy goes in
     the pin's own internal_power (an internal inverter, say, still switches)."""
@@ -222,30 +96,316 @@ def quiet_states(cell: Cell) -> list[tuple[str, dict[str, int]]]:
     return out
 
 
-def input_energy(cell: Cell, pin: str, side: dict[str, int], in_rise: bool, corner: str) -> list[float]:
-    """Energy (pJ) the cell's supply gives while `pin` toggles with no output moving,
-    per input slew of the table (the pre-driver shapes the edge, as for the arcs)."""
-    curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
-    lines, vdd = _predriven(cell, in_rise, corner)
-    nets = {pin: "a"} | {n: f"{n.lower()}_s" for n in side}
-    lines += [f"V{n} {n.lower()}_s 0 {vdd * v}" for n, v in side.items()]
-    lines += [f"CL{o} {o} 0 {LOADS[0] * 1e-12}" for o in cell.outputs]
+# ---------------------------------------------------------------- one swept table
+
+@dataclass
+class Point:
+    """What one point of one input edge measured."""
+    in_slew: float                   # ns, 20-80 % at the cell's pin
+    q_vdd: float                     # C into the cell from VDD
+    q_pins: dict[str, float]         # C into the cell through each input pin
+    q_window: float                  # C into the switching pin over its 20-80 % window
+    delay: float | None = None       # ns (arcs only)
+    transition: float | None = None  # ns
+
+
+@dataclass
+class Sweep:
+    """One input edge of one pin in one state over the table."""
+    name: str
+    in_rise: bool
+    loads: list[float]               # pF, the columns
+    points: dict[tuple[int, int], Point] = field(default_factory=dict)
+    copies: int = 1                  # pre-driver copies
+
+    def table(self, key: str) -> list[list[float]]:
+        return [[getattr(self.points[i, j], key) for j in range(len(self.loads))] for i in range(len(SLEWS))]
+
+
+def pin_load_guess(cell: Cell, pin: str) -> float:
+    """F: a first guess of what the pin loads its driver with (gate width in the schematic)."""
+    w = 0.0
+    for line in cell.schematic.read_text().splitlines():
+        f = line.split()
+        if f and f[0][0] in "Xx" and len(f) > 5 and f[2] == pin:
+            m = re.search(r"\bw=([\d.]+)u", line)
+            w += float(m.group(1)) if m else 0.0
+    return max(w, 1.0) * C_PER_UM
+
+
+def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str, copies: int,
+          out: str | None, loads: list[float], todo: list[tuple[int, int, int, float]]) -> str:
+    """A deck of the points `todo` [(state of the other inputs, slew index, load index,
+    pre-driver load F)]: the states by `alter` of their sources, one process for them all."""
+    head, vdd = header(pex_netlist(cell), corner)
+    if cell.full_name != waveform.PRE:         # (the pre-driver's own table has it already)
+        head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
+    v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
+    # The pre-driver has supplies of its own, so VDD's and VSS's charge is the cell's alone;
+    # VPIN (0 V) carries the switching pin's current.
+    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VDDP VDDP 0 {vdd}", "VSSP VSSP 0 0",
+             f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
+             f"XPRE in a VDDP VSSP {waveform.PRE} m={copies}", "CPRE a 0 1f", "VPIN a pin_a 0"]
+    others = list(sides[0])
+    nets = {pin: "pin_a"}
+    for n in others:
+        lines.append(f"V{n} {n.lower()}_s 0 0")
+        nets[n] = f"{n.lower()}_s"
+    for o in cell.outputs:
+        nets[o] = f"out_{o.lower()}"
+        lines.append(f"CL{o} out_{o.lower()} 0 {loads[0] * 1e-12:.4e}")
     lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")
+    ie = "rise" if in_rise else "fall"
+    mid, lo, hi = (vdd * spec.threshold(k) / 100 for k in ("delay", "slew_lower", "slew_upper"))
+    win = "from=$&i20 to=$&i80" if in_rise else "from=$&i80 to=$&i20"
+    qs = [f"qs_{n.lower()}" for n in others]
     lines += [".control", "set noaskquit"]
-    for k, sl in enumerate(SLEWS):
-        t_end = T0 + 4 * sl * 1e-9 + 0.5e-9
-        lines += [f"alter cpre = {max(waveform.cap_for(curve, sl * 1e-9), 1e-18):.4e}",
-                  f"tran {max(0.5e-12, sl * 1e-10):.3e} {t_end:.3e}",
-                  f"meas tran q integ i(VDD) from={T0 * 0.9:.3e} to={t_end:.3e}",
-                  f"echo JLC_QIN {k} $&q"]
+    for k, i, j, cpre in todo:
+        # the output edge lasts about R C, R some 10 kOhm over the drive: the span and the
+        # largest step follow it (the loads grow with the drive, the edges do not)
+        s, c = SLEWS[i], loads[j] / spec.drive(cell.name)
+        t_end = T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9
+        # no output edge to follow on a quiet toggle: the input edge sets the step
+        step = max(0.5e-12, (min(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) if out else s * 1e-9) / 10)
+        span = f"from={T0 * 0.9:.3e} to={t_end:.3e}"
+        lines += [f"alter cpre = {cpre:.4e}"] + [f"alter V{n} dc = {vdd * sides[k][n]}" for n in others]
+        if out:
+            lines.append(f"alter cl{out.lower()} = {loads[j] * 1e-12:.4e}")
+        lines += [f"tran {step:.3e} {t_end:.3e}",
+                  f"meas tran i20 when v(a)={lo} {ie}=1", f"meas tran i80 when v(a)={hi} {ie}=1",
+                  f"meas tran qv integ i(VDD) {span}", f"meas tran qp integ i(VPIN) {span}",
+                  f"meas tran qw integ i(VPIN) {win}"]
+        lines += [f"meas tran {q} integ i(V{n}) {span}" for q, n in zip(qs, others)]
+        got = "$&i20 $&i80 $&qv $&qp $&qw" + "".join(f" $&{q}" for q in qs)
+        if out:
+            o = f"v(out_{out.lower()})"
+            oe = "rise" if evaluate(cell.function[out], sides[k] | {pin: int(in_rise)}) else "fall"
+            lines += [f"meas tran d trig v(a) val={mid} {ie}=1 targ {o} val={mid} {oe}=1",
+                      f"meas tran o20 when {o}={lo} {oe}=1", f"meas tran o80 when {o}={hi} {oe}=1"]
+            got += " $&d $&o20 $&o80"
+        lines.append(f"echo JLC_PT {k} {i} {j} {got}")
     lines += [".endc", ".end"]
-    name = f"in_{pin}_{''.join(map(str, side.values()))}_{'r' if in_rise else 'f'}_{corner}"
+    return "\n".join(lines) + "\n"
+
+
+def _parse(text: str, pin: str, others: list[str], out: bool) -> dict[tuple[int, int, int], Point]:
+    got = {}
+    for line in text.splitlines():
+        if not line.startswith("JLC_PT"):
+            continue
+        f = line.split()[1:]
+        k, i, j = int(f[0]), int(f[1]), int(f[2])
+        v = [float(x) for x in f[3:]]
+        i20, i80, qv, qp, qw = v[:5]
+        q_pins = {pin: qp} | {n: -v[5 + m] for m, n in enumerate(others)}   # a source's i() flows out of the cell
+        p = Point(abs(i80 - i20) * 1e9, -qv, q_pins, abs(qw))
+        if out:
+            d, o20, o80 = v[5 + len(others):]
+            p.delay, p.transition = d * 1e9, abs(o80 - o20) * 1e9
+        got[k, i, j] = p
+    return got
+
+
+def slew_errors(name: str, loads: list[float], points: dict[tuple[int, int], Point],
+                tol: float = SLEW_TOL) -> list[str]:
+    """Every point whose input slew is further than `tol` from its index (empty: all good)."""
+    out = []
+    for (i, j), p in sorted(points.items()):
+        dev = p.in_slew / SLEWS[i] - 1
+        if not abs(dev) <= tol:
+            out.append(f"{name}: slew index {SLEWS[i]} ns, load {loads[j]} pF measured at "
+                       f"{p.in_slew:.4f} ns ({dev:+.1%}, limit {tol:.0%})")
+    return out
+
+
+_PIN_LOAD: dict = {}      # (cell, pin, edge, corner) -> {(slew, load index): F the pin added}
+
+
+def sweep(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str, out: str | None,
+          curve: list, work: Path, name: str) -> list[Sweep]:
+    """One input edge over the table in each state of the other inputs (`sides`), every point
+    at its index slew (or an error naming it).  out None: a quiet toggle, the first load only."""
+    loads = spec.cell_loads(cell.name) if out else spec.cell_loads(cell.name)[:1]
+    want = {(k, i, j): SLEWS[i] * 1e-9 for k in range(len(sides))
+            for i in range(len(SLEWS)) for j in range(len(loads))}
+    # what the pin loaded the pre-driver with in an earlier sweep of it (or a guess)
+    seen = _PIN_LOAD.get((cell.full_name, pin, in_rise, corner), {})
+    first = pin_load_guess(cell, pin)
+    guess = {p: seen.get(p[1:], seen.get((p[1], 0), first)) for p in want}
+    copies = 1
+    while copies * waveform.load_for(curve, SLEWS[0] * 1e-9) < 1.25 * max(guess.values()) and copies < COPIES_MAX:
+        copies *= 2
+    points: dict[tuple[int, int, int], Point] = {}
+    while True:
+        cpre = {p: max(copies * waveform.load_for(curve, s) - guess[p], CPRE_MIN) for p, s in want.items()}
+        todo, more = list(want), False
+        for rnd in range(ROUNDS):
+            run = f"{name}_m{copies}_r{rnd}"
+            deck = _deck(cell, pin, sides, in_rise, corner, copies, out, loads, [(*p, cpre[p]) for p in todo])
+            got = _parse(ngspice.simulate_text(cell.full_name, deck, work, run), pin, list(sides[0]), bool(out))
+            if set(got) != set(todo):
+                raise JlcError(cell.full_name, f"{name}: {len(got)} of {len(todo)} points measured "
+                               f"(deck {work / run}.cir)")
+            points.update(got)
+            nxt = []
+            for p in todo:
+                s = got[p].in_slew * 1e-9
+                if abs(s / want[p] - 1) <= AIM:
+                    continue
+                # the node's load grows by what the curve says the slew asks of one copy
+                c = cpre[p] + copies * (waveform.load_for(curve, want[p]) - waveform.load_for(curve, s))
+                if c < CPRE_MIN and s > want[p]:
+                    more = True         # too slow with no load of its own: more copies
+                cpre[p] = max(c, CPRE_MIN)
+                nxt.append(p)
+            if more or not nxt:
+                break
+            todo = nxt
+        if not more or copies >= COPIES_MAX:
+            break
+        # as many copies as the pin's load asks at the fastest point, a quarter to spare
+        need = max((copies * waveform.load_for(curve, points[p].in_slew * 1e-9) - cpre[p])
+                   / waveform.load_for(curve, want[p]) for p in want)
+        copies = min(COPIES_MAX, max(2 * copies, 2 ** (1 + int(1.25 * need).bit_length())))
+    _PIN_LOAD[cell.full_name, pin, in_rise, corner] = {
+        p[1:]: max(copies * waveform.load_for(curve, points[p].in_slew * 1e-9) - cpre[p], 0.0) for p in want}
+    res = []
+    for k, side in enumerate(sides):
+        label = name if len(sides) == 1 else f"{name} when {when_of(side)}"
+        sw = Sweep(label, in_rise, loads, {(i, j): p for (kk, i, j), p in points.items() if kk == k}, copies)
+        bad = slew_errors(f"{cell.full_name} {label}", loads, sw.points)
+        if bad:
+            raise JlcError(cell.full_name, "input slew off its index (" + str(len(bad)) + " points): "
+                           + "; ".join(bad[:4]))
+        res.append(sw)
+    return res
+
+
+# ---------------------------------------------------------------- energy and capacitance
+
+def cycle_energy(vdd: float, load_pf: float, rise: Point, fall: Point, out_rises_on: str,
+                 pass_pins: list[str]) -> float:
+    """Internal energy (pJ) of one output cycle at one point: the charge the cell draws from
+    VDD on both edges, plus the charge it draws through the inputs that feed a node by a
+    channel (pass_pins) on the edge where the output rises, times VDD, less the load's C V^2.
+    `out_rises_on`: "rise" or "fall", the input edge on which the output rises."""
+    up = rise if out_rises_on == "rise" else fall
+    q = rise.q_vdd + fall.q_vdd + sum(max(0.0, up.q_pins.get(p, 0.0)) for p in pass_pins)
+    return (q * vdd - load_pf * 1e-12 * vdd * vdd) * 1e12
+
+
+ENERGY_DIGIT = 1e-5       # pJ: the Liberty's last written digit of energy
+
+
+def energy_errors(name: str, table: list[list[float]]) -> list[str]:
+    """Every point where the cell's supplies are said to give back energy: below zero by half
+    the last written digit or more (nearer zero it is written as 0; empty: none)."""
+    return [f"{name}: internal energy {e:.6f} pJ at slew index {i}, load index {j} is negative"
+            for i, row in enumerate(table) for j, e in enumerate(row) if not e > -ENERGY_DIGIT / 2]
+
+
+def window_cap(p: Point, vdd: float) -> float:
+    """pF: the pin's charge over its 20-80 % window over the swing of that window."""
+    lo, hi = spec.threshold("slew_lower"), spec.threshold("slew_upper")
+    return p.q_window / ((hi - lo) / 100 * vdd) * 1e12
+
+
+# ---------------------------------------------------------------- the cell
+
+def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Path | None = None,
+                     curve: list | None = None) -> Sweep:
+    """One arc and input edge over the table.  `work`: the run folder (default the cell's
+    build/cells/<cell>/char); `curve`: the pre-driver calibration of this edge (default the
+    cached one of waveform.calibrate)."""
+    if curve is None:
+        curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
+    name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
+    return sweep(cell, arc.pin, [arc.side], in_rise, corner, arc.out, curve,
+                 work or paths.cell_dir(cell.full_name) / "char", name)[0]
+
+
+def quiet_toggles(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str) -> list[Sweep]:
+    """The pin toggling in each of `sides` with no output moving (one process)."""
+    curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
+    name = f"in_{pin}_{'r' if in_rise else 'f'}_{corner}"
+    return sweep(cell, pin, sides, in_rise, corner, None, curve, paths.cell_dir(cell.full_name) / "char", name)
+
+
+def leakage(cell: Cell, corner: str) -> dict[str, float]:
+    """Leakage power (pW) per input state ("" for a cell without inputs): from VDD and from
+    the inputs held high, as the kit counts it."""
+    head, vdd = header(pex_netlist(cell), corner)
+    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    lines += [f"V{p} {p} 0 0" for p in cell.inputs]
+    lines.append(f"XDUT {' '.join(p.name for p in cell.pins)} {cell.full_name}")
+    lines += [".control", "set noaskquit"]
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for k, bits in enumerate(states):
+        lines += [f"alter V{p} dc = {vdd * b}" for p, b in zip(cell.inputs, bits)]
+        lines += ["op", f"echo JLC_LEAK {k} $&i(VDD)" + "".join(f" $&i(V{p})" for p in cell.inputs)]
+    lines += [".endc", ".end"]
     text = ngspice.simulate_text(cell.full_name, "\n".join(lines) + "\n",
-                                 paths.cell_dir(cell.full_name) / "char", name)
-    got = dict(re.findall(r"^JLC_QIN (\d+) (\S+)", text, re.M))
-    if len(got) != len(SLEWS):
-        raise RuntimeError(f"{cell.full_name} {name}: {len(got)} of {len(SLEWS)} points measured")
-    return [-float(got[str(k)]) * vdd * 1e12 for k in range(len(SLEWS))]
+                                 paths.cell_dir(cell.full_name) / "char", f"leak_{corner}")
+    got = {int(m.group(1)): [float(x) for x in m.group(2).split()]
+           for m in re.finditer(r"^JLC_LEAK (\d+) (.+)$", text, re.M)}
+    if len(got) != len(states):
+        raise JlcError(cell.full_name, f"leakage at {corner}: {len(got)} of {len(states)} states")
+    out = {}
+    for k, bits in enumerate(states):
+        when = " & ".join(p if b else f"!{p}" for p, b in zip(cell.inputs, bits))
+        i_vdd, *i_in = got[k]
+        # a source's current flows out of the cell: minus is what the cell draws
+        out[when] = -(i_vdd + sum(i for i, b in zip(i_in, bits) if b)) * vdd * 1e12
+    return out
+
+
+def characterize(cell: Cell, corner: str) -> dict:
+    """Everything the Liberty needs of one cell at one corner, as JSON-able data."""
+    res = {"cell": cell.full_name, "corner": corner, "leakage": leakage(cell, corner)}
+    if cell.kind != "logic":
+        return res
+    vdd = ngspice.corner(corner)[1]
+    caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
+    res["arcs"], res["input_power"], res["copies"] = [], [], {}
+    for a in arcs(cell):
+        sw = {r: characterize_arc(cell, a, r, corner) for r in (True, False)}
+        entry = {"pin": a.pin, "out": a.out, "side": a.side, "sense": a.sense, "when": a.when,
+                 "loads": sw[True].loads}
+        for r, s in sw.items():
+            key = "rise" if a.out_rise(r) else "fall"
+            entry[f"cell_{key}"], entry[f"{key}_transition"] = s.table("delay"), s.table("transition")
+            entry[f"in_slew_{'rise' if r else 'fall'}"] = s.table("in_slew")
+            caps[a.pin]["rise" if r else "fall"] += [window_cap(p, vdd) for p in s.points.values()]
+            res["copies"][s.name] = s.copies
+        up = "rise" if a.out_rise(True) else "fall"
+        cyc = [[cycle_energy(vdd, c, sw[True].points[i, j], sw[False].points[i, j], up, cell.pass_pins)
+                for j, c in enumerate(sw[True].loads)] for i in range(len(SLEWS))]
+        bad = energy_errors(f"{cell.full_name} {a.pin}->{a.out} when {a.when or '-'} at {corner}", cyc)
+        if bad:
+            raise JlcError(cell.full_name, "; ".join(bad[:4]))
+        # the kit's split: each output edge carries half the cycle's internal energy
+        entry["rise_power"] = entry["fall_power"] = [[e / 2 for e in row] for row in cyc]
+        res["arcs"].append(entry)
+    quiet = quiet_states(cell)
+    for p in cell.inputs:
+        sides = [side for q, side in quiet if q == p]
+        if not sides:
+            continue
+        sw = {r: quiet_toggles(cell, p, sides, r, corner) for r in (True, False)}
+        for k, side in enumerate(sides):
+            cyc = [(sw[True][k].points[i, 0].q_vdd + sw[False][k].points[i, 0].q_vdd) * vdd * 1e12
+                   for i in range(len(SLEWS))]
+            bad = energy_errors(f"{cell.full_name} {p} when {when_of(side)} at {corner}", [[e] for e in cyc])
+            if bad:
+                raise JlcError(cell.full_name, "; ".join(bad[:4]))
+            res["input_power"].append({"pin": p, "when": when_of(side), "rise_power": [e / 2 for e in cyc],
+                                       "fall_power": [e / 2 for e in cyc]})
+        for r, ss in sw.items():
+            for s in ss:
+                caps[p]["rise" if r else "fall"] += [window_cap(q, vdd) for q in s.points.values()]
+                res["copies"][s.name] = s.copies
+    res["pin_caps"] = {p: {k: [min(v), max(v)] for k, v in c.items()} for p, c in caps.items()}
+    return res
 
 
 def results_path(cell: Cell, corner: str) -> Path:

@@ -1,9 +1,10 @@
 """Input edges shaped by a real pre-driver, as the kit's tables are (a linear ramp reads
 5-21 % fast here, see ../shared/notes/toolchain.md).
 
-The pre-driver is our extracted jlc_inv_4; its load capacitor sets the edge.  For each
-corner and edge direction a single ngspice run sweeps that capacitor and the 20-80 %
-slew is interpolated (in log-log) to each table index.
+The pre-driver is our extracted jlc_inv_4, m copies in parallel; its load capacitor sets the
+edge.  For each corner and edge direction a single ngspice run sweeps that capacitor on one
+copy alone: `load_for` reads it back as the load one copy drives to make a slew (log-log),
+the characterization's first guess and its correction step (char/liberty.py).
 """
 import json
 import math
@@ -16,7 +17,6 @@ from ..views.common import write_atomic
 from .function import header, pex_netlist
 
 PRE = "jlc_inv_4"
-STANDIN = 3e-15           # a typical input pin, present during calibration
 SWEEP = [1e-16 * 10 ** (k / 8) for k in range(0, 40)]   # 0.1 fF .. 7.5 pF
 
 
@@ -25,7 +25,7 @@ def _deck(corner: str, dut_rise: bool) -> tuple[str, float]:
     v0, v1 = (vdd, 0) if dut_rise else (0, vdd)      # the pre-driver inverts
     lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
              f"VIN in 0 PWL(0 {v0} 1n {v0} 1.02n {v1})",
-             f"XPRE in a VDD VSS {PRE}", f"CSI a 0 {STANDIN}", "CPRE a 0 1f",
+             f"XPRE in a VDD VSS {PRE}", "CPRE a 0 1f",
              ".control", "set noaskquit"]
     edge = "rise" if dut_rise else "fall"
     for k, c in enumerate(SWEEP):
@@ -63,13 +63,16 @@ def sweep(corner: str, dut_rise: bool, work: Path) -> list:
     return sorted(pts)
 
 
-def cap_for(curve: list, slew: float) -> float:
-    """The pre-driver load that gives `slew` (log-log interpolation on the sweep)."""
-    pts = [(c, s) for c, s in curve if s > 0]
-    for (c0, s0), (c1, s1) in zip(pts, pts[1:]):
-        if s0 <= slew <= s1:
-            f = (math.log(slew) - math.log(s0)) / (math.log(s1) - math.log(s0))
-            return math.exp(math.log(c0) + f * (math.log(c1) - math.log(c0)))
-    if slew < pts[0][1]:
-        return 0.0       # the pre-driver's own fastest edge: slower than asked; reported
-    raise ValueError(f"slew {slew} beyond the pre-driver sweep")
+def load_for(curve: list, slew: float) -> float:
+    """The load (F) one pre-driver copy drives to make a 20-80 % `slew` (s): log-log
+    interpolation on the sweep, its end segments extended beyond it (a guess, which the
+    characterization corrects from the slew it measures)."""
+    pts = [(math.log(c), math.log(s)) for c, s in curve if s > 0]
+    y = math.log(slew)
+    k = 0
+    while k < len(pts) - 2 and y > pts[k + 1][1]:
+        k += 1
+    (c0, s0), (c1, s1) = pts[k], pts[k + 1]
+    if s1 <= s0:
+        raise ValueError(f"pre-driver sweep not monotonic near {math.exp(s0):.3g} s")
+    return math.exp(c0 + (y - s0) / (s1 - s0) * (c1 - c0))

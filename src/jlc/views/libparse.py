@@ -74,11 +74,14 @@ def cell_data(text: str, name: str) -> dict | None:
     leak = re.search(r"cell_leakage_power\s*:\s*([-\d.eE+]+)", body)
     area = re.search(r"\barea\s*:\s*([-\d.eE+]+)", body)
     out = {"leakage": float(leak.group(1)) if leak else None, "area": float(area.group(1)) if area else None,
-           "caps": {}, "arcs": [], "power": [], "input_power": []}
+           "caps": {}, "cap_ranges": {}, "arcs": [], "power": [], "input_power": []}
     for pin, pbody in groups(body, "pin"):
         c = re.search(r"\bcapacitance\s*:\s*([-\d.eE+]+)", pbody)
         if re.search(r"direction\s*:\s*\"?input", pbody) and c:
             out["caps"][pin] = float(c.group(1))
+            rng = [re.search(rf"\b{e}_capacitance_range\s*\(([^)]*)\)", pbody) for e in ("rise", "fall")]
+            if all(rng):
+                out["cap_ranges"][pin] = [tuple(nums(r.group(1))) for r in rng]
         for _, tbody in groups(pbody, "timing"):
             rel = re.search(r'related_pin\s*:\s*"?(\w+)"?', tbody).group(1)
             when = re.search(r'\bwhen\s*:\s*"([^"]*)"', tbody)

@@ -51,7 +51,7 @@ Budget: 60 minutes on 2 cores. Measured on 2 cores at commit d2a8417 (issue 12),
 Inside the test stage the critical path is `jlc char --compare` (every cell, arc and corner
 characterized again and compared with the committed Liberty: 28 min 51 s on its own), then the
 CML report measured again (13 min 24 s, fixture of tests/test_12), the routed block (3 min) and the
-kit DRC of the abutment array (2 min 47 s); drawing the 20 row cells at session start takes 7 s.
+kit DRC of the abutment array (2 min 47 s); drawing the 21 row cells at session start takes 7 s.
 The same `.ci/run` on 8 cores (with a CML sizing run beside it): 14 min 25 s for the tests.
 
 ## Tools and kit (as measured on this machine kind)
@@ -85,20 +85,26 @@ The same `.ci/run` on 8 cores (with a CML sizing run beside it): 14 min 25 s for
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
 | `reports/cml.md`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks; the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits) |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
 Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_1p20V_25C`,
 `slow_1p08V_125C`, `fast_1p32V_m40C`. Cells: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, xor2_1 (static, 12 T),
-xor2tg_1 (transmission gate, 6 T), mux2i_1 (transmission-gate inverting mux), tiehi, tielo, tap,
+xor2tg_1 (transmission gate, 6 T; dont_use: X is passed from its inputs), xor2tgb_1 (transmission-gate
+XNOR and an output inverter, 8 T), mux2i_1 (transmission-gate inverting mux), tiehi, tielo, tap,
 fill_1/2/4 (all `jlc_`).
+Liberty conventions (stated in each file's header): every table point measured at its index slew
+(within 2 %, else `jlc char` stops naming the point); a drive-N cell's load axis is N x the drive-1
+axis beyond its first point, max_capacitance its last load; pin capacitance in every state and
+table point (capacitance the largest, rise/fall ranges min..max); internal energy per edge half of
+the cycle's, never negative; leakage from VDD and the inputs held high.
 CML blocks (library `jlc_sg13g2_cml`, LEF CLASS BLOCK, VDD = 1.2 V, differential pins X/XN,
 every tail mirrored from `jlc_cml_bias`'s VBN, whose reference current IREF comes from outside):
 cml_bias, cml_buf, cml_and2, cml_xor2, cml_mux2, cml_latch, cml_dff. No Liberty for them (why: reports/cml.md).
 
 Metal2 inside cells: poly never crosses a guard ring, so where nets must swap sides between the
-NMOS and PMOS rows (the select and its inverse in mux2i_1, B/Bn and A in xor2tg_1, the inputs and
+NMOS and PMOS rows (the select and its inverse in mux2i_1, B/Bn and A in xor2tg_1 and xor2tgb_1, the inputs and
 their inverses in xor2_1) they run as short horizontal Metal2 trunks between the rings
 (`src/jlc/cells/jumpers.py`), kept 0.105 um off the cell edge and listed as Metal2 OBS in the LEF.
 Every other cell is Metal1 only; pins are always Metal1.
