@@ -151,13 +151,14 @@ def page(cell, png: str | None) -> str:
                   "|---|---|---|---|---|---|---|"]
         for c in CORNERS:
             for a in ours[c]["power"]:
-                ka = next((b for b in (kits[c] or {}).get("power", []) if b["pin"] == a["pin"]), None)
+                ka = kit_arc((kits[c] or {}).get("power", []), a)
                 for s, l in pts:
                     r, f = lp.lookup(a["rise_power"], s, l), lp.lookup(a["fall_power"], s, l)
                     kr = lp.lookup(ka["rise_power"], s, l) if ka and "rise_power" in ka else None
                     kf = lp.lookup(ka["fall_power"], s, l) if ka and "fall_power" in ka else None
                     ks = kr + kf if kr is not None and kf is not None else None
-                    lines.append(f"| {a['pin']} -> {a['out']} | {c} | {s} / {l} | {r:.5f} | {f:.5f} | "
+                    when = f" when {a['when']}" if a["when"] else ""
+                    lines.append(f"| {a['pin']} -> {a['out']}{when} | {c} | {s} / {l} | {r:.5f} | {f:.5f} | "
                                  f"{r + f:.5f}{mark(r + f, ks)} | {f'{ks:.5f}' if ks is not None else '-'} |")
         lines.append("")
     lines += input_energy(ours[CORNERS[0]].get("input_power", []))

@@ -90,12 +90,13 @@ def cell_data(text: str, name: str) -> dict | None:
             out["arcs"].append({"out": pin, "pin": rel, "when": when.group(1) if when else "", **tabs})
         for _, ibody in groups(pbody, "internal_power"):
             rel = re.search(r'related_pin\s*:\s*"?(\w+)"?', ibody)
+            when = re.search(r'\bwhen\s*:\s*"([^"]*)"', ibody)
+            when = when.group(1) if when else ""
             tabs = {k: parse_table(tb) for k in ("rise_power", "fall_power") for _, tb in groups(ibody, k)}
             if rel and tabs:
-                out["power"].append({"out": pin, "pin": rel.group(1), **tabs})
+                out["power"].append({"out": pin, "pin": rel.group(1), "when": when, **tabs})
             elif tabs:          # an input's own: it toggles and no output moves
-                when = re.search(r'\bwhen\s*:\s*"([^"]*)"', ibody)
-                out["input_power"].append({"pin": pin, "when": when.group(1) if when else "", **tabs})
+                out["input_power"].append({"pin": pin, "when": when, **tabs})
     return out
 
 

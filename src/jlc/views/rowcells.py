@@ -4,6 +4,7 @@ cell data, the stored sign-off results, the kit's LEF."""
 from .. import cells, paths, spec, targets
 from .. import template as T
 from .common import write_atomic
+from .liberty import lib_path
 from ..char import skew
 from .report import kit_sizes, load
 
@@ -46,7 +47,6 @@ def cell_table() -> list[str]:
 
 
 def skew_table() -> list[str]:
-    from .liberty import lib_path
     rows = ["| cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) "
             "| tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |",
             "|---|---|---|---|---|---|---|---|"]
@@ -82,7 +82,6 @@ def xor_table() -> list[str]:
     energy and the effective input capacitance from the system bench (char/xorcmp.py)."""
     from ..char import xorcmp
     from . import libparse as lp
-    from .liberty import lib_path
     text = lib_path(XOR_CORNER).read_text()
     s, l = XOR_POINT
     rows = ["| cell | transistors | area um2 | pin C(A) / C(B), fF (Liberty) | effective C on a rising input, fF "

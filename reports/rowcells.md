@@ -19,6 +19,7 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_a21oi_1 | 7 | 16.93 | 6 | 1.32x | sg13g2_a21oi_1 | 9.07 | 1.87x |  |
 | jlc_mux2i_1 | 11 | 26.61 | 8 | 1.25x | sg13g2_mux2_1 | 18.14 | 1.47x |  |
 | jlc_xor2tg_1 | 8 | 19.35 | 6 | 1.29x | sg13g2_xor2_1 | 14.52 | 1.33x |  |
+| jlc_xor2tgb_1 | 9 | 21.77 | 8 | 1.21x | sg13g2_xor2_1 | 14.52 | 1.50x |  |
 | jlc_xor2_1 | 11 | 26.61 | 12 | 1.20x | sg13g2_xor2_1 | 14.52 | 1.83x |  |
 | jlc_tiehi | 4 | 9.68 | 2 | 1.33x | sg13g2_tiehi | 7.26 | 1.33x |  |
 | jlc_tielo | 4 | 9.68 | 2 | 1.33x | sg13g2_tielo | 7.26 | 1.33x |  |
@@ -33,18 +34,42 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 
 | cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) | tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |
 |---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | typ_1p20V_25C | 0.81% | 1.55% | met | 3.8% (sg13g2_buf_2) | 163.5 / 163.6 | 154.2 / 155.4 |
-| jlc_clkbuf_2 | slow_1p08V_125C | 0.88% | 3.41% | **missed** | 3.9% (sg13g2_buf_2) | 225.1 / 224.1 | 210.5 / 212.9 |
-| jlc_clkbuf_4 | typ_1p20V_25C | 1.46% | 1.90% | met | 14.4% (sg13g2_buf_4) | 205.1 / 205.8 | 176.8 / 156.8 |
-| jlc_clkbuf_4 | slow_1p08V_125C | 1.09% | 3.64% | **missed** | 11.7% (sg13g2_buf_4) | 280.1 / 278.1 | 236.7 / 213.5 |
-| jlc_clkbuf_8 | typ_1p20V_25C | 1.14% | 2.51% | **missed** | 5.9% (sg13g2_buf_8) | 202.7 / 202.7 | 151.6 / 156.1 |
-| jlc_clkbuf_8 | slow_1p08V_125C | 1.35% | 4.29% | **missed** | 6.2% (sg13g2_buf_8) | 276.2 / 273.4 | 205.9 / 212.3 |
+| jlc_clkbuf_2 | typ_1p20V_25C | 0.81% | 1.53% | met | 3.8% (sg13g2_buf_2) | 163.5 / 163.6 | 154.2 / 155.4 |
+| jlc_clkbuf_2 | slow_1p08V_125C | 0.88% | 2.89% | **missed** | 3.9% (sg13g2_buf_2) | 225.1 / 224.1 | 210.5 / 212.9 |
+| jlc_clkbuf_4 | typ_1p20V_25C | 1.46% | 1.75% | met | 14.4% (sg13g2_buf_4) | 205.1 / 205.8 | 176.8 / 156.8 |
+| jlc_clkbuf_4 | slow_1p08V_125C | 1.09% | 3.25% | **missed** | 11.7% (sg13g2_buf_4) | 280.1 / 278.1 | 236.7 / 213.5 |
+| jlc_clkbuf_8 | typ_1p20V_25C | 1.14% | 2.01% | **missed** | 5.9% (sg13g2_buf_8) | 202.7 / 202.7 | 151.6 / 156.1 |
+| jlc_clkbuf_8 | slow_1p08V_125C | 1.35% | 3.45% | **missed** | 6.2% (sg13g2_buf_8) | 276.2 / 273.4 | 205.9 / 212.3 |
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
-Delays from the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF (our pre-driver shapes the input). xor2tg_1 drives X from its inputs: through the gate from A when B = 0, and through the pair on A from B (and Bn) when B switches, so the load is charged by the input's driver, not by the cell's supply. Hence the system bench (`src/jlc/char/xorcmp.py`, typ, each input from its own extracted jlc_inv_4, X loaded with the same 0.0234 pF, all eight single-input steps): energy from every supply less the drivers' own, per output transition (load C V^2 included), and the extra charge the input's driver gives on its rising edge / VDD (state of the other input in brackets). Liberty's pin C is measured with 1 fF on X.
+Delays from the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0.0234 pF (our pre-driver shapes the input). xor2tg_1 drives X from its inputs: through the gate from A when B = 0, and through the pair on A from B (and Bn) when B switches, so the load is charged by the input's driver, not by the cell's supply. Hence the system bench (`src/jlc/char/xorcmp.py`, typ, each input from its own extracted jlc_inv_4, X loaded with the same 0.0234 pF, all eight single-input steps): energy from every supply less the drivers' own, per output transition (load C V^2 included), and the extra charge the input's driver gives on its rising edge / VDD (state of the other input in brackets). Liberty's pin C: the largest over the states and the table points.
 
 | cell | transistors | area um2 | pin C(A) / C(B), fF (Liberty) | effective C on a rising input, fF | tp min..max over arcs and states, ps | worst arc | energy per output transition, all supplies, fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|
-| jlc_xor2_1 | 12 | 26.61 | 9.32 / 8.65 | A (B=0) 9.9, A (B=1) 10.7, B (A=0) 9.3, B (A=1) 11.0 | 181.3..226.0 | A->X rise when !B | 35.2 | 231.2 |
-| jlc_xor2tg_1 | 6 | 19.35 | 8.79 / 12.66 | A (B=0) 30.8, A (B=1) 7.7, B (A=0) 37.2, B (A=1) 10.2 | 88.0..199.2 | B->X fall when A | 29.0 | 58.5 |
+| jlc_xor2_1 | 12 | 26.61 | 11.81 / 12.27 | A (B=0) 9.9, A (B=1) 10.7, B (A=0) 9.3, B (A=1) 11.0 | 178.0..223.4 | A->X rise when !B | 35.2 | 275.7 |
+| jlc_xor2tg_1 | 6 | 19.35 | 229.29 / 128.02 | A (B=0) 30.8, A (B=1) 7.7, B (A=0) 37.2, B (A=1) 10.2 | 82.2..195.6 | B->X fall when A | 29.0 | 157.6 |
+| jlc_xor2tgb_1 | 8 | 21.77 | 13.67 / 24.94 | A (B=0) 8.2, A (B=1) 13.2, B (A=0) 9.4, B (A=1) 10.1 | 153.4..233.6 | B->X fall when !A | 35.0 | 217.7 |
+
+## Five XORs in series: transistor level against OpenSTA
+
+X of each stage into A of the next, B held (0 or 1 in every stage), driven by jlc_inv_1 (its input shaped by the pre-driver, 0.0966 ns), 5 fF at the end; ngspice on the extracted netlists, OpenSTA on the same netlist with our Liberty, B by case analysis and the measured input slew (`src/jlc/char/chain.py`). STA must never be optimistic. jlc_xor2tgb_1's output inverter keeps each stage's load off the inputs; jlc_xor2tg_1 passes X from A, so each stage is driven through the ones before it (dont_use in the Liberty).
+
+| cell | corner | B of the stages | input edge | transistor level ns | OpenSTA ns | STA / transistors | |
+|---|---|---|---|---|---|---|---|
+| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | rise | 0.7608 | 0.9087 | 1.19 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | fall | 0.5418 | 0.7132 | 1.32 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | rise | 0.5377 | 0.5993 | 1.11 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | fall | 0.5418 | 0.6162 | 1.14 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | rise | 1.2030 | 1.4308 | 1.19 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | fall | 0.8584 | 1.1246 | 1.31 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | rise | 0.8508 | 0.9479 | 1.11 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | fall | 0.8626 | 0.9719 | 1.13 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | rise | 0.4233 | 3.9862 | 9.42 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | fall | 0.4810 | 4.3591 | 9.06 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | rise | 0.4087 | 7.0240 | 17.19 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | fall | 0.4209 | 7.1720 | 17.04 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | rise | 0.6886 | 5.4427 | 7.90 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | fall | 0.7857 | 6.1372 | 7.81 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | rise | 0.6449 | 9.4202 | 14.61 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | fall | 0.6708 | 9.6228 | 14.34 | never optimistic |

@@ -5,9 +5,9 @@ Every target the project states and does not yet meet, read from the committed r
 | figure | where | target | measured | measured by (read from) |
 |---|---|---|---|---|
 | row-cell area / the kit's nearest cell | jlc_clkbuf_2 | <= 2.00x | 2.13x | `jlc report` (reports/rowcells.md) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_8 typ_1p20V_25C | <= 2.00 % | 2.51 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_2 slow_1p08V_125C | <= 2.00 % | 3.41 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_4 slow_1p08V_125C | <= 2.00 % | 3.64 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_8 slow_1p08V_125C | <= 2.00 % | 4.29 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_8 typ_1p20V_25C | <= 2.00 % | 2.01 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_2 slow_1p08V_125C | <= 2.00 % | 2.89 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_4 slow_1p08V_125C | <= 2.00 % | 3.25 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads) | jlc_clkbuf_8 slow_1p08V_125C | <= 2.00 % | 3.45 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff typ_1p20V_25C | >= 10.00 GHz | 7.80 GHz | `jlc cml-report` (reports/cml.md) |
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff slow_1p08V_125C | >= 7.00 GHz | 5.75 GHz | `jlc cml-report` (reports/cml.md) |

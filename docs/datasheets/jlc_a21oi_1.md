@@ -36,88 +36,91 @@ XMPB1 Y B1 n1 VDD sg13_lv_pmos w=1.32u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A1 | 0.00337 (worse) | 0.00301 |
-| A2 | 0.00400 (worse) | 0.00305 |
-| B1 | 0.00480 (worse) | 0.00288 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A1 | 0.00568 (worse) | 0.00339 .. 0.00541 | 0.00342 .. 0.00568 | 0.00301 | 0.00276 .. 0.00322 | 0.00263 .. 0.00344 |
+| A2 | 0.00556 (worse) | 0.00394 .. 0.00551 | 0.00387 .. 0.00556 | 0.00305 | 0.00271 .. 0.00343 | 0.00268 .. 0.00335 |
+| B1 | 0.00573 (worse) | 0.00298 .. 0.00573 | 0.00274 .. 0.00569 | 0.00288 | 0.00242 .. 0.00339 | 0.00254 .. 0.00315 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1898 (better) | 0.2112 | 0.1888 (worse) | 0.1763 | 0.6% (better) | 18.0% |
-| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4676 (better) | 0.5369 | 0.4843 (worse) | 0.4674 | 3.5% (better) | 13.8% |
-| A2 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1965 (better) | 0.2196 | 0.1851 (worse) | 0.1756 | 6.0% (better) | 22.3% |
-| A2 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4748 (better) | 0.5463 | 0.4560 (worse) | 0.4498 | 4.0% (better) | 19.4% |
-| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1499 (better) | 0.2131 | 0.1231 (worse) | 0.1205 | 19.6% (better) | 55.5% |
-| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4082 (better) | 0.5608 | 0.3432 (worse) | 0.3409 | 17.3% (better) | 48.8% |
-| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1800 (better) | 0.2131 | 0.1235 (worse) | 0.1205 | 37.2% (better) | 55.5% |
-| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4820 (better) | 0.5608 | 0.3436 (worse) | 0.3409 | 33.5% (better) | 48.8% |
-| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1878 (better) | 0.2131 | 0.1239 (worse) | 0.1205 | 41.0% (better) | 55.5% |
-| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4901 (better) | 0.5608 | 0.3443 (worse) | 0.3409 | 34.9% (better) | 48.8% |
-| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2800 (better) | 0.3119 | 0.2792 (worse) | 0.2580 | 0.3% (better) | 18.9% |
-| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6808 (better) | 0.7867 | 0.6943 (worse) | 0.6686 | 2.0% (better) | 16.2% |
-| A2 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2899 (better) | 0.3241 | 0.2812 (worse) | 0.2629 | 3.0% (better) | 20.9% |
-| A2 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6913 (better) | 0.8000 | 0.6759 (worse) | 0.6619 | 2.3% (better) | 18.9% |
-| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2106 (better) | 0.3089 | 0.1717 (worse) | 0.1657 | 20.4% (better) | 60.3% |
-| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5607 (better) | 0.7998 | 0.4691 (worse) | 0.4650 | 17.8% (better) | 52.9% |
-| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2596 (better) | 0.3089 | 0.1722 (worse) | 0.1657 | 40.5% (better) | 60.3% |
-| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6785 (better) | 0.7998 | 0.4697 (worse) | 0.4650 | 36.4% (better) | 52.9% |
-| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2712 (better) | 0.3089 | 0.1725 (worse) | 0.1657 | 44.5% (better) | 60.3% |
-| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6905 (better) | 0.7998 | 0.4703 (worse) | 0.4650 | 37.9% (better) | 52.9% |
+| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1892 (better) | 0.2112 | 0.1884 (worse) | 0.1763 | 0.4% (better) | 18.0% |
+| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4670 (better) | 0.5369 | 0.4832 (worse) | 0.4674 | 3.4% (better) | 13.8% |
+| A2 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1958 (better) | 0.2196 | 0.1840 (worse) | 0.1756 | 6.2% (better) | 22.3% |
+| A2 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4741 (better) | 0.5463 | 0.4550 (worse) | 0.4498 | 4.1% (better) | 19.4% |
+| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1491 (better) | 0.2131 | 0.1221 (worse) | 0.1205 | 19.9% (better) | 55.5% |
+| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4074 (better) | 0.5608 | 0.3422 (same) | 0.3409 | 17.4% (better) | 48.8% |
+| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1798 (better) | 0.2131 | 0.1230 (worse) | 0.1205 | 37.5% (better) | 55.5% |
+| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4815 (better) | 0.5608 | 0.3430 (worse) | 0.3409 | 33.6% (better) | 48.8% |
+| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1876 (better) | 0.2131 | 0.1233 (worse) | 0.1205 | 41.4% (better) | 55.5% |
+| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4897 (better) | 0.5608 | 0.3436 (worse) | 0.3409 | 35.0% (better) | 48.8% |
+| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2788 (better) | 0.3119 | 0.2778 (worse) | 0.2580 | 0.4% (better) | 18.9% |
+| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6797 (better) | 0.7867 | 0.6928 (worse) | 0.6686 | 1.9% (better) | 16.2% |
+| A2 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2893 (better) | 0.3241 | 0.2796 (worse) | 0.2629 | 3.4% (better) | 20.9% |
+| A2 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6901 (better) | 0.8000 | 0.6742 (worse) | 0.6619 | 2.3% (better) | 18.9% |
+| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2104 (better) | 0.3089 | 0.1702 (worse) | 0.1657 | 21.1% (better) | 60.3% |
+| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5593 (better) | 0.7998 | 0.4677 (worse) | 0.4650 | 17.8% (better) | 52.9% |
+| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2593 (better) | 0.3089 | 0.1712 (worse) | 0.1657 | 40.9% (better) | 60.3% |
+| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6779 (better) | 0.7998 | 0.4689 (worse) | 0.4650 | 36.5% (better) | 52.9% |
+| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2709 (better) | 0.3089 | 0.1715 (worse) | 0.1657 | 44.9% (better) | 60.3% |
+| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6899 (better) | 0.7998 | 0.4693 (worse) | 0.4650 | 38.1% (better) | 52.9% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | B1 (187.8 ps; next 189.8) | B1 (123.9 ps; next 185.1) |
-| 0.3294 / 0.0648 | A1 (467.6 ps; next 474.8) | B1 (344.3 ps; next 456.0) |
+| 0.0966 / 0.0234 | B1 (187.6 ps; next 189.2) | B1 (123.3 ps; next 184.0) |
+| 0.3294 / 0.0648 | A1 (467.0 ps; next 474.1) | B1 (343.6 ps; next 455.0) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 89.7 (better) | 114.5 |
-| slow_1p08V_125C | 501.7 (worse) | 439.0 |
+| typ_1p20V_25C | 124.2 (worse) | 114.5 |
+| slow_1p08V_125C | 507.8 (worse) | 439.0 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01065 | 0.00029 | 0.01094 (worse) | 0.00757 |
-| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01060 | 0.00034 | 0.01094 (worse) | 0.00736 |
-| A2 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01213 | 0.00032 | 0.01245 (worse) | 0.00924 |
-| A2 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01212 | 0.00034 | 0.01246 (worse) | 0.00901 |
-| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00703 | -0.00085 | 0.00618 (better) | 0.00620 |
-| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00709 | -0.00080 | 0.00629 (worse) | 0.00612 |
-| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00703 | -0.00073 | 0.00630 (worse) | 0.00620 |
-| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00708 | -0.00068 | 0.00640 (worse) | 0.00612 |
-| B1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00866 | -0.00073 | 0.00793 (worse) | 0.00620 |
-| B1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00874 | -0.00068 | 0.00806 (worse) | 0.00612 |
-| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00834 | 0.00058 | 0.00892 (worse) | 0.00620 |
-| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00832 | 0.00060 | 0.00892 (worse) | 0.00599 |
-| A2 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00945 | 0.00060 | 0.01005 (worse) | 0.00749 |
-| A2 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00947 | 0.00061 | 0.01008 (worse) | 0.00728 |
-| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00567 | -0.00046 | 0.00521 (worse) | 0.00513 |
-| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00565 | -0.00048 | 0.00517 (worse) | 0.00499 |
-| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00567 | -0.00039 | 0.00528 (worse) | 0.00513 |
-| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00564 | -0.00039 | 0.00525 (worse) | 0.00499 |
-| B1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00691 | -0.00039 | 0.00652 (worse) | 0.00513 |
-| B1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00692 | -0.00039 | 0.00653 (worse) | 0.00499 |
+| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00547 | 0.00547 | 0.01094 (worse) | 0.00757 |
+| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00547 | 0.00547 | 0.01094 (worse) | 0.00736 |
+| A2 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00623 | 0.00623 | 0.01246 (worse) | 0.00924 |
+| A2 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00623 | 0.00623 | 0.01246 (worse) | 0.00901 |
+| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00309 | 0.00309 | 0.00618 (better) | 0.00620 |
+| B1 -> Y when !A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00315 | 0.00315 | 0.00630 (worse) | 0.00612 |
+| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00315 | 0.00315 | 0.00630 (worse) | 0.00620 |
+| B1 -> Y when !A1 & A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00320 | 0.00320 | 0.00640 (worse) | 0.00612 |
+| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00397 | 0.00397 | 0.00794 (worse) | 0.00620 |
+| B1 -> Y when A1 & !A2 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00403 | 0.00403 | 0.00806 (worse) | 0.00612 |
+| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00446 | 0.00446 | 0.00892 (worse) | 0.00620 |
+| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00446 | 0.00446 | 0.00892 (worse) | 0.00599 |
+| A2 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00503 | 0.00503 | 0.01006 (worse) | 0.00749 |
+| A2 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00504 | 0.00504 | 0.01008 (worse) | 0.00728 |
+| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00260 | 0.00260 | 0.00520 (worse) | 0.00513 |
+| B1 -> Y when !A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00259 | 0.00259 | 0.00518 (worse) | 0.00499 |
+| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00264 | 0.00264 | 0.00528 (worse) | 0.00513 |
+| B1 -> Y when !A1 & A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00263 | 0.00263 | 0.00526 (worse) | 0.00499 |
+| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00326 | 0.00326 | 0.00652 (worse) | 0.00513 |
+| B1 -> Y when A1 & !A2 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00327 | 0.00327 | 0.00654 (worse) | 0.00499 |
 
 ## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
 
 | pin | other inputs | rise | fall | rise + fall |
 |---|---|---|---|---|
-| A1 | !A2 & !B1 | -3.34 | 3.79 | 0.45 |
-| A1 | !A2 & B1 | -3.21 | 3.21 | 0.00 |
-| A1 | A2 & B1 | -2.84 | 3.29 | 0.45 |
-| A2 | !A1 & !B1 | -3.21 | 3.23 | 0.02 |
-| A2 | !A1 & B1 | -3.21 | 3.21 | 0.00 |
-| A2 | A1 & B1 | -2.84 | 3.29 | 0.45 |
-| B1 | A1 & A2 | -0.74 | 1.82 | 1.08 |
+| A1 | !A2 & !B1 | 0.23 | 0.23 | 0.46 |
+| A1 | !A2 & B1 | 0.00 | 0.00 | 0.00 |
+| A1 | A2 & B1 | 0.22 | 0.22 | 0.44 |
+| A2 | !A1 & !B1 | 0.01 | 0.01 | 0.02 |
+| A2 | !A1 & B1 | 0.00 | 0.00 | 0.00 |
+| A2 | A1 & B1 | 0.22 | 0.22 | 0.44 |
+| B1 | A1 & A2 | 0.54 | 0.54 | 1.08 |

@@ -37,35 +37,38 @@ XMN2b X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00474 (worse) | 0.00262 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.00585 (worse) | 0.00359 .. 0.00562 | 0.00356 .. 0.00585 | 0.00262 | 0.00245 .. 0.00283 | 0.00239 .. 0.00276 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1340 (worse) | 0.1283 | 0.1322 (worse) | 0.1281 | 1.4% (worse) | 0.2% |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2474 (better) | 0.2546 | 0.2439 (better) | 0.2447 | 1.4% (better) | 4.0% |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1933 (worse) | 0.1820 | 0.1878 (worse) | 0.1805 | 2.9% (worse) | 0.9% |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3560 (better) | 0.3674 | 0.3507 (better) | 0.3560 | 1.5% (better) | 3.1% |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0468 | 0.1603 (better) | 0.1647 | 0.1575 (better) | 0.1601 | 1.7% (better) | 2.8% |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.1296 | 0.3186 (better) | 0.3444 | 0.3112 (better) | 0.3170 | 2.4% (better) | 8.3% |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0468 | 0.2343 (better) | 0.2380 | 0.2301 (better) | 0.2317 | 1.8% (better) | 2.7% |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.1296 | 0.4681 (better) | 0.5082 | 0.4630 (better) | 0.4766 | 1.1% (better) | 6.4% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 198.0 (worse) | 181.5 |
-| slow_1p08V_125C | 1147.2 (worse) | 882.3 |
+| typ_1p20V_25C | 219.0 (worse) | 181.5 |
+| slow_1p08V_125C | 1151.3 (worse) | 882.3 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01043 | 0.01645 | 0.02688 (worse) | 0.01943 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01133 | 0.01727 | 0.02860 (worse) | 0.02037 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00844 | 0.01311 | 0.02155 (worse) | 0.01544 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00857 | 0.01320 | 0.02177 (worse) | 0.01575 |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0468 | 0.01378 | 0.01378 | 0.02756 (worse) | 0.02023 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.1296 | 0.01460 | 0.01460 | 0.02920 (worse) | 0.02022 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0468 | 0.01103 | 0.01103 | 0.02206 (worse) | 0.01621 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.1296 | 0.01108 | 0.01108 | 0.02216 (worse) | 0.01595 |

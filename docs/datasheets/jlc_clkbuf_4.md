@@ -41,35 +41,38 @@ XMN2d X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00452 (worse) | 0.00370 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.00545 (worse) | 0.00340 .. 0.00540 | 0.00336 .. 0.00545 | 0.00370 | 0.00361 .. 0.00404 | 0.00328 .. 0.00385 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1554 (worse) | 0.1311 | 0.1535 (worse) | 0.1156 | 1.2% (better) | 12.6% |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2714 (worse) | 0.2443 | 0.2663 (worse) | 0.2093 | 1.9% (better) | 15.4% |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2229 (worse) | 0.1834 | 0.2149 (worse) | 0.1590 | 3.6% (better) | 14.3% |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3786 (worse) | 0.3398 | 0.3669 (worse) | 0.2969 | 3.1% (better) | 13.5% |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0936 | 0.2008 (worse) | 0.1894 | 0.1976 (worse) | 0.1651 | 1.6% (better) | 13.7% |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.2592 | 0.3848 (better) | 0.3849 | 0.3726 (worse) | 0.3251 | 3.2% (better) | 16.9% |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0936 | 0.2937 (worse) | 0.2728 | 0.2868 (worse) | 0.2378 | 2.4% (better) | 13.7% |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.2592 | 0.5559 (better) | 0.5591 | 0.5409 (worse) | 0.4859 | 2.7% (better) | 14.0% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 328.8 (better) | 337.4 |
-| slow_1p08V_125C | 1803.4 (worse) | 1653.2 |
+| typ_1p20V_25C | 346.0 (worse) | 337.4 |
+| slow_1p08V_125C | 1806.7 (worse) | 1653.2 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.02091 | 0.02590 | 0.04681 (worse) | 0.03606 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02129 | 0.02655 | 0.04784 (worse) | 0.03800 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01662 | 0.02057 | 0.03719 (worse) | 0.02831 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01679 | 0.02085 | 0.03764 (worse) | 0.02904 |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.0936 | 0.02456 | 0.02456 | 0.04912 (worse) | 0.03828 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.2592 | 0.02504 | 0.02504 | 0.05008 (worse) | 0.03792 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.0936 | 0.01957 | 0.01957 | 0.03914 (worse) | 0.03067 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.2592 | 0.01973 | 0.01973 | 0.03946 (worse) | 0.03013 |

@@ -51,35 +51,38 @@ XMN2h X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00904 (worse) | 0.00857 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.01101 (worse) | 0.00673 .. 0.01090 | 0.00665 .. 0.01101 | 0.00857 | 0.00801 .. 0.00929 | 0.00781 .. 0.00899 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1447 (worse) | 0.1026 | 0.1421 (worse) | 0.1082 | 1.8% (better) | 5.4% |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2451 (worse) | 0.1814 | 0.2406 (worse) | 0.1860 | 1.8% (better) | 2.5% |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2064 (worse) | 0.1414 | 0.1974 (worse) | 0.1472 | 4.5% (worse) | 4.0% |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3403 (worse) | 0.2535 | 0.3282 (worse) | 0.2602 | 3.6% (worse) | 2.6% |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.1872 | 0.1987 (worse) | 0.1677 | 0.1951 (worse) | 0.1670 | 1.8% (worse) | 0.4% |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.5184 | 0.3826 (worse) | 0.3490 | 0.3680 (worse) | 0.3284 | 3.9% (better) | 6.1% |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.1872 | 0.2900 (worse) | 0.2412 | 0.2818 (worse) | 0.2403 | 2.9% (worse) | 0.4% |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.5184 | 0.5527 (worse) | 0.5124 | 0.5342 (worse) | 0.4900 | 3.4% (better) | 4.5% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 652.9 (better) | 692.7 |
-| slow_1p08V_125C | 3573.7 (worse) | 3370.8 |
+| typ_1p20V_25C | 687.3 (better) | 692.7 |
+| slow_1p08V_125C | 3580.3 (worse) | 3370.8 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.03982 | 0.05019 | 0.09001 (worse) | 0.07194 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.04251 | 0.05208 | 0.09459 (worse) | 0.07661 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.03136 | 0.03964 | 0.07100 (worse) | 0.05638 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.03137 | 0.04006 | 0.07143 (worse) | 0.05762 |
+| A -> X | typ_1p20V_25C | 0.0966 / 0.1872 | 0.04787 | 0.04787 | 0.09574 (worse) | 0.07749 |
+| A -> X | typ_1p20V_25C | 0.3294 / 0.5184 | 0.04876 | 0.04876 | 0.09752 (worse) | 0.07721 |
+| A -> X | slow_1p08V_125C | 0.0966 / 0.1872 | 0.03811 | 0.03811 | 0.07622 (worse) | 0.06209 |
+| A -> X | slow_1p08V_125C | 0.3294 / 0.5184 | 0.03838 | 0.03838 | 0.07676 (worse) | 0.06089 |

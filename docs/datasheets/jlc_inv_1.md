@@ -31,35 +31,38 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00457 (worse) | 0.00287 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.00547 (worse) | 0.00334 .. 0.00547 | 0.00329 .. 0.00545 | 0.00287 | 0.00258 .. 0.00327 | 0.00257 .. 0.00325 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1302 (worse) | 0.1274 | 0.1204 (worse) | 0.1178 | 7.8% (better) | 7.8% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3655 (worse) | 0.3633 | 0.3403 (worse) | 0.3372 | 7.1% (better) | 7.4% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1781 (worse) | 0.1722 | 0.1675 (worse) | 0.1622 | 6.1% (worse) | 6.0% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4907 (same) | 0.4885 | 0.4648 (worse) | 0.4603 | 5.4% (better) | 5.9% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1296 (worse) | 0.1274 | 0.1196 (worse) | 0.1178 | 8.0% (worse) | 7.8% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3649 (same) | 0.3633 | 0.3396 (worse) | 0.3372 | 7.2% (better) | 7.4% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1779 (worse) | 0.1722 | 0.1664 (worse) | 0.1622 | 6.7% (worse) | 6.0% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4897 (same) | 0.4885 | 0.4637 (worse) | 0.4603 | 5.4% (better) | 5.9% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 47.4 (better) | 63.0 |
-| slow_1p08V_125C | 301.9 (better) | 306.5 |
+| typ_1p20V_25C | 60.1 (better) | 63.0 |
+| slow_1p08V_125C | 304.2 (better) | 306.5 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00573 | -0.00091 | 0.00482 (worse) | 0.00346 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00579 | -0.00086 | 0.00493 (worse) | 0.00341 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00461 | -0.00053 | 0.00408 (worse) | 0.00297 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00459 | -0.00054 | 0.00405 (worse) | 0.00287 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00241 | 0.00241 | 0.00482 (worse) | 0.00346 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00247 | 0.00247 | 0.00494 (worse) | 0.00341 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00204 | 0.00204 | 0.00408 (worse) | 0.00297 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00203 | 0.00203 | 0.00406 (worse) | 0.00287 |

@@ -33,35 +33,38 @@ XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00853 (worse) | 0.00567 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.01017 (worse) | 0.00631 .. 0.01017 | 0.00622 .. 0.01012 | 0.00567 | 0.00501 .. 0.00656 | 0.00502 .. 0.00658 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.0919 (worse) | 0.0792 | 0.0873 (worse) | 0.0748 | 5.1% (better) | 5.6% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2529 (worse) | 0.2487 | 0.2399 (worse) | 0.2348 | 5.3% (better) | 5.7% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1236 (worse) | 0.1079 | 0.1195 (worse) | 0.1029 | 3.4% (better) | 4.7% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3360 (worse) | 0.3322 | 0.3239 (worse) | 0.3181 | 3.7% (better) | 4.3% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0468 | 0.1281 (worse) | 0.1267 | 0.1178 (same) | 0.1172 | 8.4% (worse) | 7.8% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.1296 | 0.3625 (same) | 0.3625 | 0.3376 (same) | 0.3365 | 7.1% (better) | 7.5% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0468 | 0.1746 (worse) | 0.1710 | 0.1634 (worse) | 0.1611 | 6.7% (worse) | 6.0% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.1296 | 0.4862 (better) | 0.4874 | 0.4607 (same) | 0.4594 | 5.4% (better) | 5.9% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 94.8 (better) | 126.0 |
-| slow_1p08V_125C | 603.6 (better) | 612.9 |
+| typ_1p20V_25C | 120.2 (better) | 126.0 |
+| slow_1p08V_125C | 608.2 (better) | 612.9 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00996 | -0.00258 | 0.00738 (worse) | 0.00558 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01028 | -0.00232 | 0.00796 (worse) | 0.00633 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00794 | -0.00172 | 0.00622 (worse) | 0.00453 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00795 | -0.00171 | 0.00624 (worse) | 0.00476 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0468 | 0.00399 | 0.00399 | 0.00798 (worse) | 0.00610 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.1296 | 0.00412 | 0.00412 | 0.00824 (worse) | 0.00607 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0468 | 0.00335 | 0.00335 | 0.00670 (worse) | 0.00524 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.1296 | 0.00332 | 0.00332 | 0.00664 (worse) | 0.00490 |

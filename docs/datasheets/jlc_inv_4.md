@@ -37,35 +37,38 @@ XMN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.01702 (worse) | 0.01122 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.02034 (worse) | 0.01251 .. 0.02034 | 0.01234 .. 0.02025 | 0.01122 | 0.00987 .. 0.01305 | 0.00989 .. 0.01317 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.0706 (worse) | 0.0542 | 0.0688 (worse) | 0.0527 | 2.5% (better) | 2.8% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.1816 (worse) | 0.1605 | 0.1757 (worse) | 0.1550 | 3.3% (better) | 3.5% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.0966 (worse) | 0.0750 | 0.0954 (worse) | 0.0727 | 1.3% (better) | 3.2% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.2456 (worse) | 0.2182 | 0.2395 (worse) | 0.2121 | 2.5% (better) | 2.8% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0936 | 0.1280 (worse) | 0.1268 | 0.1177 (same) | 0.1177 | 8.4% (worse) | 7.5% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.2592 | 0.3624 (better) | 0.3630 | 0.3375 (better) | 0.3380 | 7.1% (better) | 7.1% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0936 | 0.1745 (worse) | 0.1711 | 0.1633 (worse) | 0.1616 | 6.7% (worse) | 5.7% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.2592 | 0.4860 (better) | 0.4878 | 0.4606 (better) | 0.4606 | 5.4% (better) | 5.7% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 189.5 (better) | 251.9 |
-| slow_1p08V_125C | 1207.2 (better) | 1225.7 |
+| typ_1p20V_25C | 240.4 (better) | 251.9 |
+| slow_1p08V_125C | 1216.4 (better) | 1225.7 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01936 | -0.00579 | 0.01357 (worse) | 0.01060 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02059 | -0.00484 | 0.01575 (worse) | 0.01375 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01527 | -0.00406 | 0.01121 (worse) | 0.00827 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01547 | -0.00386 | 0.01161 (worse) | 0.00942 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0936 | 0.00786 | 0.00786 | 0.01572 (worse) | 0.01218 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.2592 | 0.00810 | 0.00810 | 0.01620 (worse) | 0.01198 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0936 | 0.00659 | 0.00659 | 0.01318 (worse) | 0.01032 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.2592 | 0.00655 | 0.00655 | 0.01310 (worse) | 0.00991 |

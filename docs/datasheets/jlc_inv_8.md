@@ -45,35 +45,38 @@ XMN7 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.03387 (worse) | 0.02245 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.04053 (worse) | 0.02486 .. 0.04053 | 0.02451 .. 0.04032 | 0.02245 | 0.01962 .. 0.02621 | 0.01969 .. 0.02650 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.0583 (worse) | 0.0417 | 0.0590 (worse) | 0.0415 | 1.1% (worse) | 0.5% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.1340 (worse) | 0.1018 | 0.1333 (worse) | 0.1011 | 0.5% (better) | 0.7% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.0831 (worse) | 0.0585 | 0.0843 (worse) | 0.0574 | 1.4% (better) | 2.0% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.1880 (worse) | 0.1425 | 0.1865 (worse) | 0.1415 | 0.8% (worse) | 0.7% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.1872 | 0.1279 (worse) | 0.1270 | 0.1176 (better) | 0.1179 | 8.4% (worse) | 7.5% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.5184 | 0.3623 (better) | 0.3633 | 0.3374 (better) | 0.3382 | 7.1% (better) | 7.2% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.1872 | 0.1744 (worse) | 0.1713 | 0.1631 (worse) | 0.1617 | 6.7% (worse) | 5.8% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.5184 | 0.4859 (better) | 0.4880 | 0.4604 (better) | 0.4610 | 5.4% (better) | 5.7% |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 379.0 (better) | 503.8 |
-| slow_1p08V_125C | 2414.3 (better) | 2451.4 |
+| typ_1p20V_25C | 480.7 (better) | 503.8 |
+| slow_1p08V_125C | 2432.8 (better) | 2451.4 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.03810 | -0.01213 | 0.02597 (worse) | 0.02079 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.04084 | -0.00908 | 0.03176 (worse) | 0.03016 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.02966 | -0.00899 | 0.02067 (worse) | 0.01587 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.03053 | -0.00810 | 0.02243 (worse) | 0.01908 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.1872 | 0.01551 | 0.01551 | 0.03102 (worse) | 0.02435 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.5184 | 0.01600 | 0.01600 | 0.03200 (worse) | 0.02421 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.1872 | 0.01302 | 0.01302 | 0.02604 (worse) | 0.02086 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.5184 | 0.01293 | 0.01293 | 0.02586 (worse) | 0.01983 |

@@ -38,95 +38,98 @@ XMPY Y m VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A0 | 0.01191 (worse) | 0.00278 |
-| A1 | 0.00248 (better) | 0.00288 |
-| S | 0.00927 (worse) | 0.00505 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A0 | 0.01283 (worse) | 0.00256 .. 0.01272 | 0.00256 .. 0.01283 | 0.00278 | 0.00247 .. 0.00310 | 0.00242 .. 0.00293 |
+| A1 | 0.01246 (worse) | 0.00246 .. 0.01233 | 0.00246 .. 0.01246 | 0.00288 | 0.00257 .. 0.00320 | 0.00253 .. 0.00304 |
+| S | 0.01506 (worse) | 0.00625 .. 0.01506 | 0.00668 .. 0.01407 | 0.00505 | 0.00437 .. 0.00600 | 0.00436 .. 0.00596 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1606 (better) | 0.1826 | 0.1577 (better) | 0.2043 | 1.8% (better) | 11.2% |
-| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3955 (worse) | 0.3591 | 0.3790 (worse) | 0.3697 | 4.3% (worse) | 2.9% |
-| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1606 (better) | 0.1826 | 0.1577 (better) | 0.2043 | 1.8% (better) | 11.2% |
-| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3955 (worse) | 0.3591 | 0.3790 (worse) | 0.3697 | 4.3% (worse) | 2.9% |
-| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1576 (better) | 0.1817 | 0.1589 (better) | 0.2044 | 0.9% (better) | 11.8% |
-| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3938 (worse) | 0.3588 | 0.3792 (worse) | 0.3700 | 3.8% (worse) | 3.1% |
-| A1 -> Y when A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1576 (better) | 0.1817 | 0.1589 (better) | 0.2044 | 0.9% (better) | 11.8% |
-| A1 -> Y when A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3938 (worse) | 0.3588 | 0.3792 (worse) | 0.3700 | 3.8% (worse) | 3.1% |
-| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1971 (worse) | 0.1833 | 0.1858 (better) | 0.2048 | 5.9% (better) | 11.1% |
-| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3761 (worse) | 0.3607 | 0.3421 (better) | 0.3608 | 9.5% (worse) | 0.0% |
-| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1601 (better) | 0.1833 | 0.1540 (better) | 0.2048 | 3.9% (better) | 11.1% |
-| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3331 (better) | 0.3607 | 0.3049 (better) | 0.3608 | 8.8% (worse) | 0.0% |
-| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2289 (better) | 0.2685 | 0.2267 (better) | 0.3023 | 1.0% (better) | 11.8% |
-| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5402 (worse) | 0.5342 | 0.5256 (better) | 0.5518 | 2.7% (better) | 3.3% |
-| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2289 (better) | 0.2685 | 0.2267 (better) | 0.3023 | 0.9% (better) | 11.8% |
-| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5402 (worse) | 0.5342 | 0.5256 (better) | 0.5518 | 2.7% (better) | 3.3% |
-| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2232 (better) | 0.2684 | 0.2293 (better) | 0.3025 | 2.7% (better) | 11.9% |
-| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5369 (same) | 0.5347 | 0.5262 (better) | 0.5525 | 2.0% (better) | 3.3% |
-| A1 -> Y when A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2232 (better) | 0.2684 | 0.2293 (better) | 0.3025 | 2.7% (better) | 11.9% |
-| A1 -> Y when A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5369 (same) | 0.5347 | 0.5262 (better) | 0.5525 | 2.0% (better) | 3.3% |
-| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2912 (worse) | 0.2726 | 0.2793 (better) | 0.3064 | 4.2% (better) | 11.7% |
-| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5592 (worse) | 0.5392 | 0.5197 (better) | 0.5469 | 7.3% (worse) | 1.4% |
-| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2366 (better) | 0.2726 | 0.2292 (better) | 0.3064 | 3.2% (better) | 11.7% |
-| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4960 (better) | 0.5392 | 0.4642 (better) | 0.5469 | 6.6% (worse) | 1.4% |
+| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1581 (better) | 0.1826 | 0.1541 (better) | 0.2043 | 2.6% (better) | 11.2% |
+| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3924 (worse) | 0.3591 | 0.3749 (worse) | 0.3697 | 4.6% (worse) | 2.9% |
+| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1574 (better) | 0.1826 | 0.1533 (better) | 0.2043 | 2.7% (better) | 11.2% |
+| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3922 (worse) | 0.3591 | 0.3748 (worse) | 0.3697 | 4.6% (worse) | 2.9% |
+| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1550 (better) | 0.1817 | 0.1557 (better) | 0.2044 | 0.5% (better) | 11.8% |
+| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3908 (worse) | 0.3588 | 0.3753 (worse) | 0.3700 | 4.1% (worse) | 3.1% |
+| A1 -> Y when A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1544 (better) | 0.1817 | 0.1549 (better) | 0.2044 | 0.3% (better) | 11.8% |
+| A1 -> Y when A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3907 (worse) | 0.3588 | 0.3752 (worse) | 0.3700 | 4.0% (worse) | 3.1% |
+| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1953 (worse) | 0.1833 | 0.1833 (better) | 0.2048 | 6.3% (better) | 11.1% |
+| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3753 (worse) | 0.3607 | 0.3406 (better) | 0.3608 | 9.7% (worse) | 0.0% |
+| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1573 (better) | 0.1833 | 0.1520 (better) | 0.2048 | 3.4% (better) | 11.1% |
+| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3312 (better) | 0.3607 | 0.3040 (better) | 0.3608 | 8.6% (worse) | 0.0% |
+| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2254 (better) | 0.2685 | 0.2181 (better) | 0.3023 | 3.3% (better) | 11.8% |
+| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5349 (same) | 0.5342 | 0.5180 (better) | 0.5518 | 3.2% (better) | 3.3% |
+| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2226 (better) | 0.2685 | 0.2173 (better) | 0.3023 | 2.4% (better) | 11.8% |
+| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5338 (better) | 0.5342 | 0.5167 (better) | 0.5518 | 3.2% (better) | 3.3% |
+| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2195 (better) | 0.2684 | 0.2211 (better) | 0.3025 | 0.7% (better) | 11.9% |
+| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5317 (better) | 0.5347 | 0.5189 (better) | 0.5525 | 2.4% (better) | 3.3% |
+| A1 -> Y when A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2170 (better) | 0.2684 | 0.2204 (better) | 0.3025 | 1.6% (better) | 11.9% |
+| A1 -> Y when A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5308 (better) | 0.5347 | 0.5178 (better) | 0.5525 | 2.5% (better) | 3.3% |
+| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2875 (worse) | 0.2726 | 0.2747 (better) | 0.3064 | 4.6% (better) | 11.7% |
+| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5569 (worse) | 0.5392 | 0.5170 (better) | 0.5469 | 7.4% (worse) | 1.4% |
+| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2306 (better) | 0.2726 | 0.2249 (better) | 0.3064 | 2.5% (better) | 11.7% |
+| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4914 (better) | 0.5392 | 0.4609 (better) | 0.5469 | 6.4% (worse) | 1.4% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | A1 (157.6 ps; next 160.6) | A0 (157.7 ps; next 158.9) |
-| 0.3294 / 0.0648 | S (376.1 ps; next 393.8) | S (342.1 ps; next 379.0) |
+| 0.0966 / 0.0234 | A1 (155.0 ps; next 158.1) | A0 (154.1 ps; next 155.7) |
+| 0.3294 / 0.0648 | S (375.3 ps; next 390.8) | S (340.6 ps; next 374.9) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 101.6 (better) | 246.3 |
-| slow_1p08V_125C | 848.3 (better) | 1057.0 |
+| typ_1p20V_25C | 181.5 (better) | 246.3 |
+| slow_1p08V_125C | 1096.1 (worse) | 1057.0 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A0 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01074 | -0.00630 | 0.00444 (better) | 0.01760 |
-| A0 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01087 | -0.00616 | 0.00471 (better) | 0.01796 |
-| A0 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01074 | -0.00630 | 0.00444 (better) | 0.01760 |
-| A0 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01087 | -0.00616 | 0.00471 (better) | 0.01796 |
-| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00747 | -0.00302 | 0.00445 (better) | 0.01763 |
-| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00760 | -0.00288 | 0.00472 (better) | 0.01798 |
-| A1 -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00748 | -0.00304 | 0.00444 (better) | 0.01763 |
-| A1 -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00761 | -0.00290 | 0.00471 (better) | 0.01798 |
-| S -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.02098 | -0.00379 | 0.01719 (better) | 0.01937 |
-| S -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02097 | -0.00356 | 0.01741 (better) | 0.01922 |
-| S -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00516 | 0.00766 | 0.01282 (better) | 0.01937 |
-| S -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00579 | 0.00817 | 0.01396 (better) | 0.01922 |
-| A0 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00871 | -0.00501 | 0.00370 (better) | 0.01340 |
-| A0 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00874 | -0.00496 | 0.00378 (better) | 0.01325 |
-| A0 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00871 | -0.00501 | 0.00370 (better) | 0.01340 |
-| A0 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00874 | -0.00496 | 0.00378 (better) | 0.01325 |
-| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00617 | -0.00245 | 0.00372 (better) | 0.01345 |
-| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00620 | -0.00240 | 0.00380 (better) | 0.01329 |
-| A1 -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00618 | -0.00246 | 0.00372 (better) | 0.01345 |
-| A1 -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00621 | -0.00241 | 0.00380 (better) | 0.01329 |
-| S -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01674 | -0.00283 | 0.01391 (better) | 0.01565 |
-| S -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01667 | -0.00287 | 0.01380 (better) | 0.01571 |
-| S -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00443 | 0.00617 | 0.01060 (better) | 0.01565 |
-| S -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00440 | 0.00618 | 0.01058 (better) | 0.01571 |
+| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00248 | 0.00248 | 0.00496 (better) | 0.01760 |
+| A0 -> Y when !A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00261 | 0.00261 | 0.00522 (better) | 0.01796 |
+| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00248 | 0.00248 | 0.00496 (better) | 0.01760 |
+| A0 -> Y when A1 & !S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00261 | 0.00261 | 0.00522 (better) | 0.01796 |
+| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00239 | 0.00239 | 0.00478 (better) | 0.01763 |
+| A1 -> Y when !A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00252 | 0.00252 | 0.00504 (better) | 0.01798 |
+| A1 -> Y when A0 & S | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00239 | 0.00239 | 0.00478 (better) | 0.01763 |
+| A1 -> Y when A0 & S | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00252 | 0.00252 | 0.00504 (better) | 0.01798 |
+| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01030 | 0.01030 | 0.02060 (worse) | 0.01937 |
+| S -> Y when !A0 & A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01071 | 0.01071 | 0.02142 (worse) | 0.01922 |
+| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00643 | 0.00643 | 0.01286 (better) | 0.01937 |
+| S -> Y when A0 & !A1 | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00695 | 0.00695 | 0.01390 (better) | 0.01922 |
+| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00207 | 0.00207 | 0.00414 (better) | 0.01340 |
+| A0 -> Y when !A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00210 | 0.00210 | 0.00420 (better) | 0.01325 |
+| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00207 | 0.00207 | 0.00414 (better) | 0.01340 |
+| A0 -> Y when A1 & !S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00210 | 0.00210 | 0.00420 (better) | 0.01325 |
+| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00199 | 0.00199 | 0.00398 (better) | 0.01345 |
+| A1 -> Y when !A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00203 | 0.00203 | 0.00406 (better) | 0.01329 |
+| A1 -> Y when A0 & S | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00199 | 0.00199 | 0.00398 (better) | 0.01345 |
+| A1 -> Y when A0 & S | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00203 | 0.00203 | 0.00406 (better) | 0.01329 |
+| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00833 | 0.00833 | 0.01666 (worse) | 0.01565 |
+| S -> Y when !A0 & A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00841 | 0.00841 | 0.01682 (worse) | 0.01571 |
+| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00532 | 0.00532 | 0.01064 (better) | 0.01565 |
+| S -> Y when A0 & !A1 | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00526 | 0.00526 | 0.01052 (better) | 0.01571 |
 
 ## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
 
 | pin | other inputs | rise | fall | rise + fall |
 |---|---|---|---|---|
-| A0 | !A1 & S | -0.63 | 0.63 | 0.00 |
-| A0 | A1 & S | -0.64 | 0.64 | 0.00 |
-| A1 | !A0 & !S | -1.66 | 1.66 | 0.00 |
-| A1 | A0 & !S | -1.63 | 1.63 | 0.00 |
-| S | !A0 & !A1 | -1.66 | 11.83 | 10.17 |
-| S | A0 & A1 | -1.72 | 12.10 | 10.38 |
+| A0 | !A1 & S | 0.00 | 0.00 | 0.00 |
+| A0 | A1 & S | 0.00 | 0.00 | 0.00 |
+| A1 | !A0 & !S | 0.00 | 0.00 | 0.00 |
+| A1 | A0 & !S | 0.00 | 0.00 | 0.00 |
+| S | !A0 & !A1 | 5.09 | 5.09 | 10.18 |
+| S | A0 & A1 | 5.19 | 5.19 | 10.38 |

@@ -33,58 +33,61 @@ XMNB n1 B VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00293 (worse) | 0.00289 |
-| B | 0.00357 (worse) | 0.00298 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.00528 (worse) | 0.00294 .. 0.00528 | 0.00299 .. 0.00528 | 0.00289 | 0.00260 .. 0.00320 | 0.00249 .. 0.00332 |
+| B | 0.00525 (worse) | 0.00360 .. 0.00525 | 0.00341 .. 0.00503 | 0.00298 | 0.00266 .. 0.00345 | 0.00266 .. 0.00319 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1334 (worse) | 0.1295 | 0.1734 (worse) | 0.1656 | 26.1% (worse) | 24.5% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3689 (worse) | 0.3654 | 0.4671 (worse) | 0.4555 | 23.5% (worse) | 21.9% |
-| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1371 (worse) | 0.1335 | 0.1694 (worse) | 0.1651 | 21.1% (better) | 21.2% |
-| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3731 (worse) | 0.3698 | 0.4388 (same) | 0.4382 | 16.2% (better) | 16.9% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1829 (worse) | 0.1753 | 0.2546 (worse) | 0.2409 | 32.8% (worse) | 31.6% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4956 (worse) | 0.4916 | 0.6674 (worse) | 0.6501 | 29.5% (worse) | 27.8% |
-| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1880 (worse) | 0.1807 | 0.2558 (worse) | 0.2460 | 30.6% (better) | 30.6% |
-| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5013 (worse) | 0.4975 | 0.6482 (worse) | 0.6437 | 25.6% (better) | 25.6% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1328 (worse) | 0.1295 | 0.1726 (worse) | 0.1656 | 26.1% (worse) | 24.5% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3683 (worse) | 0.3654 | 0.4664 (worse) | 0.4555 | 23.5% (worse) | 21.9% |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1364 (worse) | 0.1335 | 0.1687 (worse) | 0.1651 | 21.2% (same) | 21.2% |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3725 (worse) | 0.3698 | 0.4381 (better) | 0.4382 | 16.2% (better) | 16.9% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1827 (worse) | 0.1753 | 0.2536 (worse) | 0.2409 | 32.5% (worse) | 31.6% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4946 (worse) | 0.4916 | 0.6665 (worse) | 0.6501 | 29.6% (worse) | 27.8% |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1877 (worse) | 0.1807 | 0.2546 (worse) | 0.2460 | 30.3% (better) | 30.6% |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5002 (worse) | 0.4975 | 0.6471 (worse) | 0.6437 | 25.6% (better) | 25.6% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | A (133.4 ps; next 137.1) | B (169.4 ps; next 173.4) |
-| 0.3294 / 0.0648 | A (368.9 ps; next 373.1) | B (438.8 ps; next 467.1) |
+| 0.0966 / 0.0234 | A (132.8 ps; next 136.4) | B (168.7 ps; next 172.6) |
+| 0.3294 / 0.0648 | A (368.3 ps; next 372.5) | B (438.1 ps; next 466.4) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 58.6 (better) | 81.2 |
-| slow_1p08V_125C | 309.6 (better) | 316.2 |
+| typ_1p20V_25C | 77.8 (better) | 81.2 |
+| slow_1p08V_125C | 313.0 (better) | 316.2 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00644 | 0.00004 | 0.00648 (worse) | 0.00441 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00648 | 0.00007 | 0.00655 (worse) | 0.00429 |
-| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00781 | 0.00012 | 0.00793 (worse) | 0.00612 |
-| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00790 | 0.00011 | 0.00801 (worse) | 0.00597 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00515 | 0.00029 | 0.00544 (worse) | 0.00370 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00513 | 0.00027 | 0.00540 (worse) | 0.00357 |
-| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00618 | 0.00035 | 0.00653 (worse) | 0.00500 |
-| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00621 | 0.00032 | 0.00653 (worse) | 0.00490 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00324 | 0.00324 | 0.00648 (worse) | 0.00441 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00327 | 0.00327 | 0.00654 (worse) | 0.00429 |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00396 | 0.00396 | 0.00792 (worse) | 0.00612 |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00401 | 0.00401 | 0.00802 (worse) | 0.00597 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00272 | 0.00272 | 0.00544 (worse) | 0.00370 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00270 | 0.00270 | 0.00540 (worse) | 0.00357 |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00326 | 0.00326 | 0.00652 (worse) | 0.00500 |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00326 | 0.00326 | 0.00652 (worse) | 0.00490 |
 
 ## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
 
 | pin | other inputs | rise | fall | rise + fall |
 |---|---|---|---|---|
-| A | !B | -2.82 | 3.28 | 0.46 |
-| B | !A | -2.57 | 2.59 | 0.02 |
+| A | !B | 0.23 | 0.23 | 0.46 |
+| B | !A | 0.01 | 0.01 | 0.02 |

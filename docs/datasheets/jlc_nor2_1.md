@@ -33,58 +33,61 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00491 (worse) | 0.00304 |
-| B | 0.00481 (worse) | 0.00292 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.00584 (worse) | 0.00299 .. 0.00584 | 0.00287 .. 0.00579 | 0.00304 | 0.00277 .. 0.00330 | 0.00264 .. 0.00344 |
+| B | 0.00578 (worse) | 0.00383 .. 0.00549 | 0.00385 .. 0.00578 | 0.00292 | 0.00244 .. 0.00344 | 0.00258 .. 0.00313 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1820 (better) | 0.2040 | 0.1240 (worse) | 0.1232 | 37.9% (better) | 49.4% |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4839 (better) | 0.5289 | 0.3441 (same) | 0.3438 | 33.8% (better) | 42.4% |
-| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1821 (better) | 0.2032 | 0.1286 (worse) | 0.1198 | 34.4% (better) | 51.7% |
-| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4587 (better) | 0.5492 | 0.3498 (worse) | 0.3395 | 26.9% (better) | 47.2% |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2628 (better) | 0.3012 | 0.1730 (worse) | 0.1700 | 41.2% (better) | 55.7% |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6816 (better) | 0.7741 | 0.4705 (same) | 0.4691 | 36.7% (better) | 49.1% |
-| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2691 (better) | 0.2945 | 0.1798 (worse) | 0.1650 | 39.8% (better) | 56.4% |
-| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6672 (better) | 0.7837 | 0.4783 (worse) | 0.4634 | 33.0% (better) | 51.4% |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1813 (better) | 0.2040 | 0.1230 (better) | 0.1232 | 38.3% (better) | 49.4% |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4832 (better) | 0.5289 | 0.3432 (better) | 0.3438 | 33.9% (better) | 42.4% |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1815 (better) | 0.2032 | 0.1274 (worse) | 0.1198 | 35.0% (better) | 51.7% |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4580 (better) | 0.5492 | 0.3486 (worse) | 0.3395 | 27.1% (better) | 47.2% |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2626 (better) | 0.3012 | 0.1714 (worse) | 0.1700 | 42.0% (better) | 55.7% |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6804 (better) | 0.7741 | 0.4690 (better) | 0.4691 | 36.8% (better) | 49.1% |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2678 (better) | 0.2945 | 0.1781 (worse) | 0.1650 | 40.3% (better) | 56.4% |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6661 (better) | 0.7837 | 0.4766 (worse) | 0.4634 | 33.2% (better) | 51.4% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | A (182.0 ps; next 182.1) | A (124.0 ps; next 128.6) |
-| 0.3294 / 0.0648 | B (458.6 ps; next 483.9) | A (344.1 ps; next 349.8) |
+| 0.0966 / 0.0234 | A (181.3 ps; next 181.4) | A (123.0 ps; next 127.4) |
+| 0.3294 / 0.0648 | B (458.0 ps; next 483.2) | A (343.2 ps; next 348.6) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 63.4 (better) | 82.9 |
-| slow_1p08V_125C | 472.9 (worse) | 408.9 |
+| typ_1p20V_25C | 88.6 (worse) | 82.9 |
+| slow_1p08V_125C | 477.5 (worse) | 408.9 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00729 | -0.00075 | 0.00654 (worse) | 0.00631 |
-| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00735 | -0.00070 | 0.00665 (worse) | 0.00618 |
-| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00990 | -0.00072 | 0.00918 (worse) | 0.00438 |
-| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00990 | -0.00065 | 0.00925 (worse) | 0.00431 |
-| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00589 | -0.00039 | 0.00550 (worse) | 0.00513 |
-| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00587 | -0.00041 | 0.00546 (worse) | 0.00493 |
-| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00779 | -0.00030 | 0.00749 (worse) | 0.00365 |
-| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00775 | -0.00031 | 0.00744 (worse) | 0.00351 |
+| A -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00328 | 0.00328 | 0.00656 (worse) | 0.00631 |
+| A -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00332 | 0.00332 | 0.00664 (worse) | 0.00618 |
+| B -> Y | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00459 | 0.00459 | 0.00918 (worse) | 0.00438 |
+| B -> Y | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00462 | 0.00462 | 0.00924 (worse) | 0.00431 |
+| A -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00275 | 0.00275 | 0.00550 (worse) | 0.00513 |
+| A -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00273 | 0.00273 | 0.00546 (worse) | 0.00493 |
+| B -> Y | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00375 | 0.00375 | 0.00750 (worse) | 0.00365 |
+| B -> Y | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00372 | 0.00372 | 0.00744 (worse) | 0.00351 |
 
 ## Energy when an input toggles and no output moves, fJ (typ_1p20V_25C, input slew 0.0966 ns)
 
 | pin | other inputs | rise | fall | rise + fall |
 |---|---|---|---|---|
-| A | B | -0.60 | 0.82 | 0.22 |
-| B | A | -2.80 | 3.21 | 0.41 |
+| A | B | 0.11 | 0.11 | 0.22 |
+| B | A | 0.21 | 0.21 | 0.42 |

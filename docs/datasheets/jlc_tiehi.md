@@ -28,7 +28,7 @@ XMP HI X VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ends
 ```
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|

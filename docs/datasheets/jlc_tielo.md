@@ -28,7 +28,7 @@ XMN LO X VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ends
 ```
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|

@@ -43,67 +43,70 @@ XMPBN X Bn p1 VDD sg13_lv_pmos w=1.32u l=0.13u
 
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00932 (worse) | 0.00575 |
-| B | 0.00865 (worse) | 0.00514 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.01181 (worse) | 0.00820 .. 0.01178 | 0.00798 .. 0.01181 | 0.00575 | 0.00507 .. 0.00665 | 0.00483 .. 0.00690 |
+| B | 0.01227 (worse) | 0.00821 .. 0.01203 | 0.00784 .. 0.01227 | 0.00514 | 0.00450 .. 0.00593 | 0.00447 .. 0.00572 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.2260 (better) | 0.2418 | 0.2199 (worse) | 0.1791 | 2.7% (better) | 29.8% |
-| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4780 (better) | 0.5414 | 0.4498 (worse) | 0.3260 | 6.1% (better) | 49.7% |
-| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1957 (better) | 0.2238 | 0.1813 (worse) | 0.1764 | 7.7% (better) | 23.7% |
-| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4734 (better) | 0.5504 | 0.4526 (same) | 0.4506 | 4.5% (better) | 19.9% |
-| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.2165 (better) | 0.2368 | 0.2077 (worse) | 0.1745 | 4.1% (better) | 30.3% |
-| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4649 (better) | 0.5281 | 0.4346 (worse) | 0.3244 | 6.7% (better) | 47.8% |
-| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1866 (better) | 0.2153 | 0.1830 (worse) | 0.1761 | 2.0% (better) | 20.0% |
-| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4639 (better) | 0.5409 | 0.4787 (worse) | 0.4673 | 3.1% (better) | 14.6% |
-| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.3394 (better) | 0.3621 | 0.3363 (worse) | 0.2676 | 0.9% (better) | 30.0% |
-| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.7238 (better) | 0.8239 | 0.7009 (worse) | 0.4998 | 3.2% (better) | 49.0% |
-| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2895 (better) | 0.3309 | 0.2757 (worse) | 0.2638 | 4.9% (better) | 22.6% |
-| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6902 (better) | 0.8070 | 0.6710 (worse) | 0.6628 | 2.8% (better) | 19.6% |
-| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.3252 (better) | 0.3563 | 0.3167 (worse) | 0.2573 | 2.7% (better) | 32.3% |
-| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.7045 (better) | 0.8079 | 0.6771 (worse) | 0.4927 | 4.0% (better) | 48.5% |
-| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2767 (better) | 0.3195 | 0.2702 (worse) | 0.2580 | 2.4% (better) | 21.3% |
-| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6770 (better) | 0.7943 | 0.6861 (worse) | 0.6687 | 1.3% (better) | 17.2% |
+| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.2234 (better) | 0.2418 | 0.2180 (worse) | 0.1791 | 2.5% (better) | 29.8% |
+| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4765 (better) | 0.5414 | 0.4490 (worse) | 0.3260 | 5.9% (better) | 49.7% |
+| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1937 (better) | 0.2238 | 0.1780 (worse) | 0.1764 | 8.5% (better) | 23.7% |
+| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4711 (better) | 0.5504 | 0.4490 (better) | 0.4506 | 4.8% (better) | 19.9% |
+| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.2140 (better) | 0.2368 | 0.2058 (worse) | 0.1745 | 3.9% (better) | 30.3% |
+| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4635 (better) | 0.5281 | 0.4335 (worse) | 0.3244 | 6.7% (better) | 47.8% |
+| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1846 (better) | 0.2153 | 0.1789 (worse) | 0.1761 | 3.1% (better) | 20.0% |
+| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4616 (better) | 0.5409 | 0.4744 (worse) | 0.4673 | 2.7% (better) | 14.6% |
+| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.3348 (better) | 0.3621 | 0.3324 (worse) | 0.2676 | 0.7% (better) | 30.0% |
+| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.7208 (better) | 0.8239 | 0.6984 (worse) | 0.4998 | 3.2% (better) | 49.0% |
+| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2858 (better) | 0.3309 | 0.2701 (worse) | 0.2638 | 5.6% (better) | 22.6% |
+| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6862 (better) | 0.8070 | 0.6650 (same) | 0.6628 | 3.1% (better) | 19.6% |
+| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.3207 (better) | 0.3563 | 0.3129 (worse) | 0.2573 | 2.5% (better) | 32.3% |
+| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.7016 (better) | 0.8079 | 0.6747 (worse) | 0.4927 | 3.9% (better) | 48.5% |
+| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2729 (better) | 0.3195 | 0.2637 (worse) | 0.2580 | 3.4% (better) | 21.3% |
+| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6729 (better) | 0.7943 | 0.6792 (worse) | 0.6687 | 0.9% (better) | 17.2% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | B (216.5 ps; next 226.0) | B (207.7 ps; next 219.9) |
-| 0.3294 / 0.0648 | B (464.9 ps; next 478.0) | A (452.6 ps; next 478.7) |
+| 0.0966 / 0.0234 | B (214.0 ps; next 223.4) | B (205.8 ps; next 218.0) |
+| 0.3294 / 0.0648 | B (463.5 ps; next 476.5) | A (449.0 ps; next 474.4) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 231.2 (worse) | 184.8 |
-| slow_1p08V_125C | 1401.1 (worse) | 861.6 |
+| typ_1p20V_25C | 275.7 (worse) | 184.8 |
+| slow_1p08V_125C | 1409.1 (worse) | 861.6 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00363 | 0.01867 | 0.02230 (worse) | 0.00992 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00417 | 0.01936 | 0.02353 (worse) | 0.00961 |
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.02129 | -0.00024 | 0.02105 (worse) | 0.00992 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.02188 | 0.00015 | 0.02203 (worse) | 0.00961 |
-| B -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00338 | 0.01690 | 0.02028 (worse) | 0.00819 |
-| B -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00379 | 0.01746 | 0.02125 (worse) | 0.00799 |
-| B -> X | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01752 | -0.00037 | 0.01715 (worse) | 0.00819 |
-| B -> X | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01810 | 0.00014 | 0.01824 (worse) | 0.00799 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00319 | 0.01472 | 0.01791 (worse) | 0.00808 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00319 | 0.01472 | 0.01791 (worse) | 0.00788 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01666 | 0.00037 | 0.01703 (worse) | 0.00808 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01673 | 0.00039 | 0.01712 (worse) | 0.00788 |
-| B -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00291 | 0.01337 | 0.01628 (worse) | 0.00681 |
-| B -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00278 | 0.01337 | 0.01615 (worse) | 0.00660 |
-| B -> X | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01380 | 0.00025 | 0.01405 (worse) | 0.00681 |
-| B -> X | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01388 | 0.00034 | 0.01422 (worse) | 0.00660 |
+| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01115 | 0.01115 | 0.02230 (worse) | 0.01559 |
+| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01175 | 0.01175 | 0.02350 (worse) | 0.01586 |
+| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01054 | 0.01054 | 0.02108 (worse) | 0.00992 |
+| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01101 | 0.01101 | 0.02202 (worse) | 0.00961 |
+| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01015 | 0.01015 | 0.02030 (worse) | 0.01429 |
+| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01059 | 0.01059 | 0.02118 (worse) | 0.01438 |
+| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00858 | 0.00858 | 0.01716 (worse) | 0.00819 |
+| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00912 | 0.00912 | 0.01824 (worse) | 0.00799 |
+| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00897 | 0.00897 | 0.01794 (worse) | 0.01254 |
+| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00893 | 0.00893 | 0.01786 (worse) | 0.01235 |
+| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00854 | 0.00854 | 0.01708 (worse) | 0.00808 |
+| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00856 | 0.00856 | 0.01712 (worse) | 0.00788 |
+| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00814 | 0.00814 | 0.01628 (worse) | 0.01150 |
+| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00806 | 0.00806 | 0.01612 (worse) | 0.01112 |
+| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00705 | 0.00705 | 0.01410 (worse) | 0.00681 |
+| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00711 | 0.00711 | 0.01422 (worse) | 0.00660 |

@@ -35,69 +35,76 @@ XM4 X B A VDD sg13_lv_pmos w=1.12u l=0.13u
 .ends
 ```
 
+## dont_use
+
+X is driven from the inputs through a channel, so its delay depends on what drives those inputs: the tables hold for the characterization's pre-driver, not for a chain of such cells (see reports/rowcells.md, the chain at transistor level against OpenSTA).  The Liberty marks the cell dont_use for synthesis.
+
 ## Input capacitance, pF (typ)
 
-| pin | ours | kit |
-|---|---|---|
-| A | 0.00879 (worse) | 0.00575 |
-| B | 0.01266 (worse) | 0.00514 |
+Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other inputs and at every table point: the Liberty's capacitance is the largest, the ranges the smallest and largest.
+
+| pin | ours | rise range ours | fall range ours | kit | rise range kit | fall range kit |
+|---|---|---|---|---|---|---|
+| A | 0.22929 (worse) | 0.00569 .. 0.21901 | 0.00587 .. 0.22929 | 0.00575 | 0.00507 .. 0.00665 | 0.00483 .. 0.00690 |
+| B | 0.12802 (worse) | 0.00703 .. 0.11082 | 0.00690 .. 0.12802 | 0.00514 | 0.00450 .. 0.00593 | 0.00447 .. 0.00572 |
 
 ## Delay, ns (50 %-50 %; input slew 20-80 %)
 
 | arc | corner | slew ns / load pF | tpLH ours | tpLH kit | tpHL ours | tpHL kit | rise/fall skew ours | kit |
 |---|---|---|---|---|---|---|---|---|
-| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.0880 (better) | 0.2418 | 0.0882 (better) | 0.1791 | 0.2% (better) | 29.8% |
-| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2501 (better) | 0.5414 | 0.2449 (better) | 0.3260 | 2.1% (better) | 49.7% |
-| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1385 (better) | 0.2238 | 0.1777 (worse) | 0.1764 | 24.8% (worse) | 23.7% |
-| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3742 (better) | 0.5504 | 0.4686 (worse) | 0.4506 | 22.4% (worse) | 19.9% |
-| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1713 (better) | 0.2368 | 0.1054 (better) | 0.1745 | 47.7% (worse) | 30.3% |
-| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4573 (better) | 0.5281 | 0.1996 (better) | 0.3244 | 78.5% (worse) | 47.8% |
-| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1159 (better) | 0.2153 | 0.1992 (worse) | 0.1761 | 52.9% (worse) | 20.0% |
-| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3017 (better) | 0.5409 | 0.4771 (worse) | 0.4673 | 45.1% (worse) | 14.6% |
-| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1288 (better) | 0.3621 | 0.1254 (better) | 0.2676 | 2.6% (better) | 30.0% |
-| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3630 (better) | 0.8239 | 0.3456 (better) | 0.4998 | 4.9% (better) | 49.0% |
-| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1913 (better) | 0.3309 | 0.2624 (better) | 0.2638 | 31.3% (worse) | 22.6% |
-| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5042 (better) | 0.8070 | 0.6718 (worse) | 0.6628 | 28.5% (worse) | 19.6% |
-| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2369 (better) | 0.3563 | 0.1561 (better) | 0.2573 | 41.2% (worse) | 32.3% |
-| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.6145 (better) | 0.8079 | 0.3094 (better) | 0.4927 | 66.1% (worse) | 48.5% |
-| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1616 (better) | 0.3195 | 0.3019 (worse) | 0.2580 | 60.5% (worse) | 21.3% |
-| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4124 (better) | 0.7943 | 0.7039 (worse) | 0.6687 | 52.2% (worse) | 17.2% |
+| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.0822 (better) | 0.2418 | 0.0842 (better) | 0.1791 | 2.4% (better) | 29.8% |
+| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2379 (better) | 0.5414 | 0.2354 (better) | 0.3260 | 1.1% (better) | 49.7% |
+| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1370 (better) | 0.2238 | 0.1758 (better) | 0.1764 | 24.8% (worse) | 23.7% |
+| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.3724 (better) | 0.5504 | 0.4665 (worse) | 0.4506 | 22.4% (worse) | 19.9% |
+| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1641 (better) | 0.2368 | 0.1019 (better) | 0.1745 | 46.8% (worse) | 30.3% |
+| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.4421 (better) | 0.5281 | 0.1966 (better) | 0.3244 | 76.9% (worse) | 47.8% |
+| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.1135 (better) | 0.2153 | 0.1956 (worse) | 0.1761 | 53.1% (worse) | 20.0% |
+| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.2989 (better) | 0.5409 | 0.4735 (worse) | 0.4673 | 45.2% (worse) | 14.6% |
+| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1165 (better) | 0.3621 | 0.1153 (better) | 0.2676 | 1.0% (better) | 30.0% |
+| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.3370 (better) | 0.8239 | 0.3225 (better) | 0.4998 | 4.4% (better) | 49.0% |
+| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1887 (better) | 0.3309 | 0.2596 (better) | 0.2638 | 31.6% (worse) | 22.6% |
+| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5014 (better) | 0.8070 | 0.6686 (worse) | 0.6628 | 28.6% (worse) | 19.6% |
+| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.2092 (better) | 0.3563 | 0.1492 (better) | 0.2573 | 33.5% (worse) | 32.3% |
+| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.5627 (better) | 0.8079 | 0.3019 (better) | 0.4927 | 60.3% (worse) | 48.5% |
+| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.1573 (better) | 0.3195 | 0.2960 (worse) | 0.2580 | 61.2% (worse) | 21.3% |
+| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.4078 (better) | 0.7943 | 0.6977 (worse) | 0.6687 | 52.4% (worse) | 17.2% |
 
 Fastest input at typ_1p20V_25C (each input's slowest state):
 
 | slew ns / load pF | output rising | output falling |
 |---|---|---|
-| 0.0966 / 0.0234 | A (138.5 ps; next 171.3) | A (177.7 ps; next 199.2) |
-| 0.3294 / 0.0648 | A (374.2 ps; next 457.3) | A (468.6 ps; next 477.1) |
+| 0.0966 / 0.0234 | A (137.0 ps; next 164.1) | A (175.8 ps; next 195.6) |
+| 0.3294 / 0.0648 | A (372.4 ps; next 442.1) | A (466.5 ps; next 473.5) |
 
-## Leakage, pW (mean over input states)
+## Leakage, pW (mean over input states; from VDD and from inputs held high, as the kit counts)
 
 | corner | ours | kit |
 |---|---|---|
-| typ_1p20V_25C | 58.5 (better) | 184.8 |
-| slow_1p08V_125C | 578.0 (better) | 861.6 |
+| typ_1p20V_25C | 157.6 (better) | 184.8 |
+| slow_1p08V_125C | 1029.4 (worse) | 861.6 |
 
 ## Internal energy per output transition, pJ (excluding the load's C V^2)
 
-Conventions differ per edge (ours: all charge VDD gives, less C V^2 on a rising output;
-the charge coupled back on a falling output can make that edge negative), so compare the
-sum over a rise and a fall.
+Ours: each edge carries half of the cycle's internal energy (the charge the cell draws from
+VDD on both edges, plus what it draws through inputs on a source or drain on the edge the
+output rises, times VDD, less the load's C V^2): never negative.  The kit's split may
+differ per edge, so compare the sum over a rise and a fall.
 
 | arc | corner | slew ns / load pF | rise ours | fall ours | rise + fall ours | rise + fall kit |
 |---|---|---|---|---|---|---|
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | -0.03939 | 0.00573 | -0.03366 (better) | 0.00992 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | -0.09900 | 0.00573 | -0.09327 (better) | 0.00961 |
-| A -> X | typ_1p20V_25C | 0.0966 / 0.0234 | -0.03401 | 0.00032 | -0.03369 (better) | 0.00992 |
-| A -> X | typ_1p20V_25C | 0.3294 / 0.0648 | -0.09363 | 0.00032 | -0.09331 (better) | 0.00961 |
-| B -> X | typ_1p20V_25C | 0.0966 / 0.0234 | -0.03769 | 0.01381 | -0.02388 (better) | 0.00819 |
-| B -> X | typ_1p20V_25C | 0.3294 / 0.0648 | -0.09698 | 0.01442 | -0.08256 (better) | 0.00799 |
-| B -> X | typ_1p20V_25C | 0.0966 / 0.0234 | -0.01981 | -0.00136 | -0.02117 (better) | 0.00819 |
-| B -> X | typ_1p20V_25C | 0.3294 / 0.0648 | -0.06910 | -0.00098 | -0.07008 (better) | 0.00799 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | -0.03184 | 0.00472 | -0.02712 (better) | 0.00808 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | -0.08002 | 0.00472 | -0.07530 (better) | 0.00788 |
-| A -> X | slow_1p08V_125C | 0.0966 / 0.0234 | -0.02761 | 0.00032 | -0.02729 (better) | 0.00808 |
-| A -> X | slow_1p08V_125C | 0.3294 / 0.0648 | -0.07590 | 0.00032 | -0.07558 (better) | 0.00788 |
-| B -> X | slow_1p08V_125C | 0.0966 / 0.0234 | -0.03050 | 0.01126 | -0.01924 (better) | 0.00681 |
-| B -> X | slow_1p08V_125C | 0.3294 / 0.0648 | -0.07883 | 0.01128 | -0.06755 (better) | 0.00660 |
-| B -> X | slow_1p08V_125C | 0.0966 / 0.0234 | -0.01666 | -0.00084 | -0.01750 (better) | 0.00681 |
-| B -> X | slow_1p08V_125C | 0.3294 / 0.0648 | -0.05761 | -0.00084 | -0.05845 (better) | 0.00660 |
+| A -> X when !B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00562 | 0.00562 | 0.01124 (better) | 0.01559 |
+| A -> X when !B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00564 | 0.00564 | 0.01128 (better) | 0.01586 |
+| A -> X when B | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00468 | 0.00468 | 0.00936 (better) | 0.00992 |
+| A -> X when B | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00469 | 0.00469 | 0.00938 (better) | 0.00961 |
+| B -> X when !A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.01467 | 0.01467 | 0.02934 (worse) | 0.01429 |
+| B -> X when !A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.01476 | 0.01476 | 0.02952 (worse) | 0.01438 |
+| B -> X when A | typ_1p20V_25C | 0.0966 / 0.0234 | 0.00641 | 0.00641 | 0.01282 (worse) | 0.00819 |
+| B -> X when A | typ_1p20V_25C | 0.3294 / 0.0648 | 0.00665 | 0.00665 | 0.01330 (worse) | 0.00799 |
+| A -> X when !B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00460 | 0.00460 | 0.00920 (better) | 0.01254 |
+| A -> X when !B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00462 | 0.00462 | 0.00924 (better) | 0.01235 |
+| A -> X when B | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00385 | 0.00385 | 0.00770 (better) | 0.00808 |
+| A -> X when B | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00383 | 0.00383 | 0.00766 (better) | 0.00788 |
+| B -> X when !A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.01186 | 0.01186 | 0.02372 (worse) | 0.01150 |
+| B -> X when !A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.01159 | 0.01159 | 0.02318 (worse) | 0.01112 |
+| B -> X when A | slow_1p08V_125C | 0.0966 / 0.0234 | 0.00536 | 0.00536 | 0.01072 (worse) | 0.00681 |
+| B -> X when A | slow_1p08V_125C | 0.3294 / 0.0648 | 0.00532 | 0.00532 | 0.01064 (worse) | 0.00660 |
