@@ -142,6 +142,38 @@ def test_liberty_check_catches_a_flat_load_axis():
     assert not liberty_mismatches(text, "typ_1p20V_25C")
 
 
+def kit_axis_mismatches(text: str, corner: str) -> list[str]:
+    """Cells whose kit counterpart has the same drive but whose load axis is not the kit
+    cell's own (the datasheets compare the two point by point)."""
+    kit = lp.kit_text(corner)
+    bad = []
+    for c in cells.all_cells():
+        if not c.inputs or not c.kit_cell or spec.drive(c.kit_cell) != spec.drive(c.name):
+            continue
+        axes = [{tuple(lp.nums(a)) for a in re.findall(r'index_2\s*\("([^"]*)"\)', lp.block(t, f"cell ({n})")[0])}
+                for t, n in ((text, c.full_name), (kit, c.kit_cell))]
+        if not axes[0] or len(axes[1]) != 1 or axes[0] != axes[1]:
+            bad.append(f"{c.full_name}: load axes {sorted(axes[0])}, {c.kit_cell}'s {sorted(axes[1])}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", spec.used("liberty"))
+def test_load_axis_is_the_kit_cells_where_the_drive_matches(corner):
+    assert not kit_axis_mismatches(lib_path(corner).read_text(), corner)
+
+
+def test_kit_axis_check_catches_another_drives_axis():
+    """clkbuf_2's tables on the drive-4 axis: not sg13g2_buf_2's."""
+    corner = "typ_1p20V_25C"
+    text = lib_path(corner).read_text()
+    body, end = lp.block(text, "cell (jlc_clkbuf_2)")
+    start = end - len(body)
+    axis = lambda d: ", ".join(f"{v:g}" for v in spec.loads(d))
+    other = text[:start] + body.replace(axis(2), axis(4)) + text[end:]
+    assert other != text
+    assert [m.split(":")[0] for m in kit_axis_mismatches(other, corner)] == ["jlc_clkbuf_2"]
+
+
 def test_ngspice_corner_table_is_the_spec():
     assert ngspice.CORNERS == {n: (c.mos, c.vdd, c.temperature) for n, c in spec.corners().items()}
     for name in spec.corners():

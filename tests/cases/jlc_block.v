@@ -2,7 +2,9 @@
 // Clock distribution: clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2; each leaf is gated by a
 // nand2 (the clock sinks: u_gate*.A) and driven out by an inverter of a different size.
 // Datapath: parity of d[7:0] through static (xor2_1) and transmission-gate (xor2tg_1, and
-// xor2tgb_1 with its output inverter) XORs,
+// xor2tgb_1 with its output inverter) XORs; xor2tg_1 passes X from its inputs (dont_use, its
+// pin capacitance bounds the largest load it may pass), so it sits where ports drive it,
+// xor2tgb_1 where a cell does,
 // a mux2i choosing the full or half parity, a nand4/nor2/a21oi tail with tie cells on the
 // constant inputs.  Taps and fillers are placed by the flow, not instantiated here.
 module jlc_block (clk, en, d, s, gclk, par_n, all_n, any_n, aoi);
@@ -40,9 +42,9 @@ module jlc_block (clk, en, d, s, gclk, par_n, all_n, any_n, aoi);
   jlc_xor2_1   u_x0 (.A(d[0]), .B(d[1]), .X(x0));
   jlc_xor2tg_1 u_x1 (.A(d[2]), .B(d[3]), .X(x1));
   jlc_xor2_1   u_x2 (.A(d[4]), .B(d[5]), .X(x2));
-  jlc_xor2tgb_1 u_x3 (.A(d[6]), .B(d[7]), .X(x3));
+  jlc_xor2tg_1 u_x3 (.A(d[6]), .B(d[7]), .X(x3));
   jlc_xor2_1   u_p01 (.A(x0), .B(x1), .X(p01));
-  jlc_xor2tg_1 u_p23 (.A(x2), .B(x3), .X(p23));
+  jlc_xor2tgb_1 u_p23 (.A(x2), .B(x3), .X(p23));
   jlc_xor2_1   u_par (.A(p01), .B(p23), .X(par));
   jlc_mux2i_1  u_sel (.A0(par), .A1(p01), .S(s), .Y(par_n));
 
