@@ -165,10 +165,13 @@ def test_leakage_counts_inputs_held_high(name, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("b", [[0] * chain.STAGES, [1] * chain.STAGES], ids=["B0", "B1"])
-def test_buffered_tg_chain_is_never_optimistic(corner, b, tmp_path):
-    edges = chain.compare("xor2tgb_1", b, corner, lib_path(corner), tmp_path)
+@pytest.mark.parametrize("name", ["xor2tgb_1", "xor2tg_1"])
+def test_tg_chain_is_never_optimistic(name, corner, b, tmp_path):
+    """The library's TG XOR, and the bare one too (dont_use, but a hand-made netlist may
+    still hold it): its pass inputs' capacitance carries the largest load it passes."""
+    edges = chain.compare(name, b, corner, lib_path(corner), tmp_path)
     for e in edges:
-        print(f"xor2tgb_1 x{chain.STAGES} B={b[0]} {corner} input {e.edge}: transistor level {e.spice:.4f} ns, "
+        print(f"{name} x{chain.STAGES} B={b[0]} {corner} input {e.edge}: transistor level {e.spice:.4f} ns, "
               f"OpenSTA {e.sta:.4f} ns ({e.ratio:.2f}x)")
     assert not chain.optimistic(edges)
 

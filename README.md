@@ -99,6 +99,11 @@ Liberty conventions (stated in each file's header): every table point measured a
 axis beyond its first point, max_capacitance its last load; pin capacitance in every state and
 table point (capacitance the largest, rise/fall ranges min..max); internal energy per edge half of
 the cycle's, never negative; leakage from VDD and the inputs held high.
+An input on a channel to the output (xor2tg_1's A and B) carries the load it passes, so its
+capacitance is bounded by the largest load of the table: STA of a chain of five bare xor2tg_1 is
+never optimistic but 8-17x pessimistic, of five xor2tgb_1 1.1-1.3x (`reports/rowcells.md`, the
+transistor-level chain against OpenSTA; tests/test_15). Synthesis takes xor2tgb_1; xor2tg_1 is
+dont_use and kept for comparison (in `jlc block` its inputs come from ports).
 CML blocks (library `jlc_sg13g2_cml`, LEF CLASS BLOCK, VDD = 1.2 V, differential pins X/XN,
 every tail mirrored from `jlc_cml_bias`'s VBN, whose reference current IREF comes from outside):
 cml_bias, cml_buf, cml_and2, cml_xor2, cml_mux2, cml_latch, cml_dff. No Liberty for them (why: reports/cml.md).
