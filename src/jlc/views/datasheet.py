@@ -95,7 +95,9 @@ def page(cell, png: str | None) -> str:
                   f"{', '.join(cell.fed_outputs)} is driven from the inputs through a channel, so its "
                   "delay depends on what drives those inputs: the tables hold for the characterization's "
                   "pre-driver, not for a chain of such cells (see reports/rowcells.md, the chain at "
-                  "transistor level against OpenSTA).  The Liberty marks the cell dont_use for synthesis.", ""]
+                  "transistor level against OpenSTA).  The Liberty marks the cell dont_use for synthesis.  "
+                  f"{', '.join(cell.pass_pins)} pass the output's load to their driver: their capacitance below "
+                  "includes the largest load of the table, so STA stays safe, and pessimistic.", ""]
     if cell.inputs:
         lines += ["## Input capacitance, pF (typ)", "",
                   "Charge into the pin over its 20-80 % input window / (0.6 VDD), in every state of the other "

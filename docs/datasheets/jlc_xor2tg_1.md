@@ -37,7 +37,7 @@ XM4 X B A VDD sg13_lv_pmos w=1.12u l=0.13u
 
 ## dont_use
 
-X is driven from the inputs through a channel, so its delay depends on what drives those inputs: the tables hold for the characterization's pre-driver, not for a chain of such cells (see reports/rowcells.md, the chain at transistor level against OpenSTA).  The Liberty marks the cell dont_use for synthesis.
+X is driven from the inputs through a channel, so its delay depends on what drives those inputs: the tables hold for the characterization's pre-driver, not for a chain of such cells (see reports/rowcells.md, the chain at transistor level against OpenSTA).  The Liberty marks the cell dont_use for synthesis.  A, B pass the output's load to their driver: their capacitance below includes the largest load of the table, so STA stays safe, and pessimistic.
 
 ## Input capacitance, pF (typ)
 
