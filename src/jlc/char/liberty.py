@@ -218,18 +218,19 @@ def slew_errors(name: str, loads: list[float], points: dict[tuple[int, int], Poi
     return out
 
 
-_PIN_LOAD: dict = {}      # (cell, pin, edge, corner) -> {(slew, load index): F the pin added}
-
-
 def sweep(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str, out: str | None,
-          curve: list, work: Path, name: str) -> list[Sweep]:
+          curve: list, work: Path, name: str, memo: dict | None = None) -> list[Sweep]:
     """One input edge over the table in each state of the other inputs (`sides`), every point
-    at its index slew (or an error naming it).  out None: a quiet toggle, the first load only."""
+    at its index slew (or an error naming it).  out None: a quiet toggle, the first load only.
+    `memo`: what the pin loaded the pre-driver with in the sweeps of this cell so far
+    ((pin, edge) -> {(slew, load index): F}), the next sweep's first guess; one cell's
+    characterization passes one memo through, so its result depends on nothing run before."""
+    memo = {} if memo is None else memo
     loads = spec.cell_loads(cell.name) if out else spec.cell_loads(cell.name)[:1]
     want = {(k, i, j): SLEWS[i] * 1e-9 for k in range(len(sides))
             for i in range(len(SLEWS)) for j in range(len(loads))}
     # what the pin loaded the pre-driver with in an earlier sweep of it (or a guess)
-    seen = _PIN_LOAD.get((cell.full_name, pin, in_rise, corner), {})
+    seen = memo.get((pin, in_rise), {})
     first = pin_load_guess(cell, pin)
     guess = {p: seen.get(p[1:], seen.get((p[1], 0), first)) for p in want}
     copies = 1
@@ -267,7 +268,7 @@ def sweep(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
         need = max((copies * waveform.load_for(curve, points[p].in_slew * 1e-9) - cpre[p])
                    / waveform.load_for(curve, want[p]) for p in want)
         copies = min(COPIES_MAX, max(2 * copies, 2 ** (1 + int(1.25 * need).bit_length())))
-    _PIN_LOAD[cell.full_name, pin, in_rise, corner] = {
+    memo[pin, in_rise] = {
         p[1:]: max(copies * waveform.load_for(curve, points[p].in_slew * 1e-9) - cpre[p], 0.0) for p in want}
     res = []
     for k, side in enumerate(sides):
@@ -313,7 +314,7 @@ def window_cap(p: Point, vdd: float) -> float:
 # ---------------------------------------------------------------- the cell
 
 def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Path | None = None,
-                     curve: list | None = None) -> Sweep:
+                     curve: list | None = None, memo: dict | None = None) -> Sweep:
     """One arc and input edge over the table.  `work`: the run folder (default the cell's
     build/cells/<cell>/char); `curve`: the pre-driver calibration of this edge (default the
     cached one of waveform.calibrate)."""
@@ -321,14 +322,15 @@ def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Pat
         curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
     name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
     return sweep(cell, arc.pin, [arc.side], in_rise, corner, arc.out, curve,
-                 work or paths.cell_dir(cell.full_name) / "char", name)[0]
+                 work or paths.cell_dir(cell.full_name) / "char", name, memo)[0]
 
 
-def quiet_toggles(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str) -> list[Sweep]:
+def quiet_toggles(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str,
+                  memo: dict | None = None) -> list[Sweep]:
     """The pin toggling in each of `sides` with no output moving (one process)."""
     curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
     name = f"in_{pin}_{'r' if in_rise else 'f'}_{corner}"
-    return sweep(cell, pin, sides, in_rise, corner, None, curve, paths.cell_dir(cell.full_name) / "char", name)
+    return sweep(cell, pin, sides, in_rise, corner, None, curve, paths.cell_dir(cell.full_name) / "char", name, memo)
 
 
 def leakage(cell: Cell, corner: str) -> dict[str, float]:
@@ -366,9 +368,10 @@ def characterize(cell: Cell, corner: str) -> dict:
         return res
     vdd = ngspice.corner(corner)[1]
     caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
+    memo: dict = {}           # the pre-driver loads seen so far, this cell's alone
     res["arcs"], res["input_power"], res["copies"] = [], [], {}
     for a in arcs(cell):
-        sw = {r: characterize_arc(cell, a, r, corner) for r in (True, False)}
+        sw = {r: characterize_arc(cell, a, r, corner, memo=memo) for r in (True, False)}
         entry = {"pin": a.pin, "out": a.out, "side": a.side, "sense": a.sense, "when": a.when,
                  "loads": sw[True].loads}
         for r, s in sw.items():
@@ -391,7 +394,7 @@ def characterize(cell: Cell, corner: str) -> dict:
         sides = [side for q, side in quiet if q == p]
         if not sides:
             continue
-        sw = {r: quiet_toggles(cell, p, sides, r, corner) for r in (True, False)}
+        sw = {r: quiet_toggles(cell, p, sides, r, corner, memo) for r in (True, False)}
         for k, side in enumerate(sides):
             cyc = [(sw[True][k].points[i, 0].q_vdd + sw[False][k].points[i, 0].q_vdd) * vdd * 1e12
                    for i in range(len(SLEWS))]
