@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from jlc.views import libparse as lp
+
 ACTIV, METAL1, NWELL, CONT = (1, 0), (8, 0), (31, 0), (6, 0)
 
 
@@ -36,3 +38,12 @@ def cut(src, dst, layer, x0, y0, x1, y1) -> Path:
 
 def add(src, dst, layer, x0, y0, x1, y1) -> Path:
     return _edit(src, dst, layer, lambda r: r + box(x0, y0, x1, y1))
+
+
+def edit_block(text: str, head: str, fn) -> str:
+    """text with the body of its first `head { ... }` group (a Liberty cell or pin) replaced
+    by fn(body)."""
+    body, end = lp.block(text, head)
+    assert body, f"no {head} group"
+    start = end - len(body)
+    return text[:start] + fn(body) + text[end:]

@@ -13,13 +13,20 @@ from jlc.char.function import header as row_header
 from jlc.cml import sim
 from jlc.flow import ngspice
 from jlc.views import libparse as lp
-from jlc.views.liberty import lib_path
+from jlc.views.liberty import axis, lib_path
+
+from damage import edit_block
 
 SDC = paths.ROOT / "tests" / "cases" / "jlc_block.sdc"
 FLOW_TCL = paths.ROOT / "src" / "jlc" / "block" / "flow.tcl"
 
 
 # ---- the consumers, each read back and compared with the spec ----------------------
+
+def load_axes(body: str) -> set[tuple[float, ...]]:
+    """Every distinct index_2 (load axis) written in a Liberty group's body."""
+    return {tuple(lp.nums(a)) for a in re.findall(r'index_2\s*\("([^"]*)"\)', body)}
+
 
 def liberty_mismatches(text: str, corner: str) -> list[str]:
     c = spec.corner(corner)
@@ -58,7 +65,7 @@ def liberty_mismatches(text: str, corner: str) -> list[str]:
     if not cells_:
         bad.append("no library group with cells")
     for name, body in cells_:
-        axes = {tuple(lp.nums(a)) for a in re.findall(r'index_2\s*\("([^"]*)"\)', body)}
+        axes = load_axes(body)
         if axes and axes != {tuple(spec.cell_loads(name))}:
             bad.append(f"{name}: load axes {sorted(axes)}, spec {spec.cell_loads(name)}")
         for pin, pbody in lp.groups(body, "pin"):
@@ -131,12 +138,9 @@ def test_liberty_check_catches_a_changed_limit_and_axis():
 def test_liberty_check_catches_a_flat_load_axis():
     """inv_8's tables on the drive-1 axis (0.3 pF), or its limit left at 0.3 pF, are caught."""
     text = lib_path("typ_1p20V_25C").read_text()
-    body, end = lp.block(text, "cell (jlc_inv_8)")
-    start = end - len(body)
-    flat = text[:start] + body.replace(", ".join(f"{v:g}" for v in spec.loads(8)),
-                                       ", ".join(f"{v:g}" for v in spec.loads(1))) + text[end:]
+    flat = edit_block(text, "cell (jlc_inv_8)", lambda b: b.replace(axis(spec.loads(8)), axis(spec.loads(1))))
     assert flat != text and any("jlc_inv_8: load axes" in m for m in liberty_mismatches(flat, "typ_1p20V_25C"))
-    limit = text[:start] + body.replace("max_capacitance : 2.4;", "max_capacitance : 0.3;") + text[end:]
+    limit = edit_block(text, "cell (jlc_inv_8)", lambda b: b.replace("max_capacitance : 2.4;", "max_capacitance : 0.3;"))
     assert limit != text and any("jlc_inv_8 Y: max_capacitance" in m
                                  for m in liberty_mismatches(limit, "typ_1p20V_25C"))
     assert not liberty_mismatches(text, "typ_1p20V_25C")
@@ -150,8 +154,7 @@ def kit_axis_mismatches(text: str, corner: str) -> list[str]:
     for c in cells.all_cells():
         if not c.inputs or not c.kit_cell or spec.drive(c.kit_cell) != spec.drive(c.name):
             continue
-        axes = [{tuple(lp.nums(a)) for a in re.findall(r'index_2\s*\("([^"]*)"\)', lp.block(t, f"cell ({n})")[0])}
-                for t, n in ((text, c.full_name), (kit, c.kit_cell))]
+        axes = [load_axes(lp.block(t, f"cell ({n})")[0]) for t, n in ((text, c.full_name), (kit, c.kit_cell))]
         if not axes[0] or len(axes[1]) != 1 or axes[0] != axes[1]:
             bad.append(f"{c.full_name}: load axes {sorted(axes[0])}, {c.kit_cell}'s {sorted(axes[1])}")
     return bad
@@ -166,10 +169,7 @@ def test_kit_axis_check_catches_another_drives_axis():
     """clkbuf_2's tables on the drive-4 axis: not sg13g2_buf_2's."""
     corner = "typ_1p20V_25C"
     text = lib_path(corner).read_text()
-    body, end = lp.block(text, "cell (jlc_clkbuf_2)")
-    start = end - len(body)
-    axis = lambda d: ", ".join(f"{v:g}" for v in spec.loads(d))
-    other = text[:start] + body.replace(axis(2), axis(4)) + text[end:]
+    other = edit_block(text, "cell (jlc_clkbuf_2)", lambda b: b.replace(axis(spec.loads(2)), axis(spec.loads(4))))
     assert other != text
     assert [m.split(":")[0] for m in kit_axis_mismatches(other, corner)] == ["jlc_clkbuf_2"]
 

@@ -14,6 +14,8 @@ from jlc.char import waveform
 from jlc.views import libparse as lp
 from jlc.views.liberty import lib_path
 
+from damage import edit_block
+
 TYP = "typ_1p20V_25C"
 CORNERS = list(spec.used("function"))      # typ and slow
 
@@ -119,11 +121,10 @@ def test_no_negative_internal_energy(corner):
 
 
 def test_negative_energy_is_caught():
-    text = lib_path(TYP).read_text()
-    body, end = lp.block(text, "cell (jlc_xor2tg_1)")
-    start = end - len(body)
-    m = re.search(r"rise_power \(\w+\) \{.*?values \(\"(\d+\.\d+)", body, re.S)
-    bad = text[:start] + body[:m.start(1)] + "-0.00001" + body[m.end(1):] + text[end:]
+    def first_rise_power_negative(body: str) -> str:
+        m = re.search(r"rise_power \(\w+\) \{.*?values \(\"(\d+\.\d+)", body, re.S)
+        return body[:m.start(1)] + "-0.00001" + body[m.end(1):]
+    bad = edit_block(lib_path(TYP).read_text(), "cell (jlc_xor2tg_1)", first_rise_power_negative)
     assert negative_energies(bad) == ["jlc_xor2tg_1 X rise_power -1e-05"]
     # the last written digit is 1e-5 pJ: -0.4e-5 is written as 0, -0.6e-5 is refused
     assert ch.energy_errors("t", [[0.0, -0.4e-5]]) == []
@@ -184,19 +185,19 @@ def test_tg_chain_timed_with_one_state_pin_caps_is_caught(tmp_path):
     """The bare xor2tg_1 with its A and B capacitance as measured in one state (the gates'
     alone, what the old one-state measurement wrote): OpenSTA says less than the transistors."""
     text = lib_path(TYP).read_text()
-    body, end = lp.block(text, "cell (jlc_xor2tg_1)")
-    start = end - len(body)
-    ranges = lp.cell_data(text, "jlc_xor2tg_1")["cap_ranges"]
-    low = body
-    for p, ((rl, _), (fl, _)) in ranges.items():
-        pb, pend = lp.block(low, f"pin ({p})")
-        ps = pend - len(pb)
-        one = min(rl, fl)
-        pb2 = re.sub(r"(\b(?:rise_|fall_)?capacitance) : [\d.]+;", rf"\1 : {one:.5f};", pb)
-        pb2 = re.sub(r"(\w+_capacitance_range) \([^)]*\)", rf"\1 ({one:.5f}, {one:.5f})", pb2)
-        low = low[:ps] + pb2 + low[pend:]
+
+    def one_value(one: float):
+        def fn(pin: str) -> str:
+            pin = re.sub(r"(\b(?:rise_|fall_)?capacitance) : [\d.]+;", rf"\1 : {one:.5f};", pin)
+            return re.sub(r"(\w+_capacitance_range) \([^)]*\)", rf"\1 ({one:.5f}, {one:.5f})", pin)
+        return fn
+
+    def low_pins(body: str) -> str:
+        for p, ((rl, _), (fl, _)) in lp.cell_data(text, "jlc_xor2tg_1")["cap_ranges"].items():
+            body = edit_block(body, f"pin ({p})", one_value(min(rl, fl)))
+        return body
     damaged = tmp_path / "one_state.lib"
-    damaged.write_text(text[:start] + low + text[end:])
+    damaged.write_text(edit_block(text, "cell (jlc_xor2tg_1)", low_pins))
     edges = chain.compare("xor2tg_1", [0] * chain.STAGES, TYP, damaged, tmp_path / "run")
     print("; ".join(f"{e.edge}: {e.spice:.4f} vs STA {e.sta:.4f}" for e in edges))
     assert chain.optimistic(edges)

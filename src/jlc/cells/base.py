@@ -4,6 +4,7 @@ The frame (rails, guard rings, taps, NWell) comes from the template alone; a cel
 adds its transistor stacks and routing.  validate() turns a bad description into
 a JlcError naming the cell, before anything is drawn.
 """
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +23,16 @@ class Pin:
 
 
 POWER_PINS = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One schematic transistor: drain, gate, source nets, W and L in um."""
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float
 
 
 @dataclass
@@ -56,28 +67,28 @@ class Cell:
     def outputs(self) -> list[str]:
         return [p.name for p in self.pins if p.direction == "output"]
 
+    def mos(self) -> list["Mos"]:
+        """The MOS devices of the hand-written schematic (the one place their W/L are written)."""
+        out = []
+        for line in self.schematic.read_text().splitlines():
+            f = line.split()
+            if len(f) > 5 and f[0][0] in "Xx" and f[5].startswith("sg13_lv_"):
+                size = dict(re.findall(r"\b(\w+)=([\d.]+)u", line.lower()))
+                out.append(Mos(f[1], f[2], f[3], float(size["w"]), float(size["l"])))
+        return out
+
     @property
     def pass_pins(self) -> list[str]:
         """Inputs on a transistor's source or drain in the schematic: they feed a node of the
         cell through a channel (a transmission gate), not only gates."""
-        sd = set()
-        for line in self.schematic.read_text().splitlines():
-            f = line.split()
-            if f and f[0][0] in "Xx" and len(f) > 5:
-                sd |= {f[1], f[3]}
+        sd = {n for m in self.mos() for n in (m.d, m.s)}
         return [p for p in self.inputs if p in sd]
 
     @property
     def fed_outputs(self) -> list[str]:
         """Outputs on a channel whose other side is an input: driven from that input's driver,
         so no table measured with one driver holds for another (Liberty dont_use)."""
-        fed = set()
-        for line in self.schematic.read_text().splitlines():
-            f = line.split()
-            if f and f[0][0] in "Xx" and len(f) > 5:
-                for a, b in ((f[1], f[3]), (f[3], f[1])):
-                    if a in self.outputs and b in self.inputs:
-                        fed.add(a)
+        fed = {a for m in self.mos() for a, b in ((m.d, m.s), (m.s, m.d)) if b in self.inputs}
         return [o for o in self.outputs if o in fed]
 
     def all_rects(self) -> list[Rect]:

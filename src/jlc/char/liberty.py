@@ -124,12 +124,7 @@ class Sweep:
 
 def pin_load_guess(cell: Cell, pin: str) -> float:
     """F: a first guess of what the pin loads its driver with (gate width in the schematic)."""
-    w = 0.0
-    for line in cell.schematic.read_text().splitlines():
-        f = line.split()
-        if f and f[0][0] in "Xx" and len(f) > 5 and f[2] == pin:
-            m = re.search(r"\bw=([\d.]+)u", line)
-            w += float(m.group(1)) if m else 0.0
+    w = sum(m.w for m in cell.mos() if m.g == pin)
     return max(w, 1.0) * C_PER_UM
 
 
@@ -369,6 +364,7 @@ def characterize(cell: Cell, corner: str) -> dict:
     vdd = ngspice.corner(corner)[1]
     caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
     memo: dict = {}           # the pre-driver loads seen so far, this cell's alone
+    pass_pins = cell.pass_pins
     res["arcs"], res["input_power"], res["copies"] = [], [], {}
     for a in arcs(cell):
         sw = {r: characterize_arc(cell, a, r, corner, memo=memo) for r in (True, False)}
@@ -381,7 +377,7 @@ def characterize(cell: Cell, corner: str) -> dict:
             caps[a.pin]["rise" if r else "fall"] += [window_cap(p, vdd) for p in s.points.values()]
             res["copies"][s.name] = s.copies
         up = "rise" if a.out_rise(True) else "fall"
-        cyc = [[cycle_energy(vdd, c, sw[True].points[i, j], sw[False].points[i, j], up, cell.pass_pins)
+        cyc = [[cycle_energy(vdd, c, sw[True].points[i, j], sw[False].points[i, j], up, pass_pins)
                 for j, c in enumerate(sw[True].loads)] for i in range(len(SLEWS))]
         bad = energy_errors(f"{cell.full_name} {a.pin}->{a.out} when {a.when or '-'} at {corner}", cyc)
         if bad:

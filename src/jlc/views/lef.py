@@ -1,5 +1,4 @@
 """Cell LEF: our SITE, one MACRO per cell, pins = the drawn Metal1 shapes of their nets."""
-import re
 
 from .. import LIBRARY
 from .. import template as T
@@ -18,13 +17,7 @@ def rect(r) -> str:
 
 def gate_area(cell: Cell, pin: str) -> float:
     """Gate area on `pin` from the hand-written schematic: sum of W*L of its gates."""
-    area = 0.0
-    for line in cell.schematic.read_text().splitlines():
-        w = line.split()
-        if len(w) > 5 and w[0][0] in "Xx" and w[5].startswith("sg13_lv_") and w[2] == pin:
-            p = dict(re.findall(r"(\w+)=([\d.]+)u", line.lower()))
-            area += float(p["w"]) * float(p["l"])
-    return area
+    return sum(m.w * m.l for m in cell.mos() if m.g == pin)
 
 
 def diff_areas(cell: Cell) -> dict[str, float]:

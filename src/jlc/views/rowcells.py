@@ -12,7 +12,7 @@ LIMIT_X = targets.limit("area")   # at most this times the kit's nearest cell
 
 
 def transistors(cell) -> int:
-    return sum(1 for l in cell.schematic.read_text().splitlines() if l[:1] in "Xx")
+    return len(cell.mos())
 
 
 def core_area(cell) -> float | None:
