@@ -60,6 +60,12 @@ def cap_outside(rng: tuple[float, float], measured: float, tol: float = 0.05) ->
     return measured < lo * (1 - tol) or measured > hi * (1 + tol)
 
 
+@pytest.mark.parametrize("measured, outside", [(0.948, True), (0.952, False), (2.102, True), (2.098, False)])
+def test_capacitance_range_gate_just_past_its_limit(measured, outside):
+    """5 % below the range's min or above its max is outside; just inside is not."""
+    assert cap_outside((1.0, 2.0), measured) == outside
+
+
 PIN_STATES = [(n, p, side) for n in ("mux2i_1", "nand2_1", "a21oi_1", "inv_1", "nor2_1", "xor2tgb_1")
               for p in cells.get(n).inputs
               for side in ch.quiet_states(cells.get(n)) + [(a.pin, a.side) for a in ch.arcs(cells.get(n))]
@@ -144,6 +150,16 @@ def test_pass_fed_input_counts_its_charge():
 
 # ---------------------------------------------------------------- leakage, inputs held high
 
+def leak_agrees(stated: float, bench_pw: float) -> bool:
+    """The Liberty's leakage (pW) within 1 % (or 0.01 pW, its last digit) of the bench's."""
+    return abs(stated - bench_pw) <= max(0.01 * abs(bench_pw), 0.01)
+
+
+@pytest.mark.parametrize("stated, agrees", [(101.1, False), (100.9, True), (98.9, False), (99.1, True)])
+def test_leakage_gate_just_past_its_limit(stated, agrees):
+    assert leak_agrees(stated, 100.0) == agrees
+
+
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "xor2tg_1"])
 def test_leakage_counts_inputs_held_high(name, tmp_path):
     cell = cells.get(name)
@@ -157,8 +173,8 @@ def test_leakage_counts_inputs_held_high(name, tmp_path):
         got = bench.leakage(cell, state, TYP, tmp_path)
         total = got["VDD"] + got["inputs"]
         print(f"{name} {when}: Liberty {value:.2f} pW, bench VDD {got['VDD']:.2f} + inputs {got['inputs']:.2f}")
-        assert value == pytest.approx(total, rel=0.01, abs=0.01)
-        gap |= abs(got["VDD"] - value) > 0.01 * value      # VDD alone would miss it
+        assert leak_agrees(value, total)
+        gap |= not leak_agrees(value, got["VDD"])      # VDD alone would miss it
     assert gap
 
 
