@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report block cml reference check test unmet release clean
+.PHONY: all venv views signoff array char report matching block cml reference check test unmet release clean
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -34,6 +34,10 @@ char: venv
 	$(JLC) char
 report: venv
 	$(JLC) report
+
+# 8-stage chains of each clock buffer beside the kit's buf_N (DCD, highest rate): reports/matching.md
+matching: venv
+	$(JLC) matching
 
 # A routed block of every row cell: OpenSTA, OpenROAD on our rows, merged GDS with kit DRC
 # and deep LVS, the same block on the kit's cells; writes reports/block.md.

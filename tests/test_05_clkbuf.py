@@ -1,29 +1,100 @@
-"""Level 5: the clock buffers' rise/fall skew bench (extracted netlist, typ and slow)."""
+"""Level 5: the clock buffers' rise/fall skew in the committed Liberty (what STA reads, and
+what the clkbuf_skew_liberty target reads) against an independent bench (src/jlc/char/skew.py:
+the kit's sg13g2_inv_4 through a fixed capacitor, the extracted cell, one transient per cell
+and corner) over the skew region, at every Liberty corner."""
 import pytest
 
 from jlc import cells, spec, targets
 from jlc.char import skew
-from jlc.signoff import FUNCTION_CORNERS
+from jlc.views import libparse as lp
+from jlc.views.liberty import lib_path
 
 CLKBUFS = [n for n in cells.NAMES if n.startswith("clkbuf_")]
+TYP = "typ_1p20V_25C"
+
+# tpLH - tpHL of the bench and of the Liberty (read at the slews the pin got) must agree within
+# the larger of TOL_S and TOL_REL x the bench's |tpLH - tpHL|.  Measured at the committed sizes
+# (clkbuf_2/4/8 x typ/slow/fast, 144 points): they agree within 1.58 ps (clkbuf_8 slow, at a
+# difference of 26.6 ps: 6 %); where the absolute term rules (|difference| < 7.5 ps) within
+# 1.13 ps (clkbuf_8 typ, slew index 0: 5.66 ps bench, 4.54 ps Liberty); no point used more than
+# 0.75 of its tolerance.  The residue is the shape of the two input edges (the kit inverter's
+# against our pre-driver's), largest where our clkbuf_8 loads the driver most.  The kit's buf_4
+# (schematic) against the kit's own Liberty, which was not made from that schematic: within
+# 2.9 ps, at most 0.54 of the tolerance.  What it catches (test below; over the nine runs of
+# ours, the worst point of the run where it shows least): a swapped edge (the bench's rising
+# input edge is slower than its falling one, so the differences are 7-48 ps at slew index >= 1
+# and flip sign: 9.9x the tolerance), a factor 2 on the difference (4.9x), every delay doubled,
+# and one edge 3 % slower over the table (2.7x, clkbuf_8 typ), a skew error of the size the
+# 2 % target judges.
+TOL_S = 1.5e-12
+TOL_REL = 0.20
 
 
-def test_bench_sees_the_kit_buffers_skew(tmp_path):
-    # the issue measured the kit's buf_4 12.6 % apart at one point of this range
-    pts = skew.measure_kit("sg13g2_buf_4", 4, "typ_1p20V_25C", work=tmp_path)
+def mismatches(pts: list, lib: list[tuple[float, float]]) -> list[str]:
+    out = []
+    for p, (r, f) in zip(pts, lib, strict=True):
+        bench, liberty = p.tplh - p.tphl, r - f
+        tol = max(TOL_S, TOL_REL * abs(bench))
+        if abs(liberty - bench) > tol:
+            out.append(f"slew index {p.i} (rise {p.slew_rise * 1e12:.1f} ps, fall {p.slew_fall * 1e12:.1f} ps), "
+                       f"load {p.load * 1e12:g} pF: tpLH - tpHL bench {bench * 1e12:.2f} ps, "
+                       f"Liberty {liberty * 1e12:.2f} ps (tolerance {tol * 1e12:.2f} ps)")
+    return out
+
+
+def spans_the_region(pts: list, drive: int) -> list[str]:
+    """The bench's points are the region's: its loads, and input slews that rise with the
+    slew index from below index 1 to above index 2 (the Liberty is read at the measured slew)."""
+    bad = []
+    n_s, n_l = targets.SKEW_REGION
+    if sorted({p.load for p in pts}) != [c * 1e-12 for c in spec.loads(drive)[:n_l]] or len(pts) != n_s * n_l:
+        bad.append(f"points {[(p.i, p.j, p.load) for p in pts]} are not the region of drive {drive}")
+    for edge in ("slew_rise", "slew_fall"):
+        per = [max(getattr(p, edge) for p in pts if p.i == i) for i in range(n_s)]
+        low = [min(getattr(p, edge) for p in pts if p.i == i) for i in range(n_s)]
+        if any(b <= a for a, b in zip(per, low[1:])) or low[0] * 1e9 >= spec.slews()[1] \
+                or per[-1] * 1e9 <= spec.slews()[n_s - 2]:
+            bad.append(f"{edge} per slew index {[round(s * 1e12, 1) for s in per]} ps does not span the region")
+    return bad
+
+
+def arc_of(text: str, cell: str) -> dict:
+    return targets.buffer_arc(text, cell)[0]
+
+
+@pytest.mark.parametrize("corner", spec.used("liberty"))
+@pytest.mark.parametrize("name", CLKBUFS)
+def test_liberty_skew_agrees_with_the_independent_bench(name, corner, tmp_path):
+    c = cells.get(name)
+    drive = spec.drive(name)
+    pts = skew.measure(c, drive, corner, work=tmp_path)
+    assert not spans_the_region(pts, drive)
+    lib = skew.liberty_points(arc_of(lib_path(corner).read_text(), c.full_name), pts)
+    bad = mismatches(pts, lib)
+    assert not bad, f"{c.full_name} {corner}:\n" + "\n".join(bad)
+
+
+def test_bench_agrees_with_the_kits_liberty_and_sees_its_skew(tmp_path):
+    """The bench is sound on a cell whose Liberty we did not make: the kit's buf_4, whose
+    tables are 12-24 % apart over the region."""
+    pts = skew.measure_kit("sg13g2_buf_4", 4, TYP, work=tmp_path)
+    assert not spans_the_region(pts, 4)
+    assert not mismatches(pts, skew.liberty_points(arc_of(lp.kit_text(TYP), "sg13g2_buf_4"), pts))
     assert max(p.skew for p in pts) > 0.10
 
 
-@pytest.mark.parametrize("corner", FUNCTION_CORNERS)
-@pytest.mark.parametrize("name", CLKBUFS)
-def test_clkbuf_skew_below_the_kits_and_as_reported(name, corner, tmp_path):
-    c = cells.get(name)
-    drive = spec.drive(name)
-    ours = max(p.skew for p in skew.measure(c, drive, corner, work=tmp_path))
-    kit = max(p.skew for p in skew.measure_kit(c.kit_cell, drive, corner, work=tmp_path / "kit"))
-    assert ours < kit, f"{name} {corner}: ours {ours:.2%}, kit {kit:.2%}"
-    # the unmet list reads this figure from reports/rowcells.md: it must be what the bench gives now
-    committed = next(f for f in targets.bench_skew_figures(targets.ROWCELLS.read_text())
-                     if f.item == c.full_name and f.corner == corner)
-    assert abs(committed.value - ours) < 0.00005 + 1e-9, (committed.value, ours)
-    assert committed.met == targets.target("clkbuf_skew_bench").meets(ours, corner)
+def test_comparison_catches_a_swapped_edge_a_factor_2_and_a_3_percent_edge(tmp_path):
+    c = cells.get("clkbuf_4")
+    pts = skew.measure(c, 4, TYP, work=tmp_path)
+    arc = arc_of(lib_path(TYP).read_text(), c.full_name)
+    good = skew.liberty_points(arc, pts)
+    assert not mismatches(pts, good)
+    assert mismatches(pts, [(f, r) for r, f in good])                   # rising and falling swapped
+    assert mismatches(pts, [(r + (r - f), f) for r, f in good])         # the difference doubled
+    assert mismatches(pts, [(2 * r, 2 * f) for r, f in good])           # every delay doubled
+
+    def scaled(tab, k):
+        i1, i2, rows = tab
+        return i1, i2, [[v * k for v in row] for row in rows]
+    for edge in ("cell_rise", "cell_fall"):                               # one edge 3 % slower
+        assert mismatches(pts, skew.liberty_points({**arc, edge: scaled(arc[edge], 1.03)}, pts)), edge

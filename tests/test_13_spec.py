@@ -244,10 +244,16 @@ def test_unknown_corner_and_bad_spec_are_clear_errors(tmp_path):
 
 # ---- targets: just past each limit fails, at it passes ------------------------------
 
+LIB_CORNERS = spec.used("liberty")
+
+
 @pytest.mark.parametrize("key,corner,inside,outside", [
     ("area", None, 2.00, 2.01),
-    ("clkbuf_skew_bench", "slow_1p08V_125C", 0.019, 0.021),
     ("clkbuf_skew_liberty", "typ_1p20V_25C", 0.020, 0.021),
+    *[("clkbuf_skew_liberty", c, 0.0199, 0.0201) for c in LIB_CORNERS],
+    *[("clkbuf_kit_delay", c, 1.09, 1.11) for c in LIB_CORNERS],
+    *[("clkbuf_kit_energy", c, 1.09, 1.11) for c in LIB_CORNERS],
+    *[("block_clock_edge", c, 0.99, 1.01) for c in spec.used("block")],
     ("cml_swing", "typ_1p20V_25C", 0.300, 0.299),
     ("cml_tail", "slow_1p08V_125C", 300.0, 301.0),
     ("cml_toggle", "typ_1p20V_25C", 10.0e9, 9.99e9),
@@ -258,25 +264,121 @@ def test_target_just_past_its_limit_fails(key, corner, inside, outside):
     assert t.meets(inside, corner) and not t.meets(outside, corner)
 
 
-def test_skew_figure_sees_either_edge_slower():
-    from jlc.char.skew import SkewPoint
-    for tplh, tphl in ((102.1, 100.0), (100.0, 102.1)):
-        assert not targets.target("clkbuf_skew_bench").meets(SkewPoint(0, 0, tplh, tphl).skew)
-    for tplh, tphl in ((101.9, 100.0), (100.0, 101.9)):
-        assert targets.target("clkbuf_skew_bench").meets(SkewPoint(0, 0, tplh, tphl).skew)
+def edit_table(text: str, cell: str, table: str, fn, pin: str = "X") -> str:
+    """A damaged copy: every entry v (slew index i, load index j) of `table` (cell_rise,
+    cell_fall, rise_power, fall_power) of `cell`'s output pin becomes fn(i, j, v)."""
+    def values(body: str) -> str:
+        m = re.search(r"values\s*\((.*?)\);", body, re.S)
+        rows = [lp.nums(r) for r in re.findall(r'"([^"]*)"', m.group(1))]
+        new = ", \\\n".join('"' + ", ".join(f"{fn(i, j, v):.8f}" for j, v in enumerate(row)) + '"'
+                             for i, row in enumerate(rows))
+        return body[:m.start(1)] + new + body[m.end(1):]
+
+    def in_pin(body: str) -> str:
+        return edit_block(body, re.search(rf"\b{table}\s*\([^)]*\)", body).group(0), values)
+    return edit_block(text, f"cell ({cell})", lambda b: edit_block(b, f"pin ({pin})", in_pin))
 
 
-def test_liberty_skew_reader_sees_a_slower_rise():
-    text = lib_path("slow_1p08V_125C").read_text()
-    base = targets.liberty_skew(text, "jlc_clkbuf_4", 4)
-    block = lp.block(text, "cell (jlc_clkbuf_4)")[0]
-    rise = lp.groups(block, "cell_rise")[0][1]
-    rows = re.search(r"values \((.*?)\);", rise, re.S).group(1)
-    slower = rows
-    for v in set(re.findall(r"\d+\.\d{5}", rows)):
-        slower = slower.replace(v, f"{float(v) * 1.1:.5f}")
-    damaged = text.replace(block, block.replace(rows, slower))
-    assert targets.liberty_skew(damaged, "jlc_clkbuf_4", 4) > base + 0.05
+def skew_of(text: str, corner: str, cell: str = "jlc_clkbuf_4") -> targets.Figure:
+    """The clock buffer's skew figure as `jlc unmet` reads it, `text` standing for the corner's Liberty."""
+    libs = {c: text if c == corner else lib_path(c).read_text() for c in LIB_CORNERS}
+    return next(f for f in targets.liberty_skew_figures(libs) if f.item == cell and f.corner == corner)
+
+
+def balanced(text: str, cell: str = "jlc_clkbuf_4") -> str:
+    """cell_fall made cell_rise: no skew anywhere."""
+    rise = targets.buffer_arc(text, cell)[0]["cell_rise"][2]
+    return edit_table(text, cell, "cell_fall", lambda i, j, v: rise[i][j])
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("slower", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("skew,met", [(0.0201, False), (0.0199, True)])
+def test_liberty_skew_just_past_its_limit_either_edge_slower(corner, slower, skew, met):
+    """Both edges equal, then one edge slower at one point of the region: |r - f| / mean = skew."""
+    k = skew / (1 - skew / 2)
+    damaged = edit_table(balanced(lib_path(corner).read_text()), "jlc_clkbuf_4", slower,
+                         lambda i, j, v: v * (1 + k) if (i, j) == (1, 2) else v)
+    f = skew_of(damaged, corner)
+    assert f.value == pytest.approx(skew, abs=1e-6) and f.met == met
+
+
+@pytest.mark.parametrize("point", [(0, 0), (0, 3), (3, 0), (3, 3)])
+def test_liberty_skew_sees_one_point_of_the_region(point):
+    """One entry of the region 3 % slower (the edge already slower there, so it adds to the
+    skew whatever the sizes): the figure passes 2 %, on the committed tables and on balanced ones."""
+    corner = "typ_1p20V_25C"
+    for text in (lib_path(corner).read_text(), balanced(lib_path(corner).read_text())):
+        a = targets.buffer_arc(text, "jlc_clkbuf_4")[0]
+        i, j = point
+        edge = "cell_rise" if a["cell_rise"][2][i][j] >= a["cell_fall"][2][i][j] else "cell_fall"
+        damaged = edit_table(text, "jlc_clkbuf_4", edge, lambda a_, b_, v: v * 1.03 if (a_, b_) == point else v)
+        assert skew_of(damaged, corner).value > 0.02 and not skew_of(damaged, corner).met
+
+
+@pytest.mark.parametrize("point", [(4, 0), (0, 4), (4, 4), (6, 6)])
+def test_liberty_skew_ignores_a_point_outside_the_region(point):
+    corner = "slow_1p08V_125C"
+    for text in (lib_path(corner).read_text(), balanced(lib_path(corner).read_text())):
+        damaged = edit_table(text, "jlc_clkbuf_4", "cell_rise", lambda i, j, v: v * 1.5 if (i, j) == point else v)
+        assert damaged != text and skew_of(damaged, corner).value == skew_of(text, corner).value
+
+
+def test_liberty_skew_refuses_another_drives_axis():
+    text = lib_path("typ_1p20V_25C").read_text()
+    other = edit_block(text, "cell (jlc_clkbuf_4)", lambda b: b.replace(axis(spec.loads(4)), axis(spec.loads(2))))
+    with pytest.raises(JlcError, match="load axis"):
+        targets.liberty_skew(other, "jlc_clkbuf_4", 4)
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("key,tables", [("clkbuf_kit_delay", ("cell_rise", "cell_fall")),
+                                        ("clkbuf_kit_energy", ("rise_power", "fall_power"))])
+@pytest.mark.parametrize("ratio,met", [(1.09, True), (1.11, False)])
+def test_kit_ratio_just_past_its_limit(corner, key, tables, ratio, met):
+    """Our clkbuf_4 at the mid table point set to `ratio` x the kit's buf_4 on both edges."""
+    text, kit = lib_path(corner).read_text(), lp.kit_text(corner)
+    ka, kp = targets.buffer_arc(kit, "sg13g2_buf_4")
+    kit_tab = {**{k: ka[k] for k in ("cell_rise", "cell_fall")}, **{k: kp[k] for k in ("rise_power", "fall_power")}}
+    mid = targets.KIT_MID
+    damaged = text
+    for t in tables:
+        damaged = edit_table(damaged, "jlc_clkbuf_4", t,
+                             lambda i, j, v: kit_tab[t][2][i][j] * ratio if (i, j) == mid else v)
+    libs = {c: damaged if c == corner else lib_path(c).read_text() for c in LIB_CORNERS}
+    f = next(f for f in targets.kit_figures(libs) if f.key == key and f.item == "jlc_clkbuf_4" and f.corner == corner)
+    assert f.value == pytest.approx(ratio, abs=1e-5) and f.met == met
+    # the point is the kit's mid table point: slew index 3, load index 3 of the drive's axis
+    m = targets.kit_mid(damaged, "jlc_clkbuf_4", kit, "sg13g2_buf_4")
+    assert (m["kit"]["slew"], m["kit"]["load"]) == (spec.slews()[3], spec.cell_loads("clkbuf_4")[3])
+
+
+def block_text(ours: str, kit: str) -> str:
+    """reports/block.md with the rising-vs-falling edge row at every corner set to ours / kit (ps)."""
+    from jlc.block.report import CORNER_NAMES
+    text = targets.BLOCK.read_text()
+    for name in CORNER_NAMES.values():
+        text, n = re.subn(rf"^\| {re.escape(name)} \| rising vs falling clock edge at a sink.*$",
+                          f"| {name} | {targets.BLOCK_EDGE} | {ours} | {kit} |", text, flags=re.M)
+        assert n == 1
+    return text
+
+
+@pytest.mark.parametrize("ours,met", [("9.9", True), ("10.1", False)])
+def test_block_edge_ratio_just_past_its_limit(ours, met):
+    figs = targets.block_figures(block_text(ours, "10.0"))
+    assert sorted(f.corner for f in figs) == sorted(spec.used("block"))
+    assert all(f.value == pytest.approx(float(ours) / 10.0) and f.met == met for f in figs)
+    # the same report with its pipes escaped (as Markdown would have them) reads the same
+    escaped = block_text(ours, "10.0").replace("worst |difference|", "worst \\|difference\\|")
+    assert [f.value for f in targets.block_figures(escaped)] == [f.value for f in figs]
+
+
+def test_block_edge_reader_wants_both_corners():
+    text = "\n".join(l for l in targets.BLOCK.read_text().splitlines()
+                     if not (l.startswith("| slow") and "clock edge at a sink" in l))
+    with pytest.raises(JlcError, match="the target names"):
+        targets.block_figures(text)
 
 
 # ---- the list of unmet figures ----------------------------------------------------

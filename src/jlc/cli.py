@@ -6,6 +6,8 @@
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
   jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
+  jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
+                           duty-cycle distortion and highest passing rate; reports/matching.md
   jlc all                  views, signoff of every cell, array, char, report; CML draw, views, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
   jlc cml-draw [CELL ...]  draw the seven CML blocks, kit DRC, netgen and kit LVS, extracted swing
@@ -97,8 +99,6 @@ def _parallel(what: str, worker, args) -> int:
                   f"({time.monotonic() - t0:.0f} s)", flush=True)
             for f in res["failures"]:
                 print(f"    {f}", flush=True)
-            for f in res.get("target_misses", []):
-                print(f"    target missed: {f}", flush=True)
             failed += bool(res["failures"])
     return 1 if failed else 0
 
@@ -136,18 +136,65 @@ def cmd_report(args) -> int:
     return 0
 
 
-def cmd_tune(args) -> int:
-    """Size a clock buffer for equal rise and fall; store the sizes for the cells."""
+def _matching(job: tuple[str, str, str, str]) -> dict:
+    """Worker: one clock-buffer chain (buffer, side, load, corner); errors come back as data."""
+    from .char import dcd
+    t0 = time.monotonic()
+    try:
+        return {"job": job, "failures": [], **dcd.measure(*job), "seconds": time.monotonic() - t0}
+    except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
+        return {"job": job, "failures": [f"{type(e).__name__}: {e}"], "error": True}
+
+
+def cmd_matching(args) -> int:
+    """Every clock buffer's chain and its kit buf_N's (DCD at 1 GHz, highest passing rate;
+    light, nominal, heavy loads; typ and slow), in parallel: reports/matching.md."""
     import json
+    from .char import dcd
+    args.cells = dcd.buffers()
+    if not getattr(args, "drawn", False) and _parallel("draw", _draw, args) != 0:
+        return 1                # ours run the extracted netlists of the cells as drawn now
+    jobs, t0 = dcd.jobs(), time.monotonic()
+    n = min(args.jobs or nproc(), len(jobs))
+    print(f"matching: {len(jobs)} chain(s) on {n} process(es)", flush=True)
+    res, failed = {}, 0
+    with ProcessPoolExecutor(max_workers=n) as pool:
+        futures = [pool.submit(_matching, j) for j in jobs]
+        for done, fut in enumerate(as_completed(futures), 1):
+            r = fut.result()
+            name, side, load, corner = r["job"]
+            head = f"[{done}/{len(jobs)}] jlc_{name} {side} {load} {corner}:"
+            if r["failures"]:
+                failed += 1
+                print(f"{head} FAIL ({time.monotonic() - t0:.0f} s)\n    " + "\n    ".join(r["failures"]), flush=True)
+                continue
+            res[r["job"]] = r
+            print(f"{head} DCD {r['dcd']:+.3%} at {r['step'] * 1e12:g} ps ({r['dcd_half_step']:+.3%} at half "
+                  f"of it), highest rate {r['rate'] / 1e9:.4f} GHz ({r['seconds']:.0f} s; "
+                  f"{time.monotonic() - t0:.0f} s)", flush=True)
+    if failed:
+        return 1
+    write_atomic(paths.BUILD / "matching" / "results.json",
+                 json.dumps([{"job": list(k), **v} for k, v in res.items()], indent=1) + "\n")
+    print(f"wrote {write_atomic(dcd.REPORT, dcd.render(res)).relative_to(paths.ROOT)}")
+    print(f"matching: {time.monotonic() - t0:.0f} s on {n} process(es)")
+    return 0
+
+
+def cmd_tune(args) -> int:
+    """Size a clock buffer on the Liberty's bench; write its schematic (the sizes' one place)."""
+    from .cells import clkbuf
     from .char import tune
-    sizes = json.loads(tune.SIZES_FILE.read_text())
-    start = sizes[str(args.drive)]
+    if clkbuf.schematic_path(args.drive).exists():
+        start = list(clkbuf.sizes(args.drive))
+    else:           # fingers are counts
+        start = [int(v) if k in (0, 3) else v for k, v in enumerate(args.start or [])]
+    if not start:
+        print(f"jlc tune-clkbuf: no clkbuf_{args.drive}.spice yet: give --start F1 WN1 WP1 F2 WN2 WP2 LN1 LP1")
+        return 2
     best, res, history = tune.tune(args.drive, start, log=lambda m: print(m, flush=True))
-    sizes[str(args.drive)] = best
-    write_atomic(tune.SIZES_FILE, json.dumps(sizes) + "\n")
-    print(f"clkbuf_{args.drive}: sizes {best}, worst skew "
-          + ", ".join(f"{c} {res[c]['worst']:.2%}" for c in tune.CORNERS))
-    print("update the hand-written schematic to these sizes; LVS checks that it was")
+    path = write_atomic(clkbuf.schematic_path(args.drive), clkbuf.schematic_text(args.drive, tuple(best)))
+    print(f"clkbuf_{args.drive}: sizes {best}; {tune.summary(res, tune.kit_mid(args.drive))}; wrote {path}")
     return 0
 
 
@@ -294,6 +341,8 @@ def cmd_all(args) -> int:
     args.corners, args.compare = [], False
     rc |= cmd_char(args)
     rc |= cmd_report(args)
+    args.drawn = True           # every cell signed off (drawn) above
+    rc |= cmd_matching(args)
     # the CML blocks: sign-off and extracted function, their views, the measured table
     args.cells, args.schematic = [], False
     rc |= cmd_cml_draw(args)
@@ -317,13 +366,18 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("matching", help="clock-buffer chains' duty-cycle distortion beside the kit's: "
+                                        "reports/matching.md")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.set_defaults(fn=cmd_matching)
     p = sub.add_parser("char", help="characterize every cell and write the Liberty views")
     p.add_argument("corners", nargs="*", help="corners (default: all three)")
     p.add_argument("--compare", action="store_true",
                    help="compare the committed Liberty with a fresh characterization, write nothing")
     p.set_defaults(fn=cmd_char)
-    p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall")
-    p.add_argument("drive", type=int, choices=(2, 4, 8))
+    p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall (writes its schematic)")
+    p.add_argument("drive", type=int, choices=(2, 4, 8, 16))
+    p.add_argument("--start", type=float, nargs=8, help="first sizes of a buffer with no schematic yet")
     p.set_defaults(fn=cmd_tune)
     p = sub.add_parser("cml-size", help="size the CML cells by simulation of their schematics")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")

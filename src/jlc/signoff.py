@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import paths, spec
 from .cells.base import Cell
-from .char import delay, function, skew
+from .char import delay, function
 from .flow import klayout, magic, netgen
 from .views.cdl import cell_cdl
 
@@ -66,12 +66,6 @@ def check(cell: Cell, verilog: Path) -> dict:
         res["function"][c] = {"passed": f.passed, "vectors": f.vectors, "detail": f.detail}
     if cell.inputs == ["A"] and cell.outputs == ["Y"]:
         res["delay"] = {c: asdict(delay.inverter_delay(cell, c)) for c in FUNCTION_CORNERS}
-    if cell.name.startswith("clkbuf_"):
-        drive = spec.drive(cell.name)
-        res["skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure(cell, drive, c)]
-                       for c in FUNCTION_CORNERS}
-        res["kit_skew"] = {c: [asdict(p) | {"skew": p.skew} for p in skew.measure_kit(cell.kit_cell, drive, c)]
-                           for c in FUNCTION_CORNERS}
     return res
 
 
@@ -92,19 +86,11 @@ def passed(res: dict) -> list[str]:
     return bad
 
 
-def skew_misses(res: dict) -> list[str]:
-    """The clock buffers' 2 % rise/fall target: a design target reported beside sign-off
-    (reports/rowcells.md), not a sign-off rule: a miss is stated, never hidden."""
-    return [f"rise/fall skew {max(p['skew'] for p in pts):.2%} at {c} (target {skew.LIMIT:.0%})"
-            for c, pts in res.get("skew", {}).items() if max(p["skew"] for p in pts) > skew.LIMIT]
-
-
 def run_cell(cell: Cell, verilog: Path) -> dict:
     """Draw and check one cell (the unit of parallel work); store the results."""
     res = draw(cell)
     res.update(check(cell, verilog))
     res["failures"] = passed(res)
-    res["target_misses"] = skew_misses(res)
     out = results_file(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")

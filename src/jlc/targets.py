@@ -13,7 +13,14 @@ from . import JlcError, paths, spec
 
 ROWCELLS = paths.REPORTS / "rowcells.md"
 CML = paths.REPORTS / "cml.md"
+MATCHING = paths.REPORTS / "matching.md"
 UNMET = paths.REPORTS / "unmet.md"
+BLOCK = paths.REPORTS / "block.md"
+
+# The clock buffers' region (slew index 0..3 x load index 0..3 of the cell's own axes: where a
+# tree's buffers run, the light-load corner included) and the kit's mid table point (7 x 7).
+SKEW_REGION = (4, 4)
+KIT_MID = (3, 3)
 
 # What a report writes next to a figure that misses its target.
 MISS_MARKS = ("**missed**", "**NOT met**", "above target")
@@ -50,10 +57,21 @@ TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 TARGETS = {t.key: t for t in (
     Target("area", "row-cell area / the kit's nearest cell", "<=", {"*": 2.0}, "x",
            "jlc report", "reports/rowcells.md"),
-    Target("clkbuf_skew_bench", "clock-buffer rise/fall skew, extracted bench (linear ramp)", "<=",
-           {"*": 0.02}, "%", "jlc signoff clkbuf_N && jlc report", "reports/rowcells.md"),
-    Target("clkbuf_skew_liberty", "clock-buffer rise/fall skew in the committed Liberty (what STA reads)",
-           "<=", {"*": 0.02}, "%", "jlc char", "views/lib/jlc_sg13g2_<corner>.lib"),
+    Target("chain_dcd", "clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, "
+           "magnitude / period", "<=", {TYP: 0.005, SLOW: 0.005}, "%", "jlc matching", "reports/matching.md"),
+    Target("chain_dcd_vs_kit", "clock-buffer chain DCD magnitude: the kit's buf_N chain / ours", ">=",
+           {"*": 3.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("chain_rate", "clock-buffer chain highest passing rate: ours / the kit's buf_N chain", ">=",
+           {"*": 1.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("clkbuf_skew_liberty", "clock-buffer rise/fall skew in the committed Liberty (what STA reads), "
+           "slew index 0..3 x load index 0..3", "<=", {"*": 0.02}, "%", "jlc char",
+           "views/lib/jlc_sg13g2_<corner>.lib"),
+    Target("clkbuf_kit_delay", "clock-buffer delay (mean of rise and fall) / the kit's buf_N, at the kit's "
+           "mid table point", "<=", {"*": 1.10}, "x", "jlc char", "views/lib/jlc_sg13g2_<corner>.lib"),
+    Target("clkbuf_kit_energy", "clock-buffer internal energy per transition / the kit's buf_N, at the kit's "
+           "mid table point", "<=", {"*": 1.10}, "x", "jlc char", "views/lib/jlc_sg13g2_<corner>.lib"),
+    Target("block_clock_edge", "routed block: rising vs falling clock edge at a sink, worst absolute difference, "
+           "ours / the kit block's", "<=", {TYP: 1.00, SLOW: 1.00}, "x", "jlc block", "reports/block.md"),
     Target("cml_toggle", "CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf",
            ">=", {TYP: 10e9, SLOW: 7e9}, "GHz", "jlc cml-report", "reports/cml.md"),
     Target("cml_swing", "CML single-ended swing", ">=", {"*": 0.300}, "mV", "jlc cml-report", "reports/cml.md"),
@@ -102,16 +120,27 @@ class Figure:
 
 # ---- readers: the committed reports and views --------------------------------------
 
+def md_cells(line: str, n: int | None = None) -> list[str]:
+    """The cells of one table line; an escaped pipe (\\|) stays in its cell.  A row with more
+    cells than its header (n) has a bare pipe inside a cell: reports/block.md's quantity
+    column, "worst |difference| (ps)"; its first cell and its last n - 2 stay in place and
+    the surplus rejoins the second."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    if n is not None and n >= 2 and len(cells) > n:
+        cells = [cells[0], "|".join(cells[1:len(cells) - n + 2]), *cells[len(cells) - n + 2:]]
+    return [c.strip().replace("\\|", "|") for c in cells]
+
+
 def md_tables(text: str) -> list[list[dict]]:
     """Every Markdown table of `text`: its rows as {header: cell} dicts."""
     out, lines = [], text.splitlines()
     k = 0
     while k < len(lines) - 1:
         if lines[k].startswith("|") and re.match(r"^\|[-| :]+\|$", lines[k + 1].strip()):
-            head = [h.strip() for h in lines[k].strip().strip("|").split("|")]
+            head = md_cells(lines[k])
             rows, k = [], k + 2
             while k < len(lines) and lines[k].startswith("|"):
-                cells = [c.strip() for c in lines[k].strip().strip("|").split("|")]
+                cells = md_cells(lines[k], len(head))
                 rows.append(dict(zip(head, cells)))
                 k += 1
             out.append(rows)
@@ -139,37 +168,103 @@ def area_figures(text: str) -> list[Figure]:
             for r in table_with(text, "cell", "kit nearest", "ratio") if r["ratio"] not in ("-", "")]
 
 
-def bench_skew_figures(text: str) -> list[Figure]:
-    return [Figure("clkbuf_skew_bench", r["cell"], r["corner"], number(r["worst skew (ours)"]) / 100)
-            for r in table_with(text, "cell", "corner", "worst skew (ours)")]
+def buffer_arc(lib_text: str, cell: str) -> tuple[dict, dict]:
+    """(timing arc, A->X internal_power) of a one-input buffer in a Liberty text."""
+    from .views import libparse as lp
+    d = lp.cell_data(lib_text, cell)
+    if d is None or not d["arcs"] or not d["power"]:
+        raise JlcError(cell, "no timing arc or internal power in the Liberty")
+    return d["arcs"][0], d["power"][0]
 
 
 def liberty_skew(lib_text: str, cell: str, drive: int) -> float:
-    """Worst |cell_rise - cell_fall| / mean of a buffer's arc in a Liberty text, over the
-    middle of the table (the skew bench's points, read by bilinear lookup)."""
-    from .char import skew
-    from .views import libparse as lp
-    d = lp.cell_data(lib_text, cell)
-    if d is None or not d["arcs"]:
-        raise JlcError(cell, "no timing arc in the Liberty")
-    a = d["arcs"][0]
+    """Worst |cell_rise - cell_fall| / mean of a buffer's arc in a Liberty text over
+    SKEW_REGION: its table entries themselves (no interpolation).  The tables must be on the
+    cell's own load axis (the drive's), so the region is the one the issue names."""
+    a, _ = buffer_arc(lib_text, cell)
+    want = spec.loads(drive)[:SKEW_REGION[1]]
+    if a["cell_rise"][1][:SKEW_REGION[1]] != want or a["cell_fall"][1][:SKEW_REGION[1]] != want:
+        raise JlcError(cell, f"load axis {a['cell_rise'][1]} is not drive {drive}'s {spec.loads(drive)}")
     worst = 0.0
-    for s, c in skew.points(drive):
-        r, f = lp.lookup(a["cell_rise"], s * 1e9, c * 1e12), lp.lookup(a["cell_fall"], s * 1e9, c * 1e12)
-        worst = max(worst, abs(r - f) / ((r + f) / 2))
+    for i in range(SKEW_REGION[0]):
+        for j in range(SKEW_REGION[1]):
+            r, f = a["cell_rise"][2][i][j], a["cell_fall"][2][i][j]
+            worst = max(worst, abs(r - f) / ((r + f) / 2))
     return worst
 
 
-def liberty_skew_figures(libs: dict[str, str] | None = None) -> list[Figure]:
+def clkbufs() -> list:
+    """Every clock buffer of the library (any drive: clkbuf_16 too)."""
     from . import cells
+    return [c for c in cells.all_cells() if c.name.startswith("clkbuf_")]
+
+
+def liberty_skew_figures(libs: dict[str, str] | None = None) -> list[Figure]:
     from .views.liberty import lib_path
     out = []
-    for corner in spec.used("function"):
+    for corner in spec.used("liberty"):
         text = libs[corner] if libs else lib_path(corner).read_text()
-        for c in cells.all_cells():
-            if c.name.startswith("clkbuf_"):
-                out.append(Figure("clkbuf_skew_liberty", c.full_name, corner,
-                                  liberty_skew(text, c.full_name, spec.drive(c.name))))
+        for c in clkbufs():
+            out.append(Figure("clkbuf_skew_liberty", c.full_name, corner,
+                              liberty_skew(text, c.full_name, spec.drive(c.name))))
+    return out
+
+
+def kit_mid(lib_text: str, cell: str, kit_text: str, kit_cell: str) -> dict:
+    """Delay (mean of cell_rise and cell_fall, ns) and internal energy per transition (mean of
+    rise_power and fall_power, pJ) of ours and of the kit's cell at the kit's mid table point
+    KIT_MID, with their ratios.  The two tables must share the slew and load there."""
+    from .views import libparse as lp
+    i, j = KIT_MID
+    out = {}
+    for who, text, name in (("ours", lib_text, cell), ("kit", kit_text, kit_cell)):
+        a, p = buffer_arc(text, name)
+        s, c = a["cell_rise"][0][i], a["cell_rise"][1][j]
+        out[who] = {"slew": s, "load": c,
+                    "delay": (lp.lookup(a["cell_rise"], s, c) + lp.lookup(a["cell_fall"], s, c)) / 2,
+                    "energy": (lp.lookup(p["rise_power"], s, c) + lp.lookup(p["fall_power"], s, c)) / 2}
+    if (out["ours"]["slew"], out["ours"]["load"]) != (out["kit"]["slew"], out["kit"]["load"]):
+        raise JlcError(cell, f"mid table point {out['ours']['slew']} ns / {out['ours']['load']} pF is not "
+                             f"{kit_cell}'s {out['kit']['slew']} ns / {out['kit']['load']} pF")
+    for k in ("delay", "energy"):
+        out[k] = out["ours"][k] / out["kit"][k]
+    return out
+
+
+def kit_figures(libs: dict[str, str] | None = None, kits: dict[str, str] | None = None) -> list[Figure]:
+    from .views import libparse as lp
+    from .views.liberty import lib_path
+    out = []
+    for corner in spec.used("liberty"):
+        text = libs[corner] if libs else lib_path(corner).read_text()
+        kit = kits[corner] if kits else lp.kit_text(corner)
+        for c in clkbufs():
+            m = kit_mid(text, c.full_name, kit, c.kit_cell)
+            out += [Figure("clkbuf_kit_delay", c.full_name, corner, m["delay"]),
+                    Figure("clkbuf_kit_energy", c.full_name, corner, m["energy"])]
+    return out
+
+
+BLOCK_EDGE = "rising vs falling clock edge at a sink, worst |difference| (ps)"
+
+
+def ratio(ours: float, kit: float) -> float:
+    return ours / kit if kit else (0.0 if ours == 0 else float("inf"))
+
+
+def block_figures(text: str) -> list[Figure]:
+    """Ours over the kit block's rising-vs-falling edge difference at the sinks, per corner
+    of reports/block.md that the target names (typ and slow)."""
+    from .block.report import CORNER_NAMES
+    corner_of = {v: k for k, v in CORNER_NAMES.items()}
+    t = target("block_clock_edge")
+    out = [Figure("block_clock_edge", "jlc_block", corner_of[r["corner"]],
+                  ratio(number(r["jlc_sg13g2"]), number(r["sg13g2_stdcell"])))
+           for r in table_with(text, "corner", "quantity", "jlc_sg13g2", "sg13g2_stdcell")
+           if r["quantity"] == BLOCK_EDGE and corner_of.get(r["corner"]) in t.limits]
+    if sorted(f.corner for f in out) != sorted(t.limits):
+        raise JlcError(None, f"reports/block.md: {BLOCK_EDGE!r} at {[f.corner for f in out]}, "
+                             f"the target names {list(t.limits)}")
     return out
 
 
@@ -187,10 +282,29 @@ def cml_figures(text: str) -> list[Figure]:
     return out
 
 
+def matching_row(r: dict) -> list[Figure]:
+    """One row of reports/matching.md (a clock-buffer chain at one load and corner): our
+    |DCD| (fraction of the period), the kit's |DCD| over ours (its kit/ours column) and our
+    highest passing rate over the kit's; the item is the cell and the load."""
+    item, corner = f"{r['cell']} {r['load']}", r["corner"]
+    ours = abs(number(r["our DCD (%)"])) / 100
+    vs_kit = float("inf") if r["kit/ours"].startswith("inf") else number(r["kit/ours"])
+    rate = number(r["our highest rate (GHz)"]) / number(r["kit highest rate (GHz)"])
+    return [Figure("chain_dcd", item, corner, ours), Figure("chain_dcd_vs_kit", item, corner, vs_kit),
+            Figure("chain_rate", item, corner, rate)]
+
+
+def matching_figures(text: str) -> list[Figure]:
+    rows = table_with(text, "cell", "corner", "load", "our DCD (%)", "kit/ours", "our highest rate (GHz)",
+                      "kit highest rate (GHz)")
+    return [f for r in rows for f in matching_row(r)]
+
+
 def figures() -> list[Figure]:
     """Every stated figure, as the committed reports and views give it."""
     rc = ROWCELLS.read_text()
-    return [*area_figures(rc), *bench_skew_figures(rc), *liberty_skew_figures(), *cml_figures(CML.read_text())]
+    return [*area_figures(rc), *liberty_skew_figures(), *kit_figures(), *block_figures(BLOCK.read_text()),
+            *cml_figures(CML.read_text()), *matching_figures(MATCHING.read_text())]
 
 
 def unmet(figs: list[Figure] | None = None) -> list[Figure]:

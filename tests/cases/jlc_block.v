@@ -1,5 +1,5 @@
 // jlc_block: a small block that uses every row cell of jlc_sg13g2, written by hand.
-// Clock distribution: clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2; each leaf is gated by a
+// Clock distribution: clkbuf_16 -> clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2; each leaf is gated by a
 // nand2 (the clock sinks: u_gate*.A) and driven out by an inverter of a different size.
 // Datapath: parity of d[7:0] through static (xor2_1) and transmission-gate (xor2tg_1, and
 // xor2tgb_1 with its output inverter) XORs; xor2tg_1 passes X from its inputs (dont_use, its
@@ -15,12 +15,13 @@ module jlc_block (clk, en, d, s, gclk, par_n, all_n, any_n, aoi);
   output [3:0] gclk;
   output par_n, all_n, any_n, aoi;
 
-  wire ck_root, ck_l1_0, ck_l1_1, ck_0, ck_1, ck_2, ck_3;
+  wire ck_top, ck_root, ck_l1_0, ck_l1_1, ck_0, ck_1, ck_2, ck_3;
   wire gn_0, gn_1, gn_2, gn_3;
   wire x0, x1, x2, x3, p01, p23, par, hi, lo;
 
   // clock distribution
-  jlc_clkbuf_8 u_ck_root (.A(clk), .X(ck_root));
+  jlc_clkbuf_16 u_ck_top (.A(clk), .X(ck_top));
+  jlc_clkbuf_8 u_ck_root (.A(ck_top), .X(ck_root));
   jlc_clkbuf_4 u_ck_l1_0 (.A(ck_root), .X(ck_l1_0));
   jlc_clkbuf_4 u_ck_l1_1 (.A(ck_root), .X(ck_l1_1));
   jlc_clkbuf_2 u_ck_0 (.A(ck_l1_0), .X(ck_0));

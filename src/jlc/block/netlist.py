@@ -20,7 +20,8 @@ KIT_PINS = {"jlc_tiehi": ("sg13g2_tiehi", {"HI": "L_HI"}),
             "jlc_xor2tgb_1": ("sg13g2_xor2_1", {}),
             "jlc_clkbuf_2": ("sg13g2_buf_2", {}),
             "jlc_clkbuf_4": ("sg13g2_buf_4", {}),
-            "jlc_clkbuf_8": ("sg13g2_buf_8", {})}
+            "jlc_clkbuf_8": ("sg13g2_buf_8", {}),
+            "jlc_clkbuf_16": ("sg13g2_buf_16", {})}
 
 
 @dataclass

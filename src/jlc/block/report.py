@@ -30,7 +30,7 @@ def timing_rows(o: dict, k: dict, corner: str) -> list[str]:
     to, tk = o["timing"][corner], k["timing"][corner]
     rows = [("clock insertion delay, clk to the sinks, rising clk (ns)", "insertion_rise_ns", 3),
             ("clock insertion delay, clk to the sinks, falling clk (ns)", "insertion_fall_ns", 3),
-            ("rising vs falling clock edge at a sink, worst |difference| (ps)", "rise_fall_diff_ps", 1),
+            ("rising vs falling clock edge at a sink, worst \\|difference\\| (ps)", "rise_fall_diff_ps", 1),
             ("clock skew across the sinks, rising clk (ps)", "skew_rise_ps", 1),
             ("clock skew across the sinks, falling clk (ps)", "skew_fall_ps", 1),
             ("worst path: endpoint", "worst_endpoint", None),
@@ -53,7 +53,7 @@ def render(res: dict) -> str:
         "",
         f"The block ({_rel(NETLIST)}, constraints {_rel(SDC)}: {1e3 / b['clock_period']:g} MHz clock, "
         f"timing derates early {b['derate']['early']:g} / late {b['derate']['late']:g}) uses every row cell: a clock",
-        "distribution clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2 whose leaves are gated by nand2_1 cells (the",
+        "distribution clkbuf_16 -> clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2 whose leaves are gated by nand2_1 cells (the",
         f"clock sinks {', '.join(SINKS)}) and driven out by inv_1/2/4/8, a parity tree of xor2_1 and",
         "xor2tg_1/xor2tgb_1 with a mux2i_1, and a nand4_1/nor2_1/a21oi_1 tail whose constant inputs come from",
         "tiehi/tielo. OpenROAD adds the tap cells and fillers. xor2tg_1 (dont_use: X is passed from its",
@@ -73,7 +73,7 @@ def render(res: dict) -> str:
         "",
         "Tap policy: every logic cell carries its own taps and fillers carry none, so OpenROAD's",
         "fixed-pitch `tapcell` cannot serve (a pitch short enough for a 12-site filler run is too short",
-        f"for clkbuf_8's {cells.get('clkbuf_8').sites} sites). After detailed placement the flow",
+        f"for clkbuf_16's {cells.get('clkbuf_16').sites} sites). After detailed placement the flow",
         f"puts a jlc_tap after every {T.FILL_RUN_MAX} empty sites between tapped cells and on every row end",
         "placement left empty (at a row end the ring's side adds its height to the latch-up path: with",
         "12-site end runs the kit deck reported LU.d/LU.d1), then fills the rest with fill_4/2/1.",

@@ -9,7 +9,7 @@ REGISTRY = {
     "inv_1": ("inv", "build_1"), "inv_2": ("inv", "build_2"),
     "inv_4": ("inv", "build_4"), "inv_8": ("inv", "build_8"),
     "clkbuf_2": ("clkbuf", "build_2"), "clkbuf_4": ("clkbuf", "build_4"),
-    "clkbuf_8": ("clkbuf", "build_8"),
+    "clkbuf_8": ("clkbuf", "build_8"), "clkbuf_16": ("clkbuf", "build_16"),
     "nand2_1": ("nand", "build_2"), "nand4_1": ("nand", "build_4"),
     "nor2_1": ("nor2", "build"), "a21oi_1": ("a21oi", "build"),
     "mux2i_1": ("mux2i", "build"), "xor2tg_1": ("xor2tg", "build"),

@@ -35,6 +35,17 @@ class Mos:
     l: float
 
 
+def read_mos(schematic: Path) -> list[Mos]:
+    """The MOS devices of a schematic: drain, gate, source, W and L (um), in its order."""
+    out = []
+    for line in schematic.read_text().splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][0] in "Xx" and f[5].startswith("sg13_lv_"):
+            size = dict(re.findall(r"\b(\w+)=([\d.]+)u", line.lower()))
+            out.append(Mos(f[1], f[2], f[3], float(size["w"]), float(size["l"])))
+    return out
+
+
 @dataclass
 class Cell:
     name: str                      # short name, e.g. inv_1 -> jlc_inv_1
@@ -69,13 +80,7 @@ class Cell:
 
     def mos(self) -> list["Mos"]:
         """The MOS devices of the hand-written schematic (the one place their W/L are written)."""
-        out = []
-        for line in self.schematic.read_text().splitlines():
-            f = line.split()
-            if len(f) > 5 and f[0][0] in "Xx" and f[5].startswith("sg13_lv_"):
-                size = dict(re.findall(r"\b(\w+)=([\d.]+)u", line.lower()))
-                out.append(Mos(f[1], f[2], f[3], float(size["w"]), float(size["l"])))
-        return out
+        return read_mos(self.schematic)
 
     @property
     def pass_pins(self) -> list[str]:

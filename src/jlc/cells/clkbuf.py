@@ -1,30 +1,61 @@
-"""Clock buffers jlc_clkbuf_2/4/8: two inverter stages sized for EQUAL tpLH and tpHL.
+"""Clock buffers jlc_clkbuf_2/4/8/16: two inverter stages sized so that tpLH and tpHL stay
+equal over the region a clock tree runs in, at every corner.
 
-The widths of both stages and the stage-1 NMOS gate length were chosen by simulation
-on the extracted netlist (`jlc tune-clkbuf`) at typ and slow.  Widths alone could not
-hold 2 %: the ratio that centres stage 1's switching threshold (no input-slew term)
-leaves a rise/fall offset that only stage 2's ratio could cancel, at the price of a
-load term.  A longer stage-1 NMOS moves the threshold unlike a width does (its
-threshold voltage and its current change by different amounts), which frees the
-ratio to cancel the offset.
+The sizes are chosen by simulation on the extracted netlist with pre-driver-shaped input
+edges, the bench the Liberty uses (`jlc tune-clkbuf`, char/tune.py).  Three things set the
+skew: the stage-2 P/N ratio (the load term), the stage-1 switching threshold (the input-slew
+term: its NMOS and PMOS lengths move it unlike a width does, since L changes a device's
+threshold voltage and its current by different amounts) and how far the two stages' delays
+differ (the corner term: when the N/P strength ratio drifts with the corner, the drift of
+one stage cancels the other's only as far as their delays are equal).
+
+The schematic (clkbuf_N.spice) is the one place the sizes are written: the layout reads
+them from it, and `jlc tune-clkbuf` writes it.
 """
-import json
-from pathlib import Path
-
-from .base import POWER_PINS, Pin
+from .base import CELL_DIR, POWER_PINS, Pin, read_mos
 from .columns import C, G, V, column_cell
 
 WP = 1.44
-# drive -> fingers, per-finger widths and the stage-1 NMOS length
-# (f1, wn1, wp1, f2, wn2, wp2[, ln1]), written by the tuning
-SIZES_FILE = Path(__file__).with_name("clkbuf_sizes.json")
-SIZES = {int(k): tuple(v) for k, v in json.loads(SIZES_FILE.read_text()).items()}
+DRIVES = (2, 4, 8, 16)
 
 
-def columns(f1, wn1, wp1, f2, wn2, wp2, ln1=None):
+def schematic_path(drive: int):
+    return CELL_DIR / f"clkbuf_{drive}.spice"
+
+
+def sizes(drive: int) -> tuple:
+    """(f1, wn1, wp1, f2, wn2, wp2, ln1, lp1) read from the schematic: fingers and per-finger
+    widths of stage 1 (gate A) and stage 2 (gate n1), the stage-1 gate lengths (um)."""
+    mos = read_mos(schematic_path(drive))
+    stage = lambda g, rail: [m for m in mos if m.g == g and m.s == rail]
+    n1, p1, n2, p2 = stage("A", "VSS"), stage("A", "VDD"), stage("n1", "VSS"), stage("n1", "VDD")
+    for devs in (n1, p1, n2, p2):
+        if not devs or len({(m.w, m.l) for m in devs}) != 1:
+            raise ValueError(f"clkbuf_{drive}.spice: each stage's fingers must be alike")
+    if len(n1) != len(p1) or len(n2) != len(p2):
+        raise ValueError(f"clkbuf_{drive}.spice: as many NMOS as PMOS fingers in each stage")
+    return (len(n1), n1[0].w, p1[0].w, len(n2), n2[0].w, p2[0].w, n1[0].l, p1[0].l)
+
+
+def schematic_text(drive: int, s: tuple) -> str:
+    """The schematic of a clkbuf_N of sizes `s` (what `jlc tune-clkbuf` writes)."""
+    f1, wn1, wp1, f2, wn2, wp2, ln1, lp1 = s
+    letters = lambda n: [chr(ord("a") + k) if n > 1 else "" for k in range(n)]
+    lines = [f"* jlc_clkbuf_{drive} -- schematic (not derived from the layout; LVS holds the two together)",
+             f"* X = A: stage 1 ({f1} finger{'s' if f1 > 1 else ''}) A -> n1, stage 2 ({f2} fingers) n1 -> X.",
+             f"* Sizes chosen by simulation on the extracted netlist (jlc tune-clkbuf {drive}).",
+             f".subckt jlc_clkbuf_{drive} A X VDD VSS"]
+    for tag, n, d, g, wn, wp, ln, lp in (("1", f1, "n1", "A", wn1, wp1, ln1, lp1),
+                                          ("2", f2, "X", "n1", wn2, wp2, 0.13, 0.13)):
+        lines += [f"XMP{tag}{k} {d} {g} VDD VDD sg13_lv_pmos w={wp:g}u l={lp:g}u" for k in letters(n)]
+        lines += [f"XMN{tag}{k} {d} {g} VSS VSS sg13_lv_nmos w={wn:g}u l={ln:g}u" for k in letters(n)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def columns(f1, wn1, wp1, f2, wn2, wp2, ln1=None, lp1=None):
     cols = [C("VSS", "VDD")]
     for k in range(f1):
-        cols += [G("A", wn=wn1, wp=wp1, ln=ln1), C("n1") if k % 2 == 0 else C("VSS", "VDD")]
+        cols += [G("A", wn=wn1, wp=wp1, ln=ln1, lp=lp1), C("n1") if k % 2 == 0 else C("VSS", "VDD")]
     cols += [V("n1"), C("VSS", "VDD")]
     for k in range(f2):
         cols += [G("n1", wn=wn2, wp=wp2), C("X") if k % 2 == 0 else C("VSS", "VDD")]
@@ -32,9 +63,9 @@ def columns(f1, wn1, wp1, f2, wn2, wp2, ln1=None):
     return cols
 
 
-def clkbuf(drive: int, sizes=None):
-    f1, wn1, wp1, f2, wn2, wp2, *ln1 = sizes or SIZES[drive]
-    return column_cell(f"clkbuf_{drive}", columns(f1, wn1, wp1, f2, wn2, wp2, *ln1), max(wn1, wn2), WP,
+def clkbuf(drive: int, s: tuple | None = None):
+    f1, wn1, wp1, f2, wn2, wp2, ln1, lp1 = s or sizes(drive)
+    return column_cell(f"clkbuf_{drive}", columns(f1, wn1, wp1, f2, wn2, wp2, ln1, lp1), max(wn1, wn2), WP,
                        [Pin("A", "input"), Pin("X", "output"), *POWER_PINS], {"X": "A"},
                        f"Clock buffer, drive {drive}: {f1}+{f2} fingers sized for equal rise and fall.",
                        kit_cell=f"sg13g2_buf_{drive}")
@@ -43,3 +74,4 @@ def clkbuf(drive: int, sizes=None):
 def build_2(): return clkbuf(2)
 def build_4(): return clkbuf(4)
 def build_8(): return clkbuf(8)
+def build_16(): return clkbuf(16)

@@ -214,16 +214,20 @@ def slew_errors(name: str, loads: list[float], points: dict[tuple[int, int], Poi
 
 
 def sweep(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str, out: str | None,
-          curve: list, work: Path, name: str, memo: dict | None = None) -> list[Sweep]:
+          curve: list, work: Path, name: str, memo: dict | None = None,
+          region: tuple[int, int] | None = None) -> list[Sweep]:
     """One input edge over the table in each state of the other inputs (`sides`), every point
     at its index slew (or an error naming it).  out None: a quiet toggle, the first load only.
     `memo`: what the pin loaded the pre-driver with in the sweeps of this cell so far
     ((pin, edge) -> {(slew, load index): F}), the next sweep's first guess; one cell's
-    characterization passes one memo through, so its result depends on nothing run before."""
+    characterization passes one memo through, so its result depends on nothing run before.
+    `region` (slews, loads): only the table's first slews and loads (the clock buffers' sizing)."""
     memo = {} if memo is None else memo
     loads = spec.cell_loads(cell.name) if out else spec.cell_loads(cell.name)[:1]
+    n_slews, n_loads = region or (len(SLEWS), len(loads))
+    loads = loads[:n_loads]
     want = {(k, i, j): SLEWS[i] * 1e-9 for k in range(len(sides))
-            for i in range(len(SLEWS)) for j in range(len(loads))}
+            for i in range(n_slews) for j in range(len(loads))}
     # what the pin loaded the pre-driver with in an earlier sweep of it (or a guess)
     seen = memo.get((pin, in_rise), {})
     first = pin_load_guess(cell, pin)
@@ -309,7 +313,8 @@ def window_cap(p: Point, vdd: float) -> float:
 # ---------------------------------------------------------------- the cell
 
 def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Path | None = None,
-                     curve: list | None = None, memo: dict | None = None) -> Sweep:
+                     curve: list | None = None, memo: dict | None = None,
+                     region: tuple[int, int] | None = None) -> Sweep:
     """One arc and input edge over the table.  `work`: the run folder (default the cell's
     build/cells/<cell>/char); `curve`: the pre-driver calibration of this edge (default the
     cached one of waveform.calibrate)."""
@@ -317,7 +322,7 @@ def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Pat
         curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
     name = f"{arc.pin}_{arc.out}_{''.join(map(str, arc.side.values()))}_{'r' if in_rise else 'f'}_{corner}"
     return sweep(cell, arc.pin, [arc.side], in_rise, corner, arc.out, curve,
-                 work or paths.cell_dir(cell.full_name) / "char", name, memo)[0]
+                 work or paths.cell_dir(cell.full_name) / "char", name, memo, region)[0]
 
 
 def quiet_toggles(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str,

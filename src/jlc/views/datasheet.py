@@ -164,7 +164,45 @@ def page(cell, png: str | None) -> str:
                                  f"{r + f:.5f}{mark(r + f, ks)} | {f'{ks:.5f}' if ks is not None else '-'} |")
         lines.append("")
     lines += input_energy(ours[CORNERS[0]].get("input_power", []))
+    if cell.name.startswith("clkbuf_"):
+        lines += tree_range(cell)
     return "\n".join(lines)
+
+
+SKEW_LIMIT = 0.02          # the clock buffers' rise/fall skew target (src/jlc/targets.py)
+
+
+def skew_grid(lib_text: str, cell) -> list[list[float]]:
+    """|cell_rise - cell_fall| / mean at every table point of a buffer's arc."""
+    a = lp.cell_data(lib_text, cell.full_name)["arcs"][0]
+    r, f = a["cell_rise"][2], a["cell_fall"][2]
+    return [[abs(x - y) / ((x + y) / 2) for x, y in zip(rr, ff)] for rr, ff in zip(r, f)]
+
+
+def tree_range(cell) -> list[str]:
+    """Where a clock buffer's skew target holds: for each input slew, the largest load (and
+    fan-out of its own kind) up to which every table point meets it at every Liberty corner."""
+    from .. import targets
+    corners = spec.used("liberty")
+    grids = [skew_grid(lib_path(c).read_text(), cell) for c in corners]
+    worst = [[max(g[i][j] for g in grids) for j in range(len(grids[0][0]))] for i in range(len(grids[0]))]
+    slews, loads = spec.slews(), spec.cell_loads(cell.name)
+    cin = lp.cell_data(lib_path(corners[0]).read_text(), cell.full_name)["caps"]["A"]
+    lim = targets.limit("clkbuf_skew_liberty")
+    out = ["## Clock-tree use: where the rise/fall skew target holds", "",
+           f"Worst |tpLH - tpHL| / mean over {', '.join(corners)} at each table point (committed Liberty, "
+           f"extracted netlist, pre-driver-shaped input); target {lim:.0%}.  Fan-out: the load over this "
+           f"buffer's own input capacitance ({cin * 1e3:.2f} fF).", "",
+           "| input slew ns | " + " | ".join(f"{l * 1e3:g} fF" for l in loads) + " | target holds up to |",
+           "|---|" + "---|" * (len(loads) + 1)]
+    held = len(loads)
+    for i, s in enumerate(slews):
+        row = worst[i]
+        held = min(held, next((j for j, v in enumerate(row) if v > lim), len(loads)))
+        upto = (f"{loads[held - 1] * 1e3:g} fF (fan-out {loads[held - 1] / cin:.0f})" if held else "nowhere")
+        out.append(f"| {s} | " + " | ".join(f"{v:.1%}" for v in row) + f" | {upto} |")
+    return out + ["", "Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): "
+                  "reports/matching.md.", ""]
 
 
 def input_energy(entries: list[dict]) -> list[str]:

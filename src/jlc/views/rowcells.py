@@ -1,12 +1,11 @@
 """reports/rowcells.md: size, device count, ring overhead and the kit's nearest cell,
-plus the clock buffers' measured rise/fall skew.  Every number from a command here:
-cell data, the stored sign-off results, the kit's LEF."""
+plus the clock buffers' rise/fall skew, delay and energy against the kit's buffers.  Every
+number from a command here: cell data, the kit's LEF, the committed Liberty and the kit's."""
 from .. import cells, paths, spec, targets
 from .. import template as T
 from .common import write_atomic
 from .liberty import lib_path
-from ..char import skew
-from .report import kit_sizes, load
+from .report import kit_sizes
 
 LIMIT_X = targets.limit("area")   # at most this times the kit's nearest cell
 
@@ -47,26 +46,33 @@ def cell_table() -> list[str]:
 
 
 def skew_table() -> list[str]:
-    rows = ["| cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) "
-            "| tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |",
-            "|---|---|---|---|---|---|---|---|"]
-    libs = {}
-    for c in cells.all_cells():
-        r = load(c.full_name)
-        if not r or "skew" not in r:
-            continue
-        for corner, pts in r["skew"].items():
-            kit = r["kit_skew"][corner]
-            mid = len(pts) // 2
-            bench = max(p["skew"] for p in pts)
-            text = libs.setdefault(corner, lib_path(corner).read_text())
-            lib = targets.liberty_skew(text, c.full_name, spec.drive(c.name))
-            ok = bench <= skew.LIMIT and lib <= targets.limit("clkbuf_skew_liberty")
+    """Per clock buffer and Liberty corner: the worst rise/fall skew over the region (ours and
+    the kit's buf_N, each from its own Liberty), and delay and energy at the kit's mid table
+    point against the kit's; met or **missed** as the targets (src/jlc/targets.py) judge."""
+    from . import libparse as lp
+    mark = lambda ok: "met" if ok else "**missed**"
+    lim = {k: targets.limit(k) for k in ("clkbuf_skew_liberty", "clkbuf_kit_delay", "clkbuf_kit_energy")}
+    rows = [f"| cell | corner | worst skew, region (ours) | worst skew, region (kit) "
+            f"| skew <= {lim['clkbuf_skew_liberty']:.0%} | delay at mid point, ps (ours / kit) | delay ratio "
+            f"| delay <= {lim['clkbuf_kit_delay']:.2f}x | energy per transition at mid point, fJ (ours / kit) "
+            f"| energy ratio | energy <= {lim['clkbuf_kit_energy']:.2f}x |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in spec.used("liberty"):
+        text, kit = lib_path(corner).read_text(), lp.kit_text(corner)
+        for c in targets.clkbufs():
+            drive = spec.drive(c.name)
+            skew = targets.Figure("clkbuf_skew_liberty", c.full_name, corner,
+                                  targets.liberty_skew(text, c.full_name, drive))
+            kit_skew = targets.liberty_skew(kit, c.kit_cell, drive)
+            m = targets.kit_mid(text, c.full_name, kit, c.kit_cell)
+            delay = targets.Figure("clkbuf_kit_delay", c.full_name, corner, m["delay"])
+            energy = targets.Figure("clkbuf_kit_energy", c.full_name, corner, m["energy"])
             rows.append(
-                f"| {c.full_name} | {corner} | {bench:.2%} | {lib:.2%} | {'met' if ok else '**missed**'} | "
-                f"{max(p['skew'] for p in kit):.1%} ({c.kit_cell}) | "
-                f"{pts[mid]['tplh'] * 1e12:.1f} / {pts[mid]['tphl'] * 1e12:.1f} | "
-                f"{kit[mid]['tplh'] * 1e12:.1f} / {kit[mid]['tphl'] * 1e12:.1f} |")
+                f"| {c.full_name} | {corner} | {skew.value:.2%} | {kit_skew:.2%} ({c.kit_cell}) "
+                f"| {mark(skew.met)} | {m['ours']['delay'] * 1e3:.1f} / {m['kit']['delay'] * 1e3:.1f} "
+                f"| {delay.shown()} | {mark(delay.met)} "
+                f"| {m['ours']['energy'] * 1e3:.2f} / {m['kit']['energy'] * 1e3:.2f} | {energy.shown()} "
+                f"| {mark(energy.met)} |")
     return rows
 
 
@@ -127,13 +133,22 @@ def write():
              "Ring overhead = cell area / bounding box of the cell's own devices and routing (what the",
              "rings, rails, taps and template spacing add). Target: area at most 2.0x the kit's nearest cell.", "",
              *cell_table(), "",
-             "## Clock buffers: rise/fall skew", "",
-             "|tpLH - tpHL| / mean over the middle of the Liberty table: input slews 0.0966, 0.2130, "
-             "0.3294 ns (20-80 %, linear ramp), loads 0.0234, 0.0441, 0.0648 pF x drive/4; ours on the "
-             "extracted netlist with parasitic capacitances, the kit's buffer on its schematic netlist "
-             "(the kit ships no extracted one), same bench. The committed Liberty column: the same "
-             "points read from our Liberty tables (bilinear), whose inputs a real pre-driver shapes: "
-             "what STA sees. Target: 2 % on both.", "",
+             "## Clock buffers: rise/fall skew, delay and energy against the kit", "",
+             "From the committed Liberty (what STA reads) and the kit's own, per Liberty corner. "
+             f"Skew: the worst |cell_rise - cell_fall| / mean over the table entries of the region "
+             f"slew index 0..{targets.SKEW_REGION[0] - 1} x load index 0..{targets.SKEW_REGION[1] - 1} "
+             f"({', '.join(f'{s:g}' for s in spec.slews()[:targets.SKEW_REGION[0]])} ns x the cell's own "
+             f"first {targets.SKEW_REGION[1]} loads: where a tree's buffers run, the light-load corner "
+             "included); the kit's buf_N over the same region of its Liberty. Delay (mean of cell_rise and "
+             "cell_fall) and internal energy per transition (mean of rise_power and fall_power of A->X) at "
+             f"the kit's mid table point (slew index {targets.KIT_MID[0]}, load index {targets.KIT_MID[1]}, "
+             "the same slew and load on both: our axes are the kit's). Targets: skew at most "
+             f"{targets.limit('clkbuf_skew_liberty'):.0%}, delay and energy at most "
+             f"{targets.limit('clkbuf_kit_delay'):.2f}x / {targets.limit('clkbuf_kit_energy'):.2f}x the kit's "
+             "buf_N. Our Liberty's inputs are shaped by a pre-driver, "
+             "as in STA; tests/test_05_clkbuf.py checks its tpLH - tpHL over the region against an "
+             "independent bench (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the "
+             "extracted cell, the Liberty read at the slew the pin got).", "",
              *skew_table(), "",
              "## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)", "",
              f"Delays from the committed Liberty at {XOR_CORNER}, input slew {XOR_POINT[0]} ns, load "

@@ -1,0 +1,373 @@
+"""Duty-cycle distortion of a clock-buffer chain, ours (extracted) beside the kit's buf_N.
+
+A chain: an ideal 50 % clock (EDGE rise and fall) -> the kit's sg13g2_inv_4 schematic, which
+shapes the edge -> STAGES copies of the buffer under test -> one more copy as the last
+stage's load, so that all STAGES see the same load; every stage output (the extra copy's
+too) carries a wire capacitor of WIRE[load] x the drive.  Ours run their extracted netlists;
+the kit's buffers their schematic netlists (the kit ships no extracted one).
+
+Duty cycle: the time above 50 % VDD over one whole period, at the chain's input (after the
+shaping inverter) and at the last stage's output, over each of the MEASURED cycles after
+the settling ones; DCD = (high time out - high time in) / period, signed, their mean.
+A window of one period needs no alignment with the edges: in the periodic steady state it
+gives the duty cycle wherever it starts, and the measured cycles agreeing within SETTLED
+shows the chain has settled; where they do not, the settling (WARM cycles at F_NOM) is
+doubled, at most SETTLE_TRIES runs.  A chain that loses the clock reads about -50 % or +50 %.
+The step is fixed (STEP, tmax of the run) and every run a fixed count of cycles; the DCD
+at STEP / 2 must agree within STEP_AGREE, else the step is halved (at most STEP_HALVINGS
+times) and the report names the step its figure was run at.
+
+Highest passing rate.  A chain passes at a frequency f when, over the MEASURED cycles, its
+last output crosses 50 % VDD twice per cycle, falls below SWING x VDD in every low half
+cycle and rises above (1 - SWING) x VDD in every high one, and its |DCD| in each measured
+cycle stays below RATE_DCD of the period (the cycles settled, as above).  The rate is found
+by doubling from F_NOM (at most DOUBLINGS times) up to a failing rate, or halving down to a
+passing one where F_NOM fails, then BISECTIONS halvings of that bracket: counts, never
+seconds; the figure is the bracket's passing end.
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import JlcError, cells, paths, spec
+from ..flow import ngspice
+from .function import header, pex_netlist
+
+STAGES = 8
+F_NOM = 1e9                  # Hz: the rate the DCD is stated at
+EDGE = 20e-12                # s: the ideal clock's rise and fall, 0-100 %
+STEP = 1e-12                 # s: the transient's fixed maximum step
+WARM, MEASURED, TAIL = 2, 2, 1   # cycles at F_NOM: settling, measured, after (closes the last half cycle)
+WIRE = {"light": 0.0, "nominal": 5e-15, "heavy": 20e-15}    # F per unit of drive, each stage
+SWING = 0.10                 # a half cycle must reach within 10 % of its rail
+RATE_DCD = 0.10              # |DCD| below 10 % of the period
+DOUBLINGS, BISECTIONS = 5, 6
+SETTLED = 1e-4               # the measured cycles' DCD agree within 0.01 % of the period
+SETTLE_TRIES = 3             # settling WARM, 2 WARM, 4 WARM cycles, until they do
+STEP_AGREE = 5e-4            # DCD at a step and at half of it agree within 0.05 % of the period
+STEP_HALVINGS = 3            # else the step is halved, at most this many times
+KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SHAPER = "sg13g2_inv_4"      # .subckt sg13g2_inv_4 Y A VDD VSS
+
+
+@dataclass(frozen=True)
+class Chain:
+    name: str                # subcircuit
+    order: tuple             # its pin order
+    netlist: Path            # where the subcircuit is defined
+    drive: int
+
+
+@dataclass
+class Run:
+    freq: float
+    duty_in: list            # per measured cycle, fraction of the period
+    duty_out: list
+    swing_ok: bool           # every half cycle of the output reached its rail band
+    half_cycles: int         # output half cycles that started in the measured window
+    cycles: int = WARM       # settling cycles before the measured ones
+
+    @property
+    def dcds(self) -> list:
+        return [o - i for i, o in zip(self.duty_in, self.duty_out)]
+
+    @property
+    def dcd(self) -> float:
+        """(high time out - high time in) / period, signed, over the measured cycles."""
+        return sum(self.dcds) / len(self.dcds)
+
+    @property
+    def settled(self) -> bool:
+        return max(self.dcds) - min(self.dcds) <= SETTLED
+
+    @property
+    def passes(self) -> bool:
+        return (self.settled and self.swing_ok and self.half_cycles == 2 * MEASURED
+                and all(abs(d) < RATE_DCD for d in self.dcds))
+
+
+def buffers() -> list[str]:
+    """Every clock buffer of the library (whatever drives it holds now)."""
+    return [n for n in cells.NAMES if n.startswith("clkbuf_")]
+
+
+def ours(name: str) -> Chain:
+    c = cells.get(name)
+    return Chain(c.full_name, tuple(p.name for p in c.pins), pex_netlist(c), spec.drive(c.name))
+
+
+def kit(name: str) -> Chain:
+    """The kit's counterpart of our buffer `name`: its schematic netlist, its pin order."""
+    c = cells.get(name)
+    head = next((l for l in KIT_SPICE.read_text().splitlines()
+                 if l.lower().startswith(f".subckt {c.kit_cell} ")), None)
+    if head is None:
+        raise JlcError(c.full_name, f"kit cell {c.kit_cell} not in {KIT_SPICE}")
+    return Chain(c.kit_cell, tuple(head.split()[2:]), KIT_SPICE, spec.drive(c.name))
+
+
+def warm(freq: float) -> int:
+    """Settling cycles: WARM, and above F_NOM as many as fill WARM periods of F_NOM (the
+    chain's latency does not shrink with the period)."""
+    return max(WARM, math.ceil(WARM * freq / F_NOM - 1e-9))
+
+
+def wire(chain: Chain, load: str) -> float:
+    return WIRE[load] * chain.drive
+
+
+def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: float, cycles: int) -> str:
+    """The chain's deck: `cycles` settling cycles, MEASURED, TAIL; written from the cycle
+    before the measured ones on."""
+    period = 1 / freq
+    head, vdd = header(chain.netlist, corner)
+    if chain.netlist != KIT_SPICE:
+        head += f".include {KIT_SPICE}\n"
+    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VCLK clk 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+             f"XSH n0 clk VDD VSS {SHAPER}"]
+    for k in range(STAGES + 1):          # the last copy is the STAGES-th stage's load
+        nets = {"A": f"n{k}", "X": f"n{k + 1}"}
+        lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in chain.order)} {chain.name}")
+        if wire(chain, load):
+            lines.append(f"CW{k + 1} n{k + 1} 0 {wire(chain, load):.4e}")
+    t_end = (cycles + MEASURED + TAIL) * period
+    lines += [".control", "set noaskquit", "set wr_singlescale",
+              f"tran {step:.4e} {t_end:.6e} {(cycles - 1) * period:.6e} {step:.4e}",
+              f"wrdata {data.resolve()} v(n0) v(n{STAGES})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _read(path: Path) -> list[tuple[float, float, float]]:
+    rows = []
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if len(f) == 3:
+            rows.append((float(f[0]), float(f[1]), float(f[2])))
+    return rows
+
+
+def high_time(ts: list, vs: list, level: float, t0: float, t1: float) -> float:
+    """Time v spends above `level` within [t0, t1], v linear between samples."""
+    total = 0.0
+    for (ta, va), (tb, vb) in zip(zip(ts, vs), zip(ts[1:], vs[1:])):
+        a, b = max(ta, t0), min(tb, t1)
+        if b <= a:
+            continue
+        if va >= level and vb >= level:
+            total += b - a
+        elif va > level or vb > level:           # one crossing inside [ta, tb]
+            tc = ta + (level - va) / (vb - va) * (tb - ta)
+            lo, hi = (a, min(b, tc)) if va > level else (max(a, tc), b)
+            total += max(0.0, hi - lo)
+    return total
+
+
+def half_cycles(ts: list, vs: list, vdd: float, t0: float, t1: float) -> tuple[int, bool]:
+    """(half cycles starting at a 50 % crossing in [t0, t1) and ending at the next one,
+    every one of them reaching within SWING of its rail)."""
+    mid = vdd / 2
+    xs = [(ts[k], vs[k + 1] > vs[k]) for k in range(len(ts) - 1)
+          if (vs[k] - mid) * (vs[k + 1] - mid) < 0 or (vs[k] != mid and vs[k + 1] == mid)]
+    n, ok = 0, True
+    for (ta, rising), (tb, _) in zip(xs, xs[1:]):
+        if not t0 <= ta < t1:
+            continue
+        seg = [v for t, v in zip(ts, vs) if ta <= t <= tb]
+        n += 1
+        ok &= max(seg) > (1 - SWING) * vdd if rising else min(seg) < SWING * vdd
+    return n, ok
+
+
+def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Run:
+    """One transient run of the chain after `cycles` settling cycles; its duty cycles and swing."""
+    period, vdd = 1 / freq, spec.corner(corner).vdd
+    tag = f"{corner}_{load}_{freq / 1e6:.0f}MHz_w{cycles}" + ("" if step == STEP else f"_{step * 1e15:.0f}fs")
+    data = work / f"{tag}.txt"
+    ngspice.simulate_text(chain.name, deck(chain, load, corner, freq, data, step, cycles), work, tag)
+    rows = _read(data)
+    if not rows:
+        raise JlcError(chain.name, f"no waveform in {data}")
+    ts, vin, vout = (list(c) for c in zip(*rows))
+    t0 = cycles * period
+    win = [(t0 + k * period, t0 + (k + 1) * period) for k in range(MEASURED)]
+    duty_in = [high_time(ts, vin, vdd / 2, a, b) / period for a, b in win]
+    duty_out = [high_time(ts, vout, vdd / 2, a, b) / period for a, b in win]
+    n, ok = half_cycles(ts, vout, vdd, t0, t0 + MEASURED * period)
+    return Run(freq, duty_in, duty_out, ok, n, cycles)
+
+
+def simulate(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float = STEP) -> Run:
+    """The chain settled at `freq`: the first run whose measured cycles agree, its settling
+    doubled from warm(freq) at most SETTLE_TRIES times (the last run if none agrees)."""
+    for k in range(SETTLE_TRIES):
+        r = run_once(chain, load, corner, freq, work, step, warm(freq) * 2 ** k)
+        if r.settled:
+            break
+    return r
+
+
+def dcd_run(chain: Chain, load: str, corner: str, work: Path, step: float = STEP) -> Run:
+    """The chain's settled run at F_NOM (an unsettled chain is an error); its .dcd is the
+    figure.  A chain whose output no longer toggles has a DCD near -50 % or +50 %."""
+    r = simulate(chain, load, corner, F_NOM, work, step)
+    if not r.settled:
+        raise JlcError(chain.name, f"{load} {corner}: not settled after {r.cycles} cycles "
+                                   f"(DCD per cycle {', '.join(f'{d:+.4%}' for d in r.dcds)})")
+    return r
+
+
+def dcd(chain: Chain, load: str, corner: str, work: Path, step: float = STEP) -> float:
+    """The chain's DCD at F_NOM: fraction of the period, signed."""
+    return dcd_run(chain, load, corner, work, step).dcd
+
+
+def highest_rate(chain: Chain, load: str, corner: str, work: Path) -> float:
+    """The highest passing frequency (Hz): from F_NOM doubled up to a failing one (or halved
+    down to a passing one, if F_NOM fails), then the bracket bisected."""
+    ok = lambda f: simulate(chain, load, corner, f, work).passes
+    lo = hi = None
+    f = F_NOM
+    up = ok(f)
+    for _ in range(DOUBLINGS):
+        if up:
+            lo, f = f, 2 * f
+            if not ok(f):
+                hi = f
+                break
+        else:
+            hi, f = f, f / 2
+            if ok(f):
+                lo = f
+                break
+    if lo is None or hi is None:
+        raise JlcError(chain.name, f"{load} {corner}: no failing and passing rate within "
+                                   f"{DOUBLINGS} doublings of {F_NOM / 1e9:g} GHz (last {f / 1e9:g} GHz)")
+    for _ in range(BISECTIONS):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if ok(mid) else (lo, mid)
+    return lo
+
+
+def work_dir(chain: Chain, load: str, corner: str) -> Path:
+    """One folder per chain (under the build folder)."""
+    return paths.BUILD / "matching" / chain.name / f"{corner}_{load}"
+
+
+def converged(chain: Chain, load: str, corner: str, work: Path) -> dict:
+    """{"dcd", "step", "cycles", "dcd_half_step"}: the DCD at STEP, or at the first step
+    halved from it whose own half agrees within STEP_AGREE (at most STEP_HALVINGS halvings),
+    the settling cycles of that run, and the DCD at half the step."""
+    step, d = STEP, dcd_run(chain, load, corner, work)
+    for _ in range(STEP_HALVINGS + 1):
+        half = dcd_run(chain, load, corner, work, step / 2)
+        if abs(d.dcd - half.dcd) <= STEP_AGREE:
+            return {"dcd": d.dcd, "step": step, "cycles": d.cycles, "dcd_half_step": half.dcd}
+        gap, step, d = abs(d.dcd - half.dcd), step / 2, half
+    raise JlcError(chain.name, f"{load} {corner}: DCD at {step * 2e12:g} ps and {step * 1e12:g} ps "
+                               f"still {gap:.4%} of the period apart")
+
+
+def measure(name: str, side: str, load: str, corner: str, rate: bool = True) -> dict:
+    """One chain of our buffer `name` (side "ours") or its kit counterpart (side "kit"):
+    {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz}."""
+    chain = ours(name) if side == "ours" else kit(name)
+    work = work_dir(chain, load, corner)
+    out = converged(chain, load, corner, work)
+    if rate:
+        out["rate"] = highest_rate(chain, load, corner, work / "rate")
+    return out
+
+
+# ---- the rate's grid: the bracket the search ends on ---------------------------------
+
+def grid(rate: float) -> tuple[float, float]:
+    """(rate snapped to the search's grid, the grid step): the search ends on a bracket
+    [rate, rate + step] whose low end passes and high end fails (a report rounds the rate)."""
+    lo0 = F_NOM * 2.0 ** math.floor(math.log2(rate / F_NOM) + 1e-9)
+    step = lo0 / 2 ** BISECTIONS
+    return lo0 + round((rate - lo0) / step) * step, step
+
+
+# ---- reports/matching.md ---------------------------------------------------------------
+
+REPORT = paths.REPORTS / "matching.md"
+LOADS = tuple(WIRE)
+SIDES = ("ours", "kit")
+
+
+def jobs() -> list[tuple[str, str, str, str]]:
+    """Every chain: (buffer, side, load, corner)."""
+    return [(n, side, load, corner) for n in buffers() for corner in spec.used("matching")
+            for load in LOADS for side in SIDES]
+
+
+def load_label(name: str, load: str) -> str:
+    return f"{load} ({WIRE[load] * spec.drive(name) * 1e15:.0f} fF)"
+
+
+def ratio(kit_dcd: float, our_dcd: float) -> float:
+    return abs(kit_dcd) / abs(our_dcd) if our_dcd else math.inf
+
+
+HEAD = ("cell", "kit cell", "corner", "load", "our DCD (%)", "kit DCD (%)", "kit/ours", "step ours / kit (ps)",
+        "settling ours / kit (cycles)", "our highest rate (GHz)", "kit highest rate (GHz)", "targets")
+
+
+MISSED = {"chain_dcd": "DCD above target", "chain_dcd_vs_kit": "kit/ours below target",
+          "chain_rate": "rate below the kit's"}
+
+
+def row(name: str, load: str, corner: str, o: dict, k: dict) -> str:
+    """One table row; its verdict read back from the row as `jlc unmet` reads it."""
+    from .. import targets
+    c = cells.get(name)
+    r = dict(zip(HEAD, (c.full_name, c.kit_cell, corner, load_label(name, load), f"{o['dcd'] * 100:+.3f}",
+                        f"{k['dcd'] * 100:+.3f}", f"{ratio(k['dcd'], o['dcd']):.2f}x",
+                        f"{o['step'] * 1e12:g} / {k['step'] * 1e12:g}", f"{o['cycles']} / {k['cycles']}",
+                        f"{o['rate'] / 1e9:.4f}", f"{k['rate'] / 1e9:.4f}")))
+    miss = [MISSED[f.key] for f in targets.matching_row(r) if not f.met]
+    r["targets"] = "met" if not miss else "**missed**: " + "; ".join(miss)
+    return "| " + " | ".join(r[h] for h in HEAD) + " |"
+
+
+def render(res: dict) -> str:
+    """res: {(buffer, side, load, corner): measure()'s dict}."""
+    from .. import targets
+    step_worst = max(abs(r["dcd"] - r["dcd_half_step"]) for r in res.values())
+    lines = [
+        "# Clock-buffer chains: duty-cycle distortion (generated by `jlc matching`)", "",
+        f"An ideal 50 % clock with {EDGE * 1e12:.0f} ps edges, shaped by the kit's {SHAPER} (schematic), "
+        f"drives {STAGES} stages of one buffer; a {STAGES + 1}th copy loads the last stage, so every stage "
+        "sees the same load. Every stage output carries a wire capacitor: light 0, nominal 5 fF x N, "
+        "heavy 20 fF x N (N the drive). Ours: the extracted netlists (`jlc draw`, Magic with parasitic "
+        "capacitances). The kit's buf_N: its schematic netlists (`libs.ref/sg13g2_stdcell/spice`), "
+        "because the kit ships no extracted netlist. Source: `src/jlc/char/dcd.py`; command: `jlc matching`.",
+        "",
+        f"DCD = (high time at the {STAGES}th output - high time at the chain input) / period at 50 % VDD "
+        f"and {F_NOM / 1e9:g} GHz, signed (negative: the output's high phase is shorter), the mean of "
+        f"cycles {WARM + 1}..{WARM + MEASURED} of the run, each over one whole period; the {WARM} settling "
+        f"cycles before them are doubled, at most {SETTLE_TRIES - 1} times, until the measured cycles agree "
+        f"within {SETTLED * 100:g} % of the period (the settling column names the count). A chain that loses the clock reads about -50 % "
+        f"(stuck low) or +50 %. Fixed step {STEP * 1e12:g} ps, halved (at most {STEP_HALVINGS} times) until "
+        f"the DCD at half the step agrees within {STEP_AGREE * 100:g} % of the period; the step column names "
+        f"the one each figure was run at (the worst disagreement with its half: {step_worst * 100:.4f} %).",
+        "",
+        f"Highest passing rate: a chain passes at f when, over the {MEASURED} measured cycles (settled), "
+        f"its {STAGES}th output crosses 50 % VDD twice per cycle, falls below {SWING * 100:g} % of VDD in "
+        f"every low half cycle and rises above {(1 - SWING) * 100:g} % in every high one, and its |DCD| "
+        f"stays below {RATE_DCD * 100:g} % of the period in each cycle. Found by doubling from "
+        f"{F_NOM / 1e9:g} GHz up to a failing rate (halving down to a passing one where {F_NOM / 1e9:g} GHz "
+        f"fails: a rate below {F_NOM / 1e9:g} GHz), then {BISECTIONS} bisections of that bracket: the rate "
+        f"shown passes, one grid step (the bracket / {2 ** BISECTIONS}) above it fails. Above "
+        f"{F_NOM / 1e9:g} GHz the settling starts as long as {WARM} periods of {F_NOM / 1e9:g} GHz.",
+        "",
+        f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= "
+        f"{targets.limit('chain_dcd', spec.used('matching')[0]) * 100:g} % of the period; kit |DCD| / our "
+        f"|DCD| >= {targets.limit('chain_dcd_vs_kit'):g}x; our highest rate / the kit's >= "
+        f"{targets.limit('chain_rate'):g}x.",
+        "",
+        "| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
+    lines += [row(name, load, corner, res[(name, "ours", load, corner)], res[(name, "kit", load, corner)])
+              for name in buffers() for corner in spec.used("matching") for load in LOADS]
+    return "\n".join(lines) + "\n"

@@ -24,7 +24,8 @@ empty HOME. `JLC_CI_STAGES="install venv tools"` runs some stages alone. Both ru
 cores `nproc` gives. The Python packages (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in
 the repo; the EDA tools and the kit are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
 one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
-`jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation) and
+`jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation),
+`jlc matching` (`make matching`: 8-stage chains of each clock buffer, extracted, beside the kit's buf_N: duty-cycle distortion and highest passing rate at typ and slow, `reports/matching.md`) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
 `jlc cml-draw` (draws the seven CML blocks: Magic and kit DRC, netgen and kit LVS, extracted function
 and swing at typ and slow), `jlc cml-views` (their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef,

@@ -28,18 +28,21 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_fill_2 | 2 | 4.84 | 0 | n/a | sg13g2_fill_2 | 3.63 | 1.33x |  |
 | jlc_fill_4 | 4 | 9.68 | 0 | n/a | sg13g2_fill_4 | 7.26 | 1.33x |  |
 
-## Clock buffers: rise/fall skew
+## Clock buffers: rise/fall skew, delay and energy against the kit
 
-|tpLH - tpHL| / mean over the middle of the Liberty table: input slews 0.0966, 0.2130, 0.3294 ns (20-80 %, linear ramp), loads 0.0234, 0.0441, 0.0648 pF x drive/4; ours on the extracted netlist with parasitic capacitances, the kit's buffer on its schematic netlist (the kit ships no extracted one), same bench. The committed Liberty column: the same points read from our Liberty tables (bilinear), whose inputs a real pre-driver shapes: what STA sees. Target: 2 % on both.
+From the committed Liberty (what STA reads) and the kit's own, per Liberty corner. Skew: the worst |cell_rise - cell_fall| / mean over the table entries of the region slew index 0..3 x load index 0..3 (0.0186, 0.0966, 0.174, 0.3294 ns x the cell's own first 4 loads: where a tree's buffers run, the light-load corner included); the kit's buf_N over the same region of its Liberty. Delay (mean of cell_rise and cell_fall) and internal energy per transition (mean of rise_power and fall_power of A->X) at the kit's mid table point (slew index 3, load index 3, the same slew and load on both: our axes are the kit's). Targets: skew at most 2%, delay and energy at most 1.10x / 1.10x the kit's buf_N. Our Liberty's inputs are shaped by a pre-driver, as in STA; tests/test_05_clkbuf.py checks its tpLH - tpHL over the region against an independent bench (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the extracted cell, the Liberty read at the slew the pin got).
 
-| cell | corner | worst skew (ours) | worst skew, committed Liberty | 2 % target | worst skew (kit) | tpLH / tpHL at mid point, ps (ours) | tpLH / tpHL at mid point, ps (kit) |
-|---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | typ_1p20V_25C | 0.81% | 1.53% | met | 3.8% (sg13g2_buf_2) | 163.5 / 163.6 | 154.2 / 155.4 |
-| jlc_clkbuf_2 | slow_1p08V_125C | 0.88% | 2.89% | **missed** | 3.9% (sg13g2_buf_2) | 225.1 / 224.1 | 210.5 / 212.9 |
-| jlc_clkbuf_4 | typ_1p20V_25C | 1.46% | 1.75% | met | 14.4% (sg13g2_buf_4) | 205.1 / 205.8 | 176.8 / 156.8 |
-| jlc_clkbuf_4 | slow_1p08V_125C | 1.09% | 3.25% | **missed** | 11.7% (sg13g2_buf_4) | 280.1 / 278.1 | 236.7 / 213.5 |
-| jlc_clkbuf_8 | typ_1p20V_25C | 1.14% | 2.01% | **missed** | 5.9% (sg13g2_buf_8) | 202.7 / 202.7 | 151.6 / 156.1 |
-| jlc_clkbuf_8 | slow_1p08V_125C | 1.35% | 3.45% | **missed** | 6.2% (sg13g2_buf_8) | 276.2 / 273.4 | 205.9 / 212.3 |
+| cell | corner | worst skew, region (ours) | worst skew, region (kit) | skew <= 2% | delay at mid point, ps (ours / kit) | delay ratio | delay <= 1.10x | energy per transition at mid point, fJ (ours / kit) | energy ratio | energy <= 1.10x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | typ_1p20V_25C | 3.71% | 11.70% (sg13g2_buf_2) | **missed** | 314.9 / 330.7 | 0.95x | met | 14.60 / 10.11 | 1.44x | **missed** |
+| jlc_clkbuf_4 | typ_1p20V_25C | 3.54% | 17.56% (sg13g2_buf_4) | **missed** | 378.7 / 355.0 | 1.07x | met | 25.04 / 18.96 | 1.32x | **missed** |
+| jlc_clkbuf_8 | typ_1p20V_25C | 4.20% | 12.06% (sg13g2_buf_8) | **missed** | 375.3 / 338.7 | 1.11x | **missed** | 48.76 / 38.61 | 1.26x | **missed** |
+| jlc_clkbuf_2 | slow_1p08V_125C | 4.08% | 8.41% (sg13g2_buf_2) | **missed** | 465.5 / 492.4 | 0.95x | met | 11.08 / 7.97 | 1.39x | **missed** |
+| jlc_clkbuf_4 | slow_1p08V_125C | 3.60% | 16.41% (sg13g2_buf_4) | **missed** | 548.4 / 522.5 | 1.05x | met | 19.73 / 15.07 | 1.31x | **missed** |
+| jlc_clkbuf_8 | slow_1p08V_125C | 3.72% | 10.74% (sg13g2_buf_8) | **missed** | 543.5 / 501.2 | 1.08x | met | 38.38 / 30.45 | 1.26x | **missed** |
+| jlc_clkbuf_2 | fast_1p32V_m40C | 2.69% | 9.15% (sg13g2_buf_2) | **missed** | 218.1 / 228.9 | 0.95x | met | 19.48 / 14.55 | 1.34x | **missed** |
+| jlc_clkbuf_4 | fast_1p32V_m40C | 3.68% | 23.89% (sg13g2_buf_4) | **missed** | 268.0 / 248.5 | 1.08x | met | 33.13 / 26.55 | 1.25x | **missed** |
+| jlc_clkbuf_8 | fast_1p32V_m40C | 4.15% | 8.23% (sg13g2_buf_8) | **missed** | 265.6 / 236.1 | 1.12x | **missed** | 66.42 / 55.49 | 1.20x | **missed** |
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
