@@ -98,3 +98,53 @@ def test_comparison_catches_a_swapped_edge_a_factor_2_and_a_3_percent_edge(tmp_p
         return i1, i2, [[v * k for v in row] for row in rows]
     for edge in ("cell_rise", "cell_fall"):                               # one edge 3 % slower
         assert mismatches(pts, skew.liberty_points({**arc, edge: scaled(arc[edge], 1.03)}, pts)), edge
+
+
+# ---- the sizing (src/jlc/char/tune.py) and the schematic it writes -----------------------
+
+@pytest.mark.parametrize("name", CLKBUFS)
+def test_schematic_is_what_the_tuner_writes_of_its_sizes(name):
+    """The schematic is the one place a buffer's sizes are: the layout reads them from it and
+    `jlc tune-clkbuf` writes it; reading and writing give the same devices back."""
+    from jlc.cells import clkbuf
+    from jlc.cells.base import read_mos
+    drive = spec.drive(name)
+    s = clkbuf.sizes(drive)
+    written = clkbuf.schematic_text(drive, s)
+    body = lambda t: [l for l in t.splitlines() if not l.startswith("*")]
+    assert body(written) == body(clkbuf.schematic_path(drive).read_text())
+    assert read_mos(clkbuf.schematic_path(drive)) == cells.get(name).mos()
+
+
+def test_sizes_refuse_unlike_fingers(tmp_path, monkeypatch):
+    from jlc.cells import clkbuf
+    text = clkbuf.schematic_text(4, (2, 0.6, 1.2, 4, 0.7, 1.3, 0.13, 0.14))
+    bad = text.replace("XMN2b X n1 VSS VSS sg13_lv_nmos w=0.7u", "XMN2b X n1 VSS VSS sg13_lv_nmos w=0.72u")
+    assert bad != text
+    (tmp_path / "clkbuf_4.spice").write_text(bad)
+    monkeypatch.setattr(clkbuf, "schematic_path", lambda d: tmp_path / f"clkbuf_{d}.spice")
+    with pytest.raises(ValueError, match="alike"):
+        clkbuf.sizes(4)
+
+
+def test_model_step_finds_the_minimax():
+    """The linear model's minimax: residuals x - 1 and 3 - x balance at x = 2 (worst 1); a
+    bound at 1.5 stops it there (worst 1.5); a delay penalty pulls it back."""
+    from jlc.char import tune
+    r0, J = [-1.0, 3.0], [[1.0], [-1.0]]
+    assert tune.solve(r0, J, -1.0, [0.0], [-5.0], [5.0])[0] == pytest.approx(2.0, abs=1e-3)
+    assert tune.solve(r0, J, -1.0, [0.0], [-5.0], [1.5])[0] == pytest.approx(1.5, abs=1e-3)
+    # delay over the margin by (x - 1.8) x 1: the penalty (1 / 0.02 per unit) keeps x <= 1.8
+    assert tune.solve(r0, J, -1.8, [1.0], [-5.0], [5.0])[0] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_score_is_the_worst_figure_over_its_limit():
+    from jlc.char import tune
+    lim = targets.limit("clkbuf_skew_liberty", TYP)
+    res = {c: {"signed": {"0,0": 0.5 * lim, "3,3": -0.99 * lim}, "delay": 1.0} for c in tune.CORNERS}
+    kit = {c: {"delay": 1.0} for c in tune.CORNERS}
+    assert tune.score(res, kit) == pytest.approx(0.99)
+    res[TYP]["dcd"] = {"light": -1.5 * targets.limit("chain_dcd", TYP)}
+    assert tune.score(res, kit) == pytest.approx(1.5)
+    res[TYP]["delay"] = tune.KIT_MARGIN + 0.01          # 1 % over: half the skew limit's units
+    assert tune.score(res, kit) == pytest.approx(1.5 + 0.5)

@@ -29,11 +29,11 @@ def percent(row: dict, column: str) -> float:
 
 def settled_dcd(chain, load: str, corner: str, work, row: dict, side: int) -> float:
     """The chain's DCD run once, at the step and settling the committed figure of ours
-    (side 0) or the kit's (1) was run at; that run must have settled."""
+    (side 0) or the kit's (1) was run at; that run must have settled (or lost the clock)."""
     step = float(row["step ours / kit (ps)"].split("/")[side]) * 1e-12
     cycles = int(row["settling ours / kit (cycles)"].split("/")[side])
     run = dcd.run_once(chain, load, corner, dcd.F_NOM, work, step, cycles)
-    assert run.settled, run.dcds
+    assert run.settled or run.lost, run.dcds
     return run.dcd
 
 

@@ -1,13 +1,20 @@
-"""Clock buffers jlc_clkbuf_2/4/8/16: two inverter stages sized so that tpLH and tpHL stay
-equal over the region a clock tree runs in, at every corner.
+"""Clock buffers jlc_clkbuf_2/4/8/16: two inverter stages whose tpLH and tpHL stay equal over
+the region a clock tree runs in (input slew index 0..3 x load index 0..3), at every corner.
 
-The sizes are chosen by simulation on the extracted netlist with pre-driver-shaped input
-edges, the bench the Liberty uses (`jlc tune-clkbuf`, char/tune.py).  Three things set the
-skew: the stage-2 P/N ratio (the load term), the stage-1 switching threshold (the input-slew
-term: its NMOS and PMOS lengths move it unlike a width does, since L changes a device's
-threshold voltage and its current by different amounts) and how far the two stages' delays
-differ (the corner term: when the N/P strength ratio drifts with the corner, the drift of
-one stage cancels the other's only as far as their delays are equal).
+Three terms set a buffer's skew, and each has its own cure:
+- the corner term: the N/P strength ratio drifts from corner to corner, and one stage's drift
+  cancels the other's only as far as the two stages' delays are equal.  Stage 1 has 3/4 of
+  stage 2's fingers (stage 2 has the drive's), so the stages' efforts are alike where a tree's
+  inner buffers run (light loads, fan-outs of a few), at the price of a larger input
+  capacitance than the kit's buf_N (whose stage 1 is a third of stage 2);
+- the input-slew term: how far stage 1's switching threshold sits from VDD / 2.  Stage 1's
+  NMOS is longer than the kit's minimum (0.15 um): a length moves a device's threshold voltage
+  and its current by different amounts, so it moves the switching threshold where a width
+  cannot without moving the rise/fall balance too;
+- the load term: stage 2's P/N ratio.
+The widths are found by simulation on the extracted netlist, on the Liberty's own bench and
+on chains of the buffer (`jlc tune-clkbuf`, char/tune.py); reports/rowcells.md and
+reports/matching.md hold what they give.
 
 The schematic (clkbuf_N.spice) is the one place the sizes are written: the layout reads
 them from it, and `jlc tune-clkbuf` writes it.

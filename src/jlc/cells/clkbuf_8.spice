@@ -1,20 +1,25 @@
-* jlc_clkbuf_8 -- hand-written schematic (not derived from the layout)
-* X = A: stage 1 (2 fingers) A -> n1, stage 2 (8 fingers) n1 -> X.
-* Widths and the stage-1 NMOS length (0.15 um) chosen by simulation for equal tpLH/tpHL
-* (jlc tune-clkbuf 8).
+* jlc_clkbuf_8 -- schematic (not derived from the layout; LVS holds the two together)
+* X = A: stage 1 (5 fingers) A -> n1, stage 2 (8 fingers) n1 -> X.
+* Sizes chosen by simulation on the extracted netlist (jlc tune-clkbuf 8).
 .subckt jlc_clkbuf_8 A X VDD VSS
-XMP1a n1 A VDD VDD sg13_lv_pmos w=1.28u l=0.13u
-XMP1b n1 A VDD VDD sg13_lv_pmos w=1.28u l=0.13u
-XMN1a n1 A VSS VSS sg13_lv_nmos w=0.66u l=0.15u
-XMN1b n1 A VSS VSS sg13_lv_nmos w=0.66u l=0.15u
-XMP2a X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2b X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2c X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2d X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2e X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2f X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2g X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-XMP2h X n1 VDD VDD sg13_lv_pmos w=1.34u l=0.13u
+XMP1a n1 A VDD VDD sg13_lv_pmos w=1.37u l=0.13u
+XMP1b n1 A VDD VDD sg13_lv_pmos w=1.37u l=0.13u
+XMP1c n1 A VDD VDD sg13_lv_pmos w=1.37u l=0.13u
+XMP1d n1 A VDD VDD sg13_lv_pmos w=1.37u l=0.13u
+XMP1e n1 A VDD VDD sg13_lv_pmos w=1.37u l=0.13u
+XMN1a n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.15u
+XMN1b n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.15u
+XMN1c n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.15u
+XMN1d n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.15u
+XMN1e n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.15u
+XMP2a X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2b X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2c X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2d X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2e X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2f X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2g X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
+XMP2h X n1 VDD VDD sg13_lv_pmos w=1.44u l=0.13u
 XMN2a X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 XMN2b X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u
 XMN2c X n1 VSS VSS sg13_lv_nmos w=0.78u l=0.13u

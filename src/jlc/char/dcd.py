@@ -10,17 +10,19 @@ Duty cycle: the time above 50 % VDD over one whole period, at the chain's input 
 shaping inverter) and at the last stage's output, over each of the MEASURED cycles after
 the settling ones; DCD = (high time out - high time in) / period, signed, their mean.
 A window of one period needs no alignment with the edges: in the periodic steady state it
-gives the duty cycle wherever it starts, and the measured cycles agreeing within SETTLED
-shows the chain has settled; where they do not, the settling (WARM cycles at F_NOM) is
-doubled, at most SETTLE_TRIES runs.  A chain that loses the clock reads about -50 % or +50 %.
+gives the duty cycle wherever it starts.  The chain has settled when its output crossed
+50 % before the measured cycles (its latency is over) and the measured cycles agree within
+SETTLED; else the settling (WARM cycles at F_NOM) is doubled, at most SETTLE_TRIES runs.  A
+chain whose output never crosses has lost the clock: it reads about -50 % or +50 %.
 The step is fixed (STEP, tmax of the run) and every run a fixed count of cycles; the DCD
 at STEP / 2 must agree within STEP_AGREE, else the step is halved (at most STEP_HALVINGS
 times) and the report names the step its figure was run at.
 
 Highest passing rate.  A chain passes at a frequency f when, over the MEASURED cycles, its
 last output crosses 50 % VDD twice per cycle, falls below SWING x VDD in every low half
-cycle and rises above (1 - SWING) x VDD in every high one, and its |DCD| in each measured
-cycle stays below RATE_DCD of the period (the cycles settled, as above).  The rate is found
+cycle and rises above (1 - SWING) x VDD in every high one (each half cycle that ends in
+them), and its |DCD| in each measured cycle stays below RATE_DCD of the period (the cycles
+settled, as above).  The rate is found
 by doubling from F_NOM (at most DOUBLINGS times) up to a failing rate, or halving down to a
 passing one where F_NOM fails, then BISECTIONS halvings of that bracket: counts, never
 seconds; the figure is the bracket's passing end.
@@ -37,13 +39,13 @@ STAGES = 8
 F_NOM = 1e9                  # Hz: the rate the DCD is stated at
 EDGE = 20e-12                # s: the ideal clock's rise and fall, 0-100 %
 STEP = 1e-12                 # s: the transient's fixed maximum step
-WARM, MEASURED, TAIL = 2, 2, 1   # cycles at F_NOM: settling, measured, after (closes the last half cycle)
+WARM, MEASURED = 1, 2        # cycles at F_NOM: settling (at least), measured; the run ends with them
 WIRE = {"light": 0.0, "nominal": 5e-15, "heavy": 20e-15}    # F per unit of drive, each stage
 SWING = 0.10                 # a half cycle must reach within 10 % of its rail
 RATE_DCD = 0.10              # |DCD| below 10 % of the period
 DOUBLINGS, BISECTIONS = 5, 6
 SETTLED = 1e-4               # the measured cycles' DCD agree within 0.01 % of the period
-SETTLE_TRIES = 3             # settling WARM, 2 WARM, 4 WARM cycles, until they do
+SETTLE_TRIES = 5             # settling WARM, 2 WARM, 4 WARM ... cycles, until they do
 STEP_AGREE = 5e-4            # DCD at a step and at half of it agree within 0.05 % of the period
 STEP_HALVINGS = 3            # else the step is halved, at most this many times
 KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -64,8 +66,11 @@ class Run:
     duty_in: list            # per measured cycle, fraction of the period
     duty_out: list
     swing_ok: bool           # every half cycle of the output reached its rail band
-    half_cycles: int         # output half cycles that started in the measured window
+    half_cycles: int         # output half cycles that ended in the measured cycles
     cycles: int = WARM       # settling cycles before the measured ones
+    toggled: bool = True     # the output crossed 50 % before the measured cycles (the chain's
+                             # latency is over)
+    crossings: int = 4       # the output's 50 % crossings in the written run
 
     @property
     def dcds(self) -> list:
@@ -78,7 +83,12 @@ class Run:
 
     @property
     def settled(self) -> bool:
-        return max(self.dcds) - min(self.dcds) <= SETTLED
+        return self.toggled and max(self.dcds) - min(self.dcds) <= SETTLED
+
+    @property
+    def lost(self) -> bool:
+        """The output never crossed 50 % in the written run: the chain lost the clock."""
+        return self.crossings == 0 and self.dcds[0] == self.dcds[-1]
 
     @property
     def passes(self) -> bool:
@@ -117,8 +127,8 @@ def wire(chain: Chain, load: str) -> float:
 
 
 def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: float, cycles: int) -> str:
-    """The chain's deck: `cycles` settling cycles, MEASURED, TAIL; written from the cycle
-    before the measured ones on."""
+    """The chain's deck: `cycles` settling cycles, then MEASURED; written from the cycle
+    before the measured ones on (where a half cycle ending in them may start)."""
     period = 1 / freq
     head, vdd = header(chain.netlist, corner)
     if chain.netlist != KIT_SPICE:
@@ -131,7 +141,7 @@ def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: fl
         lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in chain.order)} {chain.name}")
         if wire(chain, load):
             lines.append(f"CW{k + 1} n{k + 1} 0 {wire(chain, load):.4e}")
-    t_end = (cycles + MEASURED + TAIL) * period
+    t_end = (cycles + MEASURED) * period
     lines += [".control", "set noaskquit", "set wr_singlescale",
               f"tran {step:.4e} {t_end:.6e} {(cycles - 1) * period:.6e} {step:.4e}",
               f"wrdata {data.resolve()} v(n0) v(n{STAGES})", ".endc", ".end"]
@@ -163,15 +173,20 @@ def high_time(ts: list, vs: list, level: float, t0: float, t1: float) -> float:
     return total
 
 
-def half_cycles(ts: list, vs: list, vdd: float, t0: float, t1: float) -> tuple[int, bool]:
-    """(half cycles starting at a 50 % crossing in [t0, t1) and ending at the next one,
-    every one of them reaching within SWING of its rail)."""
+def crossings(ts: list, vs: list, vdd: float) -> list[tuple[float, bool]]:
+    """(time, rising) of every 50 % crossing (the sample before it)."""
     mid = vdd / 2
-    xs = [(ts[k], vs[k + 1] > vs[k]) for k in range(len(ts) - 1)
-          if (vs[k] - mid) * (vs[k + 1] - mid) < 0 or (vs[k] != mid and vs[k + 1] == mid)]
+    return [(ts[k], vs[k + 1] > vs[k]) for k in range(len(ts) - 1)
+            if (vs[k] - mid) * (vs[k + 1] - mid) < 0 or (vs[k] != mid and vs[k + 1] == mid)]
+
+
+def half_cycles(ts: list, vs: list, vdd: float, t0: float, t1: float) -> tuple[int, bool]:
+    """(half cycles from one 50 % crossing to the next that end in (t0, t1], every one of
+    them reaching within SWING of its rail)."""
+    xs = crossings(ts, vs, vdd)
     n, ok = 0, True
     for (ta, rising), (tb, _) in zip(xs, xs[1:]):
-        if not t0 <= ta < t1:
+        if not t0 < tb <= t1:
             continue
         seg = [v for t, v in zip(ts, vs) if ta <= t <= tb]
         n += 1
@@ -194,7 +209,8 @@ def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step
     duty_in = [high_time(ts, vin, vdd / 2, a, b) / period for a, b in win]
     duty_out = [high_time(ts, vout, vdd / 2, a, b) / period for a, b in win]
     n, ok = half_cycles(ts, vout, vdd, t0, t0 + MEASURED * period)
-    return Run(freq, duty_in, duty_out, ok, n, cycles)
+    xs = crossings(ts, vout, vdd)
+    return Run(freq, duty_in, duty_out, ok, n, cycles, any(t < t0 for t, _ in xs), len(xs))
 
 
 def simulate(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float = STEP) -> Run:
@@ -209,9 +225,10 @@ def simulate(chain: Chain, load: str, corner: str, freq: float, work: Path, step
 
 def dcd_run(chain: Chain, load: str, corner: str, work: Path, step: float = STEP) -> Run:
     """The chain's settled run at F_NOM (an unsettled chain is an error); its .dcd is the
-    figure.  A chain whose output no longer toggles has a DCD near -50 % or +50 %."""
+    figure.  A chain whose output never toggles, even after the longest settling, has lost
+    the clock: its DCD is near -50 % or +50 %."""
     r = simulate(chain, load, corner, F_NOM, work, step)
-    if not r.settled:
+    if not (r.settled or r.lost):
         raise JlcError(chain.name, f"{load} {corner}: not settled after {r.cycles} cycles "
                                    f"(DCD per cycle {', '.join(f'{d:+.4%}' for d in r.dcds)})")
     return r
@@ -297,9 +314,12 @@ SIDES = ("ours", "kit")
 
 
 def jobs() -> list[tuple[str, str, str, str]]:
-    """Every chain: (buffer, side, load, corner)."""
-    return [(n, side, load, corner) for n in buffers() for corner in spec.used("matching")
-            for load in LOADS for side in SIDES]
+    """Every chain: (buffer, side, load, corner), the longest first (ours, the larger drive,
+    the heavier load, the slower corner), so that a pool does not end on a long one alone."""
+    corners = spec.used("matching")
+    order = lambda j: (SIDES.index(j[1]), -spec.drive(j[0]), -LOADS.index(j[2]), -corners.index(j[3]))
+    return sorted(((n, side, load, corner) for n in buffers() for corner in spec.used("matching")
+                   for load in LOADS for side in SIDES), key=order)
 
 
 def load_label(name: str, load: str) -> str:
@@ -346,21 +366,24 @@ def render(res: dict) -> str:
         "",
         f"DCD = (high time at the {STAGES}th output - high time at the chain input) / period at 50 % VDD "
         f"and {F_NOM / 1e9:g} GHz, signed (negative: the output's high phase is shorter), the mean of "
-        f"cycles {WARM + 1}..{WARM + MEASURED} of the run, each over one whole period; the {WARM} settling "
-        f"cycles before them are doubled, at most {SETTLE_TRIES - 1} times, until the measured cycles agree "
-        f"within {SETTLED * 100:g} % of the period (the settling column names the count). A chain that loses the clock reads about -50 % "
-        f"(stuck low) or +50 %. Fixed step {STEP * 1e12:g} ps, halved (at most {STEP_HALVINGS} times) until "
-        f"the DCD at half the step agrees within {STEP_AGREE * 100:g} % of the period; the step column names "
-        f"the one each figure was run at (the worst disagreement with its half: {step_worst * 100:.4f} %).",
+        f"cycles {WARM + 1}..{WARM + MEASURED} of the run, each over one whole period; the settling before "
+        f"them ({WARM} cycle at first) is doubled, at most {SETTLE_TRIES - 1} times, until the output has "
+        f"crossed 50 % before them (the chain's latency is over) and they agree within {SETTLED * 100:g} % "
+        f"of the period (the settling column names the count). A chain whose output never crosses has "
+        f"lost the clock: it reads about -50 % (stuck low) or +50 %. Fixed step {STEP * 1e12:g} ps, halved "
+        f"(at most {STEP_HALVINGS} times) until the DCD at half the step agrees within {STEP_AGREE * 100:g} % "
+        f"of the period; the step column names the one each figure was run at (the worst disagreement "
+        f"with its half: {step_worst * 100:.4f} %).",
         "",
         f"Highest passing rate: a chain passes at f when, over the {MEASURED} measured cycles (settled), "
         f"its {STAGES}th output crosses 50 % VDD twice per cycle, falls below {SWING * 100:g} % of VDD in "
-        f"every low half cycle and rises above {(1 - SWING) * 100:g} % in every high one, and its |DCD| "
+        f"every low half cycle and rises above {(1 - SWING) * 100:g} % in every high one (each half cycle "
+        f"ending in them), and its |DCD| "
         f"stays below {RATE_DCD * 100:g} % of the period in each cycle. Found by doubling from "
         f"{F_NOM / 1e9:g} GHz up to a failing rate (halving down to a passing one where {F_NOM / 1e9:g} GHz "
         f"fails: a rate below {F_NOM / 1e9:g} GHz), then {BISECTIONS} bisections of that bracket: the rate "
-        f"shown passes, one grid step (the bracket / {2 ** BISECTIONS}) above it fails. Above "
-        f"{F_NOM / 1e9:g} GHz the settling starts as long as {WARM} periods of {F_NOM / 1e9:g} GHz.",
+        f"shown passes, one grid step (the bracket / {2 ** BISECTIONS}) above it fails. At any rate "
+        f"the settling starts at {WARM / F_NOM * 1e9:g} ns or more (whole cycles).",
         "",
         f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= "
         f"{targets.limit('chain_dcd', spec.used('matching')[0]) * 100:g} % of the period; kit |DCD| / our "

@@ -24,7 +24,7 @@ empty HOME. `JLC_CI_STAGES="install venv tools"` runs some stages alone. Both ru
 cores `nproc` gives. The Python packages (jinja2, klayout, pytest, pytest-xdist) go into `.venv/` in
 the repo; the EDA tools and the kit are used where they lie on the machine. The `jlc` command (in `.venv/bin`) does the same steps
 one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [--compare]`,
-`jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer by simulation),
+`jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer on the Liberty's bench and its chains; writes its schematic),
 `jlc matching` (`make matching`: 8-stage chains of each clock buffer, extracted, beside the kit's buf_N: duty-cycle distortion and highest passing rate at typ and slow, `reports/matching.md`) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
 `jlc cml-draw` (draws the seven CML blocks: Magic and kit DRC, netgen and kit LVS, extracted function
@@ -76,7 +76,7 @@ row cells at session start takes 7 s. The same `make test` on 8 cores: 11 min.
 | `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its hand-written `.spice` schematic |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
 | `src/jlc/flow/` | thin wrappers: magic, netgen, kit KLayout DRC/LVS (verdicts read from their reports), ngspice |
-| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay and skew benches, pre-driver calibration, Liberty characterization, clock-buffer sizing |
+| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the independent skew bench, pre-driver calibration, Liberty characterization, clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
 | `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
 | `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
 | `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins |
@@ -85,14 +85,15 @@ row cells at session start takes 7 s. The same `make test` on 8 cores: 11 min.
 | `src/jlc/block/` | `jlc block`: `flow.tcl` (OpenROAD on our rows, policy taps, fillers, routing, timing), DEF+GDS merge, checkers, `reports/block.md`; the block netlist and constraints in `tests/cases/`, its tests in `tests/test_08_block.py` |
 | `src/jlc/cml/` | CML blocks: hand-written schematics, benches (swing, tail, headroom, delay, bit rate, divide-by-two), `jlc cml-size`; `layout/` draws all seven (`jlc cml-draw`), `views.py` (`jlc cml-views`), `report.py` (`jlc cml-report`) |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
-| `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew |
+| `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew over the Liberty region, delay and energy beside the kit's buf_N |
+| `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion and highest rate, ours beside the kit's |
 | `reports/cml.md`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks; the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA) |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
 Library `jlc_sg13g2`, cells `jlc_<cell>`. Corners (as the kit names them): `typ_1p20V_25C`,
-`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells: inv_1/2/4/8, clkbuf_2/4/8, nand2_1, nand4_1, nor2_1, a21oi_1, xor2_1 (static, 12 T),
+`slow_1p08V_125C`, `fast_1p32V_m40C`. Cells: inv_1/2/4/8, clkbuf_2/4/8/16, nand2_1, nand4_1, nor2_1, a21oi_1, xor2_1 (static, 12 T),
 xor2tg_1 (transmission gate, 6 T; dont_use: X is passed from its inputs), xor2tgb_1 (transmission-gate
 XNOR and an output inverter, 8 T), mux2i_1 (transmission-gate inverting mux), tiehi, tielo, tap,
 fill_1/2/4 (all `jlc_`).
