@@ -359,7 +359,8 @@ def block_text(ours: str, kit: str) -> str:
     text = targets.BLOCK.read_text()
     for name in CORNER_NAMES.values():
         text, n = re.subn(rf"^\| {re.escape(name)} \| rising vs falling clock edge at a sink.*$",
-                          f"| {name} | {targets.BLOCK_EDGE} | {ours} | {kit} |", text, flags=re.M)
+                          f"| {name} | {targets.BLOCK_EDGE.replace('|', chr(92) + '|')} | {ours} | {kit} |",
+                          text, flags=re.M)
         assert n == 1
     return text
 
@@ -369,9 +370,6 @@ def test_block_edge_ratio_just_past_its_limit(ours, met):
     figs = targets.block_figures(block_text(ours, "10.0"))
     assert sorted(f.corner for f in figs) == sorted(spec.used("block"))
     assert all(f.value == pytest.approx(float(ours) / 10.0) and f.met == met for f in figs)
-    # the same report with its pipes escaped (as Markdown would have them) reads the same
-    escaped = block_text(ours, "10.0").replace("worst |difference|", "worst \\|difference\\|")
-    assert [f.value for f in targets.block_figures(escaped)] == [f.value for f in figs]
 
 
 def test_block_edge_reader_wants_both_corners():

@@ -120,15 +120,9 @@ class Figure:
 
 # ---- readers: the committed reports and views --------------------------------------
 
-def md_cells(line: str, n: int | None = None) -> list[str]:
-    """The cells of one table line; an escaped pipe (\\|) stays in its cell.  A row with more
-    cells than its header (n) has a bare pipe inside a cell: reports/block.md's quantity
-    column, "worst |difference| (ps)"; its first cell and its last n - 2 stay in place and
-    the surplus rejoins the second."""
-    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
-    if n is not None and n >= 2 and len(cells) > n:
-        cells = [cells[0], "|".join(cells[1:len(cells) - n + 2]), *cells[len(cells) - n + 2:]]
-    return [c.strip().replace("\\|", "|") for c in cells]
+def md_cells(line: str) -> list[str]:
+    """The cells of one table line; an escaped pipe (\\|) stays in its cell."""
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
 def md_tables(text: str) -> list[list[dict]]:
@@ -140,7 +134,7 @@ def md_tables(text: str) -> list[list[dict]]:
             head = md_cells(lines[k])
             rows, k = [], k + 2
             while k < len(lines) and lines[k].startswith("|"):
-                cells = md_cells(lines[k], len(head))
+                cells = md_cells(lines[k])
                 rows.append(dict(zip(head, cells)))
                 k += 1
             out.append(rows)

@@ -42,21 +42,27 @@ MMN7 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_2 A X VDD VSS
-MMP1 n1 A VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMN1 n1 A VSS VSS sg13_lv_nmos W=0.68u L=0.16u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.4u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.4u L=0.13u
-MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
-MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMP1a n1 A VDD VDD sg13_lv_pmos W=0.92u L=0.13u
+MMP1b n1 A VDD VDD sg13_lv_pmos W=0.92u L=0.13u
+MMN1a n1 A VSS VSS sg13_lv_nmos W=0.5u L=0.15u
+MMN1b n1 A VSS VSS sg13_lv_nmos W=0.5u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMN2a X n1 VSS VSS sg13_lv_nmos W=0.77u L=0.13u
+MMN2b X n1 VSS VSS sg13_lv_nmos W=0.77u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_4 A X VDD VSS
-MMP1 n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
-MMN1 n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
-MMP2c X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
-MMP2d X n1 VDD VDD sg13_lv_pmos W=1.36u L=0.13u
+MMP1a n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1b n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1c n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMN1a n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1b n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1c n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2c X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2d X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
 MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2c X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
@@ -64,18 +70,24 @@ MMN2d X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 .ENDS
 
 .SUBCKT jlc_clkbuf_8 A X VDD VSS
-MMP1a n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
-MMP1b n1 A VDD VDD sg13_lv_pmos W=1.28u L=0.13u
-MMN1a n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
-MMN1b n1 A VSS VSS sg13_lv_nmos W=0.66u L=0.15u
-MMP2a X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2b X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2c X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2d X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2e X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2f X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2g X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
-MMP2h X n1 VDD VDD sg13_lv_pmos W=1.34u L=0.13u
+MMP1a n1 A VDD VDD sg13_lv_pmos W=1.37u L=0.13u
+MMP1b n1 A VDD VDD sg13_lv_pmos W=1.37u L=0.13u
+MMP1c n1 A VDD VDD sg13_lv_pmos W=1.37u L=0.13u
+MMP1d n1 A VDD VDD sg13_lv_pmos W=1.37u L=0.13u
+MMP1e n1 A VDD VDD sg13_lv_pmos W=1.37u L=0.13u
+MMN1a n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.15u
+MMN1b n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.15u
+MMN1c n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.15u
+MMN1d n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.15u
+MMN1e n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2c X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2d X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2e X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2f X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2g X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2h X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
 MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2c X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
@@ -84,6 +96,65 @@ MMN2e X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2f X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2g X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 MMN2h X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+.ENDS
+
+.SUBCKT jlc_clkbuf_16 A X VDD VSS
+MMP1a n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1b n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1c n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1d n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1e n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1f n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1g n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1h n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1i n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1j n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1k n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMP1l n1 A VDD VDD sg13_lv_pmos W=1.3u L=0.13u
+MMN1a n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1b n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1c n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1d n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1e n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1f n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1g n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1h n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1i n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1j n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1k n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMN1l n1 A VSS VSS sg13_lv_nmos W=0.71u L=0.15u
+MMP2a X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2b X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2c X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2d X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2e X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2f X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2g X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2h X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2i X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2j X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2k X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2l X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2m X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2n X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2o X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMP2p X n1 VDD VDD sg13_lv_pmos W=1.44u L=0.13u
+MMN2a X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2b X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2c X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2d X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2e X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2f X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2g X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2h X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2i X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2j X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2k X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2l X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2m X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2n X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2o X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
+MMN2p X n1 VSS VSS sg13_lv_nmos W=0.78u L=0.13u
 .ENDS
 
 .SUBCKT jlc_nand2_1 A B Y VDD VSS

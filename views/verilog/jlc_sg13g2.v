@@ -84,7 +84,7 @@ module jlc_clkbuf_2 (A, X
   , VDD, VSS
 `endif
 );
-  // Clock buffer, drive 2: 1+2 fingers sized for equal rise and fall.
+  // Clock buffer, drive 2: 2+2 fingers sized for equal rise and fall.
   input A;
   output X;
 `ifdef USE_POWER_PINS
@@ -103,7 +103,7 @@ module jlc_clkbuf_4 (A, X
   , VDD, VSS
 `endif
 );
-  // Clock buffer, drive 4: 1+4 fingers sized for equal rise and fall.
+  // Clock buffer, drive 4: 3+4 fingers sized for equal rise and fall.
   input A;
   output X;
 `ifdef USE_POWER_PINS
@@ -122,7 +122,26 @@ module jlc_clkbuf_8 (A, X
   , VDD, VSS
 `endif
 );
-  // Clock buffer, drive 8: 2+8 fingers sized for equal rise and fall.
+  // Clock buffer, drive 8: 5+8 fingers sized for equal rise and fall.
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jlc_clkbuf_16 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  // Clock buffer, drive 16: 12+16 fingers sized for equal rise and fall.
   input A;
   output X;
 `ifdef USE_POWER_PINS

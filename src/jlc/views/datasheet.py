@@ -179,9 +179,21 @@ def skew_grid(lib_text: str, cell) -> list[list[float]]:
     return [[abs(x - y) / ((x + y) / 2) for x, y in zip(rr, ff)] for rr, ff in zip(r, f)]
 
 
+def held_ranges(row: list[float], lim: float) -> list[tuple[int, int]]:
+    """The runs of consecutive table points (first, last index) of `row` within `lim`."""
+    out, start = [], None
+    for j, v in enumerate(row + [lim + 1]):
+        if v <= lim and start is None:
+            start = j
+        elif v > lim and start is not None:
+            out.append((start, j - 1))
+            start = None
+    return out
+
+
 def tree_range(cell) -> list[str]:
-    """Where a clock buffer's skew target holds: for each input slew, the largest load (and
-    fan-out of its own kind) up to which every table point meets it at every Liberty corner."""
+    """Where a clock buffer's skew target holds: for each input slew, the loads (and fan-outs
+    of its own kind) at which every Liberty corner meets it."""
     from .. import targets
     corners = spec.used("liberty")
     grids = [skew_grid(lib_path(c).read_text(), cell) for c in corners]
@@ -189,18 +201,18 @@ def tree_range(cell) -> list[str]:
     slews, loads = spec.slews(), spec.cell_loads(cell.name)
     cin = lp.cell_data(lib_path(corners[0]).read_text(), cell.full_name)["caps"]["A"]
     lim = targets.limit("clkbuf_skew_liberty")
+    fo = lambda j: f"{loads[j] / cin:.1f}"
     out = ["## Clock-tree use: where the rise/fall skew target holds", "",
            f"Worst |tpLH - tpHL| / mean over {', '.join(corners)} at each table point (committed Liberty, "
            f"extracted netlist, pre-driver-shaped input); target {lim:.0%}.  Fan-out: the load over this "
            f"buffer's own input capacitance ({cin * 1e3:.2f} fF).", "",
-           "| input slew ns | " + " | ".join(f"{l * 1e3:g} fF" for l in loads) + " | target holds up to |",
+           "| input slew ns | " + " | ".join(f"{l * 1e3:g} fF" for l in loads) + " | target holds at (fan-out) |",
            "|---|" + "---|" * (len(loads) + 1)]
-    held = len(loads)
     for i, s in enumerate(slews):
-        row = worst[i]
-        held = min(held, next((j for j, v in enumerate(row) if v > lim), len(loads)))
-        upto = (f"{loads[held - 1] * 1e3:g} fF (fan-out {loads[held - 1] / cin:.0f})" if held else "nowhere")
-        out.append(f"| {s} | " + " | ".join(f"{v:.1%}" for v in row) + f" | {upto} |")
+        runs = held_ranges(worst[i], lim)
+        where = ", ".join(f"{loads[a] * 1e3:g} fF ({fo(a)})" if a == b else
+                          f"{loads[a] * 1e3:g}..{loads[b] * 1e3:g} fF ({fo(a)}..{fo(b)})" for a, b in runs)
+        out.append(f"| {s} | " + " | ".join(f"{v:.1%}" for v in worst[i]) + f" | {where or 'nowhere'} |")
     return out + ["", "Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): "
                   "reports/matching.md.", ""]
 

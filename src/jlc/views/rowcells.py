@@ -35,7 +35,9 @@ def cell_table() -> list[str]:
         kit, karea, ratio, note = c.kit_cell or "none", "-", "-", ""
         if c.kit_cell in kit_sizes():
             kw, kh = kit_sizes()[c.kit_cell]
-            karea, r = f"{kw * kh:.2f}", area / (kw * kh)
+            # rounded: 12 sites of ours are exactly twice the kit's buf_4 (29.0304 / 14.5152 um2),
+            # which binary floating point makes 2.0000000000000004
+            karea, r = f"{kw * kh:.2f}", round(area / (kw * kh), 9)
             ratio = f"{r:.2f}x"
             if r > LIMIT_X:
                 note = ("**missed**, above target: one site of rails and rings is a larger share of a one-site cell"

@@ -2,29 +2,35 @@
 
 An ideal 50 % clock with 20 ps edges, shaped by the kit's sg13g2_inv_4 (schematic), drives 8 stages of one buffer; a 9th copy loads the last stage, so every stage sees the same load. Every stage output carries a wire capacitor: light 0, nominal 5 fF x N, heavy 20 fF x N (N the drive). Ours: the extracted netlists (`jlc draw`, Magic with parasitic capacitances). The kit's buf_N: its schematic netlists (`libs.ref/sg13g2_stdcell/spice`), because the kit ships no extracted netlist. Source: `src/jlc/char/dcd.py`; command: `jlc matching`.
 
-DCD = (high time at the 8th output - high time at the chain input) / period at 50 % VDD and 1 GHz, signed (negative: the output's high phase is shorter), the mean of cycles 4..5 of the run, each over one whole period; the settling cycles 1..3 are doubled, at most 2 times, until the measured cycles agree within 0.01 % of the period. A chain that loses the clock reads about -50 % (stuck low) or +50 %. Fixed step 1 ps, halved (at most 3 times) until the DCD at half the step agrees within 0.05 % of the period; the step column names the one each figure was run at (the worst disagreement with its half: 0.0344 %).
+DCD = (high time at the 8th output - high time at the chain input) / period at 50 % VDD and 1 GHz, signed (negative: the output's high phase is shorter), the mean of cycles 2..3 of the run, each over one whole period; the settling before them (1 cycle at first) is doubled, at most 4 times, until the output has crossed 50 % before them (the chain's latency is over) and they agree within 0.01 % of the period (the settling column names the count). A chain whose output never crosses has lost the clock: it reads about -50 % (stuck low) or +50 %. Fixed step 1 ps, halved (at most 3 times) until the DCD at half the step agrees within 0.05 % of the period; the step column names the one each figure was run at (the worst disagreement with its half: 0.0184 %).
 
-Highest passing rate: a chain passes at f when, over the 2 measured cycles (settled), its 8th output crosses 50 % VDD twice per cycle, falls below 10 % of VDD in every low half cycle and rises above 90 % in every high one, and its |DCD| stays below 10 % of the period in each cycle. Found by doubling from 1 GHz up to a failing rate (halving down to a passing one where 1 GHz fails: a rate below 1 GHz), then 6 bisections of that bracket: the rate shown passes, one grid step (the bracket / 64) above it fails. Above 1 GHz the settling lasts as long as 3 periods of 1 GHz.
+Highest passing rate: a chain passes at f when, over the 2 measured cycles (settled), its 8th output crosses 50 % VDD twice per cycle, falls below 10 % of VDD in every low half cycle and rises above 90 % in every high one (each half cycle ending in them), and its |DCD| stays below 10 % of the period in each cycle. Found by doubling from 1 GHz up to a failing rate (halving down to a passing one where 1 GHz fails: a rate below 1 GHz), then 6 bisections of that bracket: the rate shown passes, one grid step (the bracket / 64) above it fails. At any rate the settling starts at 1 ns or more (whole cycles).
 
 Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= 0.5 % of the period; kit |DCD| / our |DCD| >= 3x; our highest rate / the kit's >= 1x.
 
-| cell | kit cell | corner | load | our DCD (%) | kit DCD (%) | kit/ours | step ours / kit (ps) | our highest rate (GHz) | kit highest rate (GHz) | targets |
-|---|---|---|---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | light (0 fF) | -1.011 | +3.400 | 3.36x | 1 / 1 | 4.4375 | 2.9062 | **missed**: DCD above target |
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | nominal (10 fF) | -1.831 | +0.417 | 0.23x | 1 / 1 | 3.1875 | 4.7500 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | heavy (40 fF) | -4.841 | -9.480 | 1.96x | 1 / 1 | 1.6406 | 1.0469 | **missed**: DCD above target; kit/ours below target |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | light (0 fF) | -4.311 | +3.538 | 0.82x | 1 / 1 | 2.0000 | 2.5000 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | nominal (10 fF) | -4.723 | -0.071 | 0.01x | 1 / 1 | 1.7188 | 3.0312 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | heavy (40 fF) | -7.486 | -15.196 | 2.03x | 1 / 1 | 1.0938 | 0.7812 | **missed**: DCD above target; kit/ours below target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | light (0 fF) | +0.528 | -7.346 | 13.90x | 1 / 1 | 2.9062 | 1.3594 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | nominal (20 fF) | -0.374 | -11.325 | 30.30x | 1 / 1 | 3.0312 | 0.8828 | met |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | heavy (80 fF) | -4.820 | -24.265 | 5.03x | 1 / 1 | 1.4531 | 0.4180 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | light (0 fF) | -4.357 | -13.956 | 3.20x | 1 / 1 | 1.5625 | 0.7109 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | nominal (20 fF) | -5.211 | -19.058 | 3.66x | 1 / 1 | 1.3594 | 0.5234 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | heavy (80 fF) | -22.523 | -49.838 | 2.21x | 0.5 / 1 | 0.8594 | 0.2852 | **missed**: DCD above target; kit/ours below target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | light (0 fF) | +0.134 | +4.997 | 37.42x | 1 / 1 | 3.3125 | 2.0000 | met |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | nominal (40 fF) | -0.977 | +2.296 | 2.35x | 1 / 1 | 2.6562 | 3.4688 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | heavy (160 fF) | -6.029 | -7.291 | 1.21x | 1 / 1 | 1.3594 | 1.3125 | **missed**: DCD above target; kit/ours below target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | light (0 fF) | -4.739 | +6.085 | 1.28x | 1 / 1 | 1.5625 | 1.6406 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | nominal (40 fF) | -5.917 | +2.909 | 0.49x | 1 / 1 | 1.3281 | 2.4062 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | heavy (160 fF) | -29.780 | -10.419 | 0.35x | 1 / 1 | 0.8125 | 0.9766 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
+| cell | kit cell | corner | load | our DCD (%) | kit DCD (%) | kit/ours | step ours / kit (ps) | settling ours / kit (cycles) | our highest rate (GHz) | kit highest rate (GHz) | targets |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | light (0 fF) | +0.553 | +3.400 | 6.15x | 1 / 1 | 1 / 1 | 5.9375 | 2.9062 | **missed**: DCD above target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | nominal (10 fF) | +0.228 | +0.417 | 1.82x | 1 / 1 | 1 / 1 | 4.3750 | 4.7500 | **missed**: kit/ours below target; rate below the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | heavy (40 fF) | -1.079 | -9.480 | 8.79x | 1 / 1 | 2 / 2 | 2.1562 | 1.0469 | **missed**: DCD above target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | light (0 fF) | -1.119 | +3.538 | 3.16x | 1 / 1 | 1 / 1 | 3.3125 | 2.5000 | **missed**: DCD above target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | nominal (10 fF) | -0.583 | -0.071 | 0.12x | 1 / 1 | 2 / 2 | 2.5625 | 3.0312 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | heavy (40 fF) | +0.136 | -15.192 | 111.40x | 1 / 1 | 2 / 2 | 1.4688 | 0.7812 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | light (0 fF) | +0.992 | -7.346 | 7.40x | 1 / 1 | 1 / 1 | 5.6250 | 1.3594 | **missed**: DCD above target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | nominal (20 fF) | +0.554 | -11.325 | 20.44x | 1 / 1 | 1 / 1 | 4.5000 | 0.8828 | **missed**: DCD above target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | heavy (80 fF) | -1.041 | -24.266 | 23.31x | 1 / 1 | 2 / 2 | 2.1562 | 0.4180 | **missed**: DCD above target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | light (0 fF) | +0.270 | -13.956 | 51.59x | 1 / 1 | 1 / 1 | 3.9062 | 0.7109 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | nominal (20 fF) | +0.642 | -19.058 | 29.71x | 1 / 1 | 2 / 2 | 2.8438 | 0.5234 | **missed**: DCD above target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | heavy (80 fF) | +1.025 | -49.838 | 48.63x | 1 / 1 | 2 / 2 | 1.5156 | 0.2852 | **missed**: DCD above target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | light (0 fF) | +0.924 | +4.997 | 5.40x | 1 / 1 | 1 / 1 | 5.8750 | 2.0000 | **missed**: DCD above target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | nominal (40 fF) | +0.522 | +2.296 | 4.40x | 1 / 1 | 1 / 1 | 4.2500 | 3.4688 | **missed**: DCD above target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | heavy (160 fF) | -1.168 | -7.291 | 6.24x | 1 / 1 | 2 / 2 | 2.1250 | 1.3125 | **missed**: DCD above target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | light (0 fF) | -0.003 | +6.085 | 1799.96x | 1 / 1 | 1 / 1 | 3.5000 | 1.6406 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | nominal (40 fF) | +0.405 | +2.909 | 7.18x | 1 / 1 | 2 / 2 | 2.6562 | 2.4062 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | heavy (160 fF) | +0.643 | -10.417 | 16.19x | 1 / 1 | 2 / 2 | 1.4688 | 0.9766 | **missed**: DCD above target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | light (0 fF) | +0.319 | +4.654 | 14.59x | 1 / 1 | 1 / 1 | 4.6250 | 2.1250 | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | nominal (80 fF) | -0.116 | +1.931 | 16.62x | 1 / 1 | 1 / 1 | 3.7188 | 3.8750 | **missed**: rate below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | heavy (320 fF) | -1.670 | -7.612 | 4.56x | 1 / 1 | 2 / 2 | 2.0000 | 1.2812 | **missed**: DCD above target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | light (0 fF) | -0.549 | +5.646 | 10.28x | 1 / 1 | 1 / 1 | 2.9375 | 1.7656 | **missed**: DCD above target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | nominal (80 fF) | -0.189 | +2.428 | 12.82x | 1 / 1 | 2 / 2 | 2.4375 | 2.6875 | **missed**: rate below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | heavy (320 fF) | +0.155 | -10.874 | 70.01x | 1 / 1 | 2 / 2 | 1.4219 | 0.9609 | met |

@@ -10,9 +10,10 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 | jlc_inv_2 | 5 | 12.10 | 4 | 1.42x | sg13g2_inv_2 | 7.26 | 1.67x |  |
 | jlc_inv_4 | 7 | 16.93 | 8 | 1.32x | sg13g2_inv_4 | 10.89 | 1.56x |  |
 | jlc_inv_8 | 11 | 26.61 | 16 | 1.25x | sg13g2_inv_8 | 18.14 | 1.47x |  |
-| jlc_clkbuf_2 | 8 | 19.35 | 6 | 1.30x | sg13g2_buf_2 | 9.07 | 2.13x | **missed**, above target |
-| jlc_clkbuf_4 | 10 | 24.19 | 10 | 1.26x | sg13g2_buf_4 | 14.52 | 1.67x |  |
-| jlc_clkbuf_8 | 16 | 38.71 | 20 | 1.21x | sg13g2_buf_8 | 23.59 | 1.64x |  |
+| jlc_clkbuf_2 | 9 | 21.77 | 8 | 1.28x | sg13g2_buf_2 | 9.07 | 2.40x | **missed**, above target |
+| jlc_clkbuf_4 | 12 | 29.03 | 14 | 1.24x | sg13g2_buf_4 | 14.52 | 2.00x |  |
+| jlc_clkbuf_8 | 19 | 45.96 | 26 | 1.20x | sg13g2_buf_8 | 23.59 | 1.95x |  |
+| jlc_clkbuf_16 | 35 | 84.67 | 56 | 1.17x | sg13g2_buf_16 | 45.36 | 1.87x |  |
 | jlc_nand2_1 | 5 | 12.10 | 4 | 1.42x | sg13g2_nand2_1 | 7.26 | 1.67x |  |
 | jlc_nand4_1 | 7 | 16.93 | 8 | 1.32x | sg13g2_nand4_1 | 10.89 | 1.56x |  |
 | jlc_nor2_1 | 5 | 12.10 | 4 | 1.42x | sg13g2_nor2_1 | 7.26 | 1.67x |  |
@@ -34,15 +35,18 @@ From the committed Liberty (what STA reads) and the kit's own, per Liberty corne
 
 | cell | corner | worst skew, region (ours) | worst skew, region (kit) | skew <= 2% | delay at mid point, ps (ours / kit) | delay ratio | delay <= 1.10x | energy per transition at mid point, fJ (ours / kit) | energy ratio | energy <= 1.10x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | typ_1p20V_25C | 3.71% | 11.70% (sg13g2_buf_2) | **missed** | 314.9 / 330.7 | 0.95x | met | 14.60 / 10.11 | 1.44x | **missed** |
-| jlc_clkbuf_4 | typ_1p20V_25C | 3.54% | 17.56% (sg13g2_buf_4) | **missed** | 378.7 / 355.0 | 1.07x | met | 25.04 / 18.96 | 1.32x | **missed** |
-| jlc_clkbuf_8 | typ_1p20V_25C | 4.20% | 12.06% (sg13g2_buf_8) | **missed** | 375.3 / 338.7 | 1.11x | **missed** | 48.76 / 38.61 | 1.26x | **missed** |
-| jlc_clkbuf_2 | slow_1p08V_125C | 4.08% | 8.41% (sg13g2_buf_2) | **missed** | 465.5 / 492.4 | 0.95x | met | 11.08 / 7.97 | 1.39x | **missed** |
-| jlc_clkbuf_4 | slow_1p08V_125C | 3.60% | 16.41% (sg13g2_buf_4) | **missed** | 548.4 / 522.5 | 1.05x | met | 19.73 / 15.07 | 1.31x | **missed** |
-| jlc_clkbuf_8 | slow_1p08V_125C | 3.72% | 10.74% (sg13g2_buf_8) | **missed** | 543.5 / 501.2 | 1.08x | met | 38.38 / 30.45 | 1.26x | **missed** |
-| jlc_clkbuf_2 | fast_1p32V_m40C | 2.69% | 9.15% (sg13g2_buf_2) | **missed** | 218.1 / 228.9 | 0.95x | met | 19.48 / 14.55 | 1.34x | **missed** |
-| jlc_clkbuf_4 | fast_1p32V_m40C | 3.68% | 23.89% (sg13g2_buf_4) | **missed** | 268.0 / 248.5 | 1.08x | met | 33.13 / 26.55 | 1.25x | **missed** |
-| jlc_clkbuf_8 | fast_1p32V_m40C | 4.15% | 8.23% (sg13g2_buf_8) | **missed** | 265.6 / 236.1 | 1.12x | **missed** | 66.42 / 55.49 | 1.20x | **missed** |
+| jlc_clkbuf_2 | typ_1p20V_25C | 1.38% | 11.70% (sg13g2_buf_2) | met | 293.9 / 330.7 | 0.89x | met | 15.69 / 10.11 | 1.55x | **missed** |
+| jlc_clkbuf_4 | typ_1p20V_25C | 2.71% | 17.56% (sg13g2_buf_4) | **missed** | 286.8 / 355.0 | 0.81x | met | 31.62 / 18.96 | 1.67x | **missed** |
+| jlc_clkbuf_8 | typ_1p20V_25C | 3.85% | 12.06% (sg13g2_buf_8) | **missed** | 292.7 / 338.7 | 0.86x | met | 59.46 / 38.61 | 1.54x | **missed** |
+| jlc_clkbuf_16 | typ_1p20V_25C | 2.68% | 12.01% (sg13g2_buf_16) | **missed** | 284.6 / 339.5 | 0.84x | met | 118.20 / 76.62 | 1.54x | **missed** |
+| jlc_clkbuf_2 | slow_1p08V_125C | 2.68% | 8.41% (sg13g2_buf_2) | **missed** | 438.0 / 492.4 | 0.89x | met | 11.58 / 7.97 | 1.45x | **missed** |
+| jlc_clkbuf_4 | slow_1p08V_125C | 2.91% | 16.41% (sg13g2_buf_4) | **missed** | 427.7 / 522.5 | 0.82x | met | 23.25 / 15.07 | 1.54x | **missed** |
+| jlc_clkbuf_8 | slow_1p08V_125C | 2.60% | 10.74% (sg13g2_buf_8) | **missed** | 434.7 / 501.2 | 0.87x | met | 45.10 / 30.45 | 1.48x | **missed** |
+| jlc_clkbuf_16 | slow_1p08V_125C | 2.92% | 10.82% (sg13g2_buf_16) | **missed** | 424.5 / 501.4 | 0.85x | met | 91.53 / 60.81 | 1.51x | **missed** |
+| jlc_clkbuf_2 | fast_1p32V_m40C | 2.38% | 9.15% (sg13g2_buf_2) | **missed** | 202.1 / 228.9 | 0.88x | met | 20.81 / 14.55 | 1.43x | **missed** |
+| jlc_clkbuf_4 | fast_1p32V_m40C | 1.97% | 23.89% (sg13g2_buf_4) | met | 197.8 / 248.5 | 0.80x | met | 42.72 / 26.55 | 1.61x | **missed** |
+| jlc_clkbuf_8 | fast_1p32V_m40C | 2.01% | 8.23% (sg13g2_buf_8) | **missed** | 202.1 / 236.1 | 0.86x | met | 82.22 / 55.49 | 1.48x | **missed** |
+| jlc_clkbuf_16 | fast_1p32V_m40C | 1.97% | 8.36% (sg13g2_buf_16) | met | 196.3 / 236.9 | 0.83x | met | 169.17 / 109.72 | 1.54x | **missed** |
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
