@@ -14,18 +14,16 @@ TYP = "typ_1p20V_25C"
 
 # tpLH - tpHL of the bench and of the Liberty (read at the slews the pin got) must agree within
 # the larger of TOL_S and TOL_REL x the bench's |tpLH - tpHL|.  Measured at the committed sizes
-# (clkbuf_2/4/8 x typ/slow/fast, 144 points): they agree within 1.58 ps (clkbuf_8 slow, at a
-# difference of 26.6 ps: 6 %); where the absolute term rules (|difference| < 7.5 ps) within
-# 1.13 ps (clkbuf_8 typ, slew index 0: 5.66 ps bench, 4.54 ps Liberty); no point used more than
-# 0.75 of its tolerance.  The residue is the shape of the two input edges (the kit inverter's
-# against our pre-driver's), largest where our clkbuf_8 loads the driver most.  The kit's buf_4
-# (schematic) against the kit's own Liberty, which was not made from that schematic: within
-# 2.9 ps, at most 0.54 of the tolerance.  What it catches (test below; over the nine runs of
-# ours, the worst point of the run where it shows least): a swapped edge (the bench's rising
-# input edge is slower than its falling one, so the differences are 7-48 ps at slew index >= 1
-# and flip sign: 9.9x the tolerance), a factor 2 on the difference (4.9x), every delay doubled,
-# and one edge 3 % slower over the table (2.7x, clkbuf_8 typ), a skew error of the size the
-# 2 % target judges.
+# (clkbuf_2/4/8/16 x typ/slow/fast, 192 points, the bench's drivers scaled with the pin's gate):
+# within 1.08 ps (clkbuf_8 typ, slew index 0, load index 3: 4.15 ps bench), no point using more
+# than 0.72 of its tolerance.  The residue is the shape of the two input edges (the kit
+# inverter's against our pre-driver's).  With one driver for every pin (no scaling) the
+# buffers' larger stage 1 slowed index 0 to 31 / 24 ps and the Liberty, read between its
+# 18.6 and 96.6 ps rows, missed by up to 1.8 ps: the bench must put its edges near the index.
+# The kit's buf_4 (schematic) against the kit's own Liberty, which was not made from that
+# schematic: within 2.9 ps, at most 0.55 of the tolerance.  What it catches (test below): a
+# swapped edge, a factor 2 on the difference, every delay doubled, and one edge 3 % slower
+# over the table, a skew error of the size the 2 % target judges.
 TOL_S = 1.5e-12
 TOL_REL = 0.20
 

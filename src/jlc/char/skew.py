@@ -3,8 +3,9 @@
 The Liberty (char/liberty.py) drives each point from parallel copies of our extracted
 pre-driver, tuned until the pin's 20-80 % slew is its index slew.  This bench shares none of
 that: the kit's own sg13g2_inv_4 schematic drives the buffer's A through a fixed capacitor
-(one per slew index and corner, CAPS below), its input a 30 ps step down and, later, up, so
-A gets a shaped rising edge and then a shaped falling one.  Every point of the skew region
+(one per slew index and corner, CAPS below; driver and capacitor scaled with the pin's gate
+width), its input a 30 ps step down and, later, up, so A gets a shaped rising edge and then
+a shaped falling one.  Every point of the skew region
 (targets.SKEW_REGION: slew index 0..3 x load index 0..3 of the cell's own axes) is its own
 copy (driver, capacitor, buffer, load) in ONE transient per cell and corner.  Measured per
 point: tpLH and tpHL (50 % of A to 50 % of X) and the 20-80 % slew A actually got on each
@@ -30,16 +31,32 @@ T_STEP = 30e-12                     # the driver's input step
 T_MAX = 2e-12                       # largest time step: tpLH - tpHL within 0.07 ps of a 0.5 ps step's
 
 # F on A per slew index (index 0..3 of spec.slews(): 0.0186, 0.0966, 0.174, 0.3294 ns), per
-# corner.  Chosen from a sweep of sg13g2_inv_4 driving the capacitor and jlc_clkbuf_4's pin:
-# the mean of its rising and falling 20-80 % slew is near the index slew (the rising edge is
-# ~1.3x the falling one, so each lands some 15 % off, and a larger pin slows both: clkbuf_8's
-# index-0 edges at slow are 26 / 20 ps).  The Liberty is read at the slew each edge measured,
-# never at the index; tests/test_05_clkbuf.py checks that the points span the region.
+# corner, for one driver and a pin of GATE_W_REF.  Chosen from a sweep of sg13g2_inv_4 driving
+# the capacitor and that pin: the mean of its rising and falling 20-80 % slew is near the index
+# slew (the rising edge is ~1.3x the falling one, so each lands some 15 % off).  The Liberty is
+# read at the slew each edge measured, never at the index; tests/test_05_clkbuf.py checks that
+# the points span the region.
 CAPS = {
     "typ_1p20V_25C": (12e-15, 102e-15, 191e-15, 370e-15),
     "slow_1p08V_125C": (5.5e-15, 61e-15, 117e-15, 229e-15),
     "fast_1p32V_m40C": (20e-15, 159e-15, 297e-15, 573e-15),
 }
+# A pin that loads the driver more gets as many more drivers and as much more capacitor (the
+# `m` of both): the edges then stay where the sweep put them.  The sweep's pin: 1.94 um of
+# gate (jlc_clkbuf_4 as it was then: one 0.66 / 1.28 um finger).
+GATE_W_REF = 1.94
+
+
+def kit_gate_width(kit_cell: str, pin: str) -> float:
+    """um of gate on `pin` in the kit cell's schematic netlist (w= in n or u)."""
+    body = KIT_SPICE.read_text().lower().split(f".subckt {kit_cell.lower()} ", 1)[1].split(".ends", 1)[0]
+    total = 0.0
+    for line in body.splitlines()[1:]:
+        f = line.split()
+        if len(f) > 5 and f[2] == pin.lower():
+            w = next(x for x in f if x.startswith("w="))[2:]
+            total += float(w[:-1]) * (1e-3 if w.endswith("n") else 1.0)
+    return total
 
 
 @dataclass
@@ -71,8 +88,10 @@ def measure(cell: Cell, drive: int, corner: str, work: Path | None = None,
     """Our buffer (its extracted netlist) over the region."""
     (a,), (x,) = cell.inputs, cell.outputs
     head, vdd = header(netlist or pex_netlist(cell), corner)
+    gate = sum(m.w for m in cell.mos() if m.g == a)
     return _bench(cell.full_name, [p.name for p in cell.pins], a, x, points(drive), corner,
-                  head + f".include {KIT_SPICE}\n", vdd, work or paths.cell_dir(cell.full_name) / "skew")
+                  head + f".include {KIT_SPICE}\n", vdd, work or paths.cell_dir(cell.full_name) / "skew",
+                  gate / GATE_W_REF)
 
 
 def measure_kit(kit_cell: str, drive: int, corner: str, work: Path | None = None) -> list[SkewPoint]:
@@ -81,10 +100,10 @@ def measure_kit(kit_cell: str, drive: int, corner: str, work: Path | None = None
     head_line = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {kit_cell.lower()} "))
     head, vdd = header(KIT_SPICE, corner)
     return _bench(kit_cell, head_line.split()[2:], "A", "X", points(drive), corner, head, vdd,
-                  work or paths.BUILD / "kit" / kit_cell / "skew")
+                  work or paths.BUILD / "kit" / kit_cell / "skew", kit_gate_width(kit_cell, "A") / GATE_W_REF)
 
 
-def _bench(name, order, a, x, pts, corner, head, vdd, work) -> list[SkewPoint]:
+def _bench(name, order, a, x, pts, corner, head, vdd, work, scale: float = 1.0) -> list[SkewPoint]:
     caps = CAPS.get(corner, ())
     if len(caps) < targets.SKEW_REGION[0]:
         raise JlcError(name, f"skew bench: no capacitor for every slew index of the region at {corner}")
@@ -94,7 +113,7 @@ def _bench(name, order, a, x, pts, corner, head, vdd, work) -> list[SkewPoint]:
              f"VIN in 0 PWL(0 {vdd} {T_RISE} {vdd} {T_RISE + T_STEP} 0 {T_FALL} 0 {T_FALL + T_STEP} {vdd})"]
     for k, (i, j, load) in enumerate(pts):
         nets = {a: f"a{k}", x: f"x{k}"}
-        lines += [f"XD{k} a{k} in vd 0 {KIT_DRIVER}", f"CD{k} a{k} 0 {caps[i]:.4g}",
+        lines += [f"XD{k} a{k} in vd 0 {KIT_DRIVER} m={scale:.3f}", f"CD{k} a{k} 0 {caps[i] * scale:.4g}",
                   f"X{k} {' '.join(nets.get(p, p) for p in order)} {name}", f"CL{k} x{k} 0 {load:.4g}",
                   f".meas tran lh{k} TRIG v(a{k}) VAL={mid} RISE=1 TARG v(x{k}) VAL={mid} RISE=1",
                   f".meas tran hl{k} TRIG v(a{k}) VAL={mid} FALL=1 TARG v(x{k}) VAL={mid} FALL=1",
