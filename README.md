@@ -39,22 +39,24 @@ re-simulated within 10 % at typ and slow; the seed is taken from the commit, `JL
 replays a run).
 
 ## CI time (measured: fresh clone, `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`)
-Budget: 60 minutes on 2 cores. Measured on 2 cores at commit 4c46f87 (issue 13), 45 min 30 s in all:
+Budget: 60 minutes on 2 cores. Measured on 2 cores at commit 4c60ef7 (issue 14), 54 min 38 s in all
+(the first 20 minutes beside another CI run on the other six cores of the machine):
 
 | stage | 2 cores | what |
 |---|---|---|
 | install | 1 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
-| venv | 13 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
-| tools | 0 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
-| test | 45 min 16 s | `make test`: 598 passed on 2 xdist workers |
-| unmet | 0 s | `jlc unmet` |
+| venv | 10 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
+| tools | 1 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
+| test | 54 min 25 s | `make test`: 723 passed on 2 xdist workers |
+| unmet | 1 s | `jlc unmet` |
 
 Inside the test stage the critical path is `jlc char --compare` (every cell, arc and corner
 characterized again, every point at its index slew, and compared with the committed Liberty:
-31 min 16 s on its own; 28 min 51 s before the per-point slew tuning and the per-state pin
-capacitance of issue 13), then the CML report measured again (9 min 41 s, fixture of tests/test_12),
-the routed block (2 min 28 s) and the kit DRC of the abutment array (2 min 22 s); drawing the 21
-row cells at session start takes 7 s. The same `make test` on 8 cores: 11 min.
+31 min 36 s on its own), then the CML report measured again (8 min 21 s, fixture of
+tests/test_12), the kit DRC of the abutment array (2 min 38 s) and the routed block (1 min 45 s).
+The clock-buffer chains of tests/test_16 take about 4.5 CPU-minutes (clkbuf_16's six chains
+about 2). The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the
+chains with their rate searches) takes some 45 min on 8 cores (its steps timed one by one: views to report 12 min, matching 23 min, the CML blocks about 10).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
