@@ -56,7 +56,7 @@ characterized again, every point at its index slew, and compared with the commit
 tests/test_12), the kit DRC of the abutment array (2 min 38 s) and the routed block (1 min 45 s).
 The clock-buffer chains of tests/test_16 take about 4.5 CPU-minutes (clkbuf_16's six chains
 about 2). The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the
-chains with their rate searches) takes some 45 min on 8 cores (its steps timed one by one: views to report 12 min, matching 23 min, the CML blocks about 10).
+chains with their rate searches) takes over 35 min on 8 cores (its steps timed one by one: views to report 12 min, matching 23 min; the CML blocks come on top).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
