@@ -179,12 +179,14 @@ def liberty_skew(lib_text: str, cell: str, drive: int) -> float:
     want = spec.loads(drive)[:SKEW_REGION[1]]
     if a["cell_rise"][1][:SKEW_REGION[1]] != want or a["cell_fall"][1][:SKEW_REGION[1]] != want:
         raise JlcError(cell, f"load axis {a['cell_rise'][1]} is not drive {drive}'s {spec.loads(drive)}")
-    worst = 0.0
-    for i in range(SKEW_REGION[0]):
-        for j in range(SKEW_REGION[1]):
-            r, f = a["cell_rise"][2][i][j], a["cell_fall"][2][i][j]
-            worst = max(worst, abs(r - f) / ((r + f) / 2))
-    return worst
+    grid = skew_grid(a)
+    return max(grid[i][j] for i in range(SKEW_REGION[0]) for j in range(SKEW_REGION[1]))
+
+
+def skew_grid(arc: dict) -> list[list[float]]:
+    """|cell_rise - cell_fall| / mean at every table point of a timing arc."""
+    return [[abs(r - f) / ((r + f) / 2) for r, f in zip(rr, ff)]
+            for rr, ff in zip(arc["cell_rise"][2], arc["cell_fall"][2])]
 
 
 def clkbufs() -> list:
@@ -204,19 +206,23 @@ def liberty_skew_figures(libs: dict[str, str] | None = None) -> list[Figure]:
     return out
 
 
+def mid_point(lib_text: str, cell: str) -> dict:
+    """A buffer's slew and load at KIT_MID of its own axes, its delay there (mean of cell_rise
+    and cell_fall, ns) and its internal energy per transition (mean of rise_power and
+    fall_power, pJ)."""
+    from .views import libparse as lp
+    a, p = buffer_arc(lib_text, cell)
+    s, c = a["cell_rise"][0][KIT_MID[0]], a["cell_rise"][1][KIT_MID[1]]
+    return {"slew": s, "load": c,
+            "delay": (lp.lookup(a["cell_rise"], s, c) + lp.lookup(a["cell_fall"], s, c)) / 2,
+            "energy": (lp.lookup(p["rise_power"], s, c) + lp.lookup(p["fall_power"], s, c)) / 2}
+
+
 def kit_mid(lib_text: str, cell: str, kit_text: str, kit_cell: str) -> dict:
     """Delay (mean of cell_rise and cell_fall, ns) and internal energy per transition (mean of
     rise_power and fall_power, pJ) of ours and of the kit's cell at the kit's mid table point
     KIT_MID, with their ratios.  The two tables must share the slew and load there."""
-    from .views import libparse as lp
-    i, j = KIT_MID
-    out = {}
-    for who, text, name in (("ours", lib_text, cell), ("kit", kit_text, kit_cell)):
-        a, p = buffer_arc(text, name)
-        s, c = a["cell_rise"][0][i], a["cell_rise"][1][j]
-        out[who] = {"slew": s, "load": c,
-                    "delay": (lp.lookup(a["cell_rise"], s, c) + lp.lookup(a["cell_fall"], s, c)) / 2,
-                    "energy": (lp.lookup(p["rise_power"], s, c) + lp.lookup(p["fall_power"], s, c)) / 2}
+    out = {"ours": mid_point(lib_text, cell), "kit": mid_point(kit_text, kit_cell)}
     if (out["ours"]["slew"], out["ours"]["load"]) != (out["kit"]["slew"], out["kit"]["load"]):
         raise JlcError(cell, f"mid table point {out['ours']['slew']} ns / {out['ours']['load']} pF is not "
                              f"{kit_cell}'s {out['kit']['slew']} ns / {out['kit']['load']} pF")

@@ -23,7 +23,6 @@ from .base import CELL_DIR, POWER_PINS, Pin, read_mos
 from .columns import C, G, V, column_cell
 
 WP = 1.44
-DRIVES = (2, 4, 8, 16)
 
 
 def schematic_path(drive: int):

@@ -30,12 +30,8 @@ CORNERS = spec.used("liberty")
 REGION = targets.SKEW_REGION                  # slew and load indices a tree's buffers run at
 MID = targets.KIT_MID                         # the kit's mid table point (7 x 7)
 KIT_MARGIN = targets.limit("clkbuf_kit_delay", CORNERS[0])   # delay at MID / the kit's buf_N
-# sizes: [f1, wn1, wp1, f2, wn2, wp2, ln1, lp1]
-DEFAULT_L = [T.GAT_L, T.GAT_L]
-
-
-def full(sizes: list) -> list:
-    return list(sizes) + DEFAULT_L[len(sizes) - 6:] if len(sizes) < 8 else list(sizes)
+DELAY_WEIGHT = 1 / 0.02   # the delay above KIT_MARGIN, in the skew limit's units
+# sizes: [f1, wn1, wp1, f2, wn2, wp2, ln1, lp1] (cells/clkbuf.py)
 
 
 def prepare_here() -> None:
@@ -60,16 +56,9 @@ def prepared() -> Path:
 
 
 def kit_mid(drive: int) -> dict:
-    """The kit buf_N's mean delay (ns) and internal energy per edge (pJ) at MID, per corner."""
+    """The kit buf_N's delay and energy at MID, per corner (targets.mid_point)."""
     from ..views import libparse as lp
-    out = {}
-    for c in CORNERS:
-        d = lp.cell_data(lp.kit_text(c), f"sg13g2_buf_{drive}")
-        a, p = d["arcs"][0], d["power"][0]
-        s, l = spec.slews()[MID[0]], spec.loads(drive)[MID[1]]
-        out[c] = {"delay": (lp.lookup(a["cell_rise"], s, l) + lp.lookup(a["cell_fall"], s, l)) / 2,
-                  "energy": (lp.lookup(p["rise_power"], s, l) + lp.lookup(p["fall_power"], s, l)) / 2}
-    return out
+    return {c: targets.mid_point(lp.kit_text(c), f"sg13g2_buf_{drive}") for c in CORNERS}
 
 
 def evaluate_here(drive: int, sizes: list) -> dict:
@@ -81,7 +70,7 @@ def evaluate_here(drive: int, sizes: list) -> dict:
     from ..flow import magic
     from . import dcd
     from . import liberty as L
-    cell = clkbuf.clkbuf(drive, tuple(full(sizes)))
+    cell = clkbuf.clkbuf(drive, tuple(sizes))
     magic.draw(cell)
     arc = L.arcs(cell)[0]
     out = {}
@@ -137,7 +126,7 @@ def score(res: dict, kit: dict) -> float:
     brings a buffer within 10 % of the kit's energy short of a drive it could not keep."""
     if "error" in res:
         return 99.0
-    return max(map(abs, residuals(res))) + max(0.0, delay_over(res, kit)) / 0.02
+    return max(map(abs, residuals(res))) + max(0.0, delay_over(res, kit)) * DELAY_WEIGHT
 
 
 def summary(res: dict, kit: dict) -> str:
@@ -158,10 +147,10 @@ TRUST = 0.12              # um: the largest change of one width per iteration
 SEARCH = 4000             # model evaluations of one minimax solve (a count)
 
 
-def _model_worst(r0, J, dx, d0, Jd, kit_weight=1 / 0.02):
+def _model_worst(r0, J, dx, d0, Jd):
     r = [a + sum(j * x for j, x in zip(row, dx)) for a, row in zip(r0, J)]
     d = d0 + sum(j * x for j, x in zip(Jd, dx))
-    return max(map(abs, r)) + max(0.0, d) * kit_weight
+    return max(map(abs, r)) + max(0.0, d) * DELAY_WEIGHT
 
 
 def solve(r0: list, J: list, d0: float, Jd: list, lo: list, hi: list, seed: int = 1) -> list:
@@ -199,7 +188,7 @@ def tune(drive: int, start: list, iters: int = 4, jobs: int = 0, log=print, knob
     tmp = Path(tempfile.mkdtemp(prefix="jlc_tune_"))
     base = prepared()
     kit = kit_mid(drive)
-    x = full(start)
+    x = list(start)
     n_run = [0]
 
     def run(cands: list) -> list:

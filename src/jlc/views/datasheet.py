@@ -169,16 +169,6 @@ def page(cell, png: str | None) -> str:
     return "\n".join(lines)
 
 
-SKEW_LIMIT = 0.02          # the clock buffers' rise/fall skew target (src/jlc/targets.py)
-
-
-def skew_grid(lib_text: str, cell) -> list[list[float]]:
-    """|cell_rise - cell_fall| / mean at every table point of a buffer's arc."""
-    a = lp.cell_data(lib_text, cell.full_name)["arcs"][0]
-    r, f = a["cell_rise"][2], a["cell_fall"][2]
-    return [[abs(x - y) / ((x + y) / 2) for x, y in zip(rr, ff)] for rr, ff in zip(r, f)]
-
-
 def held_ranges(row: list[float], lim: float) -> list[tuple[int, int]]:
     """The runs of consecutive table points (first, last index) of `row` within `lim`."""
     out, start = [], None
@@ -196,7 +186,7 @@ def tree_range(cell) -> list[str]:
     of its own kind) at which every Liberty corner meets it."""
     from .. import targets
     corners = spec.used("liberty")
-    grids = [skew_grid(lib_path(c).read_text(), cell) for c in corners]
+    grids = [targets.skew_grid(targets.buffer_arc(lib_path(c).read_text(), cell.full_name)[0]) for c in corners]
     worst = [[max(g[i][j] for g in grids) for j in range(len(grids[0][0]))] for i in range(len(grids[0]))]
     slews, loads = spec.slews(), spec.cell_loads(cell.name)
     cin = lp.cell_data(lib_path(corners[0]).read_text(), cell.full_name)["caps"]["A"]
