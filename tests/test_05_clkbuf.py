@@ -146,3 +146,15 @@ def test_score_is_the_worst_figure_over_its_limit():
     assert tune.score(res, kit) == pytest.approx(1.5)
     res[TYP]["delay"] = tune.KIT_MARGIN + 0.01          # 1 % over: half the skew limit's units
     assert tune.score(res, kit) == pytest.approx(1.5 + 0.5)
+
+
+@pytest.mark.parametrize("bench_diff", [1e-12, 20e-12], ids=["absolute", "relative"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_just_past_its_tolerance(bench_diff, sign):
+    """The Liberty's tpLH - tpHL 1 % past the tolerance from the bench's, high and low, fails;
+    1 % inside it passes: the absolute term (TOL_S) and the relative one (TOL_REL)."""
+    p = skew.SkewPoint(0, 0, 1e-15, 20e-12, 20e-12, 100e-12 + bench_diff, 100e-12)
+    tol = max(TOL_S, TOL_REL * bench_diff)
+    for k, bad in ((0.99, False), (1.01, True)):
+        lib = [(100e-12 + bench_diff + sign * k * tol, 100e-12)]
+        assert bool(mismatches([p], lib)) == bad, (k, sign)
