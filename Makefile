@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report matching block cml reference check test unmet release clean
+.PHONY: all venv views signoff array char report matching block cml reference check test unmet release clean bench char-accuracy
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -34,6 +34,15 @@ char: venv
 	$(JLC) char
 report: venv
 	$(JLC) report
+
+# Core-seconds per timing table: the characterizer beside a plain-batch floor, one process.
+bench: venv
+	$(JLC) bench
+
+# The Liberty against a fine-step reference that shares no code with the characterizer, at a
+# fixed list of table points: reports/char_accuracy.md.
+char-accuracy: venv
+	$(JLC) char-accuracy
 
 # 8-stage chains of each clock buffer beside the kit's buf_N (DCD, highest rate): reports/matching.md
 matching: venv

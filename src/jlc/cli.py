@@ -316,6 +316,53 @@ def cmd_char(args) -> int:
     return 0
 
 
+def _finestep(job: tuple) -> dict:
+    from .char import finestep
+    try:
+        return finestep.measure(job) | {"failures": []}
+    except Exception as e:      # any worker error comes back as data, named
+        return {"job": list(job), "failures": [f"{type(e).__name__}: {e}"]}
+
+
+def cmd_char_accuracy(args) -> int:
+    """The fixed list of table points against the fine-step reference: reports/char_accuracy.md."""
+    import json
+    import subprocess
+    from .char import finestep
+    from .views import liberty as lv
+    jobs, t0 = finestep.jobs(), time.monotonic()
+    n = min(args.jobs or nproc(), len(jobs))
+    print(f"char-accuracy: {len(jobs)} point(s) on {n} process(es)", flush=True)
+    results, failed = [], 0
+    with ProcessPoolExecutor(max_workers=n) as pool:
+        for done, fut in enumerate(as_completed([pool.submit(_finestep, j) for j in jobs]), 1):
+            r = fut.result()
+            print(f"[{done}/{len(jobs)}] jlc_{' '.join(map(str, r['job']))}: "
+                  f"{'FAIL' if r['failures'] else 'ok'} ({time.monotonic() - t0:.0f} s)", flush=True)
+            for f in r["failures"]:
+                print(f"    {f}", flush=True)
+            failed += bool(r["failures"])
+            results.append(r)
+    if failed:
+        return 1
+    write_atomic(paths.BUILD / "finestep" / "results.json", json.dumps(results, indent=1) + "\n")
+    git = lambda *a: subprocess.run(["git", *a], cwd=paths.ROOT, capture_output=True, text=True, check=True).stdout
+    corners = {c for _, c, _, _ in jobs}
+    before = {c: git("show", f"{finestep.BASE}:{lv.lib_path(c).relative_to(paths.ROOT)}") for c in corners}
+    now = {c: lv.lib_path(c).read_text() for c in corners}
+    text = finestep.render(results, before, now, "jlc char-accuracy", git("rev-parse", "--short", "HEAD").strip())
+    print(f"wrote {write_atomic(finestep.REPORT, text).relative_to(paths.ROOT)} ({time.monotonic() - t0:.0f} s)")
+    return 0
+
+
+def cmd_bench(args) -> int:
+    """Core-seconds per timing table: the characterizer beside a plain-batch floor."""
+    from .char import benchmark
+    res = benchmark.run(log=lambda m: print(m, flush=True))
+    print(benchmark.summary(res))
+    return 0
+
+
 def cmd_unmet(args) -> int:
     """Print the list of unmet figures (exit 0: the list is information, not a failure)."""
     from . import targets
@@ -375,6 +422,13 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--compare", action="store_true",
                    help="compare the committed Liberty with a fresh characterization, write nothing")
     p.set_defaults(fn=cmd_char)
+    p = sub.add_parser("char-accuracy", help="the Liberty's numerics against a fine-step reference at a fixed "
+                                             "list of points: reports/char_accuracy.md")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.set_defaults(fn=cmd_char_accuracy)
+    p = sub.add_parser("bench", help="core-seconds per timing table of the characterizer and of a "
+                                     "plain-batch floor, one process")
+    p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall (writes its schematic)")
     p.add_argument("drive", type=int, choices=(2, 4, 8, 16))
     p.add_argument("--start", type=float, nargs=8, help="first sizes of a buffer with no schematic yet")

@@ -2,7 +2,11 @@
 
 One ngspice process per (cell, pin, state of the other inputs, input edge, corner) sweeps
 the table (input slew x the cell's own load axis, spec.cell_loads) with `alter` of the
-pre-driver load and the output load, the time step scaled per point.  The input edge comes
+pre-driver load and the output load.  The cell and the pre-driver are written flat with
+their parallel fingers merged (flatnet.py: the same circuit, fewer model evaluations); each
+point's largest time step is a tenth of its slower edge and ngspice's error control, made
+tight (ngspice.LTE), takes the small steps the faster edge needs where it runs
+(char/finestep.py holds both against a fixed fine step, reports/char_accuracy.md).  The input edge comes
 from m parallel copies of an extracted pre-driver (waveform.py).  Every point is measured at
 the slew its index names: the slew each point got is read back, its pre-driver load is
 re-tuned (ROUNDS at most) and the characterization refuses a point left further than
@@ -25,16 +29,17 @@ from .. import JlcError, paths, spec
 from ..cells import get as get_cell
 from ..cells.base import Cell
 from ..flow import ngspice
-from . import waveform
+from . import flatnet, waveform
 from .function import header, pex_netlist
 
 SLEWS = spec.slews()      # ns, 20-80 %: index_1 (the spec's table axes, the kit's own)
 LOADS = spec.loads()      # pF: index_2 of a drive-1 cell (spec.cell_loads for the others)
-T0 = 1e-9
+T0 = 0.1e-9              # s: the pre-driver's input edge starts (the operating point holds before)
 SLEW_TOL = 0.02           # every point within 2 % of its index slew, or no Liberty
 AIM = 0.015               # the re-tuning stops a point within 1.5 %
 ROUNDS = 6                # re-tuning rounds of one table, at most
 COPIES_MAX = 256          # pre-driver copies, at most
+STEP_DIV = 10             # the largest step: the slower edge over this
 CPRE_MIN = 1e-18          # F: the pre-driver's load capacitor is never removed
 C_PER_UM = 2.5e-15        # F per um of gate width on a pin: the first guess of its load
 
@@ -132,15 +137,17 @@ def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
           out: str | None, loads: list[float], todo: list[tuple[int, int, int, float]]) -> str:
     """A deck of the points `todo` [(state of the other inputs, slew index, load index,
     pre-driver load F)]: the states by `alter` of their sources, one process for them all."""
-    head, vdd = header(pex_netlist(cell), corner)
-    if cell.full_name != waveform.PRE:         # (the pre-driver's own table has it already)
-        head += f".include {pex_netlist(get_cell(waveform.PRE)).resolve()}\n"
+    head, vdd = header(None, corner)
     v0, v1 = (vdd, 0) if in_rise else (0, vdd)       # the pre-driver inverts
     # The pre-driver has supplies of its own, so VDD's and VSS's charge is the cell's alone;
-    # VPIN (0 V) carries the switching pin's current.
-    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VDDP VDDP 0 {vdd}", "VSSP VSSP 0 0",
+    # VPIN (0 V) carries the switching pin's current.  Both are written flat, their parallel
+    # fingers merged (flatnet.py): the same circuit, fewer model evaluations.
+    pre = pex_netlist(get_cell(waveform.PRE))
+    lines = [head, ngspice.LTE, f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VDDP VDDP 0 {vdd}", "VSSP VSSP 0 0",
              f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
-             f"XPRE in a VDDP VSSP {waveform.PRE} m={copies}", "CPRE a 0 1f", "VPIN a pin_a 0"]
+             *flatnet.instance(pre, {"A": "in", "Y": "a", "VDD": "VDDP", "VSS": "VSSP"}, "pre", copies),
+             "CPRE a 0 1f", "VPIN a pin_a 0",
+             "FQV 0 qv_n VDD 1", "CQV qv_n 0 1e-12", "RQV qv_n 0 1e9"]
     others = list(sides[0])
     nets = {pin: "pin_a"}
     for n in others:
@@ -149,26 +156,30 @@ def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
     for o in cell.outputs:
         nets[o] = f"out_{o.lower()}"
         lines.append(f"CL{o} out_{o.lower()} 0 {loads[0] * 1e-12:.4e}")
-    lines.append(f"XDUT {' '.join(nets.get(p.name, p.name) for p in cell.pins)} {cell.full_name}")
+    lines += flatnet.instance(pex_netlist(cell), {p.name: nets.get(p.name, p.name) for p in cell.pins}, "dut")
     ie = "rise" if in_rise else "fall"
     mid, lo, hi = (vdd * spec.threshold(k) / 100 for k in ("delay", "slew_lower", "slew_upper"))
     win = "from=$&i20 to=$&i80" if in_rise else "from=$&i80 to=$&i20"
     qs = [f"qs_{n.lower()}" for n in others]
     lines += [".control", "set noaskquit"]
     for k, i, j, cpre in todo:
-        # the output edge lasts about R C, R some 10 kOhm over the drive: the span and the
-        # largest step follow it (the loads grow with the drive, the edges do not)
+        # the output edge lasts about R C, R some 10 kOhm over the drive: the span follows it
+        # (the loads grow with the drive, the edges do not).  The largest step is a tenth of
+        # the slower edge: the error control (LTE) takes the small steps the faster one needs
+        # where it runs, instead of a fixed small step over the whole span.
         s, c = SLEWS[i], loads[j] / spec.drive(cell.name)
-        t_end = T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9
+        t_end = float(f"{T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9:.3e}")     # as the deck says it
         # no output edge to follow on a quiet toggle: the input edge sets the step
-        step = max(0.5e-12, (min(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) if out else s * 1e-9) / 10)
+        step = max(0.5e-12, (max(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) if out else s * 1e-9) / STEP_DIV)
         span = f"from={T0 * 0.9:.3e} to={t_end:.3e}"
         lines += [f"alter cpre = {cpre:.4e}"] + [f"alter V{n} dc = {vdd * sides[k][n]}" for n in others]
         if out:
             lines.append(f"alter cl{out.lower()} = {loads[j] * 1e-12:.4e}")
         lines += [f"tran {step:.3e} {t_end:.3e}",
                   f"meas tran i20 when v(a)={lo} {ie}=1", f"meas tran i80 when v(a)={hi} {ie}=1",
-                  f"meas tran qv integ i(VDD) {span}", f"meas tran qp integ i(VPIN) {span}",
+                  f"meas tran qva find v(qv_n) at={T0 * 0.9:.3e}", f"meas tran qvb find v(qv_n) at={t_end - 1e-12:.6e}",
+                  "let qv = (qvb - qva) * 1e-12",
+                  f"meas tran qp integ i(VPIN) {span}",
                   f"meas tran qw integ i(VPIN) {win}"]
         lines += [f"meas tran {q} integ i(V{n}) {span}" for q, n in zip(qs, others)]
         got = "$&i20 $&i80 $&qv $&qp $&qw" + "".join(f" $&{q}" for q in qs)
@@ -326,14 +337,15 @@ def characterize_arc(cell: Cell, arc: Arc, in_rise: bool, corner: str, work: Pat
 
 
 def quiet_toggles(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corner: str,
-                  memo: dict | None = None) -> list[Sweep]:
+                  memo: dict | None = None, work: Path | None = None) -> list[Sweep]:
     """The pin toggling in each of `sides` with no output moving (one process)."""
     curve = waveform.calibrate(corner)["rise" if in_rise else "fall"]
     name = f"in_{pin}_{'r' if in_rise else 'f'}_{corner}"
-    return sweep(cell, pin, sides, in_rise, corner, None, curve, paths.cell_dir(cell.full_name) / "char", name, memo)
+    return sweep(cell, pin, sides, in_rise, corner, None, curve, work or paths.cell_dir(cell.full_name) / "char",
+                 name, memo)
 
 
-def leakage(cell: Cell, corner: str) -> dict[str, float]:
+def leakage(cell: Cell, corner: str, work: Path | None = None) -> dict[str, float]:
     """Leakage power (pW) per input state ("" for a cell without inputs): from VDD and from
     the inputs held high, as the kit counts it."""
     head, vdd = header(pex_netlist(cell), corner)
@@ -347,7 +359,7 @@ def leakage(cell: Cell, corner: str) -> dict[str, float]:
         lines += ["op", f"echo JLC_LEAK {k} $&i(VDD)" + "".join(f" $&i(V{p})" for p in cell.inputs)]
     lines += [".endc", ".end"]
     text = ngspice.simulate_text(cell.full_name, "\n".join(lines) + "\n",
-                                 paths.cell_dir(cell.full_name) / "char", f"leak_{corner}")
+                                 work or paths.cell_dir(cell.full_name) / "char", f"leak_{corner}")
     got = {int(m.group(1)): [float(x) for x in m.group(2).split()]
            for m in re.finditer(r"^JLC_LEAK (\d+) (.+)$", text, re.M)}
     if len(got) != len(states):
@@ -361,9 +373,10 @@ def leakage(cell: Cell, corner: str) -> dict[str, float]:
     return out
 
 
-def characterize(cell: Cell, corner: str) -> dict:
-    """Everything the Liberty needs of one cell at one corner, as JSON-able data."""
-    res = {"cell": cell.full_name, "corner": corner, "leakage": leakage(cell, corner)}
+def characterize(cell: Cell, corner: str, work: Path | None = None) -> dict:
+    """Everything the Liberty needs of one cell at one corner, as JSON-able data.  `work`: the
+    run folder (default the cell's build/cells/<cell>/char)."""
+    res = {"cell": cell.full_name, "corner": corner, "leakage": leakage(cell, corner, work)}
     if cell.kind != "logic":
         return res
     vdd = ngspice.corner(corner)[1]
@@ -372,7 +385,7 @@ def characterize(cell: Cell, corner: str) -> dict:
     pass_pins = cell.pass_pins
     res["arcs"], res["input_power"], res["copies"] = [], [], {}
     for a in arcs(cell):
-        sw = {r: characterize_arc(cell, a, r, corner, memo=memo) for r in (True, False)}
+        sw = {r: characterize_arc(cell, a, r, corner, work, memo=memo) for r in (True, False)}
         entry = {"pin": a.pin, "out": a.out, "side": a.side, "sense": a.sense, "when": a.when,
                  "loads": sw[True].loads}
         for r, s in sw.items():
@@ -395,7 +408,7 @@ def characterize(cell: Cell, corner: str) -> dict:
         sides = [side for q, side in quiet if q == p]
         if not sides:
             continue
-        sw = {r: quiet_toggles(cell, p, sides, r, corner, memo) for r in (True, False)}
+        sw = {r: quiet_toggles(cell, p, sides, r, corner, memo, work) for r in (True, False)}
         for k, side in enumerate(sides):
             cyc = [(sw[True][k].points[i, 0].q_vdd + sw[False][k].points[i, 0].q_vdd) * vdd * 1e12
                    for i in range(len(SLEWS))]

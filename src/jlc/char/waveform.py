@@ -23,14 +23,16 @@ SWEEP = [1e-16 * 10 ** (k / 8) for k in range(0, 40)]   # 0.1 fF .. 7.5 pF
 def _deck(corner: str, dut_rise: bool) -> tuple[str, float]:
     head, vdd = header(pex_netlist(get(PRE)), corner)
     v0, v1 = (vdd, 0) if dut_rise else (0, vdd)      # the pre-driver inverts
-    lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
-             f"VIN in 0 PWL(0 {v0} 1n {v0} 1.02n {v1})",
+    lines = [head, ngspice.LTE, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VIN in 0 PWL(0 {v0} 0.1n {v0} 0.12n {v1})",
              f"XPRE in a VDD VSS {PRE}", "CPRE a 0 1f",
              ".control", "set noaskquit"]
     edge = "rise" if dut_rise else "fall"
     for k, c in enumerate(SWEEP):
-        t_end = 1.5e-9 + 4e3 * c          # the pre-driver is about 1 kOhm
-        lines += [f"alter cpre = {c:.4e}", f"tran {max(0.1e-12, t_end / 8000):.3e} {t_end:.3e}",
+        # the pre-driver is about 1 kOhm: the edge lasts some R C, and the error control
+        # (ngspice.LTE) steps through it under a largest step of a hundredth of the span
+        t_end = 0.6e-9 + 4e3 * c
+        lines += [f"alter cpre = {c:.4e}", f"tran {t_end / 100:.3e} {t_end:.3e}",
                   f"meas tran t20 when v(a)={vdd * spec.threshold('slew_lower') / 100} {edge}=1",
                   f"meas tran t80 when v(a)={vdd * spec.threshold('slew_upper') / 100} {edge}=1",
                   f"echo JLC_SLEW {k} $&t20 $&t80"]
