@@ -1,18 +1,50 @@
-"""CML report (issue 6): reports/cml.md and the jlc_cml_* datasheets equal a fresh render
-from the extracted netlists of every block; a missing layout fails, naming the block;
-each measurement has a damaged twin that must come out worse."""
+"""CML report: reports/cml.md and the jlc_cml_* datasheets equal a render of the
+results committed beside them (reports/cml.json, written by `jlc cml-report`), which were
+measured on exactly the netlists this session extracts (their sha256); a fixed list of those
+results is measured again here and must agree within half a unit of the last digit the report
+prints; a missing layout fails, naming the block; each measurement has a damaged twin that
+must come out worse.
+
+Simulated again here (the lists below, fixed, never drawn at random): the static figures of
+every block at typ and of jlc_cml_bias, jlc_cml_buf and jlc_cml_dff at slow (swing, swing at
+the floor resistance, tails, power, VBN, stack headroom); the delay of six arcs, one per
+block; five maximum rates, each by its bracket (the stated rate passes with the stated swing
+there, the rate where the search stopped fails, and the divider passes every band rate below
+the stated rate).  Not simulated again here: the other delays and rates and the remaining
+static corners; they come from reports/cml.json, whose render is compared, whose netlists are
+these, and which `jlc cml-report` (run by `make`) measures in full.
+"""
+import math
 import re
 from dataclasses import asdict
 
 import pytest
 
 from jlc import JlcError, cli, paths
-from jlc.cml import NAMES, benches, get, report, subckts
+from jlc.cml import NAMES, benches, get, report, size, subckts
 from jlc.cml.layout import NAMES as DRAWN, flow
+from jlc.cml.sim import CORNERS
 
 from conftest import once_per_session
 
-TYP = "typ_1p20V_25C"
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+
+# ---- the fixed list measured again -----------------------------------------------
+STATIC = [(n, TYP) for n in NAMES] + [("cml_bias", SLOW), ("cml_buf", SLOW), ("cml_dff", SLOW)]
+DELAYS = [("cml_buf", TYP, "A -> Z", 2), ("cml_and2", TYP, "A -> Z when B", 1),
+          ("cml_xor2", SLOW, "B -> Z when !A", 1), ("cml_mux2", TYP, "S -> Z when !A0&A1", 2),
+          ("cml_latch", SLOW, "CK -> Q", 1), ("cml_dff", TYP, "CK -> Q", 1)]
+# (cell, corner, the rates read from one bench): the divider's two buffered-clock rates share its runs
+RATES = [("cml_and2", TYP, ("rate",)), ("cml_latch", SLOW, ("rate",)), ("cml_dff", TYP, ("rate", "rate_target")),
+         ("cml_dff", SLOW, ("rate_ideal_clock",))]
+
+# Half a unit of the last digit the report prints of each figure (V, uA, uW, s); 0: read from
+# the netlist text, no simulation, so exact.
+TOL = {"swing": 0.5e-3, "swing_floor": 0.5e-3, "vbn": 0.5e-3, "tail_ua": 0.5, "tail_per_stage_ua": 0.5,
+       "power_uw": 0.5, "margin": 0.5e-3, "vds": 0.5e-3, "vdsat": 0.5e-3,
+       "rise": 0.05e-12, "fall": 0.05e-12, "mean": 0.05e-12, "in_slew": 0.05e-12, "in_swing": 0.5e-3,
+       "out_swing": 0.5e-3, "c": 0.0, "cn": 0.0, "a": 0.0, "an": 0.0}
+RATE_SWING_TOL = 0.5e-3      # the output swing at a maximum rate, printed in mV
 
 
 @pytest.fixture(scope="session")
@@ -31,11 +63,15 @@ def lib(signed):
 
 
 @pytest.fixture(scope="session")
-def fresh(testrun_uid, lib):
-    """Every measurement of the report, once per session (the xdist workers share it)."""
-    return once_per_session("cml_report", testrun_uid, lambda: report.measure_all(lib, False, log=print),
-                            encode=lambda r: list(r.values()),
-                            decode=lambda r: {(v["cell"], v["corner"]): v for v in r})
+def committed_file():
+    assert report.RESULTS.exists(), f"no {report.RESULTS.relative_to(paths.ROOT)}: run `jlc cml-report`"
+    return report.load()
+
+
+@pytest.fixture(scope="session")
+def committed(committed_file):
+    """(cell, corner) -> the committed results reports/cml.md is rendered from."""
+    return committed_file[1]
 
 
 def work(name):
@@ -50,21 +86,69 @@ def edit(lib: str, sub: str, fn) -> str:
     return lib.replace(old, new)
 
 
+def figure_errors(new, old, path: str = "") -> list[str]:
+    """Every figure of `new` against the same one in `old`: floats within TOL (by the
+    figure's own name), everything else equal.  A float without a tolerance is an error."""
+    if isinstance(new, dict):
+        return [e for k in new for e in figure_errors(new[k], old.get(k), f"{path}.{k}")]
+    if isinstance(new, list):
+        if not isinstance(old, list) or len(old) != len(new):
+            return [f"{path}: {new!r} != {old!r}"]
+        return [e for k, (a, b) in enumerate(zip(new, old)) for e in figure_errors(a, b, f"{path}[{k}]")]
+    if isinstance(new, float):
+        key = path.rsplit(".", 1)[-1]
+        if key not in TOL:
+            return [f"{path}: no tolerance stated"]
+        if not isinstance(old, float) or abs(new - old) > TOL[key]:
+            return [f"{path}: {new!r}, committed {old!r} (tolerance {TOL[key]:g})"]
+        return []
+    return [] if new == old else [f"{path}: {new!r} != {old!r}"]
+
+
 # ---- the committed files ---------------------------------------------------------
 
-def test_committed_report_equals_fresh_render(fresh):
-    assert report.render(fresh, schematic=False) == report.REPORT.read_text()
+def test_committed_report_equals_render_of_committed_results(committed):
+    assert report.render(committed, schematic=False) == report.REPORT.read_text()
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_datasheet_equals_fresh_render(fresh, name):
-    assert report.page(name, fresh, schematic=False) == (report.DS_DIR / f"jlc_{name}.md").read_text()
+def test_committed_datasheet_equals_render_of_committed_results(committed, name):
+    assert report.page(name, committed, schematic=False) == (report.DS_DIR / f"jlc_{name}.md").read_text()
 
 
-def test_report_is_extracted_and_schematic_draft_says_so(fresh):
+def test_committed_results_are_of_these_netlists(committed_file, lib):
+    """The committed results were measured on the extracted netlists this session draws (the
+    same sha256), every block at every corner; damaged: one 1 aF capacitor added to one
+    block's netlist gives another sha256."""
+    head, res = committed_file
+    assert head["schematic"] is False
+    assert head["netlists_sha256"] == report.netlist_hash(lib), \
+        "reports/cml.json was measured on other netlists than these: run `jlc cml-report`"
+    assert set(res) == {(n, c) for n in NAMES for c in CORNERS}
+    bad = edit(lib, "jlc_cml_buf", lambda t: t.replace("\n.ends", "\nCEXTRA Z VSS 1a\n.ends", 1))
+    assert report.netlist_hash(bad) != head["netlists_sha256"]
+
+
+def test_committed_results_hold_every_arc_and_the_slowest_for_the_rate(committed):
+    """Every arc benches.arcs names, at both fan-outs, is in the committed delays; a data
+    cell's rate is measured on its slowest arc at fan-out 1 (the report's rule, applied again
+    to the committed delays)."""
+    for (n, c), r in committed.items():
+        if n == "cml_bias":
+            continue
+        cell = get(n)
+        assert sorted((d["arc"], d["fo"]) for d in r["delays"]) == \
+            sorted((a.label, fo) for a in benches.arcs(cell) for fo in report.FANOUTS), (n, c)
+        if cell.sequential != "dff":
+            data = {a.label for a in benches.arcs(cell) if a.kind == "comb"}
+            fo1 = [d for d in r["delays"] if d["fo"] == report.RATE_FO and d["arc"] in data]
+            assert r["rate"]["pin"] == max(fo1, key=lambda d: d["mean"])["arc"], (n, c)
+
+
+def test_report_is_extracted_and_schematic_draft_says_so(committed):
     assert "SCHEMATIC" not in report.REPORT.read_text().splitlines()[0]
-    assert "SCHEMATIC-LEVEL" in report.render(fresh, schematic=True).splitlines()[0]
-    assert "SCHEMATIC-LEVEL" in report.page("cml_dff", fresh, schematic=True).splitlines()[0]
+    assert "SCHEMATIC-LEVEL" in report.render(committed, schematic=True).splitlines()[0]
+    assert "SCHEMATIC-LEVEL" in report.page("cml_dff", committed, schematic=True).splitlines()[0]
 
 
 def test_a_block_not_drawn_fails_naming_it(monkeypatch, capsys):
@@ -76,12 +160,126 @@ def test_a_block_not_drawn_fails_naming_it(monkeypatch, capsys):
     assert "jlc_cml_latch" in capsys.readouterr().err
 
 
-def test_every_block_and_both_corners_in_the_report(fresh):
+def test_every_block_and_both_corners_in_the_report():
     text = report.REPORT.read_text()
     for n in NAMES[1:]:
         for c in ("typ_1p20V_25C", "slow_1p08V_125C"):
             assert f"| jlc_{n} | {c} |" in text
     assert "jlc_cml_bias: IREF" in text and "## Liberty" in text
+
+
+# ---- the fixed list, measured again ----------------------------------------------
+
+@pytest.mark.parametrize("name,corner", STATIC)
+def test_static_figures_measured_again_equal_the_committed(committed, lib, name, corner):
+    new = report.static_figures(name, corner, lib, work(f"static_{name}_{corner}"))
+    errors = figure_errors(new, committed[(name, corner)])
+    assert not errors, "\n".join(errors)
+
+
+@pytest.mark.parametrize("name,corner,arc,fo", DELAYS)
+def test_delay_measured_again_equals_the_committed(committed, lib, name, corner, arc, fo):
+    [new] = report.delay_figures(name, corner, lib, work(f"delay_{name}_{corner}_{fo}"), {(arc, fo)})
+    [old] = [d for d in committed[(name, corner)]["delays"] if d["arc"] == arc and d["fo"] == fo]
+    errors = figure_errors(new, old)
+    assert not errors, "\n".join(errors)
+
+
+@pytest.mark.parametrize("name,corner,which", RATES, ids=lambda v: "+".join(v) if isinstance(v, tuple) else v)
+def test_maximum_rate_measured_again_holds_its_bracket(committed, lib, name, corner, which):
+    """The stated rate passes with the stated swing there, the rate where the search stopped
+    fails, the divider passes every band rate below.  Twins, just past (no further run):
+    the stated rate one bisection step higher, at the rate where the search stopped, fails;
+    the stated swing 1.01 x the tolerance off fails, 0.99 x passes."""
+    res = committed[(name, corner)]
+    run = report.rate_bench(name, corner, lib, res, which[0], work(f"rate_{name}_{corner}"))
+    for w in which:
+        claim, ok = res[w], report.rate_ok(name, res, w)
+        assert claim["bounded"] and claim["rate"] > 0, claim       # the fixed list holds measured rates
+        errors = report.bracket_errors(name, claim, run, ok, RATE_SWING_TOL)
+        assert not errors, (w, errors)
+        higher = claim | {"rate": claim["fails_at"], "bounded": False, "fails_at": None}
+        assert any("fails at the stated" in e for e in report.bracket_errors(name, higher, run, ok, RATE_SWING_TOL))
+        for k, bad in ((0.99, False), (1.01, True)):
+            for sign in (1, -1):
+                moved = claim | {"swing": claim["swing"] + sign * k * RATE_SWING_TOL}
+                assert bool(report.bracket_errors(name, moved, run, ok, RATE_SWING_TOL)) is bad, (w, k, sign)
+
+
+def test_figure_tolerance_just_past_and_just_inside(committed):
+    """Twin of the comparison: every compared figure of a block moved by 1.01 x its tolerance
+    is named, 0.99 x passes, either side; a float without a stated tolerance is an error."""
+    good = committed[("cml_buf", TYP)]
+    figures = {k: good[k] for k in ("swing", "swing_floor", "vbn", "tail_ua", "tail_per_stage_ua", "power_uw")}
+    figures["headroom"] = {k: good["headroom"][k] for k in ("margin", "vds", "vdsat", "device", "card")}
+    figures["delay"] = {k: good["delays"][0][k] for k in ("rise", "fall", "mean", "in_slew", "in_swing", "out_swing")}
+    assert not figure_errors(figures, figures)
+    for path in [(k,) for k in figures if isinstance(figures[k], float)] + \
+            [(g, k) for g in ("headroom", "delay") for k in figures[g] if isinstance(figures[g][k], float)]:
+        for k, bad in ((0.99, False), (1.01, True)):
+            for sign in (1, -1):
+                moved = {g: dict(v) if isinstance(v, dict) else v for g, v in figures.items()}
+                box = moved[path[0]] if len(path) == 2 else moved
+                box[path[-1]] += sign * k * TOL[path[-1]]
+                errors = figure_errors(moved, figures)
+                assert (errors and all(path[-1] + ":" in e for e in errors)) if bad else not errors, (path, k, sign)
+    pair = good["pair_caps"][0]
+    assert figure_errors({"pair_caps": [pair | {"c": pair["c"] * (1 + 1e-12)}]}, {"pair_caps": [pair]})
+    assert figure_errors({"lost": 1.0}, {"lost": 1.0}) == [".lost: no tolerance stated"]
+
+
+def test_report_jobs_cover_every_block_each_in_its_own_folder(committed, lib):
+    """jlc cml-report's jobs: every block at every corner, the flip-flop's divider searches
+    apart, each job its own run folder; the bias's job run here gives the committed figures."""
+    jobs = report.jobs_of(lib, work("jobs"))
+    assert {(n, c) for n, c, *_ in jobs} == set(committed)
+    assert len({j[4] for j in jobs}) == len(jobs)
+    assert sorted(p for n, c, p, *_ in jobs if (n, c) == ("cml_dff", TYP)) == ["cell", "divider", "ideal"]
+    r = report.measure(("cml_bias", TYP, "cell", lib, work("bias_job")))
+    assert r.pop("seconds") >= 0
+    old = committed[("cml_bias", TYP)]
+    assert set(r) == set(old) and not figure_errors(r, old)
+
+
+# ---- the searches, without a simulator ---------------------------------------------
+
+def test_highest_bisects_by_count():
+    """lo first, then `steps` log-bisections; hi is run only when every step passed.
+    Damaged (non-monotone): a failing step below a passing hi bounds the answer."""
+    def search(passes, steps=7):
+        ran = []
+        r = benches.highest(lambda f: ran.append(f) or {"f": f}, lambda r: passes(r["f"]), 1e9, 80e9, steps)
+        return r, ran
+    r, ran = search(lambda f: f <= 7.1e9)
+    assert len(ran) == 8 and ran[0] == 1e9 and 80e9 not in ran
+    assert r["bounded"] and r["rate"] <= 7.1e9 < r["fails_at"]
+    assert r["fails_at"] / r["rate"] == pytest.approx(80 ** (1 / 128))
+    k = math.log(r["rate"] / 1e9, 80) * 128
+    assert k == pytest.approx(round(k))                         # on the grid 80^(k/128) Gb/s
+    r, ran = search(lambda f: True)
+    assert len(ran) == 9 and ran[-1] == 80e9 and r == {"rate": 80e9, "bounded": False, "at": {"f": 80e9}}
+    r, ran = search(lambda f: f > 1e9)
+    assert ran == [1e9] and r["rate"] == 0 and r["fails_at"] == 1e9
+    r, ran = search(lambda f: f < 5e9 or f == 80e9)             # damaged: passes only at the top
+    assert r["bounded"] and r["rate"] < 5e9 and 80e9 not in ran
+
+
+def test_divider_band_runs_to_its_first_failure_and_shares_runs():
+    """The band is run in order up to its first failure, then bisected; two floors on one
+    bench run each rate once.  Damaged: a divider failing at the band's first rate has no
+    rate, whatever it does above."""
+    ran = []
+    limit = {0.49: 6.5e9, 0.30: 7.9e9}          # floor -> the rate up to which Q keeps it
+    swing = lambda f: 0.49 if f <= 6.5e9 else (0.30 if f <= 7.9e9 else 0.1)
+    run = report.once(lambda f: ran.append(f) or {"f_clk": f, "divides": True, "swing": swing(f)})
+    for floor, top in limit.items():
+        r = report.divider_rate(run, floor)
+        assert r["rate"] <= top < r["fails_at"] and r["bounded"], (floor, r)
+    assert len(ran) == len(set(ran)) and 10e9 not in ran and 12e9 not in ran
+    assert [f for f in ran if f in size.TOGGLE_BAND] == [2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
+    dead = report.once(lambda f: {"f_clk": f, "divides": f > 2e9, "swing": 0.5})
+    assert report.divider_rate(dead, 0.3) == {"rate": 0.0, "bounded": True, "swing": 0.5,
+                                              "pin": "CK (divide-by-two)", "fails_at": 2e9}
 
 
 # ---- damaged twins ---------------------------------------------------------------
@@ -90,14 +288,14 @@ def halve_loads(text: str) -> str:
     return re.sub(r"(rppd .*?l=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u", text)
 
 
-def test_static_swing_of_a_buffer_with_halved_loads_is_below_the_stated(fresh, lib):
-    stated = fresh[("cml_buf", TYP)]["swing"]
+def test_static_swing_of_a_buffer_with_halved_loads_is_below_the_stated(committed, lib):
+    stated = committed[("cml_buf", TYP)]["swing"]
     s = benches.static(get("cml_buf"), TYP, edit(lib, "jlc_cml_buf", halve_loads), work("buf_half_load"))
     assert s.swing < 0.8 * stated, (s.swing, stated)
 
 
-def test_tail_and_power_of_a_buffer_with_an_extra_tail_finger_are_higher(fresh, lib):
-    good = fresh[("cml_buf", TYP)]
+def test_tail_and_power_of_a_buffer_with_an_extra_tail_finger_are_higher(committed, lib):
+    good = committed[("cml_buf", TYP)]
 
     def extra_finger(text):
         card = next(l for l in text.splitlines() if " VBN VSS VSS sg13_lv_nmos" in l and l.split()[1] in ("T", "T_AM"))
@@ -110,16 +308,16 @@ def extra_cap(text: str) -> str:
     return text.replace(".ends", "CEXTRA1 Z VSS 50f\nCEXTRA2 ZN VSS 50f\n.ends")
 
 
-def test_delay_with_an_extra_output_capacitor_is_larger(fresh, lib):
+def test_delay_with_an_extra_output_capacitor_is_larger(committed, lib):
     cell = get("cml_and2")
     arc = benches.arcs(cell)[0]
-    good = next(d for d in fresh[("cml_and2", TYP)]["delays"] if d["arc"] == arc.label and d["fo"] == 1)
+    good = next(d for d in committed[("cml_and2", TYP)]["delays"] if d["arc"] == arc.label and d["fo"] == 1)
     bad = benches.delay(cell, arc, TYP, edit(lib, "jlc_cml_and2", extra_cap), 1, work("and2_cap"))
     assert bad["rise"] > 1.5 * good["rise"] and bad["fall"] > 1.5 * good["fall"], (bad, good)
 
 
-def test_max_rate_with_an_extra_output_capacitor_is_lower(fresh, lib):
-    good = fresh[("cml_and2", TYP)]
+def test_max_rate_with_an_extra_output_capacitor_is_lower(committed, lib):
+    good = committed[("cml_and2", TYP)]
     assert good["rate"]["rate"] > 0, good["rate"]
     cell = get("cml_and2")
     arc = next(a for a in benches.arcs(cell) if a.label == good["rate"]["pin"])
@@ -140,9 +338,8 @@ def without_slave_hold(text: str) -> str:
     return "\n".join(out)
 
 
-def test_divider_without_its_hold_pair_does_not_divide(fresh, lib):
-    from jlc.cml import size
-    good = fresh[("cml_dff", TYP)]
+def test_divider_without_its_hold_pair_does_not_divide(committed, lib):
+    good = committed[("cml_dff", TYP)]
     f = size.TOGGLE_BAND[0]            # the report's divider passed every band rate up to its maximum
     assert good["rate"]["rate"] >= f, good["rate"]
     floor = report.SHARE * good["swing"]
@@ -153,14 +350,14 @@ def test_divider_without_its_hold_pair_does_not_divide(fresh, lib):
     assert not (bad["divides"] and bad["swing"] >= floor), bad
 
 
-def test_settled_swing_of_a_flip_flop_with_halved_loads_is_lower(fresh, lib):
-    stated = fresh[("cml_dff", TYP)]["swing"]
+def test_settled_swing_of_a_flip_flop_with_halved_loads_is_lower(committed, lib):
+    stated = committed[("cml_dff", TYP)]["swing"]
     sw = benches.settled(get("cml_dff"), TYP, edit(lib, "jlc_cml_dff", halve_loads), work("dff_half")).swing
     assert sw < 0.8 * stated, (sw, stated)
 
 
-def test_headroom_shrinks_with_longer_loads(fresh, lib):
-    good = fresh[("cml_buf", TYP)]["headroom"]
+def test_headroom_shrinks_with_longer_loads(committed, lib):
+    good = committed[("cml_buf", TYP)]["headroom"]
     # 30 % longer: the pair's drains drop further below its gates (much longer loads push
     # the pair so deep into triode that its Vdsat falls as well, and the margin stops shrinking)
     longer = lambda t: re.sub(r"(rppd .*?l=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.3:g}u", t)
@@ -265,11 +462,11 @@ def test_pair_diffusion_sees_a_moved_finger(lib):
         pytest.approx({"D": 0.5e-12, "S": 95e-15})
 
 
-def test_settled_tail_of_a_flip_flop_sees_an_extra_tail_finger(fresh, lib):
+def test_settled_tail_of_a_flip_flop_sees_an_extra_tail_finger(committed, lib):
     """The flip-flop's tail per stage and power come from the settled transient: the T1
     tail drawn twice over (damaged copy: every finger doubled) raises that stage's current
     and the power."""
-    good = fresh[("cml_dff", TYP)]
+    good = committed[("cml_dff", TYP)]
 
     def double(text):
         cards = [l for l in text.splitlines() if " VBN VSS VSS sg13_lv_nmos" in l and l.split()[1].startswith("T1")]
@@ -280,11 +477,11 @@ def test_settled_tail_of_a_flip_flop_sees_an_extra_tail_finger(fresh, lib):
     assert s.tail_per_stage_ua > 1.15 * good["tail_per_stage_ua"] and s.power_uw > 1.1 * good["power_uw"], (s, good)
 
 
-def test_ideal_clock_divider_needs_a_clock(fresh, lib):
+def test_ideal_clock_divider_needs_a_clock(committed, lib):
     """The ideal-clock line drives CK/CKN straight from sources at the buffer's levels: at the
     lowest band rate the divider divides; with no clock swing (damaged source) it does not."""
     from jlc.cml import size
-    good = fresh[("cml_dff", TYP)]
+    good = committed[("cml_dff", TYP)]
     ck = good["ideal_clock"]
     assert good["rate_ideal_clock"]["rate"] >= size.TOGGLE_BAND[0], good["rate_ideal_clock"]
     f = size.TOGGLE_BAND[0]

@@ -3,7 +3,7 @@ maximum rate, and the flip-flop as a divide-by-two.  Every bench drives the cell
 under test through jlc_cml_buf drivers from ideal sources and loads it with
 jlc_cml_buf fan-out, all biased by one jlc_cml_bias.
 
-A netlist is either the hand-written schematics or Magic's extraction; the tail
+A netlist is either the schematics (written as source) or Magic's extraction; the tail
 node of each stage is named T in both, and an ammeter is put in series with it.
 """
 import math
@@ -220,6 +220,7 @@ def toggle(cell_name: str, lib: str, corner_name: str, f_clk: float, fo: int, wo
     cell = get(cell_name)
     head, vdd = header(corner_name, "divider")
     period = 1 / f_clk
+    # 24 periods: with 16 the divider's verdicts at the report's bisection ends change
     cycles, keep = 24, 10
     body = lib + supplies(vdd)
     if ideal_clock:
@@ -232,7 +233,7 @@ def toggle(cell_name: str, lib: str, corner_name: str, f_clk: float, fo: int, wo
     body += f"IKICK Q 0 PULSE(0 50u 0 10p 10p {2 * period:.4g} 1)\n"
     if noise_ua:
         body += f".option seed=1\nINOISE Q 0 TRNOISE({noise_ua:g}u {period / 40:.4g} 0 0)\n"
-    step = period / 80
+    step = period / SAMPLES
     tag = "_ideal" if ideal_clock else ""
     w = transient(cell.full_name, body, corner_name, ["q", "qn", "ck", "ckn"], cycles * period, step,
                   work, f"toggle{tag}_{corner_name}_{f_clk / 1e9:.2f}G", "divider")
@@ -261,6 +262,14 @@ def toggle_band(cell_name: str, lib: str, corner_name: str, freqs: list[float], 
 
 DRIVE_EDGE = 10e-12      # ideal sources' edge (0-100 %) into the driver buffers
 SETTLE = 400e-12         # time between input events in the delay benches
+LEAD = 100e-12           # the first input event: the bench rests at its operating point until then
+# Time steps, each checked against half of it on every bench of reports/cml.md:
+DELAY_STEP = 0.5e-12     # delay benches: at 0.25 ps no delay or transition moves by 0.01 ps
+SETTLED_STEP = 2e-12     # the flip-flop's settled levels: at 1 ps none moves by 0.01 mV (uA, uW)
+# Steps per bit (bit rate) and per clock period (divider).  Not converged at the bisections'
+# resolution: at half the step the swing rises by 0.5 to 2 mV, which moves a bisection end
+# whose margin to its floor is smaller than that (reports/cml.md states its rates at this step).
+SAMPLES = 80
 
 
 def pwl_pair(name: str, vdd: float, start: int, edges: list[float], edge: float = DRIVE_EDGE) -> str:
@@ -330,14 +339,15 @@ def stimulus(cell: CmlCell, arc: Arc, vdd: float) -> tuple[str, list[float], flo
     """Sources and drivers for `arc`: the deck text, the times of the trigger edges to
     measure (each moves the output) and the stop time."""
     T = SETTLE
+    e = lambda k: LEAD + (k - 1) * T          # the k-th event (k = 1, 1.5, 2, ...)
     if arc.kind == "comb":
         body = "".join(ideal_pair(i, vdd, str(v)) + driver(i) for i, v in arc.state)
-        return body + pwl_pair(arc.pin, vdd, -1, [T, 2 * T]) + driver(arc.pin), [T, 2 * T], 3 * T
+        return body + pwl_pair(arc.pin, vdd, -1, [e(1), e(2)]) + driver(arc.pin), [e(1), e(2)], e(3)
     if cell.sequential == "latch":   # D set while CK is low (holding), then CK opens the latch
-        ck, d, meas, stop = pwl_pair("CK", vdd, 1, [T, 2 * T, 3 * T, 4 * T]), [1.5 * T, 3.5 * T], [2 * T, 4 * T], 5 * T
+        ck, d, meas, stop = pwl_pair("CK", vdd, 1, [e(1), e(2), e(3), e(4)]), [e(1.5), e(3.5)], [e(2), e(4)], e(5)
     else:                            # master open while CK is low: D set then, Q moves at CK rising
-        ck, d, meas, stop = pwl_pair("CK", vdd, -1, [T, 2 * T, 3 * T, 4 * T, 5 * T]), [2.5 * T, 4.5 * T], \
-            [3 * T, 5 * T], 6 * T
+        ck, d, meas, stop = pwl_pair("CK", vdd, -1, [e(1), e(2), e(3), e(4), e(5)]), [e(2.5), e(4.5)], \
+            [e(3), e(5)], e(6)
     return ck + driver("CK") + pwl_pair("D", vdd, -1, d) + driver("D"), meas, stop
 
 
@@ -366,7 +376,7 @@ def delay(cell: CmlCell, arc: Arc, corner_name: str, lib: str, fo: int, work: Pa
     body, meas, stop = stimulus(cell, arc, vdd)
     body = lib + supplies(vdd) + body + dut_card(cell) + fanout(list(cell.outputs), fo)
     i, o = arc.pin.lower(), arc.out.lower()
-    w = transient(cell.full_name, body, corner_name, [i, i + "n", o, o + "n"], stop, 0.5e-12,
+    w = transient(cell.full_name, body, corner_name, [i, i + "n", o, o + "n"], stop, DELAY_STEP,
                   work, f"delay_{corner_name}_{arc.pin}_{arc.when.replace('!', 'n').replace('&', '_')}_fo{fo}",
                   cell.name)
     vin, vout = w.diff(i, i + "n"), w.diff(o, o + "n")
@@ -400,11 +410,12 @@ def bit_rate(cell: CmlCell, arc: Arc, corner_name: str, lib: str, rate: float, f
         raise JlcError(cell.full_name, f"{arc.label}: a bit pattern needs a data arc")
     head, vdd = header(corner_name, cell.name)
     bit = 1 / rate
+    # 24 bits: with 16 the swing in the last 12 moves by up to 4 mV (the bias still settles)
     bits, keep = 24, 12
     body = lib + supplies(vdd) + "".join(ideal_pair(i, vdd, str(v)) + driver(i) for i, v in arc.state)
     body += pattern_pair(arc.pin, vdd, bit) + driver(arc.pin) + dut_card(cell) + fanout(list(cell.outputs), fo)
     o = arc.out.lower()
-    w = transient(cell.full_name, body, corner_name, [o, o + "n"], bits * bit, bit / 80, work,
+    w = transient(cell.full_name, body, corner_name, [o, o + "n"], bits * bit, bit / SAMPLES, work,
                   f"bits_{corner_name}_{arc.pin}_{rate / 1e9:.3f}G", cell.name)
     t0 = (bits - keep) * bit
     x = crossings(w.t, w.diff(o, o + "n"), t0)
@@ -414,15 +425,14 @@ def bit_rate(cell: CmlCell, arc: Arc, corner_name: str, lib: str, rate: float, f
 
 
 def highest(run, ok, lo: float, hi: float, steps: int = 7) -> dict:
-    """The highest rate between lo and hi (log bisection) at which ok(run(rate)): 0 if
-    lo fails, hi (unbounded) if hi passes."""
+    """The highest rate between lo and hi (log bisection, `steps` steps) at which
+    ok(run(rate)): 0 if lo fails.  hi is run only where the answer leans on it, when every
+    step passed: hi (unbounded) if it passes too.  A step that fails bounds the answer
+    whatever hi does (a failure below hi is a failure)."""
     rlo = run(lo)
     if not ok(rlo):
         return {"rate": 0.0, "bounded": True, "at": rlo, "fails_at": lo}
-    rhi = run(hi)
-    if ok(rhi):
-        return {"rate": hi, "bounded": False, "at": rhi}
-    best = rlo
+    top, best = hi, rlo
     for _ in range(steps):
         mid = math.sqrt(lo * hi)
         r = run(mid)
@@ -430,6 +440,10 @@ def highest(run, ok, lo: float, hi: float, steps: int = 7) -> dict:
             lo, best = mid, r
         else:
             hi = mid
+    if hi == top:
+        rhi = run(top)
+        if ok(rhi):
+            return {"rate": top, "bounded": False, "at": rhi}
     return {"rate": lo, "bounded": True, "at": best, "fails_at": hi}
 
 
@@ -452,7 +466,7 @@ def settled(cell: CmlCell, corner_name: str, lib: str, work: Path) -> Static:
     o = cell.outputs[0].lower()
     stages = tail_stages(cell, lib)
     probes = ["i(vdut)", "v(vbn)"] + [t for st in stages for t in st]
-    w = transient(cell.full_name, body, corner_name, [o], stop, 1e-12, work, f"settled_{corner_name}", cell.name,
+    w = transient(cell.full_name, body, corner_name, [o], stop, SETTLED_STEP, work, f"settled_{corner_name}", cell.name,
                   probes=probes)
     at = lambda sig: [_level(w, w.v[sig], t + SETTLE * 0.95) for t in meas]
     mean = lambda sig: sum(at(sig)) / len(meas)

@@ -2,12 +2,16 @@
 the extracted netlists of every CML block (cell under test, its driver buffers, its
 fan-out buffers and the bias), at typ and slow.
 
-Each cell and corner is one job on a process pool: the static swing, tail and power,
-the stack headroom, the delay of every arc at fan-out 1 and 2, and the maximum rate
-(a 1010 pattern on the slowest data arc; the flip-flop as a divide-by-two).  Nothing
-here is a number of its own: sizes come from the schematics, areas from the layout
-builders, the kit's figures from its LEF and Liberty.
+Each cell and corner is a job on a process pool, each job in its own run folder: the
+static swing, tail and power, the stack headroom, the delay of every arc at fan-out 1
+and 2, and the maximum rate (a 1010 pattern on the slowest data arc); the flip-flop's
+divide-by-two searches are jobs of their own (buffered clock, ideal clock).  The results
+go to reports/cml.json (with the sha256 of the netlists they were measured on), committed
+beside the report, which is rendered from them.  Nothing here is a number of its own:
+sizes come from the schematics, areas from the layout builders, the kit's figures from
+its LEF and Liberty.
 """
+import hashlib
 import json
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -72,25 +76,94 @@ def device_card(lib: str, cell_name: str, path: str) -> str:
     return f"{path} (d {w[1]}, g {w[2]}, s {w[3]})"
 
 
+def data_ok(floor: float):
+    """A 1010 pattern passes: the output follows every bit with at least `floor` swing."""
+    return lambda r: r["follows"] and r["swing"] >= floor
+
+
+def divider_ok(floor: float):
+    """The divider passes: Q divides the clock by two with at least `floor` swing."""
+    return lambda r: r["divides"] and r["swing"] >= floor
+
+
 def data_rate(cell, arc, c: str, lib: str, floor: float, work: Path) -> dict:
     r = benches.max_bit_rate(cell, arc, c, lib, floor, RATE_FO, work)
     return {"rate": r["rate"], "bounded": r["bounded"], "swing": r["at"]["swing"], "pin": arc.label,
             "fails_at": r.get("fails_at")}
 
 
-def divider_rate(c: str, lib: str, floor: float, work: Path, ideal_clock: tuple | None = None) -> dict:
+def once(bench):
+    """bench(rate) simulated once per rate: the searches of one bench (the Cells table's
+    80 % floor and the target's 300 mV floor read the same divider runs) share the runs."""
+    runs = {}
+
+    def run(f: float) -> dict:
+        if f not in runs:
+            runs[f] = bench(f)
+        return runs[f]
+    return run
+
+
+def divider_runs(c: str, lib: str, work: Path, ideal_clock: tuple | None = None):
+    return once(lambda f: benches.toggle("cml_dff", lib, c, f, RATE_FO, work, ideal_clock=ideal_clock))
+
+
+def divider_rate(run, floor: float) -> dict:
     """The divider: every rate of the sizing's band must pass in order (a divider can fail
-    low and pass higher up), then bisection between the last pass and the first failure."""
-    band = benches.toggle_band("cml_dff", lib, c, list(size.TOGGLE_BAND), floor, RATE_FO, work, ideal_clock)
-    if band["f_max"] == 0:
-        return {"rate": 0.0, "bounded": True, "swing": band["runs"][0]["swing"], "pin": "CK (divide-by-two)",
+    low and pass higher up), then bisection between the last pass and the first failure.
+    `run`: divider_runs of the bench; the band is run up to its first failure."""
+    ok = divider_ok(floor)
+    f_max, fail = 0.0, None
+    for f in size.TOGGLE_BAND:
+        if not ok(run(f)):
+            fail = f
+            break
+        f_max = f
+    if f_max == 0:
+        return {"rate": 0.0, "bounded": True, "swing": run(size.TOGGLE_BAND[0])["swing"], "pin": "CK (divide-by-two)",
                 "fails_at": size.TOGGLE_BAND[0]}
-    fails = [r["f_clk"] for r in band["runs"] if r["f_clk"] > band["f_max"]]
-    ok = lambda r: r["divides"] and r["swing"] >= floor
-    r = benches.highest(lambda f: benches.toggle("cml_dff", lib, c, f, RATE_FO, work, ideal_clock=ideal_clock), ok,
-                        band["f_max"], fails[0] if fails else 40e9)
+    r = benches.highest(run, ok, f_max, fail if fail else 40e9)
     return {"rate": r["rate"], "bounded": r["bounded"], "swing": r["at"]["swing"], "pin": "CK (divide-by-two)",
             "fails_at": r.get("fails_at")}
+
+
+def rate_bench(name: str, c: str, lib: str, res: dict, which: str, work: Path):
+    """run(rate) of the bench behind a measured maximum rate `res[which]` ("rate",
+    "rate_target": the divider with its buffered clock; "rate_ideal_clock"), simulated once
+    per rate; the ideal clock's levels are the ones `res` states."""
+    if name != "cml_dff":
+        cell = get(name)
+        arc = next(a for a in benches.arcs(cell) if a.label == res[which]["pin"])
+        return once(lambda f: benches.bit_rate(cell, arc, c, lib, f, RATE_FO, work))
+    ck = res["ideal_clock"] if which == "rate_ideal_clock" else None
+    return divider_runs(c, lib, work, (ck["cm"], ck["swing"]) if ck else None)
+
+
+def rate_ok(name: str, res: dict, which: str):
+    """The pass criterion of the search behind `res[which]`, with its floor: 80 % of the
+    stated swing `res` holds, or the target's swing (rate_target, rate_ideal_clock)."""
+    if name != "cml_dff":
+        return data_ok(SHARE * res["swing"])
+    return divider_ok(SHARE * res["swing"] if which == "rate" else size.SWING_MIN)
+
+
+def bracket_errors(name: str, claim: dict, run, ok, swing_tol: float) -> list[str]:
+    """A stated maximum rate against its bench: the stated rate passes with the stated swing
+    there (within swing_tol), the rate where the search stopped (fails_at) fails, and for the
+    divider every band rate below the stated rate passes.  [] when all hold."""
+    out = []
+    below = [f for f in size.TOGGLE_BAND if f < claim["rate"]] if name == "cml_dff" else []
+    out += [f"band rate {f / 1e9:g} GHz fails" for f in below if not ok(run(f))]
+    if claim["rate"]:
+        r = run(claim["rate"])
+        if not ok(r):
+            out.append(f"fails at the stated {claim['rate'] / 1e9:.4f} G (swing {r['swing'] * 1e3:.1f} mV)")
+        elif abs(r["swing"] - claim["swing"]) > swing_tol:
+            out.append(f"swing at {claim['rate'] / 1e9:.4f} G: {r['swing'] * 1e3:.2f} mV, stated "
+                       f"{claim['swing'] * 1e3:.2f} mV")
+    if claim["bounded"] and ok(run(claim["fails_at"])):
+        out.append(f"passes at {claim['fails_at'] / 1e9:.4f} G, where the search stopped")
+    return out
 
 
 SI = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
@@ -138,62 +211,98 @@ def pair_caps(cell, lib: str) -> list[dict]:
             for p in (*cell.inputs, *cell.outputs)]
 
 
-def measure(job: tuple) -> dict:
-    """Every figure of one cell at one corner (a process-pool worker)."""
-    name, c, lib, work = job
+def static_figures(name: str, c: str, lib: str, work: Path) -> dict:
+    """The static figures of one cell at one corner: power and VBN; swing (and where it
+    comes from), swing at the floor resistance, tails, stages, stack headroom, pair symmetry."""
     cell = get(name)
-    t0 = time.monotonic()
     # a flip-flop in hold has no defined operating point: its levels, tails and supply
     # current are read from a transient after Q was written high and low
     settle = cell.sequential == "dff"
-    st = (benches.settled if settle else benches.static)(cell, c, lib, work)
-    res = {"cell": name, "corner": c, "power_uw": st.power_uw, "vbn": st.vbn}
+    stat = benches.settled if settle else benches.static
+    st = stat(cell, c, lib, work)
+    res = {"power_uw": st.power_uw, "vbn": st.vbn}
     if name == "cml_bias":
-        return res | {"seconds": time.monotonic() - t0}
-    swing = st.swing
+        return res
     room = benches.headroom(cell, c, lib, work)
-    floor = (benches.settled if settle else benches.static)(cell, with_res(c, FLOOR_RES), lib, work / "floor")
-    res |= {"swing": swing, "swing_from": "transient" if settle else "operating point", "swing_floor": floor.swing,
-            "tail_ua": st.tail_ua, "tail_per_stage_ua": st.tail_per_stage_ua,
-            "stages": len(benches.tail_stages(cell, lib)),
-            "headroom": room | {"card": device_card(lib, name, room["device"])},
-            "pair_caps": pair_caps(cell, lib)}
-    res["delays"] = [{"arc": a.label, "pin": a.pin, "when": a.when, "kind": a.kind, "fo": fo,
-                      **benches.delay(cell, a, c, lib, fo, work)}
-                     for a in benches.arcs(cell) for fo in FANOUTS]
-    if cell.sequential == "dff":
-        res["rate"] = divider_rate(c, lib, SHARE * swing, work)
+    floor = stat(cell, with_res(c, FLOOR_RES), lib, work / "floor")
+    return res | {"swing": st.swing, "swing_from": "transient" if settle else "operating point",
+                  "swing_floor": floor.swing, "tail_ua": st.tail_ua, "tail_per_stage_ua": st.tail_per_stage_ua,
+                  "stages": len(benches.tail_stages(cell, lib)),
+                  "headroom": room | {"card": device_card(lib, name, room["device"])},
+                  "pair_caps": pair_caps(cell, lib)}
+
+
+def delay_figures(name: str, c: str, lib: str, work: Path, which=None) -> list[dict]:
+    """The delay of every arc at every fan-out (or of the (arc label, fan-out) pairs `which`)."""
+    cell = get(name)
+    return [{"arc": a.label, "pin": a.pin, "when": a.when, "kind": a.kind, "fo": fo,
+             **benches.delay(cell, a, c, lib, fo, work)}
+            for a in benches.arcs(cell) for fo in FANOUTS if which is None or (a.label, fo) in which]
+
+
+def measure(job: tuple) -> dict:
+    """One part of the figures of one cell at one corner (a process-pool worker, in its own
+    run folder): "cell" every static figure, the delays and a data cell's maximum rate;
+    the flip-flop's divider with the buffered clock ("divider") and with an ideal sine
+    clock ("ideal") are parts of their own."""
+    name, c, part, lib, work = job
+    cell = get(name)
+    t0 = time.monotonic()
+    res = {"cell": name, "corner": c}
+    if part == "divider":
+        run = divider_runs(c, lib, work)
+        res["rate"] = divider_rate(run, SHARE * benches.settled(cell, c, lib, work).swing)
         # the issue's target reads "toggling at 10 GHz ... with a swing of at least 300 mV":
         # the same divider with the target's swing as its floor (the sizing's criterion)
-        res["rate_target"] = divider_rate(c, lib, size.SWING_MIN, work)
+        res["rate_target"] = divider_rate(run, size.SWING_MIN)
+        return res | {"seconds": time.monotonic() - t0}
+    if part == "ideal":
         # the same with an ideal sine clock at the buffer's levels: what the latches alone
         # reach, whatever drives their clock
         _, vdd, _ = corner_of(c)
         sw = benches.static(get("cml_buf"), c, lib, work).swing
         res["ideal_clock"] = {"cm": vdd - sw / 2, "swing": sw}
-        res["rate_ideal_clock"] = divider_rate(c, lib, size.SWING_MIN, work, (vdd - sw / 2, sw))
-    else:
+        res["rate_ideal_clock"] = divider_rate(divider_runs(c, lib, work, (vdd - sw / 2, sw)), size.SWING_MIN)
+        return res | {"seconds": time.monotonic() - t0}
+    res |= static_figures(name, c, lib, work)
+    if name == "cml_bias":
+        return res | {"seconds": time.monotonic() - t0}
+    res["delays"] = delay_figures(name, c, lib, work)
+    if cell.sequential != "dff":
         data = [a for a in benches.arcs(cell) if a.kind == "comb"]
         fo1 = {d["arc"]: d["mean"] for d in res["delays"] if d["fo"] == RATE_FO}
         slowest = max(data, key=lambda a: fo1[a.label])
-        res["rate"] = data_rate(cell, slowest, c, lib, SHARE * swing, work)
+        res["rate"] = data_rate(cell, slowest, c, lib, SHARE * res["swing"], work)
     return res | {"seconds": time.monotonic() - t0}
+
+
+PARTS = {"cml_dff": ("divider", "ideal", "cell")}     # every other cell: ("cell",)
+ORDER = ["cml_dff", "cml_mux2", "cml_xor2", "cml_latch", "cml_and2", "cml_buf", "cml_bias"]   # slowest first
+
+
+def jobs_of(lib: str, root: Path) -> list[tuple]:
+    """(cell, corner, part, lib, run folder) of every job, the slowest first; every job
+    its own folder."""
+    names = [n for n in ORDER if n in NAMES] + [n for n in NAMES if n not in ORDER]
+    return [(n, c, p, lib, root / n / c / p) for n in names for p in PARTS.get(n, ("cell",)) for c in CORNERS]
 
 
 def measure_all(lib: str, schematic: bool, jobs: int | None = None, log=print) -> dict:
     """(cell, corner) -> results, on a pool of at most `jobs` processes (slowest first)."""
     root = paths.BUILD / "cml" / "report" / ("schematic" if schematic else "extracted")
-    order = ["cml_dff", *[n for n in NAMES if n != "cml_dff"]]
-    todo = [(n, c, lib, root / n / c) for n in order for c in CORNERS]
+    todo = jobs_of(lib, root)
     out, t0 = {}, time.monotonic()
     with ProcessPoolExecutor(max_workers=max(1, min(jobs or nproc(), len(todo)))) as pool:
-        futures = [pool.submit(measure, j) for j in todo]
+        futures = {pool.submit(measure, j): j for j in todo}
         for k, f in enumerate(as_completed(futures), 1):
             r = f.result()
-            out[(r["cell"], r["corner"])] = r
-            log(f"[{k}/{len(todo)}] jlc_{r['cell']} {r['corner']}: {r['seconds']:.0f} s "
+            key, part = (r["cell"], r["corner"]), futures[f][2]
+            secs = r.pop("seconds")
+            out[key] = out.get(key, {}) | r
+            log(f"[{k}/{len(todo)}] jlc_{r['cell']} {r['corner']} {part}: {secs:.0f} s "
                 f"({time.monotonic() - t0:.0f} s)")
-    return out
+    # the order of the jobs, not of their ends: the same file from every run
+    return {key: out[key] for key in dict.fromkeys((n, c) for n, c, *_ in todo)}
 
 
 # ---- the report ------------------------------------------------------------------
@@ -260,7 +369,7 @@ def conditions(results: dict) -> list[str]:
 
 def netlist_note(schematic: bool) -> str:
     if schematic:
-        return ("**Schematic-level draft**: the hand-written schematics of every block, no layout "
+        return ("**Schematic-level draft**: the schematics of every block as written in source, no layout "
                 "parasitics. Not the committed report.")
     return ("Measured on the **extracted netlists** of every block (Magic: devices from the drawn "
             "geometry, ground and coupling capacitances, no wire resistance): the cell under test, its "
@@ -590,16 +699,36 @@ def power_section(name: str, results: dict) -> list[str]:
 
 # ---- the command -----------------------------------------------------------------
 
+RESULTS = paths.REPORTS / "cml.json"
+
+
 def results_path(schematic: bool) -> Path:
-    return paths.BUILD / "cml" / "report" / f"results_{'schematic' if schematic else 'extracted'}.json"
+    """The measured results the report is rendered from: reports/cml.json, committed beside
+    the report (a schematic-level draft keeps its own under build/)."""
+    return paths.BUILD / "cml" / "report" / "results_schematic.json" if schematic else RESULTS
+
+
+def netlist_hash(lib: str) -> str:
+    """sha256 of the bench library (every block's netlist as simulated, ammeters included)."""
+    return hashlib.sha256(lib.encode()).hexdigest()
+
+
+def save(results: dict, lib: str, schematic: bool) -> Path:
+    data = {"schematic": schematic, "netlists_sha256": netlist_hash(lib), "results": list(results.values())}
+    return write_atomic(results_path(schematic), json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def load(path: Path = RESULTS) -> tuple[dict, dict]:
+    """(the file's header: schematic, netlists_sha256; (cell, corner) -> results)."""
+    data = json.loads(path.read_text())
+    return ({k: v for k, v in data.items() if k != "results"},
+            {(r["cell"], r["corner"]): r for r in data["results"]})
 
 
 def run(schematic: bool = False, jobs: int | None = None, draw: bool = True, log=print) -> dict:
     lib = library(schematic, draw)
     res = measure_all(lib, schematic, jobs, log)
-    p = results_path(schematic)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps([v for v in res.values()], indent=1))
+    log(f"wrote {save(res, lib, schematic).relative_to(paths.ROOT)}")
     return res
 
 
