@@ -1,4 +1,4 @@
-"""Level 2: LVS, Magic+netgen and the kit's KLayout deck, against hand-written schematics."""
+"""Level 2: LVS, Magic+netgen and the kit's KLayout deck, against schematics written as source."""
 import pytest
 
 from jlc import cells, paths

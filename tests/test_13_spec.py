@@ -258,6 +258,7 @@ LIB_CORNERS = spec.used("liberty")
     ("cml_tail", "slow_1p08V_125C", 300.0, 301.0),
     ("cml_toggle", "typ_1p20V_25C", 10.0e9, 9.99e9),
     ("cml_toggle", "slow_1p08V_125C", 7.0e9, 6.99e9),
+    ("char_cost", "typ_1p20V_25C", 1.50, 1.51),
 ])
 def test_target_just_past_its_limit_fails(key, corner, inside, outside):
     t = targets.target(key)
@@ -370,6 +371,27 @@ def test_block_edge_ratio_just_past_its_limit(ours, met):
     figs = targets.block_figures(block_text(ours, "10.0"))
     assert sorted(f.corner for f in figs) == sorted(spec.used("block"))
     assert all(f.value == pytest.approx(float(ours) / 10.0) and f.met == met for f in figs)
+
+
+BENCH_TEXT = """| run | timing tables | core-s | core-s per table | what it measures |
+|---|---|---|---|---|
+| ours (`jlc char`) | 36 | 50.0 | {ours} | all |
+| plain-batch floor | 36 | 40.0 | 1.11 | delay and transition |
+"""
+
+
+@pytest.mark.parametrize("ours,met", [("1.49", True), ("1.51", False)])
+def test_bench_cost_just_past_its_limit(ours, met):
+    f, = targets.bench_figures(BENCH_TEXT.format(ours=ours))
+    assert f.key == "char_cost" and f.met == met
+
+
+def test_bench_reader_wants_its_row():
+    """The floor's row alone, or the report without its table, is an error, never a pass."""
+    with pytest.raises(JlcError, match="rows of ours"):
+        targets.bench_figures(BENCH_TEXT.format(ours="1.2").replace("| ours (`jlc char`)", "| floor again"))
+    with pytest.raises(JlcError, match="no table"):
+        targets.bench_figures("# Characterization cost\n")
 
 
 def test_block_edge_reader_wants_both_corners():

@@ -124,14 +124,18 @@ def test_merge_check_sees_one_finger_off(clkbuf_sweeps):
 
 # ---------------------------------------------------------------- against the fine-step reference
 
-TOL = {"delay": 0.02, "transition": 0.03, "energy": 0.05}    # committed Liberty vs the reference
+TOL = {"delay": 0.015, "transition": 0.02, "energy": 0.02}   # committed Liberty vs the reference
 FLOOR = {"delay": 1e-3, "transition": 1e-3, "energy": 1e-4}  # ns, ns, pJ
-GATE_JOBS = [("inv_1", TYP, 0, 0), ("clkbuf_4", "fast_1p32V_m40C", 6, 6), ("xor2tgb_1", TYP, 0, 0)]
+# A fixed list: points where the pre-driver's size barely matters (mid and large slews), so
+# the reference takes the fewest copies that suffice and needs nothing from a characterization
+# run; among them the largest move of this characterizer over the one before it (jlc_clkbuf_4
+# fast, slew and load index 6: 0.72051 -> 0.69068 ns against a reference of 0.69030 ns).
+GATE_JOBS = [("inv_1", TYP, 3, 3), ("clkbuf_4", "fast_1p32V_m40C", 6, 6), ("a21oi_1", TYP, 6, 6)]
 
 
 @pytest.fixture(scope="module", params=GATE_JOBS, ids=lambda j: f"{j[0]}-{j[1]}-{j[2]}{j[3]}")
-def reference(request):
-    return request.param, finestep.measure(request.param)
+def reference(request, tmp_path_factory):
+    return request.param, finestep.measure(request.param, same_driver=False, root=tmp_path_factory.mktemp("ref"))
 
 
 def test_liberty_agrees_with_the_fine_step_reference(reference):

@@ -358,8 +358,14 @@ def cmd_char_accuracy(args) -> int:
 def cmd_bench(args) -> int:
     """Core-seconds per timing table: the characterizer beside a plain-batch floor."""
     from .char import benchmark
+    import os
+    import subprocess
     res = benchmark.run(log=lambda m: print(m, flush=True))
     print(benchmark.summary(res))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
+                            text=True).stdout.strip() or "(no commit)"
+    host = f"{nproc()} cores, load average {os.getloadavg()[0]:.1f} at the end"
+    print(f"wrote {write_atomic(benchmark.REPORT, benchmark.render(res, 'jlc bench', commit, host)).relative_to(paths.ROOT)}")
     return 0
 
 

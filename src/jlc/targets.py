@@ -16,6 +16,7 @@ CML = paths.REPORTS / "cml.md"
 MATCHING = paths.REPORTS / "matching.md"
 UNMET = paths.REPORTS / "unmet.md"
 BLOCK = paths.REPORTS / "block.md"
+BENCH = paths.REPORTS / "bench.md"
 
 # The clock buffers' region (slew index 0..3 x load index 0..3 of the cell's own axes: where a
 # tree's buffers run, the light-load corner included) and the kit's mid table point (7 x 7).
@@ -72,6 +73,9 @@ TARGETS = {t.key: t for t in (
            "mid table point", "<=", {"*": 1.10}, "x", "jlc char", "views/lib/jlc_sg13g2_<corner>.lib"),
     Target("block_clock_edge", "routed block: rising vs falling clock edge at a sink, worst absolute difference, "
            "ours / the kit block's", "<=", {TYP: 1.00, SLOW: 1.00}, "x", "jlc block", "reports/block.md"),
+    Target("char_cost", "characterization cost per timing table, with its pin capacitance, energy and "
+           "leakage work (jlc_inv_1, nand2_1, a21oi_1, clkbuf_4 at typ)", "<=", {"*": 1.5}, "s",
+           "jlc bench", "reports/bench.md"),
     Target("cml_toggle", "CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf",
            ">=", {TYP: 10e9, SLOW: 7e9}, "GHz", "jlc cml-report", "reports/cml.md"),
     Target("cml_swing", "CML single-ended swing", ">=", {"*": 0.300}, "mV", "jlc cml-report", "reports/cml.md"),
@@ -109,7 +113,7 @@ class Figure:
         v = self.value if v is None else v
         u = self.target.unit
         return {"%": f"{v * 100:.2f} %", "x": f"{v:.2f}x", "GHz": f"{v / 1e9:.2f} GHz",
-                "mV": f"{v * 1e3:.0f} mV", "uA": f"{v:.0f} uA"}[u]
+                "mV": f"{v * 1e3:.0f} mV", "uA": f"{v:.0f} uA", "s": f"{v:.2f} core-s"}[u]
 
     def row(self) -> str:
         t = self.target
@@ -300,11 +304,20 @@ def matching_figures(text: str) -> list[Figure]:
     return [f for r in rows for f in matching_row(r)]
 
 
+def bench_figures(text: str) -> list[Figure]:
+    """The characterizer's core-seconds per timing table in reports/bench.md (`jlc bench`)."""
+    rows = [r for r in table_with(text, "run", "core-s per table") if r["run"].startswith("ours")]
+    if len(rows) != 1:
+        raise JlcError(None, f"reports/bench.md: {len(rows)} rows of ours, one expected")
+    return [Figure("char_cost", "jlc char", TYP, number(rows[0]["core-s per table"]))]
+
+
 def figures() -> list[Figure]:
     """Every stated figure, as the committed reports and views give it."""
     rc = ROWCELLS.read_text()
     return [*area_figures(rc), *liberty_skew_figures(), *kit_figures(), *block_figures(BLOCK.read_text()),
-            *cml_figures(CML.read_text()), *matching_figures(MATCHING.read_text())]
+            *cml_figures(CML.read_text()), *matching_figures(MATCHING.read_text()),
+            *bench_figures(BENCH.read_text())]
 
 
 def unmet(figs: list[Figure] | None = None) -> list[Figure]:

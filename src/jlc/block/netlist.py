@@ -1,6 +1,6 @@
 """The block's structural Verilog: read it, list its cells, map it onto the kit's cells.
 
-Only the flat, hand-written form of tests/cases/ is read: one module, `wire`/`input`/
+Only the flat form written in tests/cases/ is read: one module, `wire`/`input`/
 `output` declarations and named-port instances `cell inst (.PIN(net), ...);`.
 """
 import re

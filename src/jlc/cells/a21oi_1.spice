@@ -1,4 +1,4 @@
-* jlc_a21oi_1 -- hand-written schematic (not derived from the layout)
+* jlc_a21oi_1 -- schematic written as source (not derived from the layout)
 * Y = !((A1*A2)+B1).  NMOS: A1 (at Y) 0.70 in series with A2 (at VSS) 0.78, B1 0.74 alone.
 * PMOS: A1 || A2 (at VDD) 1.44 each, in series with B1 (at Y) 1.32.
 .subckt jlc_a21oi_1 A1 A2 B1 Y VDD VSS

@@ -79,7 +79,7 @@ class Cell:
         return [p.name for p in self.pins if p.direction == "output"]
 
     def mos(self) -> list["Mos"]:
-        """The MOS devices of the hand-written schematic (the one place their W/L are written)."""
+        """The MOS devices of the schematic written as source (the one place their W/L are written)."""
         return read_mos(self.schematic)
 
     @property
@@ -109,7 +109,7 @@ class Cell:
         if self.kind not in ("logic", "tap", "fill"):
             raise err(f"unknown kind {self.kind!r}")
         if not self.schematic.exists():
-            raise err(f"hand-written schematic {self.schematic.name} is missing")
+            raise err(f"schematic {self.schematic.name} (written as source) is missing")
         w = self.width
         for r in self.rects:
             if r.layer in ("ndiff", "pdiff", "ndc", "pdc"):

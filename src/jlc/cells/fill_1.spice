@@ -1,3 +1,3 @@
-* jlc_fill_1 -- hand-written schematic: rails only, no devices
+* jlc_fill_1 -- schematic written as source: rails only, no devices
 .subckt jlc_fill_1 VDD VSS
 .ends

@@ -1,3 +1,3 @@
-* jlc_fill_2 -- hand-written schematic: rails only, no devices
+* jlc_fill_2 -- schematic written as source: rails only, no devices
 .subckt jlc_fill_2 VDD VSS
 .ends

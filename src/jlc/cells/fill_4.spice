@@ -1,3 +1,3 @@
-* jlc_fill_4 -- hand-written schematic: rails only, no devices
+* jlc_fill_4 -- schematic written as source: rails only, no devices
 .subckt jlc_fill_4 VDD VSS
 .ends

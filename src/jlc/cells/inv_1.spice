@@ -1,4 +1,4 @@
-* jlc_inv_1 -- hand-written schematic (not derived from the layout)
+* jlc_inv_1 -- schematic written as source (not derived from the layout)
 * Y = !A ; Wn/Wp as the kit's sg13g2_inv_1
 .subckt jlc_inv_1 A Y VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -1,4 +1,4 @@
-* jlc_inv_8 -- hand-written schematic (not derived from the layout)
+* jlc_inv_8 -- schematic written as source (not derived from the layout)
 * Y = !A ; 8 fingers of Wn 0.74 / Wp 1.12 (the kit inv_1's devices)
 .subckt jlc_inv_8 A Y VDD VSS
 XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -1,4 +1,4 @@
-* jlc_mux2i_1 -- hand-written schematic (not derived from the layout)
+* jlc_mux2i_1 -- schematic written as source (not derived from the layout)
 * Y = !(S ? A1 : A0): select inverter S -> Sn, transmission gates TG0 (A0 -> m, on when S = 0)
 * and TG1 (A1 -> m, on when S = 1), output inverter m -> Y.
 .subckt jlc_mux2i_1 A0 A1 S Y VDD VSS

@@ -1,4 +1,4 @@
-* jlc_nand2_1 -- hand-written schematic (not derived from the layout)
+* jlc_nand2_1 -- schematic written as source (not derived from the layout)
 * Y = !(A*B).  NMOS stack progressively sized: MN_B (at VSS) 0.78 > MN_A (at Y) 0.70.
 .subckt jlc_nand2_1 A B Y VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u

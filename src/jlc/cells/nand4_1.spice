@@ -1,4 +1,4 @@
-* jlc_nand4_1 -- hand-written schematic (not derived from the layout)
+* jlc_nand4_1 -- schematic written as source (not derived from the layout)
 * Y = !(A*B*C*D).  NMOS stack progressive: D (at VSS) 0.78 > C 0.74 > B 0.70 > A (at Y) 0.66.
 .subckt jlc_nand4_1 A B C D Y VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -1,3 +1,3 @@
-* jlc_tap -- hand-written schematic: rings tied to the rails, no devices
+* jlc_tap -- schematic written as source: rings tied to the rails, no devices
 .subckt jlc_tap VDD VSS
 .ends

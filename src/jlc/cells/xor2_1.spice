@@ -1,4 +1,4 @@
-* jlc_xor2_1 -- hand-written schematic (not derived from the layout)
+* jlc_xor2_1 -- schematic written as source (not derived from the layout)
 * X = !(A*B + An*Bn) = A ^ B, complementary static CMOS with its input inverters.
 * NMOS: A (at VSS) 0.78 - B (at X) 0.70 in series, beside An (at VSS) 0.78 - Bn (at X) 0.70.
 * PMOS: A || B from VDD (1.44 each) to p1, then An || Bn (1.32 each) to X.

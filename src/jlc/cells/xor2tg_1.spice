@@ -1,4 +1,4 @@
-* jlc_xor2tg_1 -- hand-written schematic (not derived from the layout)
+* jlc_xor2tg_1 -- schematic written as source (not derived from the layout)
 * X = A ^ B, the six-transistor transmission-gate XOR: inverter B -> Bn; M1 (PMOS, A, from B)
 * and M2 (NMOS, A, from Bn) invert A when B = 1; the gate M3 (NMOS, Bn) / M4 (PMOS, B)
 * passes A when B = 0.

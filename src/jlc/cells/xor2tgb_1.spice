@@ -1,4 +1,4 @@
-* jlc_xor2tgb_1 -- hand-written schematic (not derived from the layout)
+* jlc_xor2tgb_1 -- schematic written as source (not derived from the layout)
 * X = A ^ B, the output-buffered transmission-gate XOR: inverter B -> Bn; an XNOR core on the
 * internal node Xn = !(A ^ B): M1 (PMOS, A, from Bn) and M2 (NMOS, A, from B) invert A when
 * B = 0; the gate M3 (NMOS, B) / M4 (PMOS, Bn) passes A when B = 1; output inverter Xn -> X,

@@ -9,7 +9,9 @@ control under a FIXED largest step (STEP), writes the waveforms out and measures
 Python (crossings and the trapezoid rule), over a longer span.  What it shares is what the
 Liberty is defined by: the input edge comes from m copies of our extracted jlc_inv_4 with a
 capacitor on their output, tuned (its own secant search, at most TUNE_RUNS runs) until the
-pin's 20-80 % slew is within SLEW_AIM of the index slew, as the Liberty header states.
+pin's 20-80 % slew is within SLEW_AIM of the index slew, as the Liberty header states; m is
+the characterization's own for that table where the report is made (char_copies: at the
+fastest slews the driver's size moves the result), the fewest that suffice elsewhere.
 
 Per point and input edge: the pin's slew, delay (50 % to 50 %) and output transition
 (20-80 %), and the charge from VDD; a point's internal energy is the cycle's (both edges)
@@ -119,16 +121,17 @@ def _run(cell, pin, side, out, in_rise, corner, copies, cpre, load_pf, t_end, st
 
 
 def edge(cell: Cell, pin: str, side: dict, out: str, in_rise: bool, corner: str, slew_ns: float,
-         load_pf: float, work: Path, step: float | None = None) -> Edge:
-    """One input edge at one point, the pin's slew tuned to `slew_ns`."""
+         load_pf: float, work: Path, step: float | None = None, copies: int = 1) -> Edge:
+    """One input edge at one point, the pin's slew tuned to `slew_ns`; `copies`: the fewest
+    pre-driver copies to start from (doubled until the pin alone is faster than wanted)."""
     work.mkdir(parents=True, exist_ok=True)
     want = slew_ns * 1e-9
     # the pin's edge is over after a few slews: the search runs that far only, at a step that
     # follows the edge
     span = T_EDGE + 4 * want + 0.2e-9
     tune_step = max(want / 50, 0.2e-12)
-    copies, cpre = 1, 1e-15
     # enough copies that the pin alone is faster than wanted
+    cpre = 1e-15
     while True:
         _, s, _ = _run(cell, pin, side, out, in_rise, corner, copies, 1e-18, load_pf, span, tune_step, work, "tune")
         if s < want or copies >= COPIES_MAX:
@@ -195,15 +198,37 @@ def jobs() -> list[tuple[str, str, int, int]]:
     return [(n, c, i, j) for n in cells.NAMES if get(n).kind == "logic" and arcs(get(n)) for c, i, j in POINTS]
 
 
-def measure(job: tuple[str, str, int, int]) -> dict:
-    """Both input edges of the cell's first arc at one point: {rise: Edge, fall: Edge}."""
+def char_copies(cell: Cell, corner: str, pin: str, out: str, rise: bool) -> int:
+    """The pre-driver copies the characterization ran a table with (its results in the build
+    folder, `jlc char`): the input waveform's one free parameter besides its slew.  At the
+    fastest slews it matters: jlc_inv_4's transition at slew index 0, load index 0 reads
+    0.00960 / 0.00914 / 0.00894 ns from 2 / 4 / 8 copies (typ)."""
+    import json
+    path = paths.BUILD / "char" / corner / f"{cell.full_name}.json"
+    if not path.exists():
+        raise JlcError(cell.full_name, f"no characterization results at {path}: run `jlc char {corner}` first")
+    edge = "r" if rise else "f"
+    hit = [n for k, n in json.loads(path.read_text())["copies"].items()
+           if k.startswith(f"{pin}_{out}_") and k.endswith(f"_{edge}_{corner}")]
+    if not hit:
+        raise JlcError(cell.full_name, f"no table {pin}->{out} {edge} at {corner} in {path}")
+    return hit[0]
+
+
+def measure(job: tuple[str, str, int, int], same_driver: bool = True, root: Path | None = None) -> dict:
+    """Both input edges of the cell's first arc at one point: {rise: Edge, fall: Edge}.
+    `same_driver`: as many pre-driver copies as the characterization took for that table
+    (char_copies), else the fewest that make the pin alone faster than wanted.  `root`: the
+    run folders' parent (default build/finestep)."""
     from .liberty import arcs          # the arc list (pin, side, output): what, not how
     name, corner, i, j = job
     cell = get(name)
     a = arcs(cell)[0]
     slew, load = spec.slews()[i], spec.cell_loads(cell.name)[j]
-    work = paths.BUILD / "finestep" / cell.full_name / f"{corner}_{i}{j}"
-    res = {r: edge(cell, a.pin, a.side, a.out, r == "rise", corner, slew, load, work / r) for r in ("rise", "fall")}
+    work = (root or paths.BUILD / "finestep") / cell.full_name / f"{corner}_{i}{j}"
+    copies = {r: char_copies(cell, corner, a.pin, a.out, r == "rise") if same_driver else 1 for r in ("rise", "fall")}
+    res = {r: edge(cell, a.pin, a.side, a.out, r == "rise", corner, slew, load, work / r, copies=copies[r])
+           for r in ("rise", "fall")}
     return {"job": list(job), "pin": a.pin, "out": a.out, "when": a.when,
             **{r: e.__dict__ for r, e in res.items()}}
 
@@ -254,8 +279,9 @@ def render(results: list[dict], before: dict[str, str], now: dict[str, str], com
              f"Made by `{command}` at commit {commit}.  The reference (src/jlc/char/finestep.py) shares no",
              "code with the characterizer: every finger its own device, the cells as subcircuits, a fixed",
              f"largest step (a fortieth of the faster edge, {STEP_MIN * 1e12:g}-{STEP_MAX * 1e12:g} ps) with ngspice's default error",
-             "control, waveforms measured in Python; the same pre-driver (copies of jlc_inv_4 and a",
-             f"capacitor, tuned until the pin's slew is within {SLEW_AIM:.0%} of its index).  'before': the Liberty at {BASE},",
+             "control, waveforms measured in Python; the same pre-driver (as many copies of jlc_inv_4 as",
+             "the characterization took for the table, and a capacitor tuned until the pin's slew is",
+             f"within {SLEW_AIM:.0%} of its index).  'before': the Liberty at {BASE},",
              "from the characterizer that stepped at a tenth of the faster edge over the whole span with",
              "ngspice's default charge tolerance; 'now': the committed Liberty.  Energy: half the cycle's,",
              "as the Liberty writes it (cells that draw charge through a pass input left out).", ""]

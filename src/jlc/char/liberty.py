@@ -39,6 +39,8 @@ SLEW_TOL = 0.02           # every point within 2 % of its index slew, or no Libe
 AIM = 0.015               # the re-tuning stops a point within 1.5 %
 ROUNDS = 6                # re-tuning rounds of one table, at most
 COPIES_MAX = 256          # pre-driver copies, at most
+T_TAIL = 0.5e-9           # s: the span's end after the edges, for the supply current to settle
+INTEG_C, INTEG_R = 1e-12, 1e9   # F, Ohm: a charge integrator (see _deck)
 STEP_DIV = 10             # the largest step: the slower edge over this
 CPRE_MIN = 1e-18          # F: the pre-driver's load capacitor is never removed
 C_PER_UM = 2.5e-15        # F per um of gate width on a pin: the first guess of its load
@@ -146,13 +148,24 @@ def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
     lines = [head, ngspice.LTE, f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VDDP VDDP 0 {vdd}", "VSSP VSSP 0 0",
              f"VIN in 0 PWL(0 {v0} {T0} {v0} {T0 + 20e-12} {v1})",
              *flatnet.instance(pre, {"A": "in", "Y": "a", "VDD": "VDDP", "VSS": "VSSP"}, "pre", copies),
-             "CPRE a 0 1f", "VPIN a pin_a 0",
-             "FQV 0 qv_n VDD 1", "CQV qv_n 0 1e-12", "RQV qv_n 0 1e9"]
+             "CPRE a 0 1f", "VPIN a pin_a 0"]
     others = list(sides[0])
     nets = {pin: "pin_a"}
     for n in others:
         lines.append(f"V{n} {n.lower()}_s 0 0")
         nets[n] = f"{n.lower()}_s"
+    # The charges that go into the energy, from VDD and through the pass inputs, are integrated
+    # by the simulator itself: each source's current into a capacitor (INTEG_C; its resistor
+    # only gives the node a DC path, with a time constant of ms), read at the window's ends.
+    # The capacitor's charge takes the same integration steps as the cell's charges, so the
+    # cell's charge balance holds in it (a trapezoid over the output points does not: it read
+    # jlc_inv_4's energy at its fastest slew and largest load 7.6 % high).  The other sources'
+    # charges go to `meas integ`.
+    sources = {"VDD": "qv", "VPIN": "qp"} | {f"V{n}": f"qs_{n.lower()}" for n in others}
+    integ = {v: q for v, q in sources.items()
+             if v == "VDD" or (v == "VPIN" and pin in cell.pass_pins) or v[1:] in cell.pass_pins}
+    for v, q in integ.items():
+        lines += [f"F{q} 0 {q}_n {v} 1", f"C{q} {q}_n 0 {INTEG_C}", f"R{q} {q}_n 0 {INTEG_R}"]
     for o in cell.outputs:
         nets[o] = f"out_{o.lower()}"
         lines.append(f"CL{o} out_{o.lower()} 0 {loads[0] * 1e-12:.4e}")
@@ -168,7 +181,7 @@ def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
         # the slower edge: the error control (LTE) takes the small steps the faster one needs
         # where it runs, instead of a fixed small step over the whole span.
         s, c = SLEWS[i], loads[j] / spec.drive(cell.name)
-        t_end = float(f"{T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + 0.5e-9:.3e}")     # as the deck says it
+        t_end = float(f"{T0 + 4 * s * 1e-9 + 3e4 * c * 1e-12 + T_TAIL:.3e}")     # as the deck says it
         # no output edge to follow on a quiet toggle: the input edge sets the step
         step = max(0.5e-12, (max(s * 1e-9, 1e4 * c * 1e-12 + 10e-12) if out else s * 1e-9) / STEP_DIV)
         span = f"from={T0 * 0.9:.3e} to={t_end:.3e}"
@@ -177,11 +190,14 @@ def _deck(cell: Cell, pin: str, sides: list[dict[str, int]], in_rise: bool, corn
             lines.append(f"alter cl{out.lower()} = {loads[j] * 1e-12:.4e}")
         lines += [f"tran {step:.3e} {t_end:.3e}",
                   f"meas tran i20 when v(a)={lo} {ie}=1", f"meas tran i80 when v(a)={hi} {ie}=1",
-                  f"meas tran qva find v(qv_n) at={T0 * 0.9:.3e}", f"meas tran qvb find v(qv_n) at={t_end - 1e-12:.6e}",
-                  "let qv = (qvb - qva) * 1e-12",
-                  f"meas tran qp integ i(VPIN) {span}",
                   f"meas tran qw integ i(VPIN) {win}"]
-        lines += [f"meas tran {q} integ i(V{n}) {span}" for q, n in zip(qs, others)]
+        for v, q in sources.items():
+            if v in integ:      # (the last point a picosecond before the end: `at` the end may miss)
+                lines += [f"meas tran {q}a find v({q}_n) at={T0 * 0.9:.3e}",
+                          f"meas tran {q}b find v({q}_n) at={t_end - 1e-12:.6e}",
+                          f"let {q} = ({q}b - {q}a) * {INTEG_C}"]
+            else:
+                lines.append(f"meas tran {q} integ i({v}) {span}")
         got = "$&i20 $&i80 $&qv $&qp $&qw" + "".join(f" $&{q}" for q in qs)
         if out:
             o = f"v(out_{out.lower()})"

@@ -1,4 +1,4 @@
-"""CMOS current-mode logic (CML) blocks: hand-written schematics, sizing, layout,
+"""CMOS current-mode logic (CML) blocks: schematics written as source, sizing, layout,
 benches and the report.  Every signal is a differential pair (X, XN); every tail
 mirrors VBN from jlc_cml_bias.
 
@@ -89,7 +89,7 @@ def uses(text: str) -> list[str]:
 
 
 def schematic_text(cell: CmlCell) -> str:
-    """The hand-written schematic with the library subcircuits it uses ahead of it."""
+    """The schematic (written as source) with the library subcircuits it uses ahead of it."""
     own = cell.schematic.read_text()
     parts = [get(u).schematic.read_text() for u in uses(own)]
     return "\n".join(parts + [own])

@@ -1,4 +1,4 @@
-"""Magic-extracted netlist against the hand-written schematic with netgen."""
+"""Magic-extracted netlist against the schematic written as source, with netgen."""
 import time
 from dataclasses import dataclass
 from pathlib import Path

@@ -9,9 +9,11 @@ from .run import run
 # A transient's error control tight enough to follow a cell's edges with no fixed small step
 # (the characterization's decks): charge tolerance 1e-18 C (the default 1e-14 C is ten times
 # the whole swing of a femtofarad cell node, so it bounded nothing), truncation-error factor 1
-# (default 7), relative tolerance 1e-4 (default 1e-3).  Measured on jlc_inv_1 and
-# jlc_clkbuf_4 tables against a 0.25-0.5 ps fixed step: delay within 0.42 %, transition 0.58 %.
-LTE = ".option chgtol=1e-18 trtol=1 reltol=1e-4"
+# (default 7), relative tolerance 2e-4 (default 1e-3).  Measured on jlc_inv_1 and
+# jlc_clkbuf_4 tables at 1e-4 against a 0.25-0.5 ps fixed step: delay within 0.42 %,
+# transition 0.58 %; 2e-4 against 1e-4 on jlc_a21oi_1's first arc: delay 0.06 %, transition
+# 0.4 %, at 27 % less CPU.  reports/char_accuracy.md holds the Liberty against the reference.
+LTE = ".option chgtol=1e-18 trtol=1 reltol=2e-4"
 
 # The kit's corner names -> ngspice model section, supply and temperature (from the spec).
 CORNERS = {n: (c.mos, c.vdd, c.temperature) for n, c in spec.corners().items()}

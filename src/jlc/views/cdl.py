@@ -1,4 +1,4 @@
-"""M-form CDL for the kit's KLayout LVS, made mechanically from the hand-written schematics.
+"""M-form CDL for the kit's KLayout LVS, made mechanically from the schematics written as source.
 
 The schematics instantiate the kit devices as subcircuits (X...); the KLayout deck
 wants MOSFET cards (M...) with upper-case W/L, and poly resistors as 3-terminal R cards

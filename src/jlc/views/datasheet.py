@@ -89,7 +89,7 @@ def page(cell, png: str | None) -> str:
               f"| area um2 | {area:.2f} ({cell.sites} sites x {T.CELL_H} um){mark(area, k0['area'] if k0 else None)} | {kit_area} |", ""]
     if png:
         lines += ["## Layout", "", f"![layout of {cell.full_name}]({png})", ""]
-    lines += ["## Schematic (hand-written, LVS-matched)", "", "```spice", cell.schematic.read_text().strip(), "```", ""]
+    lines += ["## Schematic (written as source, LVS-matched)", "", "```spice", cell.schematic.read_text().strip(), "```", ""]
     if cell.fed_outputs:
         lines += ["## dont_use", "",
                   f"{', '.join(cell.fed_outputs)} is driven from the inputs through a channel, so its "

@@ -16,7 +16,7 @@ def rect(r) -> str:
 
 
 def gate_area(cell: Cell, pin: str) -> float:
-    """Gate area on `pin` from the hand-written schematic: sum of W*L of its gates."""
+    """Gate area on `pin` from the schematic (written as source): sum of W*L of its gates."""
     return sum(m.w * m.l for m in cell.mos() if m.g == pin)
 
 

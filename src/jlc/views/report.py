@@ -64,7 +64,7 @@ def write_signoff():
              "`jlc array`, i.e. `make`). Kit areas are read from the kit's sg13g2_stdcell.lef.", "",
              *cell_rows(), "",
              "- kit DRC: `run_drc.py --no_density`, errors counted from the `.lyrdb` report.",
-             "- netgen LVS: Magic extraction against the hand-written schematic (`match uniquely`); "
+             "- netgen LVS: Magic extraction against the schematic written as source (`match uniquely`); "
              "cells without devices: same ports, no devices on either side.",
              "- kit LVS: `run_lvs.py` against the CDL, verdict from its Outcome line. Cells without "
              "devices extract to no circuit in KLayout; they are LVS-checked inside the array below.",

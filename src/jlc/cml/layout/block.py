@@ -1,5 +1,5 @@
 """A CML block as data: rectangles, ports (on Metal1 or Metal2), net labels, its box,
-and the device sizes read from its hand-written schematic."""
+and the device sizes read from its schematic (written as source)."""
 import math
 import re
 from dataclasses import dataclass, field

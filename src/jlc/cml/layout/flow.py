@@ -1,5 +1,5 @@
 """Draw a CML block with Magic, then its checks: Magic DRC, kit DRC, netgen LVS and the
-kit's KLayout LVS against the hand-written schematic (the dff's with its latch), the
+kit's KLayout LVS against the schematic written as source (the dff's with its latch), the
 post-extraction swing of the buffer, and every logic block's extracted function."""
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -60,7 +60,7 @@ def tail_first(netlist: Path) -> None:
 
 
 def schematic(block: Block) -> Path:
-    """The hand-written schematic with the library subcircuits it instantiates ahead of it
+    """The schematic (written as source) with the library subcircuits it instantiates ahead of it
     (the dff's latches): the file netgen compares against (it flattens the latch copies
     a flat layout does not have)."""
     cell = get(block.name)

@@ -13,6 +13,8 @@ make         # venv + package, copy the reference documents, draw/extract/check 
              # the CML blocks: draw/extract/check, extracted function, views, reports/cml.md
 make test    # the test suite (draws the cells itself, runs every check and its damaged-copy twin)
 make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS, kit comparison): reports/block.md
+make bench   # core-seconds per Liberty timing table, ours beside a plain-batch floor: reports/bench.md
+make char-accuracy   # the Liberty against a fine-step reference at a fixed list of points: reports/char_accuracy.md
 make unmet   # the figures that miss their stated target (also printed at the end of every CI run)
 make release VERSION=x.y.z   # version + tag vX.Y.Z; refused while the unmet list holds a row
 ```
@@ -31,6 +33,13 @@ one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [
 and swing at typ and slow), `jlc cml-views` (their LEF, CLASS BLOCK, in views/lef/jlc_sg13g2_cml.lef,
 and Verilog in views/verilog/jlc_sg13g2_cml.v) and `jlc cml-report` (measures the extracted blocks:
 `reports/cml.md` and `docs/datasheets/jlc_cml_*.md` beside the nearest kit cells); `make cml` runs the last three.
+`jlc bench` characterizes jlc_inv_1, nand2_1, a21oi_1 and clkbuf_4 at typ in one process, then
+the same timing tables with a minimal plain-batch deck (one ngspice per arc and edge, a linear ramp,
+`alter` over the 49 points, the step scaled per point, delay and transition only), and writes the
+core-seconds per table of each and their ratio to `reports/bench.md` (its figure is a row of the
+unmet list while above 1.5). `jlc char-accuracy` runs a fine-step reference (`src/jlc/char/finestep.py`,
+no code shared with the characterizer) at a fixed list of table points and writes the Liberty's
+deviation from it, before this characterizer and now, to `reports/char_accuracy.md`.
 `jlc unmet [--write]` reads every stated figure from the committed reports and views and lists those
 that miss their target (figure, target, measured, the command that measures it); `--write` keeps the
 list in `reports/unmet.md`. `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
@@ -54,9 +63,14 @@ Inside the test stage the critical path is `jlc char --compare` (every cell, arc
 characterized again, every point at its index slew, and compared with the committed Liberty:
 31 min 36 s on its own), then the CML report measured again (8 min 21 s, fixture of
 tests/test_12), the kit DRC of the abutment array (2 min 38 s) and the routed block (1 min 45 s).
-The clock-buffer chains of tests/test_16 take about 4.5 CPU-minutes (clkbuf_16's six chains
-about 2). The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the
-chains with their rate searches) takes over 35 min on 8 cores (its steps timed one by one: views to report 12 min, matching 23 min; the CML blocks come on top).
+The clock-buffer chains of tests/test_16 take about 3 CPU-minutes (`pytest -n 2` on 2 cores:
+94 s, cell drawing included; the same file before the chains' runs were cut: 188 s beside it).
+The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the chains with
+their rate searches) took over 35 min on 8 cores before those cuts (its steps timed one by one:
+views to report 12 min, matching 23 min; the CML blocks come on top); `jlc matching -j 4` now
+takes 9 min 35 s on 4 cores (2120 CPU-seconds, on a machine loaded by other runs): one run
+per rate, a run holds every shorter settling, a chain that lost the clock stops there, our
+parallel fingers merged (`src/jlc/char/dcd.py`).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
@@ -75,22 +89,23 @@ chains with their rate searches) takes over 35 min on 8 cores (its steps timed o
 | `src/jlc/spec.toml` | the spec, one place: corners with their resistor/capacitor pairs, table axes, thresholds, Liberty limits, the block's SDC values and derates (`src/jlc/spec.py` reads it; `tests/test_13_spec.py` holds every consumer to it) |
 | `src/jlc/targets.py` | every stated target (limit, <= or >=, the command that measures it) and the readers of the committed figures: `jlc unmet`, `reports/unmet.md`, `make release` |
 | `src/jlc/template.py` | every number of the row template (one place); `docs/template.md` is generated from it |
-| `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its hand-written `.spice` schematic |
+| `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its `.spice` schematic, written as source |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
 | `src/jlc/flow/` | thin wrappers: magic, netgen, kit KLayout DRC/LVS (verdicts read from their reports), ngspice |
-| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the independent skew bench, pre-driver calibration, Liberty characterization, clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
+| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the independent skew bench, pre-driver calibration, Liberty characterization (`liberty.py`, the flat merged netlist `flatnet.py`), the fine-step reference (`finestep.py`), the cost bench (`benchmark.py`), clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
 | `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
 | `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
 | `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins |
 | `views/` | committed LEF, Verilog, CDL and Liberty for three corners (rebuilt by `make`, compared in `make test`) |
 | `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
 | `src/jlc/block/` | `jlc block`: `flow.tcl` (OpenROAD on our rows, policy taps, fillers, routing, timing), DEF+GDS merge, checkers, `reports/block.md`; the block netlist and constraints in `tests/cases/`, its tests in `tests/test_08_block.py` |
-| `src/jlc/cml/` | CML blocks: hand-written schematics, benches (swing, tail, headroom, delay, bit rate, divide-by-two), `jlc cml-size`; `layout/` draws all seven (`jlc cml-draw`), `views.py` (`jlc cml-views`), `report.py` (`jlc cml-report`) |
+| `src/jlc/cml/` | CML blocks: schematics written as source, benches (swing, tail, headroom, delay, bit rate, divide-by-two), `jlc cml-size`; `layout/` draws all seven (`jlc cml-draw`), `views.py` (`jlc cml-views`), `report.py` (`jlc cml-report`) |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew over the Liberty region, delay and energy beside the kit's buf_N |
 | `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion and highest rate, ours beside the kit's |
-| `reports/cml.md`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks; the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md) |
+| `reports/char_accuracy.md`, `reports/bench.md` | the Liberty against the fine-step reference (`jlc char-accuracy`); characterization cost per timing table beside a plain-batch floor (`jlc bench`) |
+| `reports/cml.md`, `reports/cml.json`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks, rendered from the results in `cml.json` (with the sha256 of the netlists they were measured on); the sizing search at schematic level |
+| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
@@ -104,6 +119,16 @@ Liberty conventions (stated in each file's header): every table point measured a
 axis beyond its first point, max_capacitance its last load; pin capacitance in every state and
 table point (capacitance the largest, rise/fall ranges min..max); internal energy per edge half of
 the cycle's, never negative; leakage from VDD and the inputs held high.
+How `jlc char` simulates (src/jlc/char/liberty.py): one ngspice process per table and edge, the
+points by `alter`; the cell and the pre-driver written flat with their parallel fingers merged into
+one device with m fingers (src/jlc/char/flatnet.py: the same circuit, a drive-8 buffer's 26 devices
+become 4; tests/test_17 holds a merged sweep to the unmerged one within 0.5 % and sees one finger
+10 % narrow); a largest step of a tenth of the slower edge with ngspice's error control made tight
+(`ngspice.LTE`: charge tolerance 1e-18 C, trtol 1, reltol 2e-4) instead of a fixed step of a tenth
+of the faster edge over the whole span; the charge from VDD (and through pass inputs) integrated by
+the simulator on a capacitor node, so that the cell's charge balance holds in the energy.
+`reports/char_accuracy.md` holds the Liberty against a fine-step reference before and after that
+change; `reports/bench.md` its cost.
 An input on a channel to the output (xor2tg_1's A and B) carries the load it passes, so its
 capacitance is bounded by the largest load of the table: STA of a chain of five bare xor2tg_1 is
 never optimistic but 8-17x pessimistic, of five xor2tgb_1 1.1-1.3x (`reports/rowcells.md`, the
