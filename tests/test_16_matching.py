@@ -1,13 +1,16 @@
 """Level 16: clock-buffer chains (src/jlc/char/dcd.py, reports/matching.md): eight stages of
 each clock buffer, extracted, beside the kit's buf_N schematic, at 1 GHz, light / nominal /
-heavy loads, typ and slow.  The committed DCD is what the bench gives now; each gate fails
-just past its limit; the bench sees an asymmetry planted in a damaged netlist."""
+heavy loads, typ and slow.  The committed DCD is what the bench gives now; the committed
+rates are their brackets (above and below 1 GHz); a window of a longer run is the shorter
+run; a chain with its fingers merged runs as the extracted one; each gate fails just past its
+limit; the bench sees an asymmetry planted in a damaged netlist."""
 import re
 
 import pytest
 
 from jlc import cells, spec, targets
 from jlc.char import dcd
+from jlc.flow import ngspice
 
 CLKBUFS = dcd.buffers()
 CORNERS = spec.used("matching")
@@ -75,8 +78,69 @@ def test_highest_rate_is_the_reported_bracket(tmp_path):
     name, load = CLKBUFS[0], "light"
     rate, step = dcd.grid(targets.number(committed_row(name, load, TYP)["our highest rate (GHz)"]) * 1e9)
     chain = dcd.ours(name)
-    assert dcd.simulate(chain, load, TYP, rate, tmp_path).passes
-    assert not dcd.simulate(chain, load, TYP, rate + step, tmp_path).passes
+    assert dcd.simulate(chain, load, TYP, rate, tmp_path, give_up=True).passes
+    assert not dcd.simulate(chain, load, TYP, rate + step, tmp_path, give_up=True).passes
+
+
+def test_rate_below_1ghz_is_the_reported_bracket(tmp_path):
+    """The halving side of the rate search, on the kit's chain whose committed rate is the
+    highest below F_NOM (the shortest runs there): that rate passes, one grid step above
+    fails."""
+    rates = {(n, l, c): targets.number(committed_row(n, l, c)["kit highest rate (GHz)"]) * 1e9
+             for n in CLKBUFS for l in dcd.LOADS for c in CORNERS}
+    below = {k: v for k, v in rates.items() if v < dcd.F_NOM}
+    assert below, "no kit chain below 1 GHz: the case this test holds is gone"
+    (name, load, corner), low = max(below.items(), key=lambda kv: kv[1])
+    rate, step = dcd.grid(low)
+    chain = dcd.kit(name)
+    assert dcd.simulate(chain, load, corner, rate, tmp_path, give_up=True).passes
+    assert not dcd.simulate(chain, load, corner, rate + step, tmp_path, give_up=True).passes
+
+
+# ---- one run holds every shorter settling ----------------------------------------------
+
+def test_a_window_of_a_longer_run_is_the_shorter_run(tmp_path):
+    """simulate reads every settling up to a run's length from that run: at F_NOM the
+    window is the shorter run sample for sample (every field of the Run equal), and at a
+    rate whose period `{:.6e}` rounds, equal to far below the figures' digits.  The window
+    of another settling is not the run (the comparison sees a difference)."""
+    chain, load = dcd.kit(CLKBUFS[0]), "light"
+    longer = dcd.wave(chain, load, TYP, dcd.F_NOM, tmp_path / "long", dcd.STEP, 2 * dcd.WARM)
+    shorter = dcd.run_once(chain, load, TYP, dcd.F_NOM, tmp_path / "short", dcd.STEP, dcd.WARM)
+    assert dcd.window(longer, dcd.WARM) == shorter
+    assert dcd.window(longer, 2 * dcd.WARM) != shorter
+    f = 2.9e9                                     # a period of no finite binary fraction
+    ks = dcd.tries(f)
+    longer = dcd.wave(chain, load, TYP, f, tmp_path / "long", dcd.STEP, ks[1])
+    shorter = dcd.run_once(chain, load, TYP, f, tmp_path / "short", dcd.STEP, ks[0])
+    got = dcd.window(longer, ks[0])
+    assert (got.half_cycles, got.swing_ok, got.toggled, got.crossings) == \
+        (shorter.half_cycles, shorter.swing_ok, shorter.toggled, shorter.crossings)
+    assert max(abs(a - b) for a, b in zip(got.duty_in + got.duty_out, shorter.duty_in + shorter.duty_out)) < 1e-9
+    with pytest.raises(ValueError):
+        dcd.window(longer, ks[2])
+
+
+# ---- our extracted netlists, written flat, their parallel fingers merged -----------------
+
+def test_merged_chain_runs_as_the_extracted_one(tmp_path):
+    """The chain of the second largest buffer (sets of two to four fingers, edge fingers of
+    other areas among them; about half the largest's devices), once with every finger as
+    Magic extracted it and once merged (char/flatnet.py, whose own checks are level 17):
+    the same DCD, to far below the figures' digits."""
+    name = sorted(CLKBUFS, key=spec.drive)[-2]
+    chain, load = dcd.ours(name), "light"
+    runs = []
+    for merge in (False, True):
+        data = tmp_path / f"merge_{merge}.txt"
+        text = dcd.deck(chain, load, TYP, dcd.F_NOM, data, dcd.STEP, dcd.WARM, merge)
+        runs.append(sum(1 for l in text.splitlines() if " sg13_" in l))
+        ngspice.simulate_text(chain.name, text, tmp_path, f"merge_{merge}")
+        runs.append(dcd.window(dcd.Wave(dcd.F_NOM, dcd.STEP, dcd.WARM, spec.corner(TYP).vdd, dcd._read(data)), dcd.WARM))
+    n_extracted, extracted, n_merged, merged = runs
+    assert n_merged < n_extracted, (n_merged, n_extracted)
+    assert extracted.settled and merged.settled
+    assert max(abs(a - b) for a, b in zip(extracted.dcds, merged.dcds)) < 1e-7, (extracted.dcds, merged.dcds)
 
 
 # ---- the gates, each just inside and just past its limit ------------------------------

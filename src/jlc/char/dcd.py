@@ -3,8 +3,10 @@
 A chain: an ideal 50 % clock (EDGE rise and fall) -> the kit's sg13g2_inv_4 schematic, which
 shapes the edge -> STAGES copies of the buffer under test -> one more copy as the last
 stage's load, so that all STAGES see the same load; every stage output (the extra copy's
-too) carries a wire capacitor of WIRE[load] x the drive.  Ours run their extracted netlists;
-the kit's buffers their schematic netlists (the kit ships no extracted one).
+too) carries a wire capacitor of WIRE[load] x the drive.  Ours run their extracted netlists,
+written flat with each set of parallel fingers as one device of m = their count
+(char/flatnet.py: the same circuit, fewer model evaluations per time step); the kit's
+buffers their schematic netlists (the kit ships no extracted one).
 
 Duty cycle: the time above 50 % VDD over one whole period, at the chain's input (after the
 shaping inverter) and at the last stage's output, over each of the MEASURED cycles after
@@ -12,8 +14,12 @@ the settling ones; DCD = (high time out - high time in) / period, signed, their 
 A window of one period needs no alignment with the edges: in the periodic steady state it
 gives the duty cycle wherever it starts.  The chain has settled when its output crossed
 50 % before the measured cycles (its latency is over) and the measured cycles agree within
-SETTLED; else the settling (WARM cycles at F_NOM) is doubled, at most SETTLE_TRIES runs.  A
+SETTLED; else the settling (WARM cycles at F_NOM) is doubled, at most SETTLE_TRIES tries.  A
 chain whose output never crosses has lost the clock: it reads about -50 % or +50 %.
+One ngspice run holds every try up to its own length: a run of more settling cycles is the
+shorter one continued, sample for sample (window), so a try is a window of a run, and a
+run is made only where no run made so far reaches that try.  At F_NOM the first run is
+FIRST settling cycles long; the run at half the step starts at the try the step settled at.
 The step is fixed (STEP, tmax of the run) and every run a fixed count of cycles; the DCD
 at STEP / 2 must agree within STEP_AGREE, else the step is halved (at most STEP_HALVINGS
 times) and the report names the step its figure was run at.
@@ -25,7 +31,14 @@ them), and its |DCD| in each measured cycle stays below RATE_DCD of the period (
 settled, as above).  The rate is found
 by doubling from F_NOM (at most DOUBLINGS times) up to a failing rate, or halving down to a
 passing one where F_NOM fails, then BISECTIONS halvings of that bracket: counts, never
-seconds; the figure is the bracket's passing end.
+seconds; the figure is the bracket's passing end.  Every rate is run once, at STEP (F_NOM:
+the DCD's run); the first run at a rate is as many settling doublings long as the nearest
+lower rate needed (first_try); and a try whose output stays at one level from the window
+of the try before it on has lost the clock there, and fails without the longer tries (stuck).
+STEP at every rate, below F_NOM too: a step of the same fraction of the period there
+(1.27 ps at 0.789 GHz) moved the DCD of the kit buf_2 chain (heavy, slow) by 0.0002 of the period, within
+STEP_AGREE, but across RATE_DCD (0.09996 where 1, 0.5 and 0.25 ps give 0.10003, 0.10012,
+0.10016): a verdict that near its limit needs the step the figures were found at.
 """
 import math
 from dataclasses import dataclass
@@ -33,6 +46,7 @@ from pathlib import Path
 
 from .. import JlcError, cells, paths, spec
 from ..flow import ngspice
+from . import flatnet
 from .function import header, pex_netlist
 
 STAGES = 8
@@ -46,6 +60,7 @@ RATE_DCD = 0.10              # |DCD| below 10 % of the period
 DOUBLINGS, BISECTIONS = 5, 6
 SETTLED = 1e-4               # the measured cycles' DCD agree within 0.01 % of the period
 SETTLE_TRIES = 5             # settling WARM, 2 WARM, 4 WARM ... cycles, until they do
+FIRST = 2 * WARM             # at F_NOM the first run holds the settlings up to this one
 STEP_AGREE = 5e-4            # DCD at a step and at half of it agree within 0.05 % of the period
 STEP_HALVINGS = 3            # else the step is halved, at most this many times
 KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -126,26 +141,43 @@ def wire(chain: Chain, load: str) -> float:
     return WIRE[load] * chain.drive
 
 
-def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: float, cycles: int) -> str:
-    """The chain's deck: `cycles` settling cycles, then MEASURED; written from the cycle
-    before the measured ones on (where a half cycle ending in them may start)."""
+def tries(freq: float) -> list[int]:
+    """The settlings tried at `freq`, in their order: warm(freq) doubled, SETTLE_TRIES of them."""
+    return [warm(freq) * 2 ** k for k in range(SETTLE_TRIES)]
+
+
+def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: float, cycles: int,
+         merge: bool = True) -> str:
+    """The chain's deck: `cycles` settling cycles, then MEASURED; written from 0 (every
+    settling up to `cycles` is a window of it: see window).  Ours are written flat, each
+    copy's parallel fingers merged (char/flatnet.py; `merge` False: every finger as Magic
+    extracted it); the kit's buffers are instances of its subcircuit."""
     period = 1 / freq
-    head, vdd = header(chain.netlist, corner)
-    if chain.netlist != KIT_SPICE:
+    flat = chain.netlist != KIT_SPICE
+    head, vdd = header(None if flat else chain.netlist, corner)
+    if flat:
         head += f".include {KIT_SPICE}\n"
     lines = [head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
              f"VCLK clk 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
              f"XSH n0 clk VDD VSS {SHAPER}"]
     for k in range(STAGES + 1):          # the last copy is the STAGES-th stage's load
         nets = {"A": f"n{k}", "X": f"n{k + 1}"}
-        lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in chain.order)} {chain.name}")
+        if flat:
+            lines += flatnet.instance(chain.netlist, {p: nets.get(p, p) for p in chain.order}, f"B{k + 1}",
+                                      merge=merge)
+        else:
+            lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in chain.order)} {chain.name}")
         if wire(chain, load):
             lines.append(f"CW{k + 1} n{k + 1} 0 {wire(chain, load):.4e}")
-    t_end = (cycles + MEASURED) * period
     lines += [".control", "set noaskquit", "set wr_singlescale",
-              f"tran {step:.4e} {t_end:.6e} {(cycles - 1) * period:.6e} {step:.4e}",
+              f"tran {step:.4e} {t_end(freq, cycles):.6e} 0 {step:.4e}",
               f"wrdata {data.resolve()} v(n0) v(n{STAGES})", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def t_end(freq: float, cycles: int) -> float:
+    """The end of a run of `cycles` settling cycles, as its deck states it."""
+    return float(f"{(cycles + MEASURED) / freq:.6e}")
 
 
 def _read(path: Path) -> list[tuple[float, float, float]]:
@@ -194,15 +226,45 @@ def half_cycles(ts: list, vs: list, vdd: float, t0: float, t1: float) -> tuple[i
     return n, ok
 
 
-def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Run:
-    """One transient run of the chain after `cycles` settling cycles; its duty cycles and swing."""
-    period, vdd = 1 / freq, spec.corner(corner).vdd
+@dataclass
+class Wave:
+    """One ngspice run of the chain: `cycles` settling cycles, then MEASURED, from t = 0."""
+    freq: float
+    step: float
+    cycles: int
+    vdd: float
+    rows: list               # (t, v(chain input), v(last output))
+
+
+def wave(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Wave:
+    """One transient run of the chain, `cycles` settling cycles long, then MEASURED."""
     tag = f"{corner}_{load}_{freq / 1e6:.0f}MHz_w{cycles}" + ("" if step == STEP else f"_{step * 1e15:.0f}fs")
     data = work / f"{tag}.txt"
     ngspice.simulate_text(chain.name, deck(chain, load, corner, freq, data, step, cycles), work, tag)
     rows = _read(data)
     if not rows:
         raise JlcError(chain.name, f"no waveform in {data}")
+    return Wave(freq, step, cycles, spec.corner(corner).vdd, rows)
+
+
+def window(w: Wave, cycles: int) -> Run:
+    """The run of `cycles` settling cycles (at most the wave's) read from the wave: its rows
+    from the cycle before the measured ones (where a half cycle ending in them may start) to
+    the end of that run.  A longer run is the shorter one continued: ngspice's time points do
+    not depend on where a run ends (each run ends on an edge of the clock, a breakpoint of
+    both), so the window holds the shorter run's samples (test_16 holds them to it)."""
+    if cycles > w.cycles:
+        raise ValueError(f"window of {cycles} settling cycles in a run of {w.cycles}")
+    period, vdd = 1 / w.freq, w.vdd
+    t_start, t_stop = float(f"{(cycles - 1) * period:.6e}"), t_end(w.freq, cycles)
+    rows = [r for r in w.rows if t_start <= r[0] <= t_stop]
+    later = [r for r in w.rows if r[0] > t_stop]
+    if rows[-1][0] < t_stop and later:
+        # the shorter run ends on a time point at its stop; where the clock's edge (a
+        # breakpoint of the longer run) is not exactly there (a period that `{:.6e}` rounds),
+        # the longer run steps past it: its value there, linear between the two samples
+        (ta, *va), (tb, *vb) = rows[-1], later[0]
+        rows.append((t_stop, *(a + (b - a) * (t_stop - ta) / (tb - ta) for a, b in zip(va, vb))))
     ts, vin, vout = (list(c) for c in zip(*rows))
     t0 = cycles * period
     win = [(t0 + k * period, t0 + (k + 1) * period) for k in range(MEASURED)]
@@ -210,24 +272,57 @@ def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step
     duty_out = [high_time(ts, vout, vdd / 2, a, b) / period for a, b in win]
     n, ok = half_cycles(ts, vout, vdd, t0, t0 + MEASURED * period)
     xs = crossings(ts, vout, vdd)
-    return Run(freq, duty_in, duty_out, ok, n, cycles, any(t < t0 for t, _ in xs), len(xs))
+    return Run(w.freq, duty_in, duty_out, ok, n, cycles, any(t < t0 for t, _ in xs), len(xs))
 
 
-def simulate(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float = STEP) -> Run:
-    """The chain settled at `freq`: the first run whose measured cycles agree, its settling
-    doubled from warm(freq) at most SETTLE_TRIES times (the last run if none agrees)."""
-    for k in range(SETTLE_TRIES):
-        r = run_once(chain, load, corner, freq, work, step, warm(freq) * 2 ** k)
-        if r.settled:
-            break
-    return r
+def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Run:
+    """One transient run of the chain after `cycles` settling cycles; its duty cycles and swing."""
+    return window(wave(chain, load, corner, freq, work, step, cycles), cycles)
 
 
-def dcd_run(chain: Chain, load: str, corner: str, work: Path, step: float = STEP) -> Run:
+def stuck(w: Wave, before: int, cycles: int) -> bool:
+    """The last output has not crossed 50 % from the start of the window of `before`
+    settling cycles (the cycle before its measured ones) to the end of the run of `cycles`."""
+    period = 1 / w.freq
+    t0, t1 = float(f"{(before - 1) * period:.6e}"), t_end(w.freq, cycles)
+    rows = [r for r in w.rows if t0 <= r[0] <= t1]
+    return not crossings([r[0] for r in rows], [r[2] for r in rows], w.vdd)
+
+
+def simulate(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float = STEP,
+             first: int | None = None, give_up: bool = False) -> Run:
+    """The chain settled at `freq`: the first of tries(freq) whose measured cycles agree (the
+    last if none does).  One run holds every try up to its length (window), so the runs go
+    from `first` (one of the tries; the shortest by default) up, one doubling at a time.
+    give_up: a try (not the first) whose output has not crossed 50 % since the window of the
+    try before it began is the last (stuck): the chain has lost the clock at `freq`, its run
+    fails.  That span is the earlier try's settling plus three cycles and more, and ends
+    2 WARM / F_NOM and more after the clock starts (the first try lasts WARM / F_NOM at
+    least): for a chain whose output crossed by then at F_NOM (highest_rate checks), past its
+    latency.  For the rate search; the DCD at F_NOM runs every try."""
+    ks = tries(freq)
+    k = ks[0] if first is None else first
+    if k not in ks:
+        raise ValueError(f"{k} settling cycles is not one of the tries {ks} at {freq / 1e9:g} GHz")
+    done = 0
+    while True:
+        w = wave(chain, load, corner, freq, work, step, k)
+        for i, j in enumerate(ks):
+            if done < j <= k:
+                r = window(w, j)
+                if r.settled or (give_up and i > 0 and stuck(w, ks[i - 1], j)):
+                    return r
+        if k == ks[-1]:
+            return r
+        done, k = k, ks[ks.index(k) + 1]
+
+
+def dcd_run(chain: Chain, load: str, corner: str, work: Path, step: float = STEP,
+            first: int | None = None) -> Run:
     """The chain's settled run at F_NOM (an unsettled chain is an error); its .dcd is the
     figure.  A chain whose output never toggles, even after the longest settling, has lost
-    the clock: its DCD is near -50 % or +50 %."""
-    r = simulate(chain, load, corner, F_NOM, work, step)
+    the clock: its DCD is near -50 % or +50 %.  `first`: as in simulate."""
+    r = simulate(chain, load, corner, F_NOM, work, step, first)
     if not (r.settled or r.lost):
         raise JlcError(chain.name, f"{load} {corner}: not settled after {r.cycles} cycles "
                                    f"(DCD per cycle {', '.join(f'{d:+.4%}' for d in r.dcds)})")
@@ -236,13 +331,38 @@ def dcd_run(chain: Chain, load: str, corner: str, work: Path, step: float = STEP
 
 def dcd(chain: Chain, load: str, corner: str, work: Path, step: float = STEP) -> float:
     """The chain's DCD at F_NOM: fraction of the period, signed."""
-    return dcd_run(chain, load, corner, work, step).dcd
+    return dcd_run(chain, load, corner, work, step, FIRST).dcd
 
 
-def highest_rate(chain: Chain, load: str, corner: str, work: Path) -> float:
+def first_try(freq: float, runs: dict) -> int:
+    """The first settling to run at `freq`: the try of the same rank (WARM doubled as many
+    times) as the one the nearest lower rate already run settled at, the shortest if none
+    did.  The shorter tries are windows of the same run (simulate): a guess changes the
+    count of runs, never a verdict."""
+    below = [r for f, r in runs.items() if f < freq and r.settled]
+    if not below:
+        return tries(freq)[0]
+    near = max(below, key=lambda r: r.freq)
+    return tries(freq)[tries(near.freq).index(near.cycles)]
+
+
+def highest_rate(chain: Chain, load: str, corner: str, work: Path, runs: dict | None = None) -> float:
     """The highest passing frequency (Hz): from F_NOM doubled up to a failing one (or halved
-    down to a passing one, if F_NOM fails), then the bracket bisected."""
-    ok = lambda f: simulate(chain, load, corner, f, work).passes
+    down to a passing one, if F_NOM fails), then the bracket bisected.  `runs`: {Hz: Run}
+    already made at STEP (the DCD's run at F_NOM); every rate is run once.  A rate gives up
+    on a chain stuck at one level (simulate's give_up) only where the chain's output crossed
+    within 2 WARM cycles at F_NOM (its latency below the span a stuck try covers)."""
+    runs = dict(runs or {})
+    if F_NOM not in runs:
+        runs[F_NOM] = simulate(chain, load, corner, F_NOM, work, STEP)
+    nom = runs[F_NOM]
+    give_up = nom.toggled and nom.cycles <= 2 * WARM
+
+    def ok(f: float) -> bool:
+        if f not in runs:
+            runs[f] = simulate(chain, load, corner, f, work, STEP, first_try(f, runs), give_up)
+        return runs[f].passes
+
     lo = hi = None
     f = F_NOM
     up = ok(f)
@@ -271,15 +391,18 @@ def work_dir(chain: Chain, load: str, corner: str) -> Path:
     return paths.BUILD / "matching" / chain.name / f"{corner}_{load}"
 
 
-def converged(chain: Chain, load: str, corner: str, work: Path) -> dict:
-    """{"dcd", "step", "cycles", "dcd_half_step"}: the DCD at STEP, or at the first step
-    halved from it whose own half agrees within STEP_AGREE (at most STEP_HALVINGS halvings),
-    the settling cycles of that run, and the DCD at half the step."""
-    step, d = STEP, dcd_run(chain, load, corner, work)
+def converged(chain: Chain, load: str, corner: str, work: Path) -> tuple[dict, Run]:
+    """({"dcd", "step", "cycles", "dcd_half_step"}, the run at STEP): the DCD at STEP, or at
+    the first step halved from it whose own half agrees within STEP_AGREE (at most
+    STEP_HALVINGS halvings), the settling cycles of that run, and the DCD at half the step.
+    The first run holds the settlings up to FIRST; a run at half a step starts at the
+    settling the run at the step settled at (the shorter ones are windows of it)."""
+    step, d = STEP, dcd_run(chain, load, corner, work, STEP, FIRST)
+    at_step = d
     for _ in range(STEP_HALVINGS + 1):
-        half = dcd_run(chain, load, corner, work, step / 2)
+        half = dcd_run(chain, load, corner, work, step / 2, d.cycles)
         if abs(d.dcd - half.dcd) <= STEP_AGREE:
-            return {"dcd": d.dcd, "step": step, "cycles": d.cycles, "dcd_half_step": half.dcd}
+            return {"dcd": d.dcd, "step": step, "cycles": d.cycles, "dcd_half_step": half.dcd}, at_step
         gap, step, d = abs(d.dcd - half.dcd), step / 2, half
     raise JlcError(chain.name, f"{load} {corner}: DCD at {step * 2e12:g} ps and {step * 1e12:g} ps "
                                f"still {gap:.4%} of the period apart")
@@ -290,9 +413,9 @@ def measure(name: str, side: str, load: str, corner: str, rate: bool = True) -> 
     {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz}."""
     chain = ours(name) if side == "ours" else kit(name)
     work = work_dir(chain, load, corner)
-    out = converged(chain, load, corner, work)
+    out, at_step = converged(chain, load, corner, work)
     if rate:
-        out["rate"] = highest_rate(chain, load, corner, work / "rate")
+        out["rate"] = highest_rate(chain, load, corner, work / "rate", {F_NOM: at_step})
     return out
 
 
@@ -361,7 +484,10 @@ def render(res: dict) -> str:
         f"drives {STAGES} stages of one buffer; a {STAGES + 1}th copy loads the last stage, so every stage "
         "sees the same load. Every stage output carries a wire capacitor: light 0, nominal 5 fF x N, "
         "heavy 20 fF x N (N the drive). Ours: the extracted netlists (`jlc draw`, Magic with parasitic "
-        "capacitances). The kit's buf_N: its schematic netlists (`libs.ref/sg13g2_stdcell/spice`), "
+        "capacitances), written flat, each set of parallel fingers (the same nets, W and L, either "
+        "orientation) run as one device of m = their count and their mean junction areas and perimeters "
+        "(`src/jlc/char/flatnet.py`): the same circuit, with fewer model evaluations (tests/test_16 runs a "
+        "chain both ways). The kit's buf_N: its schematic netlists (`libs.ref/sg13g2_stdcell/spice`), "
         "because the kit ships no extracted netlist. Source: `src/jlc/char/dcd.py`; command: `jlc matching`.",
         "",
         f"DCD = (high time at the {STAGES}th output - high time at the chain input) / period at 50 % VDD "
@@ -369,7 +495,10 @@ def render(res: dict) -> str:
         f"cycles {WARM + 1}..{WARM + MEASURED} of the run, each over one whole period; the settling before "
         f"them ({WARM} cycle at first) is doubled, at most {SETTLE_TRIES - 1} times, until the output has "
         f"crossed 50 % before them (the chain's latency is over) and they agree within {SETTLED * 100:g} % "
-        f"of the period (the settling column names the count). A chain whose output never crosses has "
+        f"of the period (the settling column names the count). One ngspice run holds every settling up to "
+        f"its own (a longer run is the shorter one continued, sample for sample): the first run at "
+        f"{F_NOM / 1e9:g} GHz is {FIRST} settling cycles long, the one at half the step as long as the settling "
+        f"found at the step. A chain whose output never crosses has "
         f"lost the clock: it reads about -50 % (stuck low) or +50 %. Fixed step {STEP * 1e12:g} ps, halved "
         f"(at most {STEP_HALVINGS} times) until the DCD at half the step agrees within {STEP_AGREE * 100:g} % "
         f"of the period; the step column names the one each figure was run at (the worst disagreement "
@@ -383,7 +512,12 @@ def render(res: dict) -> str:
         f"{F_NOM / 1e9:g} GHz up to a failing rate (halving down to a passing one where {F_NOM / 1e9:g} GHz "
         f"fails: a rate below {F_NOM / 1e9:g} GHz), then {BISECTIONS} bisections of that bracket: the rate "
         f"shown passes, one grid step (the bracket / {2 ** BISECTIONS}) above it fails. At any rate "
-        f"the settling starts at {WARM / F_NOM * 1e9:g} ns or more (whole cycles).",
+        f"the settling starts at {WARM / F_NOM * 1e9:g} ns or more (whole cycles), doubled as for the DCD; "
+        f"every rate is run once ({F_NOM / 1e9:g} GHz: the DCD's run), its first run as many settling "
+        f"doublings long as the nearest lower rate needed, at the fixed step {STEP * 1e12:g} ps. Where the output "
+        f"stays at one level from the start of one settling's window to the end of the next one's (that is "
+        f"past {2 * WARM / F_NOM * 1e9:g} ns; for a chain whose output crossed by then at {F_NOM / 1e9:g} GHz), the "
+        f"chain has lost the clock at that rate: it fails there, the longer settlings unrun.",
         "",
         f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= "
         f"{targets.limit('chain_dcd', spec.used('matching')[0]) * 100:g} % of the period; kit |DCD| / our "

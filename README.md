@@ -64,13 +64,14 @@ characterized again, every point at its index slew, and compared with the commit
 31 min 36 s on its own), then the CML report measured again (8 min 21 s, fixture of
 tests/test_12), the kit DRC of the abutment array (2 min 38 s) and the routed block (1 min 45 s).
 The clock-buffer chains of tests/test_16 take about 3 CPU-minutes (`pytest -n 2` on 2 cores:
-94 s, cell drawing included; the same file before the chains' runs were cut: 188 s beside it).
+90 s, cell drawing included; the same file before the chains' runs were cut: 188 s beside it).
 The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the chains with
 their rate searches) took over 35 min on 8 cores before those cuts (its steps timed one by one:
 views to report 12 min, matching 23 min; the CML blocks come on top); `jlc matching -j 4` now
-takes 9 min 35 s on 4 cores (2120 CPU-seconds, on a machine loaded by other runs): one run
-per rate, a run holds every shorter settling, a chain that lost the clock stops there, our
-parallel fingers merged (`src/jlc/char/dcd.py`).
+takes 7 min on 4 cores (1570 CPU-seconds, on a machine loaded by other runs; 563 ngspice runs
+where there were 1002): one run per rate, a run holds every shorter settling, a chain that
+lost the clock stops there, our cells written flat with their parallel fingers merged
+(`src/jlc/char/dcd.py`, `src/jlc/char/flatnet.py`).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
