@@ -74,21 +74,31 @@ def test_every_port_must_be_connected(tmp_path):
         flatnet.instance(p, {"A": "in", "Y": "out", "VDD": "vd"}, "x")
 
 
-MERGE_TOL = 0.005       # merged and unmerged sweeps of one arc agree within 0.5 % at every point
+# merged and unmerged decks of the same points agree within these (relative, every point): what
+# the error control leaves between two netlists of one circuit (measured: 0.18 %, 0.24 %,
+# 0.65 %, 0.01 %, 0.11 %; the transition's at its fast-input heavy-load points, where the
+# largest step is the slower edge's tenth)
+MERGE_TOL = {"in_slew": 0.003, "delay": 0.003, "transition": 0.008, "q_vdd": 0.001, "q_window": 0.003}
 
 
-def _worst(a: ch.Sweep, b: ch.Sweep, key: str) -> float:
-    return max(abs(x - y) / abs(y) for ra, rb in zip(a.table(key), b.table(key)) for x, y in zip(ra, rb))
+def _worst(a: dict, b: dict, key: str) -> float:
+    return max(abs(getattr(a[p], key) - getattr(b[p], key)) / abs(getattr(b[p], key)) for p in b)
 
 
 @pytest.fixture(scope="module")
-def clkbuf_sweeps(tmp_path_factory):
-    """jlc_clkbuf_4 A->X, input rising, typ: merged, unmerged, and unmerged with one stage-2
-    NMOS finger 10 % narrower (a copy of the extracted netlist)."""
+def clkbuf_points(tmp_path_factory):
+    """jlc_clkbuf_4 A->X, input rising, typ, every table point with the same pre-driver
+    (2 copies, each point's capacitor from the calibration): the cell merged, unmerged, and
+    unmerged with one output-stage NMOS finger 10 % narrower (a copy of the netlist).  The
+    same decks but for the netlist, so what differs is the netlist alone."""
+    from jlc.flow import ngspice
     cell = cells.get("clkbuf_4")
     arc = ch.arcs(cell)[0]
     work = tmp_path_factory.mktemp("merge")
     curve = waveform.sweep(TYP, True, work / "wf")
+    loads = spec.cell_loads(cell.name)
+    todo = [(0, i, j, 2 * waveform.load_for(curve, s * 1e-9) - 10e-15)
+            for i, s in enumerate(ch.SLEWS) for j in range(len(loads))]
     orig = flatnet.instance
     out = {}
     for kind in ("merged", "unmerged", "damaged"):
@@ -105,21 +115,25 @@ def clkbuf_sweeps(tmp_path_factory):
             return orig(netlist, nets, prefix, mult, merge=kind == "merged")
         flatnet.instance = instance
         try:
-            out[kind] = ch.characterize_arc(cell, arc, True, TYP, work=work / kind, curve=curve)
+            deck = ch._deck(cell, arc.pin, [arc.side], True, TYP, 2, arc.out, loads, todo)
         finally:
             flatnet.instance = orig
+        got = ch._parse(ngspice.simulate_text(cell.full_name, deck, work / kind, kind), arc.pin, [], True)
+        assert len(got) == len(todo)
+        out[kind] = got
     return out
 
 
-@pytest.mark.parametrize("key", ["delay", "transition", "q_vdd", "q_window"])
-def test_merged_fingers_simulate_as_the_extracted_netlist(clkbuf_sweeps, key):
-    assert _worst(clkbuf_sweeps["merged"], clkbuf_sweeps["unmerged"], key) <= MERGE_TOL
+@pytest.mark.parametrize("key", sorted(MERGE_TOL))
+def test_merged_fingers_simulate_as_the_extracted_netlist(clkbuf_points, key):
+    assert _worst(clkbuf_points["merged"], clkbuf_points["unmerged"], key) <= MERGE_TOL[key]
 
 
-def test_merge_check_sees_one_finger_off(clkbuf_sweeps):
-    """The twin: one of the output stage's NMOS fingers 10 % narrower moves the falling delay
-    past the tolerance."""
-    assert _worst(clkbuf_sweeps["damaged"], clkbuf_sweeps["unmerged"], "delay") > MERGE_TOL
+@pytest.mark.parametrize("key", ["delay", "q_vdd"])
+def test_merge_check_sees_one_finger_off(clkbuf_points, key):
+    """The twin: one of the output stage's four NMOS fingers 10 % narrower moves the delay
+    (measured 0.53 %) and the charge from VDD (0.55 %) past their tolerances."""
+    assert _worst(clkbuf_points["damaged"], clkbuf_points["unmerged"], key) > MERGE_TOL[key]
 
 
 # ---------------------------------------------------------------- against the fine-step reference

@@ -6,6 +6,7 @@ edge.  For each corner and edge direction a single ngspice run sweeps that capac
 copy alone: `load_for` reads it back as the load one copy drives to make a slew (log-log),
 the characterization's first guess and its correction step (char/liberty.py).
 """
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -41,12 +42,18 @@ def _deck(corner: str, dut_rise: bool) -> tuple[str, float]:
 
 
 def calibrate(corner: str) -> dict:
-    """{'rise': [(C, slew)], 'fall': [...]} for the pre-driver at `corner` (cached)."""
+    """{'rise': [(C, slew)], 'fall': [...]} for the pre-driver at `corner` (cached under the
+    hash of its two decks and the pre-driver's netlist: a changed deck, model option or
+    netlist calibrates again, never reuses a curve it did not make)."""
     cache = paths.BUILD / "char" / f"waveform_{corner}.json"
+    key = hashlib.sha256("".join(_deck(corner, r)[0] + pex_netlist(get(PRE)).read_text()
+                                 for r in (True, False)).encode()).hexdigest()
     if cache.exists():
-        return json.loads(cache.read_text())
+        got = json.loads(cache.read_text())
+        if got.get("key") == key:
+            return {edge: [tuple(p) for p in got[edge]] for edge in ("rise", "fall")}
     out = {edge: sweep(corner, edge == "rise", paths.BUILD / "char" / "waveform") for edge in ("rise", "fall")}
-    write_atomic(cache, json.dumps(out))     # xdist workers may calibrate a corner at once
+    write_atomic(cache, json.dumps(out | {"key": key}))     # xdist workers may calibrate a corner at once
     return out
 
 

@@ -35,18 +35,18 @@ From the committed Liberty (what STA reads) and the kit's own, per Liberty corne
 
 | cell | corner | worst skew, region (ours) | worst skew, region (kit) | skew <= 2% | delay at mid point, ps (ours / kit) | delay ratio | delay <= 1.10x | energy per transition at mid point, fJ (ours / kit) | energy ratio | energy <= 1.10x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | typ_1p20V_25C | 1.38% | 11.70% (sg13g2_buf_2) | met | 293.9 / 330.7 | 0.89x | met | 15.69 / 10.11 | 1.55x | **missed** |
-| jlc_clkbuf_4 | typ_1p20V_25C | 2.71% | 17.56% (sg13g2_buf_4) | **missed** | 286.8 / 355.0 | 0.81x | met | 31.62 / 18.96 | 1.67x | **missed** |
-| jlc_clkbuf_8 | typ_1p20V_25C | 3.85% | 12.06% (sg13g2_buf_8) | **missed** | 292.7 / 338.7 | 0.86x | met | 59.46 / 38.61 | 1.54x | **missed** |
-| jlc_clkbuf_16 | typ_1p20V_25C | 2.68% | 12.01% (sg13g2_buf_16) | **missed** | 284.6 / 339.5 | 0.84x | met | 118.20 / 76.62 | 1.54x | **missed** |
-| jlc_clkbuf_2 | slow_1p08V_125C | 2.68% | 8.41% (sg13g2_buf_2) | **missed** | 438.0 / 492.4 | 0.89x | met | 11.58 / 7.97 | 1.45x | **missed** |
-| jlc_clkbuf_4 | slow_1p08V_125C | 2.91% | 16.41% (sg13g2_buf_4) | **missed** | 427.7 / 522.5 | 0.82x | met | 23.25 / 15.07 | 1.54x | **missed** |
-| jlc_clkbuf_8 | slow_1p08V_125C | 2.60% | 10.74% (sg13g2_buf_8) | **missed** | 434.7 / 501.2 | 0.87x | met | 45.10 / 30.45 | 1.48x | **missed** |
-| jlc_clkbuf_16 | slow_1p08V_125C | 2.92% | 10.82% (sg13g2_buf_16) | **missed** | 424.5 / 501.4 | 0.85x | met | 91.53 / 60.81 | 1.51x | **missed** |
-| jlc_clkbuf_2 | fast_1p32V_m40C | 2.38% | 9.15% (sg13g2_buf_2) | **missed** | 202.1 / 228.9 | 0.88x | met | 20.81 / 14.55 | 1.43x | **missed** |
-| jlc_clkbuf_4 | fast_1p32V_m40C | 1.97% | 23.89% (sg13g2_buf_4) | met | 197.8 / 248.5 | 0.80x | met | 42.72 / 26.55 | 1.61x | **missed** |
-| jlc_clkbuf_8 | fast_1p32V_m40C | 2.01% | 8.23% (sg13g2_buf_8) | **missed** | 202.1 / 236.1 | 0.86x | met | 82.22 / 55.49 | 1.48x | **missed** |
-| jlc_clkbuf_16 | fast_1p32V_m40C | 1.97% | 8.36% (sg13g2_buf_16) | met | 196.3 / 236.9 | 0.83x | met | 169.17 / 109.72 | 1.54x | **missed** |
+| jlc_clkbuf_2 | typ_1p20V_25C | 1.36% | 11.70% (sg13g2_buf_2) | met | 293.1 / 330.7 | 0.89x | met | 15.26 / 10.11 | 1.51x | **missed** |
+| jlc_clkbuf_4 | typ_1p20V_25C | 2.69% | 17.56% (sg13g2_buf_4) | **missed** | 286.1 / 355.0 | 0.81x | met | 30.80 / 18.96 | 1.62x | **missed** |
+| jlc_clkbuf_8 | typ_1p20V_25C | 3.81% | 12.06% (sg13g2_buf_8) | **missed** | 291.8 / 338.7 | 0.86x | met | 58.94 / 38.61 | 1.53x | **missed** |
+| jlc_clkbuf_16 | typ_1p20V_25C | 2.66% | 12.01% (sg13g2_buf_16) | **missed** | 283.9 / 339.5 | 0.84x | met | 121.00 / 76.62 | 1.58x | **missed** |
+| jlc_clkbuf_2 | slow_1p08V_125C | 2.53% | 8.41% (sg13g2_buf_2) | **missed** | 437.4 / 492.4 | 0.89x | met | 11.69 / 7.97 | 1.47x | **missed** |
+| jlc_clkbuf_4 | slow_1p08V_125C | 2.89% | 16.41% (sg13g2_buf_4) | **missed** | 427.2 / 522.5 | 0.82x | met | 23.48 / 15.07 | 1.56x | **missed** |
+| jlc_clkbuf_8 | slow_1p08V_125C | 2.58% | 10.74% (sg13g2_buf_8) | **missed** | 434.2 / 501.2 | 0.87x | met | 45.11 / 30.45 | 1.48x | **missed** |
+| jlc_clkbuf_16 | slow_1p08V_125C | 2.91% | 10.82% (sg13g2_buf_16) | **missed** | 424.0 / 501.4 | 0.85x | met | 91.99 / 60.81 | 1.51x | **missed** |
+| jlc_clkbuf_2 | fast_1p32V_m40C | 2.34% | 9.15% (sg13g2_buf_2) | **missed** | 200.7 / 228.9 | 0.88x | met | 21.67 / 14.55 | 1.49x | **missed** |
+| jlc_clkbuf_4 | fast_1p32V_m40C | 1.99% | 23.89% (sg13g2_buf_4) | met | 196.3 / 248.5 | 0.79x | met | 44.15 / 26.55 | 1.66x | **missed** |
+| jlc_clkbuf_8 | fast_1p32V_m40C | 2.03% | 8.23% (sg13g2_buf_8) | **missed** | 200.8 / 236.1 | 0.85x | met | 83.37 / 55.49 | 1.50x | **missed** |
+| jlc_clkbuf_16 | fast_1p32V_m40C | 2.01% | 8.36% (sg13g2_buf_16) | **missed** | 194.9 / 236.9 | 0.82x | met | 174.24 / 109.72 | 1.59x | **missed** |
 
 ## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)
 
@@ -54,9 +54,9 @@ Delays from the committed Liberty at typ_1p20V_25C, input slew 0.0966 ns, load 0
 
 | cell | transistors | area um2 | pin C(A) / C(B), fF (Liberty) | effective C on a rising input, fF | tp min..max over arcs and states, ps | worst arc | energy per output transition, all supplies, fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|
-| jlc_xor2_1 | 12 | 26.61 | 11.81 / 12.27 | A (B=0) 9.9, A (B=1) 10.7, B (A=0) 9.3, B (A=1) 11.0 | 178.0..223.4 | A->X rise when !B | 35.2 | 275.7 |
-| jlc_xor2tg_1 | 6 | 19.35 | 229.29 / 128.02 | A (B=0) 30.8, A (B=1) 7.7, B (A=0) 37.2, B (A=1) 10.2 | 82.2..195.6 | B->X fall when A | 29.0 | 157.6 |
-| jlc_xor2tgb_1 | 8 | 21.77 | 13.67 / 24.94 | A (B=0) 8.2, A (B=1) 13.2, B (A=0) 9.4, B (A=1) 10.1 | 153.4..233.6 | B->X fall when !A | 35.0 | 217.7 |
+| jlc_xor2_1 | 12 | 26.61 | 11.81 / 12.27 | A (B=0) 9.9, A (B=1) 10.7, B (A=0) 9.3, B (A=1) 11.0 | 178.1..223.3 | A->X rise when !B | 35.2 | 275.7 |
+| jlc_xor2tg_1 | 6 | 19.35 | 229.82 / 129.49 | A (B=0) 30.8, A (B=1) 7.7, B (A=0) 37.2, B (A=1) 10.2 | 82.2..195.5 | B->X fall when A | 29.0 | 157.6 |
+| jlc_xor2tgb_1 | 8 | 21.77 | 13.67 / 24.94 | A (B=0) 8.2, A (B=1) 13.2, B (A=0) 9.4, B (A=1) 10.1 | 154.0..233.5 | B->X fall when !A | 35.0 | 217.7 |
 
 ## Five XORs in series: transistor level against OpenSTA
 
@@ -64,19 +64,19 @@ X of each stage into A of the next, B held (0 or 1 in every stage), driven by jl
 
 | cell | corner | B of the stages | input edge | transistor level ns | OpenSTA ns | STA / transistors | |
 |---|---|---|---|---|---|---|---|
-| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | rise | 0.7608 | 0.9087 | 1.19 | never optimistic |
-| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | fall | 0.5418 | 0.7132 | 1.32 | never optimistic |
-| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | rise | 0.5377 | 0.5993 | 1.11 | never optimistic |
-| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | fall | 0.5418 | 0.6162 | 1.14 | never optimistic |
-| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | rise | 1.2030 | 1.4308 | 1.19 | never optimistic |
-| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | fall | 0.8584 | 1.1246 | 1.31 | never optimistic |
-| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | rise | 0.8508 | 0.9479 | 1.11 | never optimistic |
-| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | fall | 0.8626 | 0.9719 | 1.13 | never optimistic |
-| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | rise | 0.4233 | 3.9862 | 9.42 | never optimistic |
-| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | fall | 0.4810 | 4.3591 | 9.06 | never optimistic |
-| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | rise | 0.4087 | 7.0240 | 17.19 | never optimistic |
-| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | fall | 0.4209 | 7.1720 | 17.04 | never optimistic |
-| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | rise | 0.6886 | 5.4427 | 7.90 | never optimistic |
-| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | fall | 0.7857 | 6.1372 | 7.81 | never optimistic |
-| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | rise | 0.6449 | 9.4202 | 14.61 | never optimistic |
-| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | fall | 0.6708 | 9.6228 | 14.34 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | rise | 0.7607 | 0.9085 | 1.19 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 00000 | fall | 0.5417 | 0.7141 | 1.32 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | rise | 0.5376 | 0.6029 | 1.12 | never optimistic |
+| jlc_xor2tgb_1 | typ_1p20V_25C | 11111 | fall | 0.5417 | 0.6196 | 1.14 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | rise | 1.2030 | 1.4310 | 1.19 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 00000 | fall | 0.8584 | 1.1247 | 1.31 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | rise | 0.8508 | 0.9482 | 1.11 | never optimistic |
+| jlc_xor2tgb_1 | slow_1p08V_125C | 11111 | fall | 0.8625 | 0.9723 | 1.13 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | rise | 0.4233 | 4.0023 | 9.46 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 00000 | fall | 0.4810 | 4.3714 | 9.09 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | rise | 0.4087 | 7.0461 | 17.24 | never optimistic |
+| jlc_xor2tg_1 | typ_1p20V_25C | 11111 | fall | 0.4209 | 7.1915 | 17.09 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | rise | 0.6885 | 5.4424 | 7.90 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 00000 | fall | 0.7856 | 6.1572 | 7.84 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | rise | 0.6448 | 9.4398 | 14.64 | never optimistic |
+| jlc_xor2tg_1 | slow_1p08V_125C | 11111 | fall | 0.6708 | 9.6413 | 14.37 | never optimistic |
