@@ -262,6 +262,21 @@ def cmd_cml_report(args) -> int:
     return 0
 
 
+def _collect(futures: list, name, t0: float) -> tuple[list[dict], int]:
+    """Each worker's result as it comes, one progress line each (its failures under it):
+    (the results, how many failed)."""
+    results, failed = [], 0
+    for done, fut in enumerate(as_completed(futures), 1):
+        r = fut.result()
+        print(f"[{done}/{len(futures)}] {name(r)}: {'FAIL' if r['failures'] else 'ok'} "
+              f"({time.monotonic() - t0:.0f} s)", flush=True)
+        for f in r["failures"]:
+            print(f"    {f}", flush=True)
+        failed += bool(r["failures"])
+        results.append(r)
+    return results, failed
+
+
 def _char(job: tuple[str, str]) -> dict:
     from .char import liberty
     name, corner = job
@@ -288,15 +303,7 @@ def cmd_char(args) -> int:
     with ProcessPoolExecutor(max_workers=nproc()) as pool:
         for c in pool.map(_calibrate, corners):
             print(f"pre-driver calibrated at {c} ({time.monotonic() - t0:.0f} s)", flush=True)
-        futures = [pool.submit(_char, j) for j in jobs]
-        failed = 0
-        for done, fut in enumerate(as_completed(futures), 1):
-            res = fut.result()
-            print(f"[{done}/{len(jobs)}] {res['cell']}: {'ok' if not res['failures'] else 'FAIL'} "
-                  f"({time.monotonic() - t0:.0f} s)", flush=True)
-            for f in res["failures"]:
-                print(f"    {f}", flush=True)
-            failed += bool(res["failures"])
+        _, failed = _collect([pool.submit(_char, j) for j in jobs], lambda r: r["cell"], t0)
     if failed:
         return 1
     if args.compare:
@@ -333,16 +340,9 @@ def cmd_char_accuracy(args) -> int:
     jobs, t0 = finestep.jobs(), time.monotonic()
     n = min(args.jobs or nproc(), len(jobs))
     print(f"char-accuracy: {len(jobs)} point(s) on {n} process(es)", flush=True)
-    results, failed = [], 0
     with ProcessPoolExecutor(max_workers=n) as pool:
-        for done, fut in enumerate(as_completed([pool.submit(_finestep, j) for j in jobs]), 1):
-            r = fut.result()
-            print(f"[{done}/{len(jobs)}] jlc_{' '.join(map(str, r['job']))}: "
-                  f"{'FAIL' if r['failures'] else 'ok'} ({time.monotonic() - t0:.0f} s)", flush=True)
-            for f in r["failures"]:
-                print(f"    {f}", flush=True)
-            failed += bool(r["failures"])
-            results.append(r)
+        results, failed = _collect([pool.submit(_finestep, j) for j in jobs],
+                                   lambda r: "jlc_" + " ".join(map(str, r["job"])), t0)
     if failed:
         return 1
     write_atomic(paths.BUILD / "finestep" / "results.json", json.dumps(results, indent=1) + "\n")
