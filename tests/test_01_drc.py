@@ -1,19 +1,53 @@
-"""Level 1: the kit's DRC (run_drc.py --no_density) on every cell and the abutment array."""
+"""Level 1: the kit's DRC (run_drc.py --no_density) on every cell and the abutment array.
+
+Every cell is checked alone, all in one run of the kit deck: the cells stand apart in one
+GDS (array.gallery, 20 um between them, past every rule's reach), and each violation goes to
+the cell it is reported in (klayout.per_cell).  One run costs about what one cell alone costs
+(the deck's start dominates: 17 s for jlc_inv_1 alone, 29 s for all 22 cells)."""
 import pytest
 
-from jlc import paths
+from jlc import JlcError, cells, paths
 from jlc.flow import klayout
 from jlc.layout import array
 
-from conftest import CELL_NAMES
+from conftest import CELL_NAMES, once_per_session
 from damage import METAL1, add, box, region
 
 
+def gallery_drc(work, sources=None) -> dict:
+    """{cell: {rule: count}} of one kit DRC run over the gallery of every cell."""
+    slots = array.gallery(cells.all_cells(), work / "gallery.gds", sources)
+    r = klayout.drc(work / "gallery.gds", array.GALLERY, work / "drc")
+    got = klayout.per_cell(klayout.drc_items(r.report), slots, array.GALLERY)
+    assert sum(sum(c.values()) for c in got.values()) == r.errors
+    return {c: dict(v) for c, v in got.items()}
+
+
+@pytest.fixture(scope="session")
+def gallery(testrun_uid, tmp_path_factory):
+    return once_per_session("drc_gallery", testrun_uid, lambda: gallery_drc(tmp_path_factory.mktemp("gallery")))
+
+
 @pytest.mark.parametrize("name", CELL_NAMES)
-def test_kit_drc_clean(name, tmp_path):
-    top = f"jlc_{name}"
-    r = klayout.drc(paths.gds(top), top, tmp_path / "drc")
-    assert r.errors == 0, dict(r.by_rule)
+def test_kit_drc_clean(name, gallery):
+    assert gallery[f"jlc_{name}"] == {}
+
+
+def test_gallery_names_the_cell_of_a_violation(tmp_path):
+    """jlc_inv_1 with a Metal1 box one grid step under M1.b (see below) in the gallery: one
+    M1.b on jlc_inv_1, every other cell clean."""
+    bad = add(paths.gds("jlc_inv_1"), tmp_path / "m1.gds", METAL1, Y_EDGE_X + 0.175, 1.50, Y_EDGE_X + 0.335, 2.10)
+    got = gallery_drc(tmp_path, {"jlc_inv_1": bad})
+    assert got["jlc_inv_1"] == {"M1.b": 1} and not any(v for c, v in got.items() if c != "jlc_inv_1")
+
+
+def test_a_marker_outside_every_cell_is_an_error():
+    slots = {"jlc_a": (0.0, 2.0), "jlc_b": (22.0, 24.0)}
+    assert klayout.per_cell([("M1.b", "top", [22.5, 23.0])], slots, "top")["jlc_b"] == {"M1.b": 1}
+    with pytest.raises(JlcError, match="0 cell slots"):
+        klayout.per_cell([("M1.b", "top", [10.0])], slots, "top")
+    with pytest.raises(JlcError, match="2 cell slots"):
+        klayout.per_cell([("M1.b", "top", [1.0, 23.0])], slots, "top")
 
 
 def test_kit_drc_clean_on_abutment_array(tmp_path):

@@ -32,6 +32,37 @@ def drc_violations(lyrdb: Path) -> Counter:
     return Counter(i.findtext("category", "").strip("'") for i in items.findall("item"))
 
 
+def drc_items(lyrdb: Path) -> list[tuple[str, str, list[float]]]:
+    """Every violation of a KLayout report database: (rule, the cell it is reported in, the x
+    coordinates of its marker in that cell)."""
+    root = ET.parse(lyrdb).getroot()
+    items = root.find("items")
+    out = []
+    for i in ([] if items is None else items.findall("item")):
+        text = " ".join(v.text or "" for v in i.iter("value"))
+        xs = [float(x) for x in re.findall(r"\(?(-?\d+(?:\.\d+)?(?:e-?\d+)?),-?\d", text)]
+        out.append((i.findtext("category", "").strip("'"), i.findtext("cell", "").strip(), xs))
+    return out
+
+
+def per_cell(items: list[tuple[str, str, list[float]]], slots: dict[str, tuple[float, float]],
+             top: str) -> dict[str, Counter]:
+    """Violations per cell of a gallery (array.gallery): those reported in a cell are that
+    cell's; those reported in the top go to the slot their marker lies in.  A marker in no
+    slot, or spanning two, is an error naming it (never dropped)."""
+    out = {c: Counter() for c in slots}
+    for rule, cell, xs in items:
+        if cell in slots:
+            out[cell][rule] += 1
+            continue
+        hit = {c for c, (x0, x1) in slots.items() for x in xs if x0 - 1e-6 <= x <= x1 + 1e-6}
+        if cell != top or len(hit) != 1:
+            raise JlcError(top, f"kit DRC marker {rule} in {cell or 'no cell'} at x {xs} lies in "
+                                f"{len(hit)} cell slots of the gallery")
+        out[hit.pop()][rule] += 1
+    return out
+
+
 def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     """Kit run_drc.py --no_density on `top` of `gds`; errors counted from the .lyrdb."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()

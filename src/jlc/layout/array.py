@@ -132,3 +132,35 @@ def cdl(cells: list[Cell], cell_cdl_text: str, rows: int = 3) -> str:
         k += 1
     lines.append(".ENDS")
     return cell_cdl_text + "\n" + "\n".join(lines) + "\n"
+
+
+GALLERY = "jlc_gallery"
+GALLERY_GAP = 20.0      # um between cells: past every rule's reach (LU.c/LU.d 6 um the longest)
+
+
+def gallery(cells: list[Cell], out: Path, sources: dict[str, Path] | None = None) -> dict[str, tuple[float, float]]:
+    """Write one GDS holding every cell apart (GALLERY_GAP between them, R0), so that the kit
+    DRC runs once for all: {cell: (x0, x1) of its slot, um}.  `sources`: a cell's GDS from
+    another file (a damaged copy, say)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(GALLERY)
+    slots, x = {}, 0.0
+    for c in cells:
+        src = (sources or {}).get(c.full_name, paths.gds(c.full_name))
+        if not src.exists():
+            raise JlcError(c.full_name, f"no GDS at {src}: draw the cell first")
+        other = db.Layout()
+        other.read(str(src))
+        if other.cell(c.full_name) is None:
+            raise JlcError(c.full_name, f"{src} has no cell {c.full_name}")
+        master = layout.create_cell(c.full_name)
+        master.copy_tree(other.cell(c.full_name))
+        top.insert(db.CellInstArray(master.cell_index(), db.Trans(db.Vector(um(x), 0))))
+        slots[c.full_name] = (x, x + c.width)
+        x += c.width + GALLERY_GAP
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp.gds")
+    layout.write(str(tmp))
+    tmp.replace(out)
+    return slots
