@@ -5,27 +5,28 @@ Every target the project states and does not yet meet, read from the committed r
 | figure | where | target | measured | measured by (read from) |
 |---|---|---|---|---|
 | row-cell area / the kit's nearest cell | jlc_clkbuf_2 | <= 2.00x | 2.40x | `jlc report` (reports/rowcells.md) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_4 typ_1p20V_25C | <= 2.00 % | 2.71 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 typ_1p20V_25C | <= 2.00 % | 3.85 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_16 typ_1p20V_25C | <= 2.00 % | 2.68 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_2 slow_1p08V_125C | <= 2.00 % | 2.68 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_4 slow_1p08V_125C | <= 2.00 % | 2.91 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 slow_1p08V_125C | <= 2.00 % | 2.60 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_16 slow_1p08V_125C | <= 2.00 % | 2.92 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_2 fast_1p32V_m40C | <= 2.00 % | 2.38 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 fast_1p32V_m40C | <= 2.00 % | 2.01 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 typ_1p20V_25C | <= 1.10x | 1.55x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 typ_1p20V_25C | <= 1.10x | 1.67x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_8 typ_1p20V_25C | <= 1.10x | 1.54x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_16 typ_1p20V_25C | <= 1.10x | 1.54x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 slow_1p08V_125C | <= 1.10x | 1.45x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 slow_1p08V_125C | <= 1.10x | 1.54x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_4 typ_1p20V_25C | <= 2.00 % | 2.69 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 typ_1p20V_25C | <= 2.00 % | 3.81 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_16 typ_1p20V_25C | <= 2.00 % | 2.66 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_2 slow_1p08V_125C | <= 2.00 % | 2.53 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_4 slow_1p08V_125C | <= 2.00 % | 2.89 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 slow_1p08V_125C | <= 2.00 % | 2.58 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_16 slow_1p08V_125C | <= 2.00 % | 2.91 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_2 fast_1p32V_m40C | <= 2.00 % | 2.34 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_8 fast_1p32V_m40C | <= 2.00 % | 2.03 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer rise/fall skew in the committed Liberty (what STA reads), slew index 0..3 x load index 0..3 | jlc_clkbuf_16 fast_1p32V_m40C | <= 2.00 % | 2.01 % | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 typ_1p20V_25C | <= 1.10x | 1.51x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 typ_1p20V_25C | <= 1.10x | 1.62x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_8 typ_1p20V_25C | <= 1.10x | 1.53x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_16 typ_1p20V_25C | <= 1.10x | 1.58x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 slow_1p08V_125C | <= 1.10x | 1.47x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 slow_1p08V_125C | <= 1.10x | 1.56x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
 | clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_8 slow_1p08V_125C | <= 1.10x | 1.48x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
 | clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_16 slow_1p08V_125C | <= 1.10x | 1.51x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 fast_1p32V_m40C | <= 1.10x | 1.43x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 fast_1p32V_m40C | <= 1.10x | 1.61x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_8 fast_1p32V_m40C | <= 1.10x | 1.48x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
-| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_16 fast_1p32V_m40C | <= 1.10x | 1.54x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_2 fast_1p32V_m40C | <= 1.10x | 1.49x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_4 fast_1p32V_m40C | <= 1.10x | 1.66x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_8 fast_1p32V_m40C | <= 1.10x | 1.50x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
+| clock-buffer internal energy per transition / the kit's buf_N, at the kit's mid table point | jlc_clkbuf_16 fast_1p32V_m40C | <= 1.10x | 1.59x | `jlc char` (views/lib/jlc_sg13g2_<corner>.lib) |
 | routed block: rising vs falling clock edge at a sink, worst absolute difference, ours / the kit block's | jlc_block slow_1p08V_125C | <= 1.00x | 6.80x | `jlc block` (reports/block.md) |
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff typ_1p20V_25C | >= 10.00 GHz | 7.80 GHz | `jlc cml-report` (reports/cml.md) |
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff slow_1p08V_125C | >= 7.00 GHz | 5.75 GHz | `jlc cml-report` (reports/cml.md) |
