@@ -174,7 +174,7 @@ def test_report_row_is_read_back_with_its_verdict(ours, kit, missed):
     assert not targets.uncovered(line, targets.unmet(rows))
 
 
-# ---- the criterion on waveforms made by hand ------------------------------------------
+# ---- the criterion on waveforms the test writes ------------------------------------------
 
 def square(duty: float, top: float = 1.2, n: int = 4, period: float = 1.0, edge: float = 0.01):
     """(t, v) of n periods of a trapezoid clock, high for `duty` of each period at 50 %."""

@@ -1,7 +1,8 @@
 """The abutment array's checks: kit DRC, our template check, kit LVS in deep mode."""
 import json
+from concurrent.futures import ThreadPoolExecutor
 
-from . import paths
+from . import nproc, paths
 from .cells.base import Cell
 from .flow import klayout
 from .layout import array
@@ -14,9 +15,13 @@ def run(cells: list[Cell]) -> dict:
     gds = array.build(cells, work / f"{array.TOP}.gds")
     cdl = work / f"{array.TOP}.cdl"
     cdl.write_text(array.cdl(cells, library_cdl(cells)))
-    d = klayout.drc(gds, array.TOP, work / "drc", mp=2)
-    t = template_check(gds, array.TOP, work / "template_check.txt")
-    k = klayout.lvs(gds, cdl, array.TOP, work / "lvs", deep=True)
+    # the three checks are processes of their own: side by side, the kit DRC on the cores the
+    # other two leave (its --mp runs that many rule tables at once)
+    with ThreadPoolExecutor(3) as ex:
+        fd = ex.submit(klayout.drc, gds, array.TOP, work / "drc", max(2, nproc() - 2))
+        ft = ex.submit(template_check, gds, array.TOP, work / "template_check.txt")
+        fk = ex.submit(klayout.lvs, gds, cdl, array.TOP, work / "lvs", True)
+        d, t, k = fd.result(), ft.result(), fk.result()
     res = {"top": array.TOP, "instances": len(array.placements(cells)),
            "kit_drc": {"errors": d.errors, "by_rule": dict(d.by_rule), "seconds": round(d.seconds, 1)},
            "template": t, "kit_lvs": {"match": k.match, "outcome": k.outcome, "seconds": round(k.seconds, 1)}}
