@@ -1,4 +1,4 @@
-"""CML cells (issue 6), stage 1: schematics written as source, the sizing helpers and the
+"""CML cells, stage 1: schematics written as source, the sizing helpers and the
 schematic-level benches, each checker with a damaged twin that must fail."""
 import pytest
 

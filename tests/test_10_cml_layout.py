@@ -1,4 +1,4 @@
-"""CML blocks' layout (issue 6, stage 2): every drawn block (bias, buf, and2, xor2, mux2,
+"""CML blocks' layout: every drawn block (bias, buf, and2, xor2, mux2,
 latch, dff) is Magic- and kit-DRC clean, LVS clean in netgen and the kit's KLayout deck
 against its schematic written as source; the extracted blocks (with extracted drivers, fan-out
 and bias) reach the swing and show their logic function at typ and slow; damaged copies

@@ -1,4 +1,4 @@
-"""CML block views (issue 6): the committed block LEF and Verilog (all seven blocks) equal a
+"""CML block views: the committed block LEF and Verilog (all seven blocks) equal a
 fresh render from the block data; the LEF pins lie on the drawn shapes of the block GDS
 (checks/lef_check.py, Metal1 and Metal2) and a moved pin fails; the Verilog compiles and
 simulates in Icarus with every model's logic function (latch transparency and hold, dff

@@ -452,7 +452,7 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("cml-views", help="write the CML blocks' LEF and Verilog views")
     p.set_defaults(fn=cmd_cml_views)
     p = sub.add_parser("cml-report", help="measure the CML blocks (extracted): reports/cml.md, datasheets")
-    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc, at most 3)")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
     p.add_argument("--schematic", action="store_true",
                    help="development only: measure the schematics; the report says so in its title")
     p.set_defaults(fn=cmd_cml_report)

@@ -1,4 +1,4 @@
-"""Views of the drawn CML blocks (issue 6): a block LEF (CLASS BLOCK, pins = the drawn
+"""Views of the drawn CML blocks: a block LEF (CLASS BLOCK, pins = the drawn
 pin shapes on Metal1/Metal2, OBS = the rest of the drawn Metal1/Metal2, no SITE) and
 Verilog functional models with specify blocks.  Both come from the block data
 (src/jlc/cml/layout), never from build outputs."""

@@ -1,4 +1,4 @@
-"""Layout of the CML blocks (issue 6, stage 2): every block (bias, buf, and2, xor2, mux2,
+"""Layout of the CML blocks: every block (bias, buf, and2, xor2, mux2,
 latch, dff) as Magic rectangles on the block template in rules.py, drawn, checked and
 extracted by the same Magic/netgen/KLayout flow as the row cells (flow.py)."""
 from .cells import BUILDERS
