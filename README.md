@@ -48,30 +48,38 @@ re-simulated within 10 % at typ and slow; the seed is taken from the commit, `JL
 replays a run).
 
 ## CI time (measured: fresh clone, `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`)
-Budget: 60 minutes on 2 cores. Measured on 2 cores at commit 4c60ef7 (issue 14), 54 min 38 s in all
-(the first 20 minutes beside another CI run on the other six cores of the machine):
+Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit fa5ae62, 24 min 18 s in all (the
+other six cores of the machine idle but for one `jlc array` of 96 s):
 
 | stage | 2 cores | what |
 |---|---|---|
-| install | 1 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
-| venv | 10 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
-| tools | 1 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
-| test | 54 min 25 s | `make test`: 723 passed on 2 xdist workers |
+| install | 2 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
+| venv | 13 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
+| tools | 0 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
+| test | 24 min 2 s | `make test`: 787 passed on 2 xdist workers |
 | unmet | 1 s | `jlc unmet` |
 
-Inside the test stage the critical path is `jlc char --compare` (every cell, arc and corner
-characterized again, every point at its index slew, and compared with the committed Liberty:
-31 min 36 s on its own), then the CML report measured again (8 min 21 s, fixture of
-tests/test_12), the kit DRC of the abutment array (2 min 38 s) and the routed block (1 min 45 s).
-The clock-buffer chains of tests/test_16 take about 3 CPU-minutes (`pytest -n 2` on 2 cores:
-90 s, cell drawing included; the same file before the chains' runs were cut: 188 s beside it).
-The same `make test` on 6 cores: 19 min.  `make` (which runs `jlc matching`, the chains with
-their rate searches) took over 35 min on 8 cores before those cuts (its steps timed one by one:
-views to report 12 min, matching 23 min; the CML blocks come on top); `jlc matching -j 4` now
-takes 7 min on 4 cores (1570 CPU-seconds, on a machine loaded by other runs; 563 ngspice runs
-where there were 1002): one run per rate, a run holds every shorter settling, a chain that
-lost the clock stops there, our cells written flat with their parallel fingers merged
-(`src/jlc/char/dcd.py`, `src/jlc/char/flatnet.py`).
+The longest tests (`make test`'s `--durations=10`): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 677 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 201 s, the abutment array's kit DRC 183 s, the routed block 144 s, clkbuf_16's skew bench 50-64 s per corner, the block DRC's damaged twin 57 s, the template check on the array 48 s.
+Before this change (89fae4b) the test stage took 63 min 44 s on 2 cores: `jlc char --compare`
+alone 2082 s, the CML report measured afresh 619 s, every cell's kit DRC in a run of its own.
+
+What a cell adds (`pytest -n 6 --durations=0` at 3f546ef, each figure its test's wall time on a loaded machine): a logic cell
+about 20-35 s of tests of its own (kit LVS and its twins 6-7 s, the re-simulated arcs 6-28 s,
+function 1-2 s) and 50-65 core-s of `jlc char --compare` (three corners); a clock buffer also
+its skew bench (40 s for clkbuf_4, 300 s for clkbuf_16 over three corners) and chains (20 s).
+The abutment array grows with the square of the cell count (every ordered pair of variants
+side by side: 1946 instances for 22 cells; its kit DRC 273 s), so one more cell adds about
+9 % there; the one kit DRC run over the gallery of all cells (30 s) barely grows.
+
+`make` (`jlc all`) on 8 cores: 11 min 32 s at 349066b on a fresh clone with an empty HOME,
+the machine otherwise idle (61 CPU-minutes): signoff of the 22 cells 71 s, the abutment array
+95 s (its kit DRC, template check and LVS side by side), `jlc char` 135 s, `jlc matching` 195 s,
+`jlc cml-report` 69 s; every committed view and report came out identical but for the seconds
+in reports/signoff.md.  Before this change it took over 35 min on 8 cores.  On 2 cores it was not
+measured: 61 CPU-minutes put it near 31 minutes if every step kept both cores busy, and some
+steps do not.  `jlc matching -j 4` alone: 417 s on 4 cores (563 ngspice
+runs where there were 1002: one run per rate, a run holds every shorter settling, a chain that
+lost the clock stops there, our cells written flat with their parallel fingers merged).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
@@ -106,7 +114,7 @@ lost the clock stops there, our cells written flat with their parallel fingers m
 | `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion and highest rate, ours beside the kit's |
 | `reports/char_accuracy.md`, `reports/bench.md` | the Liberty against the fine-step reference (`jlc char-accuracy`); characterization cost per timing table beside a plain-batch floor (`jlc bench`) |
 | `reports/cml.md`, `reports/cml.json`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks, rendered from the results in `cml.json` (with the sha256 of the netlists they were measured on); the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC, 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor) |
+| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract
@@ -138,6 +146,13 @@ dont_use and kept for comparison (in `jlc block` its inputs come from ports).
 CML blocks (library `jlc_sg13g2_cml`, LEF CLASS BLOCK, VDD = 1.2 V, differential pins X/XN,
 every tail mirrored from `jlc_cml_bias`'s VBN, whose reference current IREF comes from outside):
 cml_bias, cml_buf, cml_and2, cml_xor2, cml_mux2, cml_latch, cml_dff. No Liberty for them (why: reports/cml.md).
+Known limit, not yet fixed: the CML bit-rate and divider searches step at 1/80 of the period with
+no check at half the step. Runs at 1/160, made while this change was tested, gave the other
+verdict at seven bracket ends: xor2 typ 7.28 Gb/s, buf slow 8.94 Gb/s, dff typ 6.07 GHz, dff slow
+4.58 GHz, dff slow 300 mV 5.76 GHz, dff ideal clock slow 6.76 GHz and typ 9.12 GHz. The swing at
+1/80 is 0.05-0.5 mV under its floor there. A rule checked at half the step moved those figures
+by up to one grid step (buf slow 8.64 -> 8.94 Gb/s, xor2 typ 7.04 -> 7.28 Gb/s). It made
+`jlc cml-report` 3.5 times as costly (853 s against 236 s on 3 cores), so it was not taken here.
 
 Metal2 inside cells: poly never crosses a guard ring, so where nets must swap sides between the
 NMOS and PMOS rows (the select and its inverse in mux2i_1, B/Bn and A in xor2tg_1 and xor2tgb_1, the inputs and
