@@ -360,7 +360,7 @@ def cmd_bench(args) -> int:
     from .char import benchmark
     import os
     import subprocess
-    res = benchmark.run(log=lambda m: print(m, flush=True))
+    res = benchmark.repeated(args.runs, log=lambda m: print(m, flush=True))
     print(benchmark.summary(res))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
                             text=True).stdout.strip() or "(no commit)"
@@ -434,6 +434,7 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_char_accuracy)
     p = sub.add_parser("bench", help="core-seconds per timing table of the characterizer and of a "
                                      "plain-batch floor, one process")
+    p.add_argument("--runs", type=int, default=3, help="runs; the figure is their median (default 3)")
     p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("tune-clkbuf", help="size a clock buffer for equal rise/fall (writes its schematic)")
     p.add_argument("drive", type=int, choices=(2, 4, 8, 16))

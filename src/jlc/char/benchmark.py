@@ -111,6 +111,21 @@ def run(log=print) -> dict:
     return res
 
 
+RUNS = 3                  # default: the figure is the median over this many runs (a VM's CPU time moves 10-20 %)
+
+
+def repeated(runs: int = RUNS, log=print) -> dict:
+    """`run` `runs` times: the run whose ours-per-table is the median, with every run's figures."""
+    if runs < 1:
+        raise ValueError("jlc bench: at least one run")
+    all_runs = []
+    for k in range(runs):
+        log(f"run {k + 1} of {runs}")
+        all_runs.append(run(log))
+    med = sorted(all_runs, key=lambda r: r["ours"]["per_table"])[runs // 2]
+    return med | {"runs": [{"ours": r["ours"]["per_table"], "floor": r["floor"]["per_table"]} for r in all_runs]}
+
+
 def summary(res: dict) -> str:
     o, f = res["ours"], res["floor"]
     return (f"jlc bench ({', '.join('jlc_' + c for c in res['cells'])} at {res['corner']}):\n"
@@ -136,6 +151,8 @@ def render(res: dict, command: str, commit: str, host: str) -> str:
         "its index slew from the pre-driver, pin capacitance, internal energy, leakage, pre-driver calibration |",
         f"| plain-batch floor | {f['tables']} | {f['core_s']:.1f} | {f['per_table']:.2f} | a linear ramp at the "
         "pin, delay and transition only |", "",
+        f"The row is the median of {len(res.get('runs', [1]))} run(s) by ours (core-s per table, ours / floor: "
+        + ", ".join(f"{r['ours']:.2f} / {r['floor']:.2f}" for r in res.get("runs", [])) + ").", "",
         f"Ours / floor: {res['ratio']:.2f}x.  CharLib 1.0.0 took {CHARLIB[0]:g}-{CHARLIB[1]:g} core-s per 7x7 "
         f"table on this machine kind: {CHARLIB[0] / o['per_table']:.0f}-{CHARLIB[1] / o['per_table']:.0f}x ours.",
         ""])

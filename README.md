@@ -35,9 +35,10 @@ and Verilog in views/verilog/jlc_sg13g2_cml.v) and `jlc cml-report` (measures th
 `reports/cml.md` and `docs/datasheets/jlc_cml_*.md` beside the nearest kit cells); `make cml` runs the last three.
 `jlc bench` characterizes jlc_inv_1, nand2_1, a21oi_1 and clkbuf_4 at typ in one process, then
 the same timing tables with a minimal plain-batch deck (one ngspice per arc and edge, a linear ramp,
-`alter` over the 49 points, the step scaled per point, delay and transition only), and writes the
-core-seconds per table of each and their ratio to `reports/bench.md` (its figure is a row of the
-unmet list while above 1.5). `jlc char-accuracy` runs a fine-step reference (`src/jlc/char/finestep.py`,
+`alter` over the 49 points, the step scaled per point, delay and transition only), three times,
+and writes the core-seconds per table of each (the median run, every run listed) and their ratio
+to `reports/bench.md` (its figure is a row of the unmet list while above 1.5; one run's CPU time
+moves by 10-20 % on these machines). `jlc char-accuracy` runs a fine-step reference (`src/jlc/char/finestep.py`,
 no code shared with the characterizer) at a fixed list of table points and writes the Liberty's
 deviation from it, before this characterizer and now, to `reports/char_accuracy.md`.
 `jlc unmet [--write]` reads every stated figure from the committed reports and views and lists those
