@@ -195,3 +195,19 @@ def test_reference_reads_a_missing_waveform_as_an_error(tmp_path):
 def test_floor_deck_measures_every_point(tmp_path):
     tables, points = benchmark.floor(cells.get("inv_1"), tmp_path)
     assert tables == 4 and points == 2 * 49
+
+
+@pytest.mark.parametrize("order", [(1.3, 1.1, 1.2), (1.1, 1.3, 1.2), (1.2, 1.3, 1.1)])
+def test_bench_takes_the_median_run(monkeypatch, order):
+    """Whatever order the runs come in, the figure is the middle one, never the least or the
+    greatest."""
+    figures = iter(order)
+
+    def fake_run(log=print):
+        v = next(figures)
+        return {"ours": {"per_table": v}, "floor": {"per_table": 1.0}, "ratio": v}
+    monkeypatch.setattr(benchmark, "run", fake_run)
+    res = benchmark.repeated(3, log=lambda m: None)
+    assert res["ours"]["per_table"] == 1.2 and [r["ours"] for r in res["runs"]] == list(order)
+    with pytest.raises(ValueError):
+        benchmark.repeated(0)
