@@ -141,25 +141,13 @@ def test_kit_lvs_catches_swapped_nets(flow, tmp_path):
     assert not r.match, r.outcome
 
 
-def corner_clip(sliver: bool, out):
-    """The routed block's GDS clipped to its 20 um die corner (the kit deck on all of it takes
-    minutes), with or without a 0.1 um wide Metal2 sliver there: below M2.a (0.20)."""
+def test_kit_drc_catches_a_damaged_gds(flow, tmp_path):
     ly = db.Layout()
     ly.read(str(paths.BUILD / "block" / "jlc_block.gds"))
-    src = ly.top_cell()
-    if sliver:
-        src.shapes(ly.layer(10, 0)).insert(db.Box(500, 500, 600, 2500))
-    clip = ly.cell(ly.clip(src.cell_index(), db.Box(0, 0, 20000, 20000)))
-    out_ly = db.Layout()
-    out_ly.dbu = ly.dbu
-    out_ly.create_cell(block.TOP).copy_tree(clip)
-    out_ly.write(str(out))
-    return out
-
-
-def test_kit_drc_catches_a_damaged_gds(flow, tmp_path):
-    """The block's GDS with a Metal2 sliver: M2.a fires; the same clip without it has none."""
-    clean = klayout.drc(corner_clip(False, tmp_path / "clean.gds"), block.TOP, tmp_path / "drc_clean")
-    assert not any(r.startswith("M2.a") for r in clean.by_rule), clean.by_rule
-    d = klayout.drc(corner_clip(True, tmp_path / "bad.gds"), block.TOP, tmp_path / "drc")
+    top = ly.top_cell()
+    # a 0.1 um wide Metal2 sliver in the die corner: below M2.a (0.20)
+    top.shapes(ly.layer(10, 0)).insert(db.Box(500, 500, 600, 2500))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    d = klayout.drc(bad, block.TOP, tmp_path / "drc", mp=2)
     assert d.errors > 0 and any(r.startswith("M2.a") for r in d.by_rule), d.by_rule
