@@ -61,6 +61,9 @@ other six cores of the machine idle but for one `jlc array` of 96 s):
 | unmet | 1 s | `jlc unmet` |
 
 The longest tests (`make test`'s `--durations=10`): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 677 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 201 s, the abutment array's kit DRC 183 s, the routed block 144 s, clkbuf_16's skew bench 50-64 s per corner, the block DRC's damaged twin 57 s, the template check on the array 48 s.
+In that run the block DRC's damaged twin ran on a 20 um corner clip of the block (57 s); the
+kit DRC then crashed once (signal 11) on such a clip under 8 threads, so the twin is back on the
+whole block (156 s on 2 cores in an earlier run): about 26 minutes in all is to be expected.
 Before this change (89fae4b) the test stage took 63 min 44 s on 2 cores: `jlc char --compare`
 alone 2082 s, the CML report measured afresh 619 s, every cell's kit DRC in a run of its own.
 
