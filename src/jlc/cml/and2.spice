@@ -1,4 +1,4 @@
-* jlc_cml_and2 -- hand-written schematic: two-level series gating, Z = A & B.
+* jlc_cml_and2 -- schematic written as source: two-level series gating, Z = A & B.
 * A/AN drive the upper pair; B/BN drive the lower pair directly, at the same common
 * mode: the lower pair runs in triode (its headroom is stated in reports/cml.md).
 * A mux2 with its second input tied to 0 (XMU3's gate at VDD, the high level of every CML

@@ -1,4 +1,4 @@
-* jlc_cml_bias -- hand-written schematic: the one reference of every CML tail current.
+* jlc_cml_bias -- schematic written as source: the one reference of every CML tail current.
 * The reference current IREF flows into a diode-connected NMOS; its gate voltage reaches
 * the tails (VBN) through an rppd resistor with an NMOS gate capacitor to VSS, so the
 * tails' switching does not kick back into the reference.

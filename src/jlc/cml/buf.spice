@@ -1,4 +1,4 @@
-* jlc_cml_buf -- hand-written schematic: one differential pair, rppd loads, NMOS tail.
+* jlc_cml_buf -- schematic written as source: one differential pair, rppd loads, NMOS tail.
 * Z = A (differential: Z/ZN follow A/AN)
 .subckt jlc_cml_buf A AN Z ZN VBN VDD VSS
 XRL1 VDD Z VSS rppd w=0.5u l=4.84u

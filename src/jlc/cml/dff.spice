@@ -1,4 +1,4 @@
-* jlc_cml_dff -- hand-written schematic: master-slave flip-flop, Q takes D at the rising
+* jlc_cml_dff -- schematic written as source: master-slave flip-flop, Q takes D at the rising
 * edge of CK.  The master is transparent while CK is low (its clock pins swapped),
 * the slave while CK is high.
 .subckt jlc_cml_dff D DN CK CKN Q QN VBN VDD VSS

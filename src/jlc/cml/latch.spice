@@ -1,4 +1,4 @@
-* jlc_cml_latch -- hand-written schematic: transparent while CK is high (Q = D), holds
+* jlc_cml_latch -- schematic written as source: transparent while CK is high (Q = D), holds
 * while CK is low.  D/DN drive the track pair (XMU), Q/QN the cross-coupled hold pair
 * (XMH, wider than the track pair: its loop gain must exceed one at the slow corner);
 * CK/CKN drive the lower (clock) pair directly.

@@ -1,4 +1,4 @@
-* jlc_cml_mux2 -- hand-written schematic: Z = S ? A1 : A0.
+* jlc_cml_mux2 -- schematic written as source: Z = S ? A1 : A0.
 * A1/A1N and A0/A0N drive two upper pairs; S/SN drive the lower pair directly, at the
 * same common mode: the lower pair runs in triode (its headroom is in reports/cml.md).
 .subckt jlc_cml_mux2 A0 A0N A1 A1N S SN Z ZN VBN VDD VSS

@@ -1,4 +1,4 @@
-* jlc_cml_xor2 -- hand-written schematic: Gilbert-cell XOR, Z = A ^ B.
+* jlc_cml_xor2 -- schematic written as source: Gilbert-cell XOR, Z = A ^ B.
 * A/AN drive two upper pairs with crossed drains; BN steers the tail to the X1 pair (Z = A
 * when B = 0), B to the crossed X2 pair (Z = AN when B = 1); the lower pair is driven directly.
 .subckt jlc_cml_xor2 A AN B BN Z ZN VBN VDD VSS
