@@ -79,9 +79,9 @@ side by side: 1946 instances for 22 cells; its kit DRC 273 s), so one more cell 
 the machine otherwise idle (61 CPU-minutes): signoff of the 22 cells 71 s, the abutment array
 95 s (its kit DRC, template check and LVS side by side), `jlc char` 135 s, `jlc matching` 195 s,
 `jlc cml-report` 69 s; every committed view and report came out identical but for the seconds
-in reports/signoff.md.  Before this change it took over 35 min on 8 cores.  On 2 cores it was not
-measured: 61 CPU-minutes put it near 31 minutes if every step kept both cores busy, and some
-steps do not.  `jlc matching -j 4` alone: 417 s on 4 cores (563 ngspice
+in reports/signoff.md.  Before this change it took over 35 min on 8 cores.  On 2 cores
+(`taskset -c 0,1 make`, fresh clone at 0d6278e): 34 min 12 s, rc 0 (signoff 274 s, array 135 s,
+`jlc char` 406 s, `jlc matching` 709 s, then the CML blocks and their report).  `jlc matching -j 4` alone: 417 s on 4 cores (563 ngspice
 runs where there were 1002: one run per rate, a run holds every shorter settling, a chain that
 lost the clock stops there, our cells written flat with their parallel fingers merged).
 
