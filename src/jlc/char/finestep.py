@@ -131,7 +131,6 @@ def edge(cell: Cell, pin: str, side: dict, out: str, in_rise: bool, corner: str,
     span = T_EDGE + 4 * want + 0.2e-9
     tune_step = max(want / 50, 0.2e-12)
     # enough copies that the pin alone is faster than wanted
-    cpre = 1e-15
     while True:
         _, s, _ = _run(cell, pin, side, out, in_rise, corner, copies, 1e-18, load_pf, span, tune_step, work, "tune")
         if s < want or copies >= COPIES_MAX:
@@ -150,21 +149,18 @@ def edge(cell: Cell, pin: str, side: dict, out: str, in_rise: bool, corner: str,
             break
         (c0, s0), (c1, s1) = pts[-2], pts[-1]
         c = max(c1 + (want - s1) * (c1 - c0) / (s1 - s0), 1e-18) if s1 != s0 else 2 * c1
-    cpre = c
     # the whole span: the output edge, then the supply current settles (5 R C, R 10 kOhm
     # over the drive: some 3 times the cells' own)
     rc = 1e4 * load_pf * 1e-12 / spec.drive(cell.name)
     t_end = T_EDGE + 5 * want + 5 * rc + 1e-9
     step = step or fixed_step(want, rc)
-    rows, s, (lo, mid, hi) = _run(cell, pin, side, out, in_rise, corner, copies, cpre, load_pf, t_end, step,
+    rows, s, (lo, mid, hi) = _run(cell, pin, side, out, in_rise, corner, copies, c, load_pf, t_end, step,
                                   work, "edge")
-    out_rise = None
-    final = rows[-1][2]
-    out_rise = final > mid
+    out_rise = rows[-1][2] > mid
     t_in = crossing(rows, 1, mid, in_rise)
     t_out = crossing(rows, 2, mid, out_rise, after=T_EDGE)
     tr = abs(crossing(rows, 2, hi, out_rise, after=T_EDGE) - crossing(rows, 2, lo, out_rise, after=T_EDGE))
-    return Edge(s * 1e9, (t_out - t_in) * 1e9, tr * 1e9, -integral(rows, 3), cpre, copies)
+    return Edge(s * 1e9, (t_out - t_in) * 1e9, tr * 1e9, -integral(rows, 3), c, copies)
 
 
 def energy(rise: Edge, fall: Edge, load_pf: float, corner: str) -> float:
