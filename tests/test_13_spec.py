@@ -1,5 +1,6 @@
 """Level 13: the spec in one file (src/jlc/spec.toml) and every consumer held to it; the
-stated targets (src/jlc/targets.py), the list of unmet figures and the release gate."""
+stated targets (src/jlc/targets.py), the deliverables (src/jlc/deliverables.py), the unmet
+list of both and the release gate."""
 import ast
 import re
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jlc import JlcError, cells, cli, paths, release, spec, targets
+from jlc import JlcError, cells, cli, deliverables, paths, release, spec, targets
 from jlc.block import pnr
 from jlc.char.function import header as row_header
 from jlc.cml import sim
@@ -408,6 +409,11 @@ def rows():
     return targets.unmet()
 
 
+@pytest.fixture(scope="module")
+def todo():
+    return deliverables.unbuilt()
+
+
 def test_the_known_misses_are_listed(rows):
     got = {(f.key, f.item, f.corner) for f in rows}
     assert ("cml_toggle", "jlc_cml_dff", "typ_1p20V_25C") in got
@@ -423,15 +429,21 @@ def test_every_listed_figure_is_really_missed_and_every_miss_listed(rows):
     assert {f.key for f in figs} == set(targets.TARGETS)
 
 
-def test_committed_unmet_list_is_current(rows):
-    assert targets.UNMET.read_text() == targets.render(rows), "reports/unmet.md is stale: run `jlc unmet --write`"
+def test_committed_unmet_list_is_current(rows, todo):
+    """A deliverable built since the list was written (or a figure now met) leaves a stale row:
+    this fails until `jlc unmet --write`."""
+    assert targets.UNMET.read_text() == targets.render(rows, todo), \
+        "reports/unmet.md is stale: run `jlc unmet --write`"
 
 
-def test_a_stale_or_missing_row_is_caught(rows):
-    text = targets.render(rows)
-    assert targets.render(rows[1:]) != text                          # a row missing
+def test_a_stale_or_missing_row_is_caught(rows, todo):
+    text = targets.render(rows, todo)
+    assert targets.render(rows[1:], todo) != text                    # a figure row missing
+    assert targets.render(rows, todo[1:]) != text                    # a deliverable row missing
     met = targets.Figure("cml_swing", "jlc_cml_buf", "typ_1p20V_25C", 0.696)
-    assert met.met and targets.render(rows + [met]) != text          # a met figure listed
+    assert met.met and targets.render(rows + [met], todo) != text    # a met figure listed
+    built = deliverables.Unbuilt(deliverables.DELIVERABLES["fault_guard_ring"], ("x",))
+    assert targets.render(rows, todo + [built]) != text              # a built deliverable listed
 
 
 def report_texts() -> dict[str, str]:
@@ -452,19 +464,165 @@ def test_a_miss_stated_without_a_row_is_caught(rows):
     assert targets.uncovered(f"| {listed.item} | 2.13x | above target |", rows) == []
 
 
-def test_cli_prints_the_list(capsys, rows):
+def test_cli_prints_the_list(capsys, rows, todo):
     assert cli.main(["unmet"]) == 0
     out = capsys.readouterr().out
     assert f"unmet figures: {len(rows)}" in out and all(f.row() in out for f in rows)
+    assert f"deliverables not built: {len(todo)}" in out and all(u.row() in out for u in todo)
+    assert out.index(rows[-1].row()) < out.index(todo[0].row())      # after the figure rows
+
+
+# ---- reading the figures: what cannot be read is an error naming the file and line ----
+
+@pytest.mark.parametrize("cell,value", [("2.40x", 2.40), ("+0.123", 0.123), ("-0.5", -0.5), ("1.5e-3", 1.5e-3),
+                                        ("2E+2", 200.0), ("150 / 600 (1 stage)", 150.0), ("12.5 %", 12.5)])
+def test_number_reads_a_figure_with_its_exponent(cell, value):
+    assert targets.number(cell) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("cell", ["", "-", "n/a", "2.4O", "1.2.3", "x1.2", "1.5e", "1,5"])
+def test_number_refuses_what_does_not_parse(cell):
+    with pytest.raises(JlcError, match="no number|does not parse"):
+        targets.number(cell)
+
+
+def test_a_garbled_figure_names_the_report_and_line(tmp_path):
+    good = targets.BENCH.read_text()
+    line = next(k for k, l in enumerate(good.splitlines(), 1) if l.startswith("| ours"))
+    row = good.splitlines()[line - 1]
+    cell = targets.md_cells(row)[next(i for i, h in enumerate(targets.md_cells(
+        next(l for l in good.splitlines() if "core-s per table" in l))) if h == "core-s per table")]
+    bad = tmp_path / "bench.md"
+    bad.write_text(good.replace(row, row.replace(f"| {cell} |", f"| {cell}O |")))
+    assert targets.read_figures(targets.bench_figures, targets.BENCH)          # the committed one reads
+    with pytest.raises(JlcError, match=rf"bench.md line {line}: a number that does not parse"):
+        targets.read_figures(targets.bench_figures, bad)
+
+
+def test_a_missing_report_or_table_names_the_file(tmp_path):
+    with pytest.raises(JlcError, match="cml.md: no such report"):
+        targets.read_figures(targets.cml_figures, tmp_path / "cml.md")
+    (tmp_path / "cml.md").write_text("# CML blocks\n\nno table here\n")
+    with pytest.raises(JlcError, match="cml.md: no table with columns"):
+        targets.read_figures(targets.cml_figures, tmp_path / "cml.md")
+
+
+def test_a_missing_liberty_names_the_file(monkeypatch, tmp_path):
+    from jlc.views import liberty as lv
+    monkeypatch.setattr(lv, "lib_path", lambda corner: tmp_path / f"jlc_sg13g2_{corner}.lib")
+    with pytest.raises(JlcError, match="no such Liberty"):
+        targets.liberty_skew_figures()
+
+
+# ---- the deliverables: every one the specification names, built or a row ------------
+
+# Built today, each by the test its evidence names: a row for one of these means that test
+# was renamed or removed.
+BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin"]
+
+
+def test_every_evidence_item_is_well_formed():
+    for d in deliverables.DELIVERABLES.values():
+        assert d.evidence and d.kind in ("analysis", "planted fault", "damaged copy", "check", "cell"), d
+        for e in d.evidence:
+            deliverables.kind_of(e)
+
+
+def test_the_deliverables_built_today_are_built(todo):
+    listed = {u.deliverable.key for u in todo}
+    assert not listed & set(BUILT), {u.deliverable.key: u.missing for u in todo if u.deliverable.key in BUILT}
+    assert all(k in deliverables.DELIVERABLES for k in BUILT)
+
+
+def test_the_deliverables_not_built_are_rows(todo):
+    listed = {u.deliverable.key for u in todo}
+    for key in ("jitter_ripple", "critical_charge", "chapter_nor2_activity", "kit_xor", "fault_nand4_order",
+                "cell_dfrbp_1", "cell_cml2cmos", "cell_decap_8"):
+        assert key in listed, key
+    assert len(todo) == len(listed)                 # one row per deliverable
+
+
+EVIDENCE_TEST = """import pytest
+
+def test_alone():
+    pass
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+def test_each(name):
+    pass
+"""
+
+
+@pytest.fixture
+def evidence_root(tmp_path):
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "test_x.py").write_text(EVIDENCE_TEST)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "r.md").write_text("# R\n\n## Built\n\n| a |\n|---|\n| 1 |\n\n## Empty\n\n## Next\ntext\n")
+    (tmp_path / "reports" / "empty.md").write_text("")
+    return tmp_path
+
+
+@pytest.mark.parametrize("item,built", [
+    ("tests/test_x.py::test_alone", True),
+    ("tests/test_x.py::test_each", True),                   # the function, any parameters
+    ("tests/test_x.py::test_each[nand2_1]", True),
+    ("tests/test_x.py::test_each[nand4_1]", False),         # a parameter not collected
+    ("tests/test_x.py::test_gone", False),                  # a function not there
+    ("tests/test_y.py::test_alone", False),                 # a file not there
+    ("reports/r.md#Built", True),
+    ("reports/r.md#Empty", False),                          # a heading with nothing under it
+    ("reports/r.md#Missing", False),
+    ("reports/gone.md#Built", False),
+    ("reports/r.md", True),
+    ("reports/empty.md", False),
+    ("reports/gone.md", False),
+])
+def test_evidence_exists_or_is_a_row(evidence_root, item, built):
+    d = deliverables.Deliverable("d", "check", "a deliverable", (item,), "make test")
+    other = deliverables.Deliverable("o", "check", "built", ("tests/test_x.py::test_alone",), "make test")
+    rows = deliverables.unbuilt({"d": d, "o": other}, root=evidence_root)
+    assert [u.deliverable.key for u in rows] == ([] if built else ["d"])
+    if not built:
+        assert rows[0].missing == (item,) and item in rows[0].row() and "not built" in rows[0].row()
+
+
+def test_one_missing_item_of_several_is_a_row(evidence_root):
+    d = deliverables.Deliverable("d", "cell", "a cell", ("tests/test_x.py::test_each[inv_1]", "reports/r.md#Built",
+                                                          "tests/test_x.py::test_each[nand4_1]"), "make")
+    rows = deliverables.unbuilt({"d": d}, root=evidence_root)
+    assert [u.missing for u in rows] == [("tests/test_x.py::test_each[nand4_1]",)]
+
+
+@pytest.mark.parametrize("item", ["test_x.py::test_alone", "tests/test_x.py:test_alone", "src/jlc/cli.py",
+                                  "reports/r.md#", "tests/test_x.py::helper"])
+def test_malformed_evidence_is_an_error(evidence_root, item):
+    d = deliverables.Deliverable("d", "check", "a deliverable", (item,), "make test")
+    with pytest.raises(JlcError, match="evidence"):
+        deliverables.unbuilt({"d": d}, root=evidence_root)
+
+
+def test_a_test_file_that_does_not_collect_is_an_error(evidence_root):
+    """Evidence that cannot be read is neither built nor a row: an error naming the file."""
+    (evidence_root / "tests" / "test_x.py").write_text(EVIDENCE_TEST + "\ndef broken(:\n")
+    d = deliverables.Deliverable("d", "check", "a deliverable", ("tests/test_x.py::test_alone",), "make test")
+    with pytest.raises(JlcError, match="pytest cannot collect tests/test_x.py"):
+        deliverables.unbuilt({"d": d}, root=evidence_root)
 
 
 # ---- release ----------------------------------------------------------------------
 
-def test_release_refuses_and_names_the_rows(rows):
+def test_release_refuses_and_names_the_rows(rows, todo):
     with pytest.raises(JlcError, match="unmet figure") as e:
-        release.release("9.9.9", rows=rows)
-    assert all(f.row() in str(e.value) for f in rows)
-    assert rows, "with no row this test would not test the refusal"
+        release.release("9.9.9", rows=rows, unbuilt=todo)
+    assert all(f.row() in str(e.value) for f in rows) and all(u.row() in str(e.value) for u in todo)
+    assert rows and todo, "with no row this test would not test the refusal"
+
+
+def test_release_refuses_a_deliverable_not_built_alone(todo):
+    with pytest.raises(JlcError, match="1 deliverable\\(s\\) not built") as e:
+        release.release("9.9.9", rows=[], unbuilt=todo[:1])
+    assert todo[0].row() in str(e.value) and "unmet figure" not in str(e.value)
 
 
 def _repo(tmp_path) -> Path:
@@ -482,16 +640,16 @@ def test_release_tags_when_nothing_is_unmet(tmp_path, monkeypatch):
     for k, v in (("GIT_AUTHOR_NAME", "t"), ("GIT_AUTHOR_EMAIL", "t@t"), ("GIT_COMMITTER_NAME", "t"),
                  ("GIT_COMMITTER_EMAIL", "t@t")):
         monkeypatch.setenv(k, v)
-    assert release.release("0.2.0", root=root, rows=[], log=lambda m: None) == "v0.2.0"
+    assert release.release("0.2.0", root=root, rows=[], unbuilt=[], log=lambda m: None) == "v0.2.0"
     assert 'version = "0.2.0"' in (root / "pyproject.toml").read_text()
     assert release.git(root, "tag", "--list").split() == ["v0.2.0"]
     with pytest.raises(JlcError, match="exists already"):
-        release.release("0.2.0", root=root, rows=[])
+        release.release("0.2.0", root=root, rows=[], unbuilt=[])
     (root / "pyproject.toml").write_text("changed\n")
     with pytest.raises(JlcError, match="uncommitted changes"):
-        release.release("0.3.0", root=root, rows=[])
+        release.release("0.3.0", root=root, rows=[], unbuilt=[])
     with pytest.raises(JlcError, match="not MAJOR.MINOR.PATCH"):
-        release.release("nokit", root=root, rows=[])
+        release.release("nokit", root=root, rows=[], unbuilt=[])
 
 
 # ---- nothing is skipped ------------------------------------------------------------

@@ -16,7 +16,7 @@
   jlc block                a routed block of every row cell: OpenSTA, OpenROAD, kit DRC/LVS,
                            the same block on the kit's cells; reports/block.md
   jlc unmet [--write]      the figures that miss their stated target, read from the committed
-                           reports and views (--write: reports/unmet.md)
+                           reports and views, then the deliverables not built (--write: reports/unmet.md)
   jlc release VERSION      tag vVERSION and set the package version; refused while a target is unmet
 """
 import argparse
@@ -370,14 +370,19 @@ def cmd_bench(args) -> int:
 
 
 def cmd_unmet(args) -> int:
-    """Print the list of unmet figures (exit 0: the list is information, not a failure)."""
-    from . import targets
+    """Print the unmet figures, then the deliverables not built (exit 0: the list is
+    information, not a failure; evidence that cannot be read is an error)."""
+    from . import deliverables, targets
     rows = targets.unmet()
     print(f"unmet figures: {len(rows) or 'none'} (targets in src/jlc/targets.py)")
     for f in rows:
         print(f.row())
+    todo = deliverables.unbuilt()
+    print(f"deliverables not built: {len(todo) or 'none'} (src/jlc/deliverables.py)")
+    for u in todo:
+        print(u.row())
     if args.write:
-        print(f"wrote {write_atomic(targets.UNMET, targets.render(rows)).relative_to(paths.ROOT)}")
+        print(f"wrote {write_atomic(targets.UNMET, targets.render(rows, todo)).relative_to(paths.ROOT)}")
     return 0
 
 
@@ -457,7 +462,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--schematic", action="store_true",
                    help="development only: measure the schematics; the report says so in its title")
     p.set_defaults(fn=cmd_cml_report)
-    p = sub.add_parser("unmet", help="list the figures that miss their target (committed reports and views)")
+    p = sub.add_parser("unmet", help="list the figures that miss their target (committed reports and views) "
+                                     "and the deliverables not built")
     p.add_argument("--write", action="store_true", help="also write reports/unmet.md")
     p.set_defaults(fn=cmd_unmet)
     p = sub.add_parser("release", help="tag a release; refused while the unmet list holds a row")

@@ -1,10 +1,11 @@
 """`make release VERSION=x.y.z`: set the package version, commit and tag vX.Y.Z -- refused
-while the list of unmet figures holds a row (it names them), or the tree is not clean."""
+while the unmet list holds a row (a figure that misses its target or a deliverable not built:
+it names them), or the tree is not clean."""
 import re
 import subprocess
 from pathlib import Path
 
-from . import JlcError, paths, targets
+from . import JlcError, deliverables, paths, targets
 
 VERSION = re.compile(r"^\d+\.\d+\.\d+$")
 
@@ -16,13 +17,16 @@ def git(root: Path, *args: str) -> str:
     return p.stdout
 
 
-def refusals(version: str, root: Path, rows: list) -> list[str]:
+def refusals(version: str, root: Path, rows: list, unbuilt: list) -> list[str]:
     """Why a release of `version` cannot be cut now (empty: it can)."""
     why = []
     if not VERSION.match(version):
         why.append(f"version {version!r} is not MAJOR.MINOR.PATCH")
     if rows:
         why.append(f"{len(rows)} unmet figure(s) (reports/unmet.md):\n" + "\n".join(f.row() for f in rows))
+    if unbuilt:
+        why.append(f"{len(unbuilt)} deliverable(s) not built (reports/unmet.md):\n" +
+                   "\n".join(u.row() for u in unbuilt))
     if git(root, "status", "--porcelain", "--untracked-files=no").strip():
         why.append("the work tree has uncommitted changes")
     if git(root, "tag", "--list", f"v{version}").strip():
@@ -30,9 +34,11 @@ def refusals(version: str, root: Path, rows: list) -> list[str]:
     return why
 
 
-def release(version: str, root: Path = paths.ROOT, rows: list | None = None, log=print) -> str:
+def release(version: str, root: Path = paths.ROOT, rows: list | None = None, unbuilt: list | None = None,
+            log=print) -> str:
     rows = targets.unmet() if rows is None else rows
-    why = refusals(version, root, rows)
+    unbuilt = deliverables.unbuilt() if unbuilt is None else unbuilt
+    why = refusals(version, root, rows, unbuilt)
     if why:
         raise JlcError("release", "refused:\n- " + "\n- ".join(why))
     pyproject = root / "pyproject.toml"
