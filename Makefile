@@ -58,7 +58,8 @@ cml: venv
 	$(JLC) cml-draw && $(JLC) cml-views && $(JLC) cml-report
 
 # The views against the cells: LEF/Verilog/CDL/Liberty current, LEF pins on their GDS shapes,
-# one random arc re-simulated within 10 %, every arc present, OpenSTA reads the Liberty clean.
+# a fixed list of arcs (src/jlc/char/resim_arcs.txt) re-simulated within 10 %, every arc present,
+# OpenSTA reads the Liberty clean.
 check: venv
 	$(VENV)/bin/python -m pytest -n $(NPROC) -v -rP tests/test_06_liberty.py tests/test_07_lef.py \
 	  tests/test_00_template.py::test_committed_views_are_current
@@ -72,7 +73,8 @@ reference:
 test: venv
 	$(VENV)/bin/python -m pytest -n $(NPROC) -v --durations=10
 
-# The figures that miss their stated target (from the committed reports and views).
+# The figures that miss their stated target (from the committed reports and views), then the
+# deliverables not built (src/jlc/deliverables.py).
 unmet: venv
 	$(JLC) unmet
 

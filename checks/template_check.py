@@ -17,7 +17,10 @@ checked in place, with its orientation).  Rules, numbers from jlc.template:
   TPL.nwell   NWell edges where the template puts them
   TPL.taprun  no more than FILL_RUN_MAX sites of tapless fillers side by side in a row
 Writes one line per violation and a last line 'RESULT: PASS' or 'RESULT: FAIL <n>'.
-Exit code 0 on PASS, 1 on FAIL, 2 when it cannot run.
+Exit code 0 on PASS, 1 on FAIL, 2 when it cannot run: a GDS that is missing or does not
+read, a TOP that is not in the GDS, a TOP that places no jlc cell.  Then it writes no
+report (a report without its RESULT line is no verdict) and says why on stderr, naming
+the GDS and the cell.
 """
 import sys
 from pathlib import Path
@@ -52,13 +55,23 @@ def derived(r: dict) -> dict:
                 pdev=r["Activ"] & r["pSD"] & r["NWell"])
 
 
+class CannotRun(Exception):
+    """The deck has nothing to check: exit 2 and no report, never a PASS."""
+
+
 class Deck:
     def __init__(self, gds: str, top: str):
         self.layout = db.Layout()
-        self.layout.read(gds)
+        if not Path(gds).is_file():
+            raise CannotRun(f"no GDS {gds}")
+        try:
+            self.layout.read(gds)
+        except RuntimeError as e:
+            raise CannotRun(f"{gds} does not read: {str(e).splitlines()[0]}")
         self.top = self.layout.cell(top)
         if self.top is None:
-            raise SystemExit(f"template_check: no cell {top} in {gds}")
+            raise CannotRun(f"{gds} has no cell {top}")
+        self.gds = gds
         self.errors: list[str] = []
         self.r = {n: self._flat(*ld) for n, ld in L.items()}
 
@@ -84,7 +97,7 @@ class Deck:
                 out.append((name, db.ICplxTrans(it.trans()) * db.ICplxTrans(it.inst_trans())))
             it.next()
         if not out:
-            raise SystemExit(f"template_check: {self.top.name} places no jlc cell")
+            raise CannotRun(f"{self.top.name} in {self.gds} places no jlc cell")
         return out
 
     # -- per instance ---------------------------------------------------------
@@ -215,7 +228,11 @@ def main(argv: list[str]) -> int:
         print(__doc__, file=sys.stderr)
         return 2
     gds, top, report = argv[1:]
-    errors = Deck(gds, top).run()
+    try:
+        errors = Deck(gds, top).run()
+    except CannotRun as e:
+        print(f"template_check: cannot run: {e}", file=sys.stderr)
+        return 2
     verdict = "RESULT: PASS" if not errors else f"RESULT: FAIL {len(errors)}"
     Path(report).write_text("".join(e + "\n" for e in errors) + verdict + "\n")
     print(verdict)

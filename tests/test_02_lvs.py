@@ -1,7 +1,10 @@
 """Level 2: LVS, Magic+netgen and the kit's KLayout deck, against schematics written as source."""
+import re
+from pathlib import Path
+
 import pytest
 
-from jlc import cells, paths
+from jlc import JlcError, cells, paths
 from jlc.flow import klayout, netgen
 from jlc.layout import array
 from jlc.views.cdl import cell_cdl, library_cdl, to_cdl
@@ -173,3 +176,109 @@ def test_device_free_check_catches_a_device(tmp_path):
     assert not netgen.lvs_no_devices(extracted("tap"), p, "jlc_tap").match
     p.write_text(".subckt jlc_tap VDD\n.ends\n")
     assert not netgen.lvs_no_devices(extracted("tap"), p, "jlc_tap").match
+
+
+# --- port order: netgen pairs top-level ports by name, positional instance lines do not ---
+PORT_SWAPS = {"nand2_1": ("A", "B"), "tap": ("VDD", "VSS"), "fill_1": ("VDD", "VSS")}
+
+
+def swap_ports(schematic, top, a, b, out) -> tuple[list[str], list[str]]:
+    """A copy of `schematic` with ports `a` and `b` swapped in the .subckt line of `top`
+    only (device lines untouched); the port order before and after."""
+    lines = schematic.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", top])
+    w = lines[k].split()
+    before = w[2:]
+    i, j = w.index(a), w.index(b)
+    w[i], w[j] = w[j], w[i]
+    lines[k] = " ".join(w)
+    out.write_text("\n".join(lines) + "\n")
+    return before, w[2:]
+
+
+@pytest.mark.parametrize("name", PORT_SWAPS)
+def test_swapped_ports_fail_lvs(name, tmp_path):
+    """Two ports swapped in the schematic's .subckt line: LVS fails with both orders named.
+    The unchanged twins are test_netgen_matches_uniquely[nand2_1] and
+    test_cells_without_devices[tap], [fill_1]: the same calls on the schematics as written."""
+    c = cells.get(name)
+    order, swapped = swap_ports(c.schematic, c.full_name, *PORT_SWAPS[name], tmp_path / f"{name}.spice")
+    if c.kind == "logic":
+        r = netgen.lvs(extracted(name), tmp_path / f"{name}.spice", c.full_name, tmp_path)
+        # netgen's own verdict passes the copy: the order check is what fails it
+        assert netgen.read_report(tmp_path / f"{c.full_name}.netgen.out") == (True, netgen.MATCH)
+    else:
+        r = netgen.lvs_no_devices(extracted(name), tmp_path / f"{name}.spice", c.full_name)
+    assert not r.match, r.verdict
+    assert f"layout {' '.join(order)}, schematic {' '.join(swapped)}" in r.verdict, r.verdict
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_extracted_port_order_is_the_views(name):
+    """The reference order (the layout's, as Magic extracts it) is the order the LEF and the
+    Verilog write: the pin order every positional netlist of the cell uses."""
+    from jlc.views import lef, verilog
+    c = cells.get(name)
+    ports = netgen.subckt_ports(extracted(name), c.full_name)
+    lef_pins = re.findall(r"^  PIN (\S+)$", lef.macro(c), re.M)
+    head = verilog.module(c).split("(", 1)[1].split(");", 1)[0]
+    verilog_ports = re.findall(r"\w+", re.sub(r"`\w+( \w+)?", "", head))
+    assert ports == [p.name for p in c.pins] == lef_pins == verilog_ports, (ports, lef_pins, verilog_ports)
+
+
+def fake_netgen(monkeypatch, report_text):
+    """netgen.run replaced by one that writes `report_text` as the report (None: no report)."""
+    def run(cell, cmd, cwd, log, check=True):
+        if report_text is not None:
+            Path(cmd[-1]).write_text(report_text)
+        return ""
+    monkeypatch.setattr(netgen, "run", run)
+
+
+def real_report(tmp_path) -> str:
+    r = netgen.lvs(extracted("inv_1"), cells.get("inv_1").schematic, "jlc_inv_1", tmp_path)
+    assert r.match, r.verdict
+    return (tmp_path / "jlc_inv_1.netgen.out").read_text()
+
+
+def test_netgen_without_a_report_fails_naming_it(tmp_path, monkeypatch):
+    """No report is an error naming the file: netgen itself, given a layout netlist that
+    does not exist, exits 0 and writes none; a report removed (a netgen that wrote nothing)."""
+    report = tmp_path / "jlc_inv_1.netgen.out"
+    inv = cells.get("inv_1").schematic
+    with pytest.raises(JlcError, match=re.escape(f"{report} is missing")):
+        netgen.lvs(tmp_path / "absent.spice", inv, "jlc_inv_1", tmp_path)
+    real_report(tmp_path)
+    report.unlink()
+    with pytest.raises(JlcError, match=re.escape(f"{report} is missing")):
+        netgen.read_report(report, "jlc_inv_1")
+    fake_netgen(monkeypatch, None)
+    with pytest.raises(JlcError, match=re.escape(f"{report} is missing")):
+        netgen.lvs(extracted("inv_1"), inv, "jlc_inv_1", tmp_path)
+
+
+@pytest.mark.parametrize("how", ["cut_before_final", "final_line_dropped", "other_text"])
+def test_netgen_garbled_report_fails_naming_it(tmp_path, monkeypatch, how):
+    text = real_report(tmp_path / "real")
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("Final result"))
+    bad = {"cut_before_final": "\n".join(lines[:k]),
+           "final_line_dropped": "\n".join(lines[:k] + lines[k + 1:]),
+           "other_text": "Circuits match uniquely.\n"}[how]
+    report = tmp_path / "jlc_inv_1.netgen.out"
+    report.write_text(bad)
+    want = re.escape(f"no 'Final result' line in the netgen report {report}")
+    with pytest.raises(JlcError, match=want):
+        netgen.read_report(report, "jlc_inv_1")
+    fake_netgen(monkeypatch, bad)
+    with pytest.raises(JlcError, match=want):
+        netgen.lvs(extracted("inv_1"), cells.get("inv_1").schematic, "jlc_inv_1", tmp_path)
+
+
+def test_device_free_check_needs_the_subckt(tmp_path):
+    """A netlist without the cell's .subckt is an error naming it, even when neither file
+    has one (both would otherwise agree on no ports and no devices)."""
+    p = tmp_path / "other.spice"
+    p.write_text(".subckt jlc_other VDD VSS\n.ends\n")
+    with pytest.raises(JlcError, match=re.escape(f"no '.subckt jlc_tap' line in {p}")):
+        netgen.lvs_no_devices(p, p, "jlc_tap")

@@ -1,6 +1,7 @@
-"""Level 6: the Liberty views -- OpenSTA reads them clean, every arc is there, one arc of every
-cell chosen from the commit re-simulates within 10 % of its tables at typ and slow, and the
-committed views equal a fresh characterization.  Each gate has a twin just past its limit."""
+"""Level 6: the Liberty views -- OpenSTA reads them clean, every arc is there, the fixed list
+of arcs (src/jlc/char/resim_arcs.txt: every logic cell at typ and slow, every input pin, both
+edges) re-simulates within 10 % of its tables, and the committed views equal a fresh
+characterization.  Each gate has a twin just past its limit."""
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import sys
 import pytest
 from conftest import once_per_session
 
-from jlc import cells, spec
+from jlc import JlcError, cells, cli, spec
 from jlc.char import libcheck
 from jlc.char import liberty as ch
 from jlc.char import waveform
@@ -71,11 +72,9 @@ def test_coverage_check_catches_a_deleted_timing_group():
     assert libcheck.missing_arcs(damaged, cell) == ["jlc_nand2_1: no arc B -> Y"]
 
 
-# ---------------------------------------------------------------- one arc of every cell re-simulated
+# ---------------------------------------------------------------- the fixed list of arcs re-simulated
 
-@pytest.fixture(scope="module")
-def seed():
-    return libcheck.run_seed()
+RESIM = libcheck.load_arcs()
 
 
 @pytest.fixture(scope="module")
@@ -89,39 +88,101 @@ def predriver(testrun_uid, tmp_path_factory):
     return get
 
 
-@pytest.mark.parametrize("corner", RESIM_CORNERS)
-@pytest.mark.parametrize("name", LOGIC_WITH_INPUTS)
-def test_random_arc_resimulates_within_10_percent(name, corner, seed, predriver, tmp_path):
-    cell = cells.get(name)
-    arc, in_rise = libcheck.choose_arc(cell, libcheck.rng_for(seed, name, corner))
-    chosen = libcheck.describe(cell, arc, in_rise, corner)
-    print(f"seed {seed} (replay: JLC_SEED={seed}): {chosen}")
-    dev = libcheck.check_arc(lv.lib_path(corner).read_text(), cell, arc, in_rise, corner, tmp_path,
-                             predriver(corner, in_rise))
+@pytest.mark.parametrize("listed", RESIM, ids=[e.id for e in RESIM])
+def test_listed_arc_resimulates_within_10_percent(listed, predriver, tmp_path):
+    cell, arc = cells.get(listed.cell), listed.arc
+    where = f"{libcheck.RESIM_ARCS.name} line {listed.line}: {listed.describe()}"
+    print(where)
+    dev = libcheck.check_arc(lv.lib_path(listed.corner).read_text(), cell, arc, listed.in_rise, listed.corner,
+                             tmp_path, predriver(listed.corner, listed.in_rise))
     print("worst deviation " + ", ".join(f"{k} {v:.3%}" for k, v in dev.items()))
     bad = libcheck.over_limit(dev)
-    assert not bad, f"seed {seed} (replay: JLC_SEED={seed}): {chosen}: {bad}"
+    assert not bad, f"{where}: {bad}"
 
 
-def test_seed_comes_from_the_commit_or_jlc_seed(tmp_path):
-    repo = tmp_path / "repo"
-    repo.mkdir()
-    git = ["git", "-C", str(repo), "-c", "user.name=jlc", "-c", "user.email=jlc@localhost"]
-    subprocess.run(git + ["init", "-q"], check=True)
-    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "seed"], check=True)
-    head = subprocess.run(git + ["rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout
-    assert libcheck.run_seed(repo, environ={}) == int(head[:16], 16)
-    assert libcheck.run_seed(repo, environ={"JLC_SEED": "12345"}) == 12345     # a replay wins
-    with pytest.raises(RuntimeError, match="JLC_SEED"):
-        libcheck.run_seed(tmp_path, environ={})          # no commit, no JLC_SEED: a clear error
-    with pytest.raises(RuntimeError, match="JLC_SEED"):
-        libcheck.run_seed(repo, environ={"JLC_SEED": "tomorrow"})
-    # the choice is the seed's alone, and another seed can choose otherwise
-    cell = cells.get("a21oi_1")
-    picks = {str(libcheck.choose_arc(cell, libcheck.rng_for(s, "a21oi_1", TYP))) for s in range(40)}
-    assert str(libcheck.choose_arc(cell, libcheck.rng_for(7, "a21oi_1", TYP))) == \
-        str(libcheck.choose_arc(cell, libcheck.rng_for(7, "a21oi_1", TYP)))
+def test_arc_list_covers_every_cell_pin_edge_and_corner():
+    assert not libcheck.coverage_gaps(RESIM), libcheck.coverage_gaps(RESIM)
+    assert {e.corner for e in RESIM} == set(RESIM_CORNERS)
+    assert {e.cell for e in RESIM} == set(LOGIC_WITH_INPUTS)
+    assert len([e for e in RESIM if e.cell == "nand4_1"]) >= 4      # one per pin
+
+
+def _without_line(tmp_path, n: int):
+    """A copy of the list file without its line n (1-based)."""
+    lines = libcheck.RESIM_ARCS.read_text().splitlines(keepends=True)
+    copy = tmp_path / "resim_arcs.txt"
+    copy.write_text("".join(lines[:n - 1] + lines[n:]))
+    return copy
+
+
+def test_arc_list_coverage_catches_a_removed_entry(tmp_path):
+    # every entry that alone covers a pin of its cell: the list without it names that pin
+    only = [e for e in RESIM if sum(f.cell == e.cell and f.arc.pin == e.arc.pin for f in RESIM) == 1
+            and len(cells.get(e.cell).inputs) > 1]
+    assert {e.cell for e in only} >= {"nand4_1", "a21oi_1", "mux2i_1"}, only
+    for e in only:
+        gaps = libcheck.coverage_gaps(libcheck.load_arcs(_without_line(tmp_path, e.line)))
+        assert f"{e.cell}: no arc from pin {e.arc.pin}" in gaps, (e, gaps)
+    # an inverter's two entries: without one, a corner and both its edges are gone
+    first = next(e for e in RESIM if e.cell == "inv_1")
+    gaps = libcheck.coverage_gaps(libcheck.load_arcs(_without_line(tmp_path, first.line)))
+    assert gaps == [f"inv_1: no arc at {first.corner}", f"inv_1: no input {'rise' if first.in_rise else 'fall'}",
+                    f"inv_1: no output {'rise' if first.arc.out_rise(first.in_rise) else 'fall'}"], gaps
+
+
+@pytest.mark.parametrize("line, message", [
+    ("inv_9  A  rise  typ_1p20V_25C", "unknown cell inv_9"),
+    ("tiehi  A  rise  typ_1p20V_25C", "tiehi has no inputs"),
+    ("nand2_1  C  rise  typ_1p20V_25C", "nand2_1 has no input pin C"),
+    ("inv_1  A  up  typ_1p20V_25C", "unknown input edge 'up'"),
+    ("inv_1  A  rise  typ", "unknown corner 'typ'"),
+    ("inv_1  A  rise", "expected: cell, input pin, edge"),
+    ("a21oi_1  B1  rise  typ_1p20V_25C", "a21oi_1 has 3 arcs from B1: name one by its when"),
+    ("a21oi_1  B1  rise  typ_1p20V_25C  A1 & A2", "a21oi_1 has no arc from B1 when 'A1 & A2'"),
+    ("inv_1  A  rise  typ_1p20V_25C", "the same arc and edge as line 2"),
+])
+def test_arc_list_names_file_and_line_of_a_bad_entry(tmp_path, line, message):
+    path = tmp_path / "arcs.txt"
+    path.write_text("# cell pin edge corner when\ninv_1 A rise typ_1p20V_25C\n\n" + line + "\n")
+    with pytest.raises(JlcError) as e:
+        libcheck.load_arcs(path)
+    assert f"{path}:4: " in str(e.value) and message in str(e.value), str(e.value)
+
+
+def test_arc_list_missing_file_is_named(tmp_path):
+    with pytest.raises(JlcError, match=re.escape(str(tmp_path / "none.txt")) + ": cannot read"):
+        libcheck.load_arcs(tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------- the score: arcs drawn from a seed
+
+def test_score_draw_is_the_seeds_alone():
+    # one arc of every logic cell at each corner, the same for one seed, others for another
+    drawn = libcheck.draw(7)
+    assert [(e.cell, e.corner) for e in drawn] == [(n, c) for c in RESIM_CORNERS for n in LOGIC_WITH_INPUTS]
+    assert [e.id for e in libcheck.draw(7)] == [e.id for e in drawn]
+    assert len({tuple(e.id for e in libcheck.draw(s)) for s in range(5)}) > 1
+    picks = {libcheck.choose_arc(cells.get("a21oi_1"), libcheck.rng_for(s, "a21oi_1", TYP))[0].when
+             for s in range(40)}
     assert len(picks) > 1
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["check"], "the following arguments are required: --seed"),
+    (["check", "--seed", "tomorrow"], "argument --seed: invalid int value: 'tomorrow'"),
+    (["check", "--seed", "1.5"], "argument --seed: invalid int value: '1.5'"),
+])
+def test_score_refuses_a_bad_seed(argv, message, capsys):
+    with pytest.raises(SystemExit) as e:
+        cli.main(argv)
+    assert e.value.code == 2 and message in capsys.readouterr().err
+
+
+def test_score_needs_the_liberty(monkeypatch, tmp_path):
+    monkeypatch.setattr(lv, "lib_path", lambda c: tmp_path / f"{c}.lib")
+    with pytest.raises(JlcError, match="no Liberty to compare with"):
+        libcheck.need_liberty(RESIM_CORNERS)
+    assert cli.main(["check", "--seed", "7"]) == 2          # before any drawing or simulation
 
 
 # ---------------------------------------------------------------- just past the 10 % limit
@@ -168,6 +229,23 @@ def test_resimulation_gate_just_past_its_limit(fresh_arc, kind, factor, fails):
         assert bad and all(b.startswith(table) for b in bad), dev
     else:
         assert not bad, dev
+
+
+@pytest.mark.parametrize("where", ["one point", "every point"])
+def test_resimulation_gate_catches_a_halved_delay(fresh_arc, where):
+    """A Liberty delay halved -- at its largest point alone, or over the whole table -- fails
+    the re-simulation check on the delay table, and on nothing else."""
+    cell, arc, fresh = fresh_arc
+    lib = lv.lib_path(TYP).read_text()
+    table = libcheck.edge_tables(arc, True)[0]
+    points = [(v, i, j) for i, r in enumerate(fresh[table]) for j, v in enumerate(r)]
+    damaged = lib
+    for v, i, j in ([max(points)] if where == "one point" else points):
+        damaged = with_value(damaged, libcheck.find_group(damaged, cell, arc)["span"], table, i, j, lv.fmt(v / 2))
+    dev = libcheck.compare_tables(libcheck.find_group(damaged, cell, arc)["tables"], fresh)
+    assert dev[table] == pytest.approx(0.5, abs=2e-3), dev
+    bad = libcheck.over_limit(dev)
+    assert bad and all(b.startswith(table) for b in bad), dev
 
 
 def test_comparison_counts_every_point():

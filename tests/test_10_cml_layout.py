@@ -286,3 +286,50 @@ def test_and2_outputs_carry_the_same_devices(tmp_path, monkeypatch):
     monkeypatch.setattr(CmlCell, "schematic", property(lambda c: damaged if c.name == "cml_and2" else real.fget(c)))
     with pytest.raises(JlcError, match="drains straight into an output"):
         cells.build_stacked("cml_and2")
+
+
+def _swap_ports(text: str, top: str, a: str, b: str) -> str:
+    """`text` with ports `a` and `b` swapped in the .subckt line of `top` only."""
+    def swap(m):
+        w = m.group(0).split()
+        i, j = w.index(a), w.index(b)
+        w[i], w[j] = w[j], w[i]
+        return " ".join(w)
+    out = re.sub(rf"^\.subckt {top} .*$", swap, text, count=1, flags=re.M)
+    assert out != text
+    return out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_swapped_ports_fail_netgen(signed, name, tmp_path):
+    """The block's two output ports (the bias: IREF and VBN) swapped in its .subckt line:
+    netgen pairs them by name and passes, every positional instance (the benches, a block
+    netlist) would invert the output; LVS fails naming both orders.  The unchanged twin is
+    test_lvs_netgen_and_kit[name]: flow.run's netgen.lvs on the schematic as written."""
+    block = flow.build(name)
+    out = get(name).outputs
+    a, b = (out[0], out[0] + "N") if out else ("IREF", "VBN")
+    bad = tmp_path / f"{name}.spice"
+    bad.write_text(_swap_ports(flow.schematic(block).read_text(), block.full_name, a, b))
+    r = netgen.lvs(paths.cell_dir(block.full_name) / f"{block.full_name}.lvs.spice", bad, block.full_name,
+                   tmp_path)
+    assert netgen.read_report(tmp_path / f"{block.full_name}.netgen.out") == (True, netgen.MATCH)
+    order = get(name).ports
+    swapped = [{a: b, b: a}.get(p, p) for p in order]
+    assert not r.match, r.verdict
+    assert f"layout {' '.join(order)}, schematic {' '.join(swapped)}" in r.verdict, r.verdict
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_extracted_port_order_is_the_views(signed, name):
+    """The reference order (the layout's, as Magic extracts it) is the order of the block's
+    LEF pins, its Verilog ports and the benches' positional instances (CmlCell.ports)."""
+    from jlc.cml import views
+    block = flow.build(name)
+    ports = netgen.subckt_ports(paths.cell_dir(block.full_name) / f"{block.full_name}.lvs.spice",
+                                block.full_name)
+    lef_pins = re.findall(r"^  PIN (\S+)$", views.macro(block), re.M)
+    head = views.module(block).split("(", 1)[1].split(");", 1)[0]
+    verilog_ports = re.findall(r"\w+", re.sub(r"`\w+( \w+)?", "", head))
+    assert ports == [p.name for p in block.ports] == lef_pins == verilog_ports == get(name).ports, \
+        (ports, lef_pins, verilog_ports, get(name).ports)

@@ -518,7 +518,7 @@ def test_a_missing_liberty_names_the_file(monkeypatch, tmp_path):
 
 # Built today, each by the test its evidence names: a row for one of these means that test
 # was renamed or removed.
-BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin"]
+BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin", "damage_liberty_halved", "lvs_port_order", "lvs_one_step", "gate_inputs"]
 
 
 def test_every_evidence_item_is_well_formed():
@@ -547,7 +547,7 @@ EVIDENCE_TEST = """import pytest
 def test_alone():
     pass
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "two words"])
 def test_each(name):
     pass
 """
@@ -567,6 +567,7 @@ def evidence_root(tmp_path):
     ("tests/test_x.py::test_alone", True),
     ("tests/test_x.py::test_each", True),                   # the function, any parameters
     ("tests/test_x.py::test_each[nand2_1]", True),
+    ("tests/test_x.py::test_each[two words]", True),       # an id with a space
     ("tests/test_x.py::test_each[nand4_1]", False),         # a parameter not collected
     ("tests/test_x.py::test_gone", False),                  # a function not there
     ("tests/test_y.py::test_alone", False),                 # a file not there

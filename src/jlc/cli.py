@@ -5,6 +5,8 @@
   jlc views                write views/lef, views/verilog, views/cdl from the cell data
   jlc array                abutment array: kit DRC, template check, kit LVS (deep)
   jlc char [CORNER ...]    characterize every cell, write views/lib/*.lib
+  jlc check --seed N       a score, not a gate: one arc per logic cell per corner drawn from N,
+                           re-simulated against the committed Liberty (exit 0 whatever it finds)
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
   jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
                            duty-cycle distortion and highest passing rate; reports/matching.md
@@ -323,6 +325,29 @@ def cmd_char(args) -> int:
     return 0
 
 
+def cmd_check(args) -> int:
+    """The score: one arc of every logic cell at each corner of spec.used("function") drawn from
+    --seed, re-simulated (cells drawn afresh, run folders in build/check) and compared with the
+    committed Liberty.  Exit 0 whatever the deviations: `make check` gates on a fixed list."""
+    from .char import libcheck
+    drawn = libcheck.draw(args.seed)
+    libcheck.need_liberty({e.corner for e in drawn})        # before any drawing or simulation
+    args.cells = list(dict.fromkeys(e.cell for e in drawn))
+    if _parallel("draw", _draw, args) != 0:                 # the extracted netlists as drawn now
+        return 1
+    t0 = time.monotonic()
+    res = libcheck.score(drawn, paths.BUILD / "check" / f"seed_{args.seed}", args.jobs or nproc(),
+                         log=lambda m: print(m, flush=True))
+    done = [r for r in res if "dev" in r]
+    within = sum(not libcheck.over_limit(r["dev"]) for r in done)
+    print(f"seed {args.seed}: {within} of {len(drawn)} drawn arcs within {libcheck.LIMIT:.0%} "
+          f"({time.monotonic() - t0:.0f} s); a score, not a gate")
+    for r in res:
+        if "dev" in r and libcheck.over_limit(r["dev"]):
+            print(f"    over: {r['arc'].describe()}: {', '.join(libcheck.over_limit(r['dev']))}")
+    return 1 if len(done) < len(res) else 0          # an arc that could not be simulated
+
+
 def _finestep(job: tuple) -> dict:
     from .char import finestep
     try:
@@ -433,6 +458,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--compare", action="store_true",
                    help="compare the committed Liberty with a fresh characterization, write nothing")
     p.set_defaults(fn=cmd_char)
+    p = sub.add_parser("check", help="a score, not a gate: one arc per logic cell per corner drawn from "
+                                     "--seed, re-simulated against the committed Liberty")
+    p.add_argument("--seed", type=int, required=True, help="the draw's seed (an integer)")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.set_defaults(fn=cmd_check)
     p = sub.add_parser("char-accuracy", help="the Liberty's numerics against a fine-step reference at a fixed "
                                              "list of points: reports/char_accuracy.md")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")

@@ -124,6 +124,26 @@ DELIVERABLES = {d.key: d for d in (
     Deliverable("orfs_platform", "check", "an OpenROAD-flow-scripts platform for the library: a clocked design "
                 "of ours synth to finish, the final GDS clean in the kit's DRC and deep LVS",
                 ("tests/test_21_orfs.py::test_orfs_design_is_clean",), "make test"),
+    Deliverable("lvs_port_order", "check", "two ports swapped in a .subckt line fail LVS: a logic cell, the tap "
+                "and a fill cell (VDD and VSS), every CML block",
+                ("tests/test_02_lvs.py::test_swapped_ports_fail_lvs",
+                 "tests/test_10_cml_layout.py::test_swapped_ports_fail_netgen"), "make test"),
+    Deliverable("lvs_one_step", "check", "one device's W or L one grid step past the setup's tolerance fails LVS "
+                "(netgen and the kit deck)", ("tests/test_02_lvs.py::test_netgen_catches_one_grid_step",
+                                              "tests/test_02_lvs.py::test_kit_lvs_catches_one_grid_step"), "make test"),
+    Deliverable("gate_inputs", "check", "every gate fails, naming its file, on a removed or garbled input: the LEF "
+                "check, the kit DRC report and LVS log, netgen's report, the template deck, OpenSTA, the block's STA "
+                "log and DEF, the waveform readers, the reports' figures",
+                ("tests/test_18_gate_inputs.py::test_lef_check_fails_an_empty_lef",
+                 "tests/test_18_gate_inputs.py::test_lef_check_fails_a_gds_without_macro",
+                 "tests/test_18_gate_inputs.py::test_drc_report_without_items_fails",
+                 "tests/test_18_gate_inputs.py::test_lvs_log_without_outcome_fails",
+                 "tests/test_02_lvs.py::test_netgen_garbled_report_fails_naming_it",
+                 "tests/test_18_gate_inputs.py::test_template_deck_without_the_cell_fails",
+                 "tests/test_18_gate_inputs.py::test_opensta_fails_a_missing_liberty",
+                 "tests/test_18_gate_inputs.py::test_block_sta_log_with_a_garbled_line_fails",
+                 "tests/test_18_gate_inputs.py::test_waveform_reader_fails_a_garbled_line",
+                 "tests/test_13_spec.py::test_a_garbled_figure_names_the_report_and_line"), "make test"),
     # ---- cells still to come
     row_cell("dfrbp_1", "jlc_dfrbp_1: positive-edge D flip-flop, active-low reset, Q and QN"),
     row_cell("dlhq_1", "jlc_dlhq_1: transparent-high latch"),
@@ -172,7 +192,7 @@ def collect(files: list[str], root=paths.ROOT) -> set[str]:
     p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "--noconftest",
                         "-p", "no:cacheprovider", *files], cwd=root, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL, env=env)
-    ids = {ln.strip() for ln in p.stdout.splitlines() if re.match(r"^tests/\S+\.py::\S+$", ln.strip())}
+    ids = {ln.strip() for ln in p.stdout.splitlines() if re.match(r"^tests/\S+\.py::\S", ln.strip())}
     ok = (p.returncode == 0 and re.search(r"^\d+ tests? collected", p.stdout, re.M)) or \
         (p.returncode == 5 and "no tests collected" in p.stdout)
     if not ok:

@@ -1,13 +1,14 @@
 """The sign-off spine of one cell: draw, Magic DRC, kit DRC, both LVS, template
 check, post-layout function at typ and slow; results kept as JSON in build/."""
 import json
+import re
 import subprocess
 import sys
 import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import paths, spec
+from . import JlcError, paths, spec
 from .cells.base import Cell
 from .char import delay, function
 from .flow import klayout, magic, netgen
@@ -17,16 +18,45 @@ FUNCTION_CORNERS = spec.used("function")
 
 
 def template_check(gds: Path, top: str, report: Path) -> dict:
-    """Our template deck; the verdict is the report's RESULT line."""
+    """Our template deck; the verdict is the report's RESULT line (template_verdict)."""
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     # to its end, no limit in seconds (flow/run.py says why): the deck's loops are over shapes
-    subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
-                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-    text = report.read_text() if report.exists() else ""
-    last = text.strip().splitlines()[-1] if text.strip() else "no RESULT line"
-    return {"passed": last == "RESULT: PASS", "result": last,
-            "violations": text.strip().splitlines()[:-1][:20]}
+    p = subprocess.run([sys.executable, str(paths.CHECKS / "template_check.py"), str(gds), top, str(report)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    if p.returncode not in (0, 1):
+        # exit 2: the deck could not run (it names the GDS and the cell); anything else a crash
+        tail = "\n".join(p.stdout.strip().splitlines()[-5:])
+        raise JlcError(top, f"template deck on {gds} exited {p.returncode}, no verdict:\n{tail}")
+    try:
+        return template_verdict(report, p.returncode)
+    except JlcError as e:
+        raise JlcError(top, e.message) from None
+
+
+def template_verdict(report: Path, returncode: int | None = None) -> dict:
+    """The template deck's report read: one 'TPL.<rule> ...' line per violation, then
+    'RESULT: PASS' or 'RESULT: FAIL <n>' with n the count of those lines (and the deck's
+    exit code, where given, saying the same).  A report that is missing or breaks that form
+    is a check that did not run: a JlcError naming the report (and the line)."""
+    if not report.is_file():
+        raise JlcError(None, f"no template deck report {report}")
+    lines = report.read_text().splitlines()
+    last = lines[-1].strip() if lines else ""
+    m = re.fullmatch(r"RESULT: (PASS|FAIL (\d+))", last)
+    if not m:
+        raise JlcError(None, f"{report}:{len(lines)}: no RESULT line at the end of the template deck report"
+                             + (f" (last line {last!r})" if last else " (empty)"))
+    violations = lines[:-1]
+    for n, line in enumerate(violations, 1):
+        if not re.match(r"TPL\.\w+ ", line):
+            raise JlcError(None, f"{report}:{n}: not a template deck violation: {line!r}")
+    count = 0 if m.group(1) == "PASS" else int(m.group(2))
+    if count != len(violations) or (m.group(1) == "FAIL" and count == 0):
+        raise JlcError(None, f"{report}:{len(lines)}: {last!r} but {len(violations)} violation lines")
+    if returncode is not None and returncode != (0 if count == 0 else 1):
+        raise JlcError(None, f"{report}: {last!r} but the deck exited {returncode}")
+    return {"passed": count == 0, "result": last, "violations": violations[:20]}
 
 
 def results_file(cell: Cell) -> Path:

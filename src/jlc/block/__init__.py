@@ -30,8 +30,8 @@ def sta_check(corner: str, lib: Path, work: Path) -> dict:
     script = write_atomic(work / f"sta_{corner}.tcl", "\n".join([
         f"set liberty {{{lib}}}", f"set netlist {{{NETLIST}}}", f"set top {TOP}",
         f"set sdc {{{SDC}}}", f"source {{{Path(__file__).with_name('sta.tcl')}}}", ""]))
-    log = sta(script, work, work / f"sta_{corner}.log")
-    return {"corner": corner, "failures": checks.sta_clean(log)}
+    sta(script, work, work / f"sta_{corner}.log")
+    return {"corner": corner, "failures": checks.sta_clean(work / f"sta_{corner}.log")}
 
 
 def row_cells_in_netlist() -> list[str]:
@@ -73,13 +73,13 @@ def run(report: bool = True, log=print) -> dict:
     step(f"OpenSTA on the netlist: {'clean' if not fails else 'FAIL'}")
     ours, kit = place_and_route(work)
     res.update(ours=ours, kit=kit)
-    def_text = Path(ours["def"]).read_text()
+    def_path = Path(ours["def"])          # the checkers name it in what they report
     fails += [f"{r['library']}: {r['route_violations']} router violations"
               for r in (ours, kit) if r["route_violations"]]
-    res["tap_policy"] = checks.tap_policy(def_text, pnr.ours().cell_lef)
-    res["missing_cells"] = checks.every_row_cell(def_text)
+    res["tap_policy"] = checks.tap_policy(def_path, pnr.ours().cell_lef)
+    res["missing_cells"] = checks.every_row_cell(def_path)
     fails += res["tap_policy"] + res["missing_cells"]
-    res["taps"] = sum(c.master == "jlc_tap" for c in checks.components(def_text))
+    res["taps"] = sum(c.master == "jlc_tap" for c in checks.components(def_path))
     step(f"placed and routed: {ours['route_violations']} violations (kit {kit['route_violations']}), "
          f"{res['taps']} taps")
     merged = gds.merge(Path(ours["def"]), pnr.ours().cell_lef, cells.all_cells(), work / f"{TOP}.gds")

@@ -79,7 +79,8 @@ def run(lib: Library, netlist: Path, sdc: Path, top: str, sinks: list[str],
     log = openroad(script, work, work / "openroad.log")
     return {"library": lib.name, **floorplan(work / f"{top}.def", lib), "def": str(work / f"{top}.def"), "cdl": str(work / f"{top}.cdl"),
             "route_violations": route_violations(work / "route_drc.rpt", log),
-            "design_area": design_area(log), "global_route_um": wire_length(log),
+            "design_area": design_area(log, work / "openroad.log"),
+            "global_route_um": wire_length(log, work / "openroad.log"),
             "timing": {c: timing(work / f"sta_{c}.txt", clock_fall_edge(sdc)) for c in lib.liberty}}
 
 
@@ -100,22 +101,22 @@ def route_violations(rpt: Path, log: str) -> int:
     return len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M))
 
 
-def design_area(log: str) -> dict:
+def design_area(log: str, where: Path | str = "the log") -> dict:
     m = re.findall(r"Design area ([\d.]+) \S+ (\d+)% utilization", log)
     if not m:
-        raise JlcError("openroad", "no 'Design area' line in the log")
+        raise JlcError("openroad", f"no 'Design area' line in {where}")
     return {"cell_um2": float(m[-1][0]), "utilization_pct": int(m[-1][1])}
 
 
-def wire_length(log: str) -> float:
+def wire_length(log: str, where: Path | str = "the log") -> float:
     """The global router's total wire length (the detailed router prints none at -verbose 0)."""
     m = re.findall(r"GRT-0018\] Total wirelength: ([\d.]+) um", log)
     if not m:
-        raise JlcError("openroad", "no 'Total wirelength' line from the global router")
+        raise JlcError("openroad", f"no 'Total wirelength' line from the global router in {where}")
     return float(m[-1])
 
 
-def path_numbers(path: str) -> dict:
+def path_numbers(path: str, where: Path | str = "the timing report") -> dict:
     """One report_checks path: its slack, clock network delay at launch, and the delay
     from the launching event (clock edge or input external delay) to the endpoint."""
     num = lambda pat: re.search(pat, path, re.M)
@@ -125,7 +126,7 @@ def path_numbers(path: str) -> dict:
     launch = num(r"^\s*-?[\d.]+\s+(-?[\d.]+)\s+[\^v]? ?input external delay") or \
         num(r"^\s*-?[\d.]+\s+(-?[\d.]+)\s+clock network delay")
     if not (slack and arrival and edge):
-        raise JlcError("timing", f"unreadable path report:\n{path[:400]}")
+        raise JlcError("timing", f"unreadable path report in {where}:\n{path[:400]}")
     start = float(launch.group(1)) if launch and "input external" in launch.group(0) else float(edge.group(1))
     return {"slack": float(slack.group(1)), "arrival": float(arrival.group(1)),
             "from_edge": round(float(arrival.group(1)) - float(edge.group(1)), 4),
@@ -152,7 +153,7 @@ def timing(rpt: Path, fall_edge: float = 0.0) -> dict:
     paths_ = [p for p in text.split("Startpoint:")[1:]]
     if len(paths_) < 2:
         raise JlcError("timing", f"incomplete timing report {rpt}")
-    worst, data = path_numbers(paths_[0]), path_numbers(paths_[1])
+    worst, data = path_numbers(paths_[0], rpt), path_numbers(paths_[1], rpt)
     sinks = sink_arrivals(text, rpt)
     spread = lambda k: max(v[k] for v in sinks.values()) - min(v[k] for v in sinks.values())
     return {"worst_slack_ns": worst["slack"], "worst_endpoint": paths_[0].split("Endpoint: ")[1].split()[0],

@@ -13,6 +13,13 @@ def _rel(p: Path) -> str:
     return str(Path(p).relative_to(paths.ROOT))
 
 
+def sta_cell(sta: list[dict]) -> str:
+    """The OpenSTA row's result: no corner run is no verdict, not 'no warning'."""
+    if not sta:
+        return "NOT RUN"
+    return "no warning" if not any(s["failures"] for s in sta) else "WARNINGS"
+
+
 def layout_rows(o: dict, k: dict) -> list[str]:
     area = lambda r: round(r["die_um"][0] * r["die_um"][1], 1)
     rows = [("die (um)", lambda r: f"{r['die_um'][0]} x {r['die_um'][1]}"),
@@ -45,7 +52,7 @@ def timing_rows(o: dict, k: dict, corner: str) -> list[str]:
 
 def render(res: dict) -> str:
     o, k, b = res["ours"], res["kit"], spec.block()
-    verdict = "PASS" if not res["failures"] else "FAIL"
+    verdict = "PASS" if not res["failures"] and res["sta"] else "FAIL"
     lines = [
         "# A routed block: jlc_sg13g2 against the kit's sg13g2_stdcell",
         "",
@@ -63,7 +70,7 @@ def render(res: dict) -> str:
         "| check | result |",
         "|---|---|",
         f"| OpenSTA (`sta`) reads typ and slow Liberty, links, times the netlist | "
-        f"{'no warning' if not any(s['failures'] for s in res['sta']) else 'WARNINGS'} |",
+        f"{sta_cell(res['sta'])} |",
         f"| OpenROAD detailed routing | {o['route_violations']} violations |",
         f"| tap policy in the routed DEF (<= {T.FILL_RUN_MAX} tapless sites between tapped cells, row ends tapped, rows full) | "
         f"{'holds' if not res['tap_policy'] else 'BROKEN'} ({res['taps']} taps) |",

@@ -13,6 +13,7 @@ from .. import JlcError, paths, spec
 from ..cells.base import Cell
 from ..flow import ngspice
 from .function import header, pex_netlist
+from .waveform import read_wrdata
 
 KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_DRIVER = "sg13g2_inv_4"         # .subckt sg13g2_inv_4 Y A VDD VSS
@@ -20,13 +21,9 @@ T_EDGE = 1e-9
 
 
 def _waveform(path: Path) -> list[tuple[float, float, float]]:
-    """(t, v(a), i(vpin)) rows of a wrdata file (each vector after its own time column)."""
-    rows = []
-    for line in path.read_text().split("\n"):
-        f = line.split()
-        if len(f) == 4:
-            rows.append((float(f[0]), float(f[1]), float(f[3])))
-    return rows
+    """(t, v(a), i(vpin)) rows of a wrdata file (each vector after its own time column); a
+    line that is not four numbers is an error naming the file and line (waveform.read_wrdata)."""
+    return [(f[0], f[1], f[3]) for f in read_wrdata(path, 4)]
 
 
 def _crossing(rows, level: float, rising: bool) -> float:
@@ -86,10 +83,14 @@ def leakage(cell: Cell, state: dict[str, int], corner: str, work: Path) -> dict[
     name = "leak_" + "".join(str(state[p]) for p in cell.inputs)
     text = ngspice.simulate_text(cell.full_name, "\n".join(lines) + "\n", work, name)
     cur = {}
-    for line in text.splitlines():
+    for n, line in enumerate(text.splitlines(), 1):
         f = line.replace("=", " ").split()
         if len(f) == 2 and f[0].lower().startswith("i(v"):
-            cur[f[0].lower()[2:-1]] = float(f[1])
+            try:
+                cur[f[0].lower()[2:-1]] = float(f[1])
+            except ValueError:
+                raise JlcError(cell.full_name, f"{work / name}.log:{n}: leakage bench current does not "
+                                               f"parse: {line.strip()!r}") from None
     if "vdd" not in cur or any(f"vi_{p.lower()}" not in cur for p in cell.inputs):
         raise JlcError(cell.full_name, f"leakage bench: no currents in {work / name}.log")
     return {"VDD": -cur["vdd"] * vdd * 1e12,

@@ -181,12 +181,10 @@ def t_end(freq: float, cycles: int) -> float:
 
 
 def _read(path: Path) -> list[tuple[float, float, float]]:
-    rows = []
-    for line in path.read_text().splitlines():
-        f = line.split()
-        if len(f) == 3:
-            rows.append((float(f[0]), float(f[1]), float(f[2])))
-    return rows
+    """(t, v(n0), v(nSTAGES)) rows (wr_singlescale: one time column); a line that is not
+    three numbers is an error naming the file and line (waveform.read_wrdata)."""
+    from .waveform import read_wrdata
+    return [tuple(f) for f in read_wrdata(path, 3)]
 
 
 def high_time(ts: list, vs: list, level: float, t0: float, t1: float) -> float:

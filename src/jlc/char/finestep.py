@@ -44,13 +44,14 @@ def _pex(cell_name: str) -> Path:
 
 
 def _read(path: Path) -> list[list[float]]:
-    """wrdata rows: time, then each vector after its own time column."""
-    rows = []
-    for line in path.read_text().split("\n"):
-        f = line.split()
-        if f:
-            v = [float(x) for x in f]
-            rows.append([v[0]] + v[1::2])
+    """wrdata rows: time, then each vector after its own time column.  Every row as wide
+    as the first and that an even count (time, value pairs); a line that is not is an error
+    naming the file and line (waveform.read_wrdata)."""
+    from .waveform import read_wrdata
+    raw = read_wrdata(path)
+    if len(raw[0]) % 2:
+        raise JlcError(path.name, f"{path}:1: {len(raw[0])} columns, not time and value pairs")
+    rows = [[v[0]] + v[1::2] for v in raw]
     if len(rows) < 10:
         raise JlcError(path.name, f"{len(rows)} waveform rows in {path}")
     return rows

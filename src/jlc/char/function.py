@@ -96,13 +96,22 @@ def spice_outputs(cell: Cell, vecs: list[dict[str, int]], corner_name: str, work
             lines.append(f".meas tran v_{o}_{k} FIND v({o}) AT={(k + 0.95) * PERIOD:.4g}")
     lines.append(".end")
     meas = ngspice.simulate(cell.full_name, "\n".join(lines) + "\n", work, f"func_{corner_name}")
+    log = work / f"func_{corner_name}.log"
     out = []
     for k in range(len(vecs)):
         bits = ""
         for o in cell.outputs:
-            bits += bit(meas[f"v_{o}_{k}".lower()], vdd)
+            bits += bit(measured(meas, f"v_{o}_{k}", cell, log), vdd)
         out.append(bits)
     return out
+
+
+def measured(meas: dict[str, float], name: str, cell: Cell, log: Path) -> float:
+    """One measurement the deck asks for; one that ngspice did not print is an error naming
+    its log, never a missing value read as a level or a current."""
+    if name.lower() not in meas:
+        raise JlcError(cell.full_name, f"{log}: no measurement {name.lower()} in the ngspice output")
+    return meas[name.lower()]
 
 
 def bit(v: float, vdd: float) -> str:
@@ -126,7 +135,7 @@ def check_no_logic(cell: Cell, corner_name: str, work: Path, netlist: Path) -> F
     deck = (f"{head}VDD VDD 0 {vdd}\nVSS VSS 0 0\nXDUT VDD VSS {cell.full_name}\n"
             ".control\nop\nlet i_vdd = i(VDD)\nprint i_vdd\n.endc\n.end\n")
     meas = ngspice.simulate(cell.full_name, deck, work, f"dc_{corner_name}")
-    i = abs(meas.get("i_vdd", float("nan")))
+    i = abs(measured(meas, "i_vdd", cell, work / f"dc_{corner_name}.log"))
     ok = i < LEAK_LIMIT
     return FunctionResult(corner_name, ok, [], f"|I(VDD)| = {i:.3g} A at {vdd} V (limit {LEAK_LIMIT:g} A)")
 
@@ -175,7 +184,8 @@ def check_drive(cell: Cell, corner_name: str, work: Path | None = None,
     for k, st in enumerate(states):
         for o in cell.outputs:
             want = evaluate(cell.function[o], st) * vdd
-            got = (meas[f"vp_{o}_{k}".lower()], meas[f"vm_{o}_{k}".lower()])
+            log = work / f"drive_{corner_name}.log"
+            got = (measured(meas, f"vp_{o}_{k}", cell, log), measured(meas, f"vm_{o}_{k}", cell, log))
             ins = "".join(str(st[i]) for i in cell.inputs)
             table.append((ins, f"{got[0]:.3f}/{got[1]:.3f}", f"{want:.2f}"))
             if max(abs(g - want) for g in got) > LEVEL * vdd:

@@ -2,20 +2,23 @@
 when an arc is missing), an arc re-simulated agrees with its tables, and a committed text
 against a fresh one (what differs, where).
 
-The re-simulation is split in three: the choice of the arc (`choose_arc`, from a seed the
-commit gives, `run_seed`), its simulation into a run folder the caller owns
-(`resimulate_arc`: nothing under build/cells is touched, so a `jlc char` running at the same
-time cannot collide with it) and the pure comparison (`compare_tables`, `over_limit`).
+The re-simulation is split in three: the choice of the arc (the fixed list that gates,
+`load_arcs` of resim_arcs.txt, or a draw from a seed for the score of `jlc check --seed N`,
+`draw`), its simulation into a run folder the caller owns (`resimulate_arc`: nothing under
+build/cells is touched, so a `jlc char` running at the same time cannot collide with it) and the
+pure comparison (`compare_tables`, `over_limit`).
 """
 import difflib
+import functools
 import hashlib
-import os
 import random
 import re
+import shutil
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
-from .. import paths
+from .. import JlcError, cells, spec
 from ..cells.base import Cell
 from . import liberty as ch
 from . import waveform
@@ -163,30 +166,113 @@ def check_arc(lib: str, cell: Cell, arc: ch.Arc, in_rise: bool, corner: str, run
     return compare_tables(g["tables"], resimulate_arc(cell, arc, in_rise, corner, run, curve))
 
 
-# ---------------------------------------------------------------- the random choice
+# ---------------------------------------------------------------- the fixed list that gates
 
-def run_seed(root: Path = paths.ROOT, environ=None) -> int:
-    """The seed of the random arcs: JLC_SEED from the environment (to replay a run), else the
-    first 16 hex digits of the commit (`git rev-parse HEAD` in root) -- new at every landing,
-    the same on every machine for one commit."""
-    environ = os.environ if environ is None else environ
-    given = environ.get("JLC_SEED", "").strip()
-    if given:
-        try:
-            return int(given, 0)
-        except ValueError:
-            raise RuntimeError(f"JLC_SEED={given!r} is not an integer") from None
+RESIM_ARCS = Path(__file__).with_name("resim_arcs.txt")
+EDGES = {"rise": True, "fall": False}
+
+
+@functools.cache
+def _cell(name: str) -> Cell:
+    """A cell read for its pins, function and name only: built once (a clock buffer's layout
+    columns take a good part of a second to place), the list read many times in a test."""
+    return cells.get(name)
+
+
+class ListedArc(NamedTuple):
+    """One arc and input edge to re-simulate: from a line of the list (`line`) or drawn (0)."""
+    cell: str                       # the short name, as cells.NAMES has it
+    arc: ch.Arc
+    in_rise: bool
+    corner: str
+    line: int = 0
+
+    @property
+    def id(self) -> str:
+        """A test id: cell, pin (and its `when` where the pin has several arcs), edge, corner."""
+        when = f"({''.join(self.arc.when.split())})" if _several(_cell(self.cell), self.arc) else ""
+        return f"{self.cell}-{self.arc.pin}{when}-{'rise' if self.in_rise else 'fall'}-{self.corner}"
+
+    def describe(self) -> str:
+        return describe(_cell(self.cell), self.arc, self.in_rise, self.corner)
+
+
+def _norm(when: str) -> str:
+    return "".join(when.split())
+
+
+def load_arcs(path: Path = RESIM_ARCS) -> list[ListedArc]:
+    """The arcs of the list file, in its order.  Every line must name a logic cell with inputs,
+    one of its input pins, rise or fall, a corner the Liberty has and, where the pin has several
+    arcs to the output, the `when` of one; anything else is an error naming the file and line."""
     try:
-        p = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
-        head = p.stdout.strip() if p.returncode == 0 else ""
-        err = p.stderr.strip()
-    except (FileNotFoundError, NotADirectoryError) as e:
-        head, err = "", str(e)
-    if not re.fullmatch(r"[0-9a-f]{40}([0-9a-f]{24})?", head):
-        raise RuntimeError(f"no seed for the random arcs: {root} gives no commit (git rev-parse HEAD: "
-                           f"{err or head or 'no output'}); set JLC_SEED=<integer> to choose or replay one")
-    return int(head[:16], 16)
+        text = Path(path).read_text()
+    except OSError as e:
+        raise JlcError(None, f"{path}: cannot read the list of re-simulated arcs: {e.strerror or e}") from None
+    corners = spec.used("liberty")
+    out, seen = [], {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
 
+        def bad(why: str) -> JlcError:
+            return JlcError(None, f"{path}:{n}: {why} (the line: {raw.strip()!r})")
+        cols = line.split(None, 4)
+        if len(cols) < 4:
+            raise bad("expected: cell, input pin, edge (rise or fall), corner, and the `when` where "
+                      "the pin has several arcs")
+        name, pin, edge, corner = cols[:4]
+        when = cols[4] if len(cols) == 5 else ""
+        short = name.removeprefix("jlc_")
+        if short not in cells.NAMES:
+            raise bad(f"unknown cell {name}")
+        cell = _cell(short)
+        if not cell.inputs:
+            raise bad(f"{name} has no inputs: it has no arc to re-simulate")
+        if pin not in cell.inputs:
+            raise bad(f"{name} has no input pin {pin} (its inputs: {', '.join(cell.inputs)})")
+        if edge not in EDGES:
+            raise bad(f"unknown input edge {edge!r} (rise or fall)")
+        if corner not in corners:
+            raise bad(f"unknown corner {corner!r} (the Liberty's: {', '.join(corners)})")
+        mine = [a for a in ch.arcs(cell) if a.pin == pin]
+        hit = [a for a in mine if not when or _norm(a.when) == _norm(when)]
+        if not hit:
+            raise bad(f"{name} has no arc from {pin} when {when!r} (its arcs from {pin}: "
+                      + "; ".join(a.when or "-" for a in mine) + ")")
+        if len(hit) > 1:
+            raise bad(f"{name} has {len(hit)} arcs from {pin}: name one by its when ("
+                      + "; ".join(f"{a.out} when {a.when}" for a in hit) + ")")
+        key = (short, pin, hit[0].out, hit[0].when, edge, corner)
+        if key in seen:
+            raise bad(f"the same arc and edge as line {seen[key]}")
+        seen[key] = n
+        out.append(ListedArc(short, hit[0], EDGES[edge], corner, n))
+    return out
+
+
+def coverage_gaps(listed: list[ListedArc]) -> list[str]:
+    """What the list leaves out: a logic cell with inputs missing at a corner of
+    spec.used("function"), an input pin in no entry, an input or output edge of a cell in no
+    entry.  Empty: the list covers what it must."""
+    gaps = []
+    for name in cells.NAMES:
+        cell = _cell(name)
+        if not cell.inputs:
+            continue
+        mine = [e for e in listed if e.cell == name]
+        gaps += [f"{name}: no arc at {c}" for c in spec.used("function") if all(e.corner != c for e in mine)]
+        gaps += [f"{name}: no arc from pin {p}" for p in cell.inputs if all(e.arc.pin != p for e in mine)]
+        for edge, rise in EDGES.items():
+            if all(e.in_rise != rise for e in mine):
+                gaps.append(f"{name}: no input {edge}")
+            if all(e.arc.out_rise(e.in_rise) != rise for e in mine):
+                gaps.append(f"{name}: no output {edge}")
+    return gaps
+
+
+# ---------------------------------------------------------------- a random draw: a score, not a gate
 
 def rng_for(seed: int, cell_name: str, corner: str) -> random.Random:
     """The generator of one (cell, corner): the same choice whichever worker draws it."""
@@ -197,6 +283,68 @@ def rng_for(seed: int, cell_name: str, corner: str) -> random.Random:
 def choose_arc(cell: Cell, rng: random.Random) -> tuple[ch.Arc, bool]:
     """One arc of the cell and one input edge (True: rising)."""
     return rng.choice(ch.arcs(cell)), rng.choice((True, False))
+
+
+def draw(seed: int) -> list[ListedArc]:
+    """One arc and edge of every logic cell with inputs at every corner of spec.used("function"),
+    chosen by `seed` alone."""
+    out = []
+    for corner in spec.used("function"):
+        for name in cells.NAMES:
+            cell = _cell(name)
+            if cell.inputs:
+                out.append(ListedArc(name, *choose_arc(cell, rng_for(seed, name, corner)), corner))
+    return out
+
+
+def need_liberty(corners) -> None:
+    """An error naming every Liberty view of `corners` that is not there."""
+    from ..views import liberty as lv
+    missing = [str(lv.lib_path(c)) for c in corners if not lv.lib_path(c).is_file()]
+    if missing:
+        raise JlcError(None, f"no Liberty to compare with: {', '.join(missing)} (`jlc char` writes it)")
+
+
+def _predriver(job: tuple[str, bool, Path]) -> list:
+    return waveform.sweep(*job)
+
+
+def _score_one(job: tuple[ListedArc, Path, list]) -> dict:
+    """Worker: one drawn arc re-simulated; an error comes back as data, named."""
+    from ..views import liberty as lv
+    e, run, curve = job
+    try:
+        dev = check_arc(lv.lib_path(e.corner).read_text(), cells.get(e.cell), e.arc, e.in_rise, e.corner,
+                        run, curve)
+        return {"arc": e, "dev": dev}
+    except Exception as err:        # any worker error comes back as data, named
+        return {"arc": e, "error": f"{type(err).__name__}: {err}"}
+
+
+def score(drawn: list[ListedArc], run: Path, jobs: int, log=print) -> list[dict]:
+    """Re-simulate every drawn arc on `jobs` processes under the run folder `run` (wiped first),
+    the pre-driver calibrated there once per corner and edge; one log line per arc as it
+    finishes.  [{"arc", "dev"} or {"arc", "error"}] in the order of `drawn`."""
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    need_liberty({e.corner for e in drawn})
+    shutil.rmtree(run, ignore_errors=True)
+    edges = sorted({(e.corner, e.in_rise) for e in drawn})
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        sweeps = [(c, r, run / f"predriver_{c}_{'rise' if r else 'fall'}") for c, r in edges]
+        curves = dict(zip(edges, pool.map(_predriver, sweeps)))
+        futures = {pool.submit(_score_one, (e, run / f"{k:02d}_{e.cell}_{e.corner}", curves[e.corner, e.in_rise])): k
+                   for k, e in enumerate(drawn)}
+        res = [None] * len(drawn)
+        for done, fut in enumerate(as_completed(futures), 1):
+            r = res[futures[fut]] = fut.result()
+            if "error" in r:
+                log(f"[{done}/{len(drawn)}] {r['arc'].describe()}: could not re-simulate: {r['error']}")
+            else:
+                worst = max(r["dev"].values())
+                log(f"[{done}/{len(drawn)}] {r['arc'].describe()}: worst {worst:.2%} ("
+                    + ", ".join(f"{k} {v:.2%}" for k, v in r["dev"].items()) + ")"
+                    + ("" if not over_limit(r["dev"]) else f" -- over {LIMIT:.0%}"))
+    return res
 
 
 # ---------------------------------------------------------------- committed against fresh
@@ -277,16 +425,24 @@ STA_DONE = "JLC_READ_DONE"
 def sta_problems(lib: Path, run: Path) -> list[str]:
     """Read a Liberty with OpenSTA (`sta -no_init -no_splash -exit`, script in the run folder
     `run`); every line it prints besides our end marker (its warnings and errors), a missing
-    marker and a non-zero exit. Empty: read clean."""
+    marker and a non-zero exit. Empty: read clean.  A Liberty that is not there is a problem
+    naming it (OpenSTA is not asked to read it), and so is a missing `sta`: a read that did
+    not happen is never clean."""
+    lib = Path(lib).resolve()
+    if not lib.is_file():
+        return [f"no Liberty file {lib}"]
     run.mkdir(parents=True, exist_ok=True)
     script = run / "read_liberty.tcl"
-    script.write_text(f"read_liberty {Path(lib).resolve()}\nputs {STA_DONE}\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=run,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    script.write_text(f"read_liberty {{{lib}}}\nputs {STA_DONE}\n")
+    try:
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=run,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        return [f"OpenSTA (sta) not found: {lib} was not read"]
     lines = [ln.strip() for ln in (p.stdout + "\n" + p.stderr).splitlines()]
     out = [ln for ln in lines if ln and ln != STA_DONE]
     if STA_DONE not in lines:
-        out.append(f"OpenSTA did not reach the end of {script.name}")
+        out.append(f"OpenSTA did not reach the end of {script} (reading {lib})")
     if p.returncode != 0:
-        out.append(f"OpenSTA exited {p.returncode}")
+        out.append(f"OpenSTA exited {p.returncode} reading {lib}")
     return out

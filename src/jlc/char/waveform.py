@@ -11,7 +11,7 @@ import json
 import math
 from pathlib import Path
 
-from .. import paths, spec
+from .. import JlcError, paths, spec
 from ..cells import get
 from ..flow import ngspice
 from ..views.common import write_atomic
@@ -57,19 +57,64 @@ def calibrate(corner: str) -> dict:
     return out
 
 
+def read_wrdata(path: Path, width: int | None = None, header: bool = False) -> list[list[float]]:
+    """Every row of an ngspice `wrdata` file as numbers: `width` of them on each line (None:
+    as many as on the first row), after one line of vector names where `header` (ngspice's
+    wr_vecnames).  Blank lines are skipped; any other line that is not that many numbers is
+    a JlcError naming the file and the line, and so are a missing file and a file with no
+    row: a waveform read in part gives numbers from a part, never a result."""
+    path = Path(path)
+    if not path.is_file():
+        raise JlcError(None, f"no waveform file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    rows, first = [], 1
+    if header:
+        if not lines[0].split() or _numbers(lines[0]) is not None:
+            raise JlcError(None, f"{path}:1: no line of vector names (wr_vecnames): {lines[0][:80]!r}")
+        first = 2
+    for n, line in enumerate(lines[first - 1:], first):
+        if not line.strip():
+            continue
+        v = _numbers(line)
+        want = width if width is not None else (len(rows[0]) if rows else None)
+        if v is None or (want is not None and len(v) != want):
+            raise JlcError(None, f"{path}:{n}: not a waveform row of {want or 'some'} numbers: {line.strip()[:80]!r}")
+        rows.append(v)
+    if not rows:
+        raise JlcError(None, f"{path}: no waveform row")
+    return rows
+
+
+def _numbers(line: str) -> list[float] | None:
+    try:
+        return [float(x) for x in line.split()]
+    except ValueError:
+        return None
+
+
 def sweep(corner: str, dut_rise: bool, work: Path) -> list:
     """[(C, 20-80 % slew)] of one edge, simulated in `work`; every point or an error."""
     edge = "rise" if dut_rise else "fall"
     deck, _ = _deck(corner, dut_rise)
     text = ngspice.simulate_text(PRE, deck, work, f"{corner}_{edge}")
-    pts = []
-    for line in text.splitlines():
+    return sorted(slew_points(text, work / f"{corner}_{edge}.log"))
+
+
+def slew_points(text: str, log: Path) -> list:
+    """[(C, slew)] from the JLC_SLEW lines of the sweep's output `text` (kept as `log`): each
+    one 'JLC_SLEW k t20 t80' of a sweep index not seen before, every index once; otherwise a
+    JlcError naming the log (and the line)."""
+    pts = {}
+    for n, line in enumerate(text.splitlines(), 1):
         if line.startswith("JLC_SLEW"):
-            _, k, t20, t80 = line.split()
-            pts.append((SWEEP[int(k)], abs(float(t80) - float(t20))))
+            f = line.split()
+            v = _numbers(" ".join(f[2:])) if len(f) == 4 and f[0] == "JLC_SLEW" and f[1].isdigit() else None
+            if v is None or int(f[1]) >= len(SWEEP) or int(f[1]) in pts:
+                raise JlcError(PRE, f"{log}:{n}: JLC_SLEW line does not parse: {line.strip()!r}")
+            pts[int(f[1])] = (SWEEP[int(f[1])], abs(v[1] - v[0]))
     if len(pts) != len(SWEEP):
-        raise RuntimeError(f"pre-driver calibration at {corner} {edge}: {len(pts)} of {len(SWEEP)} points")
-    return sorted(pts)
+        raise JlcError(PRE, f"{log}: pre-driver calibration: {len(pts)} of {len(SWEEP)} JLC_SLEW points")
+    return list(pts.values())
 
 
 def load_for(curve: list, slew: float) -> float:

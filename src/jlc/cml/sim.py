@@ -55,9 +55,16 @@ def transient(cell: str, deck_body: str, corner_name: str, nodes: list[str], sto
             f"linearize\nwrdata {out_file} " + " ".join([f"v({n})" for n in nodes] + list(probes))
             + "\nquit\n.endc\n.end\n")
     simulate_text(cell, deck, work, name)
-    rows = [[float(x) for x in line.split()] for line in (work / out_file).read_text().splitlines()[1:] if line.strip()]
-    (work / out_file).unlink()          # raw waveforms stay out of the build tree
+    rows = read_rows(work / out_file, 1 + len(nodes) + len(probes))
+    (work / out_file).unlink()          # raw waveforms stay out of the build tree (kept when unread)
     return Waves([r[0] for r in rows], {n: [r[k + 1] for r in rows] for k, n in enumerate([*nodes, *probes])})
+
+
+def read_rows(path: Path, width: int) -> list[list[float]]:
+    """The rows of a wrdata file written with wr_singlescale and wr_vecnames: a line of
+    names, then `width` numbers a line; any other line is an error naming the file and line."""
+    from ..char.waveform import read_wrdata
+    return read_wrdata(path, width, header=True)
 
 
 def operating_point(cell: str, deck_body: str, corner_name: str, prints: list[str], work: Path,
@@ -68,10 +75,18 @@ def operating_point(cell: str, deck_body: str, corner_name: str, prints: list[st
     deck = head + deck_body + f"\n.control\nop\n{lines}\nquit\n.endc\n.end\n"
     out = simulate_text(cell, deck, work, name)
     vals = {}
-    for line in out.splitlines():
+    for n, line in enumerate(out.splitlines(), 1):
         w = line.split()
-        if len(w) == 3 and w[0] == "JLCOP":
-            vals[prints[int(w[1][1:])]] = float(w[2])
+        if w and w[0] == "JLCOP":
+            k = w[1][1:] if len(w) == 3 and w[1][:1] == "p" and w[1][1:].isdigit() else ""
+            try:
+                value = float(w[2]) if k and int(k) < len(prints) else None
+            except ValueError:
+                value = None
+            if value is None:
+                from .. import JlcError
+                raise JlcError(cell, f"{work / (name + '.log')}:{n}: JLCOP line does not parse: {line.strip()!r}")
+            vals[prints[int(k)]] = value
     missing = [p for p in prints if p not in vals]
     if missing:
         from .. import JlcError

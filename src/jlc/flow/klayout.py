@@ -23,22 +23,38 @@ class DrcResult:
     report: Path | None = None
 
 
+def report_items(lyrdb: Path) -> list[ET.Element]:
+    """The <item> elements of a KLayout report database.  A report that is missing, does not
+    parse or has no <items> element (the kit's DRC writes one, empty when it is clean) is a
+    check that did not run: a JlcError naming the file, never zero violations."""
+    lyrdb = Path(lyrdb)
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except FileNotFoundError:
+        raise JlcError(None, f"no DRC report {lyrdb}")
+    except ET.ParseError as e:
+        line, col = e.position
+        raise JlcError(None, f"{lyrdb}:{line}: the DRC report does not parse (column {col}: {e})")
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise JlcError(None, f"{lyrdb}: the DRC report has no <items> element (<{root.tag}> at its root)")
+    out = items.findall("item")
+    for i in out:
+        if not i.findtext("category", "").strip("'"):
+            raise JlcError(None, f"{lyrdb}: a DRC item names no rule (category)")
+    return out
+
+
 def drc_violations(lyrdb: Path) -> Counter:
     """Violations per rule in a KLayout report database."""
-    root = ET.parse(lyrdb).getroot()
-    items = root.find("items")
-    if items is None:
-        return Counter()
-    return Counter(i.findtext("category", "").strip("'") for i in items.findall("item"))
+    return Counter(i.findtext("category", "").strip("'") for i in report_items(lyrdb))
 
 
 def drc_items(lyrdb: Path) -> list[tuple[str, str, list[float]]]:
     """Every violation of a KLayout report database: (rule, the cell it is reported in, the x
     coordinates of its marker in that cell)."""
-    root = ET.parse(lyrdb).getroot()
-    items = root.find("items")
     out = []
-    for i in ([] if items is None else items.findall("item")):
+    for i in report_items(lyrdb):
         text = " ".join(v.text or "" for v in i.iter("value"))
         xs = [float(x) for x in re.findall(r"\(?(-?\d+(?:\.\d+)?(?:e-?\d+)?),-?\d", text)]
         out.append((i.findtext("category", "").strip("'"), i.findtext("cell", "").strip(), xs))
@@ -76,7 +92,10 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         raise JlcError(top, f"kit DRC wrote no report (log {run_dir.parent / (run_dir.name + '.log')})")
-    by_rule = drc_violations(reports[0])
+    try:
+        by_rule = drc_violations(reports[0])
+    except JlcError as e:
+        raise JlcError(top, e.message) from None
     return DrcResult(sum(by_rule.values()), by_rule, dt, reports[0])
 
 
@@ -97,7 +116,26 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> Lv
            f"--topcell={top}", f"--run_dir={run_dir}"]
     if deep:
         cmd.append("--run_mode=deep")
-    out = run(top, cmd, run_dir.parent, run_dir.parent / f"{run_dir.name}.log", check=False)
-    m = re.search(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|", out)
-    outcome = m.group(1) if m else "no Outcome line in the log"
+    log = run_dir.parent / f"{run_dir.name}.log"
+    run(top, cmd, run_dir.parent, log, check=False)
+    try:
+        outcome = lvs_outcome(log)
+    except JlcError as e:
+        raise JlcError(top, e.message) from None
     return LvsResult("PASS" in outcome and "netlists match" in outcome, outcome, time.monotonic() - t0)
+
+
+def lvs_outcome(log: Path) -> str:
+    """The text of the 'Outcome' line of a run_lvs.py log.  A log that is missing, or has
+    no such line (the run stopped before comparing), is an LVS that did not run: a JlcError
+    naming the log, never a verdict."""
+    log = Path(log)
+    if not log.is_file():
+        raise JlcError(None, f"no kit LVS log {log}")
+    for n, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if re.search(r"\|\s*Outcome\s*\|", line):
+            m = re.search(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|", line)
+            if not m or not m.group(1):
+                raise JlcError(None, f"{log}:{n}: the kit LVS Outcome line does not parse: {line.strip()!r}")
+            return m.group(1)
+    raise JlcError(None, f"{log}: no Outcome line in the kit LVS log (the run stopped before comparing)")

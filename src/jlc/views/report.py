@@ -64,8 +64,10 @@ def write_signoff():
              "`jlc array`, i.e. `make`). Kit areas are read from the kit's sg13g2_stdcell.lef.", "",
              *cell_rows(), "",
              "- kit DRC: `run_drc.py --no_density`, errors counted from the `.lyrdb` report.",
-             "- netgen LVS: Magic extraction against the schematic written as source (`match uniquely`); "
-             "cells without devices: same ports, no devices on either side.",
+             "- netgen LVS: Magic extraction against the schematic written as source (`match uniquely`), "
+             "and the schematic's .subckt ports in the order the layout's carry (the LEF's and the "
+             "Verilog's; netgen itself pairs ports by name); cells without devices: the same ports in "
+             "the same order, no devices on either side.",
              "- kit LVS: `run_lvs.py` against the CDL, verdict from its Outcome line. Cells without "
              "devices extract to no circuit in KLayout; they are LVS-checked inside the array below.",
              "- function: every input vector on the extracted netlist with parasitic capacitances, "

@@ -15,7 +15,7 @@ make test    # the test suite (draws the cells itself, runs every check and its 
 make block   # a routed block of every row cell (OpenSTA, OpenROAD, kit DRC/LVS, kit comparison): reports/block.md
 make bench   # core-seconds per Liberty timing table, ours beside a plain-batch floor: reports/bench.md
 make char-accuracy   # the Liberty against a fine-step reference at a fixed list of points: reports/char_accuracy.md
-make unmet   # the figures that miss their stated target (also printed at the end of every CI run)
+make unmet   # the figures that miss their stated target and the deliverables not built (printed at the end of every CI run)
 make release VERSION=x.y.z   # version + tag vX.Y.Z; refused while the unmet list holds a row
 ```
 `.ci/run` installs what a package manager serves (`apt-get install -y` of make, python3, python3-venv,
@@ -42,11 +42,22 @@ moves by 10-20 % on these machines). `jlc char-accuracy` runs a fine-step refere
 no code shared with the characterizer) at a fixed list of table points and writes the Liberty's
 deviation from it, before this characterizer and now, to `reports/char_accuracy.md`.
 `jlc unmet [--write]` reads every stated figure from the committed reports and views and lists those
-that miss their target (figure, target, measured, the command that measures it); `--write` keeps the
-list in `reports/unmet.md`. `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
-OpenSTA reads the Liberty clean, every arc present, one randomly chosen arc of every logic cell
-re-simulated within 10 % at typ and slow; the seed is taken from the commit, `JLC_SEED=<n> make check`
-replays a run).
+that miss their target (figure, target, measured, the command that measures it), then every
+deliverable the specification names (`src/jlc/deliverables.py`: analyses, planted faults, damaged
+copies, checks, cells to come) whose evidence -- a test pytest collects, a report section, a file --
+does not exist yet; `--write` keeps the list in `reports/unmet.md`. The list is the whole to-do: it is
+empty only when every target is met and every deliverable built. `make check` runs the view checks alone (LEF/Liberty current, LEF pins on their GDS shapes,
+OpenSTA reads the Liberty clean, every arc present, and a fixed list of 36 arcs re-simulated within
+10 % of their tables: `src/jlc/char/resim_arcs.txt`, every logic cell at typ and slow, every input pin,
+both input and output edges of every cell; the same list at every commit). Its cost, measured at 0ed9d67
+on 4 cores of a machine other runs kept at a load average of 5-7: `taskset -c 0-3 .venv/bin/python -m
+pytest -n 4 tests/test_06_liberty.py -k test_listed_arc` took 25-35 s for the 36 arcs, against 23-32 s
+for 32 arcs drawn one per logic cell per corner with the same test body (the gate before the list);
+in each of four back-to-back pairs the list took 1.7-3.5 s longer (pytest's own time, the cells drawn
+before it). A random draw is a score, not a gate: `jlc check --seed N` draws one arc per logic cell
+per corner from N, re-simulates them (run folders in `build/check/seed_N`), prints each arc with its
+worst deviation and how many are within 10 %, and exits 0 whatever they are (2 for a bad seed or a
+missing Liberty, 1 when a cell does not draw or an arc cannot be simulated).
 
 ## CI time (measured: fresh clone, `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`)
 Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit fa5ae62, 24 min 18 s in all (the
@@ -101,6 +112,7 @@ lost the clock stops there, our cells written flat with their parallel fingers m
 |---|---|
 | `src/jlc/spec.toml` | the spec, one place: corners with their resistor/capacitor pairs, table axes, thresholds, Liberty limits, the block's SDC values and derates (`src/jlc/spec.py` reads it; `tests/test_13_spec.py` holds every consumer to it) |
 | `src/jlc/targets.py` | every stated target (limit, <= or >=, the command that measures it) and the readers of the committed figures: `jlc unmet`, `reports/unmet.md`, `make release` |
+| `src/jlc/deliverables.py` | every deliverable the specification names besides its figures (analyses, planted faults, damaged copies, checks, cells to come), each with its evidence; those without it are rows of the unmet list |
 | `src/jlc/template.py` | every number of the row template (one place); `docs/template.md` is generated from it |
 | `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its `.spice` schematic, written as source |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
@@ -108,7 +120,7 @@ lost the clock stops there, our cells written flat with their parallel fingers m
 | `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the independent skew bench, pre-driver calibration, Liberty characterization (`liberty.py`, the flat merged netlist `flatnet.py`), the fine-step reference (`finestep.py`), the cost bench (`benchmark.py`), clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
 | `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
 | `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
-| `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins |
+| `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins; every line of the LEF parsed, every cell of the library a MACRO and a GDS (a LEF with no MACRO, a GDS with no MACRO or a MACRO with no GDS fails, naming the cell) |
 | `views/` | committed LEF, Verilog, CDL and Liberty for three corners (rebuilt by `make`, compared in `make test`) |
 | `docs/reference/` | the reference documents, copied by `make reference` from `../shared/reference` |
 | `src/jlc/block/` | `jlc block`: `flow.tcl` (OpenROAD on our rows, policy taps, fillers, routing, timing), DEF+GDS merge, checkers, `reports/block.md`; the block netlist and constraints in `tests/cases/`, its tests in `tests/test_08_block.py` |
@@ -118,7 +130,7 @@ lost the clock stops there, our cells written flat with their parallel fingers m
 | `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion and highest rate, ours beside the kit's |
 | `reports/char_accuracy.md`, `reports/bench.md` | the Liberty against the fine-step reference (`jlc char-accuracy`); characterization cost per timing table beside a plain-batch floor (`jlc bench`) |
 | `reports/cml.md`, `reports/cml.json`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks, rendered from the results in `cml.json` (with the sha256 of the netlists they were measured on); the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor) |
+| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, deliverables, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD and rate against reports/matching.md), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor), 18 checks that cannot run (each gate's input removed and garbled: an error naming the file and line, never a pass) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract

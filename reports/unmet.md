@@ -54,7 +54,7 @@ Every target the project states and does not yet meet, read from the committed r
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_16 light (0 fF) slow_1p08V_125C | <= 0.50 % | 0.55 % | `jlc matching` (reports/matching.md) |
 | clock-buffer chain highest passing rate: ours / the kit's buf_N chain | jlc_clkbuf_16 nominal (80 fF) slow_1p08V_125C | >= 1.00x | 0.91x | `jlc matching` (reports/matching.md) |
 
-## Deliverables not built: 33
+## Deliverables not built: 32
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
@@ -74,7 +74,6 @@ Every target the project states and does not yet meet, read from the committed r
 | the only contact of a node removed: caught by LVS and the extraction's connectivity | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_only_contact_of_a_node_removed_is_caught`) |
 | two inputs of an asymmetric cell swapped: caught by LVS and the function check | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_inputs_of_an_asymmetric_cell_swapped_are_caught`) |
 | an inner node cut: caught by LVS and the function check | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_inner_node_cut_is_caught`) |
-| a Liberty delay halved: caught by the re-simulation check | damaged copy | not built | `make check` (missing: `tests/test_06_liberty.py::test_resimulation_gate_catches_a_halved_delay`) |
 | every Liberty entry type of every cell against a bench that shares no code with the characterizer, typ and slow | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md`) |
 | every figure type of reports/ and docs/datasheets/ checked by a second path that shares no code with the first | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md#Second paths`) |
 | Liberty tables that hold between their points: the interpolation error at mid-interval points of every logic cell, typ and slow | check | not built | `jlc report` (missing: `reports/rowcells.md#Interpolation error between table points`) |
