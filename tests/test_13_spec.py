@@ -518,7 +518,8 @@ def test_a_missing_liberty_names_the_file(monkeypatch, tmp_path):
 
 # Built today, each by the test its evidence names: a row for one of these means that test
 # was renamed or removed.
-BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin", "damage_liberty_halved", "lvs_port_order", "lvs_one_step", "gate_inputs"]
+BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin", "damage_liberty_halved", "lvs_port_order",
+         "lvs_one_step", "gate_inputs", "fixed_resim_list"]
 
 
 def test_every_evidence_item_is_well_formed():
@@ -677,6 +678,29 @@ def test_no_test_is_skipped():
     for f in ("Makefile", ".ci/run", "pyproject.toml"):
         text = (paths.ROOT / f).read_text()
         assert not re.search(r"pytest.*(\s-k\s|--deselect|--ignore)|addopts.*(-k|--deselect|--ignore)", text), f
+
+
+# What would make a gate depend on the commit: its hash or count, or a seed taken from either.
+COMMIT_READS = re.compile(r"rev-parse|rev-list|describe --|git log|JLC_SEED|GITHUB_SHA|CI_COMMIT")
+
+
+def commit_reads(text: str) -> list[str]:
+    return [l.strip() for l in text.splitlines() if COMMIT_READS.search(l)]
+
+
+def test_no_gate_reads_the_commit():
+    """The tests, make test and CI run the same fixed lists at every commit (the reports name
+    their commit, which gates nothing: src/jlc/cli.py writes it, no test reads it)."""
+    files = [*(paths.ROOT / "tests").rglob("*.py"), paths.ROOT / "Makefile", paths.ROOT / ".ci" / "run",
+             *(paths.ROOT / "src" / "jlc" / "char").glob("libcheck.py")]
+    found = {str(f.relative_to(paths.ROOT)): commit_reads(f.read_text()) for f in files if f.name != "test_13_spec.py"}
+    assert not any(found.values()), found
+
+
+@pytest.mark.parametrize("line", ['subprocess.run(["git", "rev-parse", "HEAD"])', "seed = os.environ['JLC_SEED']",
+                                  "git log -1 --format=%H", "git rev-list --count HEAD"])
+def test_commit_scanner_finds_each_kind(line):
+    assert commit_reads(line) == [line]
 
 
 @pytest.mark.parametrize("line", ["@pytest.mark.skip\ndef test_x(): pass",

@@ -124,6 +124,11 @@ DELIVERABLES = {d.key: d for d in (
     Deliverable("orfs_platform", "check", "an OpenROAD-flow-scripts platform for the library: a clocked design "
                 "of ours synth to finish, the final GDS clean in the kit's DRC and deep LVS",
                 ("tests/test_21_orfs.py::test_orfs_design_is_clean",), "make test"),
+    Deliverable("fixed_resim_list", "check", "the re-simulation that gates runs a fixed list of arcs (every logic "
+                "cell at typ and slow, every input pin, both edges); nothing that gates reads the commit",
+                ("tests/test_06_liberty.py::test_listed_arc_resimulates_within_10_percent",
+                 "tests/test_06_liberty.py::test_arc_list_coverage_catches_a_removed_entry",
+                 "tests/test_13_spec.py::test_no_gate_reads_the_commit"), "make check"),
     Deliverable("lvs_port_order", "check", "two ports swapped in a .subckt line fail LVS: a logic cell, the tap "
                 "and a fill cell (VDD and VSS), every CML block",
                 ("tests/test_02_lvs.py::test_swapped_ports_fail_lvs",
