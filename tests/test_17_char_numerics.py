@@ -186,7 +186,7 @@ def test_reference_converges_at_half_its_step(tmp_path):
 def test_reference_reads_a_missing_waveform_as_an_error(tmp_path):
     p = tmp_path / "empty.txt"
     p.write_text("")
-    with pytest.raises(JlcError, match="waveform rows"):
+    with pytest.raises(JlcError, match="empty.txt: no waveform row"):      # naming the file
         finestep._read(p)
 
 
