@@ -485,3 +485,26 @@ def test_leakage_bench_fails_a_garbled_current(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "simulate_text", lambda *a: "i(vdd) = -1.0e-12\ni(vi_a) = nan?\n")
     with pytest.raises(JlcError, match=re.escape(f"{tmp_path / 'leak_1'}.log:2: leakage bench current does not parse")):
         bench.leakage(cells.get("inv_1"), {"A": 1}, "typ_1p20V_25C", tmp_path)
+
+
+# ------------------------------------------------------------------ Magic's DRC count
+
+MAGIC_LOG = "Loading ...\nJLC_MAGIC_DRC 2\nJLC_MAGIC_DRC_WHY a rule\nJLC_MAGIC_DONE\n"
+
+
+def test_magic_drc_count_reads(tmp_path):
+    from jlc.flow import magic
+    assert magic.drc_of(MAGIC_LOG, tmp_path / "magic.log") == (2, ["a rule"])
+
+
+@pytest.mark.parametrize("text,message", [
+    (MAGIC_LOG.replace("JLC_MAGIC_DONE\n", ""), "stopped before the end of its script"),   # cut short
+    (MAGIC_LOG.replace("JLC_MAGIC_DRC 2\n", ""), "no 'JLC_MAGIC_DRC <count>' line"),       # count removed
+    (MAGIC_LOG.replace("JLC_MAGIC_DRC 2", "JLC_MAGIC_DRC two"), r"magic.log:2: the Magic DRC count does not parse"),
+])
+def test_magic_log_without_its_count_fails(tmp_path, text, message):
+    from jlc.flow import magic
+    log = tmp_path / "magic.log"
+    with pytest.raises(JlcError, match=message) as e:
+        magic.drc_of(text, log, "jlc_inv_1")
+    assert str(log) in str(e.value)

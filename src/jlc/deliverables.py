@@ -137,13 +137,14 @@ DELIVERABLES = {d.key: d for d in (
                 "(netgen and the kit deck)", ("tests/test_02_lvs.py::test_netgen_catches_one_grid_step",
                                               "tests/test_02_lvs.py::test_kit_lvs_catches_one_grid_step"), "make test"),
     Deliverable("gate_inputs", "check", "every gate fails, naming its file, on a removed or garbled input: the LEF "
-                "check, the kit DRC report and LVS log, netgen's report, the template deck, OpenSTA, the block's STA "
-                "log and DEF, the waveform readers, the reports' figures",
+                "check, the kit DRC report and LVS log, netgen's report, Magic's DRC count, the template deck, "
+                "OpenSTA, the block's STA log and DEF, the waveform readers, the reports' figures",
                 ("tests/test_18_gate_inputs.py::test_lef_check_fails_an_empty_lef",
                  "tests/test_18_gate_inputs.py::test_lef_check_fails_a_gds_without_macro",
                  "tests/test_18_gate_inputs.py::test_drc_report_without_items_fails",
                  "tests/test_18_gate_inputs.py::test_lvs_log_without_outcome_fails",
                  "tests/test_02_lvs.py::test_netgen_garbled_report_fails_naming_it",
+                 "tests/test_18_gate_inputs.py::test_magic_log_without_its_count_fails",
                  "tests/test_18_gate_inputs.py::test_template_deck_without_the_cell_fails",
                  "tests/test_18_gate_inputs.py::test_opensta_fails_a_missing_liberty",
                  "tests/test_18_gate_inputs.py::test_block_sta_log_with_a_garbled_line_fails",

@@ -30,18 +30,30 @@ def draw(cell: Cell, tcl_text: str | None = None) -> MagicResult:
     tcl.write_text(tcl_text if tcl_text is not None else magic_tcl(cell))
     out = run(cell.full_name, ["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), tcl.name],
               work, work / "magic.log")
-    if "JLC_MAGIC_DONE" not in out:
-        raise JlcError(cell.full_name, f"Magic stopped before the end of its script (log {work/'magic.log'})")
-    m = re.search(r"JLC_MAGIC_DRC (\d+)", out)
-    why = re.findall(r"JLC_MAGIC_DRC_WHY (.*)", out)
+    count, why = drc_of(out, work / "magic.log", cell.full_name)
     canonical(work / f"{cell.full_name}.pex.spice")
     gds = paths.gds(cell.full_name)
     gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = gds.with_suffix(".gds.tmp")
     shutil.copy(work / f"{cell.full_name}.gds", tmp)
     tmp.replace(gds)
-    return MagicResult(int(m.group(1)) if m else -1, why, gds,
-                       work / f"{cell.full_name}.lvs.spice", work / f"{cell.full_name}.pex.spice")
+    return MagicResult(count, why, gds, work / f"{cell.full_name}.lvs.spice", work / f"{cell.full_name}.pex.spice")
+
+
+def drc_of(out: str, log: Path, cell: str | None = None) -> tuple[int, list[str]]:
+    """Magic's DRC count and reasons, as the template script prints them.  A log that stops
+    before the script's end, or has no count line (or one that does not parse), is a check
+    that did not run: a JlcError naming the log, never a count."""
+    if "JLC_MAGIC_DONE" not in out:
+        raise JlcError(cell, f"Magic stopped before the end of its script (log {log})")
+    lines = [(n, l) for n, l in enumerate(out.splitlines(), 1) if l.startswith("JLC_MAGIC_DRC ")]
+    if not lines:
+        raise JlcError(cell, f"no 'JLC_MAGIC_DRC <count>' line in the Magic log {log}")
+    n, line = lines[-1]
+    m = re.fullmatch(r"JLC_MAGIC_DRC (\d+)\s*", line)
+    if not m:
+        raise JlcError(cell, f"{log}:{n}: the Magic DRC count does not parse: {line.strip()!r}")
+    return int(m.group(1)), re.findall(r"JLC_MAGIC_DRC_WHY (.*)", out)
 
 
 def canonical(netlist: Path) -> None:
