@@ -60,22 +60,22 @@ worst deviation and how many are within 10 %, and exits 0 whatever they are (2 f
 missing Liberty, 1 when a cell does not draw or an arc cannot be simulated).
 
 ## CI time (measured: fresh clone, `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`)
-Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit fa5ae62, 24 min 18 s in all (the
-other six cores of the machine idle but for one `jlc array` of 96 s):
+Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit 0c90a1a, 26 min 34 s in all (the
+other six cores of the machine idle):
 
 | stage | 2 cores | what |
 |---|---|---|
-| install | 2 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
-| venv | 13 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
+| install | 1 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
+| venv | 16 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
 | tools | 0 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
-| test | 24 min 2 s | `make test`: 787 passed on 2 xdist workers |
-| unmet | 1 s | `jlc unmet` |
+| test | 26 min 14 s | `make test`: 967 passed on 2 xdist workers |
+| unmet | 3 s | `jlc unmet` (it collects the test files the deliverables name: about 2 s) |
 
-The longest tests (`make test`'s `--durations=10`): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 677 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 201 s, the abutment array's kit DRC 183 s, the routed block 144 s, clkbuf_16's skew bench 50-64 s per corner, the block DRC's damaged twin 57 s, the template check on the array 48 s.
-In that run the block DRC's damaged twin ran on a 20 um corner clip of the block (57 s); the
-kit DRC then crashed once (signal 11) on such a clip under 8 threads, so the twin is back on the
-whole block (156 s on 2 cores in an earlier run): about 26 minutes in all is to be expected.
-Before this change (89fae4b) the test stage took 63 min 44 s on 2 cores: `jlc char --compare`
+The longest tests (`make test`'s `--durations=10` in that run): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 623 s, the abutment array's kit DRC 209 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 199 s, the routed block 145 s, the block DRC's damaged twin on the whole block 115 s, the template check on the array 56 s, clkbuf_16's skew bench 39-47 s per corner.
+The run before (fa5ae62) took 24 min 18 s with the block DRC's damaged twin on a 20 um corner clip
+of the block; the kit DRC crashed once (signal 11) on such a clip under 8 threads, so the twin is
+back on the whole block.
+Before the characterizer ran at its floor (89fae4b) the test stage took 63 min 44 s on 2 cores: `jlc char --compare`
 alone 2082 s, the CML report measured afresh 619 s, every cell's kit DRC in a run of its own.
 
 What a cell adds (`pytest -n 6 --durations=0` at 3f546ef, each figure its test's wall time on a loaded machine): a logic cell
