@@ -190,7 +190,7 @@ class ListedArc(NamedTuple):
     @property
     def id(self) -> str:
         """A test id: cell, pin (and its `when` where the pin has several arcs), edge, corner."""
-        when = f"({''.join(self.arc.when.split())})" if _several(_cell(self.cell), self.arc) else ""
+        when = f"({_norm(self.arc.when)})" if _several(_cell(self.cell), self.arc) else ""
         return f"{self.cell}-{self.arc.pin}{when}-{'rise' if self.in_rise else 'fall'}-{self.corner}"
 
     def describe(self) -> str:
@@ -324,9 +324,9 @@ def _score_one(job: tuple[ListedArc, Path, list]) -> dict:
 def score(drawn: list[ListedArc], run: Path, jobs: int, log=print) -> list[dict]:
     """Re-simulate every drawn arc on `jobs` processes under the run folder `run` (wiped first),
     the pre-driver calibrated there once per corner and edge; one log line per arc as it
-    finishes.  [{"arc", "dev"} or {"arc", "error"}] in the order of `drawn`."""
+    finishes.  [{"arc", "dev"} or {"arc", "error"}] in the order of `drawn`.  The caller has
+    checked that the Liberty is there (need_liberty, before it drew the cells)."""
     from concurrent.futures import ProcessPoolExecutor, as_completed
-    need_liberty({e.corner for e in drawn})
     shutil.rmtree(run, ignore_errors=True)
     edges = sorted({(e.corner, e.in_rise) for e in drawn})
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
