@@ -3,13 +3,18 @@ each clock buffer, extracted, beside the kit's buf_N schematic, at 1 GHz, light 
 heavy loads, typ and slow.  The committed DCD is what the bench gives now; the committed
 rates are their brackets (above and below 1 GHz); a window of a longer run is the shorter
 run; a chain with its fingers merged runs as the extracted one; each gate fails just past its
-limit; the bench sees an asymmetry planted in a damaged netlist."""
+limit; the bench sees an asymmetry planted in a damaged netlist, in every stage and in one.
+Jitter (src/jlc/char/jitter.py): the committed ripple figures are what the bench gives now;
+its short forms show no jitter on a quiet supply and with no noise, repeat with their seed
+and scale with the noise amplitude; the noise source gives its stated density; each node's
+density is thermal noise of the devices' gm; one chain past a jitter limit is the one listed."""
 import re
 
 import pytest
 
-from jlc import cells, spec, targets
-from jlc.char import dcd
+from jlc import JlcError, cells, spec, targets
+from jlc.char import dcd, jitter
+from jlc.char.function import header
 from jlc.flow import ngspice
 
 CLKBUFS = dcd.buffers()
@@ -76,10 +81,15 @@ def test_kit_chain_dcd_is_as_reported(load, tmp_path):
 def test_highest_rate_is_the_reported_bracket(tmp_path):
     """One small case of the rate search: the committed rate passes, one grid step above fails."""
     name, load = CLKBUFS[0], "light"
-    rate, step = dcd.grid(targets.number(committed_row(name, load, TYP)["our highest rate (GHz)"]) * 1e9)
+    row = committed_row(name, load, TYP)
+    rate, step = dcd.grid(targets.number(row["our highest rate (GHz)"]) * 1e9)
     chain = dcd.ours(name)
-    assert dcd.simulate(chain, load, TYP, rate, tmp_path, give_up=True).passes
+    top = dcd.simulate(chain, load, TYP, rate, tmp_path, give_up=True)
+    assert top.passes
     assert not dcd.simulate(chain, load, TYP, rate + step, tmp_path, give_up=True).passes
+    # the DCD there, as committed (the search ran the same rate from a settling at least as
+    # long; the run here starts from the shortest, and settled)
+    assert abs(top.dcd - percent(row, "our DCD at it (%)")) <= TOL + 1e-12, (f"{top.dcd:+.4%}", row)
 
 
 def test_rate_below_1ghz_is_the_reported_bracket(tmp_path):
@@ -147,7 +157,10 @@ def test_merged_chain_runs_as_the_extracted_one(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("key,inside,outside", [("chain_dcd", 0.0049, 0.0051), ("chain_dcd_vs_kit", 3.1, 2.9),
-                                                ("chain_rate", 1.01, 0.99)])
+                                                ("chain_rate", 1.01, 0.99), ("chain_dcd_at_rate", 0.0049, 0.0051),
+                                                ("chain_dcd_vs_kit_at_rate", 3.1, 2.9),
+                                                ("jitter_ripple", 0.99, 1.01), ("jitter_noise", 0.99, 1.01),
+                                                ("jitter_per_delay", 0.79, 0.81)])
 def test_target_just_past_its_limit_fails(key, inside, outside, corner):
     t = targets.target(key)
     assert t.meets(inside, corner) and not t.meets(outside, corner)
@@ -161,13 +174,22 @@ def test_target_just_past_its_limit_fails(key, inside, outside, corner):
     ({"dcd": -0.0010, "rate": 2e9}, {"dcd": +0.0029, "rate": 1e9}, ["chain_dcd_vs_kit"]),
     ({"dcd": -0.0010, "rate": 1.01e9}, {"dcd": -0.05, "rate": 1e9}, []),
     ({"dcd": -0.0010, "rate": 0.99e9}, {"dcd": -0.05, "rate": 1e9}, ["chain_rate"]),
+    ({"dcd": -0.0010, "rate": 2e9, "dcd_at_rate": +0.0049}, {"dcd": -0.05, "rate": 1e9}, []),
+    ({"dcd": -0.0010, "rate": 2e9, "dcd_at_rate": -0.0051}, {"dcd": -0.05, "rate": 1e9}, ["chain_dcd_at_rate"]),
+    ({"dcd": -0.0010, "rate": 2e9, "dcd_at_rate": +0.0051}, {"dcd": -0.05, "rate": 1e9}, ["chain_dcd_at_rate"]),
+    ({"dcd": -0.0010, "rate": 2e9, "dcd_at_rate": +0.0010},
+     {"dcd": -0.05, "rate": 1e9, "dcd_at_rate": -0.0031}, []),
+    ({"dcd": -0.0010, "rate": 2e9, "dcd_at_rate": +0.0010},
+     {"dcd": -0.05, "rate": 1e9, "dcd_at_rate": -0.0029}, ["chain_dcd_vs_kit_at_rate"]),
 ])
 def test_report_row_is_read_back_with_its_verdict(ours, kit, missed):
     """A row as `jlc matching` writes it, read as `jlc unmet` reads it: each figure just past
-    its limit is listed, just inside it is not, and the row says so."""
+    its limit is listed, just inside it is not, and the row says so (at each chain's own
+    highest rate: ours 0.1 %, the kit's 5 %, unless the case says)."""
+    ours, kit = {"dcd_at_rate": 0.001} | ours, {"dcd_at_rate": 0.05} | kit
     run = {"step": dcd.STEP, "cycles": dcd.WARM}
     line = dcd.row(CLKBUFS[0], "nominal", TYP, ours | run, kit | run)
-    rows = targets.matching_figures("\n".join(["| " + " | ".join(dcd.HEAD) + " |",
+    rows = targets.dcd_figures("\n".join(["| " + " | ".join(dcd.HEAD) + " |",
                                                "|" + "---|" * len(dcd.HEAD), line]))
     assert sorted(f.key for f in targets.unmet(rows)) == missed
     assert ("**missed**" in line) == bool(missed)
@@ -231,3 +253,312 @@ def test_bench_sees_a_weaker_output_pullup(tmp_path):
     base = percent(committed_row(name, load, TYP), "our DCD (%)")   # the good chain (test above)
     # a slower rise at every stage shortens the high phase: negative, several times the good one's
     assert got < 0 and got < base - 0.005 and abs(got) > 3 * abs(base), (f"{got:+.3%}", f"{base:+.3%}")
+
+
+# ---- the bench sees one mismatched stage ---------------------------------------------
+
+def test_one_mismatched_stage_shows_more_dcd(tmp_path):
+    """The chain with one stage (the 4th) swapped for a copy whose output pull-up is weaker:
+    its DCD moves negative past the good chain's committed figure (the chain's other
+    seven stages as they are), by less than the chain with every stage damaged."""
+    name, load = CLKBUFS[0], "nominal"
+    good = dcd.ours(name)
+    bad = dcd.Chain(good.name, good.order, weaker_output_pmos(good.netlist, tmp_path / "damaged.spice"),
+                    good.drive)
+    row = committed_row(name, load, TYP)
+    cycles = int(row["settling ours / kit (cycles)"].split("/")[0])
+    one = dcd.run_once(good, load, TYP, dcd.F_NOM, tmp_path / "one", dcd.STEP, cycles, swap={4: bad})
+    base = percent(row, "our DCD (%)")
+    assert one.settled, one.dcds
+    assert one.dcd < base - 0.0005, (f"{one.dcd:+.3%}", f"{base:+.3%}")
+
+
+# ---- jitter: supply ripple and device noise (src/jlc/char/jitter.py) -------------------
+
+def jitter_table(head) -> list[dict]:
+    return targets.table_with(targets.MATCHING.read_text(), *head)
+
+
+def test_jitter_report_holds_every_buffer_corner_and_ripple():
+    want = sorted((cells.get(n).full_name, c) for n in CLKBUFS for c in CORNERS)
+    ripple = jitter_table(jitter.RIPPLE_HEAD)
+    assert sorted((r["cell"], r["corner"], r["ripple"]) for r in ripple) == sorted(
+        (a, b, jitter.hz_label(hz)) for a, b in want for hz in jitter.RIPPLE_HZ)
+    assert sorted((r["cell"], r["corner"]) for r in jitter_table(jitter.NOISE_HEAD)) == want
+    assert sorted((r["cell"], r["corner"], r["jitter"]) for r in jitter_table(jitter.DELAY_HEAD)) == sorted(
+        (a, b, j) for a, b in want for j in [f"ripple {jitter.hz_label(hz)}" for hz in jitter.RIPPLE_HZ] + ["noise"])
+    svg = jitter.PLOT.read_text()
+    assert svg.count("<polyline") == 2 * len(CLKBUFS)
+    assert all(cells.get(n).full_name in svg and cells.get(n).kit_cell in svg for n in CLKBUFS)
+    text = targets.MATCHING.read_text()
+    for heading in ("### Period jitter from supply ripple", "### Period jitter from transient device noise",
+                    "### Jitter per ns of insertion delay"):
+        assert heading in text
+
+
+def ripple_row(name: str, corner: str, hz: float) -> dict:
+    found = [r for r in jitter_table(jitter.RIPPLE_HEAD)
+             if (r["cell"], r["corner"], r["ripple"]) == (cells.get(name).full_name, corner, jitter.hz_label(hz))]
+    assert len(found) == 1, found
+    return found[0]
+
+
+@pytest.mark.parametrize("side", dcd.SIDES)
+def test_ripple_jitter_is_as_reported(side, tmp_path):
+    """The smallest buffer's chain and the kit's, typ, the slow ripple, in full: rms and
+    peak-to-peak period jitter and TIE as committed (to the printed digit)."""
+    name, hz = CLKBUFS[0], jitter.RIPPLE_HZ[0]
+    row = ripple_row(name, TYP, hz)
+    got = jitter.measure(name, side, TYP, "ripple", hz, tmp_path)["stages"][-1]
+    rms, pp = (targets.number(row[f"{'our' if side == 'ours' else 'kit'} {c} (ps)"])
+               for c in ("period jitter rms", "peak-to-peak"))
+    tie = [float(v) for v in row[f"{'our' if side == 'ours' else 'kit'} TIE rms / peak-to-peak (ps)"].split("/")]
+    for g, want in zip(got, (rms, pp, *tie)):
+        assert abs(g * 1e12 - want) <= 0.0015, (got, row)
+
+
+def short_form(monkeypatch):
+    """The bench with 12 measured periods after 2 settling cycles (3 stages in the callers)."""
+    monkeypatch.setattr(jitter, "MEASURED", 12)
+    monkeypatch.setattr(jitter, "SETTLE", 2)
+
+
+def test_quiet_supply_shows_no_ripple_jitter(monkeypatch, tmp_path):
+    """Short form (3 stages): the quiet chain's periods are all equal; the same chain with the
+    fast ripple shows jitter, more at its last stage than at its first, and the chain's input
+    (the shaper on the quiet supply) a twentieth of it at most (the first stage's input
+    capacitance moves with its supply)."""
+    short_form(monkeypatch)
+    chain, vdd = dcd.ours(CLKBUFS[0]), spec.corner(TYP).vdd
+    quiet = jitter.stage_jitter(jitter.run(chain, TYP, tmp_path, "quiet", stages=3), vdd)
+    rippled = jitter.stage_jitter(jitter.run(chain, TYP, tmp_path, "ripple",
+                                             jitter.Disturb(jitter.RIPPLE, jitter.RIPPLE_HZ[1]), stages=3), vdd)
+    assert max(j.rms for j in quiet) < 1e-16 and max(j.tie_rms for j in quiet) < 1e-16, quiet
+    assert rippled[0].rms < 0.05 * rippled[-1].rms, rippled
+    assert rippled[-1].rms > 0.05e-12 and rippled[-1].rms > rippled[1].rms, rippled
+
+
+def test_noise_repeats_with_its_seed_and_scales_with_its_amplitude(monkeypatch, tmp_path):
+    """Short form (3 stages): a seed run twice gives the same jitter to the last bit, another
+    seed other jitter; no amplitude gives none; twice the amplitude (the same draws) gives
+    twice the jitter."""
+    short_form(monkeypatch)
+    chain, vdd = dcd.ours(CLKBUFS[0]), spec.corner(TYP).vdd
+    s = tuple(sorted(jitter.densities(chain, TYP, tmp_path).items()))
+    got = {}
+    for tag, seed, scale in (("a", 1, 1.0), ("b", 1, 1.0), ("c", 2, 1.0), ("zero", 1, 0.0), ("twice", 1, 2.0)):
+        cols = jitter.run(chain, TYP, tmp_path, tag, jitter.Disturb(noise=s, seed=seed, scale=scale), stages=3)
+        got[tag] = jitter.stage_jitter(cols, vdd)[-1]
+    assert got["a"] == got["b"], (got["a"], got["b"])
+    assert got["c"].rms != got["a"].rms
+    assert got["zero"].rms < 1e-16, got["zero"]
+    assert 1.8 < got["twice"].rms / got["a"].rms < 2.2, (got["twice"], got["a"])
+    assert 0.02e-12 < got["a"].rms < 1e-12, got["a"]
+
+
+def test_noise_source_gives_its_stated_density(tmp_path):
+    """The held Gaussian samples into R parallel C (RC = 50 NT): the node's variance is
+    S R / (4 C) for a one-sided density S (S R^2 over the noise bandwidth 1 / (4 R C)),
+    within 12 % over 4000 R C of samples; a density off by 2 (NA = sqrt(S / NT) or
+    sqrt(S / (4 NT))) lands 2x away."""
+    S, R = 1e-23, 1e3
+    C = 50 * jitter.NT / R
+    na, t_stop = jitter.amplitude(S), 4000 * R * C
+    deck = "\n".join(["* density", ".options seed=3", f"IN a 0 TRRANDOM(2 {jitter.NT:.4e} 0 {na:.6e} 0)",
+                      f"R1 a 0 {R}", f"C1 a 0 {C:.4e}", ".control", "set noaskquit", "set wr_singlescale",
+                      f"tran {jitter.NT:.4e} {t_stop:.4e} 0 {jitter.NT:.4e}",
+                      f"wrdata {(tmp_path / 'v.txt').resolve()} v(a)", ".endc", ".end"]) + "\n"
+    ngspice.simulate_text("density", deck, tmp_path, "density")
+    from jlc.char.waveform import read_wrdata
+    vs = [v for t, v in read_wrdata(tmp_path / "v.txt", 2) if t > 10 * R * C]
+    var = sum(v * v for v in vs) / len(vs)
+    assert abs(var / (S * R / (4 * C)) - 1) < 0.12, var / (S * R / (4 * C))
+
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def held_gm(chain, corner: str, work) -> dict:
+    """A second path to each node's noise: the transconductance into it, from two DC
+    operating points with the stage's gate (the input A for the inner node, the inner node
+    for X) 5 mV either side of VDD / 2, every node held at VDD / 2 as in the density run."""
+    nodes = jitter.noisy_nodes(chain)
+    assert len(nodes) == 2, nodes          # a buffer: one inner node, then X
+    head, vdd = header(None, corner)
+    nets = {"A": "a", "X": "hx", "VDD": "VDD", "VSS": "VSS"}
+    lines = [head + f".include {dcd.KIT_SPICE}\n", f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VA a 0 {vdd / 2}",
+             *jitter.copy(chain, {p: nets[p] for p in chain.order}, "G"),
+             f"VM0 G_{nodes[0]} 0 {vdd / 2}", f"VM1 hx 0 {vdd / 2}", ".control"]
+    for k, gate in enumerate(("va", "vm0")):
+        for dv in (+0.005, -0.005):
+            lines += [f"alter {gate} dc = {vdd / 2 + dv}", "op", f"print i(vm{k})"]
+        lines.append(f"alter {gate} dc = {vdd / 2}")
+    out = ngspice.simulate_text(chain.name, "\n".join(lines + [".endc", ".end"]) + "\n", work, "gm")
+    i = [float(l.split("=")[1]) for l in out.splitlines() if re.match(r"^\s*i\(vm\d\)\s*=", l)]
+    assert len(i) == 4, out[-2000:]
+    return {nodes[0]: abs(i[0] - i[1]) / 0.01, nodes[1]: abs(i[2] - i[3]) / 0.01}
+
+
+@pytest.mark.parametrize("side", dcd.SIDES)
+def test_noise_density_is_thermal_noise_of_the_gm(side, tmp_path):
+    """Each node's density, as committed and as measured again, against 4 k T gamma gm from
+    the devices' own transconductance: gamma between 0.8 and 1.6 (short-channel devices sit
+    above the long-channel 2/3; here 1.09-1.20) -- a density off by 2 leaves that band."""
+    name, corner = CLKBUFS[0], TYP
+    chain = dcd.ours(name) if side == "ours" else dcd.kit(name)
+    s = jitter.densities(chain, corner, tmp_path)
+    gm = held_gm(chain, corner, tmp_path)
+    kt = K_BOLTZMANN * (spec.corner(corner).temperature + 273.15)
+    gamma = {n: s[n] / (4 * kt * gm[n]) for n in s}
+    assert all(0.8 < g < 1.6 for g in gamma.values()), gamma
+    cell = chain.name
+    rows = {r["node"]: targets.number(r["S (A^2/Hz)"]) for r in jitter_table(jitter.DENSITY_HEAD)
+            if (r["cell"], r["corner"]) == (cell, corner)}
+    assert rows.keys() == s.keys(), (rows, s)
+    assert all(abs(rows[n] / s[n] - 1) < 1e-3 for n in s), (rows, s)
+
+
+def test_jitter_on_made_crossings():
+    """Crossings the test writes: periods 1, 1.1, 0.9 ns repeated have rms sqrt(2/300) ns and
+    peak-to-peak 0.2 ns; a run of equal periods with one crossing moved by d has TIE
+    peak-to-peak d (about) and its two periods d apart from the others."""
+    xs, t = [0.0], 0.0
+    for k in range(30):
+        t += (1.0, 1.1, 0.9)[k % 3]
+        xs.append(t)
+    j = jitter.jitter(xs)
+    assert abs(j.rms - (2 / 300) ** 0.5) < 1e-12 and abs(j.pp - 0.2) < 1e-12, j
+    even = [float(k) for k in range(41)]
+    assert jitter.jitter(even) == jitter.Jitter(0.0, 0.0, 0.0, 0.0)
+    bumped = even[:20] + [20.05] + even[21:]
+    b = jitter.jitter(bumped)
+    # two periods of the bump (1.05, 0.95), the rest 1: rms sqrt(2 x 0.05^2 / 40); the line
+    # fitted through the crossings moves by 0.05 / 41 at the bump: its TIE 0.05 x 40 / 41
+    assert abs(b.pp - 0.1) < 1e-12 and abs(b.rms - (2 * 0.05 ** 2 / 40) ** 0.5) < 1e-12, b
+    assert abs(b.tie_pp - 0.05) < 0.05 / 41 + 1e-12 and 0 < b.tie_rms < 0.05 / 41 ** 0.5, b
+
+
+def test_edges_and_the_measured_window(monkeypatch):
+    """A made clock of six 1 ns periods (10 ps edges, 0 to 1.2 V): six rising and six falling
+    crossings of 0.6 V, 1 ns apart; the window after one settling cycle holds four of them
+    (three periods); three crossings in all are too few: an error, never a figure."""
+    monkeypatch.setattr(jitter, "MEASURED", 3)
+    monkeypatch.setattr(jitter, "SETTLE", 1)
+    ts, vs = [], []
+    for k in range(6):
+        t0 = k * 1e-9 + 0.2e-9
+        ts += [t0, t0 + 1e-11, t0 + 0.5e-9, t0 + 0.5e-9 + 1e-11]
+        vs += [0.0, 1.2, 1.2, 0.0]
+    up = jitter.edges(ts, vs, 0.6)
+    assert len(up) == 6 and all(abs((b - a) - 1e-9) < 1e-18 for a, b in zip(up, up[1:])), up
+    assert abs(up[0] - (0.2e-9 + 0.5e-11)) < 1e-18, up
+    assert len(jitter.edges(ts, vs, 0.6, rising=False)) == 6
+    assert jitter.measured(up) == [t for t in up if t >= 1e-9][:4]
+    with pytest.raises(JlcError, match="rising crossings"):
+        jitter.measured(up[:3])
+
+
+def made_clock(t: float, shift: float = 0.0) -> float:
+    """0 V until 0.2 ns + shift, then a 1 ns clock of 10 ps edges high for half of it."""
+    u = t - 0.2e-9 - shift
+    if u < 0:
+        return 0.0
+    u %= 1e-9
+    return 1.2 * min(1.0, u / 1e-11) if u < 0.5e-9 else 1.2 * max(0.0, 1 - (u - 0.5e-9) / 1e-11)
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 1.3e-9, 2.7e-9])
+def test_insertion_delay_longer_than_a_period(monkeypatch, delay):
+    """An output that is the input moved by 0.3, 1.3 and 2.7 periods: the delay is that, not
+    what is left over a whole period (each output crossing is the input's of the same count)."""
+    monkeypatch.setattr(jitter, "MEASURED", 4)
+    monkeypatch.setattr(jitter, "SETTLE", 1)
+    ts = [k * 1e-12 for k in range(12001)]
+    cols = [ts, [made_clock(t) for t in ts], [made_clock(t, delay) for t in ts]]
+    assert abs(jitter.insertion_delay(cols, 1.2) - delay) < 1e-15
+
+
+def fake_res(values: dict) -> dict:
+    """A result set of made numbers: values[(side, kind, what)] -> last-stage rms (ps)."""
+    res = {}
+    for n in CLKBUFS:
+        for side in dcd.SIDES:
+            for c in CORNERS:
+                for kind, whats in (("quiet", (0,)), ("ripple", jitter.RIPPLE_HZ), ("noise", jitter.SEEDS)):
+                    for w in whats:
+                        v = values.get((n, side, c, kind, w), values.get((side, kind, w), 1.0)) * 1e-12
+                        r = {"stages": [[0.0] * 4] + [[v * k / dcd.STAGES, 2 * v, v, 3 * v]
+                                                      for k in range(1, dcd.STAGES + 1)]}
+                        if kind == "quiet":
+                            r["delay"] = values.get((side, "delay"), 0.5e-9)
+                        if kind == "noise":
+                            r["densities"] = {"X": 1e-23}
+                        res[(n, side, c, kind, w)] = r
+    return res
+
+
+@pytest.mark.parametrize("order", [(3.0, 1.0, 2.0, 1.5, 2.5), (1.0, 3.0, 2.5, 2.0, 1.5)])
+def test_noise_mean_least_and_greatest_keep_their_places(order):
+    vals = {("ours", "noise", s): v for s, v in zip(jitter.SEEDS, order)}
+    res = fake_res(vals)
+    mean, lo, hi, _ = jitter.noise_stats(res, CLKBUFS[0], "ours", TYP)
+    assert (lo, hi) == (1e-12, 3e-12) and abs(mean - 2e-12) < 1e-20, (mean, lo, hi)
+    row = [r for r in jitter.noise_rows(res) if cells.get(CLKBUFS[0]).full_name in r and TYP in r][0]
+    assert "| 1.000..3.000 |" in row, row
+
+
+@pytest.mark.parametrize("bad", [0.0, 3.0])
+def test_the_floor_is_the_greatest_quiet_jitter(bad):
+    res = fake_res({(CLKBUFS[-1], "kit", CORNERS[-1], "quiet", 0): bad, ("ours", "quiet", 0): 0.0,
+                    ("kit", "quiet", 0): 0.0})
+    assert f"shows {bad:.4f} ps rms at most" in jitter.render(res, "jlc matching", "abc1234")
+
+
+def jitter_figures(res: dict) -> tuple[str, list]:
+    text = jitter.render(res, "jlc matching", "abc1234")
+    return text, targets.jitter_figures(text)
+
+
+@pytest.mark.parametrize("side,kind,what,key", [
+    ("ours", "ripple", jitter.RIPPLE_HZ[0], "jitter_ripple"), ("ours", "ripple", jitter.RIPPLE_HZ[1], "jitter_ripple"),
+    ("ours", "noise", jitter.SEEDS[0], "jitter_noise")])
+def test_one_jitter_row_past_its_limit_is_the_one_listed(side, kind, what, key):
+    """Every chain at ours = 0.79 x the kit's (met everywhere, per ns too), then one chain at
+    one corner 1.01x the kit's for one disturbance: exactly its rows are listed (the ratio
+    and, for that disturbance, the per-ns ratio), the row says so, and 0.99x lists nothing."""
+    base = {("kit", k, w): 1.0 for k, ws in (("ripple", jitter.RIPPLE_HZ), ("noise", jitter.SEEDS)) for w in ws}
+    base.update({("ours", k, w): 0.79 for k, ws in (("ripple", jitter.RIPPLE_HZ), ("noise", jitter.SEEDS))
+                 for w in ws})
+    assert not targets.unmet(jitter_figures(fake_res(base))[1])
+    name, corner = CLKBUFS[1], CORNERS[-1]
+    whats = jitter.SEEDS if kind == "noise" else (what,)
+    for inside, listed in ((0.99, False), (1.01, True)):
+        vals = base | {(name, side, corner, kind, w): inside for w in whats}
+        text, figs = jitter_figures(fake_res(vals))
+        bad = targets.unmet(figs)
+        cell = cells.get(name).full_name
+        label = "noise" if kind == "noise" else f"ripple {jitter.hz_label(what)}"
+        if not listed:
+            assert [f.key for f in bad] == ["jitter_per_delay"], bad      # 0.99x is not 20 % better
+            continue
+        assert sorted(f.key for f in bad) == sorted([key, "jitter_per_delay"]), bad
+        assert all(f.corner == corner and f.item.startswith(cell) and label in f.item for f in bad), bad
+        assert not targets.uncovered("\n".join(l for l in text.splitlines() if "**missed**" in l), bad)
+
+
+def test_density_log_that_does_not_parse_is_an_error(tmp_path):
+    log = tmp_path / "density.log"
+    good = "JLC_NOISE 0 2.5e-12\nJLC_NOISE 1 4.4e-12\n"
+    assert jitter.read_densities(good, ["n1", "X"], log) == {"n1": 2.5e-12 ** 2, "X": 4.4e-12 ** 2}
+    for text, why in (("JLC_NOISE 0 2.5e-12\n", "no noise density"), ("JLC_NOISE 0 2.5e-12\nJLC_NOISE 1 4.4e-1z\n", ":2:"),
+                      ("JLC_NOISE 0 2.5e-12\nJLC_NOISE 0 4.4e-12\n", ":2:"), ("JLC_NOISE 0\nJLC_NOISE 1 1e-12\n", ":1:"),
+                      ("JLC_NOISE 0 -1e-12\nJLC_NOISE 1 1e-12\n", ":1:")):
+        with pytest.raises(JlcError, match=re.escape(why)):
+            jitter.read_densities(text, ["n1", "X"], log)
+
+
+def test_report_without_its_jitter_tables_cannot_be_read():
+    text = targets.MATCHING.read_text()
+    cut = text[:text.index("## Period jitter")]
+    with pytest.raises(JlcError, match="no table"):
+        targets.matching_figures(cut)

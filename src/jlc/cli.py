@@ -9,7 +9,8 @@
                            re-simulated against the committed Liberty (exit 0 whatever it finds)
   jlc report               reports/signoff.md, reports/rowcells.md, docs/datasheets/*.md
   jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
-                           duty-cycle distortion and highest passing rate; reports/matching.md
+                           duty-cycle distortion, highest passing rate, period jitter from supply
+                           ripple and device noise; reports/matching.md
   jlc all                  views, signoff of every cell, array, char, report; CML draw, views, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
   jlc cml-draw [CELL ...]  draw the seven CML blocks, kit DRC, netgen and kit LVS, extracted swing
@@ -138,47 +139,69 @@ def cmd_report(args) -> int:
     return 0
 
 
-def _matching(job: tuple[str, str, str, str]) -> dict:
-    """Worker: one clock-buffer chain (buffer, side, load, corner); errors come back as data."""
-    from .char import dcd
+def _matching(job: tuple) -> dict:
+    """Worker: one clock-buffer chain's DCD and rate (("dcd", buffer, side, load, corner)) or
+    one jitter run (("jitter", buffer, side, corner, kind, what)); errors come back as data."""
+    from .char import dcd, jitter
     t0 = time.monotonic()
     try:
-        return {"job": job, "failures": [], **dcd.measure(*job), "seconds": time.monotonic() - t0}
+        got = dcd.measure(*job[1:]) if job[0] == "dcd" else jitter.measure(*job[1:])
+        return {"job": job, "failures": [], **got, "seconds": time.monotonic() - t0}
     except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
         return {"job": job, "failures": [f"{type(e).__name__}: {e}"], "error": True}
 
 
+def _matching_line(r: dict) -> str:
+    kind, name, side, *rest = r["job"]
+    head = f"jlc_{name} {side} {' '.join(map(str, rest))}"
+    if kind == "dcd":
+        return (f"{head}: DCD {r['dcd']:+.3%} at {r['step'] * 1e12:g} ps ({r['dcd_half_step']:+.3%} at half "
+                f"of it), highest rate {r['rate'] / 1e9:.4f} GHz (DCD {r['dcd_at_rate']:+.3%} there)")
+    return f"{head}: period jitter {r['stages'][-1][0] * 1e12:.3f} ps rms at the last stage"
+
+
 def cmd_matching(args) -> int:
-    """Every clock buffer's chain and its kit buf_N's (DCD at 1 GHz, highest passing rate;
-    light, nominal, heavy loads; typ and slow), in parallel: reports/matching.md."""
+    """Every clock buffer's chain and its kit buf_N's: DCD at 1 GHz and highest passing rate
+    (light, nominal, heavy loads), period jitter from supply ripple and device noise (nominal
+    load); typ and slow; in parallel: reports/matching.md and its plot."""
     import json
-    from .char import dcd
+    import subprocess
+    from .char import dcd, jitter
     args.cells = dcd.buffers()
     if not getattr(args, "drawn", False) and _parallel("draw", _draw, args) != 0:
         return 1                # ours run the extracted netlists of the cells as drawn now
-    jobs, t0 = dcd.jobs(), time.monotonic()
+    jit = [("jitter", *j) for j in jitter.jobs()]
+    # the longest first: the noise runs, the DCD chains (their rate searches), the rest
+    jobs = [j for j in jit if j[4] == "noise"] + [("dcd", *j) for j in dcd.jobs()] + \
+        [j for j in jit if j[4] != "noise"]
+    t0 = time.monotonic()
     n = min(args.jobs or nproc(), len(jobs))
-    print(f"matching: {len(jobs)} chain(s) on {n} process(es)", flush=True)
+    print(f"matching: {len(jobs)} run(s) on {n} process(es)", flush=True)
     res, failed = {}, 0
     with ProcessPoolExecutor(max_workers=n) as pool:
         futures = [pool.submit(_matching, j) for j in jobs]
         for done, fut in enumerate(as_completed(futures), 1):
             r = fut.result()
-            name, side, load, corner = r["job"]
-            head = f"[{done}/{len(jobs)}] jlc_{name} {side} {load} {corner}:"
+            head = f"[{done}/{len(jobs)}]"
             if r["failures"]:
                 failed += 1
-                print(f"{head} FAIL ({time.monotonic() - t0:.0f} s)\n    " + "\n    ".join(r["failures"]), flush=True)
+                print(f"{head} {' '.join(map(str, r['job']))}: FAIL ({time.monotonic() - t0:.0f} s)\n    "
+                      + "\n    ".join(r["failures"]), flush=True)
                 continue
             res[r["job"]] = r
-            print(f"{head} DCD {r['dcd']:+.3%} at {r['step'] * 1e12:g} ps ({r['dcd_half_step']:+.3%} at half "
-                  f"of it), highest rate {r['rate'] / 1e9:.4f} GHz ({r['seconds']:.0f} s; "
-                  f"{time.monotonic() - t0:.0f} s)", flush=True)
+            print(f"{head} {_matching_line(r)} ({r['seconds']:.0f} s; {time.monotonic() - t0:.0f} s)", flush=True)
     if failed:
+        print(f"matching: {failed} run(s) failed; reports/matching.md left as it was")
         return 1
     write_atomic(paths.BUILD / "matching" / "results.json",
-                 json.dumps([{"job": list(k), **v} for k, v in res.items()], indent=1) + "\n")
-    print(f"wrote {write_atomic(dcd.REPORT, dcd.render(res)).relative_to(paths.ROOT)}")
+                 json.dumps([{**v, "job": list(k)} for k, v in res.items()], indent=1) + "\n")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
+                            text=True).stdout.strip() or "(no commit)"
+    d = {k[1:]: v for k, v in res.items() if k[0] == "dcd"}
+    j = {k[1:]: v for k, v in res.items() if k[0] == "jitter"}
+    text = dcd.render(d) + "\n" + jitter.render(j, "jlc matching", commit)
+    print(f"wrote {write_atomic(jitter.PLOT, jitter.plot(j)).relative_to(paths.ROOT)}")
+    print(f"wrote {write_atomic(dcd.REPORT, text).relative_to(paths.ROOT)}")
     print(f"matching: {time.monotonic() - t0:.0f} s on {n} process(es)")
     return 0
 
@@ -449,8 +472,8 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
-    p = sub.add_parser("matching", help="clock-buffer chains' duty-cycle distortion beside the kit's: "
-                                        "reports/matching.md")
+    p = sub.add_parser("matching", help="clock-buffer chains' duty-cycle distortion, rate and jitter beside "
+                                        "the kit's: reports/matching.md")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
     p.set_defaults(fn=cmd_matching)
     p = sub.add_parser("char", help="characterize every cell and write the Liberty views")

@@ -21,6 +21,7 @@ from dataclasses import dataclass
 from . import JlcError, paths
 
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+MATCHING = "tests/test_16_matching.py"        # the clock-buffer chains' benches
 FAULTS = "tests/test_20_faults.py"          # where the planted faults and damaged copies go
 
 
@@ -54,13 +55,20 @@ def row_cell(name: str, what: str, function: bool = True, kit_lvs: bool = True) 
 DELIVERABLES = {d.key: d for d in (
     # ---- analyses
     Deliverable("jitter_ripple", "analysis", "clock-buffer chains: period jitter from supply ripple, ours and "
-                "the kit's buf_N, typ and slow", ("reports/matching.md#Period jitter from supply ripple",),
+                "the kit's buf_N, typ and slow", ("reports/matching.md#Period jitter from supply ripple",
+                                                  f"{MATCHING}::test_ripple_jitter_is_as_reported",
+                                                  f"{MATCHING}::test_quiet_supply_shows_no_ripple_jitter"),
                 "jlc matching"),
     Deliverable("jitter_noise", "analysis", "clock-buffer chains: period jitter from transient device noise, "
                 "ours and the kit's buf_N, typ and slow",
-                ("reports/matching.md#Period jitter from transient device noise",), "jlc matching"),
+                ("reports/matching.md#Period jitter from transient device noise",
+                 f"{MATCHING}::test_noise_repeats_with_its_seed_and_scales_with_its_amplitude",
+                 f"{MATCHING}::test_noise_source_gives_its_stated_density",
+                 f"{MATCHING}::test_noise_density_is_thermal_noise_of_the_gm"), "jlc matching"),
     Deliverable("jitter_per_delay", "analysis", "clock-buffer chains: period jitter per ns of insertion delay, "
-                "ours and the kit's", ("reports/matching.md#Jitter per ns of insertion delay",), "jlc matching"),
+                "ours and the kit's", ("reports/matching.md#Jitter per ns of insertion delay",
+                                       f"{MATCHING}::test_one_jitter_row_past_its_limit_is_the_one_listed"),
+                "jlc matching"),
     Deliverable("critical_charge", "analysis", "critical charge of every storage and output node by bisection "
                 "(double-exponential pulses), per cell, typ and slow, the kit's nearest cell beside",
                 ("reports/hardening.md#Critical charge",), "make (reports/hardening.md)"),

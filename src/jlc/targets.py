@@ -64,6 +64,20 @@ TARGETS = {t.key: t for t in (
            {"*": 3.0}, "x", "jlc matching", "reports/matching.md"),
     Target("chain_rate", "clock-buffer chain highest passing rate: ours / the kit's buf_N chain", ">=",
            {"*": 1.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("chain_dcd_at_rate", "clock-buffer chain (8 stages, extracted) at its own highest passing rate: "
+           "duty-cycle distortion, magnitude / that period", "<=", {TYP: 0.005, SLOW: 0.005}, "%", "jlc matching",
+           "reports/matching.md"),
+    Target("chain_dcd_vs_kit_at_rate", "clock-buffer chain DCD magnitude, each chain at its own highest passing "
+           "rate: the kit's buf_N chain / ours", ">=", {"*": 3.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("jitter_ripple", "clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a "
+           "10 mV supply ripple, ours / the kit's buf_N chain", "<=", {TYP: 1.0, SLOW: 1.0}, "x", "jlc matching",
+           "reports/matching.md"),
+    Target("jitter_noise", "clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from "
+           "transient device noise, mean over the seeds, ours / the kit's buf_N chain", "<=",
+           {TYP: 1.0, SLOW: 1.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("jitter_per_delay", "clock-buffer chain rms period jitter per ns of insertion delay (ripple, "
+           "noise), ours / the kit's buf_N chain", "<=", {TYP: 0.8, SLOW: 0.8}, "x", "jlc matching",
+           "reports/matching.md"),
     Target("clkbuf_skew_liberty", "clock-buffer rise/fall skew in the committed Liberty (what STA reads), "
            "slew index 0..3 x load index 0..3", "<=", {"*": 0.02}, "%", "jlc char",
            "views/lib/jlc_sg13g2_<corner>.lib"),
@@ -332,22 +346,61 @@ def cml_figures(text: str) -> list[Figure]:
     return out
 
 
+def kit_over_ours(kit: float, ours: float) -> float:
+    return abs(kit) / abs(ours) if ours else float("inf")
+
+
 def matching_row(r: dict) -> list[Figure]:
     """One row of reports/matching.md (a clock-buffer chain at one load and corner): our
-    |DCD| (fraction of the period), the kit's |DCD| over ours (its kit/ours column) and our
-    highest passing rate over the kit's; the item is the cell and the load."""
+    |DCD| (fraction of the period), the kit's |DCD| over ours (its kit/ours column), our
+    highest passing rate over the kit's, and the same two DCD figures with each chain at its
+    own highest rate; the item is the cell and the load."""
     item, corner = f"{r['cell']} {r['load']}", r["corner"]
     ours = abs(number(r["our DCD (%)"])) / 100
     vs_kit = float("inf") if r["kit/ours"].startswith("inf") else number(r["kit/ours"])
     rate = number(r["our highest rate (GHz)"]) / number(r["kit highest rate (GHz)"])
+    at_o, at_k = number(r["our DCD at it (%)"]) / 100, number(r["kit DCD at it (%)"]) / 100
     return [Figure("chain_dcd", item, corner, ours), Figure("chain_dcd_vs_kit", item, corner, vs_kit),
-            Figure("chain_rate", item, corner, rate)]
+            Figure("chain_rate", item, corner, rate), Figure("chain_dcd_at_rate", item, corner, abs(at_o)),
+            Figure("chain_dcd_vs_kit_at_rate", item, corner, kit_over_ours(at_k, at_o))]
+
+
+def _x(cell: str) -> float:
+    """A ratio cell ("0.850x", "infx")."""
+    return float("inf") if cell.startswith("inf") else number(cell)
+
+
+def jitter_ripple_row(r: dict) -> list[Figure]:
+    return [Figure("jitter_ripple", f"{r['cell']} ripple {r['ripple']}", r["corner"], _x(r["ours/kit"]))]
+
+
+def jitter_noise_row(r: dict) -> list[Figure]:
+    return [Figure("jitter_noise", f"{r['cell']} noise", r["corner"], _x(r["ours/kit"]))]
+
+
+def jitter_delay_row(r: dict) -> list[Figure]:
+    return [Figure("jitter_per_delay", f"{r['cell']} {r['jitter']} per ns", r["corner"], _x(r["ours/kit"]))]
+
+
+def dcd_figures(text: str) -> list[Figure]:
+    """The chains' DCD table of reports/matching.md."""
+    rows = table_with(text, "cell", "corner", "load", "our DCD (%)", "kit/ours", "our highest rate (GHz)",
+                      "kit highest rate (GHz)", "our DCD at it (%)", "kit DCD at it (%)")
+    return [f for r in rows for f in matching_row(r)]
+
+
+def jitter_figures(text: str) -> list[Figure]:
+    """The chains' jitter tables of reports/matching.md: ripple, noise, per ns of delay."""
+    from .char import jitter
+    out = []
+    for head, reader in ((jitter.RIPPLE_HEAD, jitter_ripple_row), (jitter.NOISE_HEAD, jitter_noise_row),
+                         (jitter.DELAY_HEAD, jitter_delay_row)):
+        out += [f for r in table_with(text, *head) for f in reader(r)]
+    return out
 
 
 def matching_figures(text: str) -> list[Figure]:
-    rows = table_with(text, "cell", "corner", "load", "our DCD (%)", "kit/ours", "our highest rate (GHz)",
-                      "kit highest rate (GHz)")
-    return [f for r in rows for f in matching_row(r)]
+    return dcd_figures(text) + jitter_figures(text)
 
 
 def bench_figures(text: str) -> list[Figure]:

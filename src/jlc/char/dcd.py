@@ -147,11 +147,13 @@ def tries(freq: float) -> list[int]:
 
 
 def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: float, cycles: int,
-         merge: bool = True) -> str:
+         merge: bool = True, swap: dict | None = None) -> str:
     """The chain's deck: `cycles` settling cycles, then MEASURED; written from 0 (every
     settling up to `cycles` is a window of it: see window).  Ours are written flat, each
     copy's parallel fingers merged (char/flatnet.py; `merge` False: every finger as Magic
-    extracted it); the kit's buffers are instances of its subcircuit."""
+    extracted it); the kit's buffers are instances of its subcircuit.  `swap`: {stage (1 ..
+    STAGES + 1): Chain} puts another buffer at that stage (a test's mismatched stage); the
+    wires stay the chain's."""
     period = 1 / freq
     flat = chain.netlist != KIT_SPICE
     head, vdd = header(None if flat else chain.netlist, corner)
@@ -162,11 +164,11 @@ def deck(chain: Chain, load: str, corner: str, freq: float, data: Path, step: fl
              f"XSH n0 clk VDD VSS {SHAPER}"]
     for k in range(STAGES + 1):          # the last copy is the STAGES-th stage's load
         nets = {"A": f"n{k}", "X": f"n{k + 1}"}
-        if flat:
-            lines += flatnet.instance(chain.netlist, {p: nets.get(p, p) for p in chain.order}, f"B{k + 1}",
-                                      merge=merge)
+        c = (swap or {}).get(k + 1, chain)
+        if c.netlist != KIT_SPICE:
+            lines += flatnet.instance(c.netlist, {p: nets.get(p, p) for p in c.order}, f"B{k + 1}", merge=merge)
         else:
-            lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in chain.order)} {chain.name}")
+            lines.append(f"XB{k + 1} {' '.join(nets.get(p, p) for p in c.order)} {c.name}")
         if wire(chain, load):
             lines.append(f"CW{k + 1} n{k + 1} 0 {wire(chain, load):.4e}")
     lines += [".control", "set noaskquit", "set wr_singlescale",
@@ -234,11 +236,13 @@ class Wave:
     rows: list               # (t, v(chain input), v(last output))
 
 
-def wave(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Wave:
-    """One transient run of the chain, `cycles` settling cycles long, then MEASURED."""
+def wave(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int,
+         swap: dict | None = None) -> Wave:
+    """One transient run of the chain, `cycles` settling cycles long, then MEASURED (`swap`:
+    as in deck)."""
     tag = f"{corner}_{load}_{freq / 1e6:.0f}MHz_w{cycles}" + ("" if step == STEP else f"_{step * 1e15:.0f}fs")
     data = work / f"{tag}.txt"
-    ngspice.simulate_text(chain.name, deck(chain, load, corner, freq, data, step, cycles), work, tag)
+    ngspice.simulate_text(chain.name, deck(chain, load, corner, freq, data, step, cycles, swap=swap), work, tag)
     rows = _read(data)
     if not rows:
         raise JlcError(chain.name, f"no waveform in {data}")
@@ -273,9 +277,10 @@ def window(w: Wave, cycles: int) -> Run:
     return Run(w.freq, duty_in, duty_out, ok, n, cycles, any(t < t0 for t, _ in xs), len(xs))
 
 
-def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int) -> Run:
+def run_once(chain: Chain, load: str, corner: str, freq: float, work: Path, step: float, cycles: int,
+             swap: dict | None = None) -> Run:
     """One transient run of the chain after `cycles` settling cycles; its duty cycles and swing."""
-    return window(wave(chain, load, corner, freq, work, step, cycles), cycles)
+    return window(wave(chain, load, corner, freq, work, step, cycles, swap), cycles)
 
 
 def stuck(w: Wave, before: int, cycles: int) -> bool:
@@ -345,7 +350,13 @@ def first_try(freq: float, runs: dict) -> int:
 
 
 def highest_rate(chain: Chain, load: str, corner: str, work: Path, runs: dict | None = None) -> float:
-    """The highest passing frequency (Hz): from F_NOM doubled up to a failing one (or halved
+    """The highest passing frequency (Hz): see rate_run."""
+    return rate_run(chain, load, corner, work, runs).freq
+
+
+def rate_run(chain: Chain, load: str, corner: str, work: Path, runs: dict | None = None) -> Run:
+    """The run at the highest passing frequency (its .freq; its .dcd is the DCD there): from
+    F_NOM doubled up to a failing one (or halved
     down to a passing one, if F_NOM fails), then the bracket bisected.  `runs`: {Hz: Run}
     already made at STEP (the DCD's run at F_NOM); every rate is run once.  A rate gives up
     on a chain stuck at one level (simulate's give_up) only where the chain's output crossed
@@ -381,7 +392,7 @@ def highest_rate(chain: Chain, load: str, corner: str, work: Path, runs: dict | 
     for _ in range(BISECTIONS):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if ok(mid) else (lo, mid)
-    return lo
+    return runs[lo]
 
 
 def work_dir(chain: Chain, load: str, corner: str) -> Path:
@@ -408,12 +419,14 @@ def converged(chain: Chain, load: str, corner: str, work: Path) -> tuple[dict, R
 
 def measure(name: str, side: str, load: str, corner: str, rate: bool = True) -> dict:
     """One chain of our buffer `name` (side "ours") or its kit counterpart (side "kit"):
-    {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz}."""
+    {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz, "dcd_at_rate": the
+    DCD at that rate (fraction of its period, the mean of its measured cycles)}."""
     chain = ours(name) if side == "ours" else kit(name)
     work = work_dir(chain, load, corner)
     out, at_step = converged(chain, load, corner, work)
     if rate:
-        out["rate"] = highest_rate(chain, load, corner, work / "rate", {F_NOM: at_step})
+        top = rate_run(chain, load, corner, work / "rate", {F_NOM: at_step})
+        out["rate"], out["dcd_at_rate"] = top.freq, top.dcd
     return out
 
 
@@ -452,11 +465,13 @@ def ratio(kit_dcd: float, our_dcd: float) -> float:
 
 
 HEAD = ("cell", "kit cell", "corner", "load", "our DCD (%)", "kit DCD (%)", "kit/ours", "step ours / kit (ps)",
-        "settling ours / kit (cycles)", "our highest rate (GHz)", "kit highest rate (GHz)", "targets")
+        "settling ours / kit (cycles)", "our highest rate (GHz)", "kit highest rate (GHz)", "our DCD at it (%)",
+        "kit DCD at it (%)", "targets")
 
 
 MISSED = {"chain_dcd": "DCD above target", "chain_dcd_vs_kit": "kit/ours below target",
-          "chain_rate": "rate below the kit's"}
+          "chain_rate": "rate below the kit's", "chain_dcd_at_rate": "DCD at the highest rate above target",
+          "chain_dcd_vs_kit_at_rate": "kit/ours at the highest rates below target"}
 
 
 def row(name: str, load: str, corner: str, o: dict, k: dict) -> str:
@@ -466,7 +481,8 @@ def row(name: str, load: str, corner: str, o: dict, k: dict) -> str:
     r = dict(zip(HEAD, (c.full_name, c.kit_cell, corner, load_label(name, load), f"{o['dcd'] * 100:+.3f}",
                         f"{k['dcd'] * 100:+.3f}", f"{ratio(k['dcd'], o['dcd']):.2f}x",
                         f"{o['step'] * 1e12:g} / {k['step'] * 1e12:g}", f"{o['cycles']} / {k['cycles']}",
-                        f"{o['rate'] / 1e9:.4f}", f"{k['rate'] / 1e9:.4f}")))
+                        f"{o['rate'] / 1e9:.4f}", f"{k['rate'] / 1e9:.4f}", f"{o['dcd_at_rate'] * 100:+.3f}",
+                        f"{k['dcd_at_rate'] * 100:+.3f}")))
     miss = [MISSED[f.key] for f in targets.matching_row(r) if not f.met]
     r["targets"] = "met" if not miss else "**missed**: " + "; ".join(miss)
     return "| " + " | ".join(r[h] for h in HEAD) + " |"
@@ -520,7 +536,10 @@ def render(res: dict) -> str:
         f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= "
         f"{targets.limit('chain_dcd', spec.used('matching')[0]) * 100:g} % of the period; kit |DCD| / our "
         f"|DCD| >= {targets.limit('chain_dcd_vs_kit'):g}x; our highest rate / the kit's >= "
-        f"{targets.limit('chain_rate'):g}x.",
+        f"{targets.limit('chain_rate'):g}x; and at each chain's own highest rate (the DCD of the run the rate "
+        f"was found at, over its measured cycles) |DCD| <= "
+        f"{targets.limit('chain_dcd_at_rate', spec.used('matching')[0]) * 100:g} % of that period, the kit's |DCD| "
+        f"there / ours there >= {targets.limit('chain_dcd_vs_kit_at_rate'):g}x.",
         "",
         "| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
     lines += [row(name, load, corner, res[(name, "ours", load, corner)], res[(name, "kit", load, corner)])

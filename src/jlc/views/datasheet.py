@@ -203,8 +203,9 @@ def tree_range(cell) -> list[str]:
         where = ", ".join(f"{loads[a] * 1e3:g} fF ({fo(a)})" if a == b else
                           f"{loads[a] * 1e3:g}..{loads[b] * 1e3:g} fF ({fo(a)}..{fo(b)})" for a, b in runs)
         out.append(f"| {s} | " + " | ".join(f"{v:.1%}" for v in worst[i]) + f" | {where or 'nowhere'} |")
-    return out + ["", "Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): "
-                  "reports/matching.md.", ""]
+    return out + ["", "Chains of this buffer, ours beside the kit's (duty-cycle distortion at 1 GHz and at the "
+                  "highest passing rate, period jitter from supply ripple and from device noise, jitter per ns "
+                  "of insertion delay): reports/matching.md.", ""]
 
 
 def input_energy(entries: list[dict]) -> list[str]:

@@ -136,4 +136,4 @@ Worst |tpLH - tpHL| / mean over typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C 
 | 1.263 | 10.0% | 8.0% | 7.1% | 5.9% | 4.5% | 3.1% | 2.8% | nowhere |
 | 2.5074 | 18.4% | 14.2% | 13.0% | 11.3% | 9.2% | 7.0% | 4.9% | nowhere |
 
-Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): reports/matching.md.
+Chains of this buffer, ours beside the kit's (duty-cycle distortion at 1 GHz and at the highest passing rate, period jitter from supply ripple and from device noise, jitter per ns of insertion delay): reports/matching.md.

@@ -88,4 +88,4 @@ Worst |tpLH - tpHL| / mean over typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C 
 | 1.263 | 9.4% | 7.8% | 6.9% | 5.6% | 4.1% | 2.6% | 2.4% | nowhere |
 | 2.5074 | 17.3% | 13.8% | 12.7% | 11.1% | 8.9% | 6.6% | 4.3% | nowhere |
 
-Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): reports/matching.md.
+Chains of this buffer, ours beside the kit's (duty-cycle distortion at 1 GHz and at the highest passing rate, period jitter from supply ripple and from device noise, jitter per ns of insertion delay): reports/matching.md.

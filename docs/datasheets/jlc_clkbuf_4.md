@@ -94,4 +94,4 @@ Worst |tpLH - tpHL| / mean over typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C 
 | 1.263 | 9.8% | 7.9% | 7.0% | 5.8% | 4.4% | 3.1% | 2.8% | nowhere |
 | 2.5074 | 18.0% | 14.1% | 12.9% | 11.2% | 9.1% | 7.0% | 4.9% | nowhere |
 
-Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): reports/matching.md.
+Chains of this buffer, ours beside the kit's (duty-cycle distortion at 1 GHz and at the highest passing rate, period jitter from supply ripple and from device noise, jitter per ns of insertion delay): reports/matching.md.

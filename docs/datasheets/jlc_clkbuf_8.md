@@ -106,4 +106,4 @@ Worst |tpLH - tpHL| / mean over typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C 
 | 1.263 | 10.3% | 8.3% | 7.4% | 6.2% | 4.8% | 3.4% | 2.8% | nowhere |
 | 2.5074 | 18.7% | 14.7% | 13.5% | 11.8% | 9.7% | 7.5% | 5.3% | nowhere |
 
-Chains of this buffer (duty-cycle distortion at 1 GHz, ours beside the kit's): reports/matching.md.
+Chains of this buffer, ours beside the kit's (duty-cycle distortion at 1 GHz and at the highest passing rate, period jitter from supply ripple and from device noise, jitter per ns of insertion delay): reports/matching.md.
