@@ -87,9 +87,13 @@ def test_highest_rate_is_the_reported_bracket(tmp_path):
     top = dcd.simulate(chain, load, TYP, rate, tmp_path, give_up=True)
     assert top.passes
     assert not dcd.simulate(chain, load, TYP, rate + step, tmp_path, give_up=True).passes
-    # the DCD there, as committed (the search ran the same rate from a settling at least as
-    # long; the run here starts from the shortest, and settled)
-    assert abs(top.dcd - percent(row, "our DCD at it (%)")) <= TOL + 1e-12, (f"{top.dcd:+.4%}", row)
+    # the rail-to-rail rate: it swings, one grid step above it does not; the DCD there as
+    # committed (the search may have run it from a longer settling; this run settled)
+    rail, step = dcd.grid(targets.number(row["our rail-to-rail rate (GHz)"]) * 1e9)
+    top = dcd.simulate(chain, load, TYP, rail, tmp_path, give_up=True)
+    assert top.swings and rail >= rate
+    assert not dcd.simulate(chain, load, TYP, rail + step, tmp_path, give_up=True).swings
+    assert abs(top.dcd - percent(row, "our DCD there (%)")) <= TOL + 1e-12, (f"{top.dcd:+.4%}", row)
 
 
 def test_rate_below_1ghz_is_the_reported_bracket(tmp_path):
@@ -185,8 +189,9 @@ def test_target_just_past_its_limit_fails(key, inside, outside, corner):
 def test_report_row_is_read_back_with_its_verdict(ours, kit, missed):
     """A row as `jlc matching` writes it, read as `jlc unmet` reads it: each figure just past
     its limit is listed, just inside it is not, and the row says so (at each chain's own
-    highest rate: ours 0.1 %, the kit's 5 %, unless the case says)."""
-    ours, kit = {"dcd_at_rate": 0.001} | ours, {"dcd_at_rate": 0.05} | kit
+    highest rail-to-rail rate: ours 0.1 %, the kit's 5 %, unless the case says)."""
+    ours = {"dcd_at_rate": 0.001, "rail_rate": ours["rate"]} | ours
+    kit = {"dcd_at_rate": 0.05, "rail_rate": kit["rate"]} | kit
     run = {"step": dcd.STEP, "cycles": dcd.WARM}
     line = dcd.row(CLKBUFS[0], "nominal", TYP, ours | run, kit | run)
     rows = targets.dcd_figures("\n".join(["| " + " | ".join(dcd.HEAD) + " |",
@@ -562,3 +567,22 @@ def test_report_without_its_jitter_tables_cannot_be_read():
     cut = text[:text.index("## Period jitter")]
     with pytest.raises(JlcError, match="no table"):
         targets.matching_figures(cut)
+
+
+@pytest.mark.parametrize("head,column", [(jitter.RIPPLE_HEAD, "ours/kit"), (jitter.NOISE_HEAD, "ours/kit"),
+                                         (jitter.DELAY_HEAD, "ours/kit"), (dcd.HEAD, "our DCD there (%)")])
+def test_garbled_figure_in_the_report_names_its_line(head, column, tmp_path):
+    """One figure of one row garbled (a letter O for a zero): reading the report is an error
+    naming the file and that line, never a figure."""
+    text = targets.MATCHING.read_text()
+    row = targets.table_with(text, *head)[-1]
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("| ") and all(v in l for v in row.values()))
+    cells_ = targets.md_cells(lines[k])
+    j = list(row).index(column)
+    cells_[j] = re.sub(r"\d", "O", cells_[j], count=1) if not cells_[j][0].isdigit() else "O" + cells_[j][1:]
+    lines[k] = "| " + " | ".join(cells_) + " |"
+    bad = tmp_path / "matching.md"
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(JlcError, match=f"line {k + 1}:"):
+        targets.read_figures(targets.matching_figures, bad)

@@ -156,7 +156,8 @@ def _matching_line(r: dict) -> str:
     head = f"jlc_{name} {side} {' '.join(map(str, rest))}"
     if kind == "dcd":
         return (f"{head}: DCD {r['dcd']:+.3%} at {r['step'] * 1e12:g} ps ({r['dcd_half_step']:+.3%} at half "
-                f"of it), highest rate {r['rate'] / 1e9:.4f} GHz (DCD {r['dcd_at_rate']:+.3%} there)")
+                f"of it), highest rate {r['rate'] / 1e9:.4f} GHz, rail to rail {r['rail_rate'] / 1e9:.4f} GHz "
+                f"(DCD {r['dcd_at_rate']:+.3%} there)")
     return f"{head}: period jitter {r['stages'][-1][0] * 1e12:.3f} ps rms at the last stage"
 
 

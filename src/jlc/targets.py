@@ -64,11 +64,12 @@ TARGETS = {t.key: t for t in (
            {"*": 3.0}, "x", "jlc matching", "reports/matching.md"),
     Target("chain_rate", "clock-buffer chain highest passing rate: ours / the kit's buf_N chain", ">=",
            {"*": 1.0}, "x", "jlc matching", "reports/matching.md"),
-    Target("chain_dcd_at_rate", "clock-buffer chain (8 stages, extracted) at its own highest passing rate: "
+    Target("chain_dcd_at_rate", "clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: "
            "duty-cycle distortion, magnitude / that period", "<=", {TYP: 0.005, SLOW: 0.005}, "%", "jlc matching",
            "reports/matching.md"),
-    Target("chain_dcd_vs_kit_at_rate", "clock-buffer chain DCD magnitude, each chain at its own highest passing "
-           "rate: the kit's buf_N chain / ours", ">=", {"*": 3.0}, "x", "jlc matching", "reports/matching.md"),
+    Target("chain_dcd_vs_kit_at_rate", "clock-buffer chain DCD magnitude, each chain at its own highest "
+           "rail-to-rail rate: the kit's buf_N chain / ours", ">=", {"*": 3.0}, "x", "jlc matching",
+           "reports/matching.md"),
     Target("jitter_ripple", "clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a "
            "10 mV supply ripple, ours / the kit's buf_N chain", "<=", {TYP: 1.0, SLOW: 1.0}, "x", "jlc matching",
            "reports/matching.md"),
@@ -354,12 +355,12 @@ def matching_row(r: dict) -> list[Figure]:
     """One row of reports/matching.md (a clock-buffer chain at one load and corner): our
     |DCD| (fraction of the period), the kit's |DCD| over ours (its kit/ours column), our
     highest passing rate over the kit's, and the same two DCD figures with each chain at its
-    own highest rate; the item is the cell and the load."""
+    own highest rail-to-rail rate; the item is the cell and the load."""
     item, corner = f"{r['cell']} {r['load']}", r["corner"]
     ours = abs(number(r["our DCD (%)"])) / 100
     vs_kit = float("inf") if r["kit/ours"].startswith("inf") else number(r["kit/ours"])
     rate = number(r["our highest rate (GHz)"]) / number(r["kit highest rate (GHz)"])
-    at_o, at_k = number(r["our DCD at it (%)"]) / 100, number(r["kit DCD at it (%)"]) / 100
+    at_o, at_k = number(r["our DCD there (%)"]) / 100, number(r["kit DCD there (%)"]) / 100
     return [Figure("chain_dcd", item, corner, ours), Figure("chain_dcd_vs_kit", item, corner, vs_kit),
             Figure("chain_rate", item, corner, rate), Figure("chain_dcd_at_rate", item, corner, abs(at_o)),
             Figure("chain_dcd_vs_kit_at_rate", item, corner, kit_over_ours(at_k, at_o))]
@@ -385,7 +386,7 @@ def jitter_delay_row(r: dict) -> list[Figure]:
 def dcd_figures(text: str) -> list[Figure]:
     """The chains' DCD table of reports/matching.md."""
     rows = table_with(text, "cell", "corner", "load", "our DCD (%)", "kit/ours", "our highest rate (GHz)",
-                      "kit highest rate (GHz)", "our DCD at it (%)", "kit DCD at it (%)")
+                      "kit highest rate (GHz)", "our DCD there (%)", "kit DCD there (%)")
     return [f for r in rows for f in matching_row(r)]
 
 

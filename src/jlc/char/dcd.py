@@ -106,9 +106,14 @@ class Run:
         return self.crossings == 0 and self.dcds[0] == self.dcds[-1]
 
     @property
+    def swings(self) -> bool:
+        """Settled, and the last output crossed 50 % twice a cycle and reached its rail band in
+        every half cycle: rail to rail, whatever its duty cycle."""
+        return self.settled and self.swing_ok and self.half_cycles == 2 * MEASURED
+
+    @property
     def passes(self) -> bool:
-        return (self.settled and self.swing_ok and self.half_cycles == 2 * MEASURED
-                and all(abs(d) < RATE_DCD for d in self.dcds))
+        return self.swings and all(abs(d) < RATE_DCD for d in self.dcds)
 
 
 def buffers() -> list[str]:
@@ -354,14 +359,17 @@ def highest_rate(chain: Chain, load: str, corner: str, work: Path, runs: dict | 
     return rate_run(chain, load, corner, work, runs).freq
 
 
-def rate_run(chain: Chain, load: str, corner: str, work: Path, runs: dict | None = None) -> Run:
-    """The run at the highest passing frequency (its .freq; its .dcd is the DCD there): from
-    F_NOM doubled up to a failing one (or halved
-    down to a passing one, if F_NOM fails), then the bracket bisected.  `runs`: {Hz: Run}
-    already made at STEP (the DCD's run at F_NOM); every rate is run once.  A rate gives up
+def rate_run(chain: Chain, load: str, corner: str, work: Path, runs: dict | None = None,
+             test: str = "passes") -> Run:
+    """The run at the highest frequency whose run meets `test` (Run.passes: rail to rail with
+    |DCD| below RATE_DCD; Run.swings: rail to rail alone), its .freq the rate, its .dcd the
+    DCD there: from F_NOM doubled up to a failing one (or halved down to a passing one, if
+    F_NOM fails), then the bracket bisected.  `runs`: {Hz: Run} already made at STEP (the
+    DCD's run at F_NOM), and every run made here is added to it, so that a second search
+    over the same chain runs no rate twice.  A rate gives up
     on a chain stuck at one level (simulate's give_up) only where the chain's output crossed
     within 2 WARM cycles at F_NOM (its latency below the span a stuck try covers)."""
-    runs = dict(runs or {})
+    runs = {} if runs is None else runs
     if F_NOM not in runs:
         runs[F_NOM] = simulate(chain, load, corner, F_NOM, work, STEP)
     nom = runs[F_NOM]
@@ -370,7 +378,7 @@ def rate_run(chain: Chain, load: str, corner: str, work: Path, runs: dict | None
     def ok(f: float) -> bool:
         if f not in runs:
             runs[f] = simulate(chain, load, corner, f, work, STEP, first_try(f, runs), give_up)
-        return runs[f].passes
+        return getattr(runs[f], test)
 
     lo = hi = None
     f = F_NOM
@@ -419,14 +427,17 @@ def converged(chain: Chain, load: str, corner: str, work: Path) -> tuple[dict, R
 
 def measure(name: str, side: str, load: str, corner: str, rate: bool = True) -> dict:
     """One chain of our buffer `name` (side "ours") or its kit counterpart (side "kit"):
-    {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz, "dcd_at_rate": the
-    DCD at that rate (fraction of its period, the mean of its measured cycles)}."""
+    {"dcd", "step", "cycles", "dcd_half_step" (see converged), "rate": Hz (rail to rail with
+    |DCD| below RATE_DCD), "rail_rate": Hz (rail to rail alone), "dcd_at_rate": the DCD at
+    rail_rate (fraction of its period, the mean of its measured cycles)}."""
     chain = ours(name) if side == "ours" else kit(name)
     work = work_dir(chain, load, corner)
     out, at_step = converged(chain, load, corner, work)
     if rate:
-        top = rate_run(chain, load, corner, work / "rate", {F_NOM: at_step})
-        out["rate"], out["dcd_at_rate"] = top.freq, top.dcd
+        runs = {F_NOM: at_step}
+        out["rate"] = rate_run(chain, load, corner, work / "rate", runs).freq
+        rail = rate_run(chain, load, corner, work / "rate", runs, "swings")
+        out["rail_rate"], out["dcd_at_rate"] = rail.freq, rail.dcd
     return out
 
 
@@ -465,13 +476,14 @@ def ratio(kit_dcd: float, our_dcd: float) -> float:
 
 
 HEAD = ("cell", "kit cell", "corner", "load", "our DCD (%)", "kit DCD (%)", "kit/ours", "step ours / kit (ps)",
-        "settling ours / kit (cycles)", "our highest rate (GHz)", "kit highest rate (GHz)", "our DCD at it (%)",
-        "kit DCD at it (%)", "targets")
+        "settling ours / kit (cycles)", "our highest rate (GHz)", "kit highest rate (GHz)",
+        "our rail-to-rail rate (GHz)", "kit rail-to-rail rate (GHz)", "our DCD there (%)", "kit DCD there (%)",
+        "targets")
 
 
 MISSED = {"chain_dcd": "DCD above target", "chain_dcd_vs_kit": "kit/ours below target",
-          "chain_rate": "rate below the kit's", "chain_dcd_at_rate": "DCD at the highest rate above target",
-          "chain_dcd_vs_kit_at_rate": "kit/ours at the highest rates below target"}
+          "chain_rate": "rate below the kit's", "chain_dcd_at_rate": "DCD at the rail-to-rail rate above target",
+          "chain_dcd_vs_kit_at_rate": "kit/ours at the rail-to-rail rates below target"}
 
 
 def row(name: str, load: str, corner: str, o: dict, k: dict) -> str:
@@ -481,7 +493,8 @@ def row(name: str, load: str, corner: str, o: dict, k: dict) -> str:
     r = dict(zip(HEAD, (c.full_name, c.kit_cell, corner, load_label(name, load), f"{o['dcd'] * 100:+.3f}",
                         f"{k['dcd'] * 100:+.3f}", f"{ratio(k['dcd'], o['dcd']):.2f}x",
                         f"{o['step'] * 1e12:g} / {k['step'] * 1e12:g}", f"{o['cycles']} / {k['cycles']}",
-                        f"{o['rate'] / 1e9:.4f}", f"{k['rate'] / 1e9:.4f}", f"{o['dcd_at_rate'] * 100:+.3f}",
+                        f"{o['rate'] / 1e9:.4f}", f"{k['rate'] / 1e9:.4f}", f"{o['rail_rate'] / 1e9:.4f}",
+                        f"{k['rail_rate'] / 1e9:.4f}", f"{o['dcd_at_rate'] * 100:+.3f}",
                         f"{k['dcd_at_rate'] * 100:+.3f}")))
     miss = [MISSED[f.key] for f in targets.matching_row(r) if not f.met]
     r["targets"] = "met" if not miss else "**missed**: " + "; ".join(miss)
@@ -533,11 +546,15 @@ def render(res: dict) -> str:
         f"past {2 * WARM / F_NOM * 1e9:g} ns; for a chain whose output crossed by then at {F_NOM / 1e9:g} GHz), the "
         f"chain has lost the clock at that rate: it fails there, the longer settlings unrun.",
         "",
+        "Highest rail-to-rail rate: the same search with the swing alone (settled, two 50 % crossings a cycle, "
+        f"every half cycle within {SWING * 100:g} % of its rail), whatever the duty cycle; the runs of the first "
+        "search serve it (no rate is run twice). The DCD there: the mean of that rate's measured cycles, each "
+        "over one whole period of that rate.",
+        "",
         f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= "
         f"{targets.limit('chain_dcd', spec.used('matching')[0]) * 100:g} % of the period; kit |DCD| / our "
         f"|DCD| >= {targets.limit('chain_dcd_vs_kit'):g}x; our highest rate / the kit's >= "
-        f"{targets.limit('chain_rate'):g}x; and at each chain's own highest rate (the DCD of the run the rate "
-        f"was found at, over its measured cycles) |DCD| <= "
+        f"{targets.limit('chain_rate'):g}x; and at each chain's own highest rail-to-rail rate |DCD| <= "
         f"{targets.limit('chain_dcd_at_rate', spec.used('matching')[0]) * 100:g} % of that period, the kit's |DCD| "
         f"there / ours there >= {targets.limit('chain_dcd_vs_kit_at_rate'):g}x.",
         "",

@@ -188,7 +188,9 @@ class Disturb:
 
 
 def t_end() -> float:
-    return (SETTLE + MEASURED + 1) / F_CLK
+    """Two periods past the measured ones: the last measured crossing may come up to a period
+    after the window opens, and a jittered one later still."""
+    return (SETTLE + MEASURED + 2) / F_CLK
 
 
 def deck(chain: dcd.Chain, corner: str, data: Path, dist: Disturb = Disturb(), stages: int = STAGES,
