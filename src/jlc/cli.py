@@ -152,8 +152,12 @@ def _matching(job: tuple) -> dict:
 
 
 def _matching_line(r: dict) -> str:
+    from .char import jitter
     kind, name, side, *rest = r["job"]
-    head = f"jlc_{name} {side} {' '.join(map(str, rest))}"
+    if kind == "jitter":        # corner, run kind, what: the ripple's Hz, the noise's seed
+        corner, run, what = rest
+        rest = [corner, {"ripple": f"ripple {jitter.hz_label(what)}", "noise": f"noise seed {what}"}.get(run, run)]
+    head = f"jlc_{name} ({side}) {' '.join(map(str, rest))}"
     if kind == "dcd":
         return (f"{head}: DCD {r['dcd']:+.3%} at {r['step'] * 1e12:g} ps ({r['dcd_half_step']:+.3%} at half "
                 f"of it), highest rate {r['rate'] / 1e9:.4f} GHz, rail to rail {r['rail_rate'] / 1e9:.4f} GHz "

@@ -477,16 +477,20 @@ def render(res: dict, command: str, commit: str) -> str:
         f"and no noise source shows {floor * PS:.4f} ps rms at most (every chain, both corners): the bench's "
         f"own floor.", "",
         f"Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`), at "
-        f"{' and '.join(spec.used('matching'))}: our rms period jitter from ripple and from noise at most "
-        f"{targets.limit('jitter_ripple', TYP):g}x and {targets.limit('jitter_noise', TYP):g}x the kit chain's of "
-        f"the same drive; per ns of insertion delay at most {targets.limit('jitter_per_delay', TYP):g}x the "
-        f"kit's (20 % better).", "",
+        f"{' and '.join(spec.used('matching'))}: our rms period jitter from ripple at most "
+        f"{targets.limit('jitter_ripple', TYP):g}x, from noise at most {targets.limit('jitter_noise', TYP):g}x "
+        f"the kit chain's of the same drive; per ns of insertion delay at most "
+        f"{targets.limit('jitter_per_delay', TYP):g}x the kit's.", "",
         "### Period jitter from supply ripple", "",
         f"A sine of {RIPPLE * 1e3:g} mV peak on the chain's supply at {hz_label(RIPPLE_HZ[0])} ({MEASURED} "
         f"periods of the clock hold two of its periods) and at {hz_label(RIPPLE_HZ[1])}, near one over the "
         f"chains' insertion delays (the last table: a ripple whose period is about the time an edge takes "
         f"through the chain); neither is a multiple of the clock's {F_CLK / 1e9:g} GHz, which would shift every "
-        f"edge alike and show no period jitter.", "",
+        f"edge alike and show no period jitter. An edge's delay follows the supply averaged over the time the "
+        f"edge takes through the chain, so a ripple whose period is close to that time largely averages out, "
+        f"the more so the closer: at {hz_label(RIPPLE_HZ[1])} (a period of {1e12 / RIPPLE_HZ[1]:.0f} ps) each "
+        f"chain's figure depends on how near its own insertion delay lies, and a chain a little slower or "
+        f"faster than another can read several times less or more.", "",
         *table(RIPPLE_HEAD, ripple_rows(res)), "",
         f"![period jitter against stage, supply ripple at {hz_label(RIPPLE_HZ[0])}](matching_jitter.svg)", "",
         "### Period jitter from transient device noise", "",
