@@ -6,31 +6,147 @@ DCD = (high time at the 8th output - high time at the chain input) / period at 5
 
 Highest passing rate: a chain passes at f when, over the 2 measured cycles (settled), its 8th output crosses 50 % VDD twice per cycle, falls below 10 % of VDD in every low half cycle and rises above 90 % in every high one (each half cycle ending in them), and its |DCD| stays below 10 % of the period in each cycle. Found by doubling from 1 GHz up to a failing rate (halving down to a passing one where 1 GHz fails: a rate below 1 GHz), then 6 bisections of that bracket: the rate shown passes, one grid step (the bracket / 64) above it fails. At any rate the settling starts at 1 ns or more (whole cycles), doubled as for the DCD; every rate is run once (1 GHz: the DCD's run), its first run as many settling doublings long as the nearest lower rate needed, at the fixed step 1 ps. Where the output stays at one level from the start of one settling's window to the end of the next one's (that is past 2 ns; for a chain whose output crossed by then at 1 GHz), the chain has lost the clock at that rate: it fails there, the longer settlings unrun.
 
-Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= 0.5 % of the period; kit |DCD| / our |DCD| >= 3x; our highest rate / the kit's >= 1x.
+Highest rail-to-rail rate: the same search with the swing alone (settled, two 50 % crossings a cycle, every half cycle within 10 % of its rail), whatever the duty cycle; the runs of the first search serve it (no rate is run twice). The DCD there: the mean of that rate's measured cycles, each over one whole period of that rate.
 
-| cell | kit cell | corner | load | our DCD (%) | kit DCD (%) | kit/ours | step ours / kit (ps) | settling ours / kit (cycles) | our highest rate (GHz) | kit highest rate (GHz) | targets |
+Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`): |DCD| <= 0.5 % of the period; kit |DCD| / our |DCD| >= 3x; our highest rate / the kit's >= 1x; and at each chain's own highest rail-to-rail rate |DCD| <= 0.5 % of that period, the kit's |DCD| there / ours there >= 3x.
+
+| cell | kit cell | corner | load | our DCD (%) | kit DCD (%) | kit/ours | step ours / kit (ps) | settling ours / kit (cycles) | our highest rate (GHz) | kit highest rate (GHz) | our rail-to-rail rate (GHz) | kit rail-to-rail rate (GHz) | our DCD there (%) | kit DCD there (%) | targets |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | light (0 fF) | +0.553 | +3.400 | 6.15x | 1 / 1 | 1 / 1 | 5.9375 | 2.9062 | 6.8750 | 4.6875 | -14.813 | +31.560 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | nominal (10 fF) | +0.228 | +0.417 | 1.82x | 1 / 1 | 1 / 1 | 4.3750 | 4.7500 | 4.4375 | 4.8750 | -12.034 | +13.716 | **missed**: kit/ours below target; rate below the kit's; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | heavy (40 fF) | -1.079 | -9.480 | 8.79x | 1 / 1 | 2 / 2 | 2.1562 | 1.0469 | 2.2188 | 1.6406 | -12.815 | -21.719 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | light (0 fF) | -1.119 | +3.538 | 3.16x | 1 / 1 | 1 / 1 | 3.3125 | 2.5000 | 3.5625 | 3.3125 | -21.949 | +29.483 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | nominal (10 fF) | -0.583 | -0.071 | 0.12x | 1 / 1 | 2 / 2 | 2.5625 | 3.0312 | 2.6562 | 3.0938 | -14.192 | -12.319 | **missed**: DCD above target; kit/ours below target; rate below the kit's; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | heavy (40 fF) | +0.136 | -15.192 | 111.40x | 1 / 1 | 2 / 2 | 1.4688 | 0.7812 | 1.4844 | 1.0938 | -11.082 | -20.984 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | light (0 fF) | +0.992 | -7.346 | 7.40x | 1 / 1 | 1 / 1 | 5.6250 | 1.3594 | 6.8750 | 3.4375 | -7.641 | -36.266 | **missed**: DCD above target; DCD at the rail-to-rail rate above target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | nominal (20 fF) | +0.554 | -11.325 | 20.44x | 1 / 1 | 1 / 1 | 4.5000 | 0.8828 | 4.6250 | 2.3438 | -14.400 | -32.049 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | heavy (80 fF) | -1.041 | -24.266 | 23.31x | 1 / 1 | 2 / 2 | 2.1562 | 0.4180 | 2.2500 | 1.1406 | -13.588 | -29.913 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | light (0 fF) | +0.270 | -13.956 | 51.59x | 1 / 1 | 1 / 1 | 3.9062 | 0.7109 | 3.9688 | 2.0312 | -14.108 | -36.667 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | nominal (20 fF) | +0.642 | -19.058 | 29.71x | 1 / 1 | 2 / 2 | 2.8438 | 0.5234 | 2.8750 | 1.4531 | -11.855 | -32.836 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | heavy (80 fF) | +1.025 | -49.838 | 48.63x | 1 / 1 | 2 / 2 | 1.5156 | 0.2852 | 1.5312 | 0.7578 | -10.388 | -30.078 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | light (0 fF) | +0.924 | +4.997 | 5.40x | 1 / 1 | 1 / 1 | 5.8750 | 2.0000 | 5.9375 | 4.3750 | -14.331 | +35.185 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | nominal (40 fF) | +0.522 | +2.296 | 4.40x | 1 / 1 | 1 / 1 | 4.2500 | 3.4688 | 4.3750 | 4.1250 | -15.975 | +22.062 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | heavy (160 fF) | -1.168 | -7.291 | 6.24x | 1 / 1 | 2 / 2 | 2.1250 | 1.3125 | 2.2188 | 1.7656 | -14.740 | -20.700 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | light (0 fF) | -0.003 | +6.085 | 1799.96x | 1 / 1 | 1 / 1 | 3.5000 | 1.6406 | 3.5938 | 3.0625 | -19.122 | +33.380 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | nominal (40 fF) | +0.405 | +2.909 | 7.18x | 1 / 1 | 2 / 2 | 2.6562 | 2.4062 | 2.7188 | 2.7188 | -12.943 | +19.591 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | heavy (160 fF) | +0.643 | -10.417 | 16.19x | 1 / 1 | 2 / 2 | 1.4688 | 0.9766 | 1.5000 | 1.1719 | -12.431 | -18.898 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | light (0 fF) | +0.319 | +4.654 | 14.59x | 1 / 1 | 1 / 1 | 4.6250 | 2.1250 | 4.8125 | 4.6250 | -22.369 | +35.152 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | nominal (80 fF) | -0.116 | +1.931 | 16.62x | 1 / 1 | 1 / 1 | 3.7188 | 3.8750 | 3.8750 | 4.5000 | -17.113 | +18.866 | **missed**: rate below the kit's; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | heavy (320 fF) | -1.670 | -7.612 | 4.56x | 1 / 1 | 2 / 2 | 2.0000 | 1.2812 | 2.1250 | 1.7500 | -14.774 | -20.960 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | light (0 fF) | -0.549 | +5.646 | 10.28x | 1 / 1 | 1 / 1 | 2.9375 | 1.7656 | 3.0625 | 3.2188 | -17.987 | +31.904 | **missed**: DCD above target; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | nominal (80 fF) | -0.189 | +2.428 | 12.82x | 1 / 1 | 2 / 2 | 2.4375 | 2.6875 | 2.5000 | 3.0312 | -14.478 | +17.309 | **missed**: rate below the kit's; DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | heavy (320 fF) | +0.155 | -10.874 | 70.01x | 1 / 1 | 2 / 2 | 1.4219 | 0.9609 | 1.4531 | 1.1562 | -13.069 | -18.391 | **missed**: DCD at the rail-to-rail rate above target; kit/ours at the rail-to-rail rates below target |
+
+## Period jitter
+
+Made by `jlc matching` at commit a9ca05e (source: `src/jlc/char/jitter.py`). The chain of the DCD table (8 stages, the kit's sg13g2_inv_4 shaping the clock, a 9th copy as the last stage's load), at the nominal load (5 fF x N on every stage output) and 1 GHz, 20 ps edges into the shaper. The buffers sit on their own supply; the shaper stays on a quiet one, so only the chain sees the disturbance. Every copy is written flat: ours the extracted netlist (parallel fingers merged, `src/jlc/char/flatnet.py`), the kit's buf_N its schematic's device lines, so that a noise source reaches each of its nodes. Measured at the 8th stage's output over 54 periods after 4 settling cycles (fixed largest step 1 ps): the rising crossings of 50 % of the nominal VDD, their periods (period jitter: their standard deviation, rms, and longest less shortest, peak-to-peak) and the time-interval error (TIE: each crossing from the straight line fitted through them). The same chain with a quiet supply and no noise source shows 0.0000 ps rms at most (every chain, both corners): the bench's own floor.
+
+Targets (`src/jlc/targets.py`; misses in `reports/unmet.md`), at typ_1p20V_25C and slow_1p08V_125C: our rms period jitter from ripple at most 1x, from noise at most 1x the kit chain's of the same drive; per ns of insertion delay at most 0.8x the kit's.
+
+### Period jitter from supply ripple
+
+A sine of 10 mV peak on the chain's supply at 37 MHz (54 periods of the clock hold two of its periods) and at 1.37 GHz, near one over the chains' insertion delays (the last table: a ripple whose period is about the time an edge takes through the chain); neither is a multiple of the clock's 1 GHz, which would shift every edge alike and show no period jitter. An edge's delay follows the supply averaged over the time the edge takes through the chain, so a ripple whose period is close to that time largely averages out, the more so the closer: at 1.37 GHz (a period of 730 ps) each chain's figure depends on how near its own insertion delay lies, and a chain a little slower or faster than another can read several times less or more.
+
+| cell | kit cell | corner | ripple | our period jitter rms (ps) | kit period jitter rms (ps) | ours/kit | our peak-to-peak (ps) | kit peak-to-peak (ps) | our TIE rms / peak-to-peak (ps) | kit TIE rms / peak-to-peak (ps) | targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | light (0 fF) | +0.553 | +3.400 | 6.15x | 1 / 1 | 1 / 1 | 5.9375 | 2.9062 | **missed**: DCD above target |
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | nominal (10 fF) | +0.228 | +0.417 | 1.82x | 1 / 1 | 1 / 1 | 4.3750 | 4.7500 | **missed**: kit/ours below target; rate below the kit's |
-| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | heavy (40 fF) | -1.079 | -9.480 | 8.79x | 1 / 1 | 2 / 2 | 2.1562 | 1.0469 | **missed**: DCD above target |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | light (0 fF) | -1.119 | +3.538 | 3.16x | 1 / 1 | 1 / 1 | 3.3125 | 2.5000 | **missed**: DCD above target |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | nominal (10 fF) | -0.583 | -0.071 | 0.12x | 1 / 1 | 2 / 2 | 2.5625 | 3.0312 | **missed**: DCD above target; kit/ours below target; rate below the kit's |
-| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | heavy (40 fF) | +0.136 | -15.192 | 111.40x | 1 / 1 | 2 / 2 | 1.4688 | 0.7812 | met |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | light (0 fF) | +0.992 | -7.346 | 7.40x | 1 / 1 | 1 / 1 | 5.6250 | 1.3594 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | nominal (20 fF) | +0.554 | -11.325 | 20.44x | 1 / 1 | 1 / 1 | 4.5000 | 0.8828 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | heavy (80 fF) | -1.041 | -24.266 | 23.31x | 1 / 1 | 2 / 2 | 2.1562 | 0.4180 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | light (0 fF) | +0.270 | -13.956 | 51.59x | 1 / 1 | 1 / 1 | 3.9062 | 0.7109 | met |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | nominal (20 fF) | +0.642 | -19.058 | 29.71x | 1 / 1 | 2 / 2 | 2.8438 | 0.5234 | **missed**: DCD above target |
-| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | heavy (80 fF) | +1.025 | -49.838 | 48.63x | 1 / 1 | 2 / 2 | 1.5156 | 0.2852 | **missed**: DCD above target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | light (0 fF) | +0.924 | +4.997 | 5.40x | 1 / 1 | 1 / 1 | 5.8750 | 2.0000 | **missed**: DCD above target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | nominal (40 fF) | +0.522 | +2.296 | 4.40x | 1 / 1 | 1 / 1 | 4.2500 | 3.4688 | **missed**: DCD above target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | heavy (160 fF) | -1.168 | -7.291 | 6.24x | 1 / 1 | 2 / 2 | 2.1250 | 1.3125 | **missed**: DCD above target |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | light (0 fF) | -0.003 | +6.085 | 1799.96x | 1 / 1 | 1 / 1 | 3.5000 | 1.6406 | met |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | nominal (40 fF) | +0.405 | +2.909 | 7.18x | 1 / 1 | 2 / 2 | 2.6562 | 2.4062 | met |
-| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | heavy (160 fF) | +0.643 | -10.417 | 16.19x | 1 / 1 | 2 / 2 | 1.4688 | 0.9766 | **missed**: DCD above target |
-| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | light (0 fF) | +0.319 | +4.654 | 14.59x | 1 / 1 | 1 / 1 | 4.6250 | 2.1250 | met |
-| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | nominal (80 fF) | -0.116 | +1.931 | 16.62x | 1 / 1 | 1 / 1 | 3.7188 | 3.8750 | **missed**: rate below the kit's |
-| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | heavy (320 fF) | -1.670 | -7.612 | 4.56x | 1 / 1 | 2 / 2 | 2.0000 | 1.2812 | **missed**: DCD above target |
-| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | light (0 fF) | -0.549 | +5.646 | 10.28x | 1 / 1 | 1 / 1 | 2.9375 | 1.7656 | **missed**: DCD above target |
-| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | nominal (80 fF) | -0.189 | +2.428 | 12.82x | 1 / 1 | 2 / 2 | 2.4375 | 2.6875 | **missed**: rate below the kit's |
-| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | heavy (320 fF) | +0.155 | -10.874 | 70.01x | 1 / 1 | 2 / 2 | 1.4219 | 0.9609 | met |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 37 MHz | 1.688 | 1.663 | 1.015x | 4.777 | 4.673 | 7.089 / 22.367 | 6.981 / 22.021 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 1.37 GHz | 2.276 | 2.924 | 0.779x | 6.436 | 8.244 | 1.248 / 3.515 | 1.605 / 4.508 | met |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 37 MHz | 3.324 | 3.255 | 1.021x | 9.385 | 9.198 | 14.020 / 44.193 | 13.721 / 43.266 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 1.37 GHz | 6.083 | 5.412 | 1.124x | 17.186 | 15.322 | 3.312 / 9.456 | 2.932 / 8.422 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 37 MHz | 1.610 | 1.896 | 0.849x | 4.534 | 5.352 | 6.762 / 21.336 | 7.970 / 25.149 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 1.37 GHz | 2.735 | 1.015 | 2.695x | 7.732 | 2.870 | 1.500 / 4.211 | 0.554 / 1.578 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 37 MHz | 3.156 | 3.676 | 0.859x | 8.914 | 10.411 | 13.308 / 41.957 | 15.525 / 48.888 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 1.37 GHz | 5.528 | 6.936 | 0.797x | 15.634 | 19.575 | 3.004 / 8.584 | 3.804 / 10.647 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 37 MHz | 1.620 | 1.561 | 1.038x | 4.560 | 4.396 | 6.805 / 21.485 | 6.553 / 20.676 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 1.37 GHz | 2.640 | 3.488 | 0.757x | 7.438 | 9.854 | 1.446 / 4.089 | 1.915 / 5.365 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 37 MHz | 3.166 | 3.027 | 1.046x | 8.941 | 8.562 | 13.359 / 42.103 | 12.757 / 40.236 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 1.37 GHz | 5.861 | 4.330 | 1.354x | 16.567 | 12.249 | 3.197 / 9.084 | 2.342 / 6.742 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 37 MHz | 1.563 | 1.527 | 1.023x | 4.398 | 4.295 | 6.570 / 20.730 | 6.411 / 20.230 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 1.37 GHz | 3.041 | 3.705 | 0.821x | 8.586 | 10.460 | 1.664 / 4.705 | 2.035 / 5.705 | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 37 MHz | 3.073 | 2.953 | 1.041x | 8.691 | 8.344 | 12.975 / 40.872 | 12.444 / 39.244 | **missed**: ripple jitter above the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 1.37 GHz | 6.083 | 4.029 | 1.510x | 17.185 | 11.412 | 3.330 / 9.388 | 2.181 / 6.269 | **missed**: ripple jitter above the kit's |
+
+![period jitter against stage, supply ripple at 37 MHz](matching_jitter.svg)
+
+### Period jitter from transient device noise
+
+The kit's PSP model gives no device noise in a transient. So each internal node and the output of each copy (the 8 stages') gets a current source of Gaussian samples of rms NA, each held for NT = 2 ps (ngspice's TRRANDOM, whose draws repeat with `.options seed`; TRNOISE's white samples do not in ngspice 45): white, one-sided density 2 NA^2 NT (falling as sinc^2(f NT), 1 / (2 NT) = 250 GHz), far above an edge's bandwidth, so NA = sqrt(S / (2 NT)). S is the node's short-circuit drain-noise current density (one-sided), from an ngspice `.noise` of one copy with its input and each of its nodes held at VDD / 2 (each stage's two devices both conducting: the middle of an edge, where noise moves a crossing), read at 10 GHz, above the devices' flicker corner. The sources stay on between edges too: a bound, the same for ours and the kit's. Seeds 1, 2, 3, 4, 5 (5 runs a chain): the rms is their mean, min..max their spread.
+
+| cell | kit cell | corner | our period jitter rms (ps) | our seeds min..max (ps) | kit period jitter rms (ps) | kit seeds min..max (ps) | ours/kit | our TIE rms (ps) | kit TIE rms (ps) | targets |
+|---|---|---|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 0.231 | 0.186..0.302 | 0.278 | 0.253..0.330 | 0.831x | 0.158 | 0.188 | met |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 0.494 | 0.469..0.531 | 0.552 | 0.457..0.614 | 0.896x | 0.337 | 0.376 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 0.165 | 0.137..0.219 | 0.272 | 0.201..0.334 | 0.608x | 0.110 | 0.194 | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 0.328 | 0.290..0.356 | 0.511 | 0.461..0.655 | 0.642x | 0.224 | 0.345 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 0.120 | 0.086..0.156 | 0.144 | 0.126..0.161 | 0.829x | 0.082 | 0.098 | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 0.243 | 0.234..0.262 | 0.275 | 0.237..0.307 | 0.884x | 0.167 | 0.187 | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 0.081 | 0.058..0.100 | 0.103 | 0.088..0.117 | 0.793x | 0.057 | 0.069 | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 0.160 | 0.155..0.170 | 0.194 | 0.165..0.208 | 0.826x | 0.111 | 0.132 | met |
+
+Noise densities (per copy; one copy's nodes):
+
+| cell | corner | node | S (A^2/Hz) | NA (uA) |
+|---|---|---|---|---|
+| jlc_clkbuf_2 | typ_1p20V_25C | X | 1.173e-23 | 1.713 |
+| jlc_clkbuf_2 | typ_1p20V_25C | a_165_728# | 7.807e-24 | 1.397 |
+| jlc_clkbuf_2 | slow_1p08V_125C | X | 8.044e-24 | 1.418 |
+| jlc_clkbuf_2 | slow_1p08V_125C | a_165_728# | 5.418e-24 | 1.164 |
+| sg13g2_buf_2 | typ_1p20V_25C | X | 9.740e-24 | 1.560 |
+| sg13g2_buf_2 | typ_1p20V_25C | net1 | 4.327e-24 | 1.040 |
+| sg13g2_buf_2 | slow_1p08V_125C | X | 6.669e-24 | 1.291 |
+| sg13g2_buf_2 | slow_1p08V_125C | net1 | 3.008e-24 | 0.867 |
+| jlc_clkbuf_4 | typ_1p20V_25C | X | 2.358e-23 | 2.428 |
+| jlc_clkbuf_4 | typ_1p20V_25C | a_165_652# | 1.700e-23 | 2.061 |
+| jlc_clkbuf_4 | slow_1p08V_125C | X | 1.617e-23 | 2.011 |
+| jlc_clkbuf_4 | slow_1p08V_125C | a_165_652# | 1.192e-23 | 1.726 |
+| sg13g2_buf_4 | typ_1p20V_25C | X | 1.948e-23 | 2.207 |
+| sg13g2_buf_4 | typ_1p20V_25C | net1 | 6.486e-24 | 1.273 |
+| sg13g2_buf_4 | slow_1p08V_125C | X | 1.334e-23 | 1.826 |
+| sg13g2_buf_4 | slow_1p08V_125C | net1 | 4.545e-24 | 1.066 |
+| jlc_clkbuf_8 | typ_1p20V_25C | X | 4.717e-23 | 3.434 |
+| jlc_clkbuf_8 | typ_1p20V_25C | a_165_638# | 2.988e-23 | 2.733 |
+| jlc_clkbuf_8 | slow_1p08V_125C | X | 3.235e-23 | 2.844 |
+| jlc_clkbuf_8 | slow_1p08V_125C | a_165_638# | 2.101e-23 | 2.292 |
+| sg13g2_buf_8 | typ_1p20V_25C | X | 3.896e-23 | 3.121 |
+| sg13g2_buf_8 | typ_1p20V_25C | net1 | 1.493e-23 | 1.932 |
+| sg13g2_buf_8 | slow_1p08V_125C | X | 2.667e-23 | 2.582 |
+| sg13g2_buf_8 | slow_1p08V_125C | net1 | 1.045e-23 | 1.617 |
+| jlc_clkbuf_16 | typ_1p20V_25C | X | 9.434e-23 | 4.856 |
+| jlc_clkbuf_16 | typ_1p20V_25C | a_165_652# | 6.799e-23 | 4.123 |
+| jlc_clkbuf_16 | slow_1p08V_125C | X | 6.469e-23 | 4.022 |
+| jlc_clkbuf_16 | slow_1p08V_125C | a_165_652# | 4.768e-23 | 3.452 |
+| sg13g2_buf_16 | typ_1p20V_25C | X | 7.791e-23 | 4.413 |
+| sg13g2_buf_16 | typ_1p20V_25C | net1 | 2.984e-23 | 2.732 |
+| sg13g2_buf_16 | slow_1p08V_125C | X | 5.334e-23 | 3.652 |
+| sg13g2_buf_16 | slow_1p08V_125C | net1 | 2.090e-23 | 2.286 |
+
+### Jitter per ns of insertion delay
+
+Insertion delay: the chain input's 50 % crossing to the last stage's, the mean of the rising and the falling edges, quiet supply. A slower buffer spends longer in its edges and picks up more; per ns of delay the two chains are judged on what the delay buys.
+
+| cell | kit cell | corner | our insertion delay (ns) | kit insertion delay (ns) | jitter | ours (ps rms / ns) | kit (ps rms / ns) | ours/kit | targets |
+|---|---|---|---|---|---|---|---|---|---|
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 0.6636 | 0.6334 | ripple 37 MHz | 2.5433 | 2.6256 | 0.969x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 0.6636 | 0.6334 | ripple 1.37 GHz | 3.4301 | 4.6159 | 0.743x | met |
+| jlc_clkbuf_2 | sg13g2_buf_2 | typ_1p20V_25C | 0.6636 | 0.6334 | noise | 0.3486 | 0.4393 | 0.794x | met |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 1.0616 | 1.0037 | ripple 37 MHz | 3.1308 | 3.2430 | 0.965x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 1.0616 | 1.0037 | ripple 1.37 GHz | 5.7306 | 5.3917 | 1.063x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_2 | sg13g2_buf_2 | slow_1p08V_125C | 1.0616 | 1.0037 | noise | 0.4656 | 0.5495 | 0.847x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 0.6430 | 0.6837 | ripple 37 MHz | 2.5042 | 2.7732 | 0.903x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 0.6430 | 0.6837 | ripple 1.37 GHz | 4.2541 | 1.4843 | 2.866x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | typ_1p20V_25C | 0.6430 | 0.6837 | noise | 0.2571 | 0.3977 | 0.646x | met |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 1.0262 | 1.0788 | ripple 37 MHz | 3.0752 | 3.4072 | 0.903x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 1.0262 | 1.0788 | ripple 1.37 GHz | 5.3868 | 6.4297 | 0.838x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_4 | sg13g2_buf_4 | slow_1p08V_125C | 1.0262 | 1.0788 | noise | 0.3195 | 0.4736 | 0.675x | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 0.6586 | 0.6156 | ripple 37 MHz | 2.4598 | 2.5360 | 0.970x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 0.6586 | 0.6156 | ripple 1.37 GHz | 4.0085 | 5.6653 | 0.708x | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | typ_1p20V_25C | 0.6586 | 0.6156 | noise | 0.1817 | 0.2346 | 0.775x | met |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 1.0496 | 0.9684 | ripple 37 MHz | 3.0160 | 3.1261 | 0.965x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 1.0496 | 0.9684 | ripple 1.37 GHz | 5.5843 | 4.4716 | 1.249x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_8 | sg13g2_buf_8 | slow_1p08V_125C | 1.0496 | 0.9684 | noise | 0.2317 | 0.2841 | 0.815x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 0.6527 | 0.6077 | ripple 37 MHz | 2.3946 | 2.5133 | 0.953x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 0.6527 | 0.6077 | ripple 1.37 GHz | 4.6595 | 6.0965 | 0.764x | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | typ_1p20V_25C | 0.6527 | 0.6077 | noise | 0.1246 | 0.1688 | 0.738x | met |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 1.0405 | 0.9541 | ripple 37 MHz | 2.9529 | 3.0947 | 0.954x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 1.0405 | 0.9541 | ripple 1.37 GHz | 5.8456 | 4.2222 | 1.384x | **missed**: per ns not 20 % below the kit's |
+| jlc_clkbuf_16 | sg13g2_buf_16 | slow_1p08V_125C | 1.0405 | 0.9541 | noise | 0.1536 | 0.2029 | 0.757x | met |

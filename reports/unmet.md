@@ -2,7 +2,7 @@
 
 Every target the project states and does not yet meet, read from the committed reports and views (targets and limits: src/jlc/targets.py), then every deliverable the specification names whose evidence does not exist yet (src/jlc/deliverables.py). No release is cut while this list holds a row.
 
-## Figures that miss their target: 47
+## Figures that miss their target: 119
 
 | figure | where | target | measured | measured by (read from) |
 |---|---|---|---|---|
@@ -33,34 +33,103 @@ Every target the project states and does not yet meet, read from the committed r
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff typ_1p20V_25C | >= 10.00 GHz | 7.80 GHz | `jlc cml-report` (reports/cml.md) |
 | CML divider (jlc_cml_dff) toggle rate with Q >= 300 mV, clock through jlc_cml_buf | jlc_cml_dff slow_1p08V_125C | >= 7.00 GHz | 5.75 GHz | `jlc cml-report` (reports/cml.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_2 light (0 fF) typ_1p20V_25C | <= 0.50 % | 0.55 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 light (0 fF) typ_1p20V_25C | <= 0.50 % | 14.81 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 light (0 fF) typ_1p20V_25C | >= 3.00x | 2.13x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain DCD magnitude: the kit's buf_N chain / ours | jlc_clkbuf_2 nominal (10 fF) typ_1p20V_25C | >= 3.00x | 1.82x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain highest passing rate: ours / the kit's buf_N chain | jlc_clkbuf_2 nominal (10 fF) typ_1p20V_25C | >= 1.00x | 0.92x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 nominal (10 fF) typ_1p20V_25C | <= 0.50 % | 12.03 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 nominal (10 fF) typ_1p20V_25C | >= 3.00x | 1.14x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_2 heavy (40 fF) typ_1p20V_25C | <= 0.50 % | 1.08 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 heavy (40 fF) typ_1p20V_25C | <= 0.50 % | 12.81 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 heavy (40 fF) typ_1p20V_25C | >= 3.00x | 1.69x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_2 light (0 fF) slow_1p08V_125C | <= 0.50 % | 1.12 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 light (0 fF) slow_1p08V_125C | <= 0.50 % | 21.95 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 light (0 fF) slow_1p08V_125C | >= 3.00x | 1.34x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_2 nominal (10 fF) slow_1p08V_125C | <= 0.50 % | 0.58 % | `jlc matching` (reports/matching.md) |
 | clock-buffer chain DCD magnitude: the kit's buf_N chain / ours | jlc_clkbuf_2 nominal (10 fF) slow_1p08V_125C | >= 3.00x | 0.12x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain highest passing rate: ours / the kit's buf_N chain | jlc_clkbuf_2 nominal (10 fF) slow_1p08V_125C | >= 1.00x | 0.85x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 nominal (10 fF) slow_1p08V_125C | <= 0.50 % | 14.19 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 nominal (10 fF) slow_1p08V_125C | >= 3.00x | 0.87x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_2 heavy (40 fF) slow_1p08V_125C | <= 0.50 % | 11.08 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_2 heavy (40 fF) slow_1p08V_125C | >= 3.00x | 1.89x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_4 light (0 fF) typ_1p20V_25C | <= 0.50 % | 0.99 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 light (0 fF) typ_1p20V_25C | <= 0.50 % | 7.64 % | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_4 nominal (20 fF) typ_1p20V_25C | <= 0.50 % | 0.55 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 nominal (20 fF) typ_1p20V_25C | <= 0.50 % | 14.40 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_4 nominal (20 fF) typ_1p20V_25C | >= 3.00x | 2.23x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_4 heavy (80 fF) typ_1p20V_25C | <= 0.50 % | 1.04 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 heavy (80 fF) typ_1p20V_25C | <= 0.50 % | 13.59 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_4 heavy (80 fF) typ_1p20V_25C | >= 3.00x | 2.20x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 light (0 fF) slow_1p08V_125C | <= 0.50 % | 14.11 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_4 light (0 fF) slow_1p08V_125C | >= 3.00x | 2.60x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_4 nominal (20 fF) slow_1p08V_125C | <= 0.50 % | 0.64 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 nominal (20 fF) slow_1p08V_125C | <= 0.50 % | 11.86 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_4 nominal (20 fF) slow_1p08V_125C | >= 3.00x | 2.77x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_4 heavy (80 fF) slow_1p08V_125C | <= 0.50 % | 1.02 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_4 heavy (80 fF) slow_1p08V_125C | <= 0.50 % | 10.39 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_4 heavy (80 fF) slow_1p08V_125C | >= 3.00x | 2.90x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_8 light (0 fF) typ_1p20V_25C | <= 0.50 % | 0.92 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 light (0 fF) typ_1p20V_25C | <= 0.50 % | 14.33 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 light (0 fF) typ_1p20V_25C | >= 3.00x | 2.46x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_8 nominal (40 fF) typ_1p20V_25C | <= 0.50 % | 0.52 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 nominal (40 fF) typ_1p20V_25C | <= 0.50 % | 15.97 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 nominal (40 fF) typ_1p20V_25C | >= 3.00x | 1.38x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_8 heavy (160 fF) typ_1p20V_25C | <= 0.50 % | 1.17 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 heavy (160 fF) typ_1p20V_25C | <= 0.50 % | 14.74 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 heavy (160 fF) typ_1p20V_25C | >= 3.00x | 1.40x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 light (0 fF) slow_1p08V_125C | <= 0.50 % | 19.12 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 light (0 fF) slow_1p08V_125C | >= 3.00x | 1.75x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 nominal (40 fF) slow_1p08V_125C | <= 0.50 % | 12.94 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 nominal (40 fF) slow_1p08V_125C | >= 3.00x | 1.51x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_8 heavy (160 fF) slow_1p08V_125C | <= 0.50 % | 0.64 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_8 heavy (160 fF) slow_1p08V_125C | <= 0.50 % | 12.43 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_8 heavy (160 fF) slow_1p08V_125C | >= 3.00x | 1.52x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 light (0 fF) typ_1p20V_25C | <= 0.50 % | 22.37 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 light (0 fF) typ_1p20V_25C | >= 3.00x | 1.57x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain highest passing rate: ours / the kit's buf_N chain | jlc_clkbuf_16 nominal (80 fF) typ_1p20V_25C | >= 1.00x | 0.96x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 nominal (80 fF) typ_1p20V_25C | <= 0.50 % | 17.11 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 nominal (80 fF) typ_1p20V_25C | >= 3.00x | 1.10x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_16 heavy (320 fF) typ_1p20V_25C | <= 0.50 % | 1.67 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 heavy (320 fF) typ_1p20V_25C | <= 0.50 % | 14.77 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 heavy (320 fF) typ_1p20V_25C | >= 3.00x | 1.42x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain (8 stages, 1 GHz, extracted): duty-cycle distortion, magnitude / period | jlc_clkbuf_16 light (0 fF) slow_1p08V_125C | <= 0.50 % | 0.55 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 light (0 fF) slow_1p08V_125C | <= 0.50 % | 17.99 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 light (0 fF) slow_1p08V_125C | >= 3.00x | 1.77x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain highest passing rate: ours / the kit's buf_N chain | jlc_clkbuf_16 nominal (80 fF) slow_1p08V_125C | >= 1.00x | 0.91x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 nominal (80 fF) slow_1p08V_125C | <= 0.50 % | 14.48 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 nominal (80 fF) slow_1p08V_125C | >= 3.00x | 1.20x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, extracted) at its own highest rail-to-rail rate: duty-cycle distortion, magnitude / that period | jlc_clkbuf_16 heavy (320 fF) slow_1p08V_125C | <= 0.50 % | 13.07 % | `jlc matching` (reports/matching.md) |
+| clock-buffer chain DCD magnitude, each chain at its own highest rail-to-rail rate: the kit's buf_N chain / ours | jlc_clkbuf_16 heavy (320 fF) slow_1p08V_125C | >= 3.00x | 1.41x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 37 MHz typ_1p20V_25C | <= 1.00x | 1.01x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 37 MHz slow_1p08V_125C | <= 1.00x | 1.02x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 1.37 GHz slow_1p08V_125C | <= 1.00x | 1.12x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_4 ripple 1.37 GHz typ_1p20V_25C | <= 1.00x | 2.69x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 37 MHz typ_1p20V_25C | <= 1.00x | 1.04x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 37 MHz slow_1p08V_125C | <= 1.00x | 1.05x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 1.37 GHz slow_1p08V_125C | <= 1.00x | 1.35x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz typ_1p20V_25C | <= 1.00x | 1.02x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz slow_1p08V_125C | <= 1.00x | 1.04x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain (8 stages, 1 GHz, nominal load): rms period jitter from a 10 mV supply ripple, ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 1.37 GHz slow_1p08V_125C | <= 1.00x | 1.51x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 37 MHz per ns typ_1p20V_25C | <= 0.80x | 0.97x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 37 MHz per ns slow_1p08V_125C | <= 0.80x | 0.96x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_2 ripple 1.37 GHz per ns slow_1p08V_125C | <= 0.80x | 1.06x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_2 noise per ns slow_1p08V_125C | <= 0.80x | 0.85x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_4 ripple 37 MHz per ns typ_1p20V_25C | <= 0.80x | 0.90x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_4 ripple 1.37 GHz per ns typ_1p20V_25C | <= 0.80x | 2.87x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_4 ripple 37 MHz per ns slow_1p08V_125C | <= 0.80x | 0.90x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_4 ripple 1.37 GHz per ns slow_1p08V_125C | <= 0.80x | 0.84x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 37 MHz per ns typ_1p20V_25C | <= 0.80x | 0.97x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 37 MHz per ns slow_1p08V_125C | <= 0.80x | 0.96x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_8 ripple 1.37 GHz per ns slow_1p08V_125C | <= 0.80x | 1.25x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_8 noise per ns slow_1p08V_125C | <= 0.80x | 0.81x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz per ns typ_1p20V_25C | <= 0.80x | 0.95x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz per ns slow_1p08V_125C | <= 0.80x | 0.95x | `jlc matching` (reports/matching.md) |
+| clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 1.37 GHz per ns slow_1p08V_125C | <= 0.80x | 1.38x | `jlc matching` (reports/matching.md) |
 
-## Deliverables not built: 32
+## Deliverables not built: 29
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
-| clock-buffer chains: period jitter from supply ripple, ours and the kit's buf_N, typ and slow | analysis | not built | `jlc matching` (missing: `reports/matching.md#Period jitter from supply ripple`) |
-| clock-buffer chains: period jitter from transient device noise, ours and the kit's buf_N, typ and slow | analysis | not built | `jlc matching` (missing: `reports/matching.md#Period jitter from transient device noise`) |
-| clock-buffer chains: period jitter per ns of insertion delay, ours and the kit's | analysis | not built | `jlc matching` (missing: `reports/matching.md#Jitter per ns of insertion delay`) |
 | critical charge of every storage and output node by bisection (double-exponential pulses), per cell, typ and slow, the kit's nearest cell beside | analysis | not built | `make (reports/hardening.md)` (missing: `reports/hardening.md#Critical charge`) |
 | differential-node spacing of each CML latch (jlc_cml_latch, both latches of jlc_cml_dff) measured from the layout | analysis | not built | `make (reports/hardening.md)` (missing: `reports/hardening.md#CML latch differential-node spacing`) |
 | the textbook chapter's output-capacitance breakdown of a four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Output capacitance of a four-input NAND`) |
