@@ -95,6 +95,10 @@ in reports/signoff.md.  Before this change it took over 35 min on 8 cores.  On 2
 `jlc char` 406 s, `jlc matching` 709 s, then the CML blocks and their report).  `jlc matching -j 4` alone: 417 s on 4 cores (563 ngspice
 runs where there were 1002: one run per rate, a run holds every shorter settling, a chain that
 lost the clock stops there, our cells written flat with their parallel fingers merged).
+Since the chains' jitter joined it, `jlc matching` takes longer: 1321 s on 8 cores at b9c7915
+(`jlc matching`, the machine otherwise idle; 176 runs: the 48 DCD chains with both rate searches,
+and 128 jitter runs, of which the 80 noise runs take 60-100 s each), 1821 s with `-j 6` at
+a9ca05e while a test run shared the machine.
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
