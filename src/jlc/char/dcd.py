@@ -63,7 +63,7 @@ SETTLE_TRIES = 5             # settling WARM, 2 WARM, 4 WARM ... cycles, until t
 FIRST = 2 * WARM             # at F_NOM the first run holds the settlings up to this one
 STEP_AGREE = 5e-4            # DCD at a step and at half of it agree within 0.05 % of the period
 STEP_HALVINGS = 3            # else the step is halved, at most this many times
-KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = flatnet.KIT_SPICE
 SHAPER = "sg13g2_inv_4"      # .subckt sg13g2_inv_4 Y A VDD VSS
 
 

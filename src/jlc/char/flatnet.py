@@ -21,7 +21,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import JlcError
+from .. import JlcError, paths
 
 # a Magic device line: X<name> d g s b <kit model> w=.. l=.. ad=.. pd=.. as=.. ps=..
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+) (.*)$")
@@ -110,3 +110,43 @@ def instance(netlist: Path, nets: dict[str, str], prefix: str, mult: int = 1, me
     for cname, a, b, c in caps:
         lines.append(f"C{prefix}_{cname} {node(a)} {node(b)} {c * mult:.6g}")
     return lines
+
+
+# ---- the kit's cells: their schematics, written flat ---------------------------------
+
+KIT_SPICE = paths.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def kit_lines(cell: str) -> tuple[list[str], list[str]]:
+    """(ports, device lines) of a kit cell's schematic subcircuit, as the kit ships them."""
+    lines = KIT_SPICE.read_text().splitlines()
+    start = next((k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {cell.lower()} ")), None)
+    if start is None:
+        raise JlcError(cell, f"not in {KIT_SPICE}")
+    ports, body = lines[start].split()[2:], []
+    for l in lines[start + 1:]:
+        if l.lower().startswith(".ends"):
+            return ports, body
+        if l.strip() and not l.startswith("*"):
+            body.append(l.strip())
+    raise JlcError(cell, f"no .ends after its .subckt in {KIT_SPICE}")
+
+
+KIT_DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$")
+
+
+def kit_instance(cell: str, nets: dict[str, str], prefix: str) -> list[str]:
+    """The kit cell's devices as its schematic states them, ports on `nets`, its internal
+    nodes named <prefix>_<node> (as flatnet.instance names ours)."""
+    ports, body = kit_lines(cell)
+    if set(nets) != set(ports):
+        raise JlcError(cell, f"instance {prefix}: ports {sorted(nets)} given, the kit states {sorted(ports)}")
+    node = lambda n: nets.get(n, f"{prefix}_{n}")
+    out = [f"* {cell} (kit schematic) as {prefix}"]
+    for l in body:
+        m = KIT_DEVICE.match(l)
+        if not m:
+            raise JlcError(cell, f"kit schematic line is not a MOS device: {l}")
+        name, d, g, s, b, model, rest = m.groups()
+        out.append(f"X{prefix}_{name} {node(d)} {node(g)} {node(s)} {node(b)} {model} {rest}")
+    return out

@@ -6,7 +6,7 @@ quiet supply -> STAGES copies of the buffer under test -> one more copy as the l
 load, each stage output with the nominal wire of char/dcd.py.  The buffers sit on their own
 supply VDDC, so that the ripple reaches the chain and not the clock that enters it.  Every
 copy is written flat: ours as char/flatnet.py writes the extracted netlist (parallel fingers
-merged), the kit's device lines as its schematic states them (kit_instance), so that every
+merged), the kit's device lines as its schematic states them (flatnet.kit_instance), so that every
 internal node of every copy is a node of the deck a noise source can reach.
 
 Ripple: VDDC = VDD + RIPPLE sin(2 pi f t) for each f of RIPPLE_HZ.  Noise: the kit's PSP
@@ -30,7 +30,6 @@ Insertion delay: the chain input's 50 % crossing to the last stage's, the mean o
 and the falling edges, on the quiet chain.
 """
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,52 +58,17 @@ SEEDS = (1, 2, 3, 4, 5)
 
 # ---- the copies, written flat ----------------------------------------------------------
 
-def kit_lines(cell: str) -> tuple[list[str], list[str]]:
-    """(ports, device lines) of a kit cell's schematic subcircuit, as the kit ships them."""
-    lines = dcd.KIT_SPICE.read_text().splitlines()
-    start = next((k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {cell.lower()} ")), None)
-    if start is None:
-        raise JlcError(cell, f"not in {dcd.KIT_SPICE}")
-    ports, body = lines[start].split()[2:], []
-    for l in lines[start + 1:]:
-        if l.lower().startswith(".ends"):
-            return ports, body
-        if l.strip() and not l.startswith("*"):
-            body.append(l.strip())
-    raise JlcError(cell, f"no .ends after its .subckt in {dcd.KIT_SPICE}")
-
-
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$")
-
-
-def kit_instance(cell: str, nets: dict[str, str], prefix: str) -> list[str]:
-    """The kit cell's devices as its schematic states them, ports on `nets`, its internal
-    nodes named <prefix>_<node> (as flatnet.instance names ours)."""
-    ports, body = kit_lines(cell)
-    if set(nets) != set(ports):
-        raise JlcError(cell, f"instance {prefix}: ports {sorted(nets)} given, the kit states {sorted(ports)}")
-    node = lambda n: nets.get(n, f"{prefix}_{n}")
-    out = [f"* {cell} (kit schematic) as {prefix}"]
-    for l in body:
-        m = DEVICE.match(l)
-        if not m:
-            raise JlcError(cell, f"kit schematic line is not a MOS device: {l}")
-        name, d, g, s, b, model, rest = m.groups()
-        out.append(f"X{prefix}_{name} {node(d)} {node(g)} {node(s)} {node(b)} {model} {rest}")
-    return out
-
-
 def copy(chain: dcd.Chain, nets: dict[str, str], prefix: str) -> list[str]:
     if chain.netlist == dcd.KIT_SPICE:
-        return kit_instance(chain.name, nets, prefix)
+        return flatnet.kit_instance(chain.name, nets, prefix)
     return flatnet.instance(chain.netlist, nets, prefix)
 
 
 def inner_nodes(chain: dcd.Chain) -> list[str]:
     """The nodes of one copy that are not its ports, sorted."""
     if chain.netlist == dcd.KIT_SPICE:
-        _, body = kit_lines(chain.name)
-        nodes = {n for l in body for n in DEVICE.match(l).groups()[1:5]}
+        _, body = flatnet.kit_lines(chain.name)
+        nodes = {n for l in body for n in flatnet.KIT_DEVICE.match(l).groups()[1:5]}
     else:
         _, _, devs, _ = flatnet.parse(chain.netlist.read_text(), str(chain.netlist))
         nodes = {n for f in devs for n in (f.d, f.g, f.s, f.b)}
