@@ -11,6 +11,8 @@
   jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
                            duty-cycle distortion, highest passing rate, period jitter from supply
                            ripple and device noise; reports/matching.md
+  jlc hardening            critical charge of every output, inner node and storage pair, ours beside
+                           the kit's; the CML latch pair spacing from the GDS; reports/hardening.md
   jlc all                  views, signoff of every cell, array, char, report; CML draw, views, report
   jlc cml-size [--write [--best]]   size the CML cells (src/jlc/cml) by simulating their schematics
   jlc cml-draw [CELL ...]  draw the seven CML blocks, kit DRC, netgen and kit LVS, extracted swing
@@ -170,7 +172,6 @@ def cmd_matching(args) -> int:
     (light, nominal, heavy loads), period jitter from supply ripple and device noise (nominal
     load); typ and slow; in parallel: reports/matching.md and its plot."""
     import json
-    import subprocess
     from .char import dcd, jitter
     args.cells = dcd.buffers()
     if not getattr(args, "drawn", False) and _parallel("draw", _draw, args) != 0:
@@ -200,14 +201,72 @@ def cmd_matching(args) -> int:
         return 1
     write_atomic(paths.BUILD / "matching" / "results.json",
                  json.dumps([{**v, "job": list(k)} for k, v in res.items()], indent=1) + "\n")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
-                            text=True).stdout.strip() or "(no commit)"
     d = {k[1:]: v for k, v in res.items() if k[0] == "dcd"}
     j = {k[1:]: v for k, v in res.items() if k[0] == "jitter"}
-    text = dcd.render(d) + "\n" + jitter.render(j, "jlc matching", commit)
+    text = dcd.render(d) + "\n" + jitter.render(j, "jlc matching", _commit())
     print(f"wrote {write_atomic(jitter.PLOT, jitter.plot(j)).relative_to(paths.ROOT)}")
     print(f"wrote {write_atomic(dcd.REPORT, text).relative_to(paths.ROOT)}")
     print(f"matching: {time.monotonic() - t0:.0f} s on {n} process(es)")
+    return 0
+
+
+def _commit() -> str:
+    """The commit a report names: HEAD, and whether the sources differ from it (the run was
+    made with changes not committed yet)."""
+    import subprocess
+    git = lambda *a: subprocess.run(["git", *a], cwd=paths.ROOT, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD").stdout.strip() or "(no commit)"
+    dirty = git("status", "--porcelain", "--", "src", "Makefile").stdout.strip()
+    return head + (" with changes to src/ not committed" if dirty else "")
+
+
+def _hardening(job: tuple) -> dict:
+    """Worker: the critical charge of one cell's nodes at one corner; errors come back as data."""
+    from .char import upset
+    t0 = time.monotonic()
+    try:
+        return {"job": job, "failures": [], "results": upset.measure(job), "seconds": time.monotonic() - t0}
+    except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
+        return {"job": job, "failures": [f"{type(e).__name__}: {e}"], "error": True}
+
+
+def cmd_hardening(args) -> int:
+    """Critical charge of every row cell's outputs and inner nodes and of the storage pairs
+    in hold, ours beside the kit's (typ and slow); the CML latch pair spacing from the GDS:
+    reports/hardening.md."""
+    import json
+    from .char import upset
+    from .cml.report import extracted
+    if not getattr(args, "drawn", False):
+        args.cells = []
+        if _parallel("draw", _draw, args) != 0:
+            return 1            # ours run the extracted netlists of the cells as drawn now
+        extracted(draw=True)    # and the CML blocks as drawn now
+    jobs, t0 = upset.jobs(), time.monotonic()
+    n = min(args.jobs or nproc(), len(jobs))
+    print(f"hardening: {len(jobs)} job(s) on {n} process(es)", flush=True)
+    res, failed = [], 0
+    with ProcessPoolExecutor(max_workers=n) as pool:
+        futures = [pool.submit(_hardening, j) for j in jobs]
+        for done, fut in enumerate(as_completed(futures), 1):
+            r = fut.result()
+            head = f"[{done}/{len(jobs)}] {' '.join(r['job'])}"
+            if r["failures"]:
+                failed += 1
+                print(f"{head}: FAIL ({time.monotonic() - t0:.0f} s)\n    " + "\n    ".join(r["failures"]), flush=True)
+                continue
+            got = [q["qcrit"] for q in r["results"] if q["qcrit"] is not None]
+            print(f"{head}: {len(r['results'])} case(s), least {min(got) * 1e15 if got else float('nan'):.2f} fC "
+                  f"({r['seconds']:.0f} s; {time.monotonic() - t0:.0f} s)", flush=True)
+            res += r["results"]
+    if failed:
+        print(f"hardening: {failed} job(s) failed; reports/hardening.md left as it was")
+        return 1
+    write_atomic(paths.BUILD / "hardening" / "results.json", json.dumps(res, indent=1) + "\n")
+    gaps = upset.spacings()
+    text = upset.render([upset.Result(**r) for r in res], gaps, "jlc hardening", _commit())
+    print(f"wrote {write_atomic(upset.REPORT, text).relative_to(paths.ROOT)}")
+    print(f"hardening: {time.monotonic() - t0:.0f} s on {n} process(es)")
     return 0
 
 
@@ -460,6 +519,7 @@ def cmd_all(args) -> int:
     args.drawn = True
     rc |= cmd_cml_views(args)
     rc |= cmd_cml_report(args)
+    rc |= cmd_hardening(args)   # every cell drawn above, the CML blocks too
     args.write = True
     rc |= cmd_unmet(args)
     return rc
@@ -477,6 +537,10 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("hardening", help="critical charge of every node, ours beside the kit's; the CML latch "
+                                         "pair spacing: reports/hardening.md")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.set_defaults(fn=cmd_hardening)
     p = sub.add_parser("matching", help="clock-buffer chains' duty-cycle distortion, rate and jitter beside "
                                         "the kit's: reports/matching.md")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")

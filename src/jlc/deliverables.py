@@ -22,6 +22,7 @@ from . import JlcError, paths
 
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 MATCHING = "tests/test_16_matching.py"        # the clock-buffer chains' benches
+HARDENING = "tests/test_19_hardening.py"      # the critical-charge bench
 FAULTS = "tests/test_20_faults.py"          # where the planted faults and damaged copies go
 
 
@@ -71,10 +72,14 @@ DELIVERABLES = {d.key: d for d in (
                 "jlc matching"),
     Deliverable("critical_charge", "analysis", "critical charge of every storage and output node by bisection "
                 "(double-exponential pulses), per cell, typ and slow, the kit's nearest cell beside",
-                ("reports/hardening.md#Critical charge",), "make (reports/hardening.md)"),
+                ("reports/hardening.md#Critical charge", f"{HARDENING}::test_inverter_output_is_as_committed",
+                 f"{HARDENING}::test_a_bench_of_its_own_sees_the_same_threshold",
+                 f"{HARDENING}::test_output_capacitance_moves_the_critical_charge",
+                 f"{HARDENING}::test_a_strike_of_the_wrong_polarity_upsets_nothing"), "jlc hardening"),
     Deliverable("cml_latch_spacing", "analysis", "differential-node spacing of each CML latch (jlc_cml_latch, "
                 "both latches of jlc_cml_dff) measured from the layout",
-                ("reports/hardening.md#CML latch differential-node spacing",), "make (reports/hardening.md)"),
+                ("reports/hardening.md#CML latch differential-node spacing",
+                 f"{HARDENING}::test_spacing_is_read_from_the_gds_and_a_moved_drain_changes_it"), "jlc hardening"),
     Deliverable("chapter_nand4_cap", "analysis", "the textbook chapter's output-capacitance breakdown of a "
                 "four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total",
                 ("reports/chapter.md#Output capacitance of a four-input NAND",), "make (reports/chapter.md)"),

@@ -17,6 +17,7 @@ MATCHING = paths.REPORTS / "matching.md"
 UNMET = paths.REPORTS / "unmet.md"
 BLOCK = paths.REPORTS / "block.md"
 BENCH = paths.REPORTS / "bench.md"
+HARDENING = paths.REPORTS / "hardening.md"
 
 # The clock buffers' region (slew index 0..3 x load index 0..3 of the cell's own axes: where a
 # tree's buffers run, the light-load corner included) and the kit's mid table point (7 x 7).
@@ -79,6 +80,9 @@ TARGETS = {t.key: t for t in (
     Target("jitter_per_delay", "clock-buffer chain rms period jitter per ns of insertion delay (ripple, "
            "noise), ours / the kit's buf_N chain", "<=", {TYP: 0.8, SLOW: 0.8}, "x", "jlc matching",
            "reports/matching.md"),
+    Target("qcrit_vs_kit", "critical charge of a node (least over the input states, struck the same way, "
+           "the same load): ours / the kit's nearest cell", ">=", {TYP: 1.0, SLOW: 1.0}, "x", "jlc hardening",
+           "reports/hardening.md"),
     Target("clkbuf_skew_liberty", "clock-buffer rise/fall skew in the committed Liberty (what STA reads), "
            "slew index 0..3 x load index 0..3", "<=", {"*": 0.02}, "%", "jlc char",
            "views/lib/jlc_sg13g2_<corner>.lib"),
@@ -404,6 +408,19 @@ def matching_figures(text: str) -> list[Figure]:
     return dcd_figures(text) + jitter_figures(text)
 
 
+def hardening_row(r: dict) -> list[Figure]:
+    """One row of the least-critical-charge table of reports/hardening.md: ours over the
+    kit's; none where the kit's value is not a number ('-')."""
+    if r["ours/kit"] == "-":
+        return []
+    return [Figure("qcrit_vs_kit", f"{r['cell']} {r['node']} {r['strike']}", r["corner"], _x(r["ours/kit"]))]
+
+
+def hardening_figures(text: str) -> list[Figure]:
+    from .char import upset
+    return [f for r in table_with(text, *upset.LEAST_HEAD) for f in hardening_row(r)]
+
+
 def bench_figures(text: str) -> list[Figure]:
     """The characterizer's core-seconds per timing table in reports/bench.md (`jlc bench`)."""
     rows = [r for r in table_with(text, "run", "core-s per table") if r["run"].startswith("ours")]
@@ -416,7 +433,8 @@ def figures() -> list[Figure]:
     """Every stated figure, as the committed reports and views give it."""
     return [*read_figures(area_figures, ROWCELLS), *liberty_skew_figures(), *kit_figures(),
             *read_figures(block_figures, BLOCK), *read_figures(cml_figures, CML),
-            *read_figures(matching_figures, MATCHING), *read_figures(bench_figures, BENCH)]
+            *read_figures(matching_figures, MATCHING), *read_figures(bench_figures, BENCH),
+            *read_figures(hardening_figures, HARDENING)]
 
 
 def unmet(figs: list[Figure] | None = None) -> list[Figure]:
