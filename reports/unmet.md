@@ -2,7 +2,7 @@
 
 Every target the project states and does not yet meet, read from the committed reports and views (targets and limits: src/jlc/targets.py), then every deliverable the specification names whose evidence does not exist yet (src/jlc/deliverables.py). No release is cut while this list holds a row.
 
-## Figures that miss their target: 119
+## Figures that miss their target: 132
 
 | figure | where | target | measured | measured by (read from) |
 |---|---|---|---|---|
@@ -125,13 +125,24 @@ Every target the project states and does not yet meet, read from the committed r
 | clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz per ns typ_1p20V_25C | <= 0.80x | 0.95x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 37 MHz per ns slow_1p08V_125C | <= 0.80x | 0.95x | `jlc matching` (reports/matching.md) |
 | clock-buffer chain rms period jitter per ns of insertion delay (ripple, noise), ours / the kit's buf_N chain | jlc_clkbuf_16 ripple 1.37 GHz per ns slow_1p08V_125C | <= 0.80x | 1.38x | `jlc matching` (reports/matching.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_tielo LO pushed up typ_1p20V_25C | >= 1.00x | 0.96x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_latch Q pulled down typ_1p20V_25C | >= 1.00x | 0.69x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_latch QN pulled down typ_1p20V_25C | >= 1.00x | 0.69x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_latch Q pulled down slow_1p08V_125C | >= 1.00x | 0.56x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_latch QN pulled down slow_1p08V_125C | >= 1.00x | 0.56x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff M pulled down typ_1p20V_25C | >= 1.00x | 0.50x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff Q pulled down typ_1p20V_25C | >= 1.00x | 0.77x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff MN pulled down typ_1p20V_25C | >= 1.00x | 0.60x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff QN pulled down typ_1p20V_25C | >= 1.00x | 0.80x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff M pulled down slow_1p08V_125C | >= 1.00x | 0.23x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff Q pulled down slow_1p08V_125C | >= 1.00x | 0.76x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff MN pulled down slow_1p08V_125C | >= 1.00x | 0.42x | `jlc hardening` (reports/hardening.md) |
+| critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff QN pulled down slow_1p08V_125C | >= 1.00x | 0.78x | `jlc hardening` (reports/hardening.md) |
 
-## Deliverables not built: 29
+## Deliverables not built: 27
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
-| critical charge of every storage and output node by bisection (double-exponential pulses), per cell, typ and slow, the kit's nearest cell beside | analysis | not built | `make (reports/hardening.md)` (missing: `reports/hardening.md#Critical charge`) |
-| differential-node spacing of each CML latch (jlc_cml_latch, both latches of jlc_cml_dff) measured from the layout | analysis | not built | `make (reports/hardening.md)` (missing: `reports/hardening.md#CML latch differential-node spacing`) |
 | the textbook chapter's output-capacitance breakdown of a four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Output capacitance of a four-input NAND`) |
 | the textbook chapter's short-circuit energy against the input/output slew ratio (Fig. 4.52 form), jlc_inv_1 and jlc_inv_4, typ and slow | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Short-circuit energy against the slew ratio`) |
 | the textbook chapter's NOR2 0->1 switching probability 3/16 under uniform inputs, against the simulated power of jlc_nor2_1 | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#NOR2 switching activity`) |
