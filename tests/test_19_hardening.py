@@ -7,16 +7,29 @@ the GDS and a moved drain changes it; the report holds every cell, node, state a
 each gate fails just past its limit, one bad node among good ones is the one listed, and an
 input that cannot be read is an error naming it."""
 import re
+from dataclasses import asdict
 
 import pytest
 
 from jlc import JlcError, cells, paths, spec, targets
 from jlc.char import upset
 from jlc.char.function import header, pex_netlist
+from jlc.cml.layout import NAMES, flow
 from jlc.flow import ngspice
+
+from conftest import once_per_session
 
 TYP = spec.used("hardening")[0]
 FC = 1e15
+
+
+@pytest.fixture(scope="session")
+def signed(testrun_uid):
+    """flow.run() once per test session, shared with tests/test_10_cml_layout.py (same name,
+    same encode/decode): the CML blocks' GDS the pair spacing is read from."""
+    return once_per_session("cml_layout", testrun_uid, lambda: flow.run_all(NAMES),
+                            encode=lambda r: {n: asdict(v) for n, v in r.items()},
+                            decode=lambda r: {n: flow.Signoff(**v) for n, v in r.items()})
 
 
 def committed() -> list[dict]:
@@ -225,7 +238,7 @@ def test_a_held_pair_keeps_its_state_with_no_strike(monkeypatch, tmp_path):
         upset.storage(upset.KIT_LATCH, TYP, tmp_path)
 
 
-def test_spacing_is_read_from_the_gds_and_a_moved_drain_changes_it(tmp_path):
+def test_spacing_is_read_from_the_gds_and_a_moved_drain_changes_it(signed, tmp_path):
     """jlc_cml_latch's Q / QN: the committed distance from the GDS now; then a copy in which
     Q's drain diffusion gives up 0.1 um on each side (GatPoly laid over it, as wider gates
     would: every Q drain sits between two QN drains): the distance grows by 0.1 um and Q's
