@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report matching hardening block cml reference check test unmet release clean bench char-accuracy
+.PHONY: all venv views signoff array char report matching hardening faults block cml reference check test unmet release clean bench char-accuracy
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -73,9 +73,16 @@ reference:
 	@if [ -d $(REFERENCE) ]; then mkdir -p docs/reference && cp $(REFERENCE)/* docs/reference/; \
 	else echo "no $(REFERENCE): keeping docs/reference as committed"; fi
 
-# The suite draws the cells itself (tests/conftest.py) and runs every check in parallel.
+# The suite draws the cells itself (tests/conftest.py) and runs every check in parallel; then
+# the planted faults as one table (each is a test of tests/test_20_faults.py too).
 test: venv
 	$(VENV)/bin/python -m pytest -n $(NPROC) -v --durations=10
+	$(JLC) faults
+
+# Planted faults and damaged copies, each through the check that must catch it: one table,
+# exit 1 if one is missed; reports/kit_xor.md (no cell of ours equals a kit cell).
+faults: venv
+	$(JLC) faults
 
 # The figures that miss their stated target (from the committed reports and views), then the
 # deliverables not built (src/jlc/deliverables.py).

@@ -11,6 +11,8 @@
   jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
                            duty-cycle distortion, highest passing rate, period jitter from supply
                            ripple and device noise; reports/matching.md
+  jlc faults               planted faults and damaged copies, each through the check that must catch
+                           it: one table, exit 1 if one is missed; reports/kit_xor.md
   jlc hardening            critical charge of every output, inner node and storage pair, ours beside
                            the kit's; the CML latch pair spacing from the GDS; reports/hardening.md
   jlc all                  views, signoff of every cell, array, char, report; CML draw, views, report
@@ -268,6 +270,56 @@ def cmd_hardening(args) -> int:
     print(f"wrote {write_atomic(upset.REPORT, text).relative_to(paths.ROOT)}")
     print(f"hardening: {time.monotonic() - t0:.0f} s on {n} process(es)")
     return 0
+
+
+def _fault(name: str) -> dict:
+    """Worker: one planted fault through its checks; errors come back as data."""
+    from . import faults
+    try:
+        return {"name": name, "outcomes": faults.run(name), "failures": []}
+    except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
+        return {"name": name, "outcomes": [], "failures": [f"{type(e).__name__}: {e}"]}
+
+
+def cmd_faults(args) -> int:
+    """Every planted fault and damaged copy through the check that must catch it, one table;
+    reports/kit_xor.md (no cell of ours equals a kit cell).  Exit 1 when a fault goes
+    uncaught, a check cannot run, or a cell of ours equals a kit cell."""
+    from . import faults, kitxor
+    from .cml.report import extracted
+    from .layout import array
+    if not getattr(args, "drawn", False):
+        args.cells = []
+        if _parallel("draw", _draw, args) != 0:
+            return 1
+        extracted(draw=True)
+        array.build(cells.all_cells(), paths.BUILD / "array" / f"{array.TOP}.gds")
+    t0, names = time.monotonic(), list(faults.FAULTS)
+    n = min(args.jobs or nproc(), len(names))
+    print(f"faults: {len(names)} fault(s) on {n} process(es)", flush=True)
+    outcomes, failed = [], []
+    with ProcessPoolExecutor(max_workers=n) as pool:
+        for done, fut in enumerate(as_completed([pool.submit(_fault, f) for f in names]), 1):
+            r = fut.result()
+            print(f"[{done}/{len(names)}] {r['name']}: "
+                  f"{'could not run' if r['failures'] else 'caught' if all(o.caught for o in r['outcomes']) else 'MISSED'}"
+                  f" ({time.monotonic() - t0:.0f} s)", flush=True)
+            failed += [f"{r['name']}: {f}" for f in r["failures"]]
+            outcomes += r["outcomes"]
+    matches = kitxor.check()
+    print(f"wrote {write_atomic(kitxor.REPORT, kitxor.render(matches, 'jlc faults', _commit())).relative_to(paths.ROOT)}")
+    equal = [m for m in matches if m.equal]
+    outcomes.append(faults.Outcome("none (every cell of ours as drawn)", "kit XOR (Activ, GatPoly, Metal1)",
+                                   not equal, ("equal to a kit cell: " + ", ".join(f"{m.cell} = {m.kit_cell}"
+                                                                                 for m in equal)) if equal else
+                                   f"no cell equal to a kit cell ({len(matches)} cells)"))
+    print(faults.table(outcomes), end="")
+    for f in failed:
+        print(f"could not run: {f}")
+    missed = [o for o in outcomes if not o.caught]
+    print(f"faults: {len(outcomes) - len(missed)} of {len(outcomes)} caught, {len(failed)} could not run "
+          f"({time.monotonic() - t0:.0f} s)")
+    return 1 if missed or failed else 0
 
 
 def cmd_tune(args) -> int:
@@ -537,6 +589,12 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("faults", help="planted faults and damaged copies through the checks that must catch "
+                                      "them, one table; reports/kit_xor.md")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.add_argument("--drawn", action="store_true", help="the cells, CML blocks and array as the build folder "
+                                                         "holds them (not drawn again)")
+    p.set_defaults(fn=cmd_faults)
     p = sub.add_parser("hardening", help="critical charge of every node, ours beside the kit's; the CML latch "
                                          "pair spacing: reports/hardening.md")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")

@@ -200,10 +200,12 @@ class Function:
         return not self.wrong
 
 
-def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = None) -> Function:
+def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = None,
+                       work: Path | None = None) -> Function:
     """Transient of the block with the extracted views of bias, driver/fan-out buffers and
     the block itself: inputs from ideal sources through extracted jlc_cml_buf drivers, one
-    extracted buffer as load; the output sampled at the end of each input vector."""
+    extracted buffer as load; the output sampled at the end of each input vector.  `work`:
+    the run folder (default the block's under the build folder; a damaged copy runs in its own)."""
     cell = get(name)
     pex = pex or pex_paths(dict.fromkeys(("cml_bias", "cml_buf", name)))
     lib = benches.library({k: v.read_text() for k, v in pex.items()})
@@ -216,7 +218,7 @@ def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = Non
         body += benches.pwl_pair(i, vdd, 1 if bits[0] else -1, flips, EDGE) + benches.driver(i)
     o = cell.outputs[0]
     body += benches.dut_card(cell) + benches.fanout([o], 1)
-    work = paths.BUILD / "cml" / "layout" / "sim" / name
+    work = work or paths.BUILD / "cml" / "layout" / "sim" / name
     w = transient(cell.full_name, body, corner, [o.lower(), o.lower() + "n"], len(seq) * PHASE, 5e-12,
                   work, f"function_{corner}", f"{name} extracted")
     levels = []

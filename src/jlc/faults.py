@@ -1,0 +1,268 @@
+"""Planted faults and damaged copies, each run through the check that must catch it.
+
+Every fault damages a COPY (of an extracted netlist, or of a cell's GDS) in its own folder,
+never a source or a file of the build that other checks read; the check runs on the copy and
+its verdict is read from its report.  A check catches a fault when it passes the undamaged
+input and fails the damaged copy.  `jlc faults` runs them all and prints one table (fault, check, caught,
+what the check said); it exits non-zero when one goes uncaught, and tests/test_20_faults.py
+holds each one.
+
+Netlist faults stand for the layout's wiring: the nets named are swapped (or one gate's
+connection is cut) in a copy of the Magic extraction, its LVS netlist and its netlist with
+parasitics alike; netgen compares the first with the schematic, the function check simulates
+the second.  GDS faults damage the drawn shapes: the kit's KLayout decks read the copy.
+"""
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import JlcError, cells, paths, spec
+
+TYP = spec.used("function")[0]
+
+
+@dataclass
+class Outcome:
+    fault: str
+    check: str
+    caught: bool
+    said: str
+
+
+# ---- netlist copies --------------------------------------------------------------------
+
+def rewire(text: str, swap: dict[str, str], where=None) -> str:
+    """`text` (one extracted subcircuit) with its device and capacitor lines' nets renamed by
+    `swap` (a -> b and b -> a for a swap); the .subckt line keeps its ports.  `where(fields,
+    k)`: rename only field k of a line where it says so (a single connection)."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "XxCc" and not line.startswith("*"):
+            n = 6 if f[0][0] in "Xx" else 3       # a device's d g s b (model after), a capacitor's two nets
+            for k in range(1, min(n, len(f)) if f[0][0] in "Xx" else 3):
+                if f[k] in swap and (where is None or where(f, k)):
+                    f[k] = swap[f[k]]
+            line = " ".join(f)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def copies(full_name: str, work: Path, swap: dict[str, str], where=None) -> tuple[Path, Path]:
+    """(LVS netlist, netlist with parasitics) of the cell as extracted now, rewired, in `work`."""
+    work.mkdir(parents=True, exist_ok=True)
+    src = paths.cell_dir(full_name)
+    out = []
+    for kind in ("lvs", "pex"):
+        path = src / f"{full_name}.{kind}.spice"
+        if not path.is_file():
+            raise JlcError(full_name, f"no extracted netlist {path} (draw the cell first)")
+        dst = work / path.name
+        dst.write_text(rewire(path.read_text(), swap, where))
+        if dst.read_text() == path.read_text():
+            raise JlcError(full_name, f"the fault changed nothing in {path.name}: nets {sorted(swap)} not found")
+        out.append(dst)
+    return out[0], out[1]
+
+
+def verdict(fault: str, check: str, clean_ok: bool, bad_ok: bool, clean_said: str, bad_said: str) -> Outcome:
+    """Caught: the check passes the undamaged input and fails the damaged copy."""
+    said = bad_said if clean_ok else f"{bad_said} (but the undamaged input failed too: {clean_said})"
+    return Outcome(fault, check, clean_ok and not bad_ok, said)
+
+
+def row_cell_checks(fault: str, name: str, lvs: Path, pex: Path, work: Path) -> list[Outcome]:
+    """netgen against the schematic, then the post-layout function (typ): on the cell as
+    extracted and on the copies."""
+    from .char import function
+    from .cli import view_paths
+    from .flow import netgen
+    c = cells.get(name)
+    src = paths.cell_dir(c.full_name)
+    n0 = netgen.lvs(src / f"{c.full_name}.lvs.spice", c.schematic, c.full_name, work / "netgen_clean")
+    n = netgen.lvs(lvs, c.schematic, c.full_name, work / "netgen")
+    verilog = view_paths()["verilog"]
+    f0 = function.check(c, TYP, verilog, work / "function_clean", src / f"{c.full_name}.pex.spice")
+    f = function.check(c, TYP, verilog, work / "function", pex)
+    said = lambda r: r.detail or "every vector as the Verilog model"
+    return [verdict(fault, "netgen LVS against the schematic", n0.match, n.match, n0.verdict, n.verdict),
+            verdict(fault, f"function after extraction ({TYP})", f0.passed, f.passed, said(f0), said(f))]
+
+
+def swapped_inputs(fault: str, name: str, a: str, b: str, work: Path) -> list[Outcome]:
+    lvs, pex = copies(f"jlc_{name}", work, {a: b, b: a})
+    return row_cell_checks(fault, name, lvs, pex, work)
+
+
+def mux2i_select_swapped(work: Path) -> list[Outcome]:
+    """jlc_mux2i_1 with its select S and data input A0 swapped in the wiring."""
+    return swapped_inputs("mux2i_1: select S swapped with data A0", "mux2i_1", "S", "A0", work)
+
+
+def a21oi_inputs_swapped(work: Path) -> list[Outcome]:
+    """jlc_a21oi_1 (Y = !(A1 A2 + B1): not symmetric in A1 and B1) with A1 and B1 swapped."""
+    return swapped_inputs("a21oi_1: inputs A1 and B1 swapped", "a21oi_1", "A1", "B1", work)
+
+
+def xor2_inner_node_cut(work: Path) -> list[Outcome]:
+    """jlc_xor2_1 with its inner node An (A inverted) cut from the gates of the PMOS it
+    drives: those gates left on a net of their own."""
+    from .char import upset
+    node = next((n for n, shown in upset.circuit("xor2_1", "ours").nodes if shown == "An"), None)
+    if node is None:
+        raise JlcError("jlc_xor2_1", "no inner node An in the extraction")
+    pmos_gate = lambda f, k: k == 2 and len(f) > 5 and f[5] == "sg13_lv_pmos"
+    lvs, pex = copies("jlc_xor2_1", work, {node: "An_cut"}, pmos_gate)
+    return row_cell_checks("xor2_1: inner node An cut from its PMOS gates", "xor2_1", lvs, pex, work)
+
+
+def cml_latch_pairs_swapped(work: Path) -> list[Outcome]:
+    """jlc_cml_latch with its data pair (D, DN) and clock pair (CK, CKN) swapped."""
+    from .cml import get as cml_get
+    from .cml.layout import flow
+    from .flow import netgen
+    fault = "cml_latch: data pair swapped with clock pair"
+    lvs, pex = copies("jlc_cml_latch", work, {"D": "CK", "CK": "D", "DN": "CKN", "CKN": "DN"})
+    sch, src = cml_get("cml_latch").schematic, paths.cell_dir("jlc_cml_latch")
+    n0 = netgen.lvs(src / "jlc_cml_latch.lvs.spice", sch, "jlc_cml_latch", work / "netgen_clean")
+    n = netgen.lvs(lvs, sch, "jlc_cml_latch", work / "netgen")
+    pexes = flow.pex_paths(("cml_bias", "cml_buf", "cml_latch"))
+    f0 = flow.extracted_function("cml_latch", TYP, pexes, work=work / "function_clean")
+    f = flow.extracted_function("cml_latch", TYP, {**pexes, "cml_latch": pex}, work=work / "function")
+    said = lambda r: f"wrong output at vectors {r.wrong}" if r.wrong else "every vector as expected"
+    return [verdict(fault, "netgen LVS against the schematic", n0.match, n.match, n0.verdict, n.verdict),
+            verdict(fault, f"function after extraction ({TYP})", f0.ok, f.ok, said(f0), said(f))]
+
+
+# ---- GDS copies -------------------------------------------------------------------------
+
+def only_contact_removed(work: Path) -> list[Outcome]:
+    """jlc_inv_1 without the one contact between its input A (Metal1) and the gate (GatPoly),
+    every cut of it: the kit's LVS extracts the copy and compares it with the cell's CDL."""
+    import klayout.db as db
+    from .flow import klayout
+    from .views.cdl import cell_cdl
+    fault = "inv_1: the only contact of input A removed"
+    work.mkdir(parents=True, exist_ok=True)
+    src = paths.gds("jlc_inv_1")
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell("jlc_inv_1")
+    cont, poly, activ = (ly.find_layer(*l) for l in ((6, 0), (5, 0), (1, 0)))
+    polys = db.Region(top.shapes(poly))
+    act = db.Region(top.shapes(activ))
+    on_gate = [s for s in top.shapes(cont).each()
+               if not (db.Region(s.polygon) & polys).is_empty() and (db.Region(s.polygon) & act).is_empty()]
+    if not on_gate:
+        raise JlcError("jlc_inv_1", "no contact on GatPoly off Activ (its input A's gate contact)")
+    for s in on_gate:           # the one gate contact of A, every cut of it
+        top.shapes(cont).erase(s)
+    gds = work / "jlc_inv_1.gds"
+    ly.write(str(gds))
+    cdl = work / "jlc_inv_1.cdl"
+    cdl.write_text(cell_cdl(cells.get("inv_1")))
+    r0 = klayout.lvs(src, cdl, "jlc_inv_1", work / "lvs_clean")
+    r = klayout.lvs(gds, cdl, "jlc_inv_1", work / "lvs")
+    return [verdict(fault, "kit LVS (KLayout's extraction of the copy)", r0.match, r.match, r0.outcome, r.outcome)]
+
+
+M1_SPACE = 0.18                # um: M1.b, the kit's Metal1 space
+GRID = 0.005
+
+
+def array_spacing_cut(work: Path) -> list[Outcome]:
+    """The abutment array's instances that lie inside a 20 x 10.08 um window (whole cells, as
+    placed), with one Metal1 rectangle added one grid step closer than M1.b to a Metal1
+    shape: the kit DRC of the window names M1.b, and finds the same window undamaged clean."""
+    import klayout.db as db
+    from .flow import klayout
+    from .layout import array
+    fault = "abutment array: Metal1 one grid step under M1.b"
+    work.mkdir(parents=True, exist_ok=True)
+    src = paths.BUILD / "array" / f"{array.TOP}.gds"
+    if not src.is_file():
+        raise JlcError(array.TOP, f"no abutment array at {src} (`jlc array` draws it)")
+    out = []
+    for tag in ("clean", "damaged"):
+        ly = db.Layout()
+        ly.read(str(src))
+        um = lambda v: int(round(v / ly.dbu))
+        top = ly.cell(array.TOP)
+        b = top.bbox()
+        window = db.Box(b.left, b.bottom, b.left + um(20.0), b.bottom + um(10.08))
+        win = ly.create_cell("window")
+        inside = lambda box: window.contains(box.p1) and window.contains(box.p2)
+        kept = [i for i in top.each_inst() if inside(i.bbox())]
+        if len(kept) < 4:
+            raise JlcError(array.TOP, f"{len(kept)} instances inside the window, the array's layout moved")
+        for i in kept:
+            win.insert(i.cell_inst)
+        top.prune_cell()
+        if tag == "damaged":
+            m1 = ly.layer(8, 0)
+            metal = db.Region(win.begin_shapes_rec(m1)).merged()
+            spot = None
+            for poly in metal.each():
+                e = poly.bbox()
+                if e.height() < um(0.6):
+                    continue
+                x0 = e.right + um(M1_SPACE - GRID)
+                cand = db.Box(x0, e.bottom, x0 + um(0.16), e.bottom + um(0.6))   # 0.096 um2: above M1.d
+                halo = db.Region(cand.enlarged(um(M1_SPACE + 0.05), um(M1_SPACE + 0.05)))
+                if ((halo & metal) - db.Region(poly)).is_empty() and inside(cand):
+                    spot = cand
+                    break
+            if spot is None:
+                raise JlcError(array.TOP, "no place in the window for a Metal1 box one grid step under M1.b")
+            win.shapes(m1).insert(spot)
+        gds = work / f"window_{tag}.gds"
+        ly.write(str(gds))
+        out.append(klayout.drc(gds, "window", work / f"drc_{tag}"))
+    clean, bad = out
+    rules = lambda r: ", ".join(f"{k} {v}" for k, v in sorted(r.by_rule.items())) or "clean"
+    return [verdict(fault, "kit DRC of a 20 x 10.08 um window of the array (whole instances)",
+                    clean.errors == 0, not (bad.by_rule.get("M1.b", 0) > 0), f"undamaged window: {rules(clean)}",
+                    f"damaged: {rules(bad)}; undamaged window: {rules(clean)}")]
+
+
+# ---- the kit-XOR check and its twin ------------------------------------------------------
+
+def kit_xor(work: Path) -> list[Outcome]:
+    """No cell of ours equals a kit cell (src/jlc/kitxor.py); its twin: the kit's own
+    sg13g2_inv_1, read from the kit's GDS in place of one of ours, is found equal."""
+    from . import kitxor
+    kit = kitxor.kit_layers()
+    ours = kitxor.nearest("jlc_inv_1", paths.gds("jlc_inv_1"), kit)
+    twin = kitxor.nearest("sg13g2_inv_1", kitxor.KIT_GDS, kit)
+    return [verdict("a kit cell in place of one of ours", "kit XOR (Activ, GatPoly, Metal1)", not ours.equal,
+                    not twin.equal, f"jlc_inv_1: nearest {ours.kit_cell}, XOR {ours.area:.3f} um2",
+                    f"found equal to {twin.kit_cell} ({twin.orientation}, XOR {twin.area:.3f} um2)")]
+
+
+FAULTS = {
+    "cml_latch_pairs_swapped": cml_latch_pairs_swapped,
+    "mux2i_select_swapped": mux2i_select_swapped,
+    "a21oi_inputs_swapped": a21oi_inputs_swapped,
+    "xor2_inner_node_cut": xor2_inner_node_cut,
+    "only_contact_removed": only_contact_removed,
+    "array_spacing_cut": array_spacing_cut,
+    "kit_xor_twin": kit_xor,
+}
+
+
+def run(name: str, work: Path | None = None) -> list[Outcome]:
+    work = work or paths.BUILD / "faults" / name
+    if work.exists():
+        shutil.rmtree(work)
+    return FAULTS[name](work)
+
+
+HEAD = "| fault | check | caught | what the check said |"
+
+
+def table(outcomes: list[Outcome]) -> str:
+    rows = [HEAD, "|---|---|---|---|"]
+    rows += [f"| {o.fault} | {o.check} | {'yes' if o.caught else '**NO**'} | "
+             f"{re.sub(r'[|]', '/', ' '.join(o.said.split()))[:300]} |" for o in outcomes]
+    return "\n".join(rows) + "\n"
