@@ -29,6 +29,24 @@ def caught(name: str, work, checks: int) -> None:
     assert not missed, faults.table(missed)
 
 
+def test_guard_ring_segment_removed_is_caught(tmp_path):
+    caught("guard_ring_segment_removed", tmp_path, 1)
+
+
+def test_spacing_cut_in_a_cell_is_caught(tmp_path):
+    got = faults.run("cell_spacing_cut", tmp_path)
+    assert len(got) == 1 and got[0].caught and got[0].said == "M1.b 1", faults.table(got)
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
+    caught("lef_pin_moved", tmp_path, 1)
+
+
+def test_liberty_delay_halved_is_caught(tmp_path):
+    got = faults.run("liberty_delay_halved", tmp_path)
+    assert len(got) == 1 and got[0].caught and got[0].said.startswith("cell_fall off by 50.0%"), faults.table(got)
+
+
 def test_cml_latch_data_and_clock_pairs_swapped_is_caught(signed, tmp_path):
     caught("cml_latch_pairs_swapped", tmp_path, 2)
 

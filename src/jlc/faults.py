@@ -201,18 +201,7 @@ def array_spacing_cut(work: Path) -> list[Outcome]:
         top.prune_cell()
         if tag == "damaged":
             m1 = ly.layer(8, 0)
-            metal = db.Region(win.begin_shapes_rec(m1)).merged()
-            spot = None
-            for poly in metal.each():
-                e = poly.bbox()
-                if e.height() < um(0.6):
-                    continue
-                x0 = e.right + um(M1_SPACE - GRID)
-                cand = db.Box(x0, e.bottom, x0 + um(0.16), e.bottom + um(0.6))   # 0.096 um2: above M1.d
-                halo = db.Region(cand.enlarged(um(M1_SPACE + 0.05), um(M1_SPACE + 0.05)))
-                if ((halo & metal) - db.Region(poly)).is_empty() and inside(cand):
-                    spot = cand
-                    break
+            spot = _m1_spot(db.Region(win.begin_shapes_rec(m1)).merged(), inside, um)
             if spot is None:
                 raise JlcError(array.TOP, "no place in the window for a Metal1 box one grid step under M1.b")
             win.shapes(m1).insert(spot)
@@ -224,6 +213,133 @@ def array_spacing_cut(work: Path) -> list[Outcome]:
     return [verdict(fault, "kit DRC of a 20 x 10.08 um window of the array (whole instances)",
                     clean.errors == 0, not (bad.by_rule.get("M1.b", 0) > 0), f"undamaged window: {rules(clean)}",
                     f"damaged: {rules(bad)}; undamaged window: {rules(clean)}")]
+
+
+def _gds_copy(full_name: str):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(paths.gds(full_name)))
+    return ly, ly.cell(full_name)
+
+
+def guard_ring_segment_removed(work: Path) -> list[Outcome]:
+    """jlc_inv_1 with 0.4 um of its n+ guard ring's right side cut out (Activ): our template
+    check (the kit's DRC has no rule that asks for a ring)."""
+    import klayout.db as db
+    from . import signoff
+    fault = "inv_1: a guard-ring segment removed"
+    work.mkdir(parents=True, exist_ok=True)
+    ly, top = _gds_copy("jlc_inv_1")
+    um = lambda v: int(round(v / ly.dbu))
+    li = ly.find_layer(1, 0)
+    cut = db.Region(db.Box(um(1.7), um(3.0), um(2.1), um(3.5)))
+    kept = db.Region(top.shapes(li)) - cut
+    if (db.Region(top.shapes(li)) & cut).is_empty():
+        raise JlcError("jlc_inv_1", "no Activ where the ring's right side was: the frame moved, place the cut anew")
+    top.shapes(li).clear()
+    top.shapes(li).insert(kept)
+    gds = work / "jlc_inv_1.gds"
+    ly.write(str(gds))
+    r0 = signoff.template_check(paths.gds("jlc_inv_1"), "jlc_inv_1", work / "clean.txt")
+    r = signoff.template_check(gds, "jlc_inv_1", work / "damaged.txt")
+    said = lambda x: "; ".join(x["violations"][:3]) or "passed"
+    return [verdict(fault, "template check (rings, taps, rails)", r0["passed"], r["passed"], said(r0), said(r))]
+
+
+def _m1_spot(metal, inside, um):
+    """A 0.16 x 0.6 um Metal1 box one grid step under M1.b to the right of a Metal1 shape,
+    nothing else within M1.b of it."""
+    import klayout.db as db
+    for poly in metal.each():
+        e = poly.bbox()
+        if e.height() < um(0.6):
+            continue
+        x0 = e.right + um(M1_SPACE - GRID)
+        cand = db.Box(x0, e.bottom, x0 + um(0.16), e.bottom + um(0.6))   # 0.096 um2: above M1.d
+        halo = db.Region(cand.enlarged(um(M1_SPACE + 0.05), um(M1_SPACE + 0.05)))
+        if ((halo & metal) - db.Region(poly)).is_empty() and inside(cand):
+            return cand
+    return None
+
+
+def cell_spacing_cut(work: Path) -> list[Outcome]:
+    """jlc_inv_1 with a Metal1 box one grid step under M1.b from its own Metal1: the kit DRC."""
+    import klayout.db as db
+    from .flow import klayout
+    fault = "inv_1: Metal1 one grid step under M1.b"
+    work.mkdir(parents=True, exist_ok=True)
+    ly, top = _gds_copy("jlc_inv_1")
+    um = lambda v: int(round(v / ly.dbu))
+    bound = top.bbox()
+    inside = lambda b: bound.contains(b.p1) and bound.contains(b.p2)
+    m1 = ly.find_layer(8, 0)
+    spot = _m1_spot(db.Region(top.shapes(m1)).merged(), inside, um)
+    if spot is None:
+        raise JlcError("jlc_inv_1", "no place for a Metal1 box one grid step under M1.b")
+    top.shapes(m1).insert(spot)
+    gds = work / "jlc_inv_1.gds"
+    ly.write(str(gds))
+    r0 = klayout.drc(paths.gds("jlc_inv_1"), "jlc_inv_1", work / "drc_clean")
+    r = klayout.drc(gds, "jlc_inv_1", work / "drc")
+    rules = lambda x: ", ".join(f"{k} {v}" for k, v in sorted(x.by_rule.items())) or "clean"
+    return [verdict(fault, "kit DRC", r0.errors == 0, not (r.by_rule.get("M1.b", 0) > 0), rules(r0), rules(r))]
+
+
+def lef_pin_moved(work: Path) -> list[Outcome]:
+    """The library LEF with jlc_inv_1's pin A (its first RECT) one grid step to the right:
+    the LEF-vs-GDS check (checks/lef_check.py)."""
+    import subprocess
+    import sys
+    from .cli import view_paths
+    fault = "LEF: jlc_inv_1 pin A one grid step off its drawn shape"
+    work.mkdir(parents=True, exist_ok=True)
+    lef = view_paths()["lef"].read_text()
+    i = lef.index("MACRO jlc_inv_1\n")
+    k = lef.index(" RECT ", lef.index("  PIN A\n", i)) + 1
+    e = lef.index(";", k)
+    w = lef[k:e].split()
+    w[1], w[3] = f"{float(w[1]) + GRID:.3f}", f"{float(w[3]) + GRID:.3f}"
+    (work / "moved.lef").write_text(lef[:k] + " ".join(w) + " " + lef[e:])
+    said = []
+    for tag, path in (("clean", view_paths()["lef"]), ("moved", work / "moved.lef")):
+        report = work / f"lef_{tag}.txt"
+        subprocess.run([sys.executable, str(paths.CHECKS / "lef_check.py"), str(path), str(paths.BUILD / "gds"),
+                        str(report)], capture_output=True, text=True)
+        text = report.read_text() if report.is_file() else ""
+        last = text.strip().splitlines()[-1] if text.strip() else ""
+        if not last.startswith("RESULT:"):
+            raise JlcError(None, f"the LEF check wrote no RESULT line ({report})")
+        said.append((last == "RESULT: PASS", " / ".join(text.strip().splitlines()[:1] + [last])))
+    return [verdict(fault, "LEF-vs-GDS check", said[0][0], said[1][0], said[0][1], said[1][1])]
+
+
+def liberty_delay_halved(work: Path) -> list[Outcome]:
+    """The typ Liberty with jlc_inv_1's A->Y cell_fall halved at every point: the
+    re-simulation check (the arc simulated afresh, compared table by table)."""
+    import re as _re
+    from .char import libcheck
+    from .char import liberty as ch
+    from .views import liberty as lv
+    fault = "Liberty: jlc_inv_1 A->Y cell_fall halved"
+    work.mkdir(parents=True, exist_ok=True)
+    cell = cells.get("inv_1")
+    arc = next(a for a in ch.arcs(cell) if a.pin == "A")
+    lib = lv.lib_path(TYP).read_text()
+    table = libcheck.edge_tables(arc, True)[0]
+    g = libcheck.find_group(lib, cell, arc)
+    if g is None or table not in g["tables"]:
+        raise JlcError(cell.full_name, f"no {table} of A->Y in {lv.lib_path(TYP)}")
+    start, end = g["span"]
+    body = lib[start:end]
+    m = _re.search(rf"\b{table}\s*\([^)]*\)\s*{{.*?values\s*\((.*?)\);", body, _re.S)
+    halved = _re.sub(r"[-+]?\d*\.\d+(?:[eE][-+]?\d+)?", lambda x: lv.fmt(float(x.group(0)) / 2), m.group(1))
+    damaged = lib[:start] + body[:m.start(1)] + halved + body[m.end(1):] + lib[end:]
+    fresh = libcheck.resimulate_arc(cell, arc, True, TYP, work / "resim")
+    dev0 = libcheck.compare_tables(g["tables"], fresh)
+    dev = libcheck.compare_tables(libcheck.find_group(damaged, cell, arc)["tables"], fresh)
+    bad0, bad = libcheck.over_limit(dev0), libcheck.over_limit(dev)
+    return [verdict(fault, "re-simulation check", not bad0, not bad, "; ".join(bad0) or "within its limit",
+                    "; ".join(bad) or "within its limit")]
 
 
 # ---- the kit-XOR check and its twin ------------------------------------------------------
@@ -241,6 +357,10 @@ def kit_xor(work: Path) -> list[Outcome]:
 
 
 FAULTS = {
+    "guard_ring_segment_removed": guard_ring_segment_removed,
+    "cell_spacing_cut": cell_spacing_cut,
+    "lef_pin_moved": lef_pin_moved,
+    "liberty_delay_halved": liberty_delay_halved,
     "cml_latch_pairs_swapped": cml_latch_pairs_swapped,
     "mux2i_select_swapped": mux2i_select_swapped,
     "a21oi_inputs_swapped": a21oi_inputs_swapped,
