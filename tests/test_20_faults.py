@@ -74,6 +74,14 @@ def test_spacing_cut_in_the_array_is_caught(tmp_path):
     assert got[0].said.startswith("damaged: M1.b 1;"), got[0].said
 
 
+def test_nand4_reversed_stack_moves_the_fastest_pin(tmp_path):
+    """The reversed stack drawn, extracted and re-characterized: the falling output's fastest
+    input moves from A (nearest Y as built) to D; the check prints both."""
+    got = faults.run("nand4_stack_reversed", tmp_path)
+    assert len(got) == 1 and got[0].caught, faults.table(got)
+    assert "as built: output fall: A" in got[0].said and "reversed: output fall: D" in got[0].said, got[0].said
+
+
 def test_kit_xor_finds_a_kit_cell_equal_to_itself(tmp_path):
     caught("kit_xor_twin", tmp_path, 1)
 

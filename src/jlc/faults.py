@@ -342,6 +342,100 @@ def liberty_delay_halved(work: Path) -> list[Outcome]:
                     "; ".join(bad) or "within its limit")]
 
 
+# ---- a layout drawn the other way: the NAND4 stack reversed ---------------------------------
+
+REVERSED = "nand4r_1"          # the copy's name: its own build folder, no file of jlc_nand4_1's
+POINT = (1, 1)                 # the table point the fastest pin is read at: 0.0966 ns, 23.4 fF
+
+
+def reversed_nand4(work: Path):
+    """jlc_nand4_1 drawn with its series stack the other way round: A nearest VSS, D nearest
+    Y (each position keeps its width: the stack stays progressive), the same columns else;
+    its schematic a copy of jlc_nand4_1's with the series devices' gates swapped alike (A
+    with D, B with C), in `work`."""
+    from dataclasses import dataclass, fields
+    from .cells.base import POWER_PINS, Cell, Pin
+    from .cells.columns import C, G, V, column_cell
+    from .cells.nand import WP
+    cols = [C("VSS", "Y"), G("A", wn=0.78), C("~", "VDD"), G("B", wn=0.74), C("~", "Y"),
+            G("C", wn=0.70), C("~", "VDD"), G("D", wn=0.66), C("Y"), V("Y")]
+    pins = [Pin(p, "input") for p in "ABCD"] + [Pin("Y", "output"), *POWER_PINS]
+    drawn = column_cell(REVERSED, cols, 0.74, WP, pins, {"Y": "!(A*B*C*D)"},
+                        "jlc_nand4_1 with its stack reversed (a planted fault)", kit_cell="sg13g2_nand4_1")
+    sch = work / f"{REVERSED}.spice"
+    swap = {"A": "D", "D": "A", "B": "C", "C": "B"}
+    lines = []
+    for line in cells.get("nand4_1").schematic.read_text().splitlines():
+        f = line.split()
+        if line.lower().startswith(".subckt"):
+            line = line.replace("jlc_nand4_1", f"jlc_{REVERSED}")
+        elif len(f) > 5 and f[5] == "sg13_lv_nmos":
+            f[2] = swap.get(f[2], f[2])
+            line = " ".join(f)
+        lines.append(line)
+    sch.write_text("\n".join(lines) + "\n")
+
+    @dataclass
+    class Copy(Cell):
+        source: Path | None = None
+
+        @property
+        def schematic(self) -> Path:
+            return self.source
+
+    return Copy(**{f.name: getattr(drawn, f.name) for f in fields(Cell)}, source=sch)
+
+
+def draw_copy(cell) -> Path:
+    """Draw and extract `cell` with Magic in its own build folder; its GDS stays there (not
+    in the build's GDS folder the library's checks read).  Returns its netlist with parasitics."""
+    from .flow import magic
+    from .flow.run import run as run_tool
+    work = paths.cell_dir(cell.full_name)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    tcl = work / f"{cell.full_name}.tcl"
+    tcl.write_text(magic.magic_tcl(cell))
+    out = run_tool(cell.full_name, ["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC), tcl.name],
+                   work, work / "magic.log")
+    count, why = magic.drc_of(out, work / "magic.log", cell.full_name)
+    if count:
+        raise JlcError(cell.full_name, f"Magic DRC: {count} ({'; '.join(why[:3])})")
+    magic.canonical(work / f"{cell.full_name}.pex.spice")
+    return work / f"{cell.full_name}.pex.spice"
+
+
+def fastest_pins(cell, work: Path) -> dict[str, tuple[str, dict]]:
+    """{output edge: (the input whose arc is fastest at POINT, {input: delay ns})}, from each
+    input's arc re-simulated by the characterizer (every table point, typ)."""
+    from .char import liberty as ch
+    delays = {"fall": {}, "rise": {}}
+    for arc in ch.arcs(cell):
+        for in_rise in (True, False):
+            sweep = ch.characterize_arc(cell, arc, in_rise, TYP, work=work / f"{arc.pin}_{in_rise}")
+            edge = "rise" if arc.out_rise(in_rise) else "fall"
+            delays[edge][arc.pin] = sweep.table("delay")[POINT[0]][POINT[1]]
+    return {e: (min(d, key=d.get), d) for e, d in delays.items()}
+
+
+def nand4_stack_reversed(work: Path) -> list[Outcome]:
+    """jlc_nand4_1's stack reversed, drawn, extracted and re-characterized: the fastest input
+    per output edge must move (the falling output's from A, nearest Y as built, to D)."""
+    fault = "nand4_1: series stack order reversed (A nearest VSS)"
+    work.mkdir(parents=True, exist_ok=True)
+    before = fastest_pins(cells.get("nand4_1"), work / "as_built")
+    rev = reversed_nand4(work)
+    draw_copy(rev)
+    after = fastest_pins(rev, work / "reversed")
+    show = lambda f: "; ".join(f"output {e}: {p} ({', '.join(f'{k} {v * 1e3:.1f}' for k, v in d.items())} ps)"
+                               for e, (p, d) in f.items())
+    moved = before["fall"][0] != after["fall"][0]
+    return [Outcome(fault, "fastest input per output edge, re-characterized (typ, 0.0966 ns, 23.4 fF)",
+                    moved and before["fall"][0] == "A" and after["fall"][0] == "D",
+                    f"as built: {show(before)} / reversed: {show(after)}")]
+
+
 # ---- the kit-XOR check and its twin ------------------------------------------------------
 
 def kit_xor(work: Path) -> list[Outcome]:
@@ -362,6 +456,7 @@ FAULTS = {
     "lef_pin_moved": lef_pin_moved,
     "liberty_delay_halved": liberty_delay_halved,
     "cml_latch_pairs_swapped": cml_latch_pairs_swapped,
+    "nand4_stack_reversed": nand4_stack_reversed,
     "mux2i_select_swapped": mux2i_select_swapped,
     "a21oi_inputs_swapped": a21oi_inputs_swapped,
     "xor2_inner_node_cut": xor2_inner_node_cut,
