@@ -520,7 +520,8 @@ def test_a_missing_liberty_names_the_file(monkeypatch, tmp_path):
 # was renamed or removed.
 BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin", "damage_liberty_halved", "lvs_port_order",
          "lvs_one_step", "gate_inputs", "fixed_resim_list", "jitter_ripple", "jitter_noise", "jitter_per_delay",
-         "critical_charge", "cml_latch_spacing"]
+         "critical_charge", "cml_latch_spacing", "fault_cml_latch_pairs", "fault_mux2i_select", "fault_nand4_order",
+         "kit_xor", "damage_spacing_array", "damage_contact", "damage_inputs_swapped", "damage_inner_node"]
 
 
 def test_every_evidence_item_is_well_formed():
@@ -538,8 +539,7 @@ def test_the_deliverables_built_today_are_built(todo):
 
 def test_the_deliverables_not_built_are_rows(todo):
     listed = {u.deliverable.key for u in todo}
-    for key in ("chapter_nor2_activity", "kit_xor", "fault_nand4_order",
-                "cell_dfrbp_1", "cell_cml2cmos", "cell_decap_8"):
+    for key in ("chapter_nor2_activity", "interpolation", "cell_dfrbp_1", "cell_cml2cmos", "cell_decap_8"):
         assert key in listed, key
     assert len(todo) == len(listed)                 # one row per deliverable
 

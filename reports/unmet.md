@@ -139,21 +139,13 @@ Every target the project states and does not yet meet, read from the committed r
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff MN pulled down slow_1p08V_125C | >= 1.00x | 0.42x | `jlc hardening` (reports/hardening.md) |
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff QN pulled down slow_1p08V_125C | >= 1.00x | 0.78x | `jlc hardening` (reports/hardening.md) |
 
-## Deliverables not built: 27
+## Deliverables not built: 19
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
 | the textbook chapter's output-capacitance breakdown of a four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Output capacitance of a four-input NAND`) |
 | the textbook chapter's short-circuit energy against the input/output slew ratio (Fig. 4.52 form), jlc_inv_1 and jlc_inv_4, typ and slow | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Short-circuit energy against the slew ratio`) |
 | the textbook chapter's NOR2 0->1 switching probability 3/16 under uniform inputs, against the simulated power of jlc_nor2_1 | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#NOR2 switching activity`) |
-| jlc_cml_latch's data and clock pairs swapped: caught by LVS and by the post-layout function check | planted fault | not built | `make faults` (missing: `tests/test_20_faults.py::test_cml_latch_data_and_clock_pairs_swapped_is_caught`) |
-| jlc_mux2i_1's select swapped with a data input: caught by LVS and by the function check | planted fault | not built | `make faults` (missing: `tests/test_20_faults.py::test_mux2i_select_swapped_with_data_is_caught`) |
-| jlc_nand4_1's stack order reversed: drawn, extracted and re-characterized, the fastest input per output edge moves | planted fault | not built | `make faults` (missing: `tests/test_20_faults.py::test_nand4_reversed_stack_moves_the_fastest_pin`) |
-| a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell: no cell of ours equal to a kit cell (its twin: a kit cell itself found equal) | check | not built | `make faults` (missing: `reports/kit_xor.md`; `tests/test_20_faults.py::test_kit_xor_finds_no_cell_equal_to_a_kit_cell`; `tests/test_20_faults.py::test_kit_xor_finds_a_kit_cell_equal_to_itself`) |
-| a spacing cut below its rule inside the abutment array: caught by the kit DRC | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_spacing_cut_in_the_array_is_caught`) |
-| the only contact of a node removed: caught by LVS and the extraction's connectivity | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_only_contact_of_a_node_removed_is_caught`) |
-| two inputs of an asymmetric cell swapped: caught by LVS and the function check | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_inputs_of_an_asymmetric_cell_swapped_are_caught`) |
-| an inner node cut: caught by LVS and the function check | damaged copy | not built | `make faults` (missing: `tests/test_20_faults.py::test_inner_node_cut_is_caught`) |
 | every Liberty entry type of every cell against a bench that shares no code with the characterizer, typ and slow | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md`) |
 | every figure type of reports/ and docs/datasheets/ checked by a second path that shares no code with the first | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md#Second paths`) |
 | Liberty tables that hold between their points: the interpolation error at mid-interval points of every logic cell, typ and slow | check | not built | `jlc report` (missing: `reports/rowcells.md#Interpolation error between table points`) |
