@@ -307,7 +307,8 @@ def cmd_faults(args) -> int:
             failed += [f"{r['name']}: {f}" for f in r["failures"]]
             outcomes += r["outcomes"]
     matches = kitxor.check()
-    print(f"wrote {write_atomic(kitxor.REPORT, kitxor.render(matches, 'jlc faults', _commit())).relative_to(paths.ROOT)}")
+    from .targets import shown
+    print(f"wrote {shown(write_atomic(kitxor.REPORT, kitxor.render(matches, 'jlc faults', _commit())))}")
     equal = [m for m in matches if m.equal]
     outcomes.append(faults.Outcome("none (every cell of ours as drawn)", "kit XOR (Activ, GatPoly, Metal1)",
                                    not equal, ("equal to a kit cell: " + ", ".join(f"{m.cell} = {m.kit_cell}"
