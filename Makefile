@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 REFERENCE := ../shared/reference
 
-.PHONY: all venv views signoff array char report matching hardening faults block cml reference check test unmet release clean bench char-accuracy
+.PHONY: all venv views signoff array char report matching hardening faults chapter block cml reference check test unmet release clean bench char-accuracy
 
 # Everything: views, every cell through its sign-off spine, the abutment array, the report.
 all: venv reference
@@ -47,6 +47,10 @@ char-accuracy: venv
 # 8-stage chains of each clock buffer beside the kit's buf_N (DCD, highest rate): reports/matching.md
 matching: venv
 	$(JLC) matching
+
+# The textbook chapter's NOR2 activity and short-circuit energy on our cells: reports/chapter.md
+chapter: venv
+	$(JLC) chapter
 
 # Critical charge of every node, ours beside the kit's; the CML latch pair spacing: reports/hardening.md
 hardening: venv

@@ -11,6 +11,8 @@
   jlc matching             8-stage chains of each clock buffer (extracted) beside the kit's buf_N:
                            duty-cycle distortion, highest passing rate, period jitter from supply
                            ripple and device noise; reports/matching.md
+  jlc chapter              the textbook chapter's NOR2 switching activity and short-circuit energy
+                           against the slew ratio, on our extracted cells; reports/chapter.md
   jlc faults               planted faults and damaged copies, each through the check that must catch
                            it: one table, exit 1 if one is missed; reports/kit_xor.md
   jlc hardening            critical charge of every output, inner node and storage pair, ours beside
@@ -269,6 +271,44 @@ def cmd_hardening(args) -> int:
     text = upset.render([upset.Result(**r) for r in res], gaps, "jlc hardening", _commit())
     print(f"wrote {write_atomic(upset.REPORT, text).relative_to(paths.ROOT)}")
     print(f"hardening: {time.monotonic() - t0:.0f} s on {n} process(es)")
+    return 0
+
+
+def _chapter(job: tuple) -> dict:
+    """Worker: one of the textbook chapter's benches; errors come back as data."""
+    from .char import chapter
+    try:
+        return {"job": job, "failures": [], **chapter.measure(job)}
+    except Exception as e:      # any worker error comes back as data, named, not as a lost traceback
+        return {"job": job, "failures": [f"{type(e).__name__}: {e}"]}
+
+
+def cmd_chapter(args) -> int:
+    """The textbook chapter's analyses on our extracted cells: reports/chapter.md and its plot."""
+    from .char import chapter
+    from .targets import shown
+    if not getattr(args, "drawn", False):
+        args.cells = []
+        if _parallel("draw", _draw, args) != 0:
+            return 1
+    jobs, t0 = chapter.jobs(), time.monotonic()
+    n = min(args.jobs or nproc(), len(jobs))
+    print(f"chapter: {len(jobs)} job(s) on {n} process(es)", flush=True)
+    res, failed = {}, 0
+    with ProcessPoolExecutor(max_workers=n) as pool:
+        for done, fut in enumerate(as_completed([pool.submit(_chapter, j) for j in jobs]), 1):
+            r = fut.result()
+            print(f"[{done}/{len(jobs)}] {' '.join(r['job'])}: {'FAIL' if r['failures'] else 'ok'} "
+                  f"({time.monotonic() - t0:.0f} s)", flush=True)
+            for f in r["failures"]:
+                print(f"    {f}", flush=True)
+            failed += bool(r["failures"])
+            res[r["job"]] = r
+    if failed:
+        print(f"chapter: {failed} job(s) failed; reports/chapter.md left as it was")
+        return 1
+    print(f"wrote {shown(write_atomic(chapter.PLOT, chapter.plot(res)))}")
+    print(f"wrote {shown(write_atomic(chapter.REPORT, chapter.render(res, 'jlc chapter', _commit())))}")
     return 0
 
 
@@ -573,6 +613,7 @@ def cmd_all(args) -> int:
     rc |= cmd_cml_views(args)
     rc |= cmd_cml_report(args)
     rc |= cmd_hardening(args)   # every cell drawn above, the CML blocks too
+    rc |= cmd_chapter(args)
     args.write = True
     rc |= cmd_unmet(args)
     return rc
@@ -590,6 +631,9 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("cells", nargs="*", help="cell names (default: all)")
         if name in ("draw", "signoff", "all"):
             p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p = sub.add_parser("chapter", help="the textbook chapter's analyses on our extracted cells: reports/chapter.md")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
+    p.set_defaults(fn=cmd_chapter)
     p = sub.add_parser("faults", help="planted faults and damaged copies through the checks that must catch "
                                       "them, one table; reports/kit_xor.md")
     p.add_argument("-j", "--jobs", type=int, default=0, help="processes (default: nproc)")
