@@ -1,5 +1,6 @@
 """Level 22: the textbook chapter's analyses (src/jlc/char/chapter.py, reports/chapter.md).
-The NOR2's 0 -> 1 count is within 1/16 of 3/16 and a biased generator moves it out; the
+The four-input NAND's Table 4.1 sum is within 10 % of the supply's charge and a dropped term
+breaks it; the NOR2's 0 -> 1 count is within 1/16 of 3/16 and a biased generator moves it out; the
 simulated output makes as many 0 -> 1 transitions as the logic; the simulated power sits
 above C_L V^2 f P(0->1) and below twice it, and a halved C_L breaks that bound; the
 committed figures are the benches' now; the short-circuit share at r = 1 is below the
@@ -77,3 +78,18 @@ def test_committed_short_circuit_rows_hold_every_inverter_and_corner():
         (f"jlc_{n}", c) for n in chapter.INVERTERS for c in spec.used("function"))
     assert all(targets.number(r["direct-path share at r = 1 (%)"]) < 100 * chapter.RULE for r in rows)
     assert chapter.PLOT.read_text().count("<polyline") == len(rows)
+
+
+def test_nand4_capacitance_sum_holds_and_a_dropped_term_breaks_it(tmp_path):
+    """At typ: the Table 4.1 terms sum to within 10 % of the output capacitance the supply
+    sees; without the largest term (or the PMOS overlaps) the sum falls outside; the committed
+    ratio is this run's."""
+    terms = chapter.breakdown(TYP, tmp_path)
+    sim = chapter.simulated_load(TYP, tmp_path)
+    assert abs(terms["C_L"] / sim - 1) <= chapter.SUM_TOL, (terms, sim)
+    parts = {k: v for k, v in terms.items() if k != "C_L"}
+    for drop in (max(parts, key=parts.get), chapter.PMOS_OVERLAP):
+        assert abs((terms["C_L"] - parts[drop]) / sim - 1) > chapter.SUM_TOL, drop
+    row = next(r for r in targets.table_with(chapter.REPORT.read_text(), "term", "chapter (fF, H->L)")
+               if r["term"] == "C_L / simulated")
+    assert f"{terms['C_L'] / sim:.3f}" == row[f"ours {TYP} (fF)"], row
