@@ -521,7 +521,8 @@ def test_a_missing_liberty_names_the_file(monkeypatch, tmp_path):
 BUILT = ["fault_guard_ring", "damage_spacing_cell", "damage_lef_pin", "damage_liberty_halved", "lvs_port_order",
          "lvs_one_step", "gate_inputs", "fixed_resim_list", "jitter_ripple", "jitter_noise", "jitter_per_delay",
          "critical_charge", "cml_latch_spacing", "fault_cml_latch_pairs", "fault_mux2i_select", "fault_nand4_order",
-         "kit_xor", "damage_spacing_array", "damage_contact", "damage_inputs_swapped", "damage_inner_node"]
+         "kit_xor", "damage_spacing_array", "damage_contact", "damage_inputs_swapped", "damage_inner_node",
+         "chapter_nand4_cap", "chapter_short_circuit", "chapter_nor2_activity"]
 
 
 def test_every_evidence_item_is_well_formed():
@@ -539,7 +540,7 @@ def test_the_deliverables_built_today_are_built(todo):
 
 def test_the_deliverables_not_built_are_rows(todo):
     listed = {u.deliverable.key for u in todo}
-    for key in ("chapter_nor2_activity", "interpolation", "cell_dfrbp_1", "cell_cml2cmos", "cell_decap_8"):
+    for key in ("interpolation", "second_paths", "cell_dfrbp_1", "cell_cml2cmos", "cell_decap_8"):
         assert key in listed, key
     assert len(todo) == len(listed)                 # one row per deliverable
 

@@ -23,6 +23,7 @@ from . import JlcError, paths
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 MATCHING = "tests/test_16_matching.py"        # the clock-buffer chains' benches
 HARDENING = "tests/test_19_hardening.py"      # the critical-charge bench
+CHAPTER = "tests/test_22_chapter.py"          # the textbook chapter's analyses
 FAULTS = "tests/test_20_faults.py"          # where the planted faults and damaged copies go
 
 
@@ -82,13 +83,17 @@ DELIVERABLES = {d.key: d for d in (
                  f"{HARDENING}::test_spacing_is_read_from_the_gds_and_a_moved_drain_changes_it"), "jlc hardening"),
     Deliverable("chapter_nand4_cap", "analysis", "the textbook chapter's output-capacitance breakdown of a "
                 "four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total",
-                ("reports/chapter.md#Output capacitance of a four-input NAND",), "make (reports/chapter.md)"),
+                ("reports/chapter.md#Output capacitance of a four-input NAND",
+                 f"{CHAPTER}::test_nand4_capacitance_sum_holds_and_a_dropped_term_breaks_it"), "jlc chapter"),
     Deliverable("chapter_short_circuit", "analysis", "the textbook chapter's short-circuit energy against the "
                 "input/output slew ratio (Fig. 4.52 form), jlc_inv_1 and jlc_inv_4, typ and slow",
-                ("reports/chapter.md#Short-circuit energy against the slew ratio",), "make (reports/chapter.md)"),
+                ("reports/chapter.md#Short-circuit energy against the slew ratio",
+                 f"{CHAPTER}::test_short_circuit_share_at_r_one_and_a_slow_input"), "jlc chapter"),
     Deliverable("chapter_nor2_activity", "analysis", "the textbook chapter's NOR2 0->1 switching probability "
                 "3/16 under uniform inputs, against the simulated power of jlc_nor2_1",
-                ("reports/chapter.md#NOR2 switching activity",), "make (reports/chapter.md)"),
+                ("reports/chapter.md#NOR2 switching activity",
+                 f"{CHAPTER}::test_a_biased_generator_moves_the_count_out",
+                 f"{CHAPTER}::test_simulated_rises_and_power_against_the_model"), "jlc chapter"),
     # ---- planted faults, each caught by the check named
     Deliverable("fault_guard_ring", "planted fault", "a guard-ring segment removed: caught by the template check",
                 ("tests/test_03_template_check.py::test_catches_a_removed_ring_segment",), "make test"),

@@ -29,6 +29,7 @@ one by one: `jlc draw|signoff [CELL ...]`, `jlc views`, `jlc array`, `jlc char [
 `jlc report`, `jlc all`, `jlc block`, `jlc tune-clkbuf DRIVE` (sizes a clock buffer on the Liberty's bench and its chains; writes its schematic),
 `jlc matching` (`make matching`: 8-stage chains of each clock buffer, extracted, beside the kit's buf_N: duty-cycle distortion at 1 GHz and at the highest passing rate, period jitter from a supply ripple and from device noise, and jitter per ns of insertion delay, at typ and slow, `reports/matching.md` and its plot `reports/matching_jitter.svg`) and
 `jlc faults` (`make faults`, also the last step of `make test`: every planted fault and damaged copy -- a guard-ring segment removed, Metal1 one grid step under M1.b in a cell and in a window of the abutment array, the only contact of a node removed, a LEF pin off its shape, a Liberty delay halved, jlc_cml_latch's data and clock pairs swapped, jlc_mux2i_1's select swapped with a data input, two inputs of jlc_a21oi_1 swapped, an inner node of jlc_xor2_1 cut, jlc_nand4_1 drawn with its stack reversed -- through the check that must catch it, on copies in its own folders; one table, exit 1 if one is missed; and the KLayout XOR of Activ, GatPoly and Metal1 of every cell of ours against every kit cell, `reports/kit_xor.md`) and
+`jlc chapter` (`make chapter`: the textbook chapter's analyses on our extracted cells -- the four-input NAND's output capacitance term by term against the supply's charge with Table 4.2's figures, the NOR2's switching activity against 3/16 and its power against C_L V^2 f P(0->1), and the short-circuit energy of jlc_inv_1 and jlc_inv_4 against the slew ratio -- `reports/chapter.md` and its plot) and
 `jlc hardening` (`make hardening`: the critical charge of every output, inner node and CML storage pair, by bisection, ours extracted beside the kit's nearest cells and its latch sg13g2_dlhq_1, at typ and slow, and the CML latch pairs' spacing read from the GDS, `reports/hardening.md`) and
 `jlc cml-size` (sizes the CML cells' schematics by simulation; `reports/cml_sizing.md`) and
 `jlc cml-draw` (draws the seven CML blocks: Magic and kit DRC, netgen and kit LVS, extracted function
@@ -133,12 +134,13 @@ a9ca05e while a test run shared the machine.
 | `src/jlc/cml/` | CML blocks: schematics written as source, benches (swing, tail, headroom, delay, bit rate, divide-by-two), `jlc cml-size`; `layout/` draws all seven (`jlc cml-draw`), `views.py` (`jlc cml-views`), `report.py` (`jlc cml-report`) |
 | `reports/signoff.md` | per-cell sign-off numbers from the last `make` |
 | `reports/rowcells.md` | sizes, ring overhead, kit comparison, clock-buffer rise/fall skew over the Liberty region, delay and energy beside the kit's buf_N |
+| `reports/chapter.md` | the textbook chapter's analyses on our extracted cells (Example 4.5's Tables 4.1 and 4.2 for jlc_nand4_1, the NOR2 switching activity, the short-circuit energy against the slew ratio), beside the chapter's figures |
 | `reports/kit_xor.md` | no cell of ours equals a kit cell: each cell's nearest kit cell by a KLayout XOR of Activ, GatPoly and Metal1 |
 | `reports/hardening.md` | critical charge of every row cell's outputs and inner nodes in every input state and of the CML storage pairs in hold, ours beside the kit's; the CML latch pair spacing from the GDS |
 | `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion, highest rate and the DCD there, period jitter from supply ripple and device noise (per ns of insertion delay too), ours beside the kit's; its plot `reports/matching_jitter.svg` |
 | `reports/char_accuracy.md`, `reports/bench.md` | the Liberty against the fine-step reference (`jlc char-accuracy`); characterization cost per timing table beside a plain-batch floor (`jlc bench`) |
 | `reports/cml.md`, `reports/cml.json`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks, rendered from the results in `cml.json` (with the sha256 of the netlists they were measured on); the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, deliverables, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD, rate and jitter against reports/matching.md; the jitter bench's short forms with their quiet and noiseless twins, its noise source against its stated density, each node's density against the devices' gm), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor), 18 checks that cannot run (each gate's input removed and garbled: an error naming the file and line, never a pass), 19 hardening (the committed critical charge against the bench now and a bench of its own, its twins: more and less output capacitance, the wrong polarity, a pair that does not hold; the CML pair spacing from the GDS and a moved drain), 20 planted faults (each fault of `jlc faults` caught by its check, which passes the undamaged input; the kit XOR and its twin; the command exits 1 when one is missed) |
+| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, deliverables, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD, rate and jitter against reports/matching.md; the jitter bench's short forms with their quiet and noiseless twins, its noise source against its stated density, each node's density against the devices' gm), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor), 18 checks that cannot run (each gate's input removed and garbled: an error naming the file and line, never a pass), 19 hardening (the committed critical charge against the bench now and a bench of its own, its twins: more and less output capacitance, the wrong polarity, a pair that does not hold; the CML pair spacing from the GDS and a moved drain), 20 planted faults (each fault of `jlc faults` caught by its check, which passes the undamaged input; the kit XOR and its twin; the command exits 1 when one is missed), 22 the textbook chapter's analyses (the NAND4 sum within 10 % and a dropped term outside, the NOR2 count within 1/16 of 3/16 and a biased generator outside, the power against the model and a halved C_L outside, the short-circuit share at r = 1 under 20 %) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract

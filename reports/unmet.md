@@ -139,13 +139,10 @@ Every target the project states and does not yet meet, read from the committed r
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff MN pulled down slow_1p08V_125C | >= 1.00x | 0.42x | `jlc hardening` (reports/hardening.md) |
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff QN pulled down slow_1p08V_125C | >= 1.00x | 0.78x | `jlc hardening` (reports/hardening.md) |
 
-## Deliverables not built: 19
+## Deliverables not built: 16
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
-| the textbook chapter's output-capacitance breakdown of a four-input NAND (Table 4.1 form) on jlc_nand4_1, against the simulated total | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Output capacitance of a four-input NAND`) |
-| the textbook chapter's short-circuit energy against the input/output slew ratio (Fig. 4.52 form), jlc_inv_1 and jlc_inv_4, typ and slow | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#Short-circuit energy against the slew ratio`) |
-| the textbook chapter's NOR2 0->1 switching probability 3/16 under uniform inputs, against the simulated power of jlc_nor2_1 | analysis | not built | `make (reports/chapter.md)` (missing: `reports/chapter.md#NOR2 switching activity`) |
 | every Liberty entry type of every cell against a bench that shares no code with the characterizer, typ and slow | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md`) |
 | every figure type of reports/ and docs/datasheets/ checked by a second path that shares no code with the first | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md#Second paths`) |
 | Liberty tables that hold between their points: the interpolation error at mid-interval points of every logic cell, typ and slow | check | not built | `jlc report` (missing: `reports/rowcells.md#Interpolation error between table points`) |
