@@ -1,5 +1,5 @@
 """Level 5: the clock buffers' rise/fall skew in the committed Liberty (what STA reads, and
-what the clkbuf_skew_liberty target reads) against an independent bench (src/jlc/char/skew.py:
+what the clkbuf_skew_liberty target reads) against a bench apart from the characterizer (src/jlc/char/skew.py:
 the kit's sg13g2_inv_4 through a fixed capacitor, the extracted cell, one transient per cell
 and corner) over the skew region, at every Liberty corner."""
 import pytest
@@ -62,7 +62,7 @@ def arc_of(text: str, cell: str) -> dict:
 
 @pytest.mark.parametrize("corner", spec.used("liberty"))
 @pytest.mark.parametrize("name", CLKBUFS)
-def test_liberty_skew_agrees_with_the_independent_bench(name, corner, tmp_path):
+def test_liberty_skew_agrees_with_a_bench_apart_from_the_characterizer(name, corner, tmp_path):
     c = cells.get(name)
     drive = spec.drive(name)
     pts = skew.measure(c, drive, corner, work=tmp_path)

@@ -16,7 +16,7 @@ from jlc.flow import klayout, netgen
 
 from conftest import once_per_session
 
-SWING_MIN = flow.SWING_MIN          # single-ended, the target
+SWING_MIN = flow.SWING_MIN          # single-ended, the specification's target
 LOGIC = [n for n in NAMES if n != "cml_bias"]
 
 

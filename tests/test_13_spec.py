@@ -722,3 +722,38 @@ def test_committed_area_figures_are_the_cells_now():
     want = {c.full_name: c.width * T.CELL_H / (kit_sizes()[c.kit_cell][0] * kit_sizes()[c.kit_cell][1])
             for c in cells.all_cells() if c.kit_cell in kit_sizes()}
     assert got.keys() == want.keys() and all(abs(got[k] - want[k]) <= 0.005 for k in want), (got, want)
+
+
+# ---- the project's own words ---------------------------------------------------------------
+
+# Built from parts, so that this file does not hold what it looks for.
+WORDS = [r"\b" + "iss" + r"ues?\b", r"\b" + "bri" + r"ef\b", "hand" + r"[- ]?written", "written by " + "hand",
+         "hand" + "-made"]
+
+
+def own_words_scan(texts: dict) -> list[str]:
+    """Lines of the project's files that name a tracker item, the text it was asked in, or a
+    person's hand."""
+    import re as _re
+    pat = _re.compile("|".join(WORDS), _re.I)
+    return [f"{name}:{n}: {line.strip()[:80]}" for name, text in texts.items()
+            for n, line in enumerate(text.splitlines(), 1) if pat.search(line)]
+
+
+def project_texts() -> dict:
+    roots = [paths.ROOT / d for d in ("src", "tests", "checks", "reports", ".ci")] + [paths.DOCS]
+    files = [p for r in roots if r.exists() for p in r.rglob("*") if p.is_file()
+             and p.suffix in (".py", ".md", ".toml", ".txt", ".tcl", ".j2", ".spice", ".v", ".sdc", "")
+             and "reference" not in p.relative_to(paths.ROOT).parts]
+    files += [paths.ROOT / "README.md", paths.ROOT / "Makefile"]
+    return {str(p.relative_to(paths.ROOT)): p.read_text(errors="replace") for p in files}
+
+
+def test_no_project_file_names_a_tracker_item_or_a_hand():
+    assert own_words_scan(project_texts()) == []
+
+
+@pytest.mark.parametrize("line", ["as " + "iss" + "ue 6 asks", "the " + "bri" + "ef says", "a hand" + "-written netlist",
+                                  "Hand" + "written schematic", "written by " + "hand"])
+def test_own_words_scan_finds_each_kind(line):
+    assert own_words_scan({"x.md": f"ok\n{line}\n"}) == [f"x.md:2: {line}"]

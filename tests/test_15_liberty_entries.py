@@ -1,8 +1,10 @@
 """Level 6, entry by entry: every table point at its index slew, pin capacitance in every
 state, internal energy never negative, leakage with the inputs held high, a load axis per
 drive (tests/test_13_spec.py) and no cell that STA times optimistically in a chain.  Each
-check has a twin just past its limit, and the figures come from benches apart from the
-characterizer (src/jlc/char/bench.py, src/jlc/char/chain.py)."""
+check has a twin just past its limit.  Pin capacitance and leakage come from benches apart
+from the characterizer (src/jlc/char/bench.py), the chains from ngspice and OpenSTA
+(src/jlc/char/chain.py); the slew, energy and refusal tests run the characterizer's own
+checks (src/jlc/char/liberty.py) on made or damaged inputs."""
 import re
 
 import pytest
@@ -184,7 +186,7 @@ def test_leakage_counts_inputs_held_high(name, tmp_path):
 @pytest.mark.parametrize("b", [[0] * chain.STAGES, [1] * chain.STAGES], ids=["B0", "B1"])
 @pytest.mark.parametrize("name", ["xor2tgb_1", "xor2tg_1"])
 def test_tg_chain_is_never_optimistic(name, corner, b, tmp_path):
-    """The library's TG XOR, and the bare one too (dont_use, but a hand-made netlist may
+    """The library's TG XOR, and the bare one too (dont_use, but a netlist written as source may
     still hold it): its pass inputs' capacitance carries the largest load it passes."""
     edges = chain.compare(name, b, corner, lib_path(corner), tmp_path)
     for e in edges:

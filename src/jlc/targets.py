@@ -237,7 +237,7 @@ def buffer_arc(lib_text: str, cell: str) -> tuple[dict, dict]:
 def liberty_skew(lib_text: str, cell: str, drive: int) -> float:
     """Worst |cell_rise - cell_fall| / mean of a buffer's arc in a Liberty text over
     SKEW_REGION: its table entries themselves (no interpolation).  The tables must be on the
-    cell's own load axis (the drive's), so the region is the one the issue names."""
+    cell's own load axis (the drive's), so the region is the one SKEW_REGION states."""
     a, _ = buffer_arc(lib_text, cell)
     want = spec.loads(drive)[:SKEW_REGION[1]]
     if a["cell_rise"][1][:SKEW_REGION[1]] != want or a["cell_fall"][1][:SKEW_REGION[1]] != want:

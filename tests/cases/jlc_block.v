@@ -1,4 +1,4 @@
-// jlc_block: a small block that uses every row cell of jlc_sg13g2, written by hand.
+// jlc_block: a small block that uses every row cell of jlc_sg13g2, written as source.
 // Clock distribution: clkbuf_16 -> clkbuf_8 -> 2 x clkbuf_4 -> 4 x clkbuf_2; each leaf is gated by a
 // nand2 (the clock sinks: u_gate*.A) and driven out by an inverter of a different size.
 // Datapath: parity of d[7:0] through static (xor2_1) and transmission-gate (xor2tg_1, and

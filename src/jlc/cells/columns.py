@@ -93,7 +93,7 @@ class ColumnCell:
                  manual: tuple[str, ...] = (), m2_contacts: tuple[str, ...] = ()):
         self.name, self.cols, self.wn, self.wp, self.pins = name, cols, wn, wp, list(pins)
         self.rows = rows or {}
-        # nets the cell routes by hand between the rings (Metal2 trunks, see jumpers.py),
+        # nets the cell routes itself between the rings (Metal2 trunks, see jumpers.py),
         # and nets whose row contacts are tied by Metal2 instead of a row strap
         self.manual, self.m2_contacts = set(manual), set(m2_contacts)
         self.err = lambda msg: JlcError(f"jlc_{name}", msg)
@@ -102,7 +102,7 @@ class ColumnCell:
         self.x = self._place()
 
     def at(self, kind: str, n: str, p: str | None = "=") -> float:
-        """x of the first column of this kind with these NMOS/PMOS nets (for hand routing)."""
+        """x of the first column of this kind with these NMOS/PMOS nets (for the cell's own routing)."""
         p = n if p == "=" else p
         for c, x in zip(self.cols, self.x):
             if (c.kind, c.n, c.p) == (kind, n, p):
@@ -385,7 +385,7 @@ class ColumnCell:
     def rects(self, pins: list[str], extra=None) -> list[Rect]:
         out = self.diffusion() + self.gates() + self.contacts() + self.route(pins)
         if extra is not None:
-            out += extra(self)      # hand routing of the manual nets, from the placed columns
+            out += extra(self)      # the cell's own routing of the manual nets, from the placed columns
         self._check_metal(out)
         return out
 

@@ -1,4 +1,5 @@
-"""jlc_mux2i_1: Y = !(S ? A1 : A0), the transmission-gate 2:1 mux of the chapter (Fig. 4.22)
+"""jlc_mux2i_1: Y = !(S ? A1 : A0), the transmission-gate 2:1 mux of the textbook chapter
+"Designing Combinational Logic Gates in CMOS" (Fig. 4.22)
 with its select inverter inside and an output inverter, so Y is driven from the rails in
 every input state and the inputs see the same load whatever Y drives.
 

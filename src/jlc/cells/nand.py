@@ -1,5 +1,6 @@
 """NAND gates.  Series NMOS stack sized progressively (the device nearest VSS widest,
-M1 > M2 > ... as in the chapter), the critical input A on the device nearest Y."""
+M1 > M2 > ..., as the lecture notes "Combinational Logic: Static versus Dynamic" size a
+stack), the critical input A on the device nearest Y (their transistor ordering)."""
 from .base import POWER_PINS, Pin
 from .columns import C, G, V, column_cell
 

@@ -1,4 +1,6 @@
-"""jlc_xor2_1: X = A ^ B in complementary static CMOS (the chapter's twelve transistors):
+"""jlc_xor2_1: X = A ^ B in complementary static CMOS (twelve transistors, dual pull-up and
+pull-down networks as section 4.2.1 of the textbook chapter "Designing Combinational Logic
+Gates in CMOS" builds them):
 X = !(A*B + An*Bn) with both input inverters inside.  Pull-down: A-B in series beside
 Bn-An in series, each stack widest at VSS (progressive sizing); pull-up: (A || B) from
 VDD in series with (An || Bn), the VDD side widest.

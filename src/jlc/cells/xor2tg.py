@@ -1,4 +1,5 @@
-"""jlc_xor2tg_1: X = A ^ B, the six-transistor transmission-gate XOR of the chapter (Fig. 4.23).
+"""jlc_xor2tg_1: X = A ^ B, the six-transistor transmission-gate XOR of the textbook chapter
+"Designing Combinational Logic Gates in CMOS" (pass-transistor logic, Fig. 4.23).
 
 B = 1: the pair on A is an inverter between B and Bn (X = !A) and the gate on A..X is off;
 B = 0: that pair is off and the transmission gate passes A (X = A).  X always has a

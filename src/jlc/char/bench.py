@@ -1,5 +1,6 @@
-"""Independent benches for Liberty entries, written apart from the characterizer
-(char/liberty.py) so that an error there does not repeat itself here: the kit's own
+"""Benches for Liberty entries, written apart from the characterizer (char/liberty.py) so
+that an error there does not repeat itself here (they share its deck header and waveform
+reader, not its drive, states or measurements): the kit's own
 sg13g2_inv_4 schematic drives the pin through a fixed capacitor, one state per deck, the
 waveform written out and integrated in Python; leakage from a plain operating point.
 

@@ -314,7 +314,7 @@ def render(res: dict, command: str, commit: str) -> str:
         "averages a junction over the swing): the gate-drain overlap per width, the drain junction per "
         "area and per perimeter. Overlaps: every device with a drain or source on Y, the switching input's "
         "(A, nearest Y) doubled for the Miller effect, as the chapter does; junctions: the ad, pd (as, ps) "
-        "Magic extracted on Y; wiring: the extracted capacitors on Y (a term the chapter's hand estimate has "
+        "Magic extracted on Y; wiring: the extracted capacitors on Y (a term the chapter's estimate from inspection has "
         "not); fan-out: the inverter's input capacitance by the same AC, and its own gate-drain overlaps once "
         "more (its output swings the other way). The check: the sum against the output capacitance the "
         "supply sees, the charge from VDD while A falls in 1 ps (B, C, D high) over VDD, within "

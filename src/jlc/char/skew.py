@@ -1,4 +1,5 @@
-"""An independent check of the clock buffers' rise/fall skew in the committed Liberty.
+"""A check of the clock buffers' rise/fall skew in the committed Liberty by a bench apart from
+the characterizer (it shares the deck header with it, not its drive, measurement or tables).
 
 The Liberty (char/liberty.py) drives each point from parallel copies of our extracted
 pre-driver, tuned until the pin's 20-80 % slew is its index slew.  This bench shares none of

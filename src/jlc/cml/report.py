@@ -252,8 +252,8 @@ def measure(job: tuple) -> dict:
     if part == "divider":
         run = divider_runs(c, lib, work)
         res["rate"] = divider_rate(run, SHARE * benches.settled(cell, c, lib, work).swing)
-        # the target reads "toggling at 10 GHz ... with a swing of at least 300 mV":
-        # the same divider with the target's swing as its floor (the sizing's criterion)
+        # the specification's target (targets.py, cml_toggle) asks a toggle with Q of at least
+        # SWING_MIN: the same divider with that swing as its floor (the sizing's criterion)
         res["rate_target"] = divider_rate(run, size.SWING_MIN)
         return res | {"seconds": time.monotonic() - t0}
     if part == "ideal":
@@ -670,8 +670,8 @@ def rate_section(name: str, results: dict) -> list[str]:
     kit_note = (" The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own "
                 "delay and setup time within the period." if cell.sequential else "")
     target = ""
-    if cell.sequential == "dff":     # the toggle target asks Q >= 300 mV, not 80 % of the swing
-        target = " With Q at least {:g} mV instead (the issue's target criterion): {}.".format(
+    if cell.sequential == "dff":     # the specification's toggle target asks Q >= 300 mV, not 80 % of the swing
+        target = " With Q at least {:g} mV instead (the specification's target criterion): {}.".format(
             size.SWING_MIN * 1e3, ", ".join(f"{rate_text(results[(name, c)]['rate_target'], cell)} at {c}"
                                             for c in CORNERS))
     return out + ["", f"Ours: {what}, fan-out {RATE_FO}, output swing at least {SHARE:.0%} of the stated "

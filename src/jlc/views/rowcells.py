@@ -149,7 +149,7 @@ def write():
              f"{targets.limit('clkbuf_kit_delay'):.2f}x / {targets.limit('clkbuf_kit_energy'):.2f}x the kit's "
              "buf_N. Our Liberty's inputs are shaped by a pre-driver, "
              "as in STA; tests/test_05_clkbuf.py checks its tpLH - tpHL over the region against an "
-             "independent bench (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the "
+             "bench apart from the characterizer (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the "
              "extracted cell, the Liberty read at the slew the pin got).", "",
              *skew_table(), "",
              "## XOR: complementary static (xor2_1) vs transmission gate (xor2tg_1)", "",

@@ -22,7 +22,7 @@ def pair_nets(k: int, ga: str = "A", gb: str = "AN", da: str = "ZN", db: str = "
               s: str = "T") -> list[str]:
     """ABBA x k: gates A B B A ..., contacts between them: the source s between unlike
     gates, the drain of the like pair between like gates (da for ga, db for gb).  Common
-    centroid: both devices see the same gradient, the issue's matching.  The end columns
+    centroid: both devices see the same gradient, the matching the specification asks.  The end columns
     are A's drains: A's drain carries more diffusion than B's (quad_nets evens that)."""
     gates = [ga, gb, gb, ga] * k
     drain = {ga: da, gb: db}

@@ -232,7 +232,7 @@ def extracted_function(name: str, corner: str, pex: dict[str, Path] | None = Non
     return Function(cell.full_name, corner, levels, exp, max(zs) - min(zs), wrong)
 
 
-SWING_MIN = size.SWING_MIN  # single-ended, the target (one place: the sizing)
+SWING_MIN = size.SWING_MIN  # single-ended, the specification's target (one place: the sizing)
 
 
 def functions(names, corners=CORNERS, jobs: int | None = None) -> list[Function]:

@@ -124,7 +124,7 @@ a9ca05e while a test run shared the machine.
 | `src/jlc/cells/` | each cell as data (`inv_1.py`: devices, sizes, placement, routing) with its `.spice` schematic, written as source |
 | `src/jlc/layout/templates/cell.tcl.j2` | the Magic Tcl every cell is drawn and extracted with |
 | `src/jlc/flow/` | thin wrappers: magic, netgen, kit KLayout DRC/LVS (verdicts read from their reports), ngspice |
-| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the independent skew bench, pre-driver calibration, Liberty characterization (`liberty.py`, the flat merged netlist `flatnet.py`), the fine-step reference (`finestep.py`), the cost bench (`benchmark.py`), clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
+| `src/jlc/char/` | post-layout function check (ngspice vs Icarus), delay benches, the skew bench apart from the characterizer (`skew.py`), pre-driver calibration, Liberty characterization (`liberty.py`, the flat merged netlist `flatnet.py`), the fine-step reference (`finestep.py`), the cost bench (`benchmark.py`), clock-buffer sizing (`tune.py`) and chains (`dcd.py`) |
 | `src/jlc/views/` | LEF, Verilog, CDL, template doc and report writers |
 | `checks/template_check.py` | our KLayout Python deck for the template rules the kit deck does not know |
 | `checks/lef_check.py` | LEF against GDS: SIZE = prBoundary, pin shapes on drawn Metal1, labels on their pins; every line of the LEF parsed, every cell of the library a MACRO and a GDS (a LEF with no MACRO, a GDS with no MACRO or a MACRO with no GDS fails, naming the cell) |
@@ -140,7 +140,7 @@ a9ca05e while a test run shared the machine.
 | `reports/matching.md` | 8-stage chains of each clock buffer at 1 GHz: duty-cycle distortion, highest rate and the DCD there, period jitter from supply ripple and device noise (per ns of insertion delay too), ours beside the kit's; its plot `reports/matching_jitter.svg` |
 | `reports/char_accuracy.md`, `reports/bench.md` | the Liberty against the fine-step reference (`jlc char-accuracy`); characterization cost per timing table beside a plain-batch floor (`jlc bench`) |
 | `reports/cml.md`, `reports/cml.json`, `reports/cml_sizing.md` | the CML table measured on the extracted blocks, rendered from the results in `cml.json` (with the sha256 of the netlists they were measured on); the sizing search at schematic level |
-| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against an independent bench) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, deliverables, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries against independent benches (slew at its index, pin capacitance per state, energy, leakage, TG chains against OpenSTA), 16 clock-buffer chains (DCD, rate and jitter against reports/matching.md; the jitter bench's short forms with their quiet and noiseless twins, its noise source against its stated density, each node's density against the devices' gm), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor), 18 checks that cannot run (each gate's input removed and garbled: an error naming the file and line, never a pass), 19 hardening (the committed critical charge against the bench now and a bench of its own, its twins: more and less output capacitance, the wrong polarity, a pair that does not hold; the CML pair spacing from the GDS and a moved drain), 20 planted faults (each fault of `jlc faults` caught by its check, which passes the undamaged input; the kit XOR and its twin; the command exits 1 when one is missed), 22 the textbook chapter's analyses (the NAND4 sum within 10 % and a dropped term outside, the NOR2 count within 1/16 of 3/16 and a biased generator outside, the power against the model and a halved C_L outside, the short-circuit share at r = 1 under 20 %) |
+| `tests/` | by level: 00 template and views, 01 DRC (every cell alone, all in one kit DRC run over a gallery GDS; the abutment array), 02 LVS, 03 template deck, 04 function and output drive, 05 clock-buffer skew (Liberty against a bench apart from the characterizer) and sizing, 06 Liberty, 07 LEF, 08 routed block, 09 CML schematics and benches, 10 CML layout, 11 CML views, 12 CML report, 13 spec, targets, deliverables, unmet list, release, nothing skipped, 14 reproducible (tool check, no wall-clock limits), 15 Liberty entries (pin capacitance per state and leakage against benches apart from the characterizer, TG chains against OpenSTA; the characterizer's own slew and energy checks on made inputs), 16 clock-buffer chains (DCD, rate and jitter against reports/matching.md; the jitter bench's short forms with their quiet and noiseless twins, its noise source against its stated density, each node's density against the devices' gm), 17 characterization numerics (merged fingers, the Liberty against the fine-step reference, the cost bench's floor), 18 checks that cannot run (each gate's input removed and garbled: an error naming the file and line, never a pass), 19 hardening (the committed critical charge against the bench now and a bench of its own, its twins: more and less output capacitance, the wrong polarity, a pair that does not hold; the CML pair spacing from the GDS and a moved drain), 20 planted faults (each fault of `jlc faults` caught by its check, which passes the undamaged input; the kit XOR and its twin; the command exits 1 when one is missed), 22 the textbook chapter's analyses (the NAND4 sum within 10 % and a dropped term outside, the NOR2 count within 1/16 of 3/16 and a biased generator outside, the power against the model and a halved C_L outside, the short-circuit share at r = 1 under 20 %) |
 | `build/` | rebuilt, git-ignored: `gds/jlc_<cell>.gds`, `cells/<cell>/` (Magic files, netlists, logs), DRC/LVS runs, `array/` |
 
 ## Library contract

@@ -31,7 +31,7 @@ rings, rails, taps and template spacing add). Target: area at most 2.0x the kit'
 
 ## Clock buffers: rise/fall skew, delay and energy against the kit
 
-From the committed Liberty (what STA reads) and the kit's own, per Liberty corner. Skew: the worst |cell_rise - cell_fall| / mean over the table entries of the region slew index 0..3 x load index 0..3 (0.0186, 0.0966, 0.174, 0.3294 ns x the cell's own first 4 loads: where a tree's buffers run, the light-load corner included); the kit's buf_N over the same region of its Liberty. Delay (mean of cell_rise and cell_fall) and internal energy per transition (mean of rise_power and fall_power of A->X) at the kit's mid table point (slew index 3, load index 3, the same slew and load on both: our axes are the kit's). Targets: skew at most 2%, delay and energy at most 1.10x / 1.10x the kit's buf_N. Our Liberty's inputs are shaped by a pre-driver, as in STA; tests/test_05_clkbuf.py checks its tpLH - tpHL over the region against an independent bench (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the extracted cell, the Liberty read at the slew the pin got).
+From the committed Liberty (what STA reads) and the kit's own, per Liberty corner. Skew: the worst |cell_rise - cell_fall| / mean over the table entries of the region slew index 0..3 x load index 0..3 (0.0186, 0.0966, 0.174, 0.3294 ns x the cell's own first 4 loads: where a tree's buffers run, the light-load corner included); the kit's buf_N over the same region of its Liberty. Delay (mean of cell_rise and cell_fall) and internal energy per transition (mean of rise_power and fall_power of A->X) at the kit's mid table point (slew index 3, load index 3, the same slew and load on both: our axes are the kit's). Targets: skew at most 2%, delay and energy at most 1.10x / 1.10x the kit's buf_N. Our Liberty's inputs are shaped by a pre-driver, as in STA; tests/test_05_clkbuf.py checks its tpLH - tpHL over the region against an bench apart from the characterizer (src/jlc/char/skew.py: the kit's sg13g2_inv_4 through a capacitor, the extracted cell, the Liberty read at the slew the pin got).
 
 | cell | corner | worst skew, region (ours) | worst skew, region (kit) | skew <= 2% | delay at mid point, ps (ours / kit) | delay ratio | delay <= 1.10x | energy per transition at mid point, fJ (ours / kit) | energy ratio | energy <= 1.10x |
 |---|---|---|---|---|---|---|---|---|---|---|

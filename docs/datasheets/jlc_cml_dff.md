@@ -56,7 +56,7 @@ Ours at fan-out n = n jlc_cml_buf inputs, input from a jlc_cml_buf driver. Kit: 
 | typ_1p20V_25C | 6.07 GHz toggle (CK (divide-by-two)) | 490 | CLK min pulse width 208.3 ps high + 225.0 ps low at slew 0.0835 ns: at most 2.31 GHz clock |
 | slow_1p08V_125C | 4.57 GHz toggle (CK (divide-by-two)) | 404 | CLK min pulse width 267.5 ps high + 300.7 ps low at slew 0.0860 ns: at most 1.76 GHz clock |
 
-Ours: divide-by-two, QN fed back to D, every rate up to it divides, fan-out 1, output swing at least 80% of the stated swing (reports/cml.md). With Q at least 300 mV instead (the issue's target criterion): 7.80 GHz toggle at typ_1p20V_25C, 5.75 GHz toggle at slow_1p08V_125C. The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own delay and setup time within the period.
+Ours: divide-by-two, QN fed back to D, every rate up to it divides, fan-out 1, output swing at least 80% of the stated swing (reports/cml.md). With Q at least 300 mV instead (the specification's target criterion): 7.80 GHz toggle at typ_1p20V_25C, 5.75 GHz toggle at slow_1p08V_125C. The kit's figure bounds a clock, not a data rate; the kit's cell would also need its own delay and setup time within the period.
 
 ## Power, uW
 
