@@ -151,3 +151,32 @@ def test_kit_drc_catches_a_damaged_gds(flow, tmp_path):
     ly.write(str(bad))
     d = klayout.drc(bad, block.TOP, tmp_path / "drc", mp=2)
     assert d.errors > 0 and any(r.startswith("M2.a") for r in d.by_rule), d.by_rule
+
+
+# ---- worst, least and greatest in their places (made reports, both orders) -----------------
+
+def made_timing_report(sinks: list[tuple[str, float, float]]) -> str:
+    """Two report_checks paths and report_arrival lines for `sinks` (name, rise, fall), in the
+    forms block/pnr.py reads."""
+    path = ("Startpoint: {s}\nEndpoint: y\n   0.0000   0.0000   clock clk (rise edge)\n   0.1000   0.1000   clock network delay\n"
+            "            {a:.4f}   data arrival time\n   {sl:.4f}   slack (MET)\n")
+    text = path.format(s="a", a=1.2, sl=0.5) + path.format(s="b", a=0.9, sl=0.7)
+    for name, rise, fall in sinks:
+        text += f"sink {name}\n(clk ^) r 0.1000:{rise:.4f}\n(clk v) r 0.1000:0.2000 f 0.1000:{fall:.4f}\n"
+    return text
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_clock_figures_keep_max_and_min_in_their_places(order, tmp_path):
+    """Three sinks with unequal arrivals (the falling edge launched at 1 ns), in three orders:
+    insertion is the latest arrival, the spread latest less earliest, the rise/fall difference
+    the largest at one sink -- each a different sink, so min for max shows."""
+    from jlc.block import pnr
+    sinks = [("s1", 0.30, 1.35), ("s2", 0.50, 1.40), ("s3", 0.40, 1.15)]
+    rpt = tmp_path / "timing.rpt"
+    rpt.write_text(made_timing_report([sinks[k] for k in order]))
+    t = pnr.timing(rpt, fall_edge=1.0)
+    assert t["insertion_rise_ns"] == 0.50 and t["insertion_fall_ns"] == 0.40, t
+    assert t["skew_rise_ps"] == 200.0 and t["skew_fall_ps"] == 250.0, t
+    assert t["rise_fall_diff_ps"] == 250.0, t                    # s3: 0.40 against 0.15
+    assert t["worst_slack_ns"] == 0.5, t

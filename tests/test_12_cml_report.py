@@ -489,3 +489,14 @@ def test_ideal_clock_divider_needs_a_clock(committed, lib):
     assert ok["divides"] and ok["swing"] >= size.SWING_MIN, ok
     bad = benches.toggle("cml_dff", lib, TYP, f, 1, work("div_ideal_flat"), ideal_clock=(ck["cm"], 0.0))
     assert not (bad["divides"] and bad["swing"] >= size.SWING_MIN), bad
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_slowest_arc_is_the_slowest_in_any_order(order):
+    """Three arcs of unequal mean delay at fan-out 1 (and a slower one at fan-out 4, not in
+    the running): the slowest at fan-out 1 whatever the order; min for max would pick another."""
+    arcs = [{"fo": 1, "arc": "a", "mean": 30e-12}, {"fo": 1, "arc": "b", "mean": 50e-12},
+            {"fo": 1, "arc": "c", "mean": 40e-12}]
+    delays = [arcs[k] for k in order] + [{"fo": 4, "arc": "d", "mean": 90e-12}]
+    assert report.critical({"delays": delays}, 1)["arc"] == "b"
+    assert report.critical({"delays": delays}, 4)["arc"] == "d"

@@ -231,3 +231,20 @@ def test_cells_fed_from_their_inputs_are_dont_use():
             assert ("dont_use : true;" in body) == bool(c.fed_outputs), (c.name, corner)
     assert cells.get("xor2tg_1").fed_outputs == ["X"] and not cells.get("xor2tgb_1").fed_outputs
     assert not cells.get("mux2i_1").fed_outputs and cells.get("mux2i_1").pass_pins == ["A0", "A1"]
+
+
+# ---------------------------------------------------------------- least and greatest, both orders
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
+def test_pin_capacitance_ranges_keep_least_and_greatest(order):
+    """Four unequal measurements per edge, in three orders: the range is (least, greatest)
+    and the Liberty's capacitance the greatest over both edges (here the falling edge's)."""
+    from jlc.views import liberty as lv
+    rise, fall = [1.0e-3, 3.0e-3, 2.0e-3, 1.5e-3], [2.5e-3, 4.0e-3, 0.5e-3, 3.5e-3]
+    ranges = ch.cap_ranges({"A": {"rise": [rise[k] for k in order], "fall": [fall[k] for k in order]}})
+    assert ranges == {"A": {"rise": [1.0e-3, 3.0e-3], "fall": [0.5e-3, 4.0e-3]}}
+    cell = cells.get("inv_1")
+    res = {"leakage": {"": 1.0}, "pin_caps": ranges, "input_power": [], "arcs": []}
+    text = "\n".join(lv.cell_group(cell, res)[:40])
+    assert "capacitance : 0.00400;" in text and "rise_capacitance_range (0.00100, 0.00300);" in text
+    assert "fall_capacitance_range (0.00050, 0.00400);" in text and "rise_capacitance : 0.00300;" in text

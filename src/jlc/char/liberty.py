@@ -437,8 +437,15 @@ def characterize(cell: Cell, corner: str, work: Path | None = None) -> dict:
             for s in ss:
                 caps[p]["rise" if r else "fall"] += [window_cap(q, vdd) for q in s.points.values()]
                 res["copies"][s.name] = s.copies
-    res["pin_caps"] = {p: {k: [min(v), max(v)] for k, v in c.items()} for p, c in caps.items()}
+    res["pin_caps"] = cap_ranges(caps)
     return res
+
+
+def cap_ranges(caps: dict) -> dict:
+    """{pin: {"rise"|"fall": [least, greatest]}} of the capacitances measured in every state
+    and at every point (the Liberty's rise/fall_capacitance_range; its capacitance the
+    greatest)."""
+    return {p: {k: [min(v), max(v)] for k, v in c.items()} for p, c in caps.items()}
 
 
 def results_path(cell: Cell, corner: str) -> Path:
