@@ -83,3 +83,45 @@ def test_gds_has_one_top_cell_named_like_the_file(name):
     ly.read(str(paths.gds(f"jlc_{name}")))
     assert [c.name for c in ly.top_cells()] == [f"jlc_{name}"]
     assert ly.cell_by_name(f"jlc_{name}") is not None and ly.find_layer(189, 4) is not None
+
+
+# ---- one spacing violation on each layer the row template draws -----------------------------
+
+KIT_RULES = paths.KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# layer, its spacing rule as the deck reports it, the rule's key in the kit's values, a square's side;
+# two NWell squares are two wells on nets of their own: NW.b1, not NW.b (one net's), holds them
+SPACED = [((1, 0), "Act.b", "Act_b", 1.0), ((5, 0), "Gat.b", "Gat_b", 1.0), ((6, 0), "Cnt.b", "Cnt_b", 0.16),
+          ((8, 0), "M1.b", "M1_b", 1.0), ((10, 0), "M2.b", "Mn_b", 1.0), ((31, 0), "NW.b1", "NW_b1", 1.0),
+          ((14, 0), "pSD.b", "pSD_b", 1.0)]
+
+
+def with_pairs(src, dst, gap_less: float):
+    """jlc_inv_1 with, beside it and 5 um apart, two squares on each layer of SPACED whose gap
+    is that layer's spacing rule (the kit's own value, read from its deck's values) less
+    `gap_less`."""
+    import json
+    import klayout.db as db
+    rules = json.loads(KIT_RULES.read_text())["drc_rules"]
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    um = lambda v: int(round(v / ly.dbu))
+    for k, (layer, _, key, side) in enumerate(SPACED):
+        x0, y0, gap = 10.0, 5.0 * k, rules[key] - gap_less
+        li = ly.layer(*layer)
+        top.shapes(li).insert(db.Box(um(x0), um(y0), um(x0 + side), um(y0 + side)))
+        top.shapes(li).insert(db.Box(um(x0 + side + gap), um(y0), um(x0 + 2 * side + gap), um(y0 + side)))
+    ly.write(str(dst))
+    return dst
+
+
+def test_kit_drc_sees_one_spacing_violation_on_each_template_layer(tmp_path):
+    """One grid step under each layer's spacing rule gives exactly one violation of that rule
+    per layer, beside a copy at the rule's value (whatever else the bare squares raise is the
+    same in both copies)."""
+    src = paths.gds("jlc_inv_1")
+    at = klayout.drc(with_pairs(src, tmp_path / "at.gds", 0.0), "jlc_inv_1", tmp_path / "drc_at")
+    under = klayout.drc(with_pairs(src, tmp_path / "under.gds", 0.005), "jlc_inv_1", tmp_path / "drc_under")
+    diff = {r: under.by_rule.get(r, 0) - at.by_rule.get(r, 0) for r in set(under.by_rule) | set(at.by_rule)}
+    assert {r: n for r, n in diff.items() if n} == {rule: 1 for _, rule, _, _ in SPACED}, (dict(at.by_rule),
+                                                                                          dict(under.by_rule))
