@@ -508,3 +508,54 @@ def test_magic_log_without_its_count_fails(tmp_path, text, message):
     with pytest.raises(JlcError, match=message) as e:
         magic.drc_of(text, log, "jlc_inv_1")
     assert str(log) in str(e.value)
+
+
+# ---- the LEF check: one bad macro, pin or label among good ones ------------------------------
+
+def _inv_1_gds(tmp_path, edit) -> Path:
+    """A copy of jlc_inv_1's GDS with edit(layout, top cell) applied."""
+    ly = db.Layout()
+    ly.read(str(GDS_DIR() / "jlc_inv_1.gds"))
+    edit(ly, ly.cell("jlc_inv_1"))
+    out = tmp_path / "jlc_inv_1.gds"
+    ly.write(str(out))
+    return out
+
+
+def _label_a(ly, top):
+    """The Metal1 label text shape of pin A."""
+    shapes = top.shapes(ly.layer(8, 25))
+    found = [s for s in shapes.each() if s.is_text() and s.text_string == "A"]
+    assert len(found) == 1, "jlc_inv_1 has no single Metal1 label A"
+    return shapes, found[0]
+
+
+def test_lef_check_names_the_one_macro_whose_size_is_off(tmp_path):
+    """jlc_inv_1's SIZE one grid step wider, every other macro as built: one error, its."""
+    text = cli.view_paths()["lef"].read_text()
+    i = text.index("  SIZE ", text.index("MACRO jlc_inv_1\n"))
+    e = text.index(" BY ", i)
+    bad = tmp_path / "size.lef"
+    bad.write_text(text[:i] + f"  SIZE {float(text[i + 7:e]) + 0.005:.3f}" + text[e:])
+    errors = lef_check.check(str(bad), str(GDS_DIR()))
+    assert len(errors) == 1 and errors[0].startswith("jlc_inv_1: SIZE"), errors
+
+
+def test_lef_check_names_a_pin_whose_label_is_missing(tmp_path):
+    def drop(ly, top):
+        shapes, s = _label_a(ly, top)
+        shapes.erase(s)
+    d = _gds_dir(tmp_path, {"jlc_inv_1": _inv_1_gds(tmp_path, drop)})
+    assert lef_check.check(str(cli.view_paths()["lef"]), str(d)) == ["jlc_inv_1: pin A has no label in the GDS"]
+
+
+def test_lef_check_names_a_label_off_its_shape(tmp_path):
+    """Pin A's label moved 0.5 um off A's Metal1 (onto nothing of A's LEF shapes)."""
+    def move(ly, top):
+        shapes, s = _label_a(ly, top)
+        t = s.text
+        shapes.erase(s)
+        shapes.insert(t.moved(int(round(-0.5 / ly.dbu)), 0))
+    d = _gds_dir(tmp_path, {"jlc_inv_1": _inv_1_gds(tmp_path, move)})
+    assert lef_check.check(str(cli.view_paths()["lef"]), str(d)) == \
+        ["jlc_inv_1: the GDS label of pin A is not on its LEF shapes"]
