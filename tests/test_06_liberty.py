@@ -291,3 +291,19 @@ def test_committed_liberty_equals_a_fresh_characterization():
     # its own (a process pool forked from a test worker is not reliable)
     p = subprocess.run([sys.executable, "-m", "jlc.cli", "char", "--compare"], capture_output=True, text=True)
     assert p.returncode == 0 and "committed Liberty matches" in p.stdout, p.stdout[-3000:] + p.stderr[-2000:]
+
+
+@pytest.mark.parametrize("new,old,over", [
+    (1e-5, 1e-5 + 0.99 * libcheck.LIMIT * libcheck.FLOOR, False),   # the floor governs: just inside
+    (1e-5, 1e-5 + 1.01 * libcheck.LIMIT * libcheck.FLOOR, True),    # just past
+    (0.2, 0.2 * (1 + 0.99 * libcheck.LIMIT), False), (0.2, 0.2 * (1 + 1.01 * libcheck.LIMIT), True),
+    (0.2, 0.2 * (1 - 1.01 * libcheck.LIMIT), True)])
+def test_resimulation_limit_and_its_floor_just_past(new, old, over):
+    """One point among 49 good ones: below the floor the deviation is counted against FLOOR,
+    above it against the simulated value; just inside passes, just past fails, either side."""
+    good = [[0.3] * 7 for _ in range(7)]
+    fresh = {"cell_rise": [r[:] for r in good]}
+    fresh["cell_rise"][3][4] = new
+    stored = {"cell_rise": [r[:] for r in good]}
+    stored["cell_rise"][3][4] = old
+    assert bool(libcheck.over_limit(libcheck.compare_tables(stored, fresh))) == over

@@ -157,9 +157,13 @@ def leak_agrees(stated: float, bench_pw: float) -> bool:
     return abs(stated - bench_pw) <= max(0.01 * abs(bench_pw), 0.01)
 
 
-@pytest.mark.parametrize("stated, agrees", [(101.1, False), (100.9, True), (98.9, False), (99.1, True)])
-def test_leakage_gate_just_past_its_limit(stated, agrees):
-    assert leak_agrees(stated, 100.0) == agrees
+@pytest.mark.parametrize("stated, bench_pw, agrees", [(101.1, 100.0, False), (100.9, 100.0, True),
+                                                     (98.9, 100.0, False), (99.1, 100.0, True),
+                                                     # a small leakage: the 0.01 pW term governs
+                                                     (0.509, 0.5, True), (0.511, 0.5, False),
+                                                     (0.491, 0.5, True), (0.489, 0.5, False)])
+def test_leakage_gate_just_past_its_limit(stated, bench_pw, agrees):
+    assert leak_agrees(stated, bench_pw) == agrees
 
 
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "xor2tg_1"])
