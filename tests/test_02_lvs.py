@@ -55,6 +55,8 @@ ONE_STEP = {   # case: (text, damaged text, device, its W L in the layout, W L i
     "nmos_w_narrow": ("w=0.74u", "w=0.735u", "MN", (0.74, 0.13), (0.735, 0.13)),
     "pmos_w_wide": ("w=1.12u", "w=1.125u", "MP", (1.12, 0.13), (1.125, 0.13)),    # 0.45 %
     "pmos_l_long": ("w=1.12u l=0.13u", "w=1.12u l=0.135u", "MP", (1.12, 0.13), (1.12, 0.135)),
+    "pmos_w_narrow": ("w=1.12u", "w=1.115u", "MP", (1.12, 0.13), (1.115, 0.13)),
+    "nmos_l_long": ("w=0.74u l=0.13u", "w=0.74u l=0.135u", "MN", (0.74, 0.13), (0.74, 0.135)),
 }
 SWAPPED = {
     "gate_drain": ("XMN Y A", "XMN A Y"),                                    # one device's gate and drain
