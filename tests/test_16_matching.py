@@ -586,3 +586,22 @@ def test_garbled_figure_in_the_report_names_its_line(head, column, tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     with pytest.raises(JlcError, match=f"line {k + 1}:"):
         targets.read_figures(targets.matching_figures, bad)
+
+
+@pytest.mark.parametrize("field,value,key", [("dcd", -0.0051, "chain_dcd"), ("dcd", 0.0051, "chain_dcd"),
+                                             ("rate", 0.99e9, "chain_rate"), ("dcd_at_rate", 0.0051,
+                                                                               "chain_dcd_at_rate")])
+def test_one_dcd_row_past_its_limit_is_the_one_listed(field, value, key):
+    """Every buffer, load and corner met, then one of them just past one limit: that row's
+    figure alone is listed, and that row alone says missed."""
+    good = {"dcd": -0.001, "rate": 2e9, "dcd_at_rate": 0.001, "rail_rate": 2.5e9, "step": dcd.STEP,
+            "cycles": dcd.WARM}
+    kit = {"dcd": -0.05, "rate": 1e9, "dcd_at_rate": 0.05, "rail_rate": 1e9, "step": dcd.STEP, "cycles": dcd.WARM}
+    bad_item = (CLKBUFS[-1], "heavy", CORNERS[-1])
+    lines = [dcd.row(n, l, c, good | ({field: value} if (n, l, c) == bad_item else {}), kit)
+             for n in CLKBUFS for l in dcd.LOADS for c in CORNERS]
+    figs = targets.dcd_figures("\n".join(["| " + " | ".join(dcd.HEAD) + " |", "|" + "---|" * len(dcd.HEAD), *lines]))
+    bad = targets.unmet(figs)
+    assert [(f.key, f.corner) for f in bad] == [(key, CORNERS[-1])], bad
+    assert bad[0].item.startswith(cells.get(CLKBUFS[-1]).full_name + " heavy")
+    assert sum("**missed**" in l for l in lines) == 1
