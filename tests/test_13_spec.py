@@ -355,16 +355,25 @@ def test_kit_ratio_just_past_its_limit(corner, key, tables, ratio, met):
     assert (m["kit"]["slew"], m["kit"]["load"]) == (spec.slews()[3], spec.cell_loads("clkbuf_4")[3])
 
 
-def block_text(ours: str, kit: str) -> str:
-    """reports/block.md with the rising-vs-falling edge row at every corner set to ours / kit (ps)."""
+def block_text(ours: str, kit: str, at: dict | None = None) -> str:
+    """reports/block.md with the rising-vs-falling edge row at every corner set to ours / kit
+    (ps); `at`: {corner: ours} for the corners that differ."""
     from jlc.block.report import CORNER_NAMES
     text = targets.BLOCK.read_text()
-    for name in CORNER_NAMES.values():
+    for corner, name in CORNER_NAMES.items():
+        o = (at or {}).get(corner, ours)
         text, n = re.subn(rf"^\| {re.escape(name)} \| rising vs falling clock edge at a sink.*$",
-                          f"| {name} | {targets.BLOCK_EDGE.replace('|', chr(92) + '|')} | {ours} | {kit} |",
+                          f"| {name} | {targets.BLOCK_EDGE.replace('|', chr(92) + '|')} | {o} | {kit} |",
                           text, flags=re.M)
         assert n == 1
     return text
+
+
+@pytest.mark.parametrize("corner", spec.used("block"))
+def test_block_edge_one_corner_past_its_limit_is_the_one_listed(corner):
+    """Every corner 0.9x the kit block's, then one corner 1.01x: that corner alone is listed."""
+    figs = targets.block_figures(block_text("9.0", "10.0", {corner: "10.1"}))
+    assert [f.corner for f in figs if not f.met] == [corner], figs
 
 
 @pytest.mark.parametrize("ours,met", [("9.9", True), ("10.1", False)])
