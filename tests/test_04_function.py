@@ -59,3 +59,15 @@ def test_drive_check_catches_a_floating_output(tmp_path):
 def test_logic_level_just_past_its_limit(v, want):
     # LEVEL is 10 % of VDD: 9.9 % is a 0, 10.1 % is no level at all
     assert function.LEVEL == 0.10 and function.bit(v * 1.2, 1.2) == want
+
+
+def test_function_check_names_the_one_wrong_input_state(verilog, tmp_path):
+    """jlc_nand4_1's model wrong in one input state only (A B C D = 1 0 1 1 gives 0): the check
+    fails on that state alone, every other of the 16 as the extraction says."""
+    text = verilog.read_text()
+    assert "assign Y = ~(A&B&C&D);" in text
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace("assign Y = ~(A&B&C&D);", "assign Y = ~(A&B&C&D) & ~(A&~B&C&D);"))
+    r = function.check(cells.get("nand4_1"), "typ_1p20V_25C", bad, work=tmp_path)
+    wrong = {i for i, g, w in r.vectors if g != w}
+    assert not r.passed and wrong == {"1011"}, r.detail
