@@ -63,18 +63,18 @@ worst deviation and how many are within 10 %, and exits 0 whatever they are (2 f
 missing Liberty, 1 when a cell does not draw or an arc cannot be simulated).
 
 ## CI time (measured: fresh clone, `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`)
-Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit 0c90a1a, 26 min 34 s in all (the
-other six cores of the machine idle):
+Budget: 60 minutes on 2 cores, aim 30. Measured on 2 cores at commit 3b40ff9, 26 min 27 s in all (the
+other six cores ran another CI run for ten of those minutes, idle the rest):
 
 | stage | 2 cores | what |
 |---|---|---|
-| install | 1 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
-| venv | 16 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
+| install | 2 s | apt-get update; make, python3, python3-venv, ca-certificates, git were there |
+| venv | 11 s | `.venv` with jinja2, klayout, pytest, pytest-xdist |
 | tools | 0 s | `python -m jlc.flow.tools`: the EDA tools and the kit |
-| test | 26 min 14 s | `make test`: 967 passed on 2 xdist workers |
+| test | 26 min 11 s | `make test`: 1049 passed on 2 xdist workers (24 min 20 s), then `jlc faults`: 17 of 17 caught (84 s) |
 | unmet | 3 s | `jlc unmet` (it collects the test files the deliverables name: about 2 s) |
 
-The longest tests (`make test`'s `--durations=10` in that run): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 623 s, the abutment array's kit DRC 209 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 199 s, the routed block 145 s, the block DRC's damaged twin on the whole block 115 s, the template check on the array 56 s, clkbuf_16's skew bench 39-47 s per corner.
+Before (0c90a1a, the other cores idle): 26 min 34 s, 967 tests. The longest tests at 0c90a1a (`make test`'s `--durations=10`): `jlc char --compare` (test_06, every cell, arc and corner characterized again) 623 s, the abutment array's kit DRC 209 s, the CML layout fixture (draw, kit DRC and LVS of the seven blocks) 199 s, the routed block 145 s, the block DRC's damaged twin on the whole block 115 s, the template check on the array 56 s, clkbuf_16's skew bench 39-47 s per corner.
 The run before (fa5ae62) took 24 min 18 s with the block DRC's damaged twin on a 20 um corner clip
 of the block; the kit DRC crashed once (signal 11) on such a clip under 8 threads, so the twin is
 back on the whole block.
