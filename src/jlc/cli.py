@@ -140,7 +140,8 @@ def cmd_block(args) -> int:
 def cmd_report(args) -> int:
     from .views import datasheet, rowcells
     from .views.report import write_signoff
-    for path in (write_signoff(), rowcells.write(), *datasheet.write_all()):
+    run = _commit()
+    for path in (write_signoff(run), rowcells.write(run), *datasheet.write_all(run=run)):
         print(f"wrote {path.relative_to(paths.ROOT)}")
     return 0
 
