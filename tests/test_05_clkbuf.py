@@ -158,3 +158,23 @@ def test_comparison_just_past_its_tolerance(bench_diff, sign):
     for k, bad in ((0.99, False), (1.01, True)):
         lib = [(100e-12 + bench_diff + sign * k * tol, 100e-12)]
         assert bool(mismatches([p], lib)) == bad, (k, sign)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_tuner_score_takes_the_worst_residual_and_corner(flip):
+    """Unequal skews and delays at two corners, given both ways round: the score is the
+    largest |residual| (a negative one, 0.9 of the limit) plus the worst corner's delay above
+    KIT_MARGIN x the kit's; min for max would read 0.1 or no delay excess."""
+    from jlc.char import tune
+    cs = list(tune.CORNERS)
+    lim = targets.limit("clkbuf_skew_liberty", cs[0])
+    assert all(targets.limit("clkbuf_skew_liberty", c) == lim for c in cs)
+    parts = [({"0,0": 0.2 * lim, "3,3": -0.9 * lim}, 1.25), ({"0,0": 0.5 * lim, "3,3": 0.1 * lim}, 1.00)]
+    if flip:
+        parts = parts[::-1]
+    res = {c: {"signed": {"0,0": 0.0}, "delay": 1.0} for c in cs}
+    for c, (signed, delay) in zip((cs[0], cs[-1]), parts):
+        res[c] = {"signed": signed, "delay": delay}
+    kit = {c: {"delay": 1.0} for c in cs}
+    want = 0.9 + max(0.0, 1.25 - tune.KIT_MARGIN) * tune.DELAY_WEIGHT
+    assert tune.score(res, kit) == pytest.approx(want)
