@@ -766,3 +766,25 @@ def test_no_project_file_names_a_tracker_item_or_a_hand():
                                   "Hand" + "written schematic", "written by " + "hand"])
 def test_own_words_scan_finds_each_kind(line):
     assert own_words_scan({"x.md": f"ok\n{line}\n"}) == [f"x.md:2: {line}"]
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_max_capacitance_is_the_greatest_load_of_the_cells_own_tables(corner):
+    """Read another way than it is written: each output's max_capacitance against the greatest
+    load of that cell's timing tables in the same Liberty."""
+    text = lib_path(corner).read_text()
+    for c in cells.all_cells():
+        d = lp.cell_data(text, c.full_name)
+        if not d or not d["arcs"]:
+            continue
+        greatest = max(max(a["cell_rise"][1]) for a in d["arcs"])
+        for o in c.outputs:
+            body = lp.block(lp.block(text, f"cell ({c.full_name})")[0], f"pin ({o})")[0]
+            m = re.search(r"max_capacitance\s*:\s*([\d.]+)", body)
+            assert m and float(m.group(1)) == pytest.approx(greatest), (c.full_name, o, m and m.group(1), greatest)
+
+
+@pytest.mark.parametrize("axis", [[0.001, 0.0234, 0.3], [0.3, 0.001, 0.0234], [0.0234, 0.3, 0.001]])
+def test_max_capacitance_is_the_greatest_in_any_order(monkeypatch, axis):
+    monkeypatch.setattr(spec, "cell_loads", lambda name: axis)
+    assert spec.max_capacitance("inv_1") == 0.3

@@ -76,8 +76,8 @@ def cell_loads(cell_name: str) -> list[float]:
 
 
 def max_capacitance(cell_name: str) -> float:
-    """The last load of the cell's axis: its tables are never extrapolated."""
-    return cell_loads(cell_name)[-1]
+    """The greatest load of the cell's axis: its tables are never extrapolated."""
+    return max(cell_loads(cell_name))
 
 
 def cml_swing_floor_res() -> str:
