@@ -102,3 +102,22 @@ def test_tap_policy_passes_and_catches_a_long_filler_run(tmp_path):
     bad = _row(tmp_path, ["tap"] + ["fill_4"] * 3 + ["fill_1", "inv_1"])
     r = template_check(bad, "jlc_row", tmp_path / "bad.txt")
     assert not r["passed"] and any("TPL.taprun" in v for v in r["violations"]), r
+
+
+@pytest.mark.parametrize("how,passes", [("down one step", False), ("up one step", False), ("redrawn in place", True)])
+def test_nwell_edge_one_grid_step_either_way(tmp_path, how, passes):
+    """jlc_inv_1's NWell lower edge one grid step below or above the template's band fails;
+    the same strip drawn over the NWell already there (the edge where it was) passes."""
+    w, s, x0 = cells.get("inv_1").width, T.GRID, -T.NWELL_X_EXT
+    x1 = w + T.NWELL_X_EXT
+    src, bad = paths.gds("jlc_inv_1"), tmp_path / "bad.gds"
+    if how == "down one step":
+        add(src, bad, NWELL, x0, T.NWELL_Y0 - s, x1, T.NWELL_Y0)
+    elif how == "up one step":
+        cut(src, bad, NWELL, x0, T.NWELL_Y0, x1, T.NWELL_Y0 + s)
+    else:
+        add(src, bad, NWELL, x0, T.NWELL_Y0, x1, T.NWELL_Y0 + s)
+    r = template_check(bad, "jlc_inv_1", tmp_path / "r.txt")
+    assert r["passed"] == passes, r
+    if not passes:
+        assert any("TPL.nwell" in v for v in r["violations"]), r
