@@ -101,7 +101,9 @@ lost the clock stops there, our cells written flat with their parallel fingers m
 Since the chains' jitter joined it, `jlc matching` takes longer: 1321 s on 8 cores at b9c7915
 (`jlc matching`, the machine otherwise idle; 176 runs: the 48 DCD chains with both rate searches,
 and 128 jitter runs, of which the 80 noise runs take 60-100 s each), 1821 s with `-j 6` at
-a9ca05e while a test run shared the machine.
+a9ca05e while a test run shared the machine. `jlc all` also runs `jlc hardening` (309 s on 8 cores at
+46abe2d, 78 jobs) and `jlc chapter` (24 s on 8 cores at 52164f5); `make test` ends with `jlc faults`
+(63 s on 8 cores at 365c444, 84 s on 2 cores at 3b40ff9).
 
 ## Tools and kit (as measured on this machine kind)
 - IHP SG13G2 open PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT=/opt/pdk`; the Makefile exports
