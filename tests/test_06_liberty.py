@@ -307,3 +307,21 @@ def test_resimulation_limit_and_its_floor_just_past(new, old, over):
     stored = {"cell_rise": [r[:] for r in good]}
     stored["cell_rise"][3][4] = old
     assert bool(libcheck.over_limit(libcheck.compare_tables(stored, fresh))) == over
+
+
+def test_resimulation_gate_names_the_one_corner_damaged(fresh_arc, predriver, testrun_uid, tmp_path_factory):
+    """The same arc at typ and at slow, each simulated afresh: both committed tables pass;
+    the slow Liberty with one point 11 % high fails there alone, the typ one still passes."""
+    cell, arc, fresh_typ = fresh_arc
+    slow = spec.used("liberty")[1]
+    fresh_slow = once_per_session("resim_inv_1_slow", testrun_uid, lambda: libcheck.resimulate_arc(
+        cell, arc, True, slow, tmp_path_factory.mktemp("resim_inv_1_slow"), predriver(slow, True)))
+    table = libcheck.edge_tables(arc, True)[0]
+    libs = {TYP: lv.lib_path(TYP).read_text(), slow: lv.lib_path(slow).read_text()}
+    fresh = {TYP: fresh_typ, slow: fresh_slow}
+    v, i, j = max((v, i, j) for i, r in enumerate(fresh_slow[table]) for j, v in enumerate(r))
+    libs[slow] = with_value(libs[slow], libcheck.find_group(libs[slow], cell, arc)["span"], table, i, j,
+                            lv.fmt(v * 1.11))
+    bad = {c: libcheck.over_limit(libcheck.compare_tables(libcheck.find_group(libs[c], cell, arc)["tables"],
+                                                          fresh[c])) for c in (TYP, slow)}
+    assert not bad[TYP] and bad[slow] and all(b.startswith(table) for b in bad[slow]), bad

@@ -725,12 +725,17 @@ def test_skip_scanner_finds_each_kind(line):
 
 
 def test_committed_area_figures_are_the_cells_now():
+    """The committed ratios and areas, as printed, are the cells' now, digit for digit (no
+    tolerance to be just past: a ratio one printed digit off is a stale report)."""
     from jlc import template as T
     from jlc.views.report import kit_sizes
-    got = {f.item: f.value for f in targets.area_figures(targets.ROWCELLS.read_text())}
-    want = {c.full_name: c.width * T.CELL_H / (kit_sizes()[c.kit_cell][0] * kit_sizes()[c.kit_cell][1])
-            for c in cells.all_cells() if c.kit_cell in kit_sizes()}
-    assert got.keys() == want.keys() and all(abs(got[k] - want[k]) <= 0.005 for k in want), (got, want)
+    rows = {r["cell"]: r for r in targets.table_with(targets.ROWCELLS.read_text(), "cell", "area um2", "ratio")}
+    for c in cells.all_cells():
+        area = c.width * T.CELL_H
+        assert rows[c.full_name]["area um2"] == f"{area:.2f}", (c.full_name, rows[c.full_name])
+        if c.kit_cell in kit_sizes():
+            kw, kh = kit_sizes()[c.kit_cell]
+            assert rows[c.full_name]["ratio"] == f"{round(area / (kw * kh), 9):.2f}x", (c.full_name, rows[c.full_name])
 
 
 # ---- the project's own words ---------------------------------------------------------------
