@@ -295,16 +295,9 @@ def cmd_chapter(args) -> int:
     jobs, t0 = chapter.jobs(), time.monotonic()
     n = min(args.jobs or nproc(), len(jobs))
     print(f"chapter: {len(jobs)} job(s) on {n} process(es)", flush=True)
-    res, failed = {}, 0
     with ProcessPoolExecutor(max_workers=n) as pool:
-        for done, fut in enumerate(as_completed([pool.submit(_chapter, j) for j in jobs]), 1):
-            r = fut.result()
-            print(f"[{done}/{len(jobs)}] {' '.join(r['job'])}: {'FAIL' if r['failures'] else 'ok'} "
-                  f"({time.monotonic() - t0:.0f} s)", flush=True)
-            for f in r["failures"]:
-                print(f"    {f}", flush=True)
-            failed += bool(r["failures"])
-            res[r["job"]] = r
+        done, failed = _collect([pool.submit(_chapter, j) for j in jobs], lambda r: " ".join(r["job"]), t0)
+    res = {r["job"]: r for r in done}
     if failed:
         print(f"chapter: {failed} job(s) failed; reports/chapter.md left as it was")
         return 1

@@ -41,7 +41,7 @@ def rewire(text: str, swap: dict[str, str], where=None) -> str:
         f = line.split()
         if f and f[0][0] in "XxCc" and not line.startswith("*"):
             n = 6 if f[0][0] in "Xx" else 3       # a device's d g s b (model after), a capacitor's two nets
-            for k in range(1, min(n, len(f)) if f[0][0] in "Xx" else 3):
+            for k in range(1, min(n, len(f))):
                 if f[k] in swap and (where is None or where(f, k)):
                     f[k] = swap[f[k]]
             line = " ".join(f)

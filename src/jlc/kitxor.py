@@ -42,11 +42,21 @@ class Match:
         return self.area == 0.0
 
 
-def _layers(path: Path, name: str):
-    """({layer: merged Region}, boundary Box) of cell `name` in the GDS at `path`."""
+def _read(path: Path):
+    """The GDS at `path` as a KLayout layout (its database unit the 1 nm the areas assume)."""
     import klayout.db as db
+    if not path.is_file():
+        raise JlcError(None, f"no GDS at {path}")
     ly = db.Layout()
     ly.read(str(path))
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise JlcError(None, f"{path}: database unit {ly.dbu} um, 0.001 expected")
+    return ly
+
+
+def _layers(ly, name: str, path: Path):
+    """({layer: merged Region}, boundary Box) of cell `name` of the layout read from `path`."""
+    import klayout.db as db
     cell = ly.cell(name)
     if cell is None:
         raise JlcError(name, f"no cell {name} in {path}")
@@ -58,18 +68,15 @@ def _layers(path: Path, name: str):
     bound = db.Region(cell.begin_shapes_rec(bi)).bbox() if bi is not None else db.Box()
     if bound.empty():
         bound = cell.bbox()
-    if abs(ly.dbu - 0.001) > 1e-12:
-        raise JlcError(name, f"{path}: database unit {ly.dbu} um, 0.001 expected")
     return out, bound
 
 
-def kit_cells() -> list[str]:
-    import klayout.db as db
-    if not KIT_GDS.is_file():
-        raise JlcError(None, f"no kit GDS at {KIT_GDS}")
-    ly = db.Layout()
-    ly.read(str(KIT_GDS))
+def _kit_names(ly) -> list[str]:
     return sorted(c.name for c in ly.each_cell() if c.name.startswith("sg13g2_"))
+
+
+def kit_cells() -> list[str]:
+    return _kit_names(_read(KIT_GDS))
 
 
 ORIENTATIONS = {"R0": (0, False), "MX": (0, True), "MY": (2, True), "R180": (2, False)}
@@ -98,7 +105,7 @@ def xor_area(ours: dict, kit: dict, kit_bound, own_bound, orientation: str) -> l
 
 def nearest(name: str, path: Path, kit: dict) -> Match:
     """The kit cell and placement of least XOR share for our cell `name` (GDS at `path`)."""
-    ours, bound = _layers(path, name)
+    ours, bound = _layers(_read(path), name, path)
     own = sum(r.area() for r in ours.values()) * 1e-6
     best = None
     for kname, (layers, kb) in kit.items():
@@ -112,7 +119,9 @@ def nearest(name: str, path: Path, kit: dict) -> Match:
 
 
 def kit_layers() -> dict:
-    return {k: _layers(KIT_GDS, k) for k in kit_cells()}
+    """{kit cell: its layers and boundary}, the kit's GDS read once."""
+    ly = _read(KIT_GDS)
+    return {k: _layers(ly, k, KIT_GDS) for k in _kit_names(ly)}
 
 
 def our_cells() -> list[tuple[str, Path]]:

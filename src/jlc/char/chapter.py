@@ -77,29 +77,37 @@ def _nor_deck(corner: str) -> tuple[str, float]:
     return "\n".join(body), vdd
 
 
-CAP_AT = (0.1, 0.9)           # fractions of VDD the output is held at for the AC
+HELD_AT = (0.1, 0.9)          # fractions of VDD a node is held at for an AC capacitance: the mean over the swing
+
+
+def held_capacitance(cell: str, deck: str, node: str, vdd: float, work: Path, tag: str) -> float:
+    """A node's capacitance (F): `deck` (every line but the node's source, no .control) with
+    the node held by a source carrying 1 V AC at each of HELD_AT x VDD; Im(I) / (2 pi AC_HZ),
+    the mean of the two.  A missing line or a capacitance that is not positive is an error
+    naming the log."""
+    got = []
+    for k, frac in enumerate(HELD_AT):
+        text = deck + (f"\nVHELD {node} 0 DC {frac * vdd:.4f} AC 1\n.control\nac lin 1 {AC_HZ:.4e} {AC_HZ:.4e}\n"
+                       f"let ch = -imag(i(vheld)) / (2 * pi * {AC_HZ:.4e})\necho JLC_CHELD $&ch\n.endc\n.end\n")
+        out = ngspice.simulate_text(cell, text, work, f"{tag}_{k}")
+        lines = [l.split() for l in out.splitlines() if l.startswith("JLC_CHELD ")]
+        if len(lines) != 1 or len(lines[0]) != 2:
+            raise JlcError(cell, f"{work}/{tag}_{k}.log: no single JLC_CHELD line")
+        c = float(lines[0][1])
+        if not c > 0:
+            raise JlcError(cell, f"{work}/{tag}_{k}.log: node capacitance {c} F is not positive")
+        got.append(c)
+    return sum(got) / len(got)
 
 
 def node_capacitance(corner: str, work: Path) -> float:
     """The output node's capacitance (F): both inputs low (as while the output rises), Y held
-    by a source carrying 1 V AC at each of CAP_AT x VDD, Im(I) / (2 pi AC_HZ), the mean of
-    the two.  Not at VDD / 2: there the load inverter sits at its switching point, its gain
-    multiplying its gate-drain capacitance, which no full-swing edge sees for long."""
+    at each of HELD_AT x VDD (held_capacitance).  Not at VDD / 2: there the load inverter sits
+    at its switching point, its gain multiplying its gate-drain capacitance, which no
+    full-swing edge sees for long."""
     deck, vdd = _nor_deck(corner)
-    got = []
-    for k, frac in enumerate(CAP_AT):
-        text = deck + (f"\nVDD VDD 0 {vdd}\nVA A 0 0\nVB B 0 0\nVY Y 0 DC {frac * vdd:.4f} AC 1\n"
-                       f".control\nac lin 1 {AC_HZ:.4e} {AC_HZ:.4e}\n"
-                       f"let cy = -imag(i(vy)) / (2 * pi * {AC_HZ:.4e})\necho JLC_CY $&cy\n.endc\n.end\n")
-        out = ngspice.simulate_text("jlc_nor2_1", text, work, f"cap_{corner}_{k}")
-        lines = [l.split() for l in out.splitlines() if l.startswith("JLC_CY ")]
-        if len(lines) != 1 or len(lines[0]) != 2:
-            raise JlcError("jlc_nor2_1", f"{work}/cap_{corner}_{k}.log: no single JLC_CY line")
-        c = float(lines[0][1])
-        if not c > 0:
-            raise JlcError("jlc_nor2_1", f"{work}/cap_{corner}_{k}.log: node capacitance {c} F is not positive")
-        got.append(c)
-    return sum(got) / len(got)
+    return held_capacitance("jlc_nor2_1", deck + f"\nVDD VDD 0 {vdd}\nVA A 0 0\nVB B 0 0", "Y", vdd, work,
+                            f"cap_{corner}")
 
 
 @dataclass
@@ -310,7 +318,7 @@ def render(res: dict, command: str, commit: str) -> str:
         "Example 4.5, Table 4.1: the output node's capacitance of a four-input NAND driving one minimum-size "
         "inverter, term by term; ours from the extraction of jlc_nand4_1 driving our extracted jlc_inv_1. "
         "Unit capacitances of the kit's devices from ngspice AC analyses of one device, off, the drain at "
-        f"{' and '.join(f'{f * 100:g} %' for f in JUNCTION_AT)} of VDD (the mean, as the chapter's K_eq "
+        f"{' and '.join(f'{f * 100:g} %' for f in HELD_AT)} of VDD (the mean, as the chapter's K_eq "
         "averages a junction over the swing): the gate-drain overlap per width, the drain junction per "
         "area and per perimeter. Overlaps: every device with a drain or source on Y, the switching input's "
         "(A, nearest Y) doubled for the Miller effect, as the chapter does; junctions: the ad, pd (as, ps) "
@@ -340,7 +348,7 @@ def render(res: dict, command: str, commit: str) -> str:
         "and from the simulated output (rising crossings of VDD / 2); P(0->1) = their count over the "
         f"{VECTORS - 1} input changes. C_L: the output node's capacitance from an ngspice AC analysis of the "
         f"same circuit (both inputs low, as while the output rises; the output held at "
-        f"{' and '.join(f'{f * 100:g} %' for f in CAP_AT)} of VDD, the mean: at 50 % the load inverter's gain "
+        f"{' and '.join(f'{f * 100:g} %' for f in HELD_AT)} of VDD, the mean: at 50 % the load inverter's gain "
         "would multiply its gate-drain capacitance). The model: P = C_L V^2 f P(0->1), f the vector rate; "
         "the simulated power is the supply's mean over the run.", "",
         "| corner | vectors | 0->1 logic / simulated | P(0->1) | chapter | C_L (fF) | simulated power (uW) | "
@@ -416,7 +424,6 @@ def plot(res: dict) -> str:
 
 NAND4 = "nand4_1"
 FANOUT_CELL = "inv_1"         # the chapter's single minimum-size inverter on the output
-JUNCTION_AT = (0.1, 0.9)      # fractions of VDD the junction and overlap capacitances are averaged over
 # The chapter's own figures (Example 4.5: Table 4.1, high-to-low column, and Table 4.2), quoted
 # for the comparison
 PMOS_OVERLAP = "C_gdp (PMOS overlaps, Miller on the switching one)"
@@ -426,43 +433,23 @@ CHAPTER_41 = {"C_gd+sn (NMOS overlaps, Miller on the switching one)": 6.2, PMOS_
 CHAPTER_42 = {"tpHL (ns)": 0.89, "tpLH (ns)": 0.33, "V_M (V)": 2.63, "VDD (V)": 5.0}
 
 
-@dataclass
-class Dev:
-    d: str
-    g: str
-    s: str
-    model: str
-    w: float
-    ad: float
-    as_: float
-    pd: float
-    ps: float
-
-
-def devices(netlist: Path) -> tuple[list[Dev], list[tuple[str, str, float]]]:
-    """Every MOS finger (its geometry as Magic extracted it) and capacitor of an extraction."""
+def devices(netlist: Path) -> tuple[list, list[tuple[str, str, float]]]:
+    """Every MOS finger of an extraction, its geometry as Magic extracted it (flatnet.parse,
+    fingers not merged), and its capacitors (net, net, F)."""
     from . import flatnet
-    devs, caps = [], []
-    for line in netlist.read_text().splitlines():
-        f = line.split()
-        if len(f) > 5 and f[0][0] in "Xx" and f[5].startswith("sg13_lv_"):
-            p = dict(kv.split("=", 1) for kv in f[6:])
-            devs.append(Dev(f[1], f[2], f[3], f[5], flatnet.si(p["w"].rstrip("u")) * 1e-6,
-                            *(flatnet.si(p[k]) for k in ("ad", "as", "pd", "ps"))))
-        elif f and f[0][0] in "Cc" and len(f) >= 4:
-            caps.append((f[1], f[2], flatnet.si(f[3].rstrip("F"))))
-    return devs, caps
+    _, _, devs, caps = flatnet.parse(netlist.read_text(), str(netlist), merge=False)
+    return devs, [(a, b, c) for _, a, b, c in caps]
 
 
 def unit_caps(model: str, corner: str, work: Path) -> dict[str, float]:
     """Per-unit capacitances of one kit device, off, from ngspice AC (the mean over the drain
-    at JUNCTION_AT x VDD): gate-drain overlap per metre of width (F/m), drain junction per
+    at HELD_AT x VDD): gate-drain overlap per metre of width (F/m), drain junction per
     area (F/m2) and per perimeter (F/m), from two devices of different drain geometry."""
     head, vdd = header(None, corner)
     off = 0.0 if "nmos" in model else vdd
     bulk = 0.0 if "nmos" in model else vdd
     out = {}
-    for frac in JUNCTION_AT:
+    for frac in HELD_AT:
         lines = [head, f"VG g 0 {off}", f"VS s 0 {bulk}", f"VB b 0 {bulk}", f"VD d 0 DC {frac * vdd:.4f} AC 1",
                  f"X1 d g s b {model} w=1u l=0.13u ad=1p pd=4u as=1p ps=4u",
                  f"VD2 d2 0 DC {frac * vdd:.4f} AC 1", "VG2 g2 0 {0}".format(off), "VB2 b2 0 {0}".format(bulk),
@@ -482,7 +469,7 @@ def unit_caps(model: str, corner: str, work: Path) -> dict[str, float]:
         per_area = (got[1][1] - got[0][1]) / 1e-12          # one more um2 of drain
         per_perim = (got[2][1] - got[0][1]) / 4e-6          # four more um of drain perimeter
         for k, v in (("overlap", got[0][0] / 1e-6), ("area", per_area), ("perimeter", per_perim)):
-            out[k] = out.get(k, 0.0) + v / len(JUNCTION_AT)
+            out[k] = out.get(k, 0.0) + v / len(HELD_AT)
     return out
 
 
@@ -518,22 +505,13 @@ def breakdown(corner: str, work: Path) -> dict[str, float]:
 
 
 def input_capacitance(name: str, corner: str, work: Path) -> float:
-    """Our cell's input A capacitance (F) as the other terms are measured: ngspice AC, the
-    input held at each of JUNCTION_AT x VDD (the mean), the output free."""
+    """Our cell's input A capacitance (F) as the other terms are measured: A held at each of
+    HELD_AT x VDD (held_capacitance), the output free."""
     cell = cells.get(name)
     head, vdd = header(pex_netlist(cell), corner)
-    got = []
-    for k, frac in enumerate(JUNCTION_AT):
-        deck = "\n".join([head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VA A 0 DC {frac * vdd:.4f} AC 1",
-                          f"X1 {' '.join(p.name for p in cell.pins)} {cell.full_name}", ".control",
-                          f"ac lin 1 {AC_HZ:.4e} {AC_HZ:.4e}", f"let ca = -imag(i(va)) / (2 * pi * {AC_HZ:.4e})",
-                          "echo JLC_CA $&ca", ".endc", ".end"]) + "\n"
-        out = ngspice.simulate_text(cell.full_name, deck, work, f"cin_{name}_{corner}_{k}")
-        v = [l.split()[1] for l in out.splitlines() if l.startswith("JLC_CA ")]
-        if len(v) != 1:
-            raise JlcError(cell.full_name, f"{work}/cin_{name}_{corner}_{k}.log: no single JLC_CA line")
-        got.append(float(v[0]))
-    return sum(got) / len(got)
+    deck = "\n".join([head, f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+                      f"X1 {' '.join(p.name for p in cell.pins)} {cell.full_name}"])
+    return held_capacitance(cell.full_name, deck, "A", vdd, work, f"cin_{name}_{corner}")
 
 
 def simulated_load(corner: str, work: Path) -> float:

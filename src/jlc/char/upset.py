@@ -26,7 +26,6 @@ stored state for a storage cell) runs every case in its .control loop (`alter` o
 source's EXP vector between runs).
 """
 import itertools
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
