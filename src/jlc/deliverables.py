@@ -168,6 +168,23 @@ DELIVERABLES = {d.key: d for d in (
                  "tests/test_18_gate_inputs.py::test_block_sta_log_with_a_garbled_line_fails",
                  "tests/test_18_gate_inputs.py::test_waveform_reader_fails_a_garbled_line",
                  "tests/test_13_spec.py::test_a_garbled_figure_names_the_report_and_line"), "make test"),
+    Deliverable("minmax_cml", "check", "the CML report's tightest headroom, largest tail, swing floor and highest "
+                "rate, and the chain's highest rate: each on unequal made inputs in both orders",
+                ("tests/test_12_cml_report.py::test_cml_extremes_keep_their_places",
+                 "tests/test_16_matching.py::test_highest_rate_keeps_its_place"), "make test"),
+    Deliverable("one_bad_point_state", "check", "the skew bench with one region point off and the leakage check "
+                "with one state off among good ones: that item alone is named",
+                ("tests/test_05_clkbuf.py::test_skew_bench_names_the_one_point_off",
+                 "tests/test_15_liberty_entries.py::test_leakage_names_the_one_state_off"), "make test"),
+    Deliverable("just_past_cml_block", "check", "just past and just inside: the chain-DCD tolerance, the CML "
+                "mirror (3 %) and rppd (1 %), the CML extracted swing (300 mV), the block's M2.a",
+                ("tests/test_16_matching.py::test_dcd_tolerance_just_past",
+                 "tests/test_09_cml.py::test_mirror_and_rppd_just_past",
+                 "tests/test_10_cml_layout.py::test_extracted_swing_just_past",
+                 "tests/test_08_block.py::test_block_m2a_just_past"), "make test"),
+    Deliverable("named_runs", "check", "reports/cml.md, cml_sizing.md, block.md and the CML datasheets name the "
+                "command and commit their results were measured at; README's older times name their run",
+                ("tests/test_13_spec.py::test_every_report_names_its_run",), "make test"),
     # ---- cells still to come
     row_cell("dfrbp_1", "jlc_dfrbp_1: positive-edge D flip-flop, active-low reset, Q and QN"),
     row_cell("dlhq_1", "jlc_dlhq_1: transparent-high latch"),

@@ -139,7 +139,7 @@ Every target the project states and does not yet meet, read from the committed r
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff MN pulled down slow_1p08V_125C | >= 1.00x | 0.42x | `jlc hardening` (reports/hardening.md) |
 | critical charge of a node (least over the input states, struck the same way, the same load): ours / the kit's nearest cell | jlc_cml_dff QN pulled down slow_1p08V_125C | >= 1.00x | 0.78x | `jlc hardening` (reports/hardening.md) |
 
-## Deliverables not built: 16
+## Deliverables not built: 20
 
 | deliverable | kind | status | shown by |
 |---|---|---|---|
@@ -147,6 +147,10 @@ Every target the project states and does not yet meet, read from the committed r
 | every figure type of reports/ and docs/datasheets/ checked by a second path that shares no code with the first | check | not built | `make test (reports/liberty_check.md)` (missing: `reports/liberty_check.md#Second paths`) |
 | Liberty tables that hold between their points: the interpolation error at mid-interval points of every logic cell, typ and slow | check | not built | `jlc report` (missing: `reports/rowcells.md#Interpolation error between table points`) |
 | an OpenROAD-flow-scripts platform for the library: a clocked design of ours synth to finish, the final GDS clean in the kit's DRC and deep LVS | check | not built | `make test` (missing: `tests/test_21_orfs.py::test_orfs_design_is_clean`) |
+| the CML report's tightest headroom, largest tail, swing floor and highest rate, and the chain's highest rate: each on unequal made inputs in both orders | check | not built | `make test` (missing: `tests/test_12_cml_report.py::test_cml_extremes_keep_their_places`; `tests/test_16_matching.py::test_highest_rate_keeps_its_place`) |
+| the skew bench with one region point off and the leakage check with one state off among good ones: that item alone is named | check | not built | `make test` (missing: `tests/test_05_clkbuf.py::test_skew_bench_names_the_one_point_off`; `tests/test_15_liberty_entries.py::test_leakage_names_the_one_state_off`) |
+| just past and just inside: the chain-DCD tolerance, the CML mirror (3 %) and rppd (1 %), the CML extracted swing (300 mV), the block's M2.a | check | not built | `make test` (missing: `tests/test_16_matching.py::test_dcd_tolerance_just_past`; `tests/test_09_cml.py::test_mirror_and_rppd_just_past`; `tests/test_10_cml_layout.py::test_extracted_swing_just_past`; `tests/test_08_block.py::test_block_m2a_just_past`) |
+| reports/cml.md, cml_sizing.md, block.md and the CML datasheets name the command and commit their results were measured at; README's older times name their run | check | not built | `make test` (missing: `tests/test_13_spec.py::test_every_report_names_its_run`) |
 | jlc_dfrbp_1: positive-edge D flip-flop, active-low reset, Q and QN | cell | not built | `make` (missing: `tests/test_01_drc.py::test_kit_drc_clean[dfrbp_1]`; `tests/test_02_lvs.py::test_netgen_matches_uniquely[dfrbp_1]`; `tests/test_02_lvs.py::test_kit_lvs_matches[dfrbp_1]`; `tests/test_04_function.py::test_function_after_extraction[dfrbp_1-typ_1p20V_25C]`; `tests/test_04_function.py::test_function_after_extraction[dfrbp_1-slow_1p08V_125C]`; `docs/datasheets/jlc_dfrbp_1.md`) |
 | jlc_dlhq_1: transparent-high latch | cell | not built | `make` (missing: `tests/test_01_drc.py::test_kit_drc_clean[dlhq_1]`; `tests/test_02_lvs.py::test_netgen_matches_uniquely[dlhq_1]`; `tests/test_02_lvs.py::test_kit_lvs_matches[dlhq_1]`; `tests/test_04_function.py::test_function_after_extraction[dlhq_1-typ_1p20V_25C]`; `tests/test_04_function.py::test_function_after_extraction[dlhq_1-slow_1p08V_125C]`; `docs/datasheets/jlc_dlhq_1.md`) |
 | jlc_div2_1: divide-by-two, its output buffered for the clock tree | cell | not built | `make` (missing: `tests/test_01_drc.py::test_kit_drc_clean[div2_1]`; `tests/test_02_lvs.py::test_netgen_matches_uniquely[div2_1]`; `tests/test_02_lvs.py::test_kit_lvs_matches[div2_1]`; `tests/test_04_function.py::test_function_after_extraction[div2_1-typ_1p20V_25C]`; `tests/test_04_function.py::test_function_after_extraction[div2_1-slow_1p08V_125C]`; `docs/datasheets/jlc_div2_1.md`) |
