@@ -145,3 +145,13 @@ class _Inline:
         f = Future()
         f.set_result(fn(*a))
         return f
+
+
+def test_kit_xor_without_its_input_is_an_error(tmp_path, monkeypatch):
+    """No kit GDS, or a cell missing from ours: an error naming the file, never "no cell equal"."""
+    monkeypatch.setattr(kitxor, "KIT_GDS", tmp_path / "none.gds")
+    with pytest.raises(faults.JlcError, match="no GDS at"):
+        kitxor.kit_layers()
+    monkeypatch.undo()
+    with pytest.raises(faults.JlcError, match="no cell jlc_nosuch"):
+        kitxor.nearest("jlc_nosuch", kitxor.KIT_GDS, {})
